@@ -1,0 +1,52 @@
+# Plarx: the multiphase receive clock PLL. `make help` lists the targets.
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNERS    := tt ss_hot ff_cold sf_cold fs_hot
+SCH        := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
+KIT        := $(patsubst %,build/kit/%.spice,$(CORNERS))
+export PDK_ROOT
+
+.PHONY: help netlist kit loop test pytest signoff pending plots clean
+help:
+	@echo "make netlist   xschem leaves -> build/netlist/*.spice (subcircuits with diffusion areas)"
+	@echo "make kit       build/kit/CORNER.spice: model headers for the design decks in benches/blocks"
+	@echo "make loop      the loop bench at tt through signoff: lock time and power (the main job)"
+	@echo "make test      pytest, then signoff run signoff/plarx.toml, then signoff/pending"
+	@echo "make plots     docs/*.png from the last loop run's data"
+
+netlist: $(NETLISTS)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+kit: $(KIT)
+build/kit/%.spice: benches/kit.sh
+	@mkdir -p $(@D)
+	benches/kit.sh $* > $@
+
+loop: netlist
+	signoff sim signoff/plarx.toml loop --corner tt
+
+pytest: netlist kit
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/plarx.toml
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+# The README's test command: pytest, the sign-off run, then the pending list. The sign-off verdict
+# is signoff's own; its exit code is this target's.
+test: pytest
+	@rc=0; signoff run signoff/plarx.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+
+plots:
+	$(PYTHON) docs/plots/lock.py
+
+clean:
+	rm -rf build

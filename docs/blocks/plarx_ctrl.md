@@ -1,0 +1,29 @@
+# plarx_ctrl: the reference-clocked logic (not built yet)
+
+The logic is not built yet: it comes with the issue "logic, model and corners" (signoff/pending, key
+`plarx_ctrl`). This note holds the rules it must keep, from the architecture's Logic section and from the
+reviews of the plan, so that nothing found so far is lost before the RTL exists.
+
+## What it does
+Sequencer (reset, bias settle, search, gain, trim, acquire, lock), band search, pump trim, lock and
+loss-of-lock detection, standby entry and wake, SPI registers. Ports as the architecture's Logic section:
+ref_clk rst_n fb_clk spi_sclk spi_csn spi_mosi spi_miso standby; band[4:0] trim[4:0] s[2:0] en_bias en_ring
+en_cp pfd_rst div_rst_n vset_en vset[2:0] lock lol err.
+
+## Rules it must keep
+- DR-1: the search compares the fb count over W reference cycles with W (W = 64), never with N x W.
+- DR-3: gain windows of 1024 reference cycles at 0.55 and 1.15 V, each opened at least 5 R2 C2 after the
+  forced level (vctrl_set's designer measured C2 within 5 mV of a 1 V step only after 1.96 us at tt:
+  open each window at least 2.0 us after a full-range change); trim = clip(round(k N / K_vco)), 1..31.
+- DR-8: on wake, release the divider on a reference rising edge and pfd_rst on the following falling edge;
+  pump bias comes up with the ring during the 2-cycle wait.
+- DR-9: lock when the running ref-minus-fb count holds for 256 reference cycles; loss of lock when it moves
+  by 2 from its value at lock; with auto-relock, loss of lock returns to the search.
+- DR-10: err decided from counts at the compliance ends (vctrl_set's 0.35 and 1.35 V).
+- Second review, case 4 (standby and the never-reset count): lock detection is frozen from standby entry
+  until the loop is closed again after wake, and then takes a new baseline of the ref-minus-fb count;
+  loss of lock is not judged while frozen. After wake, a shorter wake-only lock window (ending within the
+  2 us relock) reports lock; the full 256-cycle hold applies after power-up and after a search.
+- Second review, case 5 (sampling the Gray count at its change): the fb Gray count is first sampled on
+  ref_clk's falling edge (half a reference period from the locked fb edge), then passed to the rising-edge
+  domain through the two-flop synchroniser, so a settled loop reads a steady count.
