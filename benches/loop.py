@@ -49,7 +49,7 @@ PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 
 class Bench:
     """One corner's run: where the models and cells come from, and the run folder."""
 
-    def __init__(self, corner, behavioural=()):
+    def __init__(self, corner, behavioural=(), folder=None):
         if os.environ.get("SIGNOFF_HEADER"):
             if behavioural:
                 sys.exit("loop.py: --behavioural is for runs by hand; signoff simulates the transistors")
@@ -65,7 +65,7 @@ class Bench:
                 sys.exit(f"loop.py: {kit} is missing: run `make kit netlist` first")
             self.vdd = float(next(line.split("=")[1] for line in kit.read_text().splitlines()
                                   if line.startswith(".param vdd=")))
-            self.folder = ROOT / "build" / "run" / "loop" / corner
+            self.folder = Path(folder) if folder else ROOT / "build" / "run" / "loop" / corner
             self.models = [str(kit)]
             self.cells = []
             for cell in ("bias_gen", "ring_bias", "ring_stage", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf"):
@@ -87,14 +87,22 @@ class Bench:
         files = list(self.models) + list(self.cells)
         if "ring" not in self.behavioural:
             files.append(str(ROOT / "spice" / "ring_core.spice"))
-        files += [str(ROOT / "spice" / "phases.spice"), str(ROOT / "spice" / "plarx_top.spice")]
+        phases = ROOT / "spice" / "phases.spice"
+        if not phases.exists() and not os.environ.get("SIGNOFF_HEADER"):
+            phases = ROOT / "benches" / "behavioural" / "phases.spice"   # by hand, until the ring's level exists
+        files += [str(phases), str(ROOT / "spice" / "plarx_ring.spice"), str(ROOT / "spice" / "plarx_top.spice")]
         return "\n".join(f'.include "{f}"' for f in files)
 
     def deck(self, title, sources, control, top=True, body=""):
-        """A plain deck: title, includes, supply, control sources, the PLL (or only `body`), control."""
+        """A plain deck: title, includes, supply, control sources, the PLL (or only `body`), control.
+        The supply is a steady {vdd} unless the sources give their own `vdd` line (the loop's ramp)."""
+        if not any(line.startswith("vdd ") for line in sources.splitlines()):
+            sources = "vdd vdd 0 dc {vdd}\n" + sources
         dut = ("xtop vdd 0 " + " ".join(PORTS) + " plarx_top\n") if top else ""
+        if top and "ring" in self.behavioural:
+            dut += ".ic v(xtop.xr.xring.phi)=0\n"   # the behavioural ring's phase integrator starts at 0 cycles
         return (f"* {title} ({self.corner})\n{self.includes()}\n.param vdd={self.vdd}\n"
-                f".options method=trap\n{sources}\n{dut}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+                f".options method=trap klu\n{sources}\n{dut}{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
 def logic(values, vdd):
@@ -110,20 +118,27 @@ def bits(prefix, code, width=5):
 # Block measurements at the corner, through the whole PLL deck (every load in place: DR-5)
 
 def ring_frequencies(bench, points, tag):
-    """f_ring(band, vctrl) for each (band, vctrl) point: the PLL deck, pump and vctrl_set off, vctrl forced,
-    the period of phase 0 over eight cycles after 20 ns. One ngspice run steps through all points."""
-    base = {"en_bias": 1, "en_ring": 1, "pfd_rst": 1}
-    sources = logic(base, bench.vdd) + "\nvref ref 0 dc 0\nvctl vctrl 0 dc 0.85"
+    """f_ring(band, vctrl) for each (band, vctrl) point: plarx_ring (bias_gen, ring_bias, ring_core, the nine
+    loaded buffers and the divider, as the PLL holds them: DR-5) with vctrl forced and the divider held in
+    reset; the period of phase 0 over eight cycles after 10 ns. One ngspice run steps through all points."""
+    ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+            "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
+    if "ring" in bench.behavioural:
+        ring += ".ic v(xtop.xring.phi)=0\n"
+    sources = logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + "\nvctl vctrl 0 dc 0.85"
+    # 0.3 ns of 200 uA into ring node p0 breaks the ring's symmetric DC point (ngspice reaches a node inside
+    # a subcircuit by its flattened name)
+    sources += "\nikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"
     lines = []
     for k, (band, vc) in enumerate(points):
         for port, bit in bits("b", band).items():
             lines.append(f"alter v{port} dc={bench.vdd * bit}")
-        lines += [f"alter vctl dc={vc}", "tran 20p 45n 0 20p",
+        lines += [f"alter vctl dc={vc}", "tran 20p 35n 0 20p",
                   "let ta = -1", "let tb = -1",
-                  f"meas tran ta when v(ph0)={bench.vdd / 2} rise=1 td=20n",
-                  f"meas tran tb when v(ph0)={bench.vdd / 2} rise=9 td=20n",
+                  f"meas tran ta when v(ph0)={bench.vdd / 2} rise=1 td=10n",
+                  f"meas tran tb when v(ph0)={bench.vdd / 2} rise=9 td=10n",
                   f"let f{k} = 8/(tb-ta)", echo(f"f{k}"), "destroy all"]
-    deck = bench.deck("ring frequency at band and vctrl points", sources, "\n".join(lines))
+    deck = bench.deck("ring frequency at band and vctrl points", sources, "\n".join(lines), top=False, body=ring)
     values = run(deck, bench.folder, tag, [f"f{k}" for k in range(len(points))])
     out = {}
     for k, point in enumerate(points):
@@ -142,27 +157,32 @@ def vset_levels(bench):
     for sel in V_SEL:
         lines += [f"alter vs{i} dc={bench.vdd * ((sel >> i) & 1)}" for i in range(3)]
         lines += ["op", f"let lv{sel} = v(vctrl)", echo(f"lv{sel}"), "destroy all"]
-    deck = bench.deck("vctrl_set levels", "vdd vdd 0 dc {vdd}", "\n".join(lines), top=False, body=body)
+    deck = bench.deck("vctrl_set levels", "", "\n".join(lines), top=False, body=body)
     values = run(deck, bench.folder, "vset", [f"lv{sel}" for sel in V_SEL])
     return {sel: values[f"lv{sel}"] for sel in V_SEL}
 
 
 def filter_values(bench):
-    """C1, R2, C2 of lpf at the corner, from its admittance at 1 kHz, 1 MHz and 100 MHz."""
-    body = "xlpf vctrl 0 lpf\nvac vctrl 0 dc 0.85 ac 1"
-    control = "ac dec 1 1k 100meg\nlet y = -i(vac)\n" + "\n".join(
-        [f"let yr{k} = real(y[{i}])\nlet yi{k} = imag(y[{i}])\n" + echo(f"yr{k}", f"yi{k}")
-         for k, i in enumerate((0, 3, 5))])
-    deck = bench.deck("loop filter admittance", "vdd vdd 0 dc {vdd}", control, top=False, body=body)
-    v = run(deck, bench.folder, "lpf", [f"y{p}{k}" for k in range(3) for p in "ri"])
-    y = [complex(v[f"yr{k}"], v[f"yi{k}"]) for k in range(3)]
-    return filter_from_admittance((1e3, 1e6, 1e8), y)
+    """C1, R2, C2 as the loop sees them: the admittance of the vctrl node in the whole PLL deck (pump and
+    vctrl_set off, so their output capacitance, and ring_bias's vctrl input, count in C1), at 1 kHz, 1 MHz and
+    10 MHz (a decade apart; the loop's bandwidth is 2.5 MHz), fitted to G + j w C1 + j w C2 / (1 + j w R2 C2)."""
+    sources = logic({"en_bias": 1, "en_ring": 1, "pfd_rst": 1, "b4": 1}, bench.vdd) + \
+        "\nvref ref 0 dc 0\nvac vctrl 0 dc 0.85 ac 1"
+    control = "ac dec 1 1k 10meg\nlet y = -i(vac)\n" + "\n".join(
+        [f"let yr{k} = real(y[{k}])\nlet yi{k} = imag(y[{k}])\n" + echo(f"yr{k}", f"yi{k}") for k in range(5)])
+    deck = bench.deck("loop filter admittance in place", sources, control)
+    if "ring" in bench.behavioural:   # by hand only: a behavioural integrator has no DC point to linearise about
+        deck = bench.deck("loop filter admittance, lpf, cp and vctrl_set", "", control, top=False,
+                          body="xlpf vctrl 0 lpf\nxcp vdd 0 0 ib 0 vdd 0 vdd 0 0 0 0 0 vctrl cp\nib vdd ib dc 10u\n"
+                               "xvs vdd 0 0 0 0 0 vctrl vctrl_set\nvac vctrl 0 dc 0.85 ac 1")
+    v = run(deck, bench.folder, "lpf", [f"y{p}{k}" for k in range(5) for p in "ri"])
+    return filter_from_admittance((1e3, 1e4, 1e5, 1e6, 1e7), [complex(v[f"yr{k}"], v[f"yi{k}"]) for k in range(5)])
 
 
 def filter_from_admittance(freqs, ys):
-    """C1, R2, C2 from Y = j w C1 + j w C2 / (1 + j w R2 C2) at a low, a middle and a high frequency:
-    C1 + C2 from the low one's susceptance, R2 = 1 / Re Y at the high one (C2 a short there), then C1 and C2
-    refined by least squares on all three."""
+    """C1, R2, C2 from Y = G + j w C1 + j w C2 / (1 + j w R2 C2) at frequencies from low to high: starting
+    from C1 + C2 = Im Y / w at the lowest and R2 = 1 / Re Y at the highest (C2 a short there), then all four by
+    least squares; every point must fit within 2 %."""
     from scipy.optimize import least_squares
     w = 2 * np.pi * np.asarray(freqs)
     y = np.asarray(ys)
@@ -170,14 +190,15 @@ def filter_from_admittance(freqs, ys):
     c1_0 = max(1e-15, y[-1].imag / w[-1])
 
     def res(x):
-        c1, r, c2 = x[0] * 1e-12, x[1] * 1e3, x[2] * 1e-12
-        model = 1j * w * c1 + 1j * w * c2 / (1 + 1j * w * r * c2)
+        g, c1, r, c2 = x[0] * 1e-9, x[1] * 1e-12, x[2] * 1e3, x[3] * 1e-12
+        model = g + 1j * w * c1 + 1j * w * c2 / (1 + 1j * w * r * c2)
         return np.concatenate([((model - y) / np.abs(y)).real, ((model - y) / np.abs(y)).imag])
 
-    fit = least_squares(res, [c1_0 * 1e12, r2 / 1e3, max(1e-3, (c_tot - c1_0) * 1e12)])
-    c1, r2, c2 = fit.x[0] * 1e-12, fit.x[1] * 1e3, fit.x[2] * 1e-12
-    if fit.cost > 1e-6 or min(c1, r2, c2) <= 0:
-        raise SimError(f"loop filter: no C1 || (R2 + C2) fits its admittance (cost {fit.cost:.2g})")
+    fit = least_squares(res, [0, c1_0 * 1e12, r2 / 1e3, max(1e-3, (c_tot - c1_0) * 1e12)])
+    c1, r2, c2 = fit.x[1] * 1e-12, fit.x[2] * 1e3, fit.x[3] * 1e-12
+    worst = float(np.max(np.abs(fit.fun)))
+    if worst > 0.02 or min(c1, r2, c2) <= 0:
+        raise SimError(f"loop filter: no C1 || (R2 + C2) fits the vctrl node's admittance (worst {worst:.1%})")
     return c1, r2, c2
 
 
@@ -191,7 +212,7 @@ def pump_current(bench, code, v_out):
         "alter vup dc={}".format(bench.vdd), "alter vupb dc=0", "op", "let iup = i(vout)", echo("iup"),
         "alter vup dc=0", "alter vupb dc={}".format(bench.vdd), "alter vdn dc={}".format(bench.vdd),
         "alter vdnb dc=0", "op", "let idn = -i(vout)", echo("idn")])
-    deck = bench.deck(f"pump current at code {code}", "vdd vdd 0 dc {vdd}", control, top=False,
+    deck = bench.deck(f"pump current at code {code}", "", control, top=False,
                       body=body.replace("{v_out}", f"{v_out}"))
     v = run(deck, bench.folder, f"pump{code}", ["iup", "idn"])
     return v["iup"], v["idn"]
@@ -218,8 +239,9 @@ def search(bench, n, levels, cache):
     for bit in (16, 8, 4, 2, 1):
         if count(f(band | bit, 2), n, W_SEARCH) < W_SEARCH:   # still slow at mid: keep the bit
             band |= bit
-    if count(f(band, 2), n, W_SEARCH) < W_SEARCH and band < 31:
-        band += 1                                              # the last step ends on the slow side
+    # the binary search ends on the highest band still slow at mid; the next one up may be nearer
+    if band < 31 and abs(count(f(band + 1, 2), n, W_SEARCH) - W_SEARCH) < abs(count(f(band, 2), n, W_SEARCH) - W_SEARCH):
+        band += 1
     lo, hi = count(f(band, 0), n, W_SEARCH), count(f(band, 4), n, W_SEARCH)
     if not lo <= W_SEARCH <= hi:
         raise SimError(f"N = {n}: target {n * F_REF / 1e6:.0f} MHz outside band {band} "
@@ -252,12 +274,12 @@ def lock_vctrl(cache, band, levels, target):
     return vc, float(np.polyval(np.polyder(coef), vc))
 
 
-def measure(bench):
-    """Every block figure the model and the loop need, at this corner."""
+def measure(bench, ns):
+    """Every block figure the model and the loop need at this corner, for the divide ratios ns."""
     levels = vset_levels(bench)
     c1, r2, c2 = filter_values(bench)
     cache, chosen = {}, {}
-    for n in N_ALL:
+    for n in ns:
         band = search(bench, n, levels, cache)
         missing = [(band, levels[s]) for s in levels if (band, levels[s]) not in cache]
         if missing:
@@ -311,18 +333,19 @@ def loop_deck(bench, n, c, t_stop, t_step=None):
     src = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.12g} {v})", reference(t_stop, t_step, STEP)]
     src += [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {v if fixed.get(p) else 0}'}" for p in PORTS[1:23]]
     t_avg = (t_step or t_stop) - 1e-6
-    control = [f"save v(ref) v(fb) v(vctrl) " + " ".join(f"v.xtop.vi_{b}#branch" for b in SUPPLIES),
+    control = [f"save v(ref) v(fb) v(vctrl) " + " ".join(f"v.{a}#branch" for a in SUPPLIES.values()),
                f"tran 20p {t_stop:.12g} 0 25p",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                f"wrdata loop_n{n}.dat v(ref) v(fb) v(vctrl)"]
-    for b in SUPPLIES:
-        control += [f"meas tran i_{b} avg v.xtop.vi_{b}#branch from={t_avg:.12g} to={(t_step or t_stop):.12g}",
+    for b, a in SUPPLIES.items():
+        control += [f"meas tran i_{b} avg v.{a}#branch from={t_avg:.12g} to={(t_step or t_stop):.12g}",
                     echo(f"i_{b}")]
     return bench.deck(f"Plarx loop, N = {n}, band {c['band']}, trim {c['trim']}", "\n".join(src),
                       "\n".join(control))
 
 
-SUPPLIES = ("bias", "rb", "ring", "buf", "div", "pfd", "cp", "vs")
+SUPPLIES = {"bias": "xtop.xr.vi_bias", "rb": "xtop.xr.vi_rb", "ring": "xtop.xr.vi_ring", "buf": "xtop.xr.vi_buf",
+            "div": "xtop.xr.vi_div", "pfd": "xtop.vi_pfd", "cp": "xtop.vi_cp", "vs": "xtop.vi_vs"}
 
 
 def run_loop(bench, n, c):
@@ -359,15 +382,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("mode", choices=("model", "loop"))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="by hand: run folder (default build/run/loop/CORNER)")
     parser.add_argument("--behavioural", default="", help="by hand only: blocks from benches/behavioural/ "
                         f"({', '.join(BEHAVIOURAL)})")
     args = parser.parse_args()
     behavioural = [b for b in args.behavioural.split(",") if b]
     if unknown := [b for b in behavioural if b not in BEHAVIOURAL]:
         parser.error(f"no behavioural block {unknown}")
-    bench = Bench(args.corner, behavioural)
+    bench = Bench(args.corner, behavioural, args.folder)
     try:
-        m = measure(bench)
+        m = measure(bench, N_ALL if args.mode == "model" else N_LOCK)
         bw_min, bw_max, pm_min = model_figures(m)
         for n, c in sorted(m["chosen"].items()):
             print(f"n{n}_band = {c['band']}\nn{n}_trim = {c['trim']}\nn{n}_kvco_mhz_per_v = {c['k_local'] / 1e6:.2f}"
@@ -375,8 +399,8 @@ def main():
                   f"\nn{n}_bw_mhz = {c['bw'] / 1e6:.3f}\nn{n}_pm_deg = {c['pm']:.2f}")
         print(f"c1_pf = {m['c1'] * 1e12:.3f}\nr2_kohm = {m['r2'] / 1e3:.3f}\nc2_pf = {m['c2'] * 1e12:.3f}")
         print("\n".join(f"vset{s}_v = {lv:.4f}" for s, lv in m["levels"].items()))
-        print(f"bw_min_mhz = {bw_min / 1e6:.3f}\nbw_max_mhz = {bw_max / 1e6:.3f}\npm_min_deg = {pm_min:.2f}")
         if args.mode == "model":
+            print(f"bw_min_mhz = {bw_min / 1e6:.3f}\nbw_max_mhz = {bw_max / 1e6:.3f}\npm_min_deg = {pm_min:.2f}")
             return 0
         with ThreadPoolExecutor(2) as pool:
             runs = dict(zip(N_LOCK, pool.map(lambda n: run_loop(bench, n, m["chosen"][n]), N_LOCK)))

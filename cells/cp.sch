@@ -8,7 +8,7 @@ T {cp: current-steering charge pump, I_cp = code x I_unit (code = t4..t0), I_uni
 UP (PMOS bank) and DN (NMOS bank) run while en is high; up/upb and dn/dnb steer each into out or into
 the dump node, which the follower pair (NMOS- and PMOS-input, outputs tied) holds at out's voltage.
 V/R stage (DR-2): the OTA forces k vdd (k = 1/2, poly divider RD) across R_twin = 15 segments of lpf's R2
-(high-po W=2.85 L=78.64 each), so I_unit R2 = k vdd / 15 = 60 mV at 1.8 V: follows vdd only.
+(high-po W=2.85 L=82.90 each), so I_unit R2 = k vdd / 15 = 60 mV at 1.8 V: follows vdd only.
 en low: MPE and the DN cascode MNE (vcn pulled low) open both banks (no pump current, out open); the V/R reference keeps
 running while ib_in flows, so the pump is ready at once on wake (bias_gen off takes ib_in and all current).
 Sizes: see the text beside each device. Decks: benches/blocks/cp_tt.sp (DC, mismatch, DR-2, power), cp_tran_tt.sp
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l27 lab=s}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l28 lab=vdd}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 0 0 {name=RT[14:0] L=78.64 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {R_twin = 15 segments of lpf's R2 (W=2.85 L=78.64, 9.10 kOhm each) in series = 136.5 kOhm;
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 0 0 {name=RT[14:0] L=82.90 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {R_twin = 15 segments of lpf's R2 (W=2.85 L=82.90, 9.58 kOhm each) in series = 143.7 kOhm;
 0.9 V across it (>= 0.4 V: a 4 mV OTA offset is 0.5 %). Keep L equal to lpf's R2 line.} 940 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l29 lab=s,rt[13:0]}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l30 lab=rt[13:0],vss}

@@ -11,7 +11,7 @@ legal states 100 101 001 011 010 110 (y1 y2 y3). Swallow by decode: m = y1 y2 (s
 (s0: 101; s1: 011 110; s2: 101 001 011 110), never in 100, so N = 2 P + s. Retime K4 (clk): fb' = NOR(y2, y3, pclk) = counter in 100 and u low:
 fb rises one clk edge after the second clk edge of state 100, is one clk period wide, and no counter ripple reaches it (masked by pclk).
 Reset (rst_n low, static with clk stopped at either level): u = 1, q2 = 0, y = 101, fb = 0 = the state one edge after fb's own period began:
-the first fb rising edge comes on the N-th clk rising edge after rst_n rises (+-1 edge if rst_n rises within ~0.1 ns of a clk edge).
+the first fb rising edge comes on the N-th clk rising edge after rst_n rises (the (N+1)-th if rst_n rises less than ~0.12 ns before a clk edge).
 Reset style A (FF1 FF2 K1 K3, out = 1): B node held low, its precharge opened. Style B (K2 K4, out = 0): out pulled low, B held high (their stage-1
 input is low in reset, so nothing fights). Bench: benches/blocks/div_tt.sp (counts), div_reset_tt.sp (static reset and wake).} -600 -700 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 2780 200 0 0 {name=lRi2g lab=rst_n}
 C {devices/lab_pin.sym} 2820 170 0 1 {name=lRi2d lab=rst}
 C {devices/lab_pin.sym} 2820 230 0 1 {name=lRi2s lab=vss}
 C {devices/lab_pin.sym} 2820 200 0 1 {name=lRi2b lab=vss}
-T {W=0.42 min: releases rst within about 0.1 ns} 2950 190 0 0 0.2 0.2 {}
+T {W=0.42 min: rst falls well within a clk period; sets part of the 0.12 ns release window} 2950 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MU1p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 400 0 0 {name=lU1pg lab=u}
 C {devices/lab_pin.sym} 2820 370 0 1 {name=lU1ps lab=vdd}
@@ -520,7 +520,7 @@ C {devices/lab_pin.sym} 8380 2400 0 0 {name=lK4cpg lab=k4b}
 C {devices/lab_pin.sym} 8420 2370 0 1 {name=lK4cps lab=vdd}
 C {devices/lab_pin.sym} 8420 2430 0 1 {name=lK4cpd lab=fb}
 C {devices/lab_pin.sym} 8420 2400 0 1 {name=lK4cpb lab=vdd}
-T {W=1: fb rise into the pfd input and 5 fF wire: about 40 ps} 8550 2390 0 0 0.2 0.2 {}
+T {W=1: fb into the pfd input and 5 fF wire: 84 ps rise, 66 ps fall (20-80 %)} 8550 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8400 2600 0 0 {name=MK4cn1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8380 2600 0 0 {name=lK4cn1g lab=clk}
 C {devices/lab_pin.sym} 8420 2570 0 1 {name=lK4cn1d lab=fb}

@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=lu3g lab=ri}
 C {devices/lab_pin.sym} 20 370 0 1 {name=lu3d lab=ua}
 C {devices/lab_pin.sym} 20 430 0 1 {name=lu3s lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=lu3b lab=vss}
-T {W=0.42 min: reset discharges A (a few fF) in about 30 ps} 150 390 0 0 0.2 0.2 {}
+T {W=0.42 min: reset discharges A (a few fF); not in the delay-setting path} 150 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mu4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lu4g lab=ua}
 C {devices/lab_pin.sym} 20 570 0 1 {name=lu4s lab=vdd}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} -20 2000 0 0 {name=lui3pg lab=uib}
 C {devices/lab_pin.sym} 20 1970 0 1 {name=lui3ps lab=vdd}
 C {devices/lab_pin.sym} 20 2030 0 1 {name=lui3pd lab=up}
 C {devices/lab_pin.sym} 20 2000 0 1 {name=lui3pb lab=vdd}
-T {W=2: drives the pump's 15 fF switch gate; edge about 50 ps} 150 1990 0 0 0.2 0.2 {}
+T {W=2: drives the pump's 15 fF switch gate; 20-80 % edges 54..77 ps} 150 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mui3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=lui3ng lab=uib}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=lui3nd lab=up}

@@ -241,11 +241,16 @@ T {W=0.69 L=3, about 1.9 kOhm: above 1/gm(MNO) (0.3 kOhm), so the Miller zero si
 C {devices/lab_pin.sym} 2200 270 0 0 {name=l150 lab=o1}
 C {devices/lab_pin.sym} 2200 330 0 0 {name=l151 lab=oz}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 500 0 0 {name=CC W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {W=22 L=22 MIM, about 1 pF: Miller capacitor; loop unity gain 6 MHz,
-phase margin 87 deg into C1 || (R2 + C2) (vset_loop.sh)} 2240 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 500 0 0 {name=CC W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {W=16 L=16 MIM, about 0.5 pF, and CCP beside it: the Miller capacitor split in two halves, one to MNO's
+drain no and one to MOP's drain po, each behind its en switch (MNS, MPS), so with en low vctrl does not
+carry it (the loop filter's C1 is 1.3 pF; a 1 pF cap on vctrl would add 80 %); the two switches make a
+transmission gate, so one half couples well at every level from 0.35 to 1.35 V (vset_loop.sh)} 2240 470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 470 0 0 {name=l153 lab=oz}
-C {devices/lab_pin.sym} 2200 530 0 0 {name=l154 lab=vctrl}
+C {devices/lab_pin.sym} 2200 530 0 0 {name=l154 lab=no}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 700 0 0 {name=CCP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 670 0 0 {name=l153p lab=oz}
+C {devices/lab_pin.sym} 2200 730 0 0 {name=l154p lab=po}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RD1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 T {RD1/RD2 W=0.35 L=60 high-po, about 56 kOhm each: equal halves, vfb = vctrl / 2;
 12 uA at 1.35 V} 2640 170 0 0 0.2 0.2 {}

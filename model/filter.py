@@ -48,3 +48,29 @@ def synthesize(i_cp, k_vco, n, f_c, pm_deg):
     c2 = c1 * (w_p / w_z - 1)
     r2 = 1 / (c2 * w_z)
     return Filter(c1=c1, c2=c2, r2=r2, f_z=w_z / (2 * pi), f_p=w_p / (2 * pi))
+
+
+def main(argv=None):
+    """Size the loop filter from the gain and pump current measured at a corner (the model bench's figures).
+
+    python3 -m model.filter --icp 111.97e-6 --kvco 241.87e6 --n 16 [--fc 2.5e6] [--pm 70] [--c1-in-place 0.379e-12]
+    --c1-in-place is the capacitance the other blocks put on vctrl (the model bench's in-place C1 less lpf's own):
+    lpf's drawn C1 is the synthesised C1 less it.
+    """
+    import argparse
+
+    parser = argparse.ArgumentParser(description="loop filter from equation (2.8) of the top-down PLL method")
+    parser.add_argument("--icp", type=float, required=True, help="pump current after trim, A")
+    parser.add_argument("--kvco", type=float, required=True, help="local ring gain, Hz/V")
+    parser.add_argument("--n", type=int, required=True, help="divide ratio")
+    parser.add_argument("--fc", type=float, default=2.5e6, help="bandwidth, Hz (specification: 2.5 MHz)")
+    parser.add_argument("--pm", type=float, default=70.0, help="continuous phase margin, deg (architecture: 70)")
+    parser.add_argument("--c1-in-place", type=float, default=0.0, help="capacitance other blocks put on vctrl, F")
+    args = parser.parse_args(argv)
+    f = synthesize(args.icp, args.kvco, args.n, args.fc, args.pm)
+    print(f"c1_pf = {f.c1 * 1e12:.4f}\nc1_drawn_pf = {(f.c1 - args.c1_in_place) * 1e12:.4f}\n"
+          f"r2_kohm = {f.r2 / 1e3:.4f}\nc2_pf = {f.c2 * 1e12:.4f}\nfz_khz = {f.f_z / 1e3:.2f}\nfp_mhz = {f.f_p / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

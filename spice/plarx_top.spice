@@ -1,39 +1,17 @@
-* plarx_top: the whole Plarx PLL below its logic: every analog block and every load it drives.
-* Ports are the logic's (plarx_ctrl) outputs and inputs, as in the architecture's Logic section.
-* Each block has its own supply branch through a 0 V ammeter (vi_*), so one run gives power by block.
-* Loads: lanes x c_lane + c_route on each phase (parameters: modes change them later); estimated wire
-* loads under `wire` until a block is drawn (15 fF a ring node in ring_core, 10 fF a buffer output in
-* phases, 5 fF a divider port here).
-.param wire=1 lanes=4 c_lane=15f c_route=100f
-
+* plarx_top: the whole Plarx PLL below its logic: the oscillator side (plarx_ring, with every load) and
+* the detector, pump, vctrl driver and loop filter. Ports are the logic's (plarx_ctrl) outputs and inputs,
+* as in the architecture's Logic section, plus the phases and vctrl.
+* Each block has its own supply branch through a 0 V ammeter (vi_*; plarx_ring holds the others).
 .subckt plarx_top vdd vss ref_clk en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0
 + band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 s2 s1 s0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_clk vctrl
-vi_bias vdd vdd_bias 0   ; ammeter: bias_gen
-vi_rb   vdd vdd_rb 0     ; ammeter: ring_bias
-vi_ring vdd vdd_ring 0   ; ammeter: ring_core
-vi_buf  vdd vdd_buf 0    ; ammeter: the nine phase buffers and their dummies
-vi_div  vdd vdd_div 0    ; ammeter: div
 vi_pfd  vdd vdd_pfd 0    ; ammeter: pfd
 vi_cp   vdd vdd_cp 0     ; ammeter: cp
 vi_vs   vdd vdd_vs 0     ; ammeter: vctrl_set
-xbias vdd_bias vss en_bias ib_ring ib_cp ib_buf bias_gen          ; beta-multiplier: ring and pump bias; ib_buf spare, open
-xrb   vdd_rb vss en_ring vctrl band4 band3 band2 band1 band0 ib_ring vtail ring_bias   ; band bank + vctrl V-to-I
-xring vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core        ; four-stage differential ring
-xph   vdd_buf vss en_ring p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases   ; 8 phases + divider clock
-xdiv  vdd_div vss dclk div_rst_n s2 s1 s0 fb_clk div               ; N = 12 + s
+xr    vdd vss en_bias en_ring vctrl band4 band3 band2 band1 band0 div_rst_n s2 s1 s0
++     ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_clk ib_cp plarx_ring     ; bias, ring, phases, divider, their loads
 xpfd  vdd_pfd vss pfd_rst ref_clk fb_clk up upb dn dnb pfd         ; no dead zone, rst held through standby
 xcp   vdd_cp vss en_cp ib_cp up upb dn dnb trim4 trim3 trim2 trim1 trim0 vctrl cp   ; I_cp = trim x 6.5 uA
 xvs   vdd_vs vss vset_en vset2 vset1 vset0 vctrl vctrl_set         ; forces vctrl for the search, open otherwise
 xlpf  vctrl vss lpf                                                ; C1 || (R2 + C2)
-cl0 ph0 vss {lanes*c_lane+c_route}   ; four lanes' interpolator inputs and the route, each phase
-cl1 ph1 vss {lanes*c_lane+c_route}
-cl2 ph2 vss {lanes*c_lane+c_route}
-cl3 ph3 vss {lanes*c_lane+c_route}
-cl4 ph4 vss {lanes*c_lane+c_route}
-cl5 ph5 vss {lanes*c_lane+c_route}
-cl6 ph6 vss {lanes*c_lane+c_route}
-cl7 ph7 vss {lanes*c_lane+c_route}
-cwd1 dclk vss {5f*wire}     ; estimated wire: divider clock port
-cwd2 fb_clk vss {5f*wire}   ; estimated wire: divider output port
 .ends

@@ -2,7 +2,7 @@ div_tt: divider counts N = 12..16 from 400 MHz up, fastest clk for N = 12 and 16
 * fb drives the pfd's real fb input plus 5 fF of wire. clk is full swing with 60 ps edges (the phase buffer's).
 * rst_n rises at mid-period after clk edge 4: the first fb rising edge is expected on clk edge 4 + N.
 * Prints name = value lines; a missing measure leaves -1 and makes good = 0 and the verdict FAIL.
-* Run from a run folder: ngspice -b div_tt.sp (about 6 min).
+* Run from a run folder: ngspice -b div_tt.sp (about 8 min).
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/div.spice
 .include ../../build/netlist/pfd.spice
@@ -104,8 +104,23 @@ let c_clk_ff=qclk/(2*vsup*14)*1e15
 if t1 lt 0
   let nfail=nfail+1
 end
+let fbw=-1
+let fbr=-1
+let fbf=-1
+meas tran fbw trig v(fb) val=0.9 rise=2 targ v(fb) val=0.9 fall=2
+meas tran fbr trig v(fb) val=0.36 rise=2 targ v(fb) val=1.44 rise=2
+meas tran fbf trig v(fb) val=1.44 fall=2 targ v(fb) val=0.36 fall=2
+let fb_high_ps=fbw*1e12
+let fb_rise_ps=fbr*1e12
+let fb_fall_ps=fbf*1e12
 echo div_power_800MHz_uW = $&p_div_uw
 echo div_clk_cin_fF = $&c_clk_ff
+echo div_fb_high_ps = $&fb_high_ps
+echo div_fb_rise_20_80_ps = $&fb_rise_ps
+echo div_fb_fall_80_20_ps = $&fb_fall_ps
+if fbf lt 0
+  let nfail=nfail+1
+end
 if nfail eq 0
   echo div_tt_verdict = PASS
 else

@@ -2,7 +2,7 @@ pfd_tt: up width minus dn width against phase offset, minimum width, pair skew, 
 * ref and fb at 50 MHz with 100 ps edges; fb lags ref by dt. Each output carries 15 fF (a pump switch gate).
 * Widths are charge-equivalent: integral of v(out)/vdd over one reference period.
 * Prints name = value lines; a missing measure leaves -1 and makes the verdict FAIL.
-* Run from a run folder: ngspice -b pfd_tt.sp (about 2 min).
+* Run from a run folder: ngspice -b pfd_tt.sp (about 5 min).
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/pfd.spice
 
@@ -75,6 +75,17 @@ echo pfd_skew_up_upb_off_ps = $&sk_up_off_ps
 echo pfd_skew_dn_dnb_on_ps = $&sk_dn_on_ps
 echo pfd_skew_dn_dnb_off_ps = $&sk_dn_off_ps
 echo pfd_ref_to_up_delay_ps = $&ref_to_up_ps
+let ur=-1
+let uf=-1
+meas tran ur trig v(up) val=0.36 rise=3 targ v(up) val=1.44 rise=3
+meas tran uf trig v(up) val=1.44 fall=3 targ v(up) val=0.36 fall=3
+let up_rise_ps=ur*1e12
+let up_fall_ps=uf*1e12
+echo pfd_up_rise_20_80_ps = $&up_rise_ps
+echo pfd_up_fall_80_20_ps = $&up_fall_ps
+if uf lt 0
+  let nfail=nfail+1
+end
 if upr lt 0
   let nfail=nfail+1
 end

@@ -35,11 +35,12 @@ rst_n low forces u = 1, q2 = 0, y = 101, fb = 0 (m = s0 + s2). That is the state
 after fb's own period began. Every output is driven statically, so the state holds with clk
 stopped at either level for as long as standby lasts. Nothing depends on a dynamic node.
 
-- Style A (FF1, FF2, K1, K3; output 1): MxBr holds the flop's B node low and MxBp1 (gate rst)
-  opens B's precharge; the output PMOS then holds the output high. On release B waits for the next
+- Style A (FF1, FF2, K1, K3; output 1): an NMOS (MB1r, MB2r, MK1brn, MK3brn) holds the flop's B
+  node low and a PMOS in B's precharge path (gate rst) opens it; the output PMOS then holds the output high. On release B waits for the next
   clk-low half to precharge. Released at either clk level, the flop changes first on the clk
   rising edge after the release. It never changes at the release itself.
-- Style B (K2, K4; output 0): an NMOS holds the output low and a PMOS (gate rst_n) holds B high.
+- Style B (K2, K4; output 0): an NMOS (MK2cr, MK4cr) holds the output low and a PMOS (MK2bh,
+  MK4bh, gate rst_n) holds B high.
   Their stage-1 input is held low in reset (by y1 = 1 and y3 = 1), so the two never fight.
 - One style cannot serve the whole counter. With every output reset to 1 the counter would start
   in 111, and no cycle of inverting (antimonotone) next-state functions passes through 111: from
@@ -49,9 +50,13 @@ After rst_n rises, the first fb rising edge comes on the N-th clk rising edge af
 vdd/2, plus the clk-to-fb delay (0.14 ns at tt). If rst_n crosses less than about 0.12 ns before
 a clk rising edge (tt), that edge is missed and fb comes on the (N+1)-th. Every later period is N.
 In time, with the loop locked (N clk periods = one reference period), the first fb edge comes
-T_ref - (0..1) T_clk + 0.14 ns after the releasing rst_n edge. That is up to one clk period
-EARLY against the next reference edge, never late by more than 0.14 ns (plus whatever delay
-rst_n has behind the reference edge in the logic). The model should carry this offset at wake.
+T_clk - d - t_cq before the next reference edge. Here d is the time from rst_n's release to the
+first clk edge the divider takes: 0.12 ns .. T_clk + 0.12 ns at tt. t_cq is 0.14 ns. So the first
+fb edge is up to one clk period early and at most about 0.28 ns late against the reference edge
+that follows the release, plus whatever delay rst_n has behind the reference edge in the logic.
+benches/blocks/divpfd_wake_tt.sp (700 MHz, N = 14, wake order of DR-8, 8 clk phases) measured
+-0.28 .. +0.97 ns (fb early), and every first pair was counted as a pair. The model should carry
+this offset at wake.
 
 ## Sizes and their reasons (the schematic carries each beside the device)
 
@@ -83,12 +88,45 @@ full swing with 60 ps edges. fb drives the real pfd fb input plus 5 fF of wire.
 | first fb edge after rst_n rises (release mid-period) | on clk edge N, for every N and frequency | div_tt.sp |
 | first fb edge against the release phase (1.6 GHz, N = 12, 16 phases) | edge 12; edge 13 when rst_n crosses within the last 67.5 deg (0.12 ns) before a clk edge; next period always 12 | div_reset_tt.sp |
 | clk rising edge to fb rising at vdd/2 | 0.144 ns (from clk edge start; clk crosses vdd/2 30 ps later) | div_tt.sp |
-| fb high time | one clk period | div_tt.sp (waveform) |
+| fb high time at vdd/2, 800 MHz | 1.199 ns (one clk period) | div_tt.sp |
+| fb edges into pfd fb + 5 fF, 20-80 % (0.36..1.44 V) | rise 84 ps, fall 66 ps | div_tt.sp |
+| div and pfd together, DR-8 wake order, 700 MHz, N = 14, 8 clk phases | first fb edge -0.28 .. +0.97 ns early against the next ref edge; every first pair counted | divpfd_wake_tt.sp |
 | power at 800 MHz, N = 14 (clk drive not included) | 99.5 uW | div_tt.sp |
 | clk input capacitance (charge per edge / vdd, switching) | 16.2 fF | div_tt.sp |
 | reset held 100 us, clk stopped low / high, all nodes started wrong | u q2 y1 y2 y3 fb = 1.8 0 1.8 0 1.8 0 V, both | div_reset_tt.sp |
 | supply current in reset, clk stopped | 2.3 nA (clk low), 1.7 nA (clk high) | div_reset_tt.sp |
 | wake after the 100 us: clk starts, rst_n rises 40 ns later | first fb on clk edge 14 (N = 14), then N = 14 | div_reset_tt.sp |
+
+## Quick look at the corners (div_tt.sp through divpfd_corners.sh)
+
+Same deck, the corner's kit header (vdd 1.71 V at ss_hot, sf_cold and fs_hot; 1.89 V at ff_cold).
+
+| corner | N = 12..16 right, 0.4..1.6 GHz | fastest clk N = 12 / N = 16 | clk-to-fb at 1.6 GHz | power 800 MHz | clk cin |
+|---|---|---|---|---|---|
+| tt | all 20 | 3.4 / 3.2 GHz | 0.144 ns | 99.5 uW | 16.2 fF |
+| ss_hot | all 20 | 2.6 / 2.4 GHz | 0.177 ns | 94.5 uW | 15.7 fF |
+| ff_cold | all 20 | >= 4.0 / >= 4.0 GHz (sweep top) | 0.125 ns | 105.6 uW | 16.8 fF |
+| sf_cold | all 20 | 3.0 / 2.6 GHz | 0.169 ns | 82.8 uW | 15.6 fF |
+| fs_hot | all 20 | 3.0 / 2.6 GHz | 0.155 ns | 97.0 uW | 16.0 fF |
+
+The first fb edge came on clk edge N at every corner, frequency and N (release at mid-period).
+The slowest corner still counts right at 2.4 GHz, well above the ring's top band (about 1.4 GHz at
+tt by the architecture, less at ss_hot). DR-6's row is the ring bench's, with the real phase
+buffer and the real ring top.
+
+Static reset and release phase at the corners (div_reset_tt.sp through divpfd_corners.sh):
+
+| corner | state after 100 us, clk stopped low / high | supply current in reset | first fb on edge 13 instead of 12 (release phases of 16) | later periods |
+|---|---|---|---|---|
+| tt | right / right | 2.3 / 1.7 nA | 3 (67.5 deg = 0.12 ns before the edge) | 12 |
+| ss_hot | right / right | 49 / 34 nA | 4 (90 deg = 0.16 ns) | 12 |
+| ff_cold | right / right | 0.41 / 0.35 nA | 2 (45 deg) | 12 |
+| sf_cold | right / right | 0.10 / 0.09 nA | 3 | 12 |
+| fs_hot | right / right | 666 / 468 nA | 3 | 12 |
+
+"Right" means every state node was within 0.4 mV of its rail after starting at the wrong rail.
+The wake after 100 us gave the first fb on clk edge 14 (N = 14) at every corner. fs_hot's reset
+leakage (fast PMOS at 125 C) is the largest standby current of the block: 1.1 uW.
 
 ## Output and inputs as others see them
 
@@ -113,9 +151,9 @@ full swing with 60 ps edges. fb drives the real pfd fb input plus 5 fF of wire.
 
 ## What is weak, and why
 
-- Release race: if rst_n rises within about 0.12 ns of a clk rising edge, the divider starts one
-  clk period later (never an illegal state, never a wrong later period). The window should widen at
-  ss_hot.
+- Release race: if rst_n rises less than about 0.12 ns before a clk rising edge (0.16 ns at ss_hot),
+  the divider starts one clk period later. It never enters an illegal state and no later period is
+  wrong.
 - fb is dynamic while clk is low (at most 1.25 ns at 400 MHz). Leakage over that time is
   negligible, but coupling onto fb while clk is low is not corrected until the next clk rising
   edge. A layout must keep fb short and shielded from the ring's clocks.

@@ -27,3 +27,8 @@ en_cp pfd_rst div_rst_n vset_en vset[2:0] lock lol err.
 - Second review, case 5 (sampling the Gray count at its change): the fb Gray count is first sampled on
   ref_clk's falling edge (half a reference period from the locked fb edge), then passed to the rising-edge
   domain through the two-flop synchroniser, so a settled loop reads a steady count.
+- Second review, case 2 (turn-on on wake): bias_gen stays on through standby. The wait between ring and
+  pump bias on and the divider's release is set from the blocks' measured turn-on, not fixed at two
+  reference cycles: cp's current is within 1 % only 240 ns (tt) and 283 ns (ss_hot) after its en rises
+  (benches/blocks/cp_wake_tt.sp), so either the wait covers it or cp keeps its V/R stage running in standby
+  with only the output steering off; the relock model replays the measured turn-on.

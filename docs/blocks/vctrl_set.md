@@ -34,13 +34,18 @@ top tap is chosen whatever sel1 and sel0 are, so sel 5..7 force 1.35 V, as sel 4
   0.35..1.35 V. The mirror load (lvt NMOS W=4 L=1) and the output sink MNO (26 x the same unit)
   share one current density, so the stage has no systematic offset. The output is class A: MOP
   (13 x the bias PMOS, 210 uA at 1.35 V) sources and MNO sinks. The Miller capacitor is 1 pF MIM
-  with 1.9 kOhm in series.
+  with 1.9 kOhm in series, split in two 0.5 pF halves: one to MNO's drain and one to MOP's drain, each
+  behind its series en switch, so that with en low vctrl does not carry it (it was on vctrl at first and
+  added 1 pF to the loop filter's 1.3 pF C1; docs/failures/vctrl_set-miller-cap-on-vctrl.md). The two
+  switches act as a transmission gate, so one half couples well at every level. vset_loop.sh at tt after
+  the split: unity gain 10.0 MHz, margin 84 deg at sel 1; 10.7 MHz, 81 deg at sel 5; vset_tt.sp: overshoot
+  on the 1 V step 11.5 mV (it was 2.2 mV), vctrl within 5 mV in 0.134 us.
 - Self-bias: an xhigh-po resistor (about 50 kOhm) feeds an NMOS diode, and that current goes to the PMOS
   diode (18 uA). The tail is 1 x that current and MOP is 13 x.
 - Off state: en low cuts the ladder, the bias resistor and the divider (each has a switch), pulls
   vbp to vdd and o1 to vss, and opens the series switches MPS and MNS. Those switches sit between the
   output devices and vctrl, so only their small shared drains (nf=2) touch vctrl.
-- 33 MOSFETs, 10 resistors and 1 MIM capacitor. They cost simulation time in the loop deck even when off.
+- 33 MOSFETs, 10 resistors and 2 MIM capacitors. They cost simulation time in the loop deck even when off.
 
 ## Measured at tt (1.8 V, 27 C)
 
