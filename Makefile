@@ -15,7 +15,7 @@ help:
 	@echo "make kit       build/kit/CORNER.spice: model headers for the design decks in benches/blocks"
 	@echo "make loop      the loop bench at tt through signoff: lock time and power (the main job)"
 	@echo "make test      pytest, then signoff run signoff/plarx.toml, then signoff/pending"
-	@echo "make plots     docs/*.png from the last loop run's data"
+	@echo "make plots     docs/lock_tt.png from the last loop run's data (RUN=folder NAME='run name')"
 
 netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -45,8 +45,11 @@ pending:
 test: pytest
 	@rc=0; signoff run signoff/plarx.toml || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
+# The lock plot from a loop run's own data: by default the last `make loop` (signoff sim at tt).
+RUN  ?= build/signoff/plarx.sim.loop/spec/loop/tt
+NAME ?= make loop (signoff sim signoff/plarx.toml loop --corner tt)
 plots:
-	$(PYTHON) docs/plots/lock.py
+	$(PYTHON) docs/plots/lock.py $(RUN) "$(NAME)"
 
 clean:
 	rm -rf build

@@ -35,11 +35,13 @@ V_SEL = {0: 0.35, 1: 0.55, 2: 0.85, 3: 1.15, 4: 1.35}   # vctrl_set's nominal le
 I_UNIT = 6.5e-6               # pump trim unit (DR-3)
 TRIM_K = 100e-6 / I_UNIT * 250e6 / 14   # trim = round(TRIM_K N / K_vco): 100 uA (N/14)(250 MHz/V / K_vco)
 LOCK_TOL = 20e-12             # the lock row: within 20 ps of the final phase
-T_RAMP, T_REL = 50e-9, 1.0e-6  # supply ramp; end of the forced vctrl, release of divider and detector
-T_LOCK_RUN = 5.0e-6           # time after release in which the lock must come and hold
+T_RAMP = 50e-9                # supply ramp at power-up
+T_REL = 2.0e-6                # the sequencer's bias-settle wait: forced vctrl ends, divider and detector released
+                              # (bias_gen settles in 1.56 us at tt, cp's V/R stage from a cold bias in 1.95 us)
+T_LOCK_RUN = 3.0e-6           # time after release in which the lock must come and hold
 STEP = 0.5e-9                 # reference phase step for the model-transistor comparison
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)
-T_STEP_RUN = 2.5e-6           # run after the step
+T_STEP_RUN = 2.0e-6           # run after the step
 BLOCKS = ("bias_gen", "ring_bias", "ring_core", "phases", "div", "pfd", "cp", "vctrl_set", "lpf")
 BEHAVIOURAL = ("bias_gen", "ring", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
 PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "
@@ -320,15 +322,16 @@ def reference(t_stop, t_step=None, step=0.0, edge=50e-12):
 
 
 def loop_deck(bench, n, c, t_stop, t_step=None):
-    """Power-up: supply ramp with bias and ring on, vctrl forced to mid, pump off, detector and divider held;
-    at T_REL (a reference rising edge) vctrl_set lets go, the divider is released and the pump turned on;
-    the detector's reset falls on the next reference falling edge (DR-8)."""
+    """Power-up: supply ramp with bias, ring and pump on, vctrl forced to mid, detector and divider held (the
+    pump steers both currents into its dump while the detector is reset, so it settles without touching vctrl:
+    DR-8's 'pump bias comes up during the wait'); at T_REL (a reference rising edge) vctrl_set lets go and the
+    divider is released; the detector's reset falls on the next reference falling edge (DR-8)."""
     v = bench.vdd
     step_up = lambda t: f"pwl(0 0 {t:.12g} 0 {t + 50e-12:.12g} {v})"      # noqa: E731
     step_dn = lambda t: f"pwl(0 {v} {t:.12g} {v} {t + 50e-12:.12g} 0)"   # noqa: E731
     fixed = {**bits("b", c["band"]), **bits("t", c["trim"]), **bits("s", n - 12, 3), "vset1": 1}
     timed = {"en_bias": f"pwl(0 0 {T_RAMP:.12g} {v})", "en_ring": f"pwl(0 0 {T_RAMP:.12g} {v})",
-             "vset_en": step_dn(T_REL + 5e-9), "en_cp": step_up(T_REL + 5e-9),
+             "vset_en": step_dn(T_REL + 5e-9), "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
              "div_rst_n": step_up(T_REL + 5e-9), "pfd_rst": step_dn(T_REL + 15e-9)}
     src = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.12g} {v})", reference(t_stop, t_step, STEP)]
     src += [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {v if fixed.get(p) else 0}'}" for p in PORTS[1:23]]
@@ -362,7 +365,7 @@ def run_loop(bench, n, c):
     held = t_fb < t_end
     lock = edges.lock_time(t_fb[held], err[held], LOCK_TOL)
     out = dict(lock=lock.lock_s, final=lock.final_s, t_fb=t_fb, err=err, t_step=t_step,
-               power={b: -values[f"i_{b}"] * bench.vdd for b in SUPPLIES})
+               power={b: values[f"i_{b}"] * bench.vdd for b in SUPPLIES})
     return out
 
 

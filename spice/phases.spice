@@ -2,7 +2,7 @@
 * Every ring node sees the same load (DR-5): each node drives one M1 and one M2 gate of the phase buffers,
 * and buffer #9 (the divider's clock, on p0/n0) adds one more input to pair 0, so pairs 1..3 carry a dummy
 * phase_buf, the same cell with its output open: its input load is the divider buffer's, edge for edge
-* (the Miller swing of its pair included), at about 0.15 mW each.
+* (the Miller swing of its pair included), at 0.19 mW each (benches/blocks/phase_buf_tt.sp).
 * Loads here: 10 fF estimated wire on each routed buffer output under `wire`; the lanes and route
 * (lanes x c_lane + c_route on ph0..ph7) and the divider's port are added by the deck above.
 .param wire=1

@@ -11,7 +11,7 @@ ring_tt: ring_bias + ring_core + phases, all loads, at tt; one band and one vctr
 * --- parameters: band code, control voltage, loads (as the top deck names them)
 .param band=9 vc=0.85
 .param wire=1 lanes=4 c_lane=15f c_route=100f c_div=16.2f
-.param tstop=45n tset=15n
+.param tstop=45n
 
 * --- sources: one supply per block (power by block); ideal 10 uA into ib_in, bias_gen's stand-in, on its own supply
 vrb  vdd_rb   0 {vdd}

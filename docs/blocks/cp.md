@@ -1,8 +1,8 @@
 # cp: current-steering charge pump with V/R unit current and 5-bit trim
 
 Ports `vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out` (cells/cp.sch), as in the contract.
-I_cp = code x I_unit, code = t4..t0 (0..31; code 0 gives none), I_unit = k vdd / R_twin = 6.59 uA
-at tt. up high sources I_cp into out; dn high sinks I_cp from out. Budget 0.5 mW at tt, code 15.
+I_cp = code x I_unit, code = t4..t0 (0..31; code 0 gives none), I_unit = k vdd / R_twin = 6.26 uA
+at tt (6.59 uA before R2's resize to 9.58 kOhm). up high sources I_cp into out; dn high sinks I_cp from out. Budget 0.5 mW at tt, code 15.
 First cut at tt; the corners had a quick look only. 68 MOSFETs, 17 high-po resistors, one MIM.
 
 ## What it does in the loop
@@ -11,7 +11,7 @@ Both banks run all the time while en is high. up/upb and dn/dnb steer each bank'
 into out or into a dump node, and a follower holds the dump at out's voltage, so a switch event
 moves no tail node and shares no charge. The unit current comes from a V/R stage (DR-2): an OTA
 biased from ib_in forces k vdd (k = 1/2, a poly divider) across R_twin, 15 segments of lpf's own
-R2 segment (high-po, W = 2.85, L = 78.64, the same width and length), so
+R2 segment (high-po, W = 2.85, L = 82.90, the same width and length), so
 
     I_cp R2 = code x k x vdd x R2 / R_twin = code x vdd / 30 = code x 60.0 mV at 1.8 V.
 
@@ -60,7 +60,7 @@ bank gates from vdd.
 | MPE | pfet W=24 Lmin | en switch, UP side, 10 mV at 201.5 uA |
 | MPSO, MPSD | pfet W=16 Lmin | steering; at out = 0.35 V MPSO runs saturated and cascodes the UP units; width keeps the drop small at out = 1.35 V |
 | MNSO, MNSD | nfet W=6 Lmin | steering; wider gave more falling-edge injection (docs/failures/cp-dump-follower-offset.md) |
-| RT[14:0] | 15 x res_high_po_2p85 L=78.64 | R_twin = 15 R2 segments = 136.5 kOhm; 0.9 V across it (>= 0.4 V: a 4 mV offset is 0.5 %) |
+| RT[14:0] | 15 x res_high_po_2p85 L=82.90 | R_twin = 15 R2 segments = 143.7 kOhm; 0.9 V across it (>= 0.4 V: a 4 mV offset is 0.5 %) |
 | RD[1:0] | 2 x res_high_po_0p69 L=1060 | k = 1/2 from two equal segments: a pure ratio; 1.8 uA |
 | MM1/MM2, ML1/ML2, MTA | W=4 L=1; W=2 L=2; W=2 L=2 | V/R OTA, 5 uA: loop crossover estimated at 2 MHz, under the R_twin node's pole (about 6 MHz) |
 | MN1/MN2, MP1/MP2 | W=16 L=2; lvt W=32 L=2 | follower pairs; L=2 because DIBL at L=0.5 gave tens of mV of offset |
@@ -79,16 +79,16 @@ and exits non-zero when a figure it checks is out of its target.
 | figure | value | deck |
 |---|---|---|
 | V across R_twin | 0.8997 V (k vdd = 0.9) | cp_tt.sp |
-| unit current (MVR) | 6.591 uA | cp_tt.sp |
-| I_up / I_dn at out = 0.85 V, code 1 | 6.587 / 6.653 uA | cp_tt.sp |
-| same, code 8 | 52.64 / 52.94 uA | cp_tt.sp |
-| same, code 15 | 98.64 / 99.02 uA | cp_tt.sp |
-| same, code 31 | 203.6 / 203.8 uA | cp_tt.sp |
-| I_cp R2 (R2 = 9.1005 kOhm measured from lpf in the same deck), codes 1 / 8 / 15 / 31 | 60.2 / 480.4 / 899.4 / 1853.9 mV | cp_tt.sp |
-| max abs(I_up - I_dn) / I_cp over 0.35..1.35 V, codes 1 / 8 / 15 / 31 | 1.55 / 1.09 / 0.95 / 0.88 % (target 2 % at codes 8..31) | cp_tt.sp |
+| unit current (MVR) | 6.258 uA | cp_tt.sp, after R2's resize (cp_corners.sh cp_tt.sp tt) |
+| I_up / I_dn at out = 0.85 V, code 1 | 6.254 / 6.319 uA | cp_tt.sp, after the resize |
+| same, code 8 | 49.98 / 50.27 uA | cp_tt.sp, after the resize |
+| same, code 15 | 93.66 / 94.02 uA | cp_tt.sp, after the resize |
+| same, code 31 | 193.3 / 193.5 uA | cp_tt.sp, after the resize |
+| I_cp R2 (R2 = 9.586 kOhm measured from lpf in the same deck), codes 1 / 8 / 15 / 31 | 60.3 / 480.5 / 899.5 / 1854.0 mV | cp_tt.sp, after the resize |
+| max abs(I_up - I_dn) / I_cp over 0.35..1.35 V, codes 1 / 8 / 15 / 31 | 1.57 / 1.09 / 0.93 / 0.80 % (target 2 % at codes 8..31) | cp_tt.sp, after the resize |
 | output resistance at 0.85 V, code 15, up / dn | 6.4 / 17 MOhm | cp_tt.sp |
 | dump - out, code 15, idle | -1.45 mV | cp_tt.sp |
-| power at code 15, up and dn idle | 307 uW (325 uW counting the 10 uA bias input); budget 500 | cp_tt.sp; 307.6 uW fed by bias_gen, cp_bias_tt.sp |
+| power at code 15, up and dn idle | 296 uW (314 uW counting the 10 uA bias input); budget 500 | cp_tt.sp, after the resize (307 uW before; 307.6 uW fed by bias_gen, cp_bias_tt.sp, before) |
 | net charge a cycle, 300 ps up and dn together, code 15, vctrl 0.35 / 0.85 / 1.35 V | +0.50 / -1.44 / -2.38 fC | cp_tran_tt.sp |
 | as a static phase offset (charge / 98.8 uA) | +5 / -15 / -24 ps | cp_tran_tt.sp |
 | charge of one 300 ps pulse (50 ps edges), up alone / dn alone | 32.6 / -33.8 fC (effective 330 / 342 ps) | cp_tran_tt.sp |
@@ -106,7 +106,7 @@ Leakage at 125 C (tt models, a quick look, cp_leak.sp): with bias_gen off as wel
 through MPE's leakage and MPSO leaks into out). With up = dn held high while en is low (not a state
 the pfd makes in standby) 4.2 nA (bias off) and 172 nA (bias on).
 
-## Quick look at the corners (cp_corners.sh cp_tt.sp)
+## Quick look at the corners (cp_corners.sh cp_tt.sp), on the first sizes (R_twin of 78.64 um segments), before R2's resize; not re-run since
 
 | corner | I_unit | I_cp R2, code 15 | mismatch, codes 8 / 15 / 31 | power, code 15 |
 |---|---|---|---|---|

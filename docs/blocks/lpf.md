@@ -6,18 +6,21 @@ Passive, no power. First cut at tt; the corners had a quick look only.
 ## What it does in the loop
 
 It turns the pump's charge into vctrl: C2 with R2 sets the stabilising zero, C1 the third pole
-(70 deg at 2.5 MHz in continuous time, DR-4). The sizes are the architecture's first values,
-from equation (2.8) of the top-down PLL method at N = 14, K_vco = 250 MHz/V, I_cp = 100 uA. The
-model re-sizes them from the ring gain and the pump current measured at tt; each device is one
-line in the schematic, so a new size is a one-line edit per device.
+(70 deg at 2.5 MHz in continuous time, DR-4). The first sizes were the architecture's values,
+from equation (2.8) of the top-down PLL method at N = 14, K_vco = 250 MHz/V, I_cp = 100 uA. They are
+now sized by the model from the ring gain and the pump current measured at tt (loop bench, tt, N = 16:
+band 9, trim 17, K_vco 241.87 MHz/V, I_cp 111.97 uA; in-place C1 1.671 pF against lpf's own 1.292 pF):
+`python3 -m model.filter --icp 111.97e-6 --kvco 241.87e6 --n 16 --c1-in-place 0.391e-12` gives C1 1.210 pF
+(0.819 pF drawn, the other blocks bringing 0.379 pF and R2 12 fF), R2 9.578 kOhm, C2 37.70 pF at 70 deg
+and 2.5 MHz. Each device is one line in the schematic; R2's length is also cp's R_twin segment.
 
 ## Sizes and their reasons
 
 | device | size | reason |
 |---|---|---|
-| C1 | one MIM `cap_mim_m3_1`, W = L = 25.15 um | (W+0.15)(L+0.15) x 2 fF/um2 = 1.280 pF; one unit, below the kit's largest (30 x 30 um) |
-| C2 | 22 MIM units of W = L = 29.93 um (`MF=22`) | 1.810 pF each, 39.81 pF; units just under the kit's 30 um limit; 19,700 um2 of MIM |
-| R2 | one high-po segment `res_high_po_2p85`, L = 78.64 um | 9.10 kOhm (325 Ohm/sq body plus a 115 Ohm head). W = 2.85 for matching with the pump's R_twin (below) |
+| C1 | one MIM `cap_mim_m3_1`, W = L = 20.08 um | (W+0.15)(L+0.15) x 2 fF/um2 = 0.819 pF; with 0.379 pF from the other blocks on vctrl and R2's 12 fF, the method's 1.210 pF |
+| C2 | 22 MIM units of W = L = 29.12 um (`MF=22`) | 1.714 pF each, 37.70 pF; units under the kit's 30 um limit; 18,650 um2 of MIM |
+| R2 | one high-po segment `res_high_po_2p85`, L = 82.90 um | 9.58 kOhm (325 Ohm/sq body plus a 115 Ohm head). W = 2.85 for matching with the pump's R_twin (below) |
 
 Width of R2. The kit gives high-po a mismatch of 2.06 %um / sqrt(W L). R2 against R_twin must
 match to 1 % (the bandwidth budget's "R2/R_twin match 1"). At W = 2.85, L = 78.6: sigma = 0.14 %,
@@ -39,12 +42,13 @@ terms are taken out exactly in the deck.
 
 | figure | value | deck |
 |---|---|---|
-| C1 | 1.292 pF (1.280 MIM + 12 fF of R2's poly-substrate cap) | lpf_tt.sp |
-| C2 | 39.82 pF | lpf_tt.sp |
-| R2 | 9.100 kOhm | lpf_tt.sp; also cp_tt.sp, which prints I_cp R2 from it |
+| C1 | 0.831 pF (0.819 MIM + 12 fF of R2's poly-substrate cap); 1.210 pF in place (loop bench, tt) | lpf_tt.sp, after the resize (cp_corners.sh lpf_tt.sp tt) |
+| C2 | 37.71 pF | lpf_tt.sp, after the resize |
+| R2 | 9.586 kOhm | lpf_tt.sp, after the resize; also cp_tt.sp, which prints I_cp R2 from it |
 | MIM bottom-plate parasitic | none in the kit's model; bottom plates on vss | lpf_tt.sp |
 
-Quick look at the corners (`benches/blocks/cp_corners.sh lpf_tt.sp`):
+Quick look at the corners (`benches/blocks/cp_corners.sh lpf_tt.sp`), run on the first sizes (C1 1.280 pF, R2 9.10
+kOhm, C2 39.81 pF), before the resize; not re-run since:
 
 | corner | C1 | C2 | R2 |
 |---|---|---|---|

@@ -27,7 +27,7 @@ wire are the deck's.
 | device | size | reason |
 |---|---|---|
 | M1, M2 | nfet W=3 L=0.3 | area 0.9 um2 for offset (an offset over the ring's slope is a phase error); 2 Lmin |
-| M3 tail | nfet W=0.6 L=0.5, gate en | about 70 uA: slews o1 in about 150 ps; en low cuts it |
+| M3 tail | nfet W=0.6 L=0.5, gate en | about 70 uA (an estimate, not measured alone): slews o1 in about 150 ps; en low cuts it |
 | M4, M5 mirror | pfet W=2 L=0.15 | Lmin for a fast mirror pole (duty cycle) |
 | M6..M9 NAND2 | PMOS W=2.5, NMOS W=1.5 (two in series) | threshold set so o1's slow rise and fast fall give about 50 % duty at 700..800 MHz (docs/failures/phase_buf-duty-cycle.md) |
 | M10, M11 inverter | NMOS W=3, PMOS W=6 nf=2 | 180 fF (4 lanes, route, wire) in about 60 ps edges |

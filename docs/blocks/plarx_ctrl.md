@@ -32,3 +32,8 @@ en_cp pfd_rst div_rst_n vset_en vset[2:0] lock lol err.
   reference cycles: cp's current is within 1 % only 240 ns (tt) and 283 ns (ss_hot) after its en rises
   (benches/blocks/cp_wake_tt.sp), so either the wait covers it or cp keeps its V/R stage running in standby
   with only the output steering off; the relock model replays the measured turn-on.
+- Bias settle (loop bring-up, docs/failures/loop-pump-not-settled-at-release.md): en_bias, en_ring and
+  en_cp rise with the supply, with pfd_rst and the divider's reset held and vctrl forced to mid; the
+  search and the acquisition start only after a bias-settle wait of at least 2 us at tt (bias_gen 1.56 us,
+  cp's V/R stage 1.95 us from a cold bias; bias_gen 2.59 us at sf_cold: the wait is set for the worst
+  corner once the corners are brought up).
