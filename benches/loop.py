@@ -42,7 +42,6 @@ T_LOCK_RUN = 3.0e-6           # time after release in which the lock must come a
 STEP = 0.5e-9                 # reference phase step for the model-transistor comparison
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)
 T_STEP_RUN = 2.0e-6           # run after the step
-BLOCKS = ("bias_gen", "ring_bias", "ring_core", "phases", "div", "pfd", "cp", "vctrl_set", "lpf")
 BEHAVIOURAL = ("bias_gen", "ring", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
 PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "
          "t4 t3 t2 t1 t0 s2 s1 s0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vctrl").split()

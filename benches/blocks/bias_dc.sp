@@ -1,5 +1,5 @@
 bias_gen DC at one corner: output currents, compliance 0.4..1.2 V, supply sensitivity, power, open ib_buf, en low
-* Run from a run folder: ngspice -b bias_dc.sp (bias_corners.sh runs it at the five corners).
+* Run from a run folder: ngspice -b bias_dc.sp (corners.sh bias_dc.sp runs it at the five corners).
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/bias_gen.spice
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# bias_corners.sh [DECK] [CORNERS...]: run a bias_gen deck (default bias_dc.sp) at each corner, one
-# ngspice at a time, in build/run/bias/; prints the deck's `name = value` lines under each corner;
+# corners.sh DECK [CORNERS...]: run a design deck of benches/blocks (bias_gen's and vctrl_set's: bias_dc.sp,
+# bias_start.sp, bias_noise.sp, vset_tt.sp, vset_off.sp) at each corner, one ngspice at a time, in
+# build/run/DECK/; prints the deck's `name = value` lines under each corner;
 # exits non-zero on any ngspice error, failed measure or empty value.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
-deck=${1:-bias_dc.sp}; shift || true
+deck=${1:?usage: corners.sh DECK [CORNERS...]}; shift
 corners=${*:-tt ss_hot ff_cold sf_cold fs_hot}
-run=$root/build/run/bias; mkdir -p "$run"; cd "$run"
+run=$root/build/run/${deck%.sp}; mkdir -p "$run"; cd "$run"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
 for c in $corners; do
   sed -e "s#\.\./\.\./build/kit/tt\.spice#$root/build/kit/$c.spice#" \

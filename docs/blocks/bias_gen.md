@@ -31,8 +31,8 @@ vbp and vbpf to vdd, MNE holds vbn at vss (through a minimum inverter), MS3 cuts
 
 ## Measured at tt (1.8 V, 27 C)
 
-Decks in benches/blocks/, run by `benches/blocks/bias_corners.sh DECK [CORNERS]` (it writes the
-run folder build/run/bias/ with a `.spiceinit` of `set ngbehavior=hsa`, which the kit needs, and
+Decks in benches/blocks/, run by `benches/blocks/corners.sh DECK [CORNERS]` (it writes the
+run folder build/run/DECK/ with a `.spiceinit` of `set ngbehavior=hsa`, which the kit needs, and
 fails on any ngspice error, failed measure or empty value).
 
 | figure | value | deck |

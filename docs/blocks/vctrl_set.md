@@ -49,8 +49,8 @@ top tap is chosen whatever sel1 and sel0 are, so sel 5..7 force 1.35 V, as sel 4
 
 ## Measured at tt (1.8 V, 27 C)
 
-Decks in benches/blocks/. Run them with `benches/blocks/vset_corners.sh DECK [CORNERS]` (run folder
-build/run/vset/; it fails on any ngspice error, failed measure or empty value). The loop gain comes
+Decks in benches/blocks/. Run them with `benches/blocks/corners.sh DECK [CORNERS]` (run folder
+build/run/DECK/; it fails on any ngspice error, failed measure or empty value). The loop gain comes
 from `benches/blocks/vset_loop.sh [CORNER]`. The filter is built of ideal parts: C1 1.28 pF, and
 R2 9.1 kOhm in series with C2 39.8 pF.
 

@@ -14,5 +14,5 @@ Fix: keep the lvt mirror for headroom (vbp is about 1.0 V) and hold vbn at vss w
 driven through a minimum inverter). The outputs' own lvt leakage (36 nA each at fs_hot, into their
 loads) stays. It is noted as weak at hot corners.
 
-Shown fixed by benches/blocks/bias_dc.sp (bias_corners.sh): en-low supply 45 pA at tt, 110 nA at
+Shown fixed by benches/blocks/bias_dc.sp (corners.sh bias_dc.sp): en-low supply 45 pA at tt, 110 nA at
 fs_hot (was 262 nA); ib_ring over vdd +-5 % is 2.0 % at tt and 2.7 % at ss_hot.

@@ -14,6 +14,6 @@ Fix: MS1 is one lvt PMOS diode (W=2 L=0.5). It drives microamps until vbp - vbn 
 and the running core holds vbp - vbn at 0.04 V (0.18 V at ff_cold), where MS1 carries pA. Rf became
 190 kOhm (tau 0.26 us, noise pole 600 kHz). The core now starts in about 0.4 us.
 
-Shown fixed by benches/blocks/bias_start.sp (bias_corners.sh): a 1 ns ramp settles in 1.56 us at
+Shown fixed by benches/blocks/bias_start.sp (corners.sh bias_dc.sp): a 1 ns ramp settles in 1.56 us at
 tt (1.34..2.59 us at the five corners), en rising in 1.56 us; start-up current after start 1.2 pA
 (tt).

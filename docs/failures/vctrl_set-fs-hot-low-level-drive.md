@@ -14,4 +14,4 @@ systematic offset). That lowered da and MNO's Vov and halved the error (120 -> 5
 
 Open (corners issue): lower da further (a wider mirror with a matching MNO, which costs o1
 capacitance), raise the divider fraction for the lowest tap, or add a level shift. Run:
-benches/blocks/vset_corners.sh vset_tt.sp fs_hot and benches/blocks/vset_loop.sh fs_hot.
+benches/blocks/corners.sh vset_tt.sp fs_hot and benches/blocks/vset_loop.sh fs_hot.
