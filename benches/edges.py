@@ -5,10 +5,17 @@ vector names (the first is the time), then one row of numbers a time point.
 
 Lock time, as the lock row defines it: the time from power-up (t = 0) to the first fb edge from
 which on every phase error (its own included) stays within `tol` (20 ps) of the final phase, for
-the rest of the run. The final phase is the mean error over the last `final_frac` of the fb edges
-(the last fifth of the run once locked: one edge a reference period). If those last errors
-themselves spread by more than `tol` about their mean, or there are too few edges, there is no
-lock: NoLock is raised, never a number.
+the rest of the run. The final phase is where the error settles:
+- settled: over the last `fit_frac` of the fb edges the mean of the first quarter and of the last
+  quarter differ by no more than `settled` (2 ps); the final phase is then the mean error over the last
+  `final_frac` of the edges;
+- still settling: a loop's last mode is one exponential (the loop zero's slow tail), so the final phase
+  is the asymptote f of err = f + a exp(-(t - t_end) / tau) fitted to the last `fit_frac` of the
+  edges. The fit must leave an rms residual of at most `fit_rms` (3 ps) and a tau no longer than the
+  window it was fitted on; else the run is too short to tell, and that is no lock.
+If the last `min_final` errors are not all within `tol` of the final phase (the lock did not come in
+time to hold for eight reference periods to the end), or there are too few edges, there is no lock:
+NoLock is raised, never a number.
 
 Used by benches/behavioural/lock_behav.py; `python3 benches/edges.py FILE [vdd]` prints the figures.
 """
@@ -22,6 +29,9 @@ TOL = 20e-12  # s, the lock row's phase band
 FINAL_FRAC = 0.2  # share of the fb edges whose mean error is the final phase
 MIN_EDGES = 20  # fewer fb edges than this is no lock
 MIN_FINAL = 8  # fewer fb edges in the final window than this is no lock
+FIT_FRAC = 0.4  # share of the fb edges that judge settling and carry the tail fit
+SETTLED = 2e-12  # s, drift across the fit window below which the phase counts as settled
+FIT_RMS = 3e-12  # s, largest rms residual of an acceptable tail fit
 
 
 class WrdataError(ValueError):
@@ -35,9 +45,10 @@ class NoLock(RuntimeError):
 @dataclass(frozen=True)
 class Lock:
     lock_s: float  # s from t = 0 to the fb edge that enters the band for good
-    final_s: float  # s, final phase error t_fb - t_ref (mean over the final window)
-    spread_s: float  # s, largest |error - final| in the final window
+    final_s: float  # s, final phase error t_fb - t_ref (mean over the final window, or the tail fit's asymptote)
+    spread_s: float  # s, largest |error - final| over the last min_final edges
     n_edges: int  # fb edges paired
+    fitted: bool = False  # True when the final phase is the tail fit's asymptote
 
 
 def read_wrdata(path, columns=None):
@@ -98,25 +109,56 @@ def phase_errors(t_ref, t_fb):
     return t_fb, t_fb - t_ref[k]
 
 
+def final_phase(t, err, fit_frac=FIT_FRAC, settled=SETTLED, fit_rms=FIT_RMS, final_frac=FINAL_FRAC,
+                min_final=MIN_FINAL):
+    """(final phase, fitted) of the error sequence err at fb edge times t; raises NoLock if undecided."""
+    from scipy.optimize import curve_fit
+
+    n_fit = max(4 * min_final, int(math.ceil(fit_frac * t.size)))
+    tw, ew = t[-n_fit:], err[-n_fit:]
+    q = n_fit // 4
+    if abs(float(np.mean(ew[-q:]) - np.mean(ew[:q]))) <= settled:
+        return float(np.mean(err[-max(min_final, int(math.ceil(final_frac * t.size))):])), False
+    x = (tw - tw[-1]) * 1e6   # us before the last edge; the fit runs in us and ps for its conditioning
+    y = ew * 1e12
+    span = float(tw[-1] - tw[0]) * 1e6
+
+    def tail(x, f, a, tau):
+        return f + a * np.exp(-x / tau)
+
+    try:
+        (f, a, tau), _ = curve_fit(tail, x, y, p0=(y[-1], y[0] - y[-1], span / 3),
+                                   bounds=((-np.inf, -np.inf, span / 1000), (np.inf, np.inf, 100 * span)),
+                                   maxfev=20000)
+    except (RuntimeError, ValueError) as e:
+        raise NoLock(f"the phase is still moving at the run's end and its tail fits no exponential: {e}") from e
+    rms = float(np.sqrt(np.mean((y - tail(x, f, a, tau)) ** 2))) * 1e-12
+    if rms > fit_rms or tau > span:
+        raise NoLock(f"the phase is still moving at the run's end (tail fit: tau {tau:.3g} us over a "
+                     f"{span:.3g} us window, rms {rms * 1e12:.1f} ps): the run is too short to tell")
+    f *= 1e-12
+    return float(f), True
+
+
 def lock_time(t, err, tol=TOL, final_frac=FINAL_FRAC, min_edges=MIN_EDGES, min_final=MIN_FINAL):
     """Lock from the error sequence err (s) at fb edge times t (s); raises NoLock.
 
-    final = mean(err over the last final_frac of the edges); the run must hold |err - final| <= tol
-    over that window; lock is t[k] for the least k with |err[j] - final| <= tol for every j >= k.
+    final = final_phase(t, err); each of the last min_final errors must be within tol of it;
+    lock is t[k] for the least k with |err[j] - final| <= tol for every j >= k.
     """
     t = np.asarray(t, float)
     err = np.asarray(err, float)
     if t.size < min_edges:
         raise NoLock(f"{t.size} fb edges paired, fewer than {min_edges}")
-    n_final = max(min_final, int(math.ceil(final_frac * t.size)))
-    tail = err[-n_final:]
-    final = float(np.mean(tail))
-    spread = float(np.max(np.abs(tail - final)))
+    final, fitted = final_phase(t, err, final_frac=final_frac, min_final=min_final)
+    n_final = min_final
+    spread = float(np.max(np.abs(err[-n_final:] - final)))
     if spread > tol:
-        raise NoLock(f"the last {n_final} errors spread {spread * 1e12:.1f} ps about their mean, over {tol * 1e12:.0f} ps")
+        raise NoLock(f"the last {n_final} errors lie up to {spread * 1e12:.1f} ps from the final phase "
+                     f"{final * 1e12:.1f} ps, over {tol * 1e12:.0f} ps")
     out = np.nonzero(np.abs(err - final) > tol)[0]
     k = 0 if out.size == 0 else out[-1] + 1
-    return Lock(lock_s=float(t[k]), final_s=final, spread_s=spread, n_edges=int(t.size))
+    return Lock(lock_s=float(t[k]), final_s=final, spread_s=spread, n_edges=int(t.size), fitted=fitted)
 
 
 def lock_from_file(path, vdd=1.8, ref="ref_clk", fb="fb_clk", **kw):

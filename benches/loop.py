@@ -36,12 +36,16 @@ I_UNIT = 6.5e-6               # pump trim unit (DR-3)
 TRIM_K = 100e-6 / I_UNIT * 250e6 / 14   # trim = round(TRIM_K N / K_vco): 100 uA (N/14)(250 MHz/V / K_vco)
 LOCK_TOL = 20e-12             # the lock row: within 20 ps of the final phase
 T_RAMP = 50e-9                # supply ramp at power-up
-T_REL = 2.0e-6                # the sequencer's bias-settle wait: forced vctrl ends, divider and detector released
-                              # (bias_gen settles in 1.56 us at tt, cp's V/R stage from a cold bias in 1.95 us)
-T_LOCK_RUN = 3.0e-6           # time after release in which the lock must come and hold
+T_REL = 1.0e-6                # the sequencer's bias-settle wait: forced vctrl ends, divider and detector released
+                              # (bias_gen within 1 % in 0.29..0.48 us, cp from a cold bias in 0.27..0.37 us more)
+T_LOCK_RUN = 2.5e-6           # time after release in which the lock must come and hold (ss_hot, N = 12, with 2 us:
+                              # the phase entered its band 1.9 us after release, too late to be seen holding)
 STEP = 0.5e-9                 # reference phase step for the model-transistor comparison
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)
-T_STEP_RUN = 2.0e-6           # run after the step
+T_STEP_RUN = 1.0e-6           # run after the step: about three of the loop zero's time constants (R2 C2)
+T_MAX = 25e-12                # trap's largest step: 50 a cycle at 800 MHz (the house's rule for frequency), and a
+                              # divisor of the reference's corners (50 ps edges on a 10 ns grid): 33.3 ps at N = 12
+                              # ended in "timestep too small" at a reference corner (docs/failures/loop-timestep-off-reference-grid.md)
 BEHAVIOURAL = ("bias_gen", "ring", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
 PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "
          "t4 t3 t2 t1 t0 s2 s1 s0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vctrl").split()
@@ -336,7 +340,7 @@ def loop_deck(bench, n, c, t_stop, t_step=None):
     src += [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {v if fixed.get(p) else 0}'}" for p in PORTS[1:23]]
     t_avg = (t_step or t_stop) - 1e-6
     control = [f"save v(ref) v(fb) v(vctrl) " + " ".join(f"v.{a}#branch" for a in SUPPLIES.values()),
-               f"tran 20p {t_stop:.12g} 0 25p",
+               f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                f"wrdata loop_n{n}.dat v(ref) v(fb) v(vctrl)"]
     for b, a in SUPPLIES.items():

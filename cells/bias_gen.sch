@@ -8,7 +8,13 @@ T {bias_gen: constant-gm (beta-multiplier) reference, K = 4, R1 of high-po poly;
 Start-up: an lvt PMOS diode (MS1) from vbp to vbn conducts while the core is off (vbp - vbn near vdd);
 running, vbp - vbn is under 0.2 V and it carries pA. en low: vbp, vbpf to vdd, vbn to vss, start-up cut.
 Outputs: three PMOS copies sourcing 10 uA into a receiving NMOS diode; their gates sit behind Rf (noise filter).
-Re-run bias_dc.sp, bias_start.sp and bias_noise.sp (bias_corners.sh) after any change.} -200 -640 0 0 0.3 0.3 {}
+Fast settling (rows below): two timers charged by 1/16 copies of the core current. Until tmra is up (tens of ns
+after the core conducts) MSS shorts vbp to vbn and MSB bypasses Rf, so the core and vbpf land near their
+operating point; until tmr trips (0.3..0.43 us) a replica of the MP2/MN2/R1 branch (MR, MNR, RR) holds vbpf
+at the core's value through MSW1/MSW2 while the core settles; then the replica is cut and Rf filters alone.
+No static current after start; en low resets both timers. The timers charge only while the core conducts,
+and the short forces it to conduct, so the release always comes: nothing can stay on.
+Re-run bias_dc.sp, bias_start.sp and bias_noise.sp (corners.sh) after any change.} -200 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -470 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -440 0 0 {name=p3 lab=en}
@@ -117,3 +123,152 @@ C {devices/lab_pin.sym} 1220 -430 0 0 {name=l63 lab=vbn}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l64 lab=enb}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MSS W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=4 L=0.35 lvt, body to its source: short vbp-vbn while tmra is low, so the core lands near its
+operating point in tens of ns (a self-biased inverter node) at every corner; tmra rising releases it} 40 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l100 lab=vbp}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l101 lab=tmra}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l102 lab=ss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l103 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MSE W=8 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=8 L=0.35 regular Vt, body to source: en gate of the short (en low: vbp at vdd, vbn at vss, MSS on);
+regular Vt because an lvt one leaked 3.5 uA there at fs_hot; wide so the short still works at sf_cold} 440 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l104 lab=ss}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l105 lab=enb}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l106 lab=vbn}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l107 lab=ss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=MSB W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=4 L=0.35 lvt, body vbp: bypasses Rf while tmra is low, so vbpf (1.1 pF) is slewed with the short;
+Vds = 0 in steady state, so its off state does not leak into the filter} 840 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l108 lab=vbp}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l109 lab=tmra}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l110 lab=vbpf}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l111 lab=vbp}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=MTA W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=1 L=4 lvt: 1/16 copy of the core current charges tmra; no current once tmra is at vdd} 1240 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l112 lab=vdd}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l113 lab=vbp}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l114 lab=tmra}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l115 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=MTRA W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: en low resets tmra (long: low leakage at hot)} 1640 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l116 lab=tmra}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l117 lab=enb}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l119 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MTB W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=1 L=4 lvt: 1/16 copy of the core current charges tmr (CB), the replica's release} 40 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l121 lab=vbp}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l122 lab=tmr}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l123 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=MTRB W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: en low resets tmr; beats MFB} 440 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l124 lab=tmr}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l125 lab=enb}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 420 700 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MI1P W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: tmr inverter; long to limit the crossover current on the slow tmr ramp} 840 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 670 0 0 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l129 lab=tmr}
+C {devices/lab_pin.sym} 820 730 0 0 {name=l130 lab=rb}
+C {devices/lab_pin.sym} 820 700 0 0 {name=l131 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MI1N W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: tmr inverter, pull-down} 1240 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 670 0 0 {name=l132 lab=rb}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l133 lab=tmr}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l135 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MFB W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: positive feedback, snaps tmr to vdd once the inverter trips (latches the released
+state only; MTRB resets it)} 1640 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 670 0 0 {name=l136 lab=vdd}
+C {devices/lab_pin.sym} 1580 700 0 0 {name=l137 lab=rb}
+C {devices/lab_pin.sym} 1620 730 0 0 {name=l138 lab=tmr}
+C {devices/lab_pin.sym} 1620 700 0 0 {name=l139 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MI2P W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=0.42 L=0.15: swg = not rb, minimum} 40 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l141 lab=rb}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l142 lab=swg}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l143 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=0.15: swg inverter, pull-down} 440 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l144 lab=swg}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l145 lab=rb}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 420 1000 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MR W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=16 L=4 lvt: replica of MP2, same size so the same model bin (a W=4 or 8 copy sat 1..5 mV off);
+holds vbpf at the core's value through MSW1/MSW2 while the core settles, without loading vbp} 840 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l148 lab=vdd}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l149 lab=x}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l150 lab=x}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l151 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MNR W=2 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=4 m=4: replica of MN2, gate from vbn through MGP/MGN} 1240 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l152 lab=x}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l153 lab=gnr}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l154 lab=nrr}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l155 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MGP W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=0.42 L=0.35 lvt + MGN: transmission gate vbn -> gnr; opens at release so the replica's turn-off
+does not kick vbn} 40 1230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l156 lab=gnr}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l157 lab=swg}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l158 lab=vbn}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l159 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=MGN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=0.15: NMOS half of the vbn -> gnr gate} 440 1230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l160 lab=gnr}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l161 lab=rb}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l162 lab=vbn}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l163 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MGD W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=4: weak, turns the replica off after MSW2 has opened (no static current after)} 840 1230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l164 lab=gnr}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l165 lab=swg}
+C {devices/lab_pin.sym} 820 1330 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l167 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1300 0 0 {name=MSW1 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=2 L=0.35 lvt, body x: replica switch, x side} 1240 1230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l168 lab=x}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l169 lab=swg}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l170 lab=m}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l171 lab=x}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1300 0 0 {name=MSW2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=2 L=0.35 lvt, body x (no body effect at sf_cold, gate-body charge to x, not vbpf): replica switch,
+vbpf side; with m held low after release it sees Vsg of about -0.6 V (MSB + MSW2 off: 9 pA at fs_hot)} 1640 1230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 1270 0 0 {name=l172 lab=vbpf}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l173 lab=swg}
+C {devices/lab_pin.sym} 1620 1330 0 0 {name=l174 lab=m}
+C {devices/lab_pin.sym} 1620 1300 0 0 {name=l175 lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNM W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=4: weak, holds m at vss after release (x floats up: this T-switch keeps it off vbpf)} 40 1530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l176 lab=m}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l177 lab=swg}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l179 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1600 0 0 {name=MDM W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=3 L=0.35 lvt, drain = source = vbpf, body x: dummy switched on the opposite edge (rb); cancels most of
+MSW2's channel and gate charge on vbpf at release (W=2 left -1.2 % at ss_hot)} 440 1530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1570 0 0 {name=l180 lab=vbpf}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l181 lab=rb}
+C {devices/lab_pin.sym} 420 1630 0 0 {name=l182 lab=vbpf}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l183 lab=x}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=CA model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {W=L=3 MIM (about 20 fF, with the MSS and MSB gates about 40 fF): tmra rises in tens of ns once the
+core conducts, so the short holds only while the core lands} 1640 930 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1600 970 0 0 {name=l184 lab=tmra}
+C {devices/lab_pin.sym} 1600 1030 0 0 {name=l185 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=CB model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+T {W=L=13 MIM (about 0.36 pF): with 1/16 of the core current tmr trips MI1 0.28..0.57 us after the
+supply ramp (bias_start.sp, five corners), once the core has settled; larger delays the release} 840 1530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 1570 0 0 {name=l186 lab=tmr}
+C {devices/lab_pin.sym} 800 1630 0 0 {name=l187 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=RR W=0.35 L=16.85 model=res_high_po spiceprefix=X mult=1}
+T {W=0.35 L=16.85: copy of R1 under MNR, so the replica branch equals MP2/MN2/R1} 1240 1530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l188 lab=nrr}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l189 lab=vss}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l190 lab=vss}

@@ -11,8 +11,11 @@ V/R stage (DR-2): the OTA forces k vdd (k = 1/2, poly divider RD) across R_twin 
 (high-po W=2.85 L=82.90 each), so I_unit R2 = k vdd / 15 = 60 mV at 1.8 V: follows vdd only.
 en low: MPE and the DN cascode MNE (vcn pulled low) open both banks (no pump current, out open); the V/R reference keeps
 running while ib_in flows, so the pump is ready at once on wake (bias_gen off takes ib_in and all current).
+Cold start (vgp at vdd): slew boost below (fast replica MSP into RF, comparator MC*, pull-downs MSX and MSB, DN preset MNRB);
+all of it is off in lock and with en low.
 Sizes: see the text beside each device. Decks: benches/blocks/cp_tt.sp (DC, mismatch, DR-2, power), cp_tran_tt.sp
-(charge per cycle), cp_leak.sp (en low), cp_wake_tt.sp (wake), cp_bias_tt.sp (with bias_gen); intent: docs/blocks/cp.md.} -400 -1100 0 0 0.25 0.25 {}
+(charge per cycle), cp_leak.sp (en low), cp_wake_tt.sp (wake, cold start, power-up), cp_vrloop_tt.sp (V/R loop gain),
+cp_bias_tt.sp (with bias_gen); intent: docs/blocks/cp.md.} -400 -1100 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -800 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -780 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -760 0 0 {name=p3 lab=en}
@@ -92,22 +95,22 @@ C {devices/lab_pin.sym} 1200 170 0 0 {name=l32 lab=vdd,vk}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l33 lab=vk,vdb}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l34 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPR W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {W=16 L=4: one UP unit copied into the DN reference diode} 1540 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPR W=16 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {W=16 L=4 m=4: four UP units into the DN reference (m=4: the vgn line's time constant C/gm is 1/4 of one unit's, ~18 ns)} 1540 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l35 lab=vgp}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l37 lab=vgn}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l38 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNR W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W=8 L=4: DN reference = one DN unit; gate from the top of MNRC (wide-swing mirror)} 1540 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNR W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {W=8 L=4 m=4: DN reference = four DN units (as MPR); gate from the top of MNRC (wide-swing mirror)} 1540 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l39 lab=vgn}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l40 lab=nr}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l42 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MNRC W=4.27 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W=4.27 = 64/15: replica of cascode MNE at code 15's current density, so MNR sits at the bank's pd} 1540 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MNRC W=17.08 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=17.08 = 4 x 64/15: replica of cascode MNE at code 15's current density (four units), so MNR sits at the bank's pd} 1540 90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l245 lab=vcn}
 C {devices/lab_pin.sym} 1520 120 0 0 {name=l246 lab=vgn}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=l247 lab=nr}
@@ -526,3 +529,152 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l277 lab=ib_in}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l278 lab=vdb}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l279 lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l280 lab=vss}
+
+T {=== cold start: slew boost (off in lock: vf sits 20 % above vk; off with en low) ===} 0 2780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2900 0 0 {name=MSP W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=16 L=4: fast replica of one UP unit (same gate vgp) into RF: vf follows the unit current within ns, where s lags ~20 ns (R_twin's own RC)} 40 2840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l281 lab=vgp}
+C {devices/lab_pin.sym} 20 2870 0 0 {name=l282 lab=vdd}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l283 lab=vf}
+C {devices/lab_pin.sym} 20 2900 0 0 {name=l284 lab=vdd}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 2900 0 0 {name=RF[1:0] L=87 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2 x high-po W=0.35 L=87 (~178 kOhm, the R_twin kind): vf = 1.2 x vk at the unit current, so the comparator stops the
+boost at ~80 % of it; short, so its RC is ~1 % of R_twin's} 340 2840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 300 2870 0 0 {name=l285 lab=vf,rf1}
+C {devices/lab_pin.sym} 300 2930 0 0 {name=l286 lab=rf1,rfb}
+C {devices/lab_pin.sym} 280 2900 0 0 {name=l287 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 2900 0 0 {name=MSE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: en switch at RF's foot: with en low no replica current and vf at vdd (boost held off)} 640 2840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 580 2900 0 0 {name=l288 lab=en}
+C {devices/lab_pin.sym} 620 2870 0 0 {name=l289 lab=rfb}
+C {devices/lab_pin.sym} 620 2930 0 0 {name=l290 lab=vss}
+C {devices/lab_pin.sym} 620 2900 0 0 {name=l291 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2900 0 0 {name=MSX W=8 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W=8 L=0.5 lvt, source and well on vgp, gate vf: far boost, strong while vgp is high and the replica dark;
+turns itself off as vf rises (vgp - vf < |Vt|); in lock vgp - vf = -0.4..-0.5 V at every corner: off (gate vf/2 leaked 1.9 uA at fs_hot)} 940 2840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 2900 0 0 {name=l292 lab=vf}
+C {devices/lab_pin.sym} 920 2870 0 0 {name=l293 lab=vgp}
+C {devices/lab_pin.sym} 920 2930 0 0 {name=l294 lab=nx}
+C {devices/lab_pin.sym} 920 2900 0 0 {name=l295 lab=vgp}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2900 0 0 {name=MSLX W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=16 L=1: limits the far boost to ~100 uA (from ib_in: nothing without bias)} 1240 2840 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1180 2900 0 0 {name=l296 lab=ib_in}
+C {devices/lab_pin.sym} 1220 2870 0 0 {name=l297 lab=nx}
+C {devices/lab_pin.sym} 1220 2930 0 0 {name=l298 lab=vss}
+C {devices/lab_pin.sym} 1220 2900 0 0 {name=l299 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=MCT W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=2: comparator tail 5 uA (half of MIB)} 40 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 3200 0 0 {name=l300 lab=ib_in}
+C {devices/lab_pin.sym} 20 3170 0 0 {name=l301 lab=tcx}
+C {devices/lab_pin.sym} 20 3230 0 0 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 20 3200 0 0 {name=l303 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 3200 0 0 {name=MCE W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: en switch in the comparator tail} 340 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 3200 0 0 {name=l304 lab=en}
+C {devices/lab_pin.sym} 320 3170 0 0 {name=l305 lab=tc}
+C {devices/lab_pin.sym} 320 3230 0 0 {name=l306 lab=tcx}
+C {devices/lab_pin.sym} 320 3200 0 0 {name=l307 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 3200 0 0 {name=MC1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=1: comparator input, vk side (small gate: little load and kick on vk)} 640 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l308 lab=vk}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l309 lab=ca}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l310 lab=tc}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l311 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 3200 0 0 {name=MC2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=1: comparator input, vf side (small gate: vf stays fast)} 940 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 3200 0 0 {name=l312 lab=vf}
+C {devices/lab_pin.sym} 920 3170 0 0 {name=l313 lab=vdd}
+C {devices/lab_pin.sym} 920 3230 0 0 {name=l314 lab=tc}
+C {devices/lab_pin.sym} 920 3200 0 0 {name=l315 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3200 0 0 {name=MCL1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=1 L=0.5: diode, MC1's current; short for a fast mirror node} 1240 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1180 3200 0 0 {name=l316 lab=ca}
+C {devices/lab_pin.sym} 1220 3170 0 0 {name=l317 lab=vdd}
+C {devices/lab_pin.sym} 1220 3230 0 0 {name=l318 lab=ca}
+C {devices/lab_pin.sym} 1220 3200 0 0 {name=l319 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3200 0 0 {name=MCL2 W=1 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {W=1 L=0.5 m=2: 2 x MC1's current into c against MCN's 5 uA: c high while vf < vk} 1540 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 3200 0 0 {name=l320 lab=ca}
+C {devices/lab_pin.sym} 1520 3170 0 0 {name=l321 lab=vdd}
+C {devices/lab_pin.sym} 1520 3230 0 0 {name=l322 lab=c}
+C {devices/lab_pin.sym} 1520 3200 0 0 {name=l323 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3200 0 0 {name=MCN W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=2: 5 uA sink on c; holds c at vss in lock (vf 20 % above vk), with en low and no bias} 1840 3140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1780 3200 0 0 {name=l324 lab=ib_in}
+C {devices/lab_pin.sym} 1820 3170 0 0 {name=l325 lab=c}
+C {devices/lab_pin.sym} 1820 3230 0 0 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 1820 3200 0 0 {name=l327 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=MSB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: near boost switch (gate c); small gate keeps c fast (stops within a few ns)} 40 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l328 lab=c}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l329 lab=vgp}
+C {devices/lab_pin.sym} 20 3530 0 0 {name=l330 lab=nb}
+C {devices/lab_pin.sym} 20 3500 0 0 {name=l331 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 3500 0 0 {name=MSL W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=8 L=1: near boost current ~40 uA: fast enough at sf_cold, small enough to stop within ~10 mV of vgp} 340 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 280 3500 0 0 {name=l332 lab=ib_in}
+C {devices/lab_pin.sym} 320 3470 0 0 {name=l333 lab=nb}
+C {devices/lab_pin.sym} 320 3530 0 0 {name=l334 lab=vss}
+C {devices/lab_pin.sym} 320 3500 0 0 {name=l335 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 600 3500 0 0 {name=MIC1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: inverter c to cb (DN preset switch); L=1: at Lmin its off current was 36 nA at 125 C with no bias (c floats high)} 640 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 580 3500 0 0 {name=l336 lab=c}
+C {devices/lab_pin.sym} 620 3470 0 0 {name=l337 lab=vdd}
+C {devices/lab_pin.sym} 620 3530 0 0 {name=l338 lab=cb}
+C {devices/lab_pin.sym} 620 3500 0 0 {name=l339 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 3500 0 0 {name=MIC2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.42 L=1: same inverter, NMOS (leaks with en low and bias on, c at vss)} 940 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 3500 0 0 {name=l340 lab=c}
+C {devices/lab_pin.sym} 920 3470 0 0 {name=l341 lab=cb}
+C {devices/lab_pin.sym} 920 3530 0 0 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 920 3500 0 0 {name=l343 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3500 0 0 {name=MSBN W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=4 L=0.5: DN preset switch: while the boost runs, pushes MSLN's current into vgn} 1240 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1180 3500 0 0 {name=l344 lab=cb}
+C {devices/lab_pin.sym} 1220 3470 0 0 {name=l345 lab=nbn}
+C {devices/lab_pin.sym} 1220 3530 0 0 {name=l346 lab=vgn}
+C {devices/lab_pin.sym} 1220 3500 0 0 {name=l347 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3500 0 0 {name=MSLN W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W=8 L=2: DN preset current 20 uA (2 x MBP)} 1540 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1480 3500 0 0 {name=l348 lab=vbp}
+C {devices/lab_pin.sym} 1520 3470 0 0 {name=l349 lab=vdd}
+C {devices/lab_pin.sym} 1520 3530 0 0 {name=l350 lab=nbn}
+C {devices/lab_pin.sym} 1520 3500 0 0 {name=l351 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3500 0 0 {name=MSND W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=1 L=0.15: connects the preset diode MNRB to vgn while the boost runs} 1840 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1780 3500 0 0 {name=l352 lab=c}
+C {devices/lab_pin.sym} 1820 3470 0 0 {name=l353 lab=nrb}
+C {devices/lab_pin.sym} 1820 3530 0 0 {name=l354 lab=vgn}
+C {devices/lab_pin.sym} 1820 3500 0 0 {name=l355 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2100 3500 0 0 {name=MNRB W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {W=8 L=4 m=4: preset diode, four DN units: with MSLN and MPR it holds vgn near its final value during the boost} 2140 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2080 3500 0 0 {name=l356 lab=nrb}
+C {devices/lab_pin.sym} 2120 3470 0 0 {name=l357 lab=nrb}
+C {devices/lab_pin.sym} 2120 3530 0 0 {name=l358 lab=vss}
+C {devices/lab_pin.sym} 2120 3500 0 0 {name=l359 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3500 0 0 {name=CK model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {W=L=14: 0.4 pF MIM from en to vgp: cancels the charge the UP bank, MPR and MSP pull from vgp when en rises
+(their drains move); wake from standby 111 ns instead of 264 (cp_wake_tt.sp case 1); en is static in lock} 2440 3440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 3470 0 0 {name=l360 lab=vgp}
+C {devices/lab_pin.sym} 2400 3530 0 0 {name=l361 lab=en}
+

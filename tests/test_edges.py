@@ -93,6 +93,37 @@ def test_negative_final_phase(tmp_path):
     assert r.lock_s == pytest.approx(k * T_REF - 1e-9 * math.exp(-k * T_REF / 0.5e-6) - 50e-12, abs=1e-13)
 
 
+def test_tail_still_settling_is_fitted(tmp_path):
+    """A run cut while the slow tail is still 3 ps from its end: the final phase is the fitted asymptote."""
+    a, tau, final = 2e-9, 0.6e-6, 35e-12
+    n = 200  # 4 us: the tail is 2.5 ps from final at the end, 27 ps at the start of the fit window
+    t = T_REF * (np.arange(n) + 1)
+    write_train(tmp_path / "tail.dat", a * np.exp(-t / tau) + final)
+    r = lock_from_file(tmp_path / "tail.dat")
+    assert r.fitted
+    assert r.final_s == pytest.approx(final, abs=0.5e-12)
+    k = math.ceil(tau * math.log(a / 20e-12) / T_REF)
+    assert r.lock_s == pytest.approx(k * T_REF + a * math.exp(-k * T_REF / tau) + final, abs=1e-13)
+
+
+def test_tail_too_slow_to_tell(tmp_path):
+    """A tail whose time constant is longer than the window it is fitted on: the run is too short, no lock."""
+    n = 150
+    t = T_REF * (np.arange(n) + 1)
+    write_train(tmp_path / "slow.dat", 200e-12 * np.exp(-t / 5e-6) + 10e-12)
+    with pytest.raises(NoLock):
+        lock_from_file(tmp_path / "slow.dat")
+
+
+def test_lock_too_late_to_hold(tmp_path):
+    """Settled at 0 ps except for a 30 ps error five edges before the end: not held for eight edges, no lock."""
+    err = np.zeros(200)
+    err[-6] = 30e-12
+    write_train(tmp_path / "late.dat", err)
+    with pytest.raises(NoLock):
+        lock_from_file(tmp_path / "late.dat")
+
+
 def test_never_settles(tmp_path):
     """A persistent 100 ps ring (a loop near instability) is no lock."""
     n = 1000

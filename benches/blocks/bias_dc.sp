@@ -1,4 +1,5 @@
-bias_gen DC at one corner: output currents, compliance 0.4..1.2 V, supply sensitivity, power, open ib_buf, en low
+bias_gen DC at one corner: output currents, compliance 0.4..1.2 V, supply sensitivity, power, open ib_buf, en low,
+* and the start-up sequencer in its released state (timers at vdd; short, Rf bypass and replica switch off).
 * Run from a run folder: ngspice -b bias_dc.sp (corners.sh bias_dc.sp runs it at the five corners).
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/bias_gen.spice
@@ -32,6 +33,14 @@ let i_core = i_dd - i_ring - i_cp - i_buf
 let v_load = v(l_ring)
 let v_gap = v(xdut.vbp) - v(xdut.vbn)
 let i_start = @m.xdut.xms1.msky130_fd_pr__pfet_01v8_lvt[id]
+* sequencer released: the devices that touch the filter node vbpf (bypass MSB, replica switch MSW2) and the
+* short MSS must carry ~0; the replica MR ~0 (no static current after start); timer nodes at vdd
+let i_byp = abs(@m.xdut.xmsb.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xmsw2.msky130_fd_pr__pfet_01v8_lvt[id])
+let i_short = @m.xdut.xmss.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_repl = @m.xdut.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
+let v_tmr = v(xdut.tmr)
+let v_tmra = v(xdut.tmra)
+let v_filt_mv = (v(xdut.vbpf) - v(xdut.vbp))*1e3
 set vdd0 = $&vdd0
 set i_ring0 = $&i_ring
 set i_dd0 = $&i_dd
@@ -50,6 +59,12 @@ echo "power_uw = $&p_uw"
 echo "v_load_v = $&v_load"
 echo "vbp_minus_vbn_v = $&v_gap"
 echo "i_startup_on_a = $&i_start"
+echo "i_filter_switches_off_a = $&i_byp"
+echo "i_short_off_a = $&i_short"
+echo "i_replica_off_a = $&i_repl"
+echo "v_tmr_v = $&v_tmr"
+echo "v_tmra_v = $&v_tmra"
+echo "vbpf_minus_vbp_mv = $&v_filt_mv"
 * compliance: the ring output's voltage moved by a series source in its load, 0.4..1.2 V
 dc vm_ring -0.6 0.6 0.01
 meas dc i_at_0p4 find i(vm_ring) when v(ib_ring)=0.4

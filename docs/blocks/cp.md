@@ -3,7 +3,8 @@
 Ports `vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out` (cells/cp.sch), as in the contract.
 I_cp = code x I_unit, code = t4..t0 (0..31; code 0 gives none), I_unit = k vdd / R_twin = 6.26 uA
 at tt (6.59 uA before R2's resize to 9.58 kOhm). up high sources I_cp into out; dn high sinks I_cp from out. Budget 0.5 mW at tt, code 15.
-First cut at tt; the corners had a quick look only. 68 MOSFETs, 17 high-po resistors, one MIM.
+First cut at tt; the corners had a quick look only, then a cold-start fix run at all five corners
+(docs/failures/cp-cold-start-slew.md). 87 MOSFETs, 19 high-po resistors, two MIMs.
 
 ## What it does in the loop
 
@@ -28,33 +29,45 @@ Blocks inside (names as in the schematic):
 - UP bank: MPU4..0 (W=16 L=4, m = 16..1), trim switches MPT4..0 (gate tb = not t), en switch MPE,
   steering pair MPSO (to out) / MPSD (to dump).
 - DN bank: MND4..0 (W=8 L=4, m = 16..1), trim switches MNT4..0, cascode MNE (also the en switch),
-  steering pair MNSO / MNSD. The DN reference is a wide-swing mirror: MPR (one UP unit) into MNRC
-  (the cascode's replica) over MNR (one DN unit); the cascode bias vcn comes from MPC, MPCS, MCB.
+  steering pair MNSO / MNSD. The DN reference is a wide-swing mirror: MPR (four UP units) into MNRC
+  (the cascode's replica, four times) over MNR (four DN units); the cascode bias vcn comes from MPC,
+  MPCS, MCB. Four units, not one, so that the vgn line (about 6 pF of DN bank gates) settles with
+  C/gm of about 18 ns instead of 70.
 - Dump follower: an NMOS-input 5T (MN1/MN2, loads MLN1/2, tail MTN) and a PMOS-input 5T (lvt
   MP1/MP2, loads MLP1/2, tail MTP from MBN/MBP), outputs tied at the dump, 20 uA each, plus CD
   (0.46 pF MIM). Together they cover 0.35..1.35 V: the NMOS one from about 0.7 V up, the lvt PMOS
   one up to about 1.0 V.
 - en and idle: inverters for enb and tb4..0; MCP pulls vcn low, MPCS opens the bias branch, MENN
   and MENB switch off the follower; MPUL and MDS turn everything off when ib_in carries nothing.
+- Cold start (vgp starts at vdd; the OTA alone slews it at 0.3 V/us): a fast replica MSP (one UP
+  unit) into RF (short high-po, vf = 1.2 vk in lock, RC about 1 % of R_twin's); far boost MSX (lvt,
+  source on vgp, gate vf, about 100 uA through MSLX) that turns itself off as vf rises; near boost
+  MSB/MSL (about 40 uA) while a comparator (MCT/MCE, MC1/MC2, MCL1/MCL2, MCN) sees vf below vk;
+  while it runs, the DN preset (MIC1/MIC2, MSBN/MSLN 20 uA, MSND, MNRB four DN units) holds vgn near
+  its value; CK (0.4 pF, en to vgp) cancels the charge drawn from vgp when en rises. In lock vf sits
+  20 % above vk: the comparator output c is at vss, MSX's gate is 0.4..0.5 V above its source, and
+  none of it touches vgp or vgn. With en low MSE and MCE open the replica and comparator (standby
+  current as before); with no bias every boost source (gate ib_in) is off.
 
 ## en, and a deviation to note
 
 en low opens both banks (MPE off, MNE's gate vcn pulled to vss): no pump current, out open. The V/R
-reference keeps running while ib_in flows (12.7 uA), so that the pump is at its current within
-0.23 us of en rising. With bias_gen off as well (ib_in carrying nothing) the pump draws 2 nA at
-27 C (0.15 uA at 125 C). The brief asked for "no current" with en low; I read that as the
-standby state, where bias_gen is off too. If the lead wants en alone to stop all current, the cost
-is the wake time of the cold case below (about 2 us), because the V/R stage has to slew 17 pF of
-bank gates from vdd.
+reference keeps running while ib_in flows (12.4 uA), so that the pump is at its current within
+0.11 us (I_up) and 0.19 us (I_dn) of en rising at tt (cp_wake_tt.sp case 1). With bias_gen off as
+well (ib_in carrying nothing) the pump draws 1.7 nA at 27 C (0.15 uA at 125 C). The brief asked for
+"no current" with en low; I read that as the standby state, where bias_gen is off too. If the lead
+wants en alone to stop all current, the cost is now the cold case below: 0.30 us (I_up) and 0.32 us
+(I_dn) from the bias reaching its current at tt, 0.37 us at worst over the corners (it was about
+2 us before the cold-start boost).
 
 ## Sizes and their reasons (each is also beside its device in the schematic)
 
 | device | size | reason |
 |---|---|---|
-| MPU (UP unit), MVR, MPR, MPC | pfet W=16 L=4 | Vov about 0.2 V, so 0.45 V of headroom at out = 1.35 V holds; L=4 for output resistance; MVR is a unit, so I_unit = k vdd / R_twin |
-| MND (DN unit), MNR | nfet W=8 L=4 | Vdsat about 0.15 V under pd = 0.29 V |
+| MPU (UP unit), MVR, MPR, MPC | pfet W=16 L=4 (MPR m=4) | Vov about 0.2 V, so 0.45 V of headroom at out = 1.35 V holds; L=4 for output resistance; MVR is a unit, so I_unit = k vdd / R_twin; MPR four units for the DN reference's speed (below) |
+| MND (DN unit), MNR | nfet W=8 L=4 (MNR m=4) | Vdsat about 0.15 V under pd = 0.29 V; MNR four units as MPR: the vgn line (about 6 pF) settles with C/gm of about 18 ns, not 70 |
 | MNE | nfet W=64 L=0.5 | DN cascode: I_dn flat to 0.1 % from out = 0.4 to 1.5 V (the units alone rise 3 %); gate 0 when en is low |
-| MNRC | nfet W=4.27 L=0.5 | 64/15: the cascode's replica at code 15's density, so MNR sits at the bank's drain voltage |
+| MNRC | nfet W=17.08 L=0.5 | 4 x 64/15: the cascode's replica at code 15's density (four units), so MNR sits at the bank's drain voltage |
 | MCB | nfet W=1 L=4, diode | vcn = 1.06 V at one unit: pd = vcn - Vgs(MNE) = 0.29 V at code 15 |
 | MPT, MNT | W=3 / W=2 per unit, Lmin, m as the bit | trim switches, a few mV at unit current |
 | MPE | pfet W=24 Lmin | en switch, UP side, 10 mV at 201.5 uA |
@@ -69,6 +82,20 @@ bank gates from vdd.
 | CD | MIM 15 x 15 um, 0.46 pF | holds the dump through up/dn skew |
 | MPUL | pfet W=0.42 L=16, gate ib_in | with no bias, pulls vgp to vdd; with bias, nA |
 | MDS | nfet W=20, gate ib_in | opens the divider with no bias; 1 kOhm in 1 MOhm |
+| MSP | pfet W=16 L=4 | cold start: a fast replica of one UP unit (gate vgp) into RF; vf follows the unit current within ns, where s lags about 20 ns (R_twin's own RC) |
+| RF[1:0] | 2 x res_high_po_0p35 L=87 (about 178 kOhm) | vf = 1.2 x vk at the unit current: the comparator stops the near boost at about 80 % of it, leaving the OTA's own late pull (s lags) to close the rest; short, so its RC is about 1 % of R_twin's; the R_twin kind, so the ratio holds over corners |
+| MSE | nfet W=1 L=0.15, gate en | opens RF's foot with en low: no replica current in standby, vf at vdd (boost held off) |
+| MSX | pfet_lvt W=8 L=0.5, source and well on vgp, gate vf | far boost: strong while vgp is high and the replica dark, off by itself as vf rises; in lock its gate is 0.4..0.5 V above its source at every corner (on RF's mid tap it leaked 1.9 uA at fs_hot and moved I_cp 7 %) |
+| MSLX | nfet W=16 L=1, gate ib_in | limits the far boost to about 100 uA; nothing without bias |
+| MCT, MCE | nfet W=2 L=2 (gate ib_in); W=1 L=0.15 (gate en) | comparator tail 5 uA, switched by en |
+| MC1, MC2 | nfet W=1 L=1 | comparator pair on vk and vf; small gates: little load on vf, little kick on vk |
+| MCL1, MCL2 | pfet W=1 L=0.5 (MCL2 m=2) | mirror: 2 x MC1's current into c against MCN; short for a fast node |
+| MCN | nfet W=2 L=2, gate ib_in | 5 uA on c: c at vss in lock, with en low and without bias the boost sources are off anyway |
+| MSB, MSL | nfet W=1 L=0.15 (gate c); W=8 L=1 (gate ib_in) | near boost, about 40 uA while c is high; small MSB gate: c turns it off within a few ns; 40 uA is fast enough at sf_cold (vgp 0.34 V in lock) and stops within about 10 mV |
+| MIC1, MIC2 | pfet / nfet W=0.42 L=1 | inverter c to cb; L=1: at Lmin the PMOS leaked 36 nA at 125 C with no bias (c floats high) |
+| MSBN, MSLN | pfet W=4 L=0.5 (gate cb); W=8 L=2 (gate vbp) | DN preset: 20 uA into vgn while the boost runs |
+| MSND, MNRB | nfet W=1 L=0.15 (gate c); nfet W=8 L=4 m=4, diode | the preset diode, on vgn while the boost runs: with MSLN and MPR it holds vgn near its final value |
+| CK | MIM 14 x 14 um, 0.4 pF, en to vgp | cancels the charge the UP bank, MPR and MSP draw from vgp when en rises (their drains move): wake from standby 111 ns, not 264 |
 
 ## Measured at tt (1.8 V, 27 C)
 
@@ -76,49 +103,71 @@ Run a deck from a run folder, e.g. `cd build/run/pump && ngspice -b ../../../ben
 or at the corners with `benches/blocks/cp_corners.sh DECK [CORNERS]`. Each deck prints its figures
 and exits non-zero when a figure it checks is out of its target.
 
-| figure | value | deck |
+"Before" is the netlist before the cold-start boost (docs/failures/cp-cold-start-slew.md), run with
+the same decks in build/run/cp_dev (the decks' own figures; cp_wake_tt.sp in its new form).
+
+| figure | value (before the boost) | deck |
 |---|---|---|
-| V across R_twin | 0.8997 V (k vdd = 0.9) | cp_tt.sp |
-| unit current (MVR) | 6.258 uA | cp_tt.sp, after R2's resize (cp_corners.sh cp_tt.sp tt) |
-| I_up / I_dn at out = 0.85 V, code 1 | 6.254 / 6.319 uA | cp_tt.sp, after the resize |
-| same, code 8 | 49.98 / 50.27 uA | cp_tt.sp, after the resize |
-| same, code 15 | 93.66 / 94.02 uA | cp_tt.sp, after the resize |
-| same, code 31 | 193.3 / 193.5 uA | cp_tt.sp, after the resize |
-| I_cp R2 (R2 = 9.586 kOhm measured from lpf in the same deck), codes 1 / 8 / 15 / 31 | 60.3 / 480.5 / 899.5 / 1854.0 mV | cp_tt.sp, after the resize |
-| max abs(I_up - I_dn) / I_cp over 0.35..1.35 V, codes 1 / 8 / 15 / 31 | 1.57 / 1.09 / 0.93 / 0.80 % (target 2 % at codes 8..31) | cp_tt.sp, after the resize |
-| output resistance at 0.85 V, code 15, up / dn | 6.4 / 17 MOhm | cp_tt.sp |
-| dump - out, code 15, idle | -1.45 mV | cp_tt.sp |
-| power at code 15, up and dn idle | 296 uW (314 uW counting the 10 uA bias input); budget 500 | cp_tt.sp, after the resize (307 uW before; 307.6 uW fed by bias_gen, cp_bias_tt.sp, before) |
-| net charge a cycle, 300 ps up and dn together, code 15, vctrl 0.35 / 0.85 / 1.35 V | +0.50 / -1.44 / -2.38 fC | cp_tran_tt.sp |
-| as a static phase offset (charge / 98.8 uA) | +5 / -15 / -24 ps | cp_tran_tt.sp |
-| charge of one 300 ps pulse (50 ps edges), up alone / dn alone | 32.6 / -33.8 fC (effective 330 / 342 ps) | cp_tran_tt.sp |
-| en low, bias on: current at out, up = dn = 0 | 1 pA at 0.35 V | cp_leak.sp |
-| en low, bias on: supply current | 12.7 uA (reference kept ready) | cp_leak.sp |
-| en low, bias off: supply current | 1.7 nA | cp_leak.sp |
-| en rising, bias on: I_up within 1 % | 234 ns | cp_wake_tt.sp |
-| bias (ideal 10 uA step) then en 40 ns later: I_up within 1 % | 1.95 us after en | cp_wake_tt.sp |
-| charge the UP bank stored while off, dumped when en rises | about 0.45 pC in 0.5 ns (goes into the dump in the loop: the pfd is still reset then) | cp_wake_tt.sp |
-| fed by bias_gen instead of an ideal source: I_up at code 15 | 98.64 uA (unchanged: I_cp does not follow ib_in) | cp_bias_tt.sp |
-| input capacitance, idle state (up, dn low): up / upb / dn / dnb / en | 9.1 / 10.5 / 5.2 / 7.5 / 10.4 fF | cp_tt.sp (AC at 100 MHz) |
+| V across R_twin | 0.8998 V (k vdd = 0.9) | cp_tt.sp (cp_corners.sh cp_tt.sp tt) |
+| unit current (MVR) | 6.258 uA | cp_tt.sp |
+| I_up / I_dn at out = 0.85 V, code 1 | 6.254 / 6.316 uA (6.254 / 6.319) | cp_tt.sp |
+| same, code 8 | 49.98 / 50.25 uA (49.98 / 50.27) | cp_tt.sp |
+| same, code 15 | 93.66 / 93.98 uA (93.66 / 94.02) | cp_tt.sp |
+| same, code 31 | 193.35 / 193.39 uA (193.35 / 193.49) | cp_tt.sp |
+| I_cp R2 (R2 = 9.586 kOhm measured from lpf in the same deck), codes 1 / 8 / 15 / 31 | 60.2 / 480.4 / 899.3 / 1853.6 mV (60.3 / 480.5 / 899.5 / 1854.0) | cp_tt.sp |
+| max abs(I_up - I_dn) / I_cp over 0.35..1.35 V, codes 1 / 8 / 15 / 31 | 1.52 / 1.04 / 0.89 / 0.75 % (1.57 / 1.09 / 0.93 / 0.80; target 2 % at codes 8..31) | cp_tt.sp |
+| output resistance at 0.85 V, code 15, up / dn | 6.90 / 17.57 MOhm (6.90 / 17.55) | cp_tt.sp |
+| dump - out, code 15, idle | -1.20 mV (-1.37) | cp_tt.sp |
+| power at code 15, up and dn idle | 350 uW (368 uW counting the 10 uA bias input); budget 500 (296 / 314) | cp_tt.sp |
+| power fed by bias_gen | 307.6 uW, before the boost and before R2's resize; not re-run | cp_bias_tt.sp |
+| net charge a cycle, 300 ps up and dn together, code 15, vctrl 0.35 / 0.85 / 1.35 V | +0.30 / -1.37 / -1.81 fC (+0.19 / -1.37 / -1.84) | cp_tran_tt.sp (cp_corners.sh cp_tran_tt.sp tt) |
+| as a static phase offset (charge / 98.8 uA) | +3.1 / -13.9 / -18.3 ps (+1.9 / -13.9 / -18.7) | cp_tran_tt.sp |
+| charge of one 300 ps pulse (50 ps edges), up alone / dn alone | 30.86 / -31.88 fC, effective 312 / 323 ps (30.86 / -31.88) | cp_tran_tt.sp |
+| en low, bias on: current at out, up = dn = 0 | 1.2 pA at 0.35 V (1.2 pA) | cp_leak.sp (cp_corners.sh cp_leak.sp tt) |
+| en low, bias on: supply current | 12.40 uA, reference kept ready (12.40) | cp_leak.sp |
+| en low, bias off: supply current | 1.69 nA (1.65) | cp_leak.sp |
+| V/R loop at code 1 / 31: crossover, phase margin | 2.9 MHz, 68 deg / 3.4 MHz, 63 deg (3.2 MHz, 66 deg / 3.9 MHz, 60 deg) | cp_vrloop_tt.sp (loop gain A = H/(1 - H), H = v(s)/v(vk)) |
+| same: overshoot of s after a 10 mV step on vk | 3.7 / 6.5 % (4.5 / 7.8 %) | cp_vrloop_tt.sp |
+| wake, case 1 (bias on, en rises): I_up / I_dn within 1 % after en | 111 / 188 ns (229 / 606) | cp_wake_tt.sp (cp_corners.sh cp_wake_tt.sp) |
+| wake, case 2 (ideal 10 uA step, en 40 ns later): I_up / I_dn within 1 % after the bias reaches 10 uA | 297 / 322 ns (1976 / 2139; I_up 1941 ns after en) | cp_wake_tt.sp |
+| wake, case 3 (power-up: vdd, en, bias and the inputs ramp together over 50 ns): same | 272 / 295 ns (1968 / 2425) | cp_wake_tt.sp |
+| charge the UP bank stored while off, dumped when en rises | about 0.45 pC in 0.5 ns, before the boost; the new deck steers up and dn to out and does not measure it | cp_wake_tt.sp (old form) |
+| fed by bias_gen instead of an ideal source: I_up at code 15 | 98.64 uA, before the boost and before R2's resize; not re-run | cp_bias_tt.sp |
+| input capacitance, idle state (up, dn low): up / upb / dn / dnb / en | 9.1 / 10.5 / 5.2 / 7.6 / 400 fF (en was 10.4 fF: CK) | cp_tt.sp (AC at 100 MHz) |
 
-Leakage at 125 C (tt models, a quick look, cp_leak.sp): with bias_gen off as well, 0.10 nA at out
-(target 1 nA: met); with bias on and en low, 5.6 nA at 0.35 V (missed: the UP tail node floats up
-through MPE's leakage and MPSO leaks into out). With up = dn held high while en is low (not a state
-the pfd makes in standby) 4.2 nA (bias off) and 172 nA (bias on).
+Leakage at 125 C (tt models, cp_leak.sp, re-run after the boost; unchanged): with bias_gen off as
+well, 0.11 nA at out (target 1 nA: met) and 0.153 uA from the supply (0.152 before); with bias on
+and en low, 5.6 nA at 0.35 V (missed: the UP tail node floats up through MPE's leakage and MPSO
+leaks into out). With up = dn held high while en is low (not a state the pfd makes in standby)
+4.3 nA (bias off) and 172 nA (bias on).
 
-## Quick look at the corners (cp_corners.sh cp_tt.sp), on the first sizes (R_twin of 78.64 um segments), before R2's resize; not re-run since
+## The corners (cp_corners.sh cp_tt.sp, cp_wake_tt.sp, cp_vrloop_tt.sp), after the cold-start boost; before it in brackets
 
 | corner | I_unit | I_cp R2, code 15 | mismatch, codes 8 / 15 / 31 | power, code 15 |
 |---|---|---|---|---|
-| tt | 6.59 uA | 899 mV | 1.09 / 0.95 / 0.88 % | 307 uW |
-| ss_hot | 5.21 uA | 855 mV | 1.57 / 1.58 / 2.10 % | 260 uW |
-| ff_cold | 8.32 uA | 944 mV | 0.92 / 0.75 / 0.52 % | 365 uW |
-| sf_cold | 6.45 uA | 853 mV | 1.50 / 1.52 / 2.56 % | 283 uW |
-| fs_hot | 5.92 uA | 857 mV | 2.51 / 1.46 / 2.17 % | 286 uW |
+| tt | 6.26 uA | 899.3 mV (899.5) | 1.04 / 0.89 / 0.75 % (1.09 / 0.93 / 0.80) | 350 uW (296) |
+| ss_hot | 4.94 uA | 855.0 mV (855.1) | 1.50 / 1.47 / 1.81 % (1.54 / 1.51 / 1.85) | 296 uW (251) |
+| ff_cold | 7.90 uA | 944.0 mV (944.3) | 0.87 / 0.68 / 0.42 % (0.93 / 0.74 / 0.48) | 417 uW (352) |
+| sf_cold | 6.12 uA | 853.3 mV (853.6) | 1.40 / 1.38 / 2.11 % (1.47 / 1.45 / 2.17) | 325 uW (273) |
+| fs_hot | 5.60 uA | 856.8 mV (856.9) | 2.57 / 1.44 / 1.86 % (2.54 / 1.40 / 1.90) | 326 uW (277) |
 
-I_cp R2 is vdd / 30 per code at every corner to 0.3 % (855 mV at 1.71 V, 944 mV at 1.89 V): DR-2
-holds. The unit current itself moves with R_twin (-21..+26 %); the model must take I_cp from this
-deck at each corner, not 6.5 uA.
+| corner | wake case 1: I_up / I_dn after en | case 2: after the bias | case 3: after the ramp | V/R loop code 1 / 31: phase margin, crossover |
+|---|---|---|---|---|
+| tt | 111 / 188 ns (229 / 606) | 297 / 322 ns (1976 / 2139) | 272 / 295 ns (1968 / 2425) | 68 deg 2.9 MHz / 63 deg 3.4 MHz (66 / 60) |
+| ss_hot | 67 / 256 ns (282 / 809) | 335 / 369 ns (1895 / 2294) | 324 / 343 ns (1908 / 2551) | 67 deg 2.2 MHz / 62 deg 2.6 MHz (65 / 58) |
+| ff_cold | 87 / 143 ns (189 / 466) | 274 / 292 ns (2095 / 2213) | 243 / 260 ns (2080 / 2400) | 71 deg 3.6 MHz / 66 deg 4.2 MHz (69 / 62) |
+| sf_cold | 112 / 170 ns (230 / 534) | 343 / 366 ns (2237 / 2330) | 322 / 344 ns (2238 / 2667) | 66 deg 3.3 MHz / 61 deg 3.8 MHz (64 / 58) |
+| fs_hot | 129 / 227 ns (244 / 745) | 310 / 327 ns (1855 / 2211) | 289 / 284 ns (1854 / 2450) | 72 deg 2.2 MHz / 67 deg 2.6 MHz (70 / 64) |
+
+The wake target (I_up and I_dn within 1 % no later than 0.4 us after the bias reaches its current,
+cases 2 and 3) is met at every corner; the worst is ss_hot's I_dn in case 2, 369 ns. The corner
+cp_vrloop_tt.sp runs were made before MIC1/MIC2 went from Lmin to L=1 (an inverter that is static in
+lock); tt was re-run after it and gave the same figures. The code-1 mismatch at fs_hot is 25.8 %
+(I_up 6.75 uA, I_dn 5.66 uA, UP output resistance 0.6 MOhm) before and after: see Weak.
+
+I_cp R2 is vdd / 30 per code at every corner to 0.3 % at code 15 (855 mV at 1.71 V, 945 mV at
+1.89 V): DR-2 holds. The unit current itself moves with R_twin (-21..+26 %); the model must take
+I_cp from this deck at each corner, not 6.5 uA.
 
 ## What a reader must not change without re-running
 
@@ -129,22 +178,38 @@ deck at each corner, not 6.5 uA.
 - The steering switch widths and the follower: re-run cp_tran_tt.sp (static offset) and cp_tt.sp
   (dump offset).
 - MTA (the V/R OTA's tail): it sets the V/R loop's crossover against the 17 pF gate line; a faster
-  OTA needs a stability check (cp_wake_tt.sp case 1 is the step: the V/R node is kicked 0.24 V
-  when en rises and comes back with a 10 mV (4 %) undershoot, settled to 1 mV by 0.5 us).
+  OTA needs a stability check: cp_vrloop_tt.sp at the corners (phase margin 61..72 deg now).
+- The cold-start boost: RF's length sets where the near boost stops (vf = 1.2 vk in lock); a shorter
+  RF stops it later and overshoots vgp, a longer one leaves more to the 5 uA OTA. MSX's gate must stay
+  on vf (on a lower tap it conducts in lock at fs_hot). MSL, MSLX and MSLN set the boost currents;
+  CK is sized against the charge MPR (four units), MSP and the UP bank draw when en rises. Any of
+  these: re-run cp_wake_tt.sp, cp_tt.sp and cp_leak.sp at all five corners (cp_corners.sh).
+- MPR, MNR and MNRC are four units: change them together (MNRC = 4 x MNE's width / 15).
 
 ## Weak, and why (what the corner issue must look at)
 
-- Mismatch at the corners: 2.1..2.6 % at code 31 (ss_hot, sf_cold, fs_hot) and 2.5 % at code 8
-  (fs_hot). At 1.71 V the UP side runs out of headroom near out = 1.35 V (units at 0.36 V minus the
+- Mismatch at the corners: 2.1 % at code 31 (sf_cold) and 2.6 % at code 8 (fs_hot), cp_tt.sp after
+  the boost (2.2 / 2.5 % before it; the first sizes' table had 2.1..2.6 % at code 31). At 1.71 V the UP side runs out of headroom near out = 1.35 V (units at 0.36 V minus the
   switch drops); at fs_hot the DN side near 0.35 V. Candidates: an active replica loop on vgn, or a
   lower vcn at the slow-NMOS corners.
-- Static phase offset -15 ps at 0.85 V and -24 ps at 1.35 V (code 15): switch charge injection and
+- Static phase offset -14 ps at 0.85 V and -18 ps at 1.35 V (code 15, cp_tran_tt.sp): switch charge injection and
   the tail nodes' capacitance (the DN cascode's drain). Wider PMOS steering switches (W=24) give
   -12 / -17 ps but load the pfd more; dummy switches were not tried.
-- Wake from a cold bias: 2 us for the V/R stage to slew the 17 pF bank gate line from vdd (its OTA
-  has 5 uA), on top of bias_gen's own 1.56 us. The architecture's wake waits 2 reference cycles
-  (40 ns). Keeping bias_gen on in standby gives 0.23 us (the reference then costs 12.7 uA).
+- Wake from a cold bias: 0.27..0.37 us after the bias reaches its current (cp_wake_tt.sp, five
+  corners), on top of bias_gen's own settling (being reworked elsewhere to 0.5 us). The
+  architecture's wake waits 2 reference cycles (40 ns). Keeping bias_gen on in standby gives
+  0.07..0.13 us for I_up and 0.14..0.26 us for I_dn (the reference then costs 12.4 uA).
+- The wake was run at code 15 only, with an ideal bias source; codes 1 and 31 (different bank gate
+  load and kick at en) and a wake with bias_gen in the deck were not run.
+- CK puts 0.4 pF on en (was 10 fF) and couples en into vgp: noise on en (the logic's supply) reaches
+  vgp at 0.4 / 18 pF, about 2 %, where vdd itself is common to the units' sources. Not simulated
+  (.noise not done). A driver with a slow en edge also spreads the cancelling charge.
+- Code 1 at fs_hot: I_up 6.75 uA against I_dn 5.66 uA (25.8 % at out = 0.35 V), UP output resistance
+  0.6 MOhm at every code at fs_hot; the same before the boost. Not looked into.
+- Static phase offset at 0.35 V: +3.1 ps after the boost, +1.9 ps before (cp_tran_tt.sp); the same
+  at 0.85 V and 1.35 V.
 - Leakage with bias on and en low at 125 C: 5.6 nA, over the 1 nA target (see above).
 - Not done: the pump's .noise at the locked point (the architecture's "pump + R2" jitter line), the
   transient across codes 8 and 31, and a wake run with bias_gen itself in the deck.
-- The V/R stage's phase margin was judged from a step (cp_wake_tt.sp), not from a loop-gain run.
+- The V/R stage's phase margin is from cp_vrloop_tt.sp (A = H/(1 - H) with a signal on vk), with
+  the OTA's own common-mode response taken as nil.

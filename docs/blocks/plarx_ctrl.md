@@ -29,11 +29,12 @@ en_cp pfd_rst div_rst_n vset_en vset[2:0] lock lol err.
   domain through the two-flop synchroniser, so a settled loop reads a steady count.
 - Second review, case 2 (turn-on on wake): bias_gen stays on through standby. The wait between ring and
   pump bias on and the divider's release is set from the blocks' measured turn-on, not fixed at two
-  reference cycles: cp's current is within 1 % only 240 ns (tt) and 283 ns (ss_hot) after its en rises
-  (benches/blocks/cp_wake_tt.sp), so either the wait covers it or cp keeps its V/R stage running in standby
+  reference cycles: with its bias on, cp's current is within 1 % only 188 ns (tt) and 256 ns (ss_hot, I_dn)
+  after its en rises (benches/blocks/cp_wake_tt.sp, case 1), so either the wait covers it or cp keeps its V/R stage running in standby
   with only the output steering off; the relock model replays the measured turn-on.
 - Bias settle (loop bring-up, docs/failures/loop-pump-not-settled-at-release.md): en_bias, en_ring and
   en_cp rise with the supply, with pfd_rst and the divider's reset held and vctrl forced to mid; the
-  search and the acquisition start only after a bias-settle wait of at least 2 us at tt (bias_gen 1.56 us,
-  cp's V/R stage 1.95 us from a cold bias; bias_gen 2.59 us at sf_cold: the wait is set for the worst
-  corner once the corners are brought up).
+  search and the acquisition start only after a bias-settle wait of 1 us (50 reference cycles): bias_gen
+  is within 1 % 0.29..0.48 us after the supply (benches/blocks/bias_start.sp at the five corners) and
+  cp's current 0.24..0.34 us after its bias arrives (benches/blocks/cp_wake_tt.sp, case 3, five corners).
+  Before the fast-start changes these were 1.34..2.59 us and about 2 us.

@@ -12,4 +12,9 @@
   currents into its dump, so it settles without touching vctrl (DR-8's 'pump bias comes up during the
   wait'). The release waits for the bias to settle: 2 us, the sequencer's bias-settle wait (rule in
   docs/blocks/plarx_ctrl.md).
+- Not fixed by that alone: at 2 us the pump still gave almost no current (docs/bringup.md, step 3), and
+  waiting longer made each corner's loop run too long for CI. bias_gen and cp were then given fast
+  start-ups (docs/failures/bias_gen-settle-too-slow-for-release.md, docs/failures/cp-cold-start-slew.md):
+  bias within 1 % in 0.29..0.48 us and the pump 0.24..0.34 us after its bias, at the five corners; the
+  release is now at 1 us.
 - Shown fixed: `make loop` at tt (README, Results).
