@@ -42,7 +42,8 @@ T_LOCK_RUN = 2.5e-6           # time after release in which the lock must come a
                               # the phase entered its band 1.9 us after release, too late to be seen holding)
 STEP = 0.5e-9                 # reference phase step for the model-transistor comparison
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)
-T_STEP_RUN = 1.0e-6           # run after the step: about three of the loop zero's time constants (R2 C2)
+T_STEP_RUN = 0.6e-6           # run after the step: 30 reference periods, about 1.6 of the loop zero's R2 C2
+N_STEP = 12                   # the step rides on the N = 12 run: the N = 16 run is the slower one at sf_cold
 T_MAX = 25e-12                # trap's largest step: 50 a cycle at 800 MHz (the house's rule for frequency), and a
                               # divisor of the reference's corners (50 ps edges on a 10 ns grid): 33.3 ps at N = 12
                               # ended in "timestep too small" at a reference corner (docs/failures/loop-timestep-off-reference-grid.md)
@@ -356,7 +357,7 @@ SUPPLIES = {"bias": "xtop.xr.vi_bias", "rb": "xtop.xr.vi_rb", "ring": "xtop.xr.v
 
 def run_loop(bench, n, c):
     """One transistor loop run; returns lock time, final phase, power by block and the step response."""
-    t_step = T_REL + T_LOCK_RUN if n == 16 else None
+    t_step = T_REL + T_LOCK_RUN if n == N_STEP else None
     t_stop = (t_step + T_STEP_RUN) if t_step else T_REL + T_LOCK_RUN
     values = run(loop_deck(bench, n, c, t_stop, t_step), bench.folder, f"loop_n{n}", [f"i_{b}" for b in SUPPLIES])
     data = edges.read_wrdata(bench.folder / f"loop_n{n}.dat", ["v(ref)", "v(fb)", "v(vctrl)"])
@@ -416,7 +417,7 @@ def main():
         print("\n".join(f"power_{b}_mw = {p * 1e3:.4f}" for b, p in power.items()))
         print(f"lock_us = {max(r['lock'] for r in runs.values()) * 1e6:.3f}")
         print(f"power_mw = {sum(power.values()) * 1e3:.3f}")
-        print(f"step_err_pct = {step_error(m['chosen'][16], m, 16, runs[16]):.2f}")
+        print(f"step_err_pct = {step_error(m['chosen'][N_STEP], m, N_STEP, runs[N_STEP]):.2f}")
     except (SimError, edges.NoLock) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1

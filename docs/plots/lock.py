@@ -29,13 +29,12 @@ def main():
     vdd = float(data["v(ref)"].max())
     t_fb, err = edges.phase_errors(edges.rising_edges(data["time"], data["v(ref)"], vdd / 2),
                                    edges.rising_edges(data["time"], data["v(fb)"], vdd / 2))
-    t_step = T_REL + T_LOCK_RUN
-    held = t_fb < t_step
+    held = t_fb < T_REL + T_LOCK_RUN   # the whole N = 16 run (the reference step rides on N = 12)
     lock = edges.lock_time(t_fb[held], err[held], LOCK_TOL)
     fig, (a, b) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
     a.plot(data["time"] * 1e6, data["v(vctrl)"], lw=0.8)
     a.set_ylabel("vctrl (V)")
-    a.set_title("Plarx transistor loop at tt, N = 16 (800 MHz): lock from power-up, then a 0.5 ns reference step",
+    a.set_title("Plarx transistor loop at tt, N = 16 (800 MHz): lock from power-up",
                 fontsize=8)
     b.plot(t_fb * 1e6, err * 1e12, ".", ms=2)
     b.axhspan((lock.final_s - LOCK_TOL) * 1e12, (lock.final_s + LOCK_TOL) * 1e12, color="g", alpha=0.2,
