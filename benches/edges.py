@@ -151,10 +151,9 @@ def lock_time(t, err, tol=TOL, final_frac=FINAL_FRAC, min_edges=MIN_EDGES, min_f
     if t.size < min_edges:
         raise NoLock(f"{t.size} fb edges paired, fewer than {min_edges}")
     final, fitted = final_phase(t, err, final_frac=final_frac, min_final=min_final)
-    n_final = min_final
-    spread = float(np.max(np.abs(err[-n_final:] - final)))
+    spread = float(np.max(np.abs(err[-min_final:] - final)))
     if spread > tol:
-        raise NoLock(f"the last {n_final} errors lie up to {spread * 1e12:.1f} ps from the final phase "
+        raise NoLock(f"the last {min_final} errors lie up to {spread * 1e12:.1f} ps from the final phase "
                      f"{final * 1e12:.1f} ps, over {tol * 1e12:.0f} ps")
     out = np.nonzero(np.abs(err - final) > tol)[0]
     k = 0 if out.size == 0 else out[-1] + 1
