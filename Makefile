@@ -9,11 +9,13 @@ NETLISTS   := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCH))
 KIT        := $(patsubst %,build/kit/%.spice,$(CORNERS))
 export PDK_ROOT
 
-.PHONY: help netlist kit loop test pytest signoff pending plots clean
+.PHONY: help deps netlist kit loop loop-corners powerup-corners test pytest signoff pending plots clean
 help:
 	@echo "make netlist   xschem leaves -> build/netlist/*.spice (subcircuits with diffusion areas)"
 	@echo "make kit       build/kit/CORNER.spice: model headers for the design decks in benches/blocks"
 	@echo "make loop      the loop bench at tt through signoff: lock time and power (the main job)"
+	@echo "make loop-corners     the whole transistor loop from calibration's end state, five corners (hours)"
+	@echo "make powerup-corners  the transistor loop's lock from power-up, five corners (hours)"
 	@echo "make test      pytest, then signoff run signoff/plarx.toml, then signoff/pending"
 	@echo "make plots     docs/lock_tt.png from the last loop run's data (RUN=folder NAME='run name')"
 
@@ -28,10 +30,33 @@ build/kit/%.spice: benches/kit.sh
 	@mkdir -p $(@D)
 	benches/kit.sh $* > $@
 
-loop: netlist
+# python packages, once a machine (the stamp under build/)
+DEPS := build/deps.stamp
+deps: $(DEPS)
+$(DEPS):
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet numpy scipy control cocotb pytest matplotlib
+	@touch $@
+
+loop: deps netlist
 	signoff sim signoff/plarx.toml loop --corner tt
 
-pytest: netlist kit
+# Long sweeps outside CI, by hand; each corner runs N = 16 and 12 side by side (two ngspice processes), so
+# `make -j1` keeps two at once. Figures and failures go to build/run/SWEEP/CORNER.txt, then SWEEP.txt.
+loop-corners: $(patsubst %,build/run/loop-corners/%.txt,$(CORNERS))
+	@for c in $(CORNERS); do echo "== $$c"; cat build/run/loop-corners/$$c.txt; done | tee build/run/loop-corners.txt
+powerup-corners: $(patsubst %,build/run/powerup-corners/%.txt,$(CORNERS))
+	@for c in $(CORNERS); do echo "== $$c"; cat build/run/powerup-corners/$$c.txt; done | tee build/run/powerup-corners.txt
+build/run/loop-corners/%.txt: deps netlist kit
+	@mkdir -p $(@D)/$*
+	-nice $(PYTHON) benches/loop.py loop --whole --corner $* --folder $(@D)/$* > $@.tmp 2>&1; \
+	  echo "exit $$? ($$(date -u +%FT%TZ))" >> $@.tmp; mv $@.tmp $@
+build/run/powerup-corners/%.txt: deps netlist kit
+	@mkdir -p $(@D)/$*
+	-nice $(PYTHON) benches/loop.py loop --powerup --corner $* --folder $(@D)/$* > $@.tmp 2>&1; \
+	  echo "exit $$? ($$(date -u +%FT%TZ))" >> $@.tmp; mv $@.tmp $@
+
+pytest: deps netlist kit
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

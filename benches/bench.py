@@ -11,21 +11,31 @@ F_REF = 50e6
 N_LOCK = (16, 12)             # the lock row: the worse of N = 16 and N = 12
 N_ALL = (12, 13, 14, 15, 16)  # the model's rows: over N = 12..16
 W_SEARCH, W_GAIN = 64, 1024   # reference cycles in the search and gain windows (DR-1, DR-3)
-V_SEL = {0: 0.35, 1: 0.55, 2: 0.85, 3: 1.15, 4: 1.35}   # vctrl_set's nominal levels, by sel
+V_SEL = {0: 0.45, 1: 0.55, 2: 0.85, 3: 1.15, 4: 1.25}   # vctrl_set's nominal levels, by sel: guard, gain, mid,
+                                                         # gain, guard (DR-12: guard levels inside 0.35..1.35 V)
 I_UNIT = 6.5e-6               # pump trim unit (DR-3)
-TRIM_K = 100e-6 / I_UNIT * 250e6 / 14   # trim = round(TRIM_K N / K_vco): 100 uA (N/14)(250 MHz/V / K_vco)
+TRIM_K = 3376                 # trim = round(TRIM_K / dc), dc the gain counts' difference: 100 uA (N/14)
+                              # (250 MHz/V / K_vco) in units of I_UNIT with K_vco = dc N f_ref / (W_GAIN x 0.6 V),
+                              # so N cancels (3375.8, rounded as the logic holds it)
 LOCK_TOL = 20e-12             # the lock row: within 20 ps of the final phase
-T_RAMP = 50e-9                # supply ramp at power-up
-T_REL = 1.0e-6                # the sequencer's bias-settle wait: forced vctrl ends, divider and detector released
+T_RAMP = 50e-9                # power-up (make powerup-corners): supply ramp
+T_REL = 1.0e-6                # power-up: the sequencer's bias-settle wait, then the release
                               # (bias_gen within 1 % in 0.29..0.48 us, cp from a cold bias in 0.27..0.37 us more)
-T_LOCK_RUN = 2.5e-6           # time after release in which the lock must come and hold (ss_hot, N = 12, with 2 us:
-                              # the phase entered its band 1.9 us after release, too late to be seen holding)
-STEP = 0.5e-9                 # reference phase step for the model-transistor comparison
+T_LOCK_RUN = 2.5e-6           # power-up: time after release in which the lock must come and hold
+T_HOLD = 40e-9                # preset start: vctrl_set holds vctrl and C2 at sel 2 from the operating point while
+                              # the kicked ring reaches full swing (about 10 ns), then lets go with the divider
+REF_PHASE = 0.3               # preset start: the reference rises 0.3 of a period after the release (arbitrary, fixed)
+T_RUN = 2.4e-6                # whole transistor run after the release: the settling at tt (1.35 us in the settling run,
+                              # N = 16) and the tail that edges.lock_time needs to judge it (2.0 us read 1.55 us)
+T_SETTLE = 4e-6               # settling run (behavioural ring and divider) after the release, at every corner
+T_MAX_SETTLE = 50e-12         # its largest step: nothing in the solver sees a b-source edge between two time points,
+                              # so the behavioural fb's ramps span four steps (200 ps: crossings within 1 ps)
+N_TRAN = 10                   # the run in lock: reference periods on transistors alone, after the step
+STEP = 0.5e-9                 # reference phase step at the start of the run in lock
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)
-T_STEP_RUN = 0.6e-6           # run after the step: 30 reference periods, about 1.6 of the loop zero's R2 C2
-N_STEP = 12                   # the step rides on the N = 12 run: the N = 16 run is the slower one at sf_cold
+N_STEP = 16                   # the run in lock and the tt step agreement at N = 16, the slower run
 T_MAX = 25e-12                # trap's largest step: 50 a cycle at 800 MHz (the house's rule for frequency), and a
-                              # divisor of the reference's corners (50 ps edges on a 10 ns grid): 33.3 ps at N = 12
+                              # divisor of the reference's corners (all on a 25 ps grid): 33.3 ps at N = 12
                               # ended in "timestep too small" at a reference corner (docs/failures/loop-timestep-off-reference-grid.md)
 BEHAVIOURAL = ("bias_gen", "ring", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
 PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "

@@ -1,75 +1,159 @@
 """Block measurements at one corner through the whole PLL deck (every load in place: DR-5), the logic's
-choices from counts (search, gain, trim) and the model's bandwidth and margin from them."""
+choices from counts (search, in-band decision, gain, trim) and the model's bandwidth and margin from them."""
 import math
+import re
 
 import numpy as np
 
 from benches.bench import F_REF, T_D, TRIM_K, V_SEL, W_GAIN, W_SEARCH, bits, logic
+from benches.edges import WrdataError, read_wrdata, rising_edges
 from benches.ngspice import SimError, echo, run
 from model import loop as loop_model
 from model.filter import Filter
 
+V_LOW, V_HIGH = 0.35, 1.35   # the pump's compliance range (architecture, Loop)
+DV = 0.025                   # DR-13: the local gain from f at the lock point +-25 mV
 
 
-def ring_frequencies(bench, points, tag):
+class MissingPoint(LookupError):
+    """Ring points (band, vctrl) that a rule needs and that have not been measured yet."""
+
+    def __init__(self, points):
+        self.points = list(points)
+        super().__init__(f"ring points not measured: {self.points}")
+
+
+class OutOfBand(SimError):
+    """The logic's err: the target lies outside the chosen band's guard levels and its neighbour's."""
+
+
+class OutOfReach(SimError):
+    """A band whose curve does not reach the target inside the measured vctrl range; `vctrl` is the point the
+    end chord extrapolates to (outside the range)."""
+
+    def __init__(self, message, vctrl):
+        self.vctrl = vctrl
+        super().__init__(message)
+
+
+# measured: ring points, levels, filter, pump
+
+def temp_line(temp):
+    """A die temperature after the corner's header (the corner's process, supply and res/cap stay)."""
+    return "" if temp is None else f".temp {temp:g}\n"
+
+
+def check_temp(folder, name, temp):
+    """Every analysis of the run at `temp`, as ngspice reports it."""
+    if temp is None:
+        return
+    text = (folder / f"{name}.log").read_text()
+    used = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not used or any(abs(t - temp) > 0.01 for t in used):
+        raise SimError(f"{folder / name}.sp ran at {sorted(used)} C, not {temp:g} C")
+
+
+SETTLE_RISES = 3          # rises left out after the kick: from the fourth on, the period is within 0.02 % of
+                          # its final value (tt, band 4, 0.85 V)
+MIN_CYCLES = 2
+RUNS = (15e-9, 30e-9)     # run lengths: the first serves points above about 420 MHz; slower ones run again
+T_MAX_RING = "25p"        # 50 steps a cycle at 800 MHz, as the loop runs (20 ps reads 0.05 % higher)
+
+
+def ring_frequency(t, v, level, settle=SETTLE_RISES, min_cycles=MIN_CYCLES):
+    """Mean frequency of v from its rising crossings of level, leaving out the first `settle`:
+    f = (m - 1) / (t_m - t_1) over the m crossings kept; None when fewer than min_cycles cycles are left."""
+    rises = rising_edges(t, v, level)[settle:]
+    if len(rises) < min_cycles + 1:
+        return None
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def ring_frequencies(bench, points, tag, temp=None):
     """f_ring(band, vctrl) for each (band, vctrl) point: plarx_ring (bias_gen, ring_bias, ring_core, the nine
     loaded buffers and the divider, as the PLL holds them: DR-5) with vctrl forced and the divider held in
-    reset; the period of phase 0 over eight cycles after 10 ns. One ngspice run steps through all points."""
+    reset; the mean frequency of phase 0 once the kicked ring has settled (ring_frequency). One ngspice run
+    steps through all points, at the die temperature `temp` if given; points too slow for the first run length
+    run again with the second."""
+    out, todo = {}, list(dict.fromkeys(points))
+    for k, t_stop in enumerate(RUNS):
+        if not todo:
+            break
+        found = ring_run(bench, todo, tag if k == 0 else f"{tag}_long", temp, t_stop)
+        out.update({p: f for p, f in found.items() if f is not None})
+        todo = [p for p, f in found.items() if f is None]
+    if todo:
+        raise SimError(f"{tag}: no {MIN_CYCLES} clean cycles in {RUNS[-1] * 1e9:g} ns at {todo}")
+    return {p: out[p] for p in points}
+
+
+def ring_run(bench, points, tag, temp, t_stop):
     ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     if "ring" in bench.behavioural:
         ring += ".ic v(xtop.xring.phi)=0\n"
-    sources = logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + "\nvctl vctrl 0 dc 0.85"
+    sources = temp_line(temp) + logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + "\nvctl vctrl 0 dc 0.85"
     # 0.3 ns of 200 uA into ring node p0 breaks the ring's symmetric DC point (ngspice reaches a node inside
     # a subcircuit by its flattened name)
     sources += "\nikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"
-    lines = []
-    for k, (band, vc) in enumerate(points):
+    files = [bench.folder / f"{tag}_{k}.dat" for k in range(len(points))]
+    for path in files:
+        path.unlink(missing_ok=True)   # a run that writes nothing must not leave an earlier file to be read
+    lines = ["save v(ph0)", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for (band, vc), path in zip(points, files):
         for port, bit in bits("b", band).items():
             lines.append(f"alter v{port} dc={bench.vdd * bit}")
-        lines += [f"alter vctl dc={vc}", "tran 20p 35n 0 20p",
-                  "let ta = -1", "let tb = -1",
-                  f"meas tran ta when v(ph0)={bench.vdd / 2} rise=1 td=10n",
-                  f"meas tran tb when v(ph0)={bench.vdd / 2} rise=9 td=10n",
-                  f"let f{k} = 8/(tb-ta)", echo(f"f{k}"), "destroy all"]
-    deck = bench.deck("ring frequency at band and vctrl points", sources, "\n".join(lines), top=False, body=ring)
-    values = run(deck, bench.folder, tag, [f"f{k}" for k in range(len(points))])
+        lines += [f"alter vctl dc={vc}", f"tran {T_MAX_RING} {t_stop:g} 0 {T_MAX_RING}", f"wrdata {path.name} v(ph0)",
+                  "destroy all"]
+    lines.append(echo("points"))
+    deck = bench.deck("ring frequency at band and vctrl points", sources, f"let points = {len(points)}\n"
+                      + "\n".join(lines), top=False, body=ring)
+    run(deck, bench.folder, tag, ["points"])
+    check_temp(bench.folder, tag, temp)
     out = {}
-    for k, point in enumerate(points):
-        f = values[f"f{k}"]
-        if not 50e6 < f < 10e9:
+    for point, path in zip(points, files):
+        try:
+            data = read_wrdata(path, ["v(ph0)"])
+        except (OSError, WrdataError) as error:
+            raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: {error}") from None
+        if data["time"][-1] < 0.999 * t_stop:
+            raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: the run ended at {data['time'][-1]:g} s")
+        f = ring_frequency(data["time"], data["v(ph0)"], bench.vdd / 2)
+        if f is not None and not 50e6 < f < 10e9:
             raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: no clean oscillation (f = {f:g})")
         out[point] = f
     return out
 
 
-def vset_levels(bench):
+def vset_levels(bench, temp=None, tag="vset"):
     """vctrl_set's forced level for each sel, on the loop filter (DC)."""
-    body = "xvs vdd 0 en s2 s1 s0 vctrl vctrl_set\nxlpf vctrl 0 lpf\nven en 0 dc {vdd}\n" + \
+    body = temp_line(temp) + "xvs vdd 0 en s2 s1 s0 vctrl vctrl_set\nxlpf vctrl 0 lpf\nven en 0 dc {vdd}\n" + \
         "vs2 s2 0 dc 0\nvs1 s1 0 dc 0\nvs0 s0 0 dc 0"
     lines = []
     for sel in V_SEL:
         lines += [f"alter vs{i} dc={bench.vdd * ((sel >> i) & 1)}" for i in range(3)]
         lines += ["op", f"let lv{sel} = v(vctrl)", echo(f"lv{sel}"), "destroy all"]
     deck = bench.deck("vctrl_set levels", "", "\n".join(lines), top=False, body=body)
-    values = run(deck, bench.folder, "vset", [f"lv{sel}" for sel in V_SEL])
+    values = run(deck, bench.folder, tag, [f"lv{sel}" for sel in V_SEL])
+    check_temp(bench.folder, tag, temp)
     return {sel: values[f"lv{sel}"] for sel in V_SEL}
 
 
-def filter_values(bench):
+def filter_values(bench, temp=None, tag="lpf"):
     """C1, R2, C2 as the loop sees them: the admittance of the vctrl node in the whole PLL deck (pump and
     vctrl_set off, so their output capacitance, and ring_bias's vctrl input, count in C1), at 1 kHz, 1 MHz and
     10 MHz (a decade apart; the loop's bandwidth is 2.5 MHz), fitted to G + j w C1 + j w C2 / (1 + j w R2 C2)."""
-    sources = logic({"en_bias": 1, "en_ring": 1, "pfd_rst": 1, "b4": 1}, bench.vdd) + \
+    sources = temp_line(temp) + logic({"en_bias": 1, "en_ring": 1, "pfd_rst": 1, "b4": 1}, bench.vdd) + \
         "\nvref ref 0 dc 0\nvac vctrl 0 dc 0.85 ac 1"
     control = "ac dec 1 1k 10meg\nlet y = -i(vac)\n" + "\n".join(
         [f"let yr{k} = real(y[{k}])\nlet yi{k} = imag(y[{k}])\n" + echo(f"yr{k}", f"yi{k}") for k in range(5)])
     deck = bench.deck("loop filter admittance in place", sources, control)
     if "ring" in bench.behavioural:   # by hand only: a behavioural integrator has no DC point to linearise about
         deck = bench.deck("loop filter admittance, lpf, cp and vctrl_set", "", control, top=False,
-                          body="xlpf vctrl 0 lpf\nxcp vdd 0 0 ib 0 vdd 0 vdd 0 0 0 0 0 vctrl cp\nib vdd ib dc 10u\n"
-                               "xvs vdd 0 0 0 0 0 vctrl vctrl_set\nvac vctrl 0 dc 0.85 ac 1")
-    v = run(deck, bench.folder, "lpf", [f"y{p}{k}" for k in range(5) for p in "ri"])
+                          body=temp_line(temp) + "xlpf vctrl 0 lpf\nxcp vdd 0 0 ib 0 vdd 0 vdd 0 0 0 0 0 vctrl cp\n"
+                          "ib vdd ib dc 10u\nxvs vdd 0 0 0 0 0 vctrl vctrl_set\nvac vctrl 0 dc 0.85 ac 1")
+    v = run(deck, bench.folder, tag, [f"y{p}{k}" for k in range(5) for p in "ri"])
+    check_temp(bench.folder, tag, temp)
     return filter_from_admittance((1e3, 1e4, 1e5, 1e6, 1e7), [complex(v[f"yr{k}"], v[f"yi{k}"]) for k in range(5)])
 
 
@@ -96,105 +180,192 @@ def filter_from_admittance(freqs, ys):
     return c1, r2, c2
 
 
-def pump_current(bench, code, v_out):
-    """I_cp at a trim code with vctrl held at v_out, fed by bias_gen (DR-2): the mean of up and dn."""
-    body = ("xbias vdd 0 vdd ib_ring ib_cp ib_buf bias_gen\n"
-            "xcp vdd 0 vdd ib_cp up upb dn dnb t4 t3 t2 t1 t0 out cp\nvout out 0 dc {v_out}\n"
-            "rring ib_ring 0 1\n" + "\n".join(f"vt{i} t{i} 0 dc {bench.vdd * ((code >> i) & 1)}" for i in range(5))
+def pump_currents(bench, cases, temp=None, tag="pump"):
+    """I_up and I_dn for each (trim code, vctrl) case, fed by bias_gen (DR-2); one ngspice run for all."""
+    body = (temp_line(temp) + "xbias vdd 0 vdd ib_ring ib_cp ib_buf bias_gen\n"
+            "xcp vdd 0 vdd ib_cp up upb dn dnb t4 t3 t2 t1 t0 out cp\nvout out 0 dc 0.85\nrring ib_ring 0 1\n"
+            + "\n".join(f"vt{i} t{i} 0 dc 0" for i in range(5))
             + "\nvup up 0 dc 0\nvupb upb 0 dc {vdd}\nvdn dn 0 dc 0\nvdnb dnb 0 dc {vdd}")
-    control = "\n".join([
-        "alter vup dc={}".format(bench.vdd), "alter vupb dc=0", "op", "let iup = i(vout)", echo("iup"),
-        "alter vup dc=0", "alter vupb dc={}".format(bench.vdd), "alter vdn dc={}".format(bench.vdd),
-        "alter vdnb dc=0", "op", "let idn = -i(vout)", echo("idn")])
-    deck = bench.deck(f"pump current at code {code}", "", control, top=False,
-                      body=body.replace("{v_out}", f"{v_out}"))
-    v = run(deck, bench.folder, f"pump{code}", ["iup", "idn"])
-    return v["iup"], v["idn"]
+    v, lines = bench.vdd, []
+    for k, (code, v_out) in enumerate(cases):
+        lines += [f"alter vt{i} dc={v * ((code >> i) & 1)}" for i in range(5)]
+        lines += [f"alter vout dc={v_out}",
+                  f"alter vup dc={v}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={v}",
+                  "op", f"let iup{k} = i(vout)", echo(f"iup{k}"), "destroy all",
+                  "alter vup dc=0", f"alter vupb dc={v}", f"alter vdn dc={v}", "alter vdnb dc=0",
+                  "op", f"let idn{k} = -i(vout)", echo(f"idn{k}"), "destroy all"]
+    deck = bench.deck("pump current at trim codes and vctrl", "", "\n".join(lines), top=False, body=body)
+    values = run(deck, bench.folder, tag, [f"i{d}{k}" for k in range(len(cases)) for d in ("up", "dn")])
+    check_temp(bench.folder, tag, temp)
+    return [(values[f"iup{k}"], values[f"idn{k}"]) for k in range(len(cases))]
 
 
-# ---------------------------------------------------------------------------------------------
-# The logic's choices, from counts (the logic counts fb over W reference cycles)
+def pump_current(bench, code, v_out):
+    """I_cp at a trim code with vctrl held at v_out, fed by bias_gen (DR-2): up and dn."""
+    return pump_currents(bench, [(code, v_out)], tag=f"pump{code}")[0]
+
+
+# the logic's choices, from counts
 
 def count(f_ring, n, window):
     """fb cycles counted in `window` reference cycles: the logic's Gray counter reading."""
     return math.floor(window * f_ring / (n * F_REF))
 
 
-def search(bench, n, levels, cache):
-    """DR-1: binary search over band at vctrl mid; fb counted over 64 reference cycles, compared with 64.
-    DR-10: err when the target lies outside the chosen band's counts at the compliance ends."""
-    def f(band, sel):
-        key = (band, levels[sel])
-        if key not in cache:
-            cache.update(ring_frequencies(bench, [key], f"ring_b{band}_s{sel}"))
-        return cache[key]
+def lookup(freqs, points):
+    """f at each (band, vctrl) point; every point not measured yet raises one MissingPoint for all of them."""
+    missing = [p for p in points if p not in freqs]
+    if missing:
+        raise MissingPoint(missing)
+    return [freqs[p] for p in points]
+
+
+def search(freqs, levels, n):
+    """The logic's band search and in-band decision (rtl/plarx_ctrl.sv; architecture, Logic).
+
+    DR-1: binary over band at sel 2 (mid), MSB first, keeping a bit while the 64-cycle count stays below 64;
+    then the band or the next one up, whichever counts nearer to 64 (the lower on a tie).
+    DR-10, DR-12: in band when count_1024(sel 0) <= 1024 <= count_1024(sel 4) (guard levels 0.45, 1.25 V);
+    else the neighbour the counts point to (up when the top count is short, down when the bottom count is
+    over), once; else err (OutOfBand)."""
+    def c(band, sel, window, also=()):
+        wanted = [(band, levels[sel])] + [(band, levels[s]) for s in also]
+        return count(lookup(freqs, wanted)[0], n, window)
 
     band = 0
     for bit in (16, 8, 4, 2, 1):
-        if count(f(band | bit, 2), n, W_SEARCH) < W_SEARCH:   # still slow at mid: keep the bit
+        if c(band | bit, 2, W_SEARCH) < W_SEARCH:
             band |= bit
-    # the binary search ends on the highest band still slow at mid; the next one up may be nearer
-    if band < 31 and abs(count(f(band + 1, 2), n, W_SEARCH) - W_SEARCH) < abs(count(f(band, 2), n, W_SEARCH) - W_SEARCH):
-        band += 1
-    lo, hi = count(f(band, 0), n, W_SEARCH), count(f(band, 4), n, W_SEARCH)
-    if not lo <= W_SEARCH <= hi:
-        raise SimError(f"N = {n}: target {n * F_REF / 1e6:.0f} MHz outside band {band} "
-                       f"(counts {lo}..{hi} at the compliance ends): the logic would raise err")
-    return band
+    if band != 31:
+        here, up = c(band, 2, W_SEARCH), c(band + 1, 2, W_SEARCH)
+        if abs(up - W_SEARCH) < abs(here - W_SEARCH):
+            band += 1
+    tried = False
+    while True:
+        lo, hi = c(band, 0, W_GAIN, also=(4, 1, 3)), c(band, 4, W_GAIN)
+        if lo <= W_GAIN <= hi:
+            return band
+        if not tried and hi < W_GAIN and band != 31:
+            band, tried = band + 1, True
+        elif not tried and lo > W_GAIN and band != 0:
+            band, tried = band - 1, True
+        else:
+            raise OutOfBand(f"N = {n}: target {n * F_REF / 1e6:.0f} MHz outside band {band}'s guard levels "
+                            f"(counts {lo}..{hi} of {W_GAIN}) and its neighbour's: the logic raises err")
 
 
-def gain_and_trim(bench, n, band, levels, cache):
-    """DR-3: counts over 1024 cycles at 0.55 and 1.15 V, K_vco from them, trim = clip(round(k N / K_vco))."""
-    for sel in (1, 3):
-        key = (band, levels[sel])
-        if key not in cache:
-            cache.update(ring_frequencies(bench, [key], f"ring_b{band}_s{sel}"))
-    c_lo, c_hi = (count(cache[(band, levels[s])], n, W_GAIN) for s in (1, 3))
-    k_vco = (c_hi - c_lo) * n * F_REF / W_GAIN / (V_SEL[3] - V_SEL[1])
-    if k_vco <= 0:
-        raise SimError(f"N = {n}, band {band}: gain counts {c_lo}, {c_hi} do not rise with vctrl")
-    return k_vco, int(min(31, max(1, round(TRIM_K * n / k_vco))))
+def gain_and_trim(freqs, levels, n, band):
+    """DR-3: counts over 1024 cycles at sel 1 and 3 (0.55, 1.15 V); K_vco = dc N f_ref / (1024 x 0.6 V), the
+    chord gain the logic sees; trim = clip(round(TRIM_K / dc), 1, 31), halves rounded up as the logic does."""
+    f_lo, f_hi = lookup(freqs, [(band, levels[1]), (band, levels[3])])
+    dc = count(f_hi, n, W_GAIN) - count(f_lo, n, W_GAIN)
+    if dc <= 0:
+        raise OutOfBand(f"N = {n}, band {band}: gain counts do not rise with vctrl: the logic raises err")
+    k_vco = dc * n * F_REF / W_GAIN / (V_SEL[3] - V_SEL[1])
+    return k_vco, min(31, max(1, math.floor(TRIM_K / dc + 0.5)))
 
 
-def lock_vctrl(cache, band, levels, target):
-    """vctrl at which the band's curve (through the measured levels) meets the target, and the local gain there."""
-    v = np.array(sorted(levels[s] for s in (0, 1, 2, 3, 4)))
-    f = np.array([cache[(band, x)] for x in v])
-    coef = np.polyfit(v, f, 2)
-    roots = [r.real for r in np.roots(coef - np.array([0, 0, target])) if abs(r.imag) < 1e-9 and v[0] <= r.real <= v[-1]]
-    if not roots:
-        raise SimError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the compliance range")
-    vc = roots[0]
-    return vc, float(np.polyval(np.polyder(coef), vc))
+def lock_point(freqs, band, volts, target, dv=DV):
+    """DR-13: the vctrl where the band gives `target`, and the local gain there.
+
+    First the two measured points around the target (volts, ascending) give v0 by linear interpolation; then
+    f at v0 - dv and v0 + dv gives the local gain k = (f+ - f-) / (2 dv) and the lock point
+    v = v0 - dv + (target - f-) / k. A target outside the measured points raises OutOfReach with the vctrl
+    that the end chord extrapolates to."""
+    volts = sorted(volts)
+    f = lookup(freqs, [(band, v) for v in volts])
+    if target < f[0] or target > f[-1]:
+        end = 0 if target < f[0] else -1
+        inner = 1 if end == 0 else -2
+        chord = (f[end] - f[inner]) / (volts[end] - volts[inner])
+        v_out = volts[end] + (target - f[end]) / chord if chord > 0 else (-math.inf if end == 0 else math.inf)
+        raise OutOfReach(f"band {band} spans {f[0] / 1e6:.1f}..{f[-1] / 1e6:.1f} MHz over {volts[0]}..{volts[-1]} V: "
+                         f"{target / 1e6:.1f} MHz only near {v_out:.3f} V (end chord)", v_out)
+    i = next(k for k in range(len(volts) - 1) if f[k] <= target <= f[k + 1])
+    v0 = volts[i] + (target - f[i]) * (volts[i + 1] - volts[i]) / (f[i + 1] - f[i])
+    v0 = round(v0, 4)   # 0.1 mV: the pair's points keep the same keys from run to run
+    f_minus, f_plus = lookup(freqs, [(band, round(v0 - dv, 4)), (band, round(v0 + dv, 4))])
+    k = (f_plus - f_minus) / (2 * dv)
+    if k <= 0:
+        raise SimError(f"band {band}: f does not rise over {v0 - dv:.4f}..{v0 + dv:.4f} V")
+    return v0 - dv + (target - f_minus) / k, k
 
 
-def measure(bench, ns):
-    """Every block figure the model and the loop need at this corner, for the divide ratios ns."""
+def resolve(bench, freqs, tasks, tag, temp=None):
+    """Run each pure task against the points measured so far; measure every point they still need in one
+    ngspice run, and repeat until all are done. tasks: {key: task()}; returns {key: result}."""
+    for step in range(40):
+        results, need = {}, []
+        for key, task in tasks.items():
+            try:
+                results[key] = task()
+            except MissingPoint as missing:
+                need += [p for p in missing.points if p not in need]
+        if not need:
+            return results
+        if temp is None:
+            freqs.update(ring_frequencies(bench, need, f"{tag}{step}"))
+        else:
+            freqs.update(ring_frequencies(bench, need, f"{tag}{step}", temp))
+    raise SimError(f"{tag}: the logic's rules still ask for ring points after 40 runs")
+
+
+def choose(freqs, levels, n):
+    """Band, trim and the gain count as the logic ends calibration (search, in-band decision, gain, trim)."""
+    band = search(freqs, levels, n)
+    k_count, trim = gain_and_trim(freqs, levels, n, band)
+    return dict(band=band, trim=trim, k_count=k_count)
+
+
+def measure(bench, ns, errors=False):
+    """Every block figure the model and the loop need at this corner, for the divide ratios ns. The logic's err
+    raises OutOfBand, or with errors=True stands in m["errors"] {n: reason} and that N is left out of chosen."""
     levels = vset_levels(bench)
     c1, r2, c2 = filter_values(bench)
-    cache, chosen = {}, {}
-    for n in ns:
-        band = search(bench, n, levels, cache)
-        missing = [(band, levels[s]) for s in levels if (band, levels[s]) not in cache]
-        if missing:
-            cache.update(ring_frequencies(bench, missing, f"ring_b{band}_all"))
-        k_count, trim = gain_and_trim(bench, n, band, levels, cache)
-        vc, k_local = lock_vctrl(cache, band, levels, n * F_REF)
-        i_up, i_dn = pump_current(bench, trim, vc)
-        chosen[n] = dict(band=band, trim=trim, k_count=k_count, k_local=k_local, vctrl=vc, i_up=i_up, i_dn=i_dn)
+    freqs = {}
+    target = {n: n * F_REF for n in ns}
+
+    def calibrated(n):
+        try:
+            c = choose(freqs, levels, n)
+        except OutOfBand as err:
+            if not errors:
+                raise
+            return dict(err=str(err))
+        try:
+            vc, k_local = lock_point(freqs, c["band"], levels.values(), target[n])
+        except OutOfReach:
+            # the counts' floor lets the target sit a hair past a guard level: the compliance ends bracket it
+            vc, k_local = lock_point(freqs, c["band"], [V_LOW, *levels.values(), V_HIGH], target[n])
+        return dict(c, vctrl=vc, k_local=k_local)
+
+    done = resolve(bench, freqs, {n: (lambda n=n: calibrated(n)) for n in ns}, "ring")
+    chosen = {n: c for n, c in done.items() if "err" not in c}
+    if chosen:
+        pumps = pump_currents(bench, [(c["trim"], c["vctrl"]) for c in chosen.values()])
+        for c, (i_up, i_dn) in zip(chosen.values(), pumps):
+            c.update(i_up=i_up, i_dn=i_dn)
     filt = Filter(c1=c1, c2=c2, r2=r2, f_z=1 / (2 * np.pi * r2 * c2), f_p=(c1 + c2) / (2 * np.pi * r2 * c1 * c2))
-    return dict(levels=levels, c1=c1, r2=r2, c2=c2, filter=filt, chosen=chosen)
+    return dict(levels=levels, c1=c1, r2=r2, c2=c2, filter=filt, chosen=chosen, freqs=freqs,
+                errors={n: c["err"] for n, c in done.items() if "err" in c})
+
+
+def loop_figures(icp, k_local, n, filt):
+    """Bandwidth and sampled phase margin of the linear loop (DR-4) at one lock point."""
+    g = loop_model.open_loop(icp, k_local, n, filt)
+    return loop_model.crossover(g), loop_model.sampled_phase_margin(g, 1 / F_REF, T_D)
 
 
 def model_figures(m):
-    """Bandwidth and sampled phase margin after trim over N = 12..16, from the measured blocks (DR-4)."""
+    """Bandwidth and sampled phase margin after trim over N = 12..16, from the measured blocks (DR-4), with the
+    local gain at each lock point (DR-13)."""
     bws, pms = [], []
     for n, c in m["chosen"].items():
         icp = 0.5 * (c["i_up"] + c["i_dn"])
-        g = loop_model.open_loop(icp, c["k_local"], n, m["filter"])
-        bw, pm = loop_model.crossover(g), loop_model.sampled_phase_margin(g, 1 / F_REF, T_D)
+        bw, pm = loop_figures(icp, c["k_local"], n, m["filter"])
         c.update(bw=bw, pm=pm, icp=icp)
         bws.append(bw)
         pms.append(pm)
+    if not bws:
+        raise SimError("no divide ratio calibrates: the logic raises err at every N")
     return min(bws), max(bws), min(pms)
-

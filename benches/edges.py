@@ -7,7 +7,9 @@ Lock time, as the lock row defines it: the time from power-up (t = 0) to the fir
 which on every phase error (its own included) stays within `tol` (20 ps) of the final phase, for
 the rest of the run. The final phase is where the error settles:
 - settled: over the last `fit_frac` of the fb edges the mean of the first quarter and of the last
-  quarter differ by no more than `settled` (2 ps); the final phase is then the mean error over the last
+  quarter differ by no more than `settled` (2 ps), or by no more than twice the standard error of that
+  difference when the errors wander edge to edge (a locked loop hunting by a few ps has no trend to fit);
+  the final phase is then the mean error over the last
   `final_frac` of the edges;
 - still settling: a loop's last mode is one exponential (the loop zero's slow tail), so the final phase
   is the asymptote f of err = f + a exp(-(t - t_end) / tau) fitted to the last `fit_frac` of the
@@ -117,7 +119,9 @@ def final_phase(t, err, fit_frac=FIT_FRAC, settled=SETTLED, fit_rms=FIT_RMS, fin
     n_fit = max(4 * min_final, int(math.ceil(fit_frac * t.size)))
     tw, ew = t[-n_fit:], err[-n_fit:]
     q = n_fit // 4
-    if abs(float(np.mean(ew[-q:]) - np.mean(ew[:q]))) <= settled:
+    # two standard errors of the difference of the quarters' means: 2 sqrt(s1^2 / q + s2^2 / q)
+    wander = 2 * math.sqrt((np.var(ew[:q], ddof=1) + np.var(ew[-q:], ddof=1)) / q)
+    if abs(float(np.mean(ew[-q:]) - np.mean(ew[:q]))) <= max(settled, wander):
         return float(np.mean(err[-max(min_final, int(math.ceil(final_frac * t.size))):])), False
     x = (tw - tw[-1]) * 1e6   # us before the last edge; the fit runs in us and ps for its conditioning
     y = ew * 1e12

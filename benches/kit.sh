@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # kit.sh CORNER: the sky130A model includes, temperature and supply of one corner, for the design
 # decks under benches/blocks (run by hand). Sign-off runs never use this: signoff writes its own header.
-# The corners are those of the specification's check (tt ss_hot ff_cold sf_cold fs_hot).
+# The corners are those of the specification's check (tt ss_hot ff_cold sf_cold fs_hot), then the crossings'.
 set -eu
 corner=${1:?usage: kit.sh CORNER}
 case $corner in
@@ -10,6 +10,12 @@ case $corner in
   ff_cold) proc=ff; vdd=1.89; temp=-40; res=low;     cap=low ;;
   sf_cold) proc=sf; vdd=1.71; temp=-40; res=nom;     cap=nom ;;
   fs_hot)  proc=fs; vdd=1.71; temp=125; res=nom;     cap=nom ;;
+  # crossings (run once by hand, outside CI): slow and cold, fast and hot at low supply, passives against
+  # transistors at nominal supply and temperature
+  ss_cold)    proc=ss; vdd=1.71; temp=-40; res=nom;  cap=nom ;;
+  ff_hot_low) proc=ff; vdd=1.71; temp=125; res=nom;  cap=nom ;;
+  ff_rc_high) proc=ff; vdd=1.8;  temp=27;  res=high; cap=high ;;
+  ss_rc_low)  proc=ss; vdd=1.8;  temp=27;  res=low;  cap=low ;;
   *) echo "kit.sh: no corner '$corner'" >&2; exit 2 ;;
 esac
 k=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined

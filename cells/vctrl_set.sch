@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {vctrl_set: forces vctrl for the band search. A poly ladder gives taps at 7/72, 11/72, 17/72, 23/72, 27/72 of vdd;
+T {vctrl_set: forces vctrl for the band search. A poly ladder gives taps at 9/72, 11/72, 17/72, 23/72, 25/72 of vdd;
 sel picks one (sel 0..4; sel 5..7 give the sel 4 tap); a two-stage amplifier (lvt PMOS pair, class-A output) holds
-vctrl at twice the tap through an equal-resistor divider: 14/72..54/72 vdd = 0.35/0.55/0.85/1.15/1.35 V at 1.8 V.
+vctrl at twice the tap through an equal-resistor divider: 18/72..50/72 vdd = 0.45/0.55/0.85/1.15/1.25 V at 1.8 V.
 Self-biased (xhigh-po resistor into an NMOS diode). en low: every branch cut, vbp high, o1 low, output devices
 off behind series switches: vctrl open, no static current. Re-run vset_tt.sp and vset_off.sp after any change.} -100 -1120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -900 0 0 {name=p1 lab=vdd}
@@ -66,13 +66,13 @@ C {devices/lab_pin.sym} 1320 -830 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1280 -800 0 0 {name=l34 lab=enb}
 C {devices/lab_pin.sym} 1320 -770 0 0 {name=l35 lab=lt}
 C {devices/lab_pin.sym} 1320 -800 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=RL5 W=0.69 L=117.3 model=res_high_po spiceprefix=X mult=1}
-T {RL5..RL0 high-po W=0.69 (471 Ohm/um + 0.5 kOhm of heads): 45/4/6/6/4/7 units of
-1.25 kOhm, 90 kOhm and 20 uA in all; lengths trimmed at tt so the taps sit at 27..7/72 vdd} 1540 -830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=RL5 W=0.69 L=122.6 model=res_high_po spiceprefix=X mult=1}
+T {RL5..RL0 high-po W=0.69 (471 Ohm/um + 0.5 kOhm of heads): 47/2/6/6/2/9 units of
+1.25 kOhm, 90 kOhm and 20 uA in all; lengths trimmed at tt so the taps sit at 25..9/72 vdd} 1540 -830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1500 -830 0 0 {name=l37 lab=lt}
 C {devices/lab_pin.sym} 1500 -770 0 0 {name=l38 lab=t4}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -650 0 0 {name=RL4 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -650 0 0 {name=RL4 W=0.69 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -680 0 0 {name=l40 lab=t4}
 C {devices/lab_pin.sym} 1500 -620 0 0 {name=l41 lab=t3}
 C {devices/lab_pin.sym} 1480 -650 0 0 {name=l42 lab=vss}
@@ -84,11 +84,11 @@ C {sky130_fd_pr/res_high_po.sym} 1500 -350 0 0 {name=RL2 W=0.69 L=14.8 model=res
 C {devices/lab_pin.sym} 1500 -380 0 0 {name=l46 lab=t2}
 C {devices/lab_pin.sym} 1500 -320 0 0 {name=l47 lab=t1}
 C {devices/lab_pin.sym} 1480 -350 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=RL1 W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=RL1 W=0.69 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l49 lab=t1}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l50 lab=t0}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -50 0 0 {name=RL0 W=0.69 L=17.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -50 0 0 {name=RL0 W=0.69 L=22.75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -80 0 0 {name=l52 lab=t0}
 C {devices/lab_pin.sym} 1500 -20 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1480 -50 0 0 {name=l54 lab=vss}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l111 lab=vbp}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l112 lab=tail}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l113 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MPA W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MPA/MPR W=16 L=2 lvt: input pair at 8 uA each; lvt so inputs of 0.17..0.68 V leave
+T {MPA/MPR W=16 L=2 lvt: input pair at 8 uA each; lvt so inputs of 0.21..0.66 V leave
 the tail saturated at 1.71 V; W/L = 8 and L=2 for gain (loop gain 62 dB) and offset} 940 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l114 lab=tail}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l115 lab=vfb}
@@ -190,14 +190,14 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l118 lab=tail}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l119 lab=vref}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l120 lab=o1}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l121 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MN3 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {MN3/MN4 W=4 L=1 lvt: mirror load; lvt keeps da near 0.6 V so the pair stays
-saturated at the lowest tap; same unit as MNO (no systematic offset)} 940 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 400 0 0 {name=MN3 W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {MN3/MN4 W=16 L=1 lvt: mirror load; wide and lvt, da 0.48 V at fs_hot (0.58 at W=4),
+so the pair holds the 0.45 V level against 150 uA; same unit as MNO (no systematic offset)} 940 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l122 lab=da}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l123 lab=da}
 C {devices/lab_pin.sym} 920 430 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MN4 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MN4 W=16 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l126 lab=o1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l127 lab=da}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l128 lab=vss}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l131 lab=enb}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l133 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MOP W=4 L=0.5 nf=1 mult=13 model=pfet_01v8 spiceprefix=X}
-T {W=4 L=0.5 m=13: class-A source, 13 x MPB, 210 uA at 1.35 V: sources >= 150 uA
+T {W=4 L=0.5 m=13: class-A source, 13 x MPB, 210 uA at 1.25 V: sources >= 150 uA
 into R2 besides the divider's 12 uA; regular Vt for low leakage when off} 1840 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l135 lab=vbp}
@@ -222,8 +222,8 @@ C {devices/lab_pin.sym} 1820 170 0 0 {name=l138 lab=po}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l139 lab=enb}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l140 lab=vctrl}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l141 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MNO W=4 L=1 nf=1 mult=26 model=nfet_01v8_lvt spiceprefix=X}
-T {W=4 L=1 m=26 lvt: output sink, 26 x MN3 so its Vgs at 210 uA equals
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MNO W=16 L=1 nf=1 mult=26 model=nfet_01v8_lvt spiceprefix=X}
+T {W=16 L=1 m=26 lvt: output sink, 26 x MN3 so its Vgs at 210 uA equals
 o1's rest voltage (no systematic offset); sinks far more than 150 uA} 1840 440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l142 lab=no}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l143 lab=o1}
@@ -245,7 +245,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 500 0 0 {name=CC W=16 L=16 MF=1 model=cap
 T {W=16 L=16 MIM, about 0.5 pF, and CCP beside it: the Miller capacitor split in two halves, one to MNO's
 drain no and one to MOP's drain po, each behind its en switch (MNS, MPS), so with en low vctrl does not
 carry it (the loop filter's C1 is 1.3 pF; a 1 pF cap on vctrl would add 80 %); the two switches make a
-transmission gate, so one half couples well at every level from 0.35 to 1.35 V (vset_loop.sh)} 2240 470 0 0 0.2 0.2 {}
+transmission gate, so one half couples well at every level from 0.45 to 1.25 V (vset_loop.sh)} 2240 470 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 470 0 0 {name=l153 lab=oz}
 C {devices/lab_pin.sym} 2200 530 0 0 {name=l154 lab=no}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 700 0 0 {name=CCP W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 2200 670 0 0 {name=l153p lab=oz}
 C {devices/lab_pin.sym} 2200 730 0 0 {name=l154p lab=po}
 C {sky130_fd_pr/res_high_po.sym} 2600 200 0 0 {name=RD1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 T {RD1/RD2 W=0.35 L=60 high-po, about 56 kOhm each: equal halves, vfb = vctrl / 2;
-12 uA at 1.35 V} 2640 170 0 0 0.2 0.2 {}
+11 uA at 1.25 V} 2640 170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 170 0 0 {name=l155 lab=vctrl}
 C {devices/lab_pin.sym} 2600 230 0 0 {name=l156 lab=vfb}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l157 lab=vss}

@@ -1,7 +1,9 @@
 * plarx_ring: the oscillator side of Plarx as the PLL holds it: bias_gen, ring_bias, ring_core, the nine
 * phase buffers with their dummies, the divider, and every load they drive (DR-5). The ring bench and the
 * loop bench both simulate this very subcircuit, so the ring is measured with the loads it has in the PLL.
-* Each block has its own supply branch through a 0 V ammeter (vi_*): one run gives power by block.
+* Each block but the divider has its own supply branch through a 0 V ammeter (vi_*): one run gives power by
+* block, the divider's as the rest of the supply's current. An ammeter on the divider cost twice the Newton
+* iterations a time point at -40 C (docs/failures/loop-divider-ammeter-cold.md).
 * Loads: lanes x c_lane + c_route on each phase (parameters: modes change them later); estimated wire
 * loads under `wire` until a block is drawn (15 fF a ring node in ring_core, 10 fF a buffer output in
 * phases, 5 fF a divider port here).
@@ -13,12 +15,11 @@ vi_bias vdd vdd_bias 0   ; ammeter: bias_gen
 vi_rb   vdd vdd_rb 0     ; ammeter: ring_bias
 vi_ring vdd vdd_ring 0   ; ammeter: ring_core
 vi_buf  vdd vdd_buf 0    ; ammeter: the nine phase buffers and their dummies
-vi_div  vdd vdd_div 0    ; ammeter: div
 xbias vdd_bias vss en_bias ib_ring ib_cp ib_buf bias_gen          ; beta-multiplier: ring and pump bias; ib_buf spare, open
 xrb   vdd_rb vss en_ring vctrl b4 b3 b2 b1 b0 ib_ring vtail ring_bias   ; band bank + vctrl V-to-I
 xring vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core        ; four-stage differential ring
 xph   vdd_buf vss en_ring p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases   ; 8 phases + divider clock
-xdiv  vdd_div vss dclk div_rst_n s2 s1 s0 fb_clk div               ; N = 12 + s
+xdiv  vdd vss dclk div_rst_n s2 s1 s0 fb_clk div               ; N = 12 + s
 cl0 ph0 vss {lanes*c_lane+c_route}   ; four lanes' interpolator inputs and the route, each phase
 cl1 ph1 vss {lanes*c_lane+c_route}
 cl2 ph2 vss {lanes*c_lane+c_route}

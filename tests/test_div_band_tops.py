@@ -1,13 +1,13 @@
 """DR-6 at tt: the divider divides right at the top of every band, for N = 12 and N = 16.
 
-The band tops are the ring's frequencies at vctrl_set's 1.35 V level on plarx_ring at tt
+The band tops are the ring's frequencies at the compliance end, vctrl 1.35 V, on plarx_ring at tt
 (tests/cases/band_tops_tt.csv, written by tests/cases/band_tops.py). The divider is driven by a full-swing
 clock of that frequency with 50 ps edges (the phase buffer's are 50..80 ps) and loads its fb port as the PLL
 does (the pfd's input and 5 fF of wire). Each run releases rst_n and checks that the first fb edge comes
 N clock rising edges later (the divider's stated wake count) and that the next three fb periods are N clock
 periods each.
-The row divider_every_band (ring bench, every corner) will judge the same in the PLL deck; this stands in
-for it at tt until the ring bench exists.
+The row divider_every_band (benches/ring.py, every corner) judges the divider in the PLL deck, clocked by the
+ring itself, at the bands the search visits; this test keeps every band's top at tt, with the wake count.
 """
 from pathlib import Path
 

@@ -169,3 +169,30 @@ def test_short_row_fails_loudly(tmp_path):
     p.write_text("\n".join(lines) + "\n")
     with pytest.raises(WrdataError, match="row 41"):
         read_wrdata(p)
+
+
+def test_locked_loop_hunting_between_two_levels(tmp_path):
+    """Settled to 2 ns exp(-t/0.3 us), then hunting 14 or 28 ps edge by edge with no trend (the settling run at
+    ff_cold): settled, final phase the mean (21 ps), lock where the decay enters the band around it."""
+    n = 200
+    t = T_REF * (np.arange(n) + 1)
+    high = np.arange(n) % 2 == 0                  # 14 and 28 ps in turn, ...
+    high[120:140] = np.arange(20) % 5 < 3         # ... 12 of 20 high where the fit window starts,
+    high[180:200] = np.arange(20) % 5 < 2         # 8 of 20 at its end: quarters' means 2.8 ps apart
+    hunt = np.where(high, 28e-12, 14e-12)
+    write_train(tmp_path / "hunt.dat", 2e-9 * np.exp(-t / 0.3e-6) + hunt)
+    r = lock_from_file(tmp_path / "hunt.dat")
+    assert not r.fitted
+    assert r.final_s == pytest.approx(21e-12, abs=2.5e-12)
+    assert 1.0e-6 < r.lock_s < 1.8e-6
+
+
+def test_noisy_drift_is_not_settled(tmp_path):
+    """A 40 ps ramp over the fit window under the same hunting: a trend, not wander; its tail fits no
+    exponential, so no lock."""
+    n = 200
+    t = T_REF * (np.arange(n) + 1)
+    hunt = np.where(np.random.default_rng(7).random(n) < 0.5, -7e-12, 7e-12)
+    write_train(tmp_path / "drift.dat", np.clip(t - 2.4e-6, 0, None) / 1.6e-6 * 40e-12 + hunt)
+    with pytest.raises(NoLock):
+        lock_from_file(tmp_path / "drift.dat")

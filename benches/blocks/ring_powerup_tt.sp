@@ -1,5 +1,5 @@
 ring_powerup_tt: ib_in arrives (0 -> 10 uA at 5 ns) with en high: the RC on the bank gate settles, and the ring with it
-* ring_bias + ring_core + phases with all loads at tt, band 9, vctrl 0.85 V. Prints the bank gate vg's and
+* ring_bias + ring_core + phases with all loads at tt, band 8, vctrl 0.85 V. Prints the bank gate vg's and
 * vtail's settling (1 % and 0.1 %) and the ring frequency in 8-period windows against the final one.
 * The lock time counts from power-up, so this settling adds to bias_gen's own start-up.
 * Run: benches/blocks/ring_run.sh ring_powerup_tt.sp. A failed measure exits 1.
@@ -10,7 +10,7 @@ ring_powerup_tt: ib_in arrives (0 -> 10 uA at 5 ns) with en high: the RC on the 
 .include ../../spice/ring_core.spice
 .include ../../spice/phases.spice
 
-.param band=9 vc=0.85
+.param band=8 vc=0.85
 .param wire=1 lanes=4 c_lane=15f c_route=100f c_div=16.2f
 
 vrb  vdd_rb   0 {vdd}

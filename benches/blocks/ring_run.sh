@@ -7,7 +7,7 @@ set -eu
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
 deck=${1:?usage: ring_run.sh DECK [CORNERS...]}; shift
 corners=${*:-tt}
-run=$root/build/run/ring/${deck%.sp}; mkdir -p "$run"; cd "$run"
+run=$root/build/run/${RUN_TAG:-ring}/${deck%.sp}; mkdir -p "$run"; cd "$run"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > .spiceinit
 for c in $corners; do
   sed -e "s#\.\./\.\./build/kit/tt\.spice#$root/build/kit/$c.spice#" -e "s#\.include \.\./\.\./#.include $root/#" \

@@ -23,7 +23,7 @@ CORNER = 'tt'
 
 
 def run_point(band, vc):
-    d = os.path.join(ROOT, 'build', 'run', 'ring_tt', CORNER + '_' * (CORNER != 'tt') + ('bg_' if BIASGEN else '') + 'b%02d_v%.2f' % (band, vc))
+    d = os.path.join(ROOT, 'build', 'run', os.environ.get('RUN_TAG', 'ring_tt'), CORNER + '_' * (CORNER != 'tt') + ('bg_' if BIASGEN else '') + 'b%02d_v%.2f' % (band, vc))
     os.makedirs(d, exist_ok=True)
     text = open(DECK).read()
     text = re.sub(r'^\.param band=\S+ vc=\S+', '.param band=%d vc=%g' % (band, vc), text, flags=re.M)

@@ -1,4 +1,4 @@
-ring_wake_tt: standby and wake of ring_bias + ring_core + phases (all loads) at tt, band 9, vctrl 0.85 V
+ring_wake_tt: standby and wake of ring_bias + ring_core + phases (all loads) at tt, band 8, vctrl 0.85 V
 * en low for 50 ns (standby, ib_in still flowing as bias_gen keeps it), then high. Prints standby power by
 * block, vtail's settling and the ring frequency's settling (each period against the final one, 1 %)
 * after en rises. Run: benches/blocks/ring_run.sh ring_wake_tt.sp. A failed measure exits 1.
@@ -9,7 +9,7 @@ ring_wake_tt: standby and wake of ring_bias + ring_core + phases (all loads) at 
 .include ../../spice/ring_core.spice
 .include ../../spice/phases.spice
 
-.param band=9 vc=0.85 ten=50n
+.param band=8 vc=0.85 ten=50n
 .param wire=1 lanes=4 c_lane=15f c_route=100f c_div=16.2f
 
 vrb  vdd_rb   0 {vdd}
@@ -74,7 +74,7 @@ end
 echo vtail_settle_ns = $&vtail_settle_ns
 * frequency, period by period after en rises, against the mean of the last 16 periods
 let vd = v(p0)-v(n0)
-* 64 periods after en (about 80 fit in the 100 ns at band 9, 0.85 V)
+* 64 periods after en (about 80 fit in the 100 ns at band 8, 0.85 V)
 let t = vector(64)
 let n = 64
 let k = 1

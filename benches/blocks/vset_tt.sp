@@ -1,6 +1,6 @@
-vctrl_set at one corner: level errors, drive at 150 uA, settling 0.35 <-> 1.35 V into the loop filter, power
-* Filter as ideal parts (C1 1.28 pF; R2 9.1 kOhm + C2 39.8 pF). Targets are 14/72 22/72 34/72 46/72 54/72 of vdd
-* (0.35 0.55 0.85 1.15 1.35 V at 1.8 V). Run from a run folder: ngspice -b vset_tt.sp. vset_off.sp has en low.
+vctrl_set at one corner: level errors, drive at 150 uA, settling 0.45 <-> 1.25 V into the loop filter, power
+* Filter as ideal parts (C1 1.163 pF; R2 9.552 kOhm + C2 37.71 pF). Targets are 18/72 22/72 34/72 46/72 50/72 of vdd
+* (0.45 0.55 0.85 1.15 1.25 V at 1.8 V). Run from a run folder: ngspice -b vset_tt.sp. vset_off.sp has en low.
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/vctrl_set.spice
 .options method=trap
@@ -17,18 +17,18 @@ vs0 sel0 0 dc 0 ac 0
 xdut vdd 0 en sel2 sel1 sel0 vctrl vctrl_set
 
 * --- loads: the loop filter, and a load current source (0 unless altered)
-c1 vctrl 0 1.28p
-r2 vctrl n2 9.1k
-c2 n2 0 39.8p
+c1 vctrl 0 1.163p
+r2 vctrl n2 9.552k
+c2 n2 0 37.71p
 iload vctrl 0 0
 .ic v(vctrl)=0 v(n2)=0
 
 .control
 set num_threads=1
-* settling: en on at 0.2 us (from 0 V), 0.35 -> 1.35 V at 3 us and back at 7 us
+* settling: en on at 0.2 us (from 0 V), 0.45 -> 1.25 V at 3 us and back at 7 us
 tran 1n 11u 0 2n
-let vlo = 14/72*v(vdd)[0]
-let vhi = 54/72*v(vdd)[0]
+let vlo = 18/72*v(vdd)[0]
+let vhi = 50/72*v(vdd)[0]
 let e_up = abs(v(vctrl) - vhi)
 let e_dn = abs(v(vctrl) - vlo)
 let c_up = abs(v(n2) - vhi)
@@ -70,7 +70,7 @@ alter ven pwl = [ 0 $vd 1 $vd ]
 set bit2 = ( 0 0 0 0 1 1 1 1 )
 set bit1 = ( 0 0 1 1 0 0 1 1 )
 set bit0 = ( 0 1 0 1 0 1 0 1 )
-set frac = ( 14 22 34 46 54 54 54 54 )
+set frac = ( 18 22 34 46 50 50 50 50 )
 foreach code 0 1 2 3 4 5 6 7
   let k = $code + 1
   set k = $&k

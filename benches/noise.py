@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+"""The jitter estimate at one corner: the ring's impulse sensitivity function from charge kicks, the noise of
+the ring's nodes, of its tail bias and of the pump from .noise at frozen bias points, carried to the output
+by model/noise.py.
+
+An estimate, not a simulation of jitter: ngspice has no periodic noise analysis and its devices are silent in
+transient, so the ring's noise is the linear time-varying estimate of Hajimiri and Lee (sensitivities from a
+transient, sources from .noise at points of the cycle), the bias's a quasi-static frequency modulation, the
+pump's its .noise while on times its duty, and the divider and detector a stated allowance.
+
+    python3 benches/noise.py --corner tt [--folder DIR]   by hand: calibrate.measure at N = 16 and 12, then this
+Prints 'name = value' lines; a failed run, measure or missing figure exits non-zero and prints no figure.
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.bench import F_REF, N_LOCK, T_D, Bench, bits, logic  # noqa: E402
+from benches.edges import read_wrdata  # noqa: E402
+from benches.ngspice import SimError, echo, run  # noqa: E402
+from model import noise as nm  # noqa: E402
+
+KICKS = 20            # charge kicks at q, one a phase of the cycle
+KICKS_LIN = 4         # kicks at 2 q repeating four of those phases: the shift must scale with the charge
+SPACING = 2.5         # least ring cycles from one kick to the next; the shift has settled 1.8 cycles after a kick
+SETTLE = 5e-9         # s, the ring's amplitude within 0.01 mV of steady after 4 ns (tt, 800 MHz)
+Q_KICK = 0.2e-15      # C, 0.7 % of a ring node's charge swing (65 fF x 0.47 V at tt, 800 MHz)
+W_KICK = 2            # half-width of the triangular kick, in max steps (12.5 ps at 800 MHz)
+STEPS = 200           # trap steps a cycle for jitter (the house rule)
+POINTS = 4            # frozen bias points within an eighth of the cycle (the ring repeats every eighth, rotated)
+DI_TAIL = 0.5e-6      # A into vtail for df/dvtail, about 2 % of ring_bias's tail current at 800 MHz
+SIGMA_DET = 0.3e-12   # s rms a reference edge, divider and detector together: a stated allowance (see below)
+T_ON = 0.34e-9        # s, up and dn both on each reference period in lock: the detector's minimum width at tt
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+
+# SIGMA_DET: the divider is retimed by the ring's own clock, so its edge carries the ring's phase; the
+# detector's edges are kit inverters with 54..77 ps edges into 15 fF, whose kT/C noise gives about 0.02 ps a
+# stage (sqrt(kT/C) / slope), under 0.1 ps over the ten stages of a path: 0.3 ps is three times that, not simulated.
+
+
+def ring_instance(name):
+    return (f"x{name} vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 {name}ph0 {name}ph1 {name}ph2 "
+            f"{name}ph3 {name}ph4 {name}ph5 {name}ph6 {name}ph7 {name}fb {name}ibcp plarx_ring\n"
+            f"r{name}cp {name}ibcp 0 60k   ; stands for the pump's bias diode\n")
+
+
+def sources(bench, state, n):
+    return (logic({"en_bias": 1, "en_ring": 1, **bits("b", state["band"]), **bits("s", n - 12, 3)}, bench.vdd)
+            + f"\nvctl vctrl 0 dc {state['vctrl']:.6f}")
+
+
+def kick_plan():
+    """(offset in the cycle, charge in q) of each kick, in time order: the KICKS offsets k / KICKS taken 11 apart
+    (11 and 20 coprime: every offset once, 0.55 of a cycle from one to the next), each of KICKS_LIN of them
+    followed at once by a kick of 2 q at the same offset, whose shift is compared with its partner's."""
+    plan = []
+    for k in range(KICKS):
+        o = (k * 11 % KICKS) / KICKS
+        plan.append((o, 1))
+        if k % (KICKS // KICKS_LIN) == 0:
+            plan.append((o, 2))
+    return plan
+
+
+def kick_times(n, t):
+    """Kick centres for a ring of period t: each a whole number of cycles plus its offset after SETTLE, at least
+    SPACING cycles after the one before; on the max-step grid h = (1 / (n F_REF)) / STEPS (a breakpoint off it
+    cut the step to 1e-23 s at the first kick, tt N = 12)."""
+    h = 1 / (n * F_REF) / STEPS
+    times, at = [], 0.0
+    for o, _ in kick_plan():
+        cycles = math.ceil(at + SPACING - o - 1e-9) if times else 1
+        at = cycles + o
+        times.append(round((SETTLE + at * t) / h) * h)
+    return times
+
+
+def ring_period(bench, state, n):
+    """The ring's period at the chosen band and lock vctrl (the kicks are placed by it: at sf_cold, N = 16 the
+    ring ran 2 % faster than n F_REF, and a 2 q kick three cycles after its partner met another phase)."""
+    t = 1 / (n * F_REF)
+    body = ring_instance("a") + "isa xa.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"tran {t / 50:.6e} {SETTLE + 10 * t:.6e} 0 {t / 50:.6e}", f"wrdata period_n{n}.dat v(xa.p0) v(xa.n0)",
+               'echo "@@ period_done = 1"']
+    deck = bench.deck(f"ring period, N = {n}", sources(bench, state, n), "\n".join(control), top=False, body=body)
+    stale(bench.folder, [f"period_n{n}.dat"])
+    run(deck, bench.folder, f"period_n{n}", ["period_done"])
+    w = read_wrdata(bench.folder / f"period_n{n}.dat", ["v(xa.p0)", "v(xa.n0)"])
+    r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
+    r = r[r > SETTLE]
+    if r.size < 5:
+        raise SimError(f"ring period, N = {n}: the ring does not run")
+    return (r[-1] - r[0]) / (r.size - 1)
+
+
+def isf_deck(bench, state, n, period):
+    """One transient of two plarx_ring (DR-5: bias, ring, loaded buffers, divider in reset): xa unkicked, xb
+    kicked into p0; then xa's frequency with DI_TAIL into and out of its vtail."""
+    t = 1 / (n * F_REF)
+    times = kick_times(n, period)
+    w = W_KICK * t / STEPS
+    pts = ["0 0"]
+    for (_, charge), tk in zip(kick_plan(), times):
+        peak = charge * Q_KICK / w
+        pts.append(f"{tk - w:.12e} 0 {tk:.12e} {peak:.6e} {tk + w:.12e} 0")
+    body = ring_instance("a") + ring_instance("b")
+    body += "".join(f"is{x} x{x}.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
+                    for x in "ab")
+    body += f"ikick 0 xb.p0 pwl({' '.join(pts)})   ; charge kicks into p0\nidv 0 xa.vtail dc 0\n"
+    t_stop = times[-1] + SPACING * period
+    t_dv = SETTLE + 12 * t
+    vecs = "v(xa.p0) v(xa.n0) v(xb.p0) v(xb.n0) " + " ".join(f"v(xa.{nd})" for nd in RING_NODES[1:4] + RING_NODES[5:])
+    control = [f"save {vecs} v(xa.vtail)", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               f"tran {t / STEPS:.12e} {t_stop:.12e} 0 {t / STEPS:.12e}", f"wrdata isf_n{n}.dat {vecs}"]
+    for sign, tag in ((1, "p"), (-1, "m")):
+        control += [f"alter idv dc={sign * DI_TAIL:.4e}", f"tran {t / 50:.6e} {t_dv:.6e} 0 {t / 50:.6e}",
+                    f"wrdata dv{tag}_n{n}.dat v(xa.p0) v(xa.n0) v(xa.vtail)"]
+    control.append('echo "@@ isf_done = 1"')
+    return bench.deck(f"ring ISF from charge kicks, N = {n}, band {state['band']}", sources(bench, state, n),
+                      "\n".join(control), top=False, body=body), times
+
+
+def crossings(t, v, rising=None):
+    """Zero crossings of v (rising, falling or both), linearly interpolated."""
+    up = (v[:-1] < 0) & (v[1:] >= 0)
+    dn = (v[:-1] >= 0) & (v[1:] < 0)
+    sel = up if rising is True else dn if rising is False else (up | dn)
+    i = np.nonzero(sel)[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def kick_shifts(t, va, vb, times, period):
+    """Phase shift (rad) of each kick: the kicked ring's crossing delay against the unkicked, averaged over
+    its crossings from 1.8 cycles after the kick to the next, less the same before the kick; a later crossing
+    is a negative phase. Also the kick's phase x in [0, 1) after the unkicked ring's rising crossing."""
+    ca, cb = crossings(t, va), crossings(t, vb)
+    ca, cb = ca[ca > times[0] - 1.5 * period], cb[cb > times[0] - 1.5 * period]   # none of the start's wiggles
+    if abs(ca.size - cb.size) > 1 or ca.size < 10:
+        raise SimError(f"ISF: the kicked and unkicked rings cross {cb.size} and {ca.size} times")
+    near = np.clip(np.searchsorted(cb, ca), 1, cb.size - 1)
+    near = np.where(np.abs(cb[near - 1] - ca) < np.abs(cb[near] - ca), near - 1, near)
+    d = cb[near] - ca
+    if np.max(np.abs(d)) > period / 8:
+        raise SimError(f"ISF: a kicked crossing lies {np.max(np.abs(d)):.3g} s from the unkicked one")
+    rise = crossings(t, va, True)
+    ends = list(times[1:]) + [times[-1] + SPACING * period]
+    x, dphi = [], []
+    for tk, t_next in zip(times, ends):
+        pre = (ca > tk - 0.6 * period) & (ca < tk - 0.02 * period)
+        post = (ca > tk + 1.8 * period) & (ca < t_next - 0.02 * period)
+        if not pre.any() or not post.any():
+            raise SimError(f"ISF: no crossing before or after the kick at {tk:.4e} s")
+        dphi.append(-2 * math.pi * (d[post].mean() - d[pre].mean()) / period)
+        r = rise[rise <= tk]
+        x.append((tk - r[-1]) / period)
+    return np.array(x), np.array(dphi)
+
+
+def isf(bench, state, n):
+    """The ring's ISF at the chosen band and lock vctrl, its linearity, f0, df/dvtail and the waveform."""
+    deck, times = isf_deck(bench, state, n, ring_period(bench, state, n))
+    stale(bench.folder, [f"isf_n{n}.dat", f"dvp_n{n}.dat", f"dvm_n{n}.dat"])
+    run(deck, bench.folder, f"isf_n{n}", ["isf_done"])
+    return isf_read(bench, n, times)
+
+
+def isf_read(bench, n, times):
+    """isf()'s figures from the run's wrdata files."""
+    d = read_wrdata(bench.folder / f"isf_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xb.p0)", "v(xb.n0)"])
+    t = d["time"]
+    va, vb = d["v(xa.p0)"] - d["v(xa.n0)"], d["v(xb.p0)"] - d["v(xb.n0)"]
+    rise = crossings(t, va, True)
+    rise = rise[rise > SETTLE]
+    period = float(np.mean(np.diff(rise)))
+    x, dphi = kick_shifts(t, va, vb, times, period)
+    double = np.array([c == 2 for _, c in kick_plan()])
+    xs, sens, g_rms, g_dc = nm.isf_from_kicks(x[~double], dphi[~double], Q_KICK)
+    d2, d1 = dphi[double], dphi[np.nonzero(double)[0] - 1]   # each 2 q kick and its partner, 3 cycles before
+    ratio = float(np.sum(d1 * d2) / np.sum(d1 * d1))
+    if not 1.8 < ratio < 2.2:
+        raise SimError(f"ISF, N = {n}: a kick of 2 q shifts the phase {ratio:.3f} times one of q: not linear")
+    dv = {}
+    for tag in "pm":
+        w = read_wrdata(bench.folder / f"dv{tag}_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xa.vtail)"])
+        r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
+        r = r[r > SETTLE]
+        if r.size < 5:
+            raise SimError(f"df/dvtail, N = {n}: the ring did not run with {tag} DI_TAIL")
+        keep = w["time"] > r[0]
+        dv[tag] = ((r.size - 1) / (r[-1] - r[0]), float(np.mean(w["v(xa.vtail)"][keep])))
+    df_dv = (dv["p"][0] - dv["m"][0]) / (dv["p"][1] - dv["m"][1])
+    if not (np.isfinite(df_dv) and df_dv > 0):
+        raise SimError(f"df/dvtail, N = {n}: {df_dv!r} Hz/V, the ring does not speed up with its tail")
+    # the unkicked ring's node voltages at the frozen points, x after a rising crossing late in the run
+    t_r = rise[-3]
+    states = []
+    for j in range(POINTS):
+        tj = t_r + j / (8 * POINTS) * period
+        states.append({nd: float(np.interp(tj, t, d[f"v(xa.{nd})"])) for nd in RING_NODES})
+    swing = float(np.ptp(d["v(xa.p0)"][t > t_r - period]))
+    return dict(x=xs, sens=sens, g_rms_s=g_rms, g_dc_s=g_dc, lin=ratio, f0=1 / period, df_dv=df_dv,
+                states=states, swing=swing)
+
+
+def stale(folder, patterns):
+    """Delete what an earlier run left under these names: every figure comes from this run."""
+    for pattern in patterns:
+        for old in Path(folder).glob(pattern):
+            old.unlink()
+
+
+def subckt_devices(bench, name):
+    """(instance, [d, g, s, b], model) of each MOSFET in the .subckt `name` of the bench's netlists."""
+    for path in bench.cells:
+        text = Path(path).read_text().lower()
+        m = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
+        if m:
+            body = re.sub(r"\n\+", " ", m.group(2))
+            devs = [(f[0], f[1:5], f[5]) for f in (line.split() for line in body.splitlines())
+                    if f and f[0].startswith("xm") and "fet" in f[5]]
+            return m.group(1).split(), devs
+    raise SimError(f"no .subckt {name} in {bench.cells}")
+
+
+def stage_nodes():
+    """{stage instance: (outp node, outn node)} from ring_core's level."""
+    text = (ROOT / "spice" / "ring_core.spice").read_text().lower()
+    out = {}
+    for f in (line.split(";")[0].split() for line in text.splitlines()):
+        if f and f[0].startswith("x") and f[-1] == "ring_stage":
+            out[f[0]] = (f[6], f[7])
+    if len(out) != 4:
+        raise SimError(f"ring_core: expected four ring_stage, found {sorted(out)}")
+    return out
+
+
+def noise_deck(bench, state, n, ring):
+    """Frozen points: plarx_ring's eight ring nodes forced to the unkicked ring's voltages at each point; the
+    short-circuit noise current of each node (its forcing source, read through a noiseless CCVS), the noise of
+    vtail; and the pump (bias_gen and cp, both banks on) into vctrl held at the lock voltage."""
+    v = bench.vdd
+    body = ring_instance("top")
+    body += "".join(f"vf{k} xtop.{nd} 0 dc 0 {'ac 1' if k == 0 else ''}\nh{k} o{k} 0 vf{k} 1\n"
+                    for k, nd in enumerate(RING_NODES))
+    body += ("vin din 0 dc 0 ac 1\nrin din 0 1k   ; the noise analyses' nominal input\n"
+             "xbp vdd 0 vdd pring ibcp pbuf bias_gen\nrpr pring 0 1\n"
+             "xcp vdd 0 vdd ibcp vdd 0 vdd 0 ct4 ct3 ct2 ct1 ct0 cpo cp   ; up and dn both on\n"
+             f"vfcp cpo 0 dc {state['vctrl']:.6f}\nhcp ocp 0 vfcp 1\n")
+    body += "".join(f"vct{i} ct{i} 0 dc {v * ((state['trim'] >> i) & 1)}\n" for i in range(5))
+    _, devs = subckt_devices(bench, "ring_stage")
+    names = [f"onoise.m.xtop.xring.{s}.{d}.m{model}" for s in stage_nodes() for d, _, model in devs]
+    control = ["set wr_singlescale", "option numdgt=8"]
+    for j, st in enumerate(ring["states"]):
+        control += [f"alter vf{k} dc={st[nd]:.6f}" for k, nd in enumerate(RING_NODES)]
+        for k in range(8):
+            control += [f"noise v(o{k}) vin dec 1 1e4 1e8 1", "setplot noise1",
+                        f"wrdata nz{n}_{j}_{k}.dat onoise_spectrum " + " ".join(names), "destroy all"]
+        if j == 0:
+            control += ["noise v(xtop.vtail) vin dec 5 1e3 1e8 1", "setplot noise1", "set filetype=ascii",
+                        f"write vtail{n}.raw", "destroy all",
+                        "noise v(ocp) vin dec 5 1e3 1e8 1", "setplot noise1", f"wrdata cp{n}.dat onoise_spectrum",
+                        "destroy all", "ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vf0))) / (2 * pi * 1e9)",
+                        echo("cnode"), "destroy all"]
+    control.append('echo "@@ noise_done = 1"')
+    deck = bench.deck(f"ring, bias and pump noise at frozen points, N = {n}", sources(bench, state, n),
+                      "\n".join(control), top=False, body=body)
+    return deck.replace("method=trap klu", "method=trap sparse"), devs, names   # KLU breaks .noise
+
+
+def columns(path, count):
+    """wrdata of noise vectors with wr_singlescale: frequency, then `count` values a row."""
+    try:
+        x = np.atleast_2d(np.loadtxt(path))
+    except ValueError as error:
+        raise SimError(f"{path}: {error}") from None
+    if x.shape[1] != 1 + count or not np.all(np.isfinite(x)):
+        raise SimError(f"{path}: {x.shape[1] - 1} noise vectors, expected {count}")
+    return x[:, 0], x[:, 1:]
+
+
+def raw_by_prefix(path, prefixes):
+    """Output noise (V^2/Hz) from an ascii raw file of a noise analysis: the total, and the sum over the
+    devices under each instance prefix (a device's total, not its partial sources: 'NAME.id', 'NAME_thermal')."""
+    lines = Path(path).read_text().splitlines()
+    nv = int(next(l for l in lines if l.startswith("No. Variables")).split(":")[1])
+    iv, ival = lines.index("Variables:"), lines.index("Values:")
+    names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
+    tok = " ".join(lines[ival + 1:]).split()
+    rows = np.array([[float(v) for v in tok[k + 1:k + 1 + nv]] for k in range(0, len(tok), nv + 1)])
+    known = set(names)
+    totals = [k for k, x in enumerate(names) if x.startswith("onoise") and x != "onoise_spectrum"
+              and x.rsplit(".", 1)[0] not in known and x.rsplit("_", 1)[0] not in known]
+    split = {p: sum((rows[:, k] ** 2 for k in totals if f".{p}." in names[k]), np.zeros(len(rows))) for p in prefixes}
+    at = int(np.argmin(np.abs(np.log(rows[:, 0] / 1e6))))
+    split["top_1mhz"] = [(names[k], float(rows[at, k] ** 2)) for k in sorted(totals, key=lambda k: -rows[at, k])[:8]]
+    return rows[:, 0], rows[:, names.index("onoise_spectrum")] ** 2, split
+
+
+def ring_noise(bench, state, n, ring):
+    """The free ring's phase-rate noise w (white) and fl (flicker) from the frozen points, and the bias and
+    pump spectra, in one ngspice run.
+
+    Each ring_core device d reaches only its own stage's two nodes k; at point x its phase-rate transfer is
+    h_d(x) = sum_k Gamma_k(x) s_dk |i_dk(x)|, |i_dk| its share of node k's current noise (ngspice's per-device
+    output), s_dk = -1 into the node across from its drain, else +1 (the tail's noise enters both nodes alike).
+    Gamma_k is p0's, shifted by the node's eighth of the cycle. The ring repeats every eighth of the cycle with
+    its stages rotated (the last one crossed), so POINTS points in [0, 1/8) stand for the whole cycle:
+    w = sum_d mean h_d^2 (white: the cyclostationary average); for flicker each device's h is averaged over the
+    cycle first (its noise is slow), which over the rotation is the mean over the devices of one part (M1 and
+    M2 of every stage, ...): fl = sum_part count (mean h)^2. The bias devices (bias_gen, ring_bias) are left
+    out here: they reach the ring through vtail, counted by df/dvtail."""
+    deck, devs, names = noise_deck(bench, state, n, ring)
+    stale(bench.folder, [f"nz{n}_*.dat", f"vtail{n}.raw", f"cp{n}.dat"])
+    values = run(deck, bench.folder, f"noise_n{n}", ["noise_done", "cnode"])
+    ports, _ = subckt_devices(bench, "ring_stage")
+    stages = stage_nodes()
+    shift = {nd: int(nd[1]) / 8 + (0.5 if nd[0] == "n" else 0) for nd in RING_NODES}
+    # per device: its sign into each of its stage's nodes (opposite into the node across from its drain)
+    k_of = {nd: k for k, nd in enumerate(RING_NODES)}
+    per_dev = []
+    for s, (outp, outn) in stages.items():
+        for d, term, _ in devs:
+            drain = term[0]
+            sign = {outp: -1.0 if drain == ports[6] else 1.0, outn: -1.0 if drain == ports[5] else 1.0}
+            role = tuple(sorted((d, partner(devs, ports, d))))
+            per_dev.append((f"onoise.m.xtop.xring.{s}.{d}", role, sign))
+    h_w = np.zeros((len(per_dev), POINTS))
+    h_f = np.zeros((len(per_dev), POINTS))
+    for j in range(POINTS):
+        xj = j / (8 * POINTS)
+        gam = {nd: float(nm.periodic(ring["x"], ring["sens"], xj - shift[nd])) for nd in RING_NODES}
+        mags = {}
+        for nd in RING_NODES:
+            f, m = columns(bench.folder / f"nz{n}_{j}_{k_of[nd]}.dat", len(names) + 1)
+            a = np.maximum(0.0, (m[0, 1:] ** 2 - m[-1, 1:] ** 2) / (1 / f[0] - 1 / f[-1]))   # A^2 (flicker, x 1/f)
+            mags[nd] = (np.sqrt(np.maximum(m[-1, 1:] ** 2 - a / f[-1], 0)), np.sqrt(a))
+        for i, (name, _, sign) in enumerate(per_dev):
+            col = names.index(next(x for x in names if x.startswith(name + ".")))
+            for nd, sg in sign.items():
+                h_w[i, j] += gam[nd] * sg * mags[nd][0][col]
+                h_f[i, j] += gam[nd] * sg * mags[nd][1][col]
+    w = float(np.sum(np.mean(h_w ** 2, axis=1)))
+    roles = {}
+    for i, (_, role, _) in enumerate(per_dev):
+        roles.setdefault(role, []).append(float(np.mean(h_f[i])))
+    fl = float(sum(len(v) * np.mean(v) ** 2 for v in roles.values()))
+    fv, s_vt, split = raw_by_prefix(bench.folder / f"vtail{n}.raw", ("xtop.xbias", "xtop.xrb"))
+    fp, cp = columns(bench.folder / f"cp{n}.dat", 1)
+    return dict(w=w, fl=fl, bias_f=fv, bias_sv=s_vt, bias_share=split, pump_f=fp,
+                pump_si=cp[:, 0] ** 2 * T_ON * F_REF, c_node=values["cnode"])
+
+
+def partner(devs, ports, d):
+    """The device that plays d's part on the other side of the stage (outp <-> outn, inp <-> inn)."""
+    swap = {ports[3]: ports[4], ports[4]: ports[3], ports[5]: ports[6], ports[6]: ports[5]}
+    me = next(t for name, t, _ in devs if name == d)
+    mirrored = [swap.get(x, x) for x in me]
+    return next((name for name, t, _ in devs if t == mirrored), d)
+
+
+def temperature(bench):
+    """The corner's temperature (K): signoff's SIGNOFF_TEMP, else the kit header's .temp."""
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    for path in bench.models:
+        m = re.search(r"^\.temp\s+(\S+)", Path(path).read_text(), re.M)
+        if m:
+            return float(m.group(1)) + 273.15
+    raise SimError(f"no .temp in {bench.models}")
+
+
+def jitter(bench, n, state, filt):
+    """Jitter by source at divide ratio n from the loop's chosen state (band, trim, vctrl, icp, k_local, as
+    benches/calibrate.py's measure() and model_figures() leave them) and the filter as measured. Two ngspice
+    runs, one after the other. Returns the figures, the spectra (f, {source: S_phi}) and the ISF and noise
+    results."""
+    ring = isf(bench, state, n)
+    src = ring_noise(bench, state, n, ring)
+    return figures(bench, n, state, filt, ring, src)
+
+
+def figures(bench, n, state, filt, ring, src):
+    """jitter()'s figures from the ISF run's and the noise run's results."""
+    fig = dict(f0=ring["f0"], n=n, i_cp=state["icp"], k_vco=state["k_local"], filt=filt, t_ref=1 / F_REF, t_d=T_D,
+               temp_k=temperature(bench), ring_w=src["w"], ring_fl=src["fl"], df_dv=ring["df_dv"],
+               bias_f=src["bias_f"], bias_sv=src["bias_sv"], pump_f=src["pump_f"], pump_si=src["pump_si"],
+               sigma_det=SIGMA_DET)
+    f, s, j = nm.jitter_by_source(fig)
+    c, kap, corner = nm.ring_constants(src["w"], src["fl"], ring["f0"])
+    q_max = src["c_node"] * ring["swing"]
+    free = nm.ring_free(np.array([1e6]), src["w"], src["fl"])[0] + \
+        nm.bias_free(np.array([1e6]), ring["df_dv"], nm.loglog(src["bias_f"], src["bias_sv"], [1e6]))[0]
+    vt_total = float(nm.loglog(src["bias_f"], src["bias_sv"], [1e6])[0])
+    out = {f"jitter_{k}_ps": v * 1e12 for k, v in j.items()}
+    out.update(f0_mhz=ring["f0"] / 1e6, ring_l1mhz_dbc=10 * math.log10(nm.ring_free([1e6], src["w"], src["fl"])[0] / 2),
+               free_l1mhz_dbc=10 * math.log10(free / 2), ring_c_s=c, ring_kappa=kap, ring_corner_khz=corner / 1e3,
+               gamma_rms=ring["g_rms_s"] * q_max, gamma_dc=ring["g_dc_s"] * q_max, q_max_fc=q_max * 1e15,
+               isf_lin_ratio=ring["lin"], df_dvtail_mhz_per_v=ring["df_dv"] / 1e6,
+               vtail_nv_rthz_1mhz=math.sqrt(vt_total) * 1e9,
+               vtail_bias_gen_pct=100 * float(np.interp(1e6, src["bias_f"], src["bias_share"]["xtop.xbias"] / src["bias_sv"])),
+               pump_pa_rthz_1mhz=math.sqrt(float(nm.loglog(src["pump_f"], src["pump_si"], [1e6])[0])) * 1e12)
+    return out, (f, s), {**ring, **src}
+
+
+def write_spectra(path, f, s, label):
+    """Phase noise by source, dBc/Hz (L = S_phi / 2), for docs/plots/phase_noise.py."""
+    keys = list(s)
+    lines = [f"# {label}", "f_hz," + ",".join(f"L_{k}_dbc" for k in keys)]
+    for i, x in enumerate(f):
+        lines.append(f"{x:.6g}," + ",".join(f"{10 * math.log10(s[k][i] / 2):.3f}" for k in keys))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def jitter_rows(bench, m, ns=N_LOCK):
+    """The model bench's jitter: jitter() at each n in ns, two at once, from calibrate.measure()'s m after
+    model_figures(m). Prints each n's figures (nN_name = value), jitter_ps and jitter_n (the worst n) and the
+    core-minutes of its ngspice runs; writes phase_noise_nN.csv and vtail_top_nN.txt in the run folder."""
+    def one(n):
+        return n, jitter(bench, n, m["chosen"][n], m["filter"])
+    core = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(pool.map(one, ns))
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for n, (fig, (f, s), _) in sorted(results.items()):
+        print("\n".join(f"n{n}_{k} = {v:.6g}" for k, v in fig.items()))
+        folder = bench.folder.resolve()
+        folder = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+        write_spectra(bench.folder / f"phase_noise_n{n}.csv", f, s,
+                      f"benches/noise.py, corner {bench.corner}, N = {n}, run folder {folder}, "
+                      f"{time.strftime('%Y-%m-%d', time.gmtime())}")
+        top = results[n][2]["bias_share"]["top_1mhz"]
+        (bench.folder / f"vtail_top_n{n}.txt").write_text("".join(
+            f"{name} {v:.4g} V^2/Hz at 1 MHz\n" for name, v in top))
+    worst = max(results, key=lambda n: results[n][0]["jitter_total_ps"])
+    print(f"jitter_n = {worst}\njitter_ps = {results[worst][0]['jitter_total_ps']:.4f}")
+    print(f"jitter_core_min = {(done.ru_utime + done.ru_stime - core.ru_utime - core.ru_stime) / 60:.2f}")
+    return results
+
+
+def main():
+    from benches.calibrate import measure, model_figures
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", help="run folder (default build/run/noise/CORNER)")
+    args = parser.parse_args()
+    bench = Bench(args.corner, (), args.folder or ROOT / "build" / "run" / "noise" / args.corner)
+    try:
+        m = measure(bench, N_LOCK)
+        model_figures(m)
+        t0 = time.time()
+        jitter_rows(bench, m)
+        print(f"noise_wall_s = {time.time() - t0:.1f}")
+    except (SimError, ValueError) as error:
+        print(f"noise.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

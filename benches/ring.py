@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Ring bench (rows band_low, band_high, band_overlap, divider_every_band): plarx_ring as the PLL holds it
+(bias_gen's own current, the nine loaded buffers with their dummies, the divider: DR-5), the wire-loaded
+schematic until the ring is drawn.
+
+    python3 benches/ring.py                  under signoff (SIGNOFF_* set)
+    python3 benches/ring.py --corner tt      by hand: build/kit/tt.spice and build/netlist/*.spice
+
+Every band 0..31 runs from its dc point (vctrl forced, a kick into p0) at the guard levels 0.45 and 1.25 V
+(DR-10, DR-12) and at mid, 0.85 V; f is ph0's mean period over MEAS periods after SETTLE periods. One ngspice
+run steps through them with alter; each transient's length follows the last measured frequency (the control
+language's meas), so a slow corner gets the same number of cycles as a fast one.
+The bands the search can visit (DR-1's probes at mid for the targets N x 50 MHz, N = 12..16, the band it ends
+on, the next one up that it compares, and the neighbours DR-12's in-band test may move to) then run at the
+compliance end 1.35 V, the most the pump can drive, in a second ngspice run, with the divider released at
+N = 12 and again at N = 16: the ring's cycles from fb's wake edge to the next must be N within 0.1 %.
+The schematic with estimated wire loads is what runs; nothing here is extracted.
+
+    fmin_mhz    = min_b f(b, 0.45)           fmax_mhz = max_b f(b, 1.25)
+    overlap_pct = min over adjacent (b, b+1) whose ranges reach into 600..800 MHz of
+                  (f_b(1.25) - f_b+1(0.45)) / (f_b+1(0.85) - f_b(0.85)) x 100
+    div_errors  = count of (band, N) whose fb period is not N ring periods within 0.1 %
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.bench import W_SEARCH, Bench, bits, logic  # noqa: E402
+from benches.calibrate import count  # noqa: E402
+from benches.edges import WrdataError, read_wrdata, rising_edges  # noqa: E402
+from benches.ngspice import SimError, run  # noqa: E402
+
+LEVELS = (0.45, 0.85, 1.25)   # guard levels and mid (DR-12)
+V_TOP = 1.35                  # compliance end: the most the pump can drive
+BANDS = range(32)
+NS = (12, 16)                 # s = 0 and 4
+BAND_LO, BAND_HI = 600e6, 800e6
+DIV_TOL = 1e-3
+SETTLE, MEAS = 3, 3           # periods dropped after the kick (at ff_cold the third is still 1 % short), averaged
+FB_PERIODS = 1                # fb periods checked from the wake edge on
+SPREAD = 0.01                 # largest spread of the measured periods: settled
+STEP = 40e-12                 # trap's largest step: at 20 ps fmin moves 0.09 %, fmax 1.1 %, overlap 0.3 % (tt)
+T_FIRST = 40e-9               # band 0 at 0.45 V: no frequency known yet
+RING = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+        "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\n"
+        "rcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
+KICK = "ikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"   # breaks the ring's symmetric dc point
+T_REL = 0.5e-9                # divider released
+
+
+class MeasureError(ValueError):
+    """An edge train that does not give the figure: too few edges, unsettled, out of order."""
+
+
+def frequency(t_edges, settle=SETTLE, meas=MEAS, spread=SPREAD):
+    """f = meas / (t[settle + meas] - t[settle]) from rising-edge times; the meas periods must agree within spread."""
+    t = np.asarray(t_edges, float)
+    if t.size < settle + meas + 1:
+        raise MeasureError(f"{t.size} rising edges, {settle + meas + 1} needed")
+    p = np.diff(t[settle:settle + meas + 1])
+    if np.any(p <= 0):
+        raise MeasureError("edge times out of order")
+    if (p.max() - p.min()) / p.mean() > spread:
+        raise MeasureError(f"periods not settled: {p.min() * 1e12:.1f}..{p.max() * 1e12:.1f} ps")
+    return meas / (t[settle + meas] - t[settle])
+
+
+def divide_ratios(t_ring, t_fb, periods=FB_PERIODS):
+    """Ring cycles in each of the first `periods` fb periods from the wake edge on (fb edges 0, 1, ...): the
+    ring's cycle count at an fb edge is interpolated linearly between the ring's rising edges."""
+    t_ring, t_fb = np.asarray(t_ring, float), np.asarray(t_fb, float)
+    if t_fb.size < periods + 1:
+        raise MeasureError(f"{t_fb.size} fb edges, {periods + 1} needed")
+    ends = t_fb[:periods + 1]
+    if ends[0] < t_ring[0] or ends[-1] > t_ring[-1]:
+        raise MeasureError("fb edges outside the ring's edges")
+    cycles = np.interp(ends, t_ring, np.arange(t_ring.size))
+    return np.diff(cycles)
+
+
+def band_figures(f, lo=BAND_LO, hi=BAND_HI):
+    """fmin, fmax and overlap (%) from f[(band, level)] at LEVELS; the pairs judged reach into lo..hi."""
+    bands = sorted({b for b, _ in f})
+    v0, vm, v1 = LEVELS
+    fmin = min(f[(b, v0)] for b in bands)
+    fmax = max(f[(b, v1)] for b in bands)
+    ratios = []
+    for b in bands[:-1]:
+        if f[(b, v0)] > hi or f[(b + 1, v1)] < lo:
+            continue
+        spacing = f[(b + 1, vm)] - f[(b, vm)]
+        if spacing <= 0:
+            raise MeasureError(f"band {b + 1} is not above band {b} at {vm} V")
+        ratios.append(100 * (f[(b, v1)] - f[(b + 1, v0)]) / spacing)
+    if not ratios:
+        raise MeasureError(f"no adjacent bands reach into {lo / 1e6:.0f}..{hi / 1e6:.0f} MHz")
+    return fmin, fmax, min(ratios)
+
+
+def visited_bands(f_mid, ns=range(12, 17)):
+    """Bands the search visits for the targets n x F_REF: DR-1's probes (bits 16..1 of the band kept while the
+    count of fb over W_SEARCH reference cycles stays below W_SEARCH), the band it ends on and the next one up,
+    which it compares, and the neighbours DR-12's in-band test may move to from either. f_mid: {band: f at mid}."""
+    seen = set()
+    for n in ns:
+        def slow(b):
+            return count(f_mid[b], n, W_SEARCH) < W_SEARCH
+        band = 0
+        for bit in (16, 8, 4, 2, 1):
+            seen.add(band | bit)
+            if slow(band | bit):
+                band |= bit
+        seen.update(b for b in range(band - 1, band + 3) if b in f_mid)
+    return sorted(seen)
+
+
+def common(bench, divider):
+    sources = logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + f"\nvctl vctrl 0 dc {LEVELS[0]}\n{KICK}"
+    if not divider:   # held in reset, as the logic holds it while it forces vctrl
+        return sources
+    return sources.replace("vdiv_rst_n div_rst_n 0 dc 0",
+                           f"vdiv_rst_n div_rst_n 0 pwl(0 0 {T_REL:.3g} 0 {T_REL + 50e-12:.3g} {bench.vdd})")
+
+
+def band_lines(vdd, var):
+    """Control lines that set the band sources b4..b0 from the control vector `var`."""
+    out = []
+    for i in range(5):
+        out += [f"let bv = {vdd} * (floor({var} / {2 ** i}) - 2 * floor({var} / {2 ** (i + 1)}))",
+                f"alter vb{i} dc = $&bv"]
+    return out
+
+
+def probe_lines(vdd, f_name, t_stop, step, first, last):
+    """Control lines: one transient from the dc point; f_name = ph0's mean frequency between its rising edges
+    `first` and `last` (a failed meas voids the run)."""
+    return [f"tran {step:.3g} {t_stop:.4g} 0 {step:.3g}",
+            f"meas tran ta when v(ph0)={vdd / 2} rise={first}", f"meas tran tb when v(ph0)={vdd / 2} rise={last}",
+            f"let {f_name} = {last - first} / (tb - ta)", "destroy all"]
+
+
+def level_deck(bench, bands=BANDS):
+    """Every band at LEVELS; each run's length is ring_cycles periods of the frequency measured last."""
+    vdd, half = bench.vdd, bench.vdd / 2
+    lines = ["set wr_singlescale", "set wr_vecnames", f"set tlow = {T_FIRST:.4g}"]
+    ring_cycles = SETTLE + MEAS + 1.5
+
+    def tran(name, length, then):
+        return [f"tran {STEP:.3g} ${length} 0 {STEP:.3g}", f"wrdata {name}.dat v(ph0)",
+                f"meas tran ta when v(ph0)={half} rise={SETTLE}", f"meas tran tb when v(ph0)={half} rise={SETTLE + 2}",
+                f"let tn = {ring_cycles:g} * (tb - ta) / 2 + 1n", *(f'set {var} = "$&tn"' for var in then),
+                "destroy all"]
+
+    for band in bands:
+        lines += [f"alter v{p} dc={vdd * bit}" for p, bit in bits("b", band).items()]
+        # the 0.45 V run sets the next band's first length too: the next band is faster
+        lines += [f"alter vctl dc={LEVELS[0]}", *tran(f"b{band}_v0", "tlow", ("tlow", "tmid")),
+                  f"alter vctl dc={LEVELS[1]}", *tran(f"b{band}_v1", "tmid", ("tmid",)),
+                  f"alter vctl dc={LEVELS[2]}", *tran(f"b{band}_v2", "tmid", ("tmid",))]
+    lines += ['echo "@@ done = 1"']
+    return bench.deck("ring bench: every band at the guard levels and mid", common(bench, False), "\n".join(lines),
+                      top=False, body=RING)
+
+
+def top_deck(bench, f_high):
+    """The divider at N = 12 and 16 at the top (V_TOP) of each band of f_high {band: f at LEVELS[-1]}: each run
+    lasts the wake and FB_PERIODS fb periods at that (lower) frequency, and SETTLE + 2 ring periods more."""
+    vdd = bench.vdd
+    lines = ["set wr_singlescale", "set wr_vecnames", f"alter vctl dc={V_TOP}"]
+    for band, f in f_high.items():
+        lines += [f"alter v{p} dc={vdd * bit}" for p, bit in bits("b", band).items()]
+        for n in NS:
+            t_stop = T_REL + ((FB_PERIODS + 1) * n + SETTLE + 2) / f
+            lines += [f"alter vs{i} dc={vdd * ((n - 12 >> i) & 1)}" for i in range(3)]
+            lines += [f"tran {STEP:.3g} {t_stop:.4g} 0 {STEP:.3g}", f"wrdata b{band}_n{n}.dat v(ph0) v(fb)",
+                      "destroy all"]
+    lines += ['echo "@@ done = 1"']
+    return bench.deck("ring bench: the divider at the top of the bands the search visits", common(bench, True),
+                      "\n".join(lines), top=False, body=RING)
+
+
+def edges(folder, name, col, vdd):
+    try:
+        d = read_wrdata(folder / f"{name}.dat", ["v(ph0)", col])
+    except (OSError, WrdataError) as e:
+        raise MeasureError(str(e)) from e
+    return rising_edges(d["time"], d["v(ph0)"], vdd / 2), rising_edges(d["time"], d[col], vdd / 2)
+
+
+def level_figures(folder, vdd, bands=BANDS):
+    """f[(band, level)] from the level run's files."""
+    f = {}
+    for band in bands:
+        for k, v in enumerate(LEVELS):
+            t, _ = edges(folder, f"b{band}_v{k}", "v(ph0)", vdd)
+            try:
+                f[(band, v)] = frequency(t)
+            except MeasureError as e:
+                raise MeasureError(f"band {band}, vctrl {v} V: {e}") from None
+    return f
+
+
+def top_figures(folder, vdd, bands):
+    """{(band, n): (f_ring, ring cycles per fb period)} from the top run's files."""
+    out = {}
+    for band in bands:
+        for n in NS:
+            t_ring, t_fb = edges(folder, f"b{band}_n{n}", "v(fb)", vdd)
+            try:
+                out[(band, n)] = frequency(t_ring), divide_ratios(t_ring, t_fb)
+            except MeasureError as e:
+                raise MeasureError(f"band {band} top, N = {n}: {e}") from None
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default="tt", help="by hand only; under signoff the corner is signoff's")
+    args = ap.parse_args()
+    bench = Bench(args.corner, folder=ROOT / "build" / "run" / "benches" / "ring" / args.corner)
+    try:
+        run(level_deck(bench), bench.folder, "levels", ["done"])
+        f = level_figures(bench.folder, bench.vdd)
+        fmin, fmax, overlap = band_figures(f)
+        tops = visited_bands({b: f[(b, LEVELS[1])] for b in BANDS})
+        run(top_deck(bench, {b: f[(b, LEVELS[-1])] for b in tops}), bench.folder, "tops", ["done"])
+        top = top_figures(bench.folder, bench.vdd, tops)
+    except (SimError, MeasureError) as e:
+        sys.exit(f"ring.py: {e}")
+    wrong = [(b, n, r) for (b, n), (_, r) in top.items() if np.any(np.abs(r / n - 1) > DIV_TOL)]
+    for band, n, r in wrong:
+        print(f"# divider miscounts at band {band}'s top, N = {n}: ring cycles per fb period {np.round(r, 3)}")
+    print(f"fmin_mhz = {fmin / 1e6:.2f}\nfmax_mhz = {fmax / 1e6:.2f}\noverlap_pct = {overlap:.2f}\n"
+          f"div_errors = {len(wrong)}\ndiv_bands_checked = {len(tops)}")
+    for band in BANDS:
+        for v in LEVELS:
+            print(f"f_b{band}_{round(v * 100):03d}_mhz = {f[(band, v)] / 1e6:.2f}")
+    for (band, n), (f_top, _) in top.items():
+        if n == NS[0]:
+            print(f"f_b{band}_{round(V_TOP * 100):03d}_mhz = {f_top / 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()

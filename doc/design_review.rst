@@ -1,0 +1,147 @@
+Plarx design review
+===================
+
+The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
+a second reading without simulation (cases 1..5), and a reading of the first loop as landed
+(DR-12..DR-16). Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
+not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
+named here stand in the README under the run that made them; what is not met is in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - item
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - DR-1
+     - The search compared the fb count with N x 64: every band reads slow, the search climbs to band 31
+       and raises err at every power-up.
+     - serious
+     - The fb count over W reference cycles is compared with W (W = 64) in plarx_ctrl and in the model
+       bench's search.
+     - Logic bench cases ``n12_found`` and ``n16_found``; planted fault ``dr1_search_n_x_64`` (caught by
+       ``n12_found``).
+   * - DR-2
+     - I_cp R2 followed mobility through the beta-multiplier's voltage: bandwidth 1.7 MHz at sf_cold,
+       3.8 MHz at fs_hot.
+     - serious
+     - cp's V/R stage forces a poly-divider fraction of vdd across R_twin, so I_cp R2 = code k vdd.
+     - tests/test_pump_vr.py (bandwidth from I_cp R2 through bias_gen at sf_cold and fs_hot); planted
+       fault ``dr2_vr_from_bias`` (caught by it); the model bench's bandwidth rows at every corner.
+   * - DR-3
+     - 64-cycle gain counts gave K_vco to +-14 %; the trim ran out below 190 uA; vctrl_set could not
+       drive R2.
+     - serious
+     - 1024-cycle gain windows opened 2.0 us after the level, trim unit 6.5 uA over codes 1..31,
+       vctrl_set drives 150 uA.
+     - tests/test_blocks_tt.py; planted fault ``dr3_vctrl_set_weak``; logic bench ``n16_found`` (window
+       opening times).
+   * - DR-4
+     - The phase margin left out the reference-sampling lag.
+     - moderate
+     - The filter is designed at 70 deg continuous; pm_min_deg reads the margin with a T_ref/2 lag and
+       the delays. The edge model shows that lag overstates a charge pump's (docs/failures, "The
+       T_ref/2 sampling lag overstates a charge pump's lag"): the printed margin is pessimistic, and no
+       change is made to it.
+     - tests/test_edge.py ``test_step_overshoot_follows_sampled_margin``: a listed miss (signoff/pending).
+   * - DR-5
+     - The band rows were measured on a ring without its buffers, loads or bias_gen.
+     - serious
+     - Every bench holds what feeds and loads its block (spice/plarx_ring.spice).
+     - tests/test_top_deck.py; planted fault ``dr5_phase_load_dropped``.
+   * - DR-6
+     - The band span was sized by multiplying where it must divide; a divider that miscounts at the top
+       band makes the search climb.
+     - serious
+     - The wire-loaded ring spans 400..1300 MHz at tt; the divider divides right at every band's top.
+     - Row divider_every_band (ring bench, every corner).
+   * - DR-7
+     - The power sum dropped the ninth buffer and the extracted ring's extra current.
+     - moderate
+     - Power summed with nine buffers and the stated route load.
+     - Row power at tt (loop bench), power by block from the same run.
+   * - DR-8
+     - On wake the first fb edge paired with a stale reference edge: 2 pC into the filter.
+     - serious
+     - pfd_rst is held through standby; the divider is released on a reference rising edge and pfd_rst
+       on the next falling edge.
+     - Logic bench ``wake_eight_phases``; the model bench's relock at eight wake phases (row relock).
+   * - DR-9
+     - A loop pinned at a compliance end with a 1 % slow ring was reported locked.
+     - serious
+     - A running ref-minus-fb count, never reset; lock when it holds for 256 cycles, loss of lock when it
+       moves by 2.
+     - Logic bench ``slow_ring_loses_lock``.
+   * - DR-10
+     - The logic's in-band test was not the rows' test.
+     - serious
+     - err is decided from 1024-cycle counts at the guard levels 0.45 and 1.25 V (DR-12), as the ring
+       bench measures the bands.
+     - Logic bench ``out_of_band_err`` and ``top_band_end``; rows band_low and band_high.
+   * - DR-11
+     - The jitter allocation ruled out the stretch and left flicker unbounded.
+     - moderate
+     - Ring 6.5 ps with flicker, bias 3.5, pump and R2 3, divider and detector 2: 8.2 ps RSS.
+     - Row jitter, printed by source at every corner (model bench).
+   * - case 1
+     - A band chosen at -40 C is out of reach at 125 C (tt: band 11, 651..941 MHz cold, 897..1056 MHz
+       hot).
+     - serious
+     - See DR-15.
+     - Drift rows of the project's own (model bench, every corner).
+   * - case 2
+     - The wake wait of two reference cycles was shorter than the pump's turn-on.
+     - serious
+     - In standby the pump stays enabled with both currents in its dump (DR-16); its charge is right
+       within one reference cycle after pfd_rst falls.
+     - benches/blocks/cp_standby_wake.sp at tt and ss_hot (docs/blocks/cp.md); the relock model replays
+       it.
+   * - case 3
+     - Bias noise was left out of the jitter sum.
+     - moderate
+     - A bias source (bias_gen and ring_bias into the tail) in the jitter estimate.
+     - Row jitter, bias line printed by source.
+   * - case 4
+     - The never-reset lock count through standby.
+     - serious
+     - Lock detection frozen from standby entry; a new baseline and a wake-only hold on wake.
+     - Logic bench ``wake_eight_phases``.
+   * - case 5
+     - The Gray count sampled on the edge it changes near: a settled loop reads n and n+1.
+     - serious
+     - First sample on ref_clk's falling edge.
+     - Logic bench ``fb_at_reference_edge``.
+   * - DR-12
+     - At fs_hot band 0 gives 600.06 MHz even at 0.35 V with bias_gen's own current.
+     - serious
+     - The bank's base current is set so band 0 is below 600 MHz at every corner; the in-band decision
+       uses the guard levels.
+     - Row band_low at every corner (ring bench).
+   * - DR-13
+     - The model's gain came from a quadratic fit that hid ring_bias's knee: bandwidth 1.51 MHz at fs_hot,
+       not 1.92.
+     - serious
+     - The gain is f at the predicted lock point +-25 mV in the same run; ring_bias's V-to-I turns on
+       lower.
+     - Rows bandwidth_low and bandwidth_high at every corner; tests/test_calibrate.py (a curve with a
+       knee).
+   * - DR-14
+     - A loop preset to its predicted lock voltage would hide DR-12 and DR-13.
+     - serious
+     - The loop bench starts from calibration's end state: searched codes, vctrl and C2 at mid, an
+       arbitrary reference phase.
+     - Rows lock and lock_typical (loop bench).
+   * - DR-15
+     - A centring integrator left running corrupts the gain count and walks off in standby.
+     - serious
+     - No integrator: the band bank's reference holds the ring's frequency over temperature (ring_bias).
+     - Drift rows of the project's own, every corner.
+   * - DR-16
+     - The pump's bias kept on in standby did not shorten its wake, and leaked 5.6 nA into vctrl.
+     - serious
+     - In standby the pump stays enabled with pfd_rst set, both currents in its dump.
+     - tests/test_pump_standby.py (ss_hot against 1 nA); the relock model replays the measured leakage.

@@ -1,0 +1,147 @@
+"""Ring bench measurements (benches/ring.py) on synthetic edge trains and frequency tables with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.ring import (LEVELS, MeasureError, band_figures, divide_ratios, frequency, level_figures,  # noqa: E402
+                          visited_bands)
+
+
+def kicked(f, n=10, first=(0.8, 0.95)):
+    """Rising edges of a ring started by a kick: the first periods longer by `first`, then 1 / f."""
+    p = [1 / (f * x) for x in first] + [1 / f] * (n - len(first))
+    return 0.5e-9 + np.concatenate([[0], np.cumsum(p)])
+
+
+def test_frequency_after_the_settling_periods():
+    assert frequency(kicked(800e6)) == pytest.approx(800e6, rel=1e-12)
+    assert frequency(kicked(377e6, n=6)) == pytest.approx(377e6, rel=1e-12)
+
+
+def test_frequency_counts_periods_not_edges():
+    """Four periods between five edges: a factor 4/5 would show."""
+    t = np.arange(8) * 1e-9
+    assert frequency(t, settle=1, meas=4) == pytest.approx(1e9)
+
+
+def test_frequency_refuses_unsettled_periods():
+    t = kicked(800e6, first=(0.8, 0.9, 0.95, 0.97))
+    with pytest.raises(MeasureError, match="not settled"):
+        frequency(t)
+
+
+def test_frequency_refuses_too_few_edges():
+    with pytest.raises(MeasureError, match="rising edges"):
+        frequency(kicked(800e6, n=4))
+    with pytest.raises(MeasureError):
+        frequency([])
+
+
+def test_frequency_refuses_edges_out_of_order():
+    t = kicked(800e6)
+    t[3], t[4] = t[4], t[3]
+    with pytest.raises(MeasureError):
+        frequency(t)
+
+
+def ring_and_fb(f, n, t0=1e-9, extra=0):
+    """Ring edges at f and fb edges every n ring periods (+ extra on the second period), 2 ns after a ring edge."""
+    t_ring = t0 + np.arange(4 * n + 10) / f
+    k = [3, 3 + n, 3 + 2 * n + extra, 3 + 3 * n + extra]
+    return t_ring, t_ring[k] + 2e-9
+
+
+@pytest.mark.parametrize("n", [12, 16])
+def test_divide_ratio_is_n(n):
+    t_ring, t_fb = ring_and_fb(1.45e9, n)
+    assert divide_ratios(t_ring, t_fb, periods=3) == pytest.approx([n, n, n], abs=1e-9)
+
+
+def test_divide_ratio_shows_a_miscount_in_the_period_it_happens():
+    t_ring, t_fb = ring_and_fb(1.45e9, 12, extra=-1)
+    assert divide_ratios(t_ring, t_fb, periods=3) == pytest.approx([12, 11, 12], abs=1e-9)
+
+
+def test_divide_ratio_interpolates_a_drifting_ring():
+    """The ring speeding up 1 % across the window: the count between fb edges stays exact."""
+    f = 1.2e9 * (1 + 0.01 * np.linspace(0, 1, 80))
+    t_ring = np.concatenate([[0], np.cumsum(1 / f)])
+    t_fb = t_ring[[5, 21, 37]] + 0.3e-9
+    assert divide_ratios(t_ring, t_fb, periods=2) == pytest.approx([16, 16], abs=0.002)
+
+
+def test_divide_ratio_refuses_missing_fb_edges():
+    t_ring, t_fb = ring_and_fb(1e9, 12)
+    with pytest.raises(MeasureError, match="fb edges"):
+        divide_ratios(t_ring, t_fb[:1], periods=1)
+    with pytest.raises(MeasureError):
+        divide_ratios(t_ring[:5], t_fb, periods=1)
+
+
+def table(rows):
+    """{(band, level): f} from rows of (f at LEVELS) in MHz."""
+    return {(b, v): f * 1e6 for b, row in enumerate(rows) for v, f in zip(LEVELS, row)}
+
+
+def test_band_figures_known_answer():
+    # bands 1 and 2 reach into 600..800 MHz; pair (0, 1): band 0 tops at 590, band 1 from 560: counted too
+    f = table([(500, 545, 590), (560, 610, 660), (620, 680, 740), (850, 900, 950)])
+    fmin, fmax, overlap = band_figures(f)
+    assert fmin == pytest.approx(500e6)
+    assert fmax == pytest.approx(950e6)
+    # (590 - 560) / (610 - 545) = 46.2 %; (660 - 620) / (680 - 610) = 57.1 %; (740 - 850) / (900 - 680) = -50 %
+    assert overlap == pytest.approx(-50.0)
+
+
+def test_band_figures_worst_pair_in_either_order():
+    a = table([(560, 610, 660), (600, 650, 700), (690, 730, 780)])   # (660-600)/40 = 150 %, (700-690)/80 = 12.5 %
+    b = table([(560, 610, 660), (650, 690, 730), (680, 720, 780)])   # (660-650)/80 = 12.5 %, (730-680)/30 = 166 %
+    assert band_figures(a)[2] == pytest.approx(12.5)
+    assert band_figures(b)[2] == pytest.approx(12.5)
+
+
+def test_band_figures_skip_pairs_outside_600_800():
+    f = table([(300, 330, 360), (350, 380, 410), (600, 700, 800), (700, 800, 900)])
+    # pair (0, 1) lies below 600 MHz: its -3 % does not count; (1, 2) reaches 600
+    assert band_figures(f)[2] == pytest.approx((410 - 600) / (700 - 380) * 100)
+
+
+def test_band_figures_refuse_bands_out_of_order():
+    f = table([(600, 700, 800), (590, 690, 790)])
+    with pytest.raises(MeasureError, match="not above"):
+        band_figures(f)
+
+
+def test_band_figures_refuse_a_missing_point():
+    f = table([(600, 700, 800), (650, 750, 850)])
+    del f[(1, LEVELS[0])]
+    with pytest.raises(KeyError):
+        band_figures(f)
+
+
+def test_visited_bands_follow_the_search():
+    """f at mid rising 20 MHz a band from 500 MHz: 800 MHz sits at band 15 (f 800), 600 at band 5 (600)."""
+    f_mid = {b: (500 + 20 * b) * 1e6 for b in range(32)}
+    seen = visited_bands(f_mid)
+    # N = 16: probes 16 (fast), 8, 12, 14, 15 (fast at exactly 800: count 64), ends on 14, compares 15
+    for b in (16, 8, 12, 14, 15, 13):
+        assert b in seen
+    # N = 12: probes 16, 8 (fast), 4 (slow), 6 (fast), 5 (fast at 600), ends on 4; neighbours 3..6
+    for b in (4, 6, 5, 3):
+        assert b in seen
+    assert 31 not in seen and 0 not in seen
+
+
+def test_level_figures_refuse_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        level_figures(tmp_path, 1.8, bands=[0])
+
+
+def test_level_figures_refuse_a_garbled_file(tmp_path):
+    for k in range(3):
+        (tmp_path / f"b0_v{k}.dat").write_text(" time v(ph0)\n 0 0.1\n 1e-9 x\n")
+    with pytest.raises(MeasureError):
+        level_figures(tmp_path, 1.8, bands=[0])

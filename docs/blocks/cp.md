@@ -49,16 +49,63 @@ Blocks inside (names as in the schematic):
   none of it touches vgp or vgn. With en low MSE and MCE open the replica and comparator (standby
   current as before); with no bias every boost source (gate ib_in) is off.
 
-## en, and a deviation to note
+## en
 
 en low opens both banks (MPE off, MNE's gate vcn pulled to vss): no pump current, out open. The V/R
 reference keeps running while ib_in flows (12.4 uA), so that the pump is at its current within
 0.11 us (I_up) and 0.19 us (I_dn) of en rising at tt (cp_wake_tt.sp case 1). With bias_gen off as
-well (ib_in carrying nothing) the pump draws 1.7 nA at 27 C (0.15 uA at 125 C). The brief asked for
-"no current" with en low; I read that as the standby state, where bias_gen is off too. If the lead
-wants en alone to stop all current, the cost is now the cold case below: 0.30 us (I_up) and 0.32 us
-(I_dn) from the bias reaching its current at tt, 0.37 us at worst over the corners (it was about
-2 us before the cold-start boost).
+well (ib_in carrying nothing) the pump draws 1.7 nA at 27 C (0.15 uA at 125 C). en low with bias_gen
+off is the power-down state; standby keeps en high (below). Stopping all current with en alone would
+cost the cold case below: 0.30 us (I_up) and 0.32 us (I_dn) from the bias reaching its current at tt,
+0.37 us at worst over the corners (it was about 2 us before the cold-start boost).
+
+## Standby (DR-16)
+
+In standby the logic keeps en high and sets pfd_rst, so up = dn = 0 and both banks run into the
+dump; bias_gen stays on. MPSO and MNSO are then off with the dump follower holding their two ends
+within a few mV of each other, so their subthreshold current is nearly nil; what reaches vctrl is the
+reverse current of MPSO's drain junction (n-well at vdd), about 55 pA at 125 C, the same at every
+code and at both hot corners. No change to the cell was needed. The relock model takes the table
+below: the droop is 0.14 mV on 38.9 pF over 100 us, and the pump gives its final charge per cycle
+from the first or second reference cycle after pfd_rst falls.
+
+Decks: cp_standby.sp (bias_gen, pfd with rst high, cp; vctrl held by a source; + means the pump
+sources into vctrl) and cp_standby_wake.sp (bias_gen, pfd, cp; ref and fb at 50 MHz through kit
+inverters, fb 0.5 ns late; pfd_rst falls on ref's falling edge; the charge through MPSO and MNSO in
+each reference cycle against the mean of cycles 23 and 24; wake = the start of the first cycle from
+which every cycle is within 1 %, less the time pfd_rst fell, so 10 ns is the wait for the first ref
+edge itself and the resolution is one cycle, 20 ns). Runs of 2026-12-21:
+`CP_RUN=build/run/vsetcp/cp_standby benches/blocks/cp_corners.sh cp_standby.sp ss_hot fs_hot` and
+`CP_RUN=build/run/vsetcp/cp_wake benches/blocks/cp_corners.sh cp_standby_wake.sp tt ss_hot`.
+
+| corner | code | vctrl | leakage into vctrl | wake | q_up / q_dn a cycle (fb 0.5 ns late) |
+|---|---|---|---|---|---|
+| ss_hot | 1 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +54.5 pA | 30 / 10 / 10 ns | 4.40 / 1.20, 4.64 / 2.11, 5.08 / 2.23 fC |
+| ss_hot | 15 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +54.5 pA | 30 / 10 / 10 ns | 67.9 / 36.9, 68.1 / 35.7, 66.0 / 35.4 fC |
+| ss_hot | 31 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +54.5 pA | 50 / 10 / 10 ns | 139.4 / 77.2, 139.7 / 72.7, 134.5 / 72.0 fC |
+| fs_hot | 1 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +54.5 pA | not run | |
+| fs_hot | 15 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +54.7 pA | not run | |
+| fs_hot | 31 | 0.45 / 0.85 / 1.25 V | +56.1 / +55.3 / +55.3 pA | not run | |
+| tt | 1 | 0.45 / 0.85 / 1.25 V | not run (27 C) | 10 / 10 / 10 ns | 4.95 / 1.79, 4.92 / 2.07, 5.02 / 2.15 fC |
+| tt | 15 | 0.45 / 0.85 / 1.25 V | | 30 / 10 / 10 ns | 76.4 / 37.3, 76.3 / 34.9, 75.8 / 33.7 fC |
+| tt | 31 | 0.45 / 0.85 / 1.25 V | | 30 / 10 / 10 ns | 156.8 / 79.5, 156.7 / 70.5, 155.5 / 68.5 fC |
+
+The slower cases are all at 0.45 V, where the first DN pulses carry 1..4 % less than the later ones
+(code 31 at ss_hot: 74.2 fC in the first cycle against 77.2 fC). tests/test_pump_standby.py runs the
+leakage at ss_hot against 1 nA (with a known 2 nA sink to check the reading's scale and sign).
+
+## The planted fault of DR-2
+
+tests/faults/dr2_vr_from_bias.patch cuts RD[1] from vdd and feeds a small copy of the bias current
+(MFX, pfet W=0.42 L=1.9, gate vbp) into RD[0], so the V/R stage forces vk = I_bias R, a voltage the
+beta-multiplier makes, across R_twin: DR-2's failing case. Its size gives the right I_cp R2 at tt
+(898.9 mV at code 15). tests/test_pump_vr.py measures I_up and I_dn at every code through bias_gen
+and R2 from lpf in the same deck at sf_cold and fs_hot, takes the logic's trim for 250 MHz/V at
+N = 14 (code 16 at 1.71 V), and checks the crossover of the model's open loop against
+1.875..3.125 MHz. Clean: 2.514 MHz at both corners (I_cp R2 909.6 / 914.2 mV). With the patch:
+2.030 MHz at sf_cold and 3.381 MHz at fs_hot (I_cp R2 1252.7 mV), which fails. Runs of 2026-12-21:
+`python3 -m pytest -q tests/test_pump_vr.py` in the tree and in a patched copy
+(build/work/vsetcp/tree2, run folders build/run/tests/ of each).
 
 ## Sizes and their reasons (each is also beside its device in the schematic)
 
@@ -100,7 +147,7 @@ wants en alone to stop all current, the cost is now the cold case below: 0.30 us
 ## Measured at tt (1.8 V, 27 C)
 
 Run a deck from a run folder, e.g. `cd build/run/pump && ngspice -b ../../../benches/blocks/cp_tt.sp`,
-or at the corners with `benches/blocks/cp_corners.sh DECK [CORNERS]`. Each deck prints its figures
+or at the corners with `benches/blocks/cp_corners.sh DECK [CORNERS]` (CP_RUN names its run folder). Each deck prints its figures
 and exits non-zero when a figure it checks is out of its target.
 
 "Before" is the netlist before the cold-start boost (docs/failures/cp-cold-start-slew.md), run with
@@ -199,16 +246,20 @@ I_cp from this deck at each corner, not 6.5 uA.
   corners), on top of bias_gen's own settling (being reworked elsewhere to 0.5 us). The
   architecture's wake waits 2 reference cycles (40 ns). Keeping bias_gen on in standby gives
   0.07..0.13 us for I_up and 0.14..0.26 us for I_dn (the reference then costs 12.4 uA).
-- The wake was run at code 15 only, with an ideal bias source; codes 1 and 31 (different bank gate
-  load and kick at en) and a wake with bias_gen in the deck were not run.
+- The en wake was run at code 15 only, with an ideal bias source. Standby no longer toggles en
+  (DR-16); the standby wake from pfd_rst, with bias_gen in the deck, was run at codes 1, 15 and 31
+  (Standby, above).
 - CK puts 0.4 pF on en (was 10 fF) and couples en into vgp: noise on en (the logic's supply) reaches
   vgp at 0.4 / 18 pF, about 2 %, where vdd itself is common to the units' sources. Not simulated
   (.noise not done). A driver with a slow en edge also spreads the cancelling charge.
 - Code 1 at fs_hot: I_up 6.75 uA against I_dn 5.66 uA (25.8 % at out = 0.35 V), UP output resistance
-  0.6 MOhm at every code at fs_hot; the same before the boost. Not looked into.
+  0.6 MOhm at every code at fs_hot; at ff_hot_low (a crossing) 42 % at code 1 and 3.85 % at code 8.
+  Cause: the off trim switches MPT leak into the UP tail when fast and hot. A longer MPT fixes it at
+  a cost in static phase offset: docs/failures/cp-trim-switch-hot-leakage.md (open).
 - Static phase offset at 0.35 V: +3.1 ps after the boost, +1.9 ps before (cp_tran_tt.sp); the same
   at 0.85 V and 1.35 V.
-- Leakage with bias on and en low at 125 C: 5.6 nA, over the 1 nA target (see above).
+- Leakage with bias on and en low at 125 C: 5.6 nA, over the 1 nA target (see above). Standby no
+  longer uses that state (DR-16): with en high and pfd_rst set the leakage is 56 pA (Standby, above).
 - Not done: the pump's .noise at the locked point (the architecture's "pump + R2" jitter line), the
   transient across codes 8 and 31, and a wake run with bias_gen itself in the deck.
 - The V/R stage's phase margin is from cp_vrloop_tt.sp (A = H/(1 - H) with a signal on vk), with

@@ -1,40 +1,188 @@
-# plarx_ctrl: the reference-clocked logic (not built yet)
+# plarx_ctrl: the reference-clocked logic
 
-The logic is not built yet: it comes with the issue "logic, model and corners" (signoff/pending, key
-`plarx_ctrl`). This note holds the rules it must keep, from the architecture's Logic section and from the
-reviews of the plan, so that nothing found so far is lost before the RTL exists.
+plarx_ctrl (rtl/plarx_ctrl.sv) brings the loop up and keeps it: a sequencer that settles the bias,
+searches the ring's band, decides whether the target lies in it, counts the ring's gain and trims
+the pump, closes the loop and watches it for lock and loss of lock. It also parks the loop in standby
+and wakes it, and holds the SPI registers. Everything runs on ref_clk (50 MHz), on both of its edges,
+except a Gray-coded counter clocked by fb_clk. The reset is asynchronous and active low. The RTL
+holds no initial block and no delay.
 
-## What it does
-Sequencer (reset, bias settle, search, gain, trim, acquire, lock), band search, pump trim, lock and
-loss-of-lock detection, standby entry and wake, SPI registers. Ports as the architecture's Logic section:
-ref_clk rst_n fb_clk spi_sclk spi_csn spi_mosi spi_miso standby; band[4:0] trim[4:0] s[2:0] en_bias en_ring
-en_cp pfd_rst div_rst_n vset_en vset[2:0] lock lol err.
+## Ports
 
-## Rules it must keep
-- DR-1: the search compares the fb count over W reference cycles with W (W = 64), never with N x W.
-- DR-3: gain windows of 1024 reference cycles at 0.55 and 1.15 V, each opened at least 5 R2 C2 after the
-  forced level (vctrl_set's designer measured C2 within 5 mV of a 1 V step only after 1.96 us at tt:
-  open each window at least 2.0 us after a full-range change); trim = clip(round(k N / K_vco)), 1..31.
-- DR-8: on wake, release the divider on a reference rising edge and pfd_rst on the following falling edge;
-  pump bias comes up with the ring during the 2-cycle wait.
-- DR-9: lock when the running ref-minus-fb count holds for 256 reference cycles; loss of lock when it moves
-  by 2 from its value at lock; with auto-relock, loss of lock returns to the search.
-- DR-10: err decided from counts at the compliance ends (vctrl_set's 0.35 and 1.35 V).
-- Second review, case 4 (standby and the never-reset count): lock detection is frozen from standby entry
-  until the loop is closed again after wake, and then takes a new baseline of the ref-minus-fb count;
-  loss of lock is not judged while frozen. After wake, a shorter wake-only lock window (ending within the
-  2 us relock) reports lock; the full 256-cycle hold applies after power-up and after a search.
-- Second review, case 5 (sampling the Gray count at its change): the fb Gray count is first sampled on
-  ref_clk's falling edge (half a reference period from the locked fb edge), then passed to the rising-edge
-  domain through the two-flop synchroniser, so a settled loop reads a steady count.
-- Second review, case 2 (turn-on on wake): bias_gen stays on through standby. The wait between ring and
-  pump bias on and the divider's release is set from the blocks' measured turn-on, not fixed at two
-  reference cycles: with its bias on, cp's current is within 1 % only 188 ns (tt) and 256 ns (ss_hot, I_dn)
-  after its en rises (benches/blocks/cp_wake_tt.sp, case 1), so either the wait covers it or cp keeps its V/R stage running in standby
-  with only the output steering off; the relock model replays the measured turn-on.
-- Bias settle (loop bring-up, docs/failures/loop-pump-not-settled-at-release.md): en_bias, en_ring and
-  en_cp rise with the supply, with pfd_rst and the divider's reset held and vctrl forced to mid; the
-  search and the acquisition start only after a bias-settle wait of 1 us (50 reference cycles): bias_gen
-  is within 1 % 0.29..0.48 us after the supply (benches/blocks/bias_start.sp at the five corners) and
-  cp's current 0.24..0.34 us after its bias arrives (benches/blocks/cp_wake_tt.sp, case 3, five corners).
-  Before the fast-start changes these were 1.34..2.59 us and about 2 us.
+| port | dir | width | meaning |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference; the logic's clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb_clk | in | 1 | divider output; clocks only the Gray counter |
+| spi_sclk, spi_csn, spi_mosi | in | 1 each | SPI mode 0, oversampled by ref_clk |
+| spi_miso | out | 1 | SPI data out; low while spi_csn is high |
+| standby | in | 1 | standby request, level, synchronised by two flops |
+| band | out | 5 | ring_bias band code b[4:0] |
+| trim | out | 5 | cp trim code t[4:0], 1..31 |
+| s | out | 3 | div ratio, N = 12 + s |
+| en_bias, en_ring, en_cp | out | 1 each | bias_gen, ring with its buffers, pump |
+| pfd_rst | out | 1 | detector reset; changes on ref_clk's falling edge |
+| div_rst_n | out | 1 | divider reset, active low; changes on ref_clk's rising edge |
+| vset_en, vset | out | 1, 3 | vctrl_set enable and level: sel 0..4 = 0.45, 0.55, 0.85, 1.15, 1.25 V |
+| lock, lol, err | out | 1 each | locked; loss of lock seen (held until the next lock); calibration failed |
+
+## Sequence
+
+After reset the bias, ring and pump are enabled, the detector and the divider are held in reset, and
+vctrl_set holds vctrl at mid (sel 2). The states then follow in order.
+
+| state | what it does | time at tt |
+|---|---|---|
+| bias settle | waits 50 reference cycles for bias_gen and cp | 1.02 us |
+| search | divider running, detector reset, vctrl at mid; five trial bands, MSB first, 16 cycles of settling after each band change, then a 64-cycle count | 5 x 83 cycles |
+| nearest | the band found and the next one up are counted again; the one whose count is nearer 64 is kept (the lower one on a tie) | 2 x 83 cycles |
+| in band | 1024-cycle counts at sel 0 and sel 4; a neighbour is taken once if the target lies beyond one end | 2 x 1127 cycles (4 x with a neighbour) |
+| gain | 1024-cycle counts at sel 1 and sel 3 | 2 x 1127 cycles |
+| trim | trim from the two gain counts (below) | at most 32 cycles |
+| mid | vctrl back at sel 2, divider held | 101 cycles |
+| acquire | divider released on a rising edge, detector on the next falling edge, vctrl_set off; the lock detector counts | until lock |
+| locked | lock high; loss of lock and standby are watched | |
+| standby, wake | below | |
+| err | pump off (en_cp low), detector and divider held, vctrl held at mid, err high | until reset or a write of N |
+
+A 1024-cycle window takes its first reading 102 cycles after the level was set. The synchroniser's
+reading is 1.5 cycles old, so the counted fb edges start 2.01 us after the level changed (5.6 R2 C2
+at tt). From
+reset to lock takes 110.3..112.8 us in the logic bench at tt (Results), of which about 105 us are the
+fixed waits and windows above.
+
+## Counting fb
+
+fb_clk clocks a 14-bit binary counter and its Gray copy. The Gray count is sampled on ref_clk's
+falling edge, half a reference period from a locked fb edge, and then passes through two flops on the
+rising edge. Sampled on the rising edge, a settled loop would read n and n+1 at random. A window count
+is the difference of two synchronised readings, W reference cycles apart.
+
+## Band search and in-band decision
+
+A band is still slow while fb counts fewer than W = 64 in 64 reference cycles. fb runs at f_ring / N,
+so the comparison is with W and never with N x W. The binary search keeps each bit while its trial
+band is slow, which ends on the highest slow band. The target lies in the chosen band when the
+1024-cycle count at sel 0 (0.45 V) is at most 1024 and the count at sel 4 (1.25 V) at least 1024. If
+the count at 1.25 V is short, the band above is tried once; if the count at 0.45 V is over, the band
+below. A target outside both sets err and parks the loop with the pump off.
+
+## Gain and trim
+
+With dc the 1024-cycle count at sel 3 minus the count at sel 1,
+
+    K_vco = dc N f_ref / (1024 x 0.6 V)
+    I_cp  = 100 uA (N / 14) (250 MHz/V / K_vco),   trim = I_cp / 6.5 uA
+    trim  = (100 / 6.5) (250e6 / 14) (1024 x 0.6) / (50e6 dc) = 3375.8 / dc
+
+N cancels, so trim = clip(round(3376 / dc), 1, 31) needs no multiplier. The logic forms it as the
+number of multiples of 2 dc not above 6752 + dc, one addition a cycle, stopping at 31. dc of 110 or
+less gives the top code 31 and a result of 0 is held at 1. dc is kept in 11 bits (read back as
+GAIN_LOW and GAIN_HIGH). A count that does not rise with vctrl (dc <= 0) sets err.
+
+## Lock and loss of lock
+
+A 14-bit running count of reference cycles minus fb cycles is never reset. In acquire the logic
+takes its value as a baseline and reports lock when it has held still for the hold time: 256
+reference cycles after power-up, a search or a loss of lock, and the wake hold after a wake. Loss of
+lock is a move of 2 or more from the value at lock. It drops lock, raises lol and, with auto-relock
+set, starts the search again at the mid level. Without auto-relock the loop stays closed and the
+detector waits for a new 256-cycle hold. lol stays high until the next lock.
+
+## Standby and wake
+
+standby is honoured only in the locked state. A request during the search or the acquisition is
+held until lock. In standby pfd_rst is high, the ring and its buffers are off (en_ring low), the
+divider is in reset and vctrl_set is off. en_bias and en_cp stay high, so the pump's bias is up and
+both its currents run into the dump. band, trim and the filter voltage are kept. Lock detection is
+frozen from standby entry, lock is low and no loss of lock is judged.
+
+When standby falls, en_ring rises, and after the wake wait (a register, reference cycles, default 2,
+40 ns against the ring's 9 ns turn-on at tt) the divider is released on a rising edge. pfd_rst falls
+on the following falling edge, so the first fb edge meets the next reference edge. The lock detector
+takes a new baseline at the release and reports lock after the wake hold (a register, default 64
+cycles). In the logic bench at tt lock came 1.422..1.440 us after standby fell, at eight wake phases.
+
+## SPI
+
+Mode 0 (sclk low at rest, data sampled on its rising edge), at most 10 MHz. spi_csn, spi_sclk and
+spi_mosi pass through two flops each and the logic acts on sclk's rising edge 40..60 ns after it.
+spi_csn must fall at least 100 ns before the first sclk rising edge. A frame is 16 bits, MSB first: a
+write flag (1 = write), a 7-bit address and 8 data bits. In a read the logic shifts the register out
+on spi_miso from the 9th bit on, each bit changing 40..60 ns after the sclk rising edge that the
+master has just sampled. A write takes effect at the 16th rising edge. Writes to read-only or
+unused addresses are ignored.
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x00 | N | read/write | 2 | [2:0] s = N - 12; values above 4 are ignored. A write restarts the search from mid (any state but bias settle) and clears err |
+| 0x01 | CONFIG | read/write | 1 | [0] auto-relock |
+| 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release |
+| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake |
+| 0x04 | STATUS | read | | [7:4] state, [2] err, [1] lol, [0] lock |
+| 0x05 | BAND | read | | [4:0] band |
+| 0x06 | TRIM | read | | [4:0] trim |
+| 0x07 | GAIN_LOW | read | | [7:0] of dc |
+| 0x08 | GAIN_HIGH | read | | [2:0] dc[10:8] |
+
+State codes: 0 bias settle, 1 search, 2 nearest, 3 in band, 4 gain, 5 trim, 6 mid, 7 acquire,
+8 locked, 9 standby, 10 wake, 11 err.
+
+## Rules it keeps, and the test of each
+
+The logic bench (benches/logic.py, the sign-off bench `logic`) runs Verilator's lint and the cases of
+tests/logic/ctrl_cases.py in Icarus through cocotb. Each case closes the loop around the edge-by-edge
+model (model/edge.py) with the tt ring curves of tests/cases/ring_curves_tt.csv (written by
+benches/curves.py) and the filter and pump as measured in place at tt (C1 1.163 pF, R2 9.552 kOhm,
+C2 37.71 pF, 6.5 uA a code up and down). At each reference edge, rising and falling, the plant reads
+the logic's outputs, runs the model to the next edge and drives fb_clk at the edge times it returns
+(1 ps grid).
+
+| rule | source | case |
+|---|---|---|
+| count compared with W, not N x W | design review, DR-1 | n12_found, n16_found: the band found is one that the rules give from the curves when each window reads the floor or the ceiling of its mean count; the planted fault dr1_search_n_x_64 fails n12_found |
+| 1024-cycle gain windows, opened 2.0 us after the level; trim = clip(round(3376 / dc), 1, 31) | DR-3 | n16_found (every window's opening against its level), all lock cases (the trim is one that the gain counts can give, read the same way) |
+| divider released on a rising edge, pfd_rst on the next falling edge | DR-8 | wake_eight_phases: each release read from the outputs (a copy moving pfd_rst on the rising edge fails it, run by hand) |
+| running slip count, lock after a 256-cycle hold, loss of lock at a move of 2 | DR-9 | slow_ring_loses_lock: locked at N = 14, then the model's up current made to vanish 5 mV above vctrl (its compliance end moved) and the ring made 1 % slow |
+| err from counts at the guard levels, a neighbour taken once | DR-10, DR-12 | out_of_band_err (the specification's case: the ring scaled to 0.517 of its curves, so that band 31 tops out 5 % under 800 MHz at 1.25 V; err, pump off afterwards), top_band_end (800 MHz 0.3 % inside band 31's count at 1.25 V: band 31 found and locked) |
+| wake wait in reference cycles, a register | second reading, case 2 | wake_eight_phases (default 2) |
+| detection frozen in standby, new baseline on wake, wake hold inside 2 us | second reading, case 4 | wake_eight_phases: lock inside 2 us of each of eight wakes, no loss of lock; standby_held_until_lock |
+| Gray count sampled on the falling edge | second reading, case 5 | fb_at_reference_edge: 1 ps ring jitter from the loop's release on, fb on both sides of the reference edge within +-100 ps, lock reported and held (a copy sampling on the rising edge did not lock within the case's 250 us, run by hand) |
+| standby only when locked; DR-16's standby state | architecture, Logic; DR-16 | standby_held_until_lock |
+| N written while locked restarts the search; SPI read-back | architecture, Logic | n_written_while_locked (N = 12, then 16; STATUS, BAND, TRIM and N read back) |
+| no unknown output after reset | the specification's check | reset_no_unknown |
+| lint clean | | verilator_lint (`verilator --lint-only -Wall`) |
+
+tests/logic/test_bench_parts.py holds pytest known answers for the bench's own code: the band and
+trim rules computed from curves, the release-order reader, the results reader and the curves file.
+
+## Results
+
+All ten cases and the lint passed (`failures = 0`) in `signoff sim signoff/plarx.toml logic`, run
+folder build/signoff/plarx.sim.logic/spec/logic/tt, 2026-12-21, with tests/cases/ring_curves_tt.csv
+as written that day (`python3 benches/curves.py --corner tt tests/cases/ring_curves_tt.csv`, 25.6
+minutes, one ngspice run, run folder build/run/logic/curves_tt). Icarus and the model took 18..25 s
+for 1.13 ms of simulated time (by machine load, in three runs), the bench under half a core-minute
+in all.
+
+| case | figures |
+|---|---|
+| n12_found | band 3, trim 19 (dc 181), lock 112.76 us after reset. The curves allow band 3 or 4: band 3 reads 60 or 61 at mid and band 4 67 or 68, so the two tie at 3 from 64 when band 3 reads 61, and the lower is kept |
+| n16_found | band 9 (the curves allow 8 or 9), trim 17 (dc 194), lock 112.72 us after reset; the four 1024-cycle windows open 2.010 us after their level |
+| top_band_end | band 31, trim 21 (dc 159), lock 111.14 us after reset |
+| out_of_band_err | err 58.42 us after reset, pump off |
+| slow_ring_loses_lock | lol 2.90 us after the pin and the 1 % slow ring |
+| n_written_while_locked | band 3 at N = 12, then band 9 at N = 16, locked again 110.82 us after the write |
+| wake_eight_phases | wake to lock 1.440, 1.438, 1.435, 1.433, 1.430, 1.427, 1.425, 1.422 us |
+| fb_at_reference_edge | fb -11.4..+13.1 ps against the reference edge over 300 cycles, lock held |
+
+Yosys (read_slang, generic synth) maps the RTL to 1745 cells with 326 flip-flops and no latch
+(run by hand in build/work/logic/yosys, 2026-12-21); this is not the sky130hd flow.
+
+## Not done yet
+
+The logic's OpenROAD flow on sky130hd (setup and hold slack at its slow and fast corners, DRC) is not
+built. The half-period paths from the falling-edge flops (the Gray sample and pfd_rst) are for that
+flow to time. The wake wait's default comes from the ring's turn-on at tt (9 ns). The ss_hot figure and
+a wake with the pump's measured turn-on replayed by the model are the relock model's. The logic
+bench runs at tt only.

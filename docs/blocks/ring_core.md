@@ -2,7 +2,7 @@
 
 Ports `vdd vss vtail p0 p1 p2 p3 n0 n1 n2 n3` (spice/ring_core.spice); leaf `ring_stage` with ports
 `vdd vss vtail inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW extracted at 800 MHz, so about
-2.5 mW for the wire-loaded schematic. First cut at tt; corners not run yet.
+2.5 mW for the wire-loaded schematic. First cut; its frequency at the five corners and both temperature ends, with ring_bias's second cut, is at the end of this note.
 
 ## What it does in the loop
 
@@ -132,3 +132,34 @@ grow when the drawn ring pins the factor), and sf_cold, where the ring's common 
   dummy is 4.9 fF, an M2 gate with its Miller swing 12.1 fF): p nodes 21.9 fF, n nodes 29.1 fF of buffer
   load. That is the likely main part of the 1.88 ps spacing error above (not separated by a run); see
   docs/blocks/phase_buf.md for the fixes on offer.
+
+## With ring_bias's second cut and bias_gen's own current
+
+The tables above came from the first cut of ring_bias with an ideal 10 uA. With the second cut, through
+spice/plarx_ring with bias_gen feeding it (benches/blocks/ring_sweep.py, build/run/ringbias/fin_tt_a1,
+fin_tt_a2, fin_tt_b, 2026-12-21), tt 27 C, MHz:
+
+| band | 0.45 V | 0.85 V | 1.25 V | band | 0.45 V | 0.85 V | 1.25 V |
+|---|---|---|---|---|---|---|---|
+| 0 | 401.7 | 525.0 | 634.6 | 16 | 941.5 | 1048.3 | 1146.8 |
+| 1 | 447.7 | 562.4 | 665.6 | 17 | 959.7 | 1063.2 | 1159.1 |
+| 2 | 488.1 | 595.8 | 693.8 | 18 | 977.3 | 1077.7 | 1171.1 |
+| 3 | 525.2 | 626.9 | 720.2 | 19 | 994.6 | 1092.1 | 1183.0 |
+| 4 | 590.9 | 706.1 | 810.7 | 20 | 1026.8 | 1131.5 | 1227.7 |
+| 5 | 621.7 | 731.6 | 832.1 | 21 | 1042.9 | 1144.5 | 1238.3 |
+| 6 | 650.8 | 755.9 | 852.6 | 22 | 1058.5 | 1157.3 | 1248.7 |
+| 7 | 678.7 | 779.3 | 872.5 | 23 | 1073.9 | 1170.0 | 1258.9 |
+| 8 | 730.1 | 842.1 | 944.5 | 24 | 1102.2 | 1204.3 | 1297.2 |
+| 9 | 754.8 | 862.5 | 961.6 | 25 | 1116.6 | 1215.8 | 1306.3 |
+| 10 | 778.5 | 882.3 | 978.0 | 26 | 1130.6 | 1227.1 | 1315.2 |
+| 11 | 801.6 | 901.6 | 994.4 | 27 | 1144.4 | 1238.2 | 1323.9 |
+| 12 | 844.7 | 954.2 | 1055.0 | 28 | 1169.8 | 1268.5 | 1356.6 |
+| 13 | 865.5 | 971.5 | 1069.2 | 29 | 1182.6 | 1278.7 | 1364.3 |
+| 14 | 885.7 | 988.2 | 1083.2 | 30 | 1195.3 | 1288.6 | 1371.7 |
+| 15 | 905.5 | 1004.6 | 1097.0 | 31 | 1207.6 | 1298.4 | 1379.0 |
+
+Range over bands 0..31 and 0.35..1.35 V at tt: 368.9 .. 1396.6 MHz (DR-6: 400..1300). The 800 MHz point
+lies in band 7 at 0.94 V (band 8 at 0.85 V: 842.1 MHz). At the top the ring itself saturates where the
+NMOS pair is slow and cold: near 1240 MHz at sf_cold (band 31 falls from 1242.4 to 1239.3 MHz over
+1.15..1.35 V) and near 1020 MHz at ss_cold; hot, the ring's gain over the last 0.1 V of vctrl falls to
+0.72 of the band's chord at fs_hot. Corner figures: the ring_bias block note, section Figures by corner.
