@@ -20,7 +20,9 @@ ORDERS = ((T_COLD, T_HOT), (T_HOT, T_COLD))   # (chosen at, kept at)
 N_DRIFT = (12, 16)
 V_FAR = (V_LOW, 0.85, V_HIGH)                 # the far temperature's first points: the target's bracket
 NAMES = {T_COLD: "cold", T_HOT: "hot"}
-N_JITTER = (16, 12)          # the jitter row's worst N: the ends of the range
+N_JITTER = (12,)             # the jitter row's worst N: N = 12 alone, to keep CI's time; it was the worse of
+                             # N = 12 and 16 at all five corners when both ran (benches/noise.py by hand, 2026-12-21)
+RELOCK_CORNERS = ("ss_hot",) # the relock row's corner (the specification's slow corner)
 N_RELOCK = 16
 CP_ON = 50e-9                # the pump's charge right within 50 ns of pfd_rst falling in its standby state
                              # (benches/blocks/cp_standby_wake.sp, ss_hot, one 20 ns cycle of resolution)
@@ -183,11 +185,10 @@ def model_bench(bench):
 
 
 def jitter_and_relock(bench, m):
-    """The jitter estimate by source (benches/noise.py) at N = 16 and 12, and the relock after standby on the
-    edge model fitted at this corner (benches/fit.py, model/relock.py) at N = 16. Each part that cannot run
+    """The jitter estimate by source (benches/noise.py) at N = 12, and at ss_hot the relock after standby on
+    the edge model fitted at this corner (benches/fit.py, model/relock.py), N = 16. Each part that cannot run
     prints its reason and no figure, so its row fails while the rows above keep theirs."""
     from benches import fit, noise
-    from benches.edges import NoLock
     from model import relock
 
     ns = tuple(n for n in N_JITTER if n in m["chosen"])
@@ -196,9 +197,12 @@ def jitter_and_relock(bench, m):
     else:
         try:
             noise.jitter_rows(bench, m, ns=ns)
-        except (SimError, ValueError) as error:
-            print(f"# jitter: {error}: no jitter_ps")
+        except Exception as error:   # any failure leaves the jitter row without its figure, so it fails
+            print(f"# jitter: {type(error).__name__}: {error}: no jitter_ps")
     n = N_RELOCK
+    if bench.corner not in RELOCK_CORNERS:
+        print(f"# relock: run at {', '.join(RELOCK_CORNERS)} only, where its row is judged")
+        return
     if n not in m["chosen"]:
         print(f"# relock: calibration ends in err at N = {n}: no relock_us")
         return
@@ -207,8 +211,8 @@ def jitter_and_relock(bench, m):
         p = fit.corner_params(bench, m, (n,))[n]
         ring_on = fit.ring_turn_on(bench, c["band"], c["vctrl"])
         r = relock.relock(p, band=c["band"], trim=c["trim"], n=n, ring_on_s=ring_on, cp_on_s=CP_ON)
-    except (SimError, NoLock, ValueError) as error:
-        print(f"# relock: {error}: no relock_us")
+    except Exception as error:   # the same for relock: no figure, its row fails
+        print(f"# relock: {type(error).__name__}: {error}: no relock_us")
         return
     print(f"relock_t_reset_ps = {p.t_reset * 1e12:.1f}\nrelock_t_div_ps = {p.t_div * 1e12:.1f}"
           f"\nrelock_i_leak_na = {p.i_leak * 1e9:.4f}\nrelock_ring_on_ns = {ring_on * 1e9:.3f}"

@@ -220,9 +220,19 @@ def stale(folder, patterns):
             old.unlink()
 
 
+def netlist_files(paths):
+    """The files and every file they .include, in order (signoff's netlist is a list of .include lines)."""
+    out = []
+    for path in paths:
+        out.append(path)
+        for inc in re.findall(r'(?im)^\.include\s+"?([^"\s]+)"?', Path(path).read_text()):
+            out += netlist_files([Path(path).parent / inc])
+    return out
+
+
 def subckt_devices(bench, name):
     """(instance, [d, g, s, b], model) of each MOSFET in the .subckt `name` of the bench's netlists."""
-    for path in bench.cells:
+    for path in netlist_files(bench.cells):
         text = Path(path).read_text().lower()
         m = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
         if m:

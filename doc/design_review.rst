@@ -86,13 +86,15 @@ named here stand in the README under the run that made them; what is not met is 
      - The jitter allocation ruled out the stretch and left flicker unbounded.
      - moderate
      - Ring 6.5 ps with flicker, bias 3.5, pump and R2 3, divider and detector 2: 8.2 ps RSS.
-     - Row jitter, printed by source at every corner (model bench).
+     - Row jitter, printed by source at every corner (model bench): unmet, 32.8..54.2 ps, the bias path
+       first (signoff/pending).
    * - case 1
      - A band chosen at -40 C is out of reach at 125 C (tt: band 11, 651..941 MHz cold, 897..1056 MHz
        hot).
      - serious
      - See DR-15.
-     - Drift rows of the project's own (model bench, every corner).
+     - Drift rows of the project's own (model bench, every corner): unmet at sf_cold and fs_hot, and the
+       bandwidth at the far temperature at every corner (signoff/pending).
    * - case 2
      - The wake wait of two reference cycles was shorter than the pump's turn-on.
      - serious
@@ -104,7 +106,7 @@ named here stand in the README under the run that made them; what is not met is 
      - Bias noise was left out of the jitter sum.
      - moderate
      - A bias source (bias_gen and ring_bias into the tail) in the jitter estimate.
-     - Row jitter, bias line printed by source.
+     - Row jitter, bias line printed by source: the largest source, 27..49 ps (signoff/pending).
    * - case 4
      - The never-reset lock count through standby.
      - serious
@@ -128,7 +130,8 @@ named here stand in the README under the run that made them; what is not met is 
      - The gain is f at the predicted lock point +-25 mV in the same run; ring_bias's V-to-I turns on
        lower.
      - Rows bandwidth_low and bandwidth_high at every corner; tests/test_calibrate.py (a curve with a
-       knee).
+       knee). The ring's own compression when hot still leaves the local gain under 0.8 of the chord at
+       fs_hot, sf_cold and ss_hot's band 31 (signoff/pending, DR-13).
    * - DR-14
      - A loop preset to its predicted lock voltage would hide DR-12 and DR-13.
      - serious
@@ -138,8 +141,10 @@ named here stand in the README under the run that made them; what is not met is 
    * - DR-15
      - A centring integrator left running corrupts the gain count and walks off in standby.
      - serious
-     - No integrator: the band bank's reference holds the ring's frequency over temperature (ring_bias).
-     - Drift rows of the project's own, every corner.
+     - No integrator, so nothing to hold: the band bank's reference mixes bias_gen's PTAT current with a
+       V_GS/R share (ring_bias), which flattens the ring's frequency over temperature at tt, ss_hot and
+       ff_cold but not at sf_cold and fs_hot.
+     - Drift rows of the project's own, every corner (signoff/pending at sf_cold and fs_hot).
    * - DR-16
      - The pump's bias kept on in standby did not shorten its wake, and leaked 5.6 nA into vctrl.
      - serious

@@ -171,3 +171,18 @@ def test_kick_plan():
         gaps = np.diff(bn.kick_times(n, period * 1.02)) / (period * 1.02)
         assert gaps.min() >= bn.SPACING - 0.01
         assert gaps[[k - 1 for k, (_, c) in enumerate(plan) if c == 2]] == pytest.approx(3.0, abs=0.01)
+
+
+def test_subckt_found_through_includes(tmp_path):
+    """signoff hands a command bench one netlist of .include lines: the devices are read through them."""
+    from types import SimpleNamespace
+    from benches.noise import subckt_devices
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt ring_stage vdd vss vtail inp inn outp outn\n"
+                    "XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4\n.ends\n")
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* the cells\n.include "{leaf}"\n')
+    ports, devs = subckt_devices(SimpleNamespace(cells=[str(top)]), "ring_stage")
+    assert ports[:3] == ["vdd", "vss", "vtail"] and devs[0][0] == "xm1"
+    with pytest.raises(SimError, match="no .subckt"):
+        subckt_devices(SimpleNamespace(cells=[str(top)]), "ring_core")

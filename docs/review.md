@@ -1,28 +1,11 @@
-# Plarx review table
+# Plarx review runs
 
-Each finding of the plan's design review (Plarx plan: design review, DR-1..DR-11) with the test or run in
-the project that answers it, or the part it comes with and why that part is not here yet. The second part
-holds the cases of the second review of the plan (issue "Cases from a second review of the plan").
-"Run" names the command and the figure; the figures themselves stand in the README with the run that
-made them.
+The review table (failing case, severity, fix and the test or run that covers it) for DR-1..DR-16 and the
+second reading's cases 1..5 is doc/design_review.rst. This page keeps what was run for the second reading's
+cases when they were first read against the design, before the fixes that the table names; its last
+column is the state as it stood then.
 
-## First review: DR-1 .. DR-11
-
-| finding | answered by | state |
-|---|---|---|
-| DR-1 search compared with N x 64 | benches/loop.py `search()`: fb counted over 64 reference cycles and compared with 64; the loop bench prints the band it picks at N = 12..16 (`loop.n12_band` .. `loop.n16_band`) and the loop then locks on it | run here at tt; the logic's own band search and its cases at N = 12 and 16 come with plarx_ctrl (pending `DR-1`) |
-| DR-2 I_cp R2 followed mobility | cp's V/R stage forces a poly-divider fraction of vdd across R_twin (docs/blocks/cp.md); the loop bench prints I_cp R2 through bias_gen (`loop.n16_icp_r2_v`, `model.n16_icp_r2_v`) | run here at tt; the other corners run in CI but the bands there are not brought up (pending `plarx:spec:bandwidth_*`) |
-| DR-3 gain too coarse, trim too short | loop.py `gain_and_trim()`: counts over 1024 cycles at 0.55 and 1.15 V; trim = clip(round(k N / K_vco)) over 1..31 of 6.5 uA; tests/test_blocks_tt.py checks the trim unit, the top code and vctrl_set's drive of 150 uA at tt | run here at tt |
-| DR-4 margin without the sampling lag | model/loop.py `sampled_phase_margin()` (exp(-s T_ref/2) and a delay); tests/test_loop_tf.py; the model bench's `pm_min_deg` uses it | run here; the cross-check with the edge model's overshoot comes with the edge model (pending `DR-4`) |
-| DR-5 band rows on a ring the PLL does not contain | spice/plarx_top.spice holds every load (lanes x c_lane + c_route on each phase, nine buffers, the dummies that balance the ring nodes, wire loads); tests/test_top_deck.py reads the top deck; every measurement of loop.py runs on the whole PLL deck | run here |
-| DR-6 span and the divider at the band tops | tests/test_blocks_tt.py: the divider divides right at the top of every band at tt (band tops measured on the whole PLL deck) | run here at tt; the row divider_every_band comes with the ring bench (pending) |
-| DR-7 power sum | the power row at tt from the transistor loop (`loop.power_mw`) and power by block from the same run (`loop.power_*_mw`, README) | run here at tt |
-| DR-8 first divider edge on wake | pfd has its rst port; the loop deck releases the divider on a reference rising edge and the detector's reset on the next falling edge | the relock model and the transistor wake come with the model and the logic (pending `DR-8`) |
-| DR-9 lock detection could not see a slip | comes with plarx_ctrl | pending `DR-9` |
-| DR-10 in-band test not the rows' test | loop.py `search()` decides err from counts at the compliance ends (vctrl_set's 0.35 and 1.35 V levels, measured) | run here at tt; the logic bench's out-of-band target comes with plarx_ctrl (pending `DR-10`) |
-| DR-11 jitter allocation | comes with the model's jitter by source | pending `DR-11` |
-
-## Second review: cases 1 .. 5
+## Second reading: cases 1 .. 5, as first read
 
 Each case was read against the design as it stands, and the shortest simulation that could show it was
 run where the part exists. Every case held for the plan.

@@ -31,7 +31,7 @@ renders it in SPICE terms.
 | div | vdd vss clk rst_n s2 s1 s0 fb | N = 12 + s (s = 0..4): 2/3 prescaler, P = 6, S = s; fb retimed by clk; rst_n low holds fb low |
 | pfd | vdd vss rst ref fb up upb dn dnb | rising edges; no dead zone; rst high holds up = dn = 0 |
 | cp | vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out | I_cp = code x 6.5 uA (code = t4..t0); up sources into out, dn sinks; en low: out open |
-| vctrl_set | vdd vss en sel2 sel1 sel0 vctrl | sel 0..4 forces 0.35 / 0.55 / 0.85 / 1.15 / 1.35 V (at vdd = 1.8 V), >= 150 uA; en low: open |
+| vctrl_set | vdd vss en sel2 sel1 sel0 vctrl | sel 0..4 forces 0.45 / 0.55 / 0.85 / 1.15 / 1.25 V (at vdd = 1.8 V), >= 150 uA; en low: open |
 | lpf | vctrl vss | C1 from vctrl to vss; R2 in series with C2 from vctrl to vss |
 
 ## Who feeds whom (the top deck, spice/plarx_top.spice)
