@@ -7,6 +7,7 @@ against time from the release), from the loop bench's own wrdata file of one run
 RUN_FOLDER holds preset_n16.dat as benches/loop.py wrote it (e.g. build/signoff/plarx.sim.loop/spec/loop/tt after
 `make loop`); RUN NAME is printed under the plot and stored in the PNG's metadata, so the picture names its run.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -21,12 +22,20 @@ from benches import edges  # noqa: E402
 from benches.bench import LOCK_TOL, T_HOLD  # noqa: E402
 
 
+def deck_vdd(deck):
+    """The supply of the run's deck, from its `.param vdd=` line."""
+    found = re.findall(r"(?m)^\.param vdd\s*=\s*([\d.eE+-]+)", deck.read_text())
+    if not found:
+        sys.exit(f"{deck}: no .param vdd line")
+    return float(found[-1])
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     folder, run_name = Path(sys.argv[1]), sys.argv[2]
     data = edges.read_wrdata(folder / "preset_n16.dat", ["v(ref)", "v(fb)", "v(vctrl)"])
-    vdd = float(data["v(ref)"].max())
+    vdd = deck_vdd(folder / "preset_n16.sp")   # the bench's own threshold, vdd / 2
     t_fb, err = edges.phase_errors(edges.rising_edges(data["time"], data["v(ref)"], vdd / 2),
                                    edges.rising_edges(data["time"], data["v(fb)"], vdd / 2))
     after = t_fb > T_HOLD

@@ -10,3 +10,10 @@
   with them.
 - Fix: not made yet. The band choice at the corners (DR-1's count at mid vctrl, with the ring's gain at
   the corner) is the corners' work; the lock row stands in signoff/pending at fs_hot until then.
+
+Later reading: the cause named above was wrong. No band was lower: with bias_gen's own current band 0 gave
+600.06 MHz even at 0.35 V at fs_hot, so the search had no band that held 600 MHz inside the pump's range
+(DR-12). ring_bias's new reference (docs/blocks/ring_bias.md) puts band 0 at 542 MHz at the 0.45 V guard
+level there, and the loop bench from calibration's end state locks at fs_hot, N = 12 in 1.326 us (CI
+1a917cd, settling run settle_n12, behavioural ring and divider fitted in the run, with ten reference cycles
+on transistors after it).
