@@ -124,9 +124,20 @@ Phase noise by source at tt, N = 12, from a run by hand of benches/noise.py (its
 
 ### Runs outside CI
 
-- `make loop-corners`, the whole transistor loop from calibration's end state at the five corners: started
-  at 07:59 UTC on 2026-12-21 on this commit's design, below the CI runs in priority; not finished when this
-  page was written.
+- `make loop-corners`, the whole transistor loop from calibration's end state (both N as whole transistor
+  runs, 2.4 us after the release) at the five corners, on this commit's design, started 07:59 UTC on
+  2026-12-21 (build/run/loop-corners/CORNER.txt):
+
+  | corner | lock N = 16 / N = 12, us | final phase N = 16 / N = 12, ps | step_err_pct | exit |
+  |---|---|---|---|---|
+  | tt | 1.586 / 1.506 | 38.72 / 36.29 | 8.09 | 0 |
+  | ss_hot | 1.506 / 1.806 | 49.38 / 48.22 | 7.36 | 0 |
+  | sf_cold | 1.086 / 1.446 | 41.73 / 30.82 | 7.86 | 0 |
+  | fs_hot | 1.286 / 1.286 | 37.04 / 33.68 | 4.81 | 0 |
+  | ff_cold | 1.066 / 1.126 | 36.40 / 20.58 | 8.15 | 0 |
+
+  On transistors alone the loop locks at all five corners, 1.07..1.81 us after the release; the whole runs
+  lock 0.04..0.14 us sooner than CI's settling runs with the behavioural ring at the four other corners.
 - `make powerup-corners`, the lock from power-up on transistors: run at sf_cold only, on the ring_bias of
   05:46 that day (N = 16 2.085 us, N = 12 2.525 us after power-up); the other four corners were not run in
   this issue for lack of machine time.
