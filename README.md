@@ -164,7 +164,8 @@ powerup-corners`, `make plots`.
 
 ### Time
 
-CI 1a917cd took 44.5 minutes on 8 cores (make test 2665 s), and its processes used 264.8 core-minutes
+CI 1a917cd took 44.5 minutes on 8 cores (make test 2665 s; `make loop-corners` ran beside it at the
+lowest priority), and its processes used 264.8 core-minutes
 (user and system time of the whole .ci/run, measured with `/usr/bin/time`): over the budget of 180
 core-minutes, and so too long for a machine with 2 cores. Core-minutes of each bench in that run, taken
 as its wall minutes from its start to its log's end at each corner (signoff ran eight benches at once, and
