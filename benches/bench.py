@@ -25,9 +25,11 @@ T_LOCK_RUN = 2.5e-6           # power-up: time after release in which the lock m
 T_HOLD = 40e-9                # preset start: vctrl_set holds vctrl and C2 at sel 2 from the operating point while
                               # the kicked ring reaches full swing (about 10 ns), then lets go with the divider
 REF_PHASE = 0.3               # preset start: the reference rises 0.3 of a period after the release (arbitrary, fixed)
-T_RUN = 2.4e-6                # whole transistor run after the release: the settling at tt (1.35 us in the settling run,
-                              # N = 16) and the tail that edges.lock_time needs to judge it (2.0 us read 1.55 us)
-T_SETTLE = 4e-6               # settling run (behavioural ring and divider) after the release, at every corner
+T_RUN = 2.1e-6                # whole transistor run after the release: the settling at tt (1.51..1.59 us in CI 1a917cd)
+                              # and a tail of 0.5 us that edges.lock_time judges it by (2.4 us until 2026-12-21: CI's time;
+                              # 2.0 us read 1.55 us on an earlier design)
+T_SETTLE = 3e-6               # settling run (behavioural ring and divider) after the release, at every corner: lock came
+                              # at 1.27..1.93 us in CI 1a917cd, so at least a microsecond of tail (4 us until 2026-12-21)
 T_MAX_SETTLE = 50e-12         # its largest step: nothing in the solver sees a b-source edge between two time points,
                               # so the behavioural fb's ramps span four steps (200 ps: crossings within 1 ps)
 N_TRAN = 10                   # the run in lock: reference periods on transistors alone, after the step
@@ -43,10 +45,17 @@ PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 
 
 
 
-class Bench:
-    """One corner's run: where the models and cells come from, and the run folder."""
+DRAWN = ("ring_core", "ring_bias")   # drawn in Magic (layout/): benches simulate signoff's extraction of them
+CELLS = ("bias_gen", "ring_bias", "ring_core", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
 
-    def __init__(self, corner, behavioural=(), folder=None):
+
+class Bench:
+    """One corner's run: where the models and cells come from, and the run folder. Under signoff the cells are
+    $SIGNOFF_NETLIST (the drawn blocks extracted). By hand: build/extracted/merged/ for the drawn blocks (`make
+    extract`: signoff's extraction, fingers merged), or with schematic=True (or PLARX_SCHEMATIC=1) their schematics with estimated wire loads
+    (build/netlist/ring_core.spice: ring_stage and spice/ring_core.spice), as before the ring was drawn."""
+
+    def __init__(self, corner, behavioural=(), folder=None, schematic=None):
         if os.environ.get("SIGNOFF_HEADER"):
             if behavioural:
                 sys.exit("loop.py: --behavioural is for runs by hand; signoff simulates the transistors")
@@ -64,14 +73,17 @@ class Bench:
                                   if line.startswith(".param vdd=")))
             self.folder = Path(folder) if folder else ROOT / "build" / "run" / "loop" / corner
             self.models = [str(kit)]
+            if schematic is None:
+                schematic = os.environ.get("PLARX_SCHEMATIC") == "1"
             self.cells = []
-            for cell in ("bias_gen", "ring_bias", "ring_stage", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf"):
-                block = "ring" if cell in ("ring_bias", "ring_stage") else cell
+            for cell in CELLS:
+                block = "ring" if cell in ("ring_bias", "ring_core") else cell
                 if block in behavioural:
                     continue
-                path = ROOT / "build" / "netlist" / f"{cell}.spice"
+                drawn = cell in DRAWN and not schematic
+                path = ROOT / "build" / ("extracted/merged" if drawn else "netlist") / f"{cell}.spice"
                 if not path.exists():
-                    sys.exit(f"loop.py: {path} is missing: run `make netlist` first")
+                    sys.exit(f"loop.py: {path} is missing: run `make {'extract' if drawn else 'netlist'}` first")
                 self.cells.append(str(path))
             for block in behavioural:
                 names = ("ring_bias", "ring_core") if block == "ring" else (block,)
@@ -82,8 +94,6 @@ class Bench:
     def includes(self):
         """Models, cells and the SPICE levels above them, in the order ngspice needs."""
         files = list(self.models) + list(self.cells)
-        if "ring" not in self.behavioural:
-            files.append(str(ROOT / "spice" / "ring_core.spice"))
         phases = ROOT / "spice" / "phases.spice"
         if not phases.exists() and not os.environ.get("SIGNOFF_HEADER"):
             phases = ROOT / "benches" / "behavioural" / "phases.spice"   # by hand, until the ring's level exists

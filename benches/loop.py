@@ -3,7 +3,7 @@
 the model's figures and, as bench `loop`, the loop settling from calibration's end state.
 
     python3 benches/loop.py model|loop                 under signoff (SIGNOFF_* set): signoff's header and netlists
-    python3 benches/loop.py model|loop --corner tt     by hand: build/kit/tt.spice and build/netlist/*.spice
+    python3 benches/loop.py model|loop --corner tt     by hand: build/kit/tt.spice, build/netlist/ and build/extracted/merged/
         [--behavioural ring,div,...]                    by hand only: those blocks from benches/behavioural/
         [--whole] [--powerup]                           by hand only: the whole transistor loop at any corner,
                                                         or the power-up lock (make loop-corners, powerup-corners)

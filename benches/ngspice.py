@@ -31,8 +31,9 @@ def run(deck, folder, name, figures=()):
     for old in folder.glob(f"{name}.*"):
         old.unlink()
     sp.write_text(deck)
-    # as signoff runs sky130: HSPICE-compatible parsing of the kit's expressions; one thread
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    # as signoff runs sky130: HSPICE-compatible parsing of the kit's expressions, no model check (the kit's models
+    # print thousands of parameter warnings an analysis: 10 % of a short run); one thread
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)

@@ -244,14 +244,60 @@ def subckt_devices(bench, name):
 
 
 def stage_nodes():
-    """{stage instance: (outp node, outn node)} from ring_core's level."""
+    """{stage instance: (inp, inn, outp, outn) nodes} from ring_core's level (spice/ring_core.spice; the drawn
+    ring matches it: LVS)."""
     text = (ROOT / "spice" / "ring_core.spice").read_text().lower()
     out = {}
     for f in (line.split(";")[0].split() for line in text.splitlines()):
         if f and f[0].startswith("x") and f[-1] == "ring_stage":
-            out[f[0]] = (f[6], f[7])
+            out[f[0]] = tuple(f[4:8])
     if len(out) != 4:
         raise SimError(f"ring_core: expected four ring_stage, found {sorted(out)}")
+    return out
+
+
+def ring_devices(bench):
+    """[(noise vector prefix, model, role, {node: sign})] for each MOSFET of ring_core that carries current noise:
+    from the schematic (four ring_stage) or from a flat extraction (Magic's devices, fingers merged or not).
+    Terminals are named in ring_core (a stage's inner net as STAGE_net, as Magic names them). A device's stage
+    is the one whose output or inner net it touches; its 'drain' is the terminal on that stage's output, if any;
+    sign: -1 into the output across from that drain, else +1 (a tail's noise enters both outputs alike); role,
+    the part it plays in every stage: (model, gate on an input / its own drain / the other output / the bias,
+    drain on an output or not). A device with drain and source on one net carries none (dummies)."""
+    stages = stage_nodes()
+    text = None
+    for path in netlist_files(bench.cells):
+        m = re.search(r"^\.subckt ring_core (.*?)$(.*?)^\.ends", Path(path).read_text().lower(), re.M | re.S)
+        if m:
+            text = re.sub(r"\n\+", " ", m.group(2))
+            break
+    if text is None:
+        raise SimError(f"no .subckt ring_core in {bench.cells}")
+    lines = [f for f in (line.split(";")[0].split() for line in text.splitlines()) if f and f[0][0] == "x"]
+    devices = []
+    if any(f[-1] == "ring_stage" for f in lines):   # the schematic: four ring_stage instances
+        ports, devs = subckt_devices(bench, "ring_stage")
+        for st, nodes in stages.items():
+            where = dict(zip(ports, ["vdd", "vss", "vtail", *nodes]))
+            for d, term, model in devs:
+                devices.append((f"onoise.m.xtop.xring.{st}.{d}", [where.get(t, f"{st}_{t}") for t in term], model))
+    else:                                             # a flat extraction
+        devices = [(f"onoise.m.xtop.xring.{f[0]}", f[1:5], f[5]) for f in lines if len(f) > 5 and "fet" in f[5]]
+    out_of = {nd: st for st, nodes in stages.items() for nd in nodes[2:]}
+    out = []
+    for prefix, (d, g, s, _), model in devices:
+        if d == s:
+            continue
+        st = out_of.get(d) or out_of.get(s) or next((x for x in stages for t in (d, s) if t.startswith(x + "_")), None)
+        if st is None:
+            raise SimError(f"ring_core: {prefix} ({d} {g} {s}) touches no stage's output or inner net")
+        inp, inn, outp, outn = stages[st]
+        drain = d if d in (outp, outn) else s if s in (outp, outn) else None
+        sign = {outp: -1.0 if drain == outn else 1.0, outn: -1.0 if drain == outp else 1.0}
+        gate = "in" if g in (inp, inn) else "own" if g == drain else "cross" if g in (outp, outn) else "bias"
+        out.append((prefix, model, (model, gate, "out" if drain else "tail"), sign))
+    if not out:
+        raise SimError("ring_core: no MOSFET found")
     return out
 
 
@@ -268,8 +314,8 @@ def noise_deck(bench, state, n, ring):
              "xcp vdd 0 vdd ibcp vdd 0 vdd 0 ct4 ct3 ct2 ct1 ct0 cpo cp   ; up and dn both on\n"
              f"vfcp cpo 0 dc {state['vctrl']:.6f}\nhcp ocp 0 vfcp 1\n")
     body += "".join(f"vct{i} ct{i} 0 dc {v * ((state['trim'] >> i) & 1)}\n" for i in range(5))
-    _, devs = subckt_devices(bench, "ring_stage")
-    names = [f"onoise.m.xtop.xring.{s}.{d}.m{model}" for s in stage_nodes() for d, _, model in devs]
+    devs = ring_devices(bench)
+    names = [f"{prefix}.m{model}" for prefix, model, _, _ in devs]
     control = ["set wr_singlescale", "option numdgt=8"]
     for j, st in enumerate(ring["states"]):
         control += [f"alter vf{k} dc={st[nd]:.6f}" for k, nd in enumerate(RING_NODES)]
@@ -333,18 +379,10 @@ def ring_noise(bench, state, n, ring):
     deck, devs, names = noise_deck(bench, state, n, ring)
     stale(bench.folder, [f"nz{n}_*.dat", f"vtail{n}.raw", f"cp{n}.dat"])
     values = run(deck, bench.folder, f"noise_n{n}", ["noise_done", "cnode"])
-    ports, _ = subckt_devices(bench, "ring_stage")
-    stages = stage_nodes()
     shift = {nd: int(nd[1]) / 8 + (0.5 if nd[0] == "n" else 0) for nd in RING_NODES}
-    # per device: its sign into each of its stage's nodes (opposite into the node across from its drain)
     k_of = {nd: k for k, nd in enumerate(RING_NODES)}
-    per_dev = []
-    for s, (outp, outn) in stages.items():
-        for d, term, _ in devs:
-            drain = term[0]
-            sign = {outp: -1.0 if drain == ports[6] else 1.0, outn: -1.0 if drain == ports[5] else 1.0}
-            role = tuple(sorted((d, partner(devs, ports, d))))
-            per_dev.append((f"onoise.m.xtop.xring.{s}.{d}", role, sign))
+    # per device: its sign into each of its stage's nodes (opposite into the node across from its drain)
+    per_dev = [(prefix, role, sign) for prefix, _, role, sign in devs]
     h_w = np.zeros((len(per_dev), POINTS))
     h_f = np.zeros((len(per_dev), POINTS))
     for j in range(POINTS):
@@ -369,14 +407,6 @@ def ring_noise(bench, state, n, ring):
     fp, cp = columns(bench.folder / f"cp{n}.dat", 1)
     return dict(w=w, fl=fl, bias_f=fv, bias_sv=s_vt, bias_share=split, pump_f=fp,
                 pump_si=cp[:, 0] ** 2 * T_ON * F_REF, c_node=values["cnode"])
-
-
-def partner(devs, ports, d):
-    """The device that plays d's part on the other side of the stage (outp <-> outn, inp <-> inn)."""
-    swap = {ports[3]: ports[4], ports[4]: ports[3], ports[5]: ports[6], ports[6]: ports[5]}
-    me = next(t for name, t, _ in devs if name == d)
-    mirrored = [swap.get(x, x) for x in me]
-    return next((name for name, t, _ in devs if t == mirrored), d)
 
 
 def temperature(bench):

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Phases bench (rows phase_spacing, phase_spacing_3sigma): the eight phases of plarx_ring at about 800 MHz, one
-mismatch sample a run, no phase trim; the wire-loaded schematic until the ring is drawn.
+mismatch sample a run, no phase trim; the drawn ring_core and ring_bias extracted (signoff/plarx.toml).
 
     python3 benches/phases.py                  under signoff (SIGNOFF_* set; the header carries the sample's seed)
     python3 benches/phases.py --corner tt      by hand: build/kit/tt.spice, no mismatch
 
 One ngspice run picks the band and vctrl and measures: a binary search over the band at vctrl 0.85 V keeps each
-bit while f stays below 800 MHz (short transients: one period after two); the band found then runs at 1.05 V,
-and vctrl goes to where the line through the two points meets 800 MHz; the measured transient runs there, and once more a step on if its f is off by over F_TOL.
+bit while f stays below 800 MHz (short transients: one period after two), and stops at the first band whose f
+there is within ACCEPT of 800 MHz (vctrl then stays well inside the guard levels); the band found then runs at
+1.05 V, and vctrl goes to where the line through the two points meets 800 MHz; the measured transient runs
+there, and once more a step on if its f is off by over F_TOL.
 The spacings are those of the buffer outputs ph0..ph7 (their lane, route and wire loads in place), rising
 through vdd/2, averaged over MEAS periods after SETTLE:
 
@@ -30,12 +32,16 @@ F_TARGET = 800e6
 V_MID, V_UP = 0.85, 1.05
 V_MIN, V_MAX = 0.45, 1.25     # guard levels: the picked vctrl stays inside
 F_TOL = 0.015                 # the measured run within 1.5 % of 800 MHz, or it runs once more
+ACCEPT = 0.05                 # the search stops at a band within 5 % of 800 MHz at 0.85 V: vctrl then moves under
+                              # 0.2 V at the ring's least gain (about 200 MHz/V), inside the guard levels
 T_SEARCH = 5.5e-9             # a search transient: the second period after the kick (within 1 %), to 450 MHz
-STEP_PROBE = 40e-12
+STEP_PROBE = 25e-12           # the probes' largest step: a 50th of the period at 800 MHz; 40 ps (18 steps a cycle at
+                             # band 16) doubled ff_cold's Newton iterations in rejected steps
+                             # (docs/failures/ring-step-coarser-than-the-cycle.md)
 STEP = 25e-12                 # trap's largest step in the measured run: from 20 ps the figure moves 0.2 %, at 10 ps
                               # 0.07 %, at 40 ps 2.9 % (tt, one mismatch sample)
 SETTLE, MEAS = 3, 4           # periods dropped, periods averaged
-T_RUN = (SETTLE + MEAS + 2) / F_TARGET + 1e-9
+T_RUN = (SETTLE + MEAS + 1.3) / F_TARGET + 1e-9   # the ring's first edge within 1 ns; f up to F_TOL low
 PHASES = [f"ph{k}" for k in range(8)]
 
 
@@ -85,7 +91,9 @@ def deck(bench):
              "let fup = 0", "let vc = 0", "let slope = 0", "let ffin = 0",
              f"alter vctl dc={V_MID}",
              "while bit > 0.5", "let trial = band + bit", *band_lines(vdd, "trial"), *probe("fp"),
-             f"if fp < {F_TARGET:g}", "let band = trial", "let fmid = fp", "end", "let bit = bit / 2", "end",
+             f"if fp < {F_TARGET:g}", "let band = trial", "let fmid = fp", "end",
+             f"if abs(fp / {F_TARGET:g} - 1) < {ACCEPT:g}", "let band = trial", "let fmid = fp", "let bit = 0", "end",
+             "let bit = bit / 2", "end",
              *band_lines(vdd, "band"), "if fmid = 0", *probe("fmid"), "end",
              f"alter vctl dc={V_UP}", *probe("fup"),
              f"let slope = (fup - fmid) / {V_UP - V_MID:g}",

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Spur bench (row reference_spur): the reference spur of the locked detector, pump and filter, with the ring's
-gain measured in the same bench run; the wire-loaded schematic until the ring is drawn.
+gain measured in the same bench run, on the drawn ring_core and ring_bias extracted.
 
     python3 benches/spur.py                  under signoff (SIGNOFF_* set)
-    python3 benches/spur.py --corner tt      by hand: build/kit/tt.spice and build/netlist/*.spice
+    python3 benches/spur.py --corner tt      by hand: build/kit/tt.spice, build/netlist/ and build/extracted/merged/
 
 Two ngspice runs, in this order:
 1. plarx_ring (DR-5), vctrl forced: the logic's search for N = 16 (800 MHz): DR-1 at vctrl 0.85 V with its last

@@ -1,8 +1,8 @@
 * phases: nine phase_buf on the ring's four pairs: eight phases 45 degrees apart and the divider's clock.
 * Every ring node sees the same load (DR-5): each node drives one M1 and one M2 gate of the phase buffers,
 * and buffer #9 (the divider's clock, on p0/n0) adds one more input to pair 0, so pairs 1..3 carry a dummy
-* phase_buf, the same cell with its output open: its input load is the divider buffer's, edge for edge
-* (the Miller swing of its pair included), at 0.19 mW each (benches/blocks/phase_buf_tt.sp).
+* phase_buf, the same cell with buffer #9's output load: its input load is the divider buffer's, edge for edge
+* (the Miller swing of its pair included), at buffer #9's 0.27 mW each (benches/blocks/phase_buf_tt.sp).
 * Loads here: 10 fF estimated wire on each routed buffer output under `wire`; the lanes and route
 * (lanes x c_lane + c_route on ph0..ph7) and the divider's port are added by the deck above.
 .param wire=1
@@ -28,4 +28,7 @@ cw5 ph5 vss {10f*wire}
 cw6 ph6 vss {10f*wire}
 cw7 ph7 vss {10f*wire}
 cw8 dclk vss {10f*wire}
+cdd1 dd1 vss {16f+15f*wire}   ; each dummy's output carries buffer #9's load: the divider's clock input (16.2 fF,
+cdd2 dd2 vss {16f+15f*wire}   ; docs/blocks/phase_buf.md) and its estimated wire (10 fF here, 5 fF in plarx_ring);
+cdd3 dd3 vss {16f+15f*wire}   ; an open output node cost ff_cold twice the Newton iterations a step
 .ends

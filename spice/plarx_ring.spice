@@ -5,8 +5,10 @@
 * block, the divider's as the rest of the supply's current. An ammeter on the divider cost twice the Newton
 * iterations a time point at -40 C (docs/failures/loop-divider-ammeter-cold.md).
 * Loads: lanes x c_lane + c_route on each phase (parameters: modes change them later); estimated wire
-* loads under `wire` until a block is drawn (15 fF a ring node in ring_core, 10 fF a buffer output in
-* phases, 5 fF a divider port here).
+* loads under `wire` where nothing is drawn (10 fF a buffer output in phases, 5 fF a divider port here, and
+* 5 fF from each of the drawn ring_core's tap pins to its two phase buffers, which are not drawn). The drawn
+* ring_core and ring_bias come extracted (signoff/plarx.toml); ring_core's schematic carries 15 fF a node
+* for its inner route, for by-hand comparisons only (benches/xfactor.py).
 .param wire=1 lanes=4 c_lane=15f c_route=100f
 
 .subckt plarx_ring vdd vss en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0
@@ -28,6 +30,14 @@ cl4 ph4 vss {lanes*c_lane+c_route}
 cl5 ph5 vss {lanes*c_lane+c_route}
 cl6 ph6 vss {lanes*c_lane+c_route}
 cl7 ph7 vss {lanes*c_lane+c_route}
+cwt0 p0 vss {5f*wire}   ; estimated route from ring_core's tap pin to its phase buffers' inputs (not drawn)
+cwt1 p1 vss {5f*wire}
+cwt2 p2 vss {5f*wire}
+cwt3 p3 vss {5f*wire}
+cwt4 n0 vss {5f*wire}
+cwt5 n1 vss {5f*wire}
+cwt6 n2 vss {5f*wire}
+cwt7 n3 vss {5f*wire}
 cwd1 dclk vss {5f*wire}     ; estimated wire: divider clock port
 cwd2 fb_clk vss {5f*wire}   ; estimated wire: divider output port
 .ends

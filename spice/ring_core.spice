@@ -1,7 +1,9 @@
 * ring_core: four differential stages; phases p0..p3, n0..n3 are 45 degrees apart
 * Each stage's outp follows its inp. The loop is closed with inputs crossed once (x1), the one inversion
 * that a differential four-stage ring needs; every node delays the previous one by T/8.
-* Wire loads: 15 fF estimated on each ring node under `wire` (1 = on) until the ring is drawn.
+* Wire loads: 15 fF estimated on each ring node under `wire` (1 = on): the schematic's estimate of the inner
+* route, kept for comparison with the drawn ring (layout/ring_core.tcl), whose extraction the benches simulate
+* (extracted: 23.8..25.1 fF a node, docs/failures/ring-core-layout-wire-capacitance.md).
 .param wire=1
 .subckt ring_core vdd vss vtail p0 p1 p2 p3 n0 n1 n2 n3
 x1 vdd vss vtail n3 p3 p0 n0 ring_stage   ; inputs crossed: the ring's one inversion

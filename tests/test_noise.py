@@ -1,6 +1,7 @@
 """The jitter estimate's arithmetic (model/noise.py) and the kick measurement of benches/noise.py, on
 signals with known answers."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -186,3 +187,37 @@ def test_subckt_found_through_includes(tmp_path):
     assert ports[:3] == ["vdd", "vss", "vtail"] and devs[0][0] == "xm1"
     with pytest.raises(SimError, match="no .subckt"):
         subckt_devices(SimpleNamespace(cells=[str(top)]), "ring_core")
+
+
+def ring_device_parts(cells):
+    from collections import Counter
+    from types import SimpleNamespace
+    from benches.noise import ring_devices
+    devs = ring_devices(SimpleNamespace(cells=[str(c) for c in cells]))
+    return devs, Counter((role[1:], tuple(sorted(sign.items()))) for _, _, role, sign in devs)
+
+
+def test_ring_devices_of_schematic_and_extraction_agree():
+    """The noise estimate reads ring_core's devices from the schematic or from the drawn ring's extraction
+    (fingers merged): the same parts with the same signs into the same nodes, four stages each."""
+    root = Path(__file__).resolve().parents[1]
+    sch, extracted = root / "build/netlist/ring_core.spice", root / "build/extracted/merged/ring_core.spice"
+    for path in (sch, extracted):
+        assert path.exists(), f"{path}: run make netlist extract"
+    devs, parts = ring_device_parts([sch])
+    assert len(devs) == 28
+    assert sum(parts.values()) == 28
+    kinds = {}
+    for (part, _), k in parts.items():
+        kinds[part] = kinds.get(part, 0) + k
+    assert kinds == {("in", "out"): 8, ("own", "out"): 8, ("cross", "out"): 8, ("bias", "tail"): 4}
+    _, parts_x = ring_device_parts([extracted])
+    assert parts_x == parts
+
+
+def test_ring_devices_refuse_a_device_outside_the_stages(tmp_path):
+    bad = tmp_path / "ring_core.spice"
+    bad.write_text(".subckt ring_core vdd vss vtail p0 p1 p2 p3 n0 n1 n2 n3\n"
+                   "X0 vdd vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    with pytest.raises(SimError, match="touches no stage"):
+        ring_device_parts([bad])

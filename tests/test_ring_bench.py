@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.ring import (LEVELS, MeasureError, band_figures, divide_ratios, frequency, level_figures,  # noqa: E402
+from benches.ring import (LEVELS, MeasureError, band_figures, divide_ratios, frequency, level_figures, mid_bands,  # noqa: E402
                           visited_bands)
 
 
@@ -145,3 +145,25 @@ def test_level_figures_refuse_a_garbled_file(tmp_path):
         (tmp_path / f"b0_v{k}.dat").write_text(" time v(ph0)\n 0 0.1\n 1e-9 x\n")
     with pytest.raises(MeasureError):
         level_figures(tmp_path, 1.8, bands=[0])
+
+
+def test_mid_bands_cover_the_judged_pairs_and_the_slow_probes():
+    # band 3 starts at 850 MHz: its pair with band 2 is judged (2 reaches 740 at 0.45..1.25); band 4 is not needed
+    f = table([(500, 545, 590), (560, 610, 660), (620, 680, 740), (850, 900, 950), (900, 950, 1000)])
+    f = {k: v for k, v in f.items() if k[1] != LEVELS[1]}
+    assert mid_bands(f) == [0, 1, 2, 3]
+
+
+def test_visited_bands_take_a_band_without_mid_as_fast():
+    full = {b: (500 + 20 * b) * 1e6 for b in range(32)}
+    part = {b: f for b, f in full.items() if f < 840e6}
+    assert visited_bands(part) == visited_bands(full)
+
+
+def test_divider_bands_are_the_ends_and_the_fastest_probe():
+    from benches.ring import divider_bands, search_bands
+    f_mid = {b: (560 + 40 * b) * 1e6 for b in range(32)}   # 600 MHz at band 1, 800 at band 6
+    probes, ends = search_bands(f_mid)
+    assert max(probes) == 16 and 16 not in ends and max(ends) < 10
+    assert divider_bands(f_mid) == sorted(ends | {16})
+    assert set(divider_bands(f_mid)) < set(visited_bands(f_mid))

@@ -1,0 +1,55 @@
+"""benches/parallel.py: parallel fingers of an extraction merged with m and mult, nothing else changed."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.parallel import NetlistError, merge  # noqa: E402
+
+HEAD = ".subckt blk a b c vdd vss\n"
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_fingers_merge_into_one_device_with_mean_areas():
+    text = merge(HEAD + "X0 a b c vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1 as=0.4 ps=2 w=2 l=0.15\n"
+                        "X1 c b a vss sky130_fd_pr__nfet_01v8 ad=0.8 pd=4 as=0.6 ps=3 w=2 l=0.15\n.ends\n")
+    (d,) = devices(text)
+    assert d[1:6] == ["a", "b", "c", "vss", "sky130_fd_pr__nfet_01v8"]
+    params = dict(t.split("=") for t in d[6:])
+    # X1 has drain and source the other way round: its as/ps count as the group's ad/pd
+    assert float(params["ad"]) == pytest.approx((0.2 + 0.6) / 2) and float(params["as"]) == pytest.approx((0.4 + 0.8) / 2)
+    assert float(params["pd"]) == pytest.approx(2.0) and float(params["ps"]) == pytest.approx(3.0)
+    assert params["m"] == "2" and params["mult"] == "2"
+
+
+def test_unlike_devices_stay_apart():
+    text = merge(HEAD + "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                        "X1 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=0.3\n"
+                        "X2 a c c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                        "X3 a b c vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends\n")
+    assert len(devices(text)) == 4
+    assert " m=" not in text
+
+
+def test_a_device_all_on_one_net_is_dropped_and_other_lines_kept():
+    text = merge(HEAD + "X0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n"
+                        "X1 c c c vss sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=8 ps=60 w=2 l=0.15\n"
+                        "X2 a b vss sky130_fd_pr__res_high_po_0p35 l=75\nCw0 a b 1e-15\n.ends\n")
+    names = [d[0] for d in devices(text)]
+    assert sorted(names) == ["X1", "X2"]
+    assert "Cw0 a b 1e-15" in text and "X0 " not in text
+
+
+@pytest.mark.parametrize("bad", [
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2\n.ends\n",            # no l
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=x\n.ends\n",        # garbled number
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2\n.ends\n",    # already multiplied
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1\n",               # no .ends
+])
+def test_unreadable_input_fails(bad):
+    with pytest.raises(NetlistError):
+        merge(HEAD + bad)

@@ -15,9 +15,12 @@ inp > inn. en low: the tail is off (no static current), the NAND's output is hig
 Buffer k (k = 0..3) on (p_k, n_k) gives phase k x 45 deg, buffer k+4 on (n_k, p_k) gives
 180 + k x 45 deg; buffer #9 on (p0, n0) gives the divider's clock, in phase with ph0. Each ring node
 thus carries one M1 and one M2 gate of the eight phase buffers, plus buffer #9's M1 (p0) or M2 (n0).
-Pairs 1..3 carry a dummy: the same phase_buf cell on (p_k, n_k) with its output open. Its input load is
-buffer #9's, edge for edge, including the Miller swing of M2 (which a capacitor would not copy); it is
-the cheapest faithful copy, at 0.19 mW each (0.56 mW for three). An input stage alone would save only
+Pairs 1..3 carry a dummy: the same phase_buf cell on (p_k, n_k), its output loaded as buffer #9's (16 fF
+for the divider's clock input and 15 fF of wire). Its input load is buffer #9's, edge for edge, including
+the Miller swing of M2 (which a capacitor would not copy); it is the cheapest faithful copy, at buffer #9's
+0.27 mW each (0.81 mW for three). Until 2026-12-21 the dummies' outputs were open (0.19 mW each): an open
+output node at ff_cold cost the simulator twice the Newton iterations a time step
+(docs/failures/ring-step-coarser-than-the-cycle.md). An input stage alone would save only
 about 0.06 mW each and needs a cell of its own. phases adds 10 fF of estimated wire on each routed
 output (ph0..ph7, dclk) under `wire`; lanes and route (lanes x c_lane + c_route) and the divider's port
 wire are the deck's.
@@ -42,7 +45,7 @@ ring, all loads and the dummies. Both with `set ngbehavior=hsa`.
 |---|---|---|
 | power, one phase buffer, 180 fF (4 x 15 fF lanes + 100 fF route + 10 fF wire), 800 MHz | 0.623 mW (budget 0.75) | ring_run.sh phase_buf_tt.sp |
 | power, buffer #9 driving the divider's clk (16.2 fF + 15 fF wire) | 0.270 mW | ring_run.sh phase_buf_tt.sp |
-| power, one dummy (output open) | 0.188 mW (three: 0.56 mW) | ring_run.sh phase_buf_tt.sp |
+| power, one dummy (output open, as drawn until 2026-12-21) | 0.188 mW (three: 0.56 mW) | ring_run.sh phase_buf_tt.sp |
 | phases block (8 loaded + #9 + 3 dummies), in the ring at 801 MHz | 5.772 mW | ring_tt.py --all (band 9, 0.85 V) |
 | duty cycle, sine drive / in the ring at 801 MHz | 0.492 / 0.489..0.496 over the eight phases | phase_buf_tt.sp / ring_tt.py --all |
 | duty cycle over all bands and vctrl | 0.492..0.501 at 363 MHz, 0.398..0.405 at 1496 MHz | ring_tt.py --all |
