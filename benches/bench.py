@@ -13,10 +13,10 @@ N_ALL = (12, 13, 14, 15, 16)  # the model's rows: over N = 12..16
 W_SEARCH, W_GAIN = 64, 1024   # reference cycles in the search and gain windows (DR-1, DR-3)
 V_SEL = {0: 0.45, 1: 0.55, 2: 0.85, 3: 1.15, 4: 1.25}   # vctrl_set's nominal levels, by sel: guard, gain, mid,
                                                          # gain, guard (DR-12: guard levels inside 0.35..1.35 V)
-I_UNIT = 6.5e-6               # pump trim unit (DR-3)
-TRIM_K = 3376                 # trim = round(TRIM_K / dc), dc the gain counts' difference: 100 uA (N/14)
+I_UNIT = 8.125e-6             # pump trim unit (DR-3): 6.5 uA until 2026-12-21, now x 1.25 (cp's R_twin of 12 segments)
+TRIM_K = 2701                 # trim = round(TRIM_K / dc), dc the gain counts' difference: 100 uA (N/14)
                               # (250 MHz/V / K_vco) in units of I_UNIT with K_vco = dc N f_ref / (W_GAIN x 0.6 V),
-                              # so N cancels (3375.8, rounded as the logic holds it)
+                              # so N cancels (2700.6, rounded as the logic holds it; 3376 with the 6.5 uA unit)
 LOCK_TOL = 20e-12             # the lock row: within 20 ps of the final phase
 T_RAMP = 50e-9                # power-up (make powerup-corners): supply ramp
 T_REL = 1.0e-6                # power-up: the sequencer's bias-settle wait, then the release
@@ -28,8 +28,8 @@ REF_PHASE = 0.3               # preset start: the reference rises 0.3 of a perio
 T_RUN = 2.1e-6                # whole transistor run after the release: the settling at tt (1.51..1.59 us in CI 1a917cd)
                               # and a tail of 0.5 us that edges.lock_time judges it by (2.4 us until 2026-12-21: CI's time;
                               # 2.0 us read 1.55 us on an earlier design)
-T_SETTLE = 3e-6               # settling run (behavioural ring and divider) after the release, at every corner: lock came
-                              # at 1.27..1.93 us in CI 1a917cd, so at least a microsecond of tail (4 us until 2026-12-21)
+T_SETTLE = 4e-6               # settling run (behavioural ring and divider) after the release, at every corner (3 us left
+                              # edges.lock_time too short a tail to judge at sf_cold and fs_hot: the run of 24d7000)
 T_MAX_SETTLE = 50e-12         # its largest step: nothing in the solver sees a b-source edge between two time points,
                               # so the behavioural fb's ramps span four steps (200 ps: crossings within 1 ps)
 N_TRAN = 10                   # the run in lock: reference periods on transistors alone, after the step

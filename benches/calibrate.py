@@ -57,6 +57,7 @@ SETTLE_RISES = 3          # rises left out after the kick: from the fourth on, t
                           # its final value (tt, band 4, 0.85 V)
 MIN_CYCLES = 2
 RUNS = (15e-9, 30e-9)     # run lengths: the first serves points above about 420 MHz; slower ones run again
+T_FIRST_RISE = 1.5e-9     # the kicked ring's first rise of ph0 comes within this (the kick ends at 0.4 ns)
 T_MAX_RING = "25p"        # 50 steps a cycle at 800 MHz, as the loop runs (20 ps reads 0.05 % higher)
 
 
@@ -69,25 +70,38 @@ def ring_frequency(t, v, level, settle=SETTLE_RISES, min_cycles=MIN_CYCLES):
     return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
-def ring_frequencies(bench, points, tag, temp=None):
+def run_length(point, known):
+    """A point's first run length: RUNS[0], or less where a measured point bounds its frequency from below (a band
+    at least as high and a vctrl at least as high run at least as fast): the kick, the settling rises and
+    MIN_CYCLES cycles at that bound, with a rise to spare."""
+    band, vc = point
+    bound = max((f for (b, v), f in (known or {}).items() if b <= band and v <= vc + 1e-9), default=None)
+    if bound is None:
+        return RUNS[0]
+    return min(RUNS[0], T_FIRST_RISE + (SETTLE_RISES + MIN_CYCLES + 2) / bound)
+
+
+def ring_frequencies(bench, points, tag, temp=None, known=None):
     """f_ring(band, vctrl) for each (band, vctrl) point: plarx_ring (bias_gen, ring_bias, ring_core, the nine
     loaded buffers and the divider, as the PLL holds them: DR-5) with vctrl forced and the divider held in
     reset; the mean frequency of phase 0 once the kicked ring has settled (ring_frequency). One ngspice run
-    steps through all points, at the die temperature `temp` if given; points too slow for the first run length
-    run again with the second."""
+    steps through all points, at the die temperature `temp` if given, each as long as run_length() allows with
+    the points `known` at that temperature; points too slow for their first run run again with RUNS[1]."""
     out, todo = {}, list(dict.fromkeys(points))
-    for k, t_stop in enumerate(RUNS):
+    lengths = [run_length(p, known) for p in todo]
+    for k in range(2):
         if not todo:
             break
-        found = ring_run(bench, todo, tag if k == 0 else f"{tag}_long", temp, t_stop)
+        found = ring_run(bench, todo, tag if k == 0 else f"{tag}_long", temp, lengths)
         out.update({p: f for p, f in found.items() if f is not None})
         todo = [p for p, f in found.items() if f is None]
+        lengths = [RUNS[-1]] * len(todo)
     if todo:
         raise SimError(f"{tag}: no {MIN_CYCLES} clean cycles in {RUNS[-1] * 1e9:g} ns at {todo}")
     return {p: out[p] for p in points}
 
 
-def ring_run(bench, points, tag, temp, t_stop):
+def ring_run(bench, points, tag, temp, t_stops):
     ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     if "ring" in bench.behavioural:
@@ -100,10 +114,10 @@ def ring_run(bench, points, tag, temp, t_stop):
     for path in files:
         path.unlink(missing_ok=True)   # a run that writes nothing must not leave an earlier file to be read
     lines = ["save v(ph0)", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for (band, vc), path in zip(points, files):
+    for (band, vc), path, t_stop in zip(points, files, t_stops):
         for port, bit in bits("b", band).items():
             lines.append(f"alter v{port} dc={bench.vdd * bit}")
-        lines += [f"alter vctl dc={vc}", f"tran {T_MAX_RING} {t_stop:g} 0 {T_MAX_RING}", f"wrdata {path.name} v(ph0)",
+        lines += [f"alter vctl dc={vc}", f"tran {T_MAX_RING} {t_stop:.4g} 0 {T_MAX_RING}", f"wrdata {path.name} v(ph0)",
                   "destroy all"]
     lines.append(echo("points"))
     deck = bench.deck("ring frequency at band and vctrl points", sources, f"let points = {len(points)}\n"
@@ -111,12 +125,12 @@ def ring_run(bench, points, tag, temp, t_stop):
     run(deck, bench.folder, tag, ["points"])
     check_temp(bench.folder, tag, temp)
     out = {}
-    for point, path in zip(points, files):
+    for point, path, t_stop in zip(points, files, t_stops):
         try:
             data = read_wrdata(path, ["v(ph0)"])
         except (OSError, WrdataError) as error:
             raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: {error}") from None
-        if data["time"][-1] < 0.999 * t_stop:
+        if data["time"][-1] < 0.999 * float(f"{t_stop:.4g}"):
             raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: the run ended at {data['time'][-1]:g} s")
         f = ring_frequency(data["time"], data["v(ph0)"], bench.vdd / 2)
         if f is not None and not 50e6 < f < 10e9:
@@ -303,10 +317,7 @@ def resolve(bench, freqs, tasks, tag, temp=None):
                 need += [p for p in missing.points if p not in need]
         if not need:
             return results
-        if temp is None:
-            freqs.update(ring_frequencies(bench, need, f"{tag}{step}"))
-        else:
-            freqs.update(ring_frequencies(bench, need, f"{tag}{step}", temp))
+        freqs.update(ring_frequencies(bench, need, f"{tag}{step}", temp, known=freqs))
     raise SimError(f"{tag}: the logic's rules still ask for ring points after 40 runs")
 
 

@@ -12,11 +12,11 @@ them with alter; each transient's length follows the last measured frequency (th
 a slow corner gets the same number of cycles as a fast one, and so does its largest step (a 50th of a period).
 A second run measures mid, 0.85 V, at the bands a figure needs (mid_bands: the pairs judged for overlap, and
 every band slow enough at 0.45 V that the search's probe there could be slow).
-The bands the loop can end on for the targets N x 50 MHz, N = 12..16 (the band the search ends on, the next one
-up that it compares, and the neighbours DR-12's in-band test may move to), and the fastest band DR-1's search
-probes (at mid, so every probe runs below that band's top), then run at the compliance end 1.35 V, the most the
-pump can drive, in a third ngspice run, with the divider released at N = 12 and again at N = 16: the ring's
-cycles from fb's wake edge to the next must be N within 0.1 %.
+The bands the loop can end on for the targets N x 50 MHz at N = 12 and 16, the ratios the row names (the band
+the search ends on, the next one up that it compares, and the neighbours DR-12's in-band test may move to), and
+the fastest band DR-1's search probes at any N (at mid, so every probe runs below that band's top), then run at
+the compliance end 1.35 V, the most the pump can drive, in a third ngspice run, with the divider released at
+N = 12 and again at N = 16: the ring's cycles from fb's wake edge to the next must be N within 0.1 %.
 Under signoff the drawn ring_core and ring_bias are their extraction (signoff/plarx.toml); by hand too,
 unless PLARX_SCHEMATIC=1 (the schematic with estimated wire loads).
 
@@ -133,11 +133,13 @@ def visited_bands(f_mid, ns=range(12, 17)):
     return sorted(probes | ends)
 
 
-def divider_bands(f_mid, ns=range(12, 17)):
-    """The bands whose top the divider is checked at: those the loop can end on or move to, where it counts at up
-    to the compliance end, and the fastest band the search probes (it probes at mid, below that band's top, so
-    every probe's frequency is under the fastest one's top)."""
-    probes, ends = search_bands(f_mid, ns)
+def divider_bands(f_mid, ns=NS):
+    """The bands whose top the divider is checked at, at the ratios the row names (N = 12 and 16): those the loop
+    can end on or move to at those ratios, where it counts at up to the compliance end, and the fastest band the
+    search probes at any ratio (it probes at mid, below that band's top, so every probe's frequency is under the
+    fastest one's top)."""
+    probes, _ = search_bands(f_mid)
+    _, ends = search_bands(f_mid, ns)
     return sorted(ends | {max(probes)})
 
 

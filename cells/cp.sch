@@ -75,17 +75,18 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l23 lab=oa}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 lab=vdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MVR W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {W=16 L=4: V/R pass device = one UP unit (same W, L, gate), carries k vdd / R_twin = 6.6 uA} 940 -60 0 0 0.15 0.15 {}
+T {W=16 L=4: V/R pass device = one UP unit (same W, L, gate), carries k vdd / R_twin = 8.2 uA} 940 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l25 lab=vgp}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l27 lab=s}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l28 lab=vdd}
 
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 0 0 {name=RT[14:0] L=82.90 model=res_high_po_2p85 spiceprefix=X mult=1}
-T {R_twin = 15 segments of lpf's R2 (W=2.85 L=82.90, 9.58 kOhm each) in series = 143.7 kOhm;
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 200 0 0 {name=RT[11:0] L=82.90 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {R_twin = 12 segments of lpf's R2 (W=2.85 L=82.90, 9.58 kOhm each) in series = 115.0 kOhm, so I_cp R2 = code vdd / 24
+(15 until 2026-12-21: the trim's top code then held 1.77 MHz at ss_hot on the extracted ring);
 0.9 V across it (>= 0.4 V: a 4 mV OTA offset is 0.5 %). Keep L equal to lpf's R2 line.} 940 140 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l29 lab=s,rt[13:0]}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l30 lab=rt[13:0],vss}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l29 lab=s,rt[10:0]}
+C {devices/lab_pin.sym} 900 230 0 0 {name=l30 lab=rt[10:0],vss}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l31 lab=vss}
 
 C {sky130_fd_pr/res_high_po_0p69.sym} 1200 200 0 0 {name=RD[1:0] L=1060 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -131,7 +132,7 @@ C {devices/lab_pin.sym} 1820 180 0 0 {name=l255 lab=vcn}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l256 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MCB W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W=1 L=4: cascode bias diode, vcn = 1.06 V at 6.6 uA: pd = vcn - Vgs(MNE) ~0.29 V at code 15} 1840 240 0 0 0.15 0.15 {}
+T {W=1 L=4: cascode bias diode, vcn = 1.06 V at 6.6 uA (8.2 uA since R_twin is 12 segments): pd = vcn - Vgs(MNE) ~0.29 V at code 15} 1840 240 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l257 lab=vcn}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l258 lab=vcn}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l259 lab=vss}
@@ -538,8 +539,8 @@ C {devices/lab_pin.sym} 20 2870 0 0 {name=l282 lab=vdd}
 C {devices/lab_pin.sym} 20 2930 0 0 {name=l283 lab=vf}
 C {devices/lab_pin.sym} 20 2900 0 0 {name=l284 lab=vdd}
 
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 2900 0 0 {name=RF[1:0] L=87 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {2 x high-po W=0.35 L=87 (~178 kOhm, the R_twin kind): vf = 1.2 x vk at the unit current, so the comparator stops the
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 2900 0 0 {name=RF[1:0] L=69.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {2 x high-po W=0.35 L=69.6 (~142 kOhm, the R_twin kind; L=87 for the 15-segment R_twin): vf = 1.2 x vk at the unit current, so the comparator stops the
 boost at ~80 % of it; short, so its RC is ~1 % of R_twin's} 340 2840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 300 2870 0 0 {name=l285 lab=vf,rf1}
 C {devices/lab_pin.sym} 300 2930 0 0 {name=l286 lab=rf1,rfb}

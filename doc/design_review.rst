@@ -3,7 +3,8 @@ Plarx design review
 
 The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
 a second reading without simulation (cases 1..5), and a reading of the first loop as landed
-(DR-12..DR-16). Each row gives the failing case, its severity, the fix or the reason for none, and the
+(DR-12..DR-16). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
+loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
 not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
 named here stand in the README under the run that made them; what is not met is in signoff/pending.
@@ -150,3 +151,42 @@ named here stand in the README under the run that made them; what is not met is 
      - serious
      - In standby the pump stays enabled with pfd_rst set, both currents in its dump.
      - tests/test_pump_standby.py (ss_hot against 1 nA); the relock model replays the measured leakage.
+   * - L-1
+     - The drawn ring carries 23.8..25.1 fF a node against the schematic's 15 fF estimate: the extracted ring
+       runs at 0.82..0.94 of the wire-loaded schematic over the bands and corners (band 31 at 1.25 V:
+       862 MHz at ss_hot).
+     - moderate
+     - The benches simulate the extraction; calibration's gain counts trim the pump to the extracted
+       K_vco. The bands were not moved: band_high keeps its margin at every corner on the extraction.
+     - Rows band_low, band_high, band_overlap (ring bench, extracted); ``make extraction-factor``
+       (docs/blocks/ring_core.md); docs/failures/ring-core-layout-wire-capacitance.md.
+   * - L-2
+     - Magic writes each finger as a device: 120 and 156 devices for ring_core's 28 and ring_bias's 40; the
+       spur bench took 2.2 times as long at tt, and every bench would have.
+     - moderate
+     - benches/parallel.py merges parallel fingers into one device with m and mult (the kit scales its
+       mismatch by mult), so mean, mismatch and noise stay; signoff simulates that netlist (``extracted``).
+     - tests/test_parallel.py; the spur bench at tt gave -75.63 dBc on both netlists (by hand,
+       2026-12-21).
+   * - L-3
+     - The noise estimate found the ring's devices by their schematic names, which the extraction does not
+       keep.
+     - serious
+     - benches/noise.py reads ring_core's devices from either netlist and gives each its stage, sign and
+       part by the nets it touches.
+     - tests/test_noise.py (schematic and extraction give the same parts and signs); row jitter.
+   * - L-4
+     - A tap wire landed on the wrong node (stage x2's outputs on each other's tracks) gives a ring with two
+       inversions that still looks like a ring.
+     - serious
+     - LVS of the drawn block against its schematic, in every CI run.
+     - Planted fault ``layout_tap_on_wrong_node`` (signoff/ring.toml, caught by lvs).
+   * - L-5
+     - On the extraction the ring's gain at ss_hot, N = 16, falls to 104 MHz/V (800 MHz lies near the top of
+       its range, 862 MHz); the pump's top code 31 of 6.5 uA gives 1.77 MHz of bandwidth, under 1.875.
+     - serious
+     - The pump's unit grows by 1.25 (cp's R_twin from 15 R2 segments to 12: I_cp R2 = code vdd / 24), the
+       logic's constant from 3376 to 2701: 8.125 uA a code, 8.1..252 uA. This departs from the
+       architecture's block table (code x 6.5 uA) and has not had a reviewer's reading.
+     - Rows bandwidth_low and bandwidth_high at every corner (model bench, extracted ring);
+       tests/test_blocks_tt.py (the unit), tests/test_pump_vr.py (DR-2 at sf_cold and fs_hot).

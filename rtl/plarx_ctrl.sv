@@ -31,7 +31,7 @@ module plarx_ctrl (
     localparam logic [10:0] T_BAND = 11'd16;          // after a band change at a held level
     localparam logic [10:0] T_LEVEL = 11'd100;        // 2.0 us after a forced level: 5 R2 C2
     localparam logic [8:0] HOLD_FULL = 9'd256;        // DR-9: after power-up and after a search
-    localparam logic [13:0] TRIM_2NUM = 14'd6752;     // 2 x 3376: trim = round(3376 / dc)
+    localparam logic [13:0] TRIM_2NUM = 14'd5402;     // 2 x 2701: trim = round(2701 / dc)
 
     localparam logic [2:0] SEL_GUARD_LO = 3'd0;
     localparam logic [2:0] SEL_GAIN_LO = 3'd1;
@@ -433,7 +433,7 @@ module plarx_ctrl (
                         end
                     end
 
-                    // trim = clip(round(3376 / dc), 1, 31) by repeated addition
+                    // trim = clip(round(2701 / dc), 1, 31) by repeated addition
                     ST_TRIM: begin
                         if (trim_q != 5'd31 && trim_acc + dc_twice <= TRIM_2NUM + dc_wide) begin
                             trim_q <= trim_q + 1'b1;

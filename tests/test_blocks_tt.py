@@ -26,7 +26,7 @@ def pump_up_current(tt_deck, run_dir, code):
 def test_trim_unit_and_top_code(tt_deck, run_dir):
     unit = pump_up_current(tt_deck, run_dir, 1)
     top = pump_up_current(tt_deck, run_dir, 31)
-    assert unit == pytest.approx(6.5e-6, rel=0.05), f"trim unit {unit * 1e6:.3f} uA, not 6.5 uA +-5 %"
+    assert unit == pytest.approx(8.125e-6, rel=0.05), f"trim unit {unit * 1e6:.3f} uA, not 8.125 uA +-5 %"
     assert top == pytest.approx(31 * unit, rel=0.03), f"top code {top * 1e6:.1f} uA, not 31 units"
     assert top >= 190e-6, f"top code {top * 1e6:.1f} uA cannot reach DR-3's 190 uA"
 

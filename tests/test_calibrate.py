@@ -72,13 +72,14 @@ def test_target_just_inside_the_top_band_guard_level_is_found():
 
 
 def test_gain_count_and_trim():
-    # N = 14: 650 MHz at 0.55 V counts 950, 800 MHz at 1.15 V counts 1170: dc 220, K 250.65 MHz/V, trim 15
+    # N = 14: 650 MHz at 0.55 V counts 950, 800 MHz at 1.15 V counts 1170: dc 220, K 250.65 MHz/V,
+    # trim round(2701 / 220) = 12
     f = {(7, 0.55): 650e6, (7, 1.15): 800e6}
     k_vco, trim = gain_and_trim(f, LEVELS, 14, 7)
     assert k_vco == pytest.approx(220 * 14 * 50e6 / 1024 / 0.6, rel=1e-12)
     assert k_vco == pytest.approx(250.65e6, rel=1e-4)
-    assert trim == 15
-    f[(7, 1.15)] = 660e6                      # dc 14: 241 units, clipped to the top code
+    assert trim == 12
+    f[(7, 1.15)] = 660e6                      # dc 14: 193 units, clipped to the top code
     assert gain_and_trim(f, LEVELS, 14, 7)[1] == 31
     f[(7, 1.15)] = 640e6                      # falling counts: the logic raises err
     with pytest.raises(OutOfBand):
@@ -152,3 +153,16 @@ def test_ring_frequency_too_few_cycles_is_none():
     t, v = kicked_sine(300e6, 15e-9)                          # 4.5 cycles: 1 left after the start
     assert ring_frequency(t, v, 0.9) is None
     assert ring_frequency(t, np.full_like(t, 0.2), 0.9) is None   # a dead ring
+
+
+def test_run_length_bounded_by_a_slower_measured_point():
+    from benches.calibrate import MIN_CYCLES, RUNS, SETTLE_RISES, T_FIRST_RISE, run_length
+    known = {(4, 0.85): 700e6, (8, 0.45): 650e6, (10, 1.25): 900e6}
+    # band 9 at 0.85 V: bounded by band 8 at 0.45 (650 MHz) and band 4 at 0.85 (700 MHz): the faster bound
+    assert run_length((9, 0.85), known) == pytest.approx(T_FIRST_RISE + (SETTLE_RISES + MIN_CYCLES + 2) / 700e6)
+    # nothing measured at or below band 3, or below 0.45 V: the full first run
+    assert run_length((3, 1.25), known) == RUNS[0]
+    assert run_length((31, 0.35), known) == RUNS[0]
+    assert run_length((31, 1.25), {}) == RUNS[0]
+    # a slow bound never makes a run longer than the first run length
+    assert run_length((9, 0.85), {(0, 0.35): 100e6}) == RUNS[0]

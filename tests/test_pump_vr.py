@@ -82,11 +82,11 @@ def bandwidth(i_cp, r2):
 
 
 def test_trim_code_and_bandwidth_known_answers():
-    assert trim_code(1.8) == 15 and trim_code(1.71) == 16
-    # I_cp R2 = 15 x 60 mV at 1.8 V with the nominal filter: about 2.5 MHz; half the current, about half
-    f = bandwidth(15 * 6.26e-6, 9.552e3)
+    assert trim_code(1.8) == 12 and trim_code(1.71) == 13
+    # I_cp R2 = 12 x 75 mV at 1.8 V with the nominal filter: about 2.5 MHz; half the current, about half
+    f = bandwidth(12 * 7.83e-6, 9.552e3)
     assert 2.2e6 < f < 2.8e6
-    assert bandwidth(15 * 3.13e-6, 9.552e3) / f == pytest.approx(0.5, abs=0.06)
+    assert bandwidth(12 * 3.915e-6, 9.552e3) / f == pytest.approx(0.5, abs=0.06)
 
 
 @pytest.mark.parametrize("corner", ["sf_cold", "fs_hot"])

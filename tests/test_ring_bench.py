@@ -164,6 +164,8 @@ def test_divider_bands_are_the_ends_and_the_fastest_probe():
     from benches.ring import divider_bands, search_bands
     f_mid = {b: (560 + 40 * b) * 1e6 for b in range(32)}   # 600 MHz at band 1, 800 at band 6
     probes, ends = search_bands(f_mid)
+    _, ends_12_16 = search_bands(f_mid, (12, 16))
     assert max(probes) == 16 and 16 not in ends and max(ends) < 10
-    assert divider_bands(f_mid) == sorted(ends | {16})
+    assert ends_12_16 < ends   # N = 13..15 end in bands of their own
+    assert divider_bands(f_mid) == sorted(ends_12_16 | {16})
     assert set(divider_bands(f_mid)) < set(visited_bands(f_mid))

@@ -91,7 +91,7 @@ def test_spur_dbc_refuses_a_non_positive_gain_or_amplitude():
 
 def test_trim_from_gain_counts():
     """800 MHz at N = 16: counts over 1024 cycles at 0.55 and 1.15 V of 725.2 and 876.2 MHz are 928 and 1121;
-    dc = 193, trim = floor(3376 / 193 + 1/2) = 17."""
-    assert trim_code(725.2e6, 876.2e6) == 17
+    dc = 193, trim = floor(2701 / 193 + 1/2) = 14."""
+    assert trim_code(725.2e6, 876.2e6) == 14
     with pytest.raises(MeasureError):
         trim_code(876.2e6, 725.2e6)

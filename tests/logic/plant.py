@@ -18,6 +18,7 @@ from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from benches.bench import I_UNIT, TRIM_K  # noqa: E402
 from model.edge import EdgeLoop, LoopParams, RingCurves  # noqa: E402
 
 F_REF = 50e6
@@ -29,9 +30,9 @@ CURVES = Path(os.environ.get("PLARX_RING_CURVES", ROOT / "tests" / "cases" / "ri
 
 def tt_params(**extra):
     """LoopParams at tt: the ring curves, the filter as measured in place (C1 1.163 pF, R2 9.552 kOhm,
-    C2 37.71 pF) and 6.5 uA a trim code, up and dn."""
+    C2 37.71 pF) and the pump's nominal unit a trim code (I_UNIT), up and dn."""
     return LoopParams(ring=RingCurves.from_csv(CURVES), c1=1.163e-12, r2=9.552e3, c2=37.71e-12,
-                      i_up_unit=6.5e-6, i_dn_unit=6.5e-6, **extra)
+                      i_up_unit=I_UNIT, i_dn_unit=I_UNIT, **extra)
 
 
 def unsigned(handle):
@@ -122,7 +123,7 @@ def possible_bands(p, n):
 
 def possible_trims(p, n, band):
     """The trims a right logic can reach in band: each gain count read either way (readings())."""
-    return {min(31, max(1, (2 * 3376 + hi - lo) // (2 * (hi - lo))))
+    return {min(31, max(1, (2 * TRIM_K + hi - lo) // (2 * (hi - lo))))
             for lo in readings(p.ring_scale * p.ring.f(band, p.vset[1]), n, W_GAIN)
             for hi in readings(p.ring_scale * p.ring.f(band, p.vset[3]), n, W_GAIN)}
 
@@ -134,10 +135,10 @@ def in_band(p, n, band):
 
 
 def expected_trim(p, n, band):
-    """DR-3: dc = count(1.15 V) - count(0.55 V) over 1024 cycles; trim = clip(round(3376 / dc), 1, 31)."""
+    """DR-3: dc = count(1.15 V) - count(0.55 V) over 1024 cycles; trim = clip(round(TRIM_K / dc), 1, 31)."""
     dc = (count(p.ring_scale * p.ring.f(band, p.vset[3]), n, W_GAIN)
           - count(p.ring_scale * p.ring.f(band, p.vset[1]), n, W_GAIN))
-    return min(31, max(1, (2 * 3376 + dc) // (2 * dc))), dc
+    return min(31, max(1, (2 * TRIM_K + dc) // (2 * dc))), dc
 
 
 class Plant:

@@ -50,13 +50,13 @@ def test_possible_bands_and_trims():
     assert possible_bands(params(), 12) == {7}
     assert possible_bands(params(1.03), 12) == {6}
     assert possible_bands(params(0.25), 16) == {None}
-    # dc 183..185 all round to 18
-    assert possible_trims(params(), 12, 7) == {18}
+    # dc 183..185 all round to 15 (2701 / 183 = 14.8, 2701 / 185 = 14.6)
+    assert possible_trims(params(), 12, 7) == {15}
 
 
-def test_trim_rounds_3376_over_dc():
-    # band 7 at N = 12: 934 counts at 0.55 V, 1118 at 1.15 V; dc 184, 3376 / 184 = 18.3
-    assert expected_trim(params(), 12, 7) == (18, 184)
+def test_trim_rounds_2701_over_dc():
+    # band 7 at N = 12: 934 counts at 0.55 V, 1118 at 1.15 V; dc 184, 2701 / 184 = 14.7
+    assert expected_trim(params(), 12, 7) == (15, 184)
     assert expected_trim(params(0.2), 12, 7)[0] == 31       # small gain: the top code
     assert expected_trim(params(40.0), 12, 7)[0] == 1       # dc 7360 rounds to 0: the lowest code, never 0
 

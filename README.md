@@ -125,8 +125,8 @@ Phase noise by source at tt, N = 12, from a run by hand of benches/noise.py (its
 ### Runs outside CI
 
 - `make loop-corners`, the whole transistor loop from calibration's end state (both N as whole transistor
-  runs, 2.4 us after the release) at the five corners, on this commit's design, started 07:59 UTC on
-  2026-12-21 (build/run/loop-corners/CORNER.txt):
+  runs, 2.4 us after the release) at the five corners, on the design of commit 1a917cd (the wire-loaded
+  schematic, before the ring was drawn), started 07:59 UTC on 2026-12-21 (build/run/loop-corners/CORNER.txt):
 
   | corner | lock N = 16 / N = 12, us | final phase N = 16 / N = 12, ps | step_err_pct | exit |
   |---|---|---|---|---|
@@ -138,9 +138,21 @@ Phase noise by source at tt, N = 12, from a run by hand of benches/noise.py (its
 
   On transistors alone the loop locks at all five corners, 1.07..1.81 us after the release; the whole runs
   lock 0.04..0.14 us sooner than CI's settling runs with the behavioural ring at the four other corners.
-- `make powerup-corners`, the lock from power-up on transistors: run at sf_cold only, on the ring_bias of
-  05:46 that day (N = 16 2.085 us, N = 12 2.525 us after power-up); the other four corners were not run in
-  this issue for lack of machine time.
+- `make powerup-corners`, the lock from power-up on transistors (a 50 ns supply ramp, bias_gen and the pump
+  settling, the release at 1.0 us, codes from the corner's calibration), at the five corners on the design
+  of commit 6dc942a (the wire-loaded schematic, before the ring was drawn), started 09:49 UTC on 2026-12-21
+  (build/run/powerup-corners/CORNER.txt); lock time counted from the start of the supply's ramp:
+
+  | corner | band N = 16 / N = 12 | lock N = 16 / N = 12, us | exit |
+  |---|---|---|---|
+  | tt | 7 / 2 | 2.585 / 2.505 | 0 |
+  | ss_hot | 12 / 4 | 2.865 / 3.165 | 0 |
+  | ff_cold | 3 / 0 | 1.945 / 2.205 | 0 |
+  | sf_cold | 6 / 1 | 2.085 / 2.525 | 0 |
+  | fs_hot | 5 / 0 | 2.005 / 2.165 | 0 |
+
+  The loop locks from power-up at every corner, 0.9..2.2 us after the release. Not yet re-run on the drawn
+  ring's extraction.
 - The crossings the specification allows (slow and cold, fast and hot at low supply, passives against
   transistors) for every block: docs/crossings.md. Every block works there; cp misses its 2 % mismatch at
   fast-and-hot (3.85 % at code 8), reported in docs/failures/cp-trim-switch-hot-leakage.md.

@@ -1,8 +1,9 @@
 # cp: current-steering charge pump with V/R unit current and 5-bit trim
 
 Ports `vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out` (cells/cp.sch), as in the contract.
-I_cp = code x I_unit, code = t4..t0 (0..31; code 0 gives none), I_unit = k vdd / R_twin = 6.26 uA
-at tt (6.59 uA before R2's resize to 9.58 kOhm). up high sources I_cp into out; dn high sinks I_cp from out. Budget 0.5 mW at tt, code 15.
+I_cp = code x I_unit, code = t4..t0 (0..31; code 0 gives none), I_unit = k vdd / R_twin = 7.83 uA
+at tt with R_twin of 12 segments (since 2026-12-21; 6.26 uA with the 15 segments of the figures below,
+6.59 uA before R2's resize to 9.58 kOhm). up high sources I_cp into out; dn high sinks I_cp from out. Budget 0.5 mW at tt, code 15.
 First cut at tt; the corners had a quick look only, then a cold-start fix run at all five corners
 (docs/failures/cp-cold-start-slew.md). 87 MOSFETs, 19 high-po resistors, two MIMs.
 
@@ -11,10 +12,18 @@ First cut at tt; the corners had a quick look only, then a cold-start fix run at
 Both banks run all the time while en is high. up/upb and dn/dnb steer each bank's current either
 into out or into a dump node, and a follower holds the dump at out's voltage, so a switch event
 moves no tail node and shares no charge. The unit current comes from a V/R stage (DR-2): an OTA
-biased from ib_in forces k vdd (k = 1/2, a poly divider) across R_twin, 15 segments of lpf's own
+biased from ib_in forces k vdd (k = 1/2, a poly divider) across R_twin, 12 segments of lpf's own
 R2 segment (high-po, W = 2.85, L = 82.90, the same width and length), so
 
-    I_cp R2 = code x k x vdd x R2 / R_twin = code x vdd / 30 = code x 60.0 mV at 1.8 V.
+    I_cp R2 = code x k x vdd x R2 / R_twin = code x vdd / 24 = code x 75.0 mV at 1.8 V.
+
+R_twin was 15 segments (code x vdd / 30) until the ring was drawn: on its extraction the ring's gain at
+ss_hot, N = 16, falls to 104 MHz/V near the top of its range, and the top code 31 then gave 1.77 MHz of
+bandwidth (the run of commit 24d7000). Twelve segments give every code 1.25 times the current, the logic's
+constant falls from 3376 to 2701 (docs/blocks/plarx_ctrl.md), and the top code reaches 1.25 times further;
+RF shrank in the same ratio (L 87 to 69.6 um) so that vf stays 1.2 vk at the unit current. The tables below
+were measured with 15 segments unless a line says otherwise; tests/test_blocks_tt.py (the unit, the top
+code) and tests/test_pump_vr.py (DR-2 at sf_cold and fs_hot) run on the 12-segment pump in every CI run.
 
 It follows vdd only: mobility, temperature and the poly sheet resistance cancel. The trim
 (plarx_ctrl) picks the code from the measured ring gain; this pump makes the bandwidth depend on
@@ -23,7 +32,7 @@ the code, N and K_vco only.
 Blocks inside (names as in the schematic):
 - bias in: MIB, the diode for bias_gen's 10 uA.
 - V/R stage: divider RD[1:0] (2 x 500 kOhm), OTA MM1/MM2 (NMOS pair; inputs sit at 0.9 V) with
-  loads ML1/ML2 and tail MTA (5 uA), pass device MVR (one UP unit) into R_twin RT[14:0]. The OTA's
+  loads ML1/ML2 and tail MTA (5 uA), pass device MVR (one UP unit) into R_twin RT[11:0]. The OTA's
   output vgp is the gate line of MVR and of every UP unit; its 17 pF of bank gates is the loop's
   dominant pole.
 - UP bank: MPU4..0 (W=16 L=4, m = 16..1), trim switches MPT4..0 (gate tb = not t), en switch MPE,
@@ -120,7 +129,7 @@ N = 14 (code 16 at 1.71 V), and checks the crossover of the model's open loop ag
 | MPE | pfet W=24 Lmin | en switch, UP side, 10 mV at 201.5 uA |
 | MPSO, MPSD | pfet W=16 Lmin | steering; at out = 0.35 V MPSO runs saturated and cascodes the UP units; width keeps the drop small at out = 1.35 V |
 | MNSO, MNSD | nfet W=6 Lmin | steering; wider gave more falling-edge injection (docs/failures/cp-dump-follower-offset.md) |
-| RT[14:0] | 15 x res_high_po_2p85 L=82.90 | R_twin = 15 R2 segments = 143.7 kOhm; 0.9 V across it (>= 0.4 V: a 4 mV offset is 0.5 %) |
+| RT[11:0] | 12 x res_high_po_2p85 L=82.90 | R_twin = 12 R2 segments = 115.0 kOhm (15, 143.7 kOhm, until 2026-12-21); 0.9 V across it (>= 0.4 V: a 4 mV offset is 0.5 %) |
 | RD[1:0] | 2 x res_high_po_0p69 L=1060 | k = 1/2 from two equal segments: a pure ratio; 1.8 uA |
 | MM1/MM2, ML1/ML2, MTA | W=4 L=1; W=2 L=2; W=2 L=2 | V/R OTA, 5 uA: loop crossover estimated at 2 MHz, under the R_twin node's pole (about 6 MHz) |
 | MN1/MN2, MP1/MP2 | W=16 L=2; lvt W=32 L=2 | follower pairs; L=2 because DIBL at L=0.5 gave tens of mV of offset |
@@ -130,7 +139,7 @@ N = 14 (code 16 at 1.71 V), and checks the crossover of the model's open loop ag
 | MPUL | pfet W=0.42 L=16, gate ib_in | with no bias, pulls vgp to vdd; with bias, nA |
 | MDS | nfet W=20, gate ib_in | opens the divider with no bias; 1 kOhm in 1 MOhm |
 | MSP | pfet W=16 L=4 | cold start: a fast replica of one UP unit (gate vgp) into RF; vf follows the unit current within ns, where s lags about 20 ns (R_twin's own RC) |
-| RF[1:0] | 2 x res_high_po_0p35 L=87 (about 178 kOhm) | vf = 1.2 x vk at the unit current: the comparator stops the near boost at about 80 % of it, leaving the OTA's own late pull (s lags) to close the rest; short, so its RC is about 1 % of R_twin's; the R_twin kind, so the ratio holds over corners |
+| RF[1:0] | 2 x res_high_po_0p35 L=69.6 (about 142 kOhm; L=87 with 15 R_twin segments) | vf = 1.2 x vk at the unit current: the comparator stops the near boost at about 80 % of it, leaving the OTA's own late pull (s lags) to close the rest; short, so its RC is about 1 % of R_twin's; the R_twin kind, so the ratio holds over corners |
 | MSE | nfet W=1 L=0.15, gate en | opens RF's foot with en low: no replica current in standby, vf at vdd (boost held off) |
 | MSX | pfet_lvt W=8 L=0.5, source and well on vgp, gate vf | far boost: strong while vgp is high and the replica dark, off by itself as vf rises; in lock its gate is 0.4..0.5 V above its source at every corner (on RF's mid tap it leaked 1.9 uA at fs_hot and moved I_cp 7 %) |
 | MSLX | nfet W=16 L=1, gate ib_in | limits the far boost to about 100 uA; nothing without bias |

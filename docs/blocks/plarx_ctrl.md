@@ -72,12 +72,15 @@ below. A target outside both sets err and parks the loop with the pump off.
 With dc the 1024-cycle count at sel 3 minus the count at sel 1,
 
     K_vco = dc N f_ref / (1024 x 0.6 V)
-    I_cp  = 100 uA (N / 14) (250 MHz/V / K_vco),   trim = I_cp / 6.5 uA
-    trim  = (100 / 6.5) (250e6 / 14) (1024 x 0.6) / (50e6 dc) = 3375.8 / dc
+    I_cp  = 100 uA (N / 14) (250 MHz/V / K_vco),   trim = I_cp / 8.125 uA
+    trim  = (100 / 8.125) (250e6 / 14) (1024 x 0.6) / (50e6 dc) = 2700.6 / dc
 
-N cancels, so trim = clip(round(3376 / dc), 1, 31) needs no multiplier. The logic forms it as the
-number of multiples of 2 dc not above 6752 + dc, one addition a cycle, stopping at 31. dc of 110 or
-less gives the top code 31 and a result of 0 is held at 1. dc is kept in 11 bits (read back as
+N cancels, so trim = clip(round(2701 / dc), 1, 31) needs no multiplier. The logic forms it as the
+number of multiples of 2 dc not above 5402 + dc, one addition a cycle, stopping at 31. dc of 88 or
+less gives the top code 31 and a result of 0 is held at 1. (Until 2026-12-21 the pump's unit was 6.5 uA
+and the constant 3376: on the drawn ring's extraction the top code then held only 1.77 MHz at ss_hot,
+N = 16, where the ring's gain falls to 104 MHz/V; the unit grew by 1.25, cp's R_twin from 15 segments
+to 12.) dc is kept in 11 bits (read back as
 GAIN_LOW and GAIN_HIGH). A count that does not rise with vctrl (dc <= 0) sets err.
 
 ## Lock and loss of lock
@@ -141,7 +144,7 @@ the logic's outputs, runs the model to the next edge and drives fb_clk at the ed
 | rule | source | case |
 |---|---|---|
 | count compared with W, not N x W | design review, DR-1 | n12_found, n16_found: the band found is one that the rules give from the curves when each window reads the floor or the ceiling of its mean count; the planted fault dr1_search_n_x_64 fails n12_found |
-| 1024-cycle gain windows, opened 2.0 us after the level; trim = clip(round(3376 / dc), 1, 31) | DR-3 | n16_found (every window's opening against its level), all lock cases (the trim is one that the gain counts can give, read the same way) |
+| 1024-cycle gain windows, opened 2.0 us after the level; trim = clip(round(2701 / dc), 1, 31) | DR-3 | n16_found (every window's opening against its level), all lock cases (the trim is one that the gain counts can give, read the same way) |
 | divider released on a rising edge, pfd_rst on the next falling edge | DR-8 | wake_eight_phases: each release read from the outputs (a copy moving pfd_rst on the rising edge fails it, run by hand) |
 | running slip count, lock after a 256-cycle hold, loss of lock at a move of 2 | DR-9 | slow_ring_loses_lock: locked at N = 14, then the model's up current made to vanish 5 mV above vctrl (its compliance end moved) and the ring made 1 % slow |
 | err from counts at the guard levels, a neighbour taken once | DR-10, DR-12 | out_of_band_err (the specification's case: the ring scaled to 0.517 of its curves, so that band 31 tops out 5 % under 800 MHz at 1.25 V; err, pump off afterwards), top_band_end (800 MHz 0.3 % inside band 31's count at 1.25 V: band 31 found and locked) |

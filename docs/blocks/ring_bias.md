@@ -169,3 +169,27 @@ longer lowers M39's V_SG: taking it needs the corner runs again, so it is not in
 - Noise: the natives (L=0.9) and the V_GS/R loop add flicker and thermal noise the first cut did not have;
   not simulated yet (the jitter estimate's .noise run).
 - vctrl sees 17 fF now, against about 100 fF before: the filter's C1 allowance for it is 83 fF too large.
+
+## Drawn: layout/ring_bias.tcl
+
+ring_bias is drawn in Magic by one Tcl script, 115.5 x 166.3 um (signoff: 19,206 um^2), and checked by
+signoff/ring.toml: zero DRC errors (Magic's full rules and the kit's KLayout deck), LVS matched against
+xschem's netlist (45 devices, 11 ports). Eleven rows, each in its own guard ring (p+ taps at vss around
+nmos and resistors, n+ taps in the n-well at vdd around pmos, a 3.3 V tap ring around the native
+devices): the native V-to-I followers; the high-po resistors as snakes at one pitch (the ratioed V-to-I set
+side by side, then RC and R1, dummies at both ends), drawn so that Magic extracts the schematic's lengths
+(84.99, 170.03, 340.03, 74.99, 150.03 um); the ib_in mirror interdigitated (AAB repeated, dummies); the
+band bank in two rows of 24 unit devices, the second the first reversed, so that every group's centroid
+is the array's centre; the switches; the pmos mirrors common-centroid (29 33 29 33 30 33 29 33 29;
+19 18 19 repeated; 39 35 39 repeated) with dummies. Each net has one met2 track a row and one met3 column
+in the channel on the right: vctrl runs between two vss columns, the bias lines (ib_in, vtail, vg, mix)
+stay left of the inner nets, and a vss column separates them from the logic columns (en, b0..b4).
+
+By hand at tt (2026-12-21), the tail current into a diode-connected nfet standing for the four ring tails:
+extracted 0.4..1.8 % above the schematic over codes 0..31 and vctrl 0.35..1.35 V; the whole difference is
+the schematic's contact resistance term (nrd = nrs = 0.29/W from xschem) on M20, M27 and M36, which
+Magic's extraction does not write.
+
+What is weak: the block is large; a third of it is channel and empty space beside the narrow rows, and
+the resistors beside the native and ib_in rows would shrink it a good deal. No dummy rows above and below
+the bank (each row has end dummies only). Antenna rules are not run (signoff does not).

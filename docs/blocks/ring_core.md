@@ -163,3 +163,44 @@ lies in band 7 at 0.94 V (band 8 at 0.85 V: 842.1 MHz). At the top the ring itse
 NMOS pair is slow and cold: near 1240 MHz at sf_cold (band 31 falls from 1242.4 to 1239.3 MHz over
 1.15..1.35 V) and near 1020 MHz at ss_cold; hot, the ring's gain over the last 0.1 V of vctrl falls to
 0.72 of the band's chord at fs_hot. Corner figures: the ring_bias block note, section Figures by corner.
+
+## Drawn: layout/ring_core.tcl
+
+ring_core is drawn in Magic by one Tcl script (the kit's device generators; the block's own placement and
+wiring), 36.7 x 50.0 um (signoff: 1856.7 um^2), and checked by signoff/ring.toml: zero DRC errors in
+Magic's full rules and the kit's KLayout deck, LVS matched against ring_stage's schematic with
+spice/ring_core.spice (28 devices, 11 ports). Every bench simulates its extraction (capacitance only, the
+parallel fingers merged by benches/parallel.py); the 15 fF a node of spice/ring_core.spice is kept for the
+by-hand comparison below only.
+
+- Floor plan: x1 and x2 on top, x4 and x3 below, the bottom row upside down and 1.2 um to the right, around
+  one channel of 17 met2 lines (0.2 um at 0.6 um pitch): vss shields between the eight ring nodes. Each node
+  is one full-width track with two met3 drops across the whole channel, so all four stage-to-stage links
+  (the crossed x4 -> x1 one too) have the same length and the same neighbours; the taps leave at the right
+  edge on their tracks.
+- Matching: the load pmos in one row of 2 um fingers, drains n p p n | n p p n with a dummy at each end
+  (M5/M6 six fingers each, M3/M4 two each, all centred on the row); the input pair as dummy M1 M2 M2 M1
+  dummy; the tail as four 6 um fingers (the finger of ring_bias's tail diode, so the x4 mirror holds) with
+  dummies. Guard rings: n-well taps around each pmos row, substrate taps around each stage's nmos and
+  around the block. Straps: 2 um met1 for vdd and vss (2 mA a row, under 1 mA/um). vtail runs along the
+  outer edges over a met3 vss bar, 0.82 fF to all ring nodes together.
+- Extracted (by hand, 2026-12-21): 23.8..25.1 fF on each ring node against the schematic's 15 fF estimate
+  (docs/failures/ring-core-layout-wire-capacitance.md); p1 is about 1 fF low, so the drawn ring's phase
+  steps are 44.4..45.6 deg at tt without mismatch.
+
+Extraction factor: f of the extracted ring_core and ring_bias over f of the wire-loaded schematic (15 fF a
+node), in plarx_ring as the PLL holds it (bias_gen, loaded buffers, divider in reset, 5 fF of estimated
+route from each tap pin to its buffers on both), at the same band and vctrl; `make extraction-factor`
+(2026-12-21, the tree of commit 24d7000; 25 ps largest step):
+
+| corner | band 0, 0.45 V | band 0, 1.25 V | band 8, 0.85 V | band 16, 0.85 V | band 31, 0.45 V | band 31, 1.25 V |
+|---|---|---|---|---|---|---|
+| tt | 0.904 | 0.873 | 0.865 | 0.860 | 0.857 | 0.854 |
+| ss_hot | 0.883 | 0.867 | 0.863 | 0.859 | 0.852 | 0.844 |
+| ff_cold | 0.937 | 0.894 | 0.884 | 0.878 | 0.873 | 0.874 |
+| sf_cold | 0.924 | 0.853 | 0.839 | 0.829 | 0.824 | 0.821 |
+| fs_hot | 0.878 | 0.872 | 0.870 | 0.867 | 0.862 | 0.858 |
+
+The loop is designed from the measured gain: calibration's gain counts set the pump's trim from the
+extracted ring's K_vco, so the bandwidth follows without a change to the filter; the bands were not moved
+(the ring bench's rows on the extraction: README, Results).
