@@ -21,108 +21,151 @@ Leaf blocks are xschem schematics in cells/ (bias_gen, ring_bias, ring_stage, ph
 vctrl_set, lpf), each with the reason for every size beside the device and a note in docs/blocks/. The
 levels above are hand-written SPICE in spice/: ring_core, phases (nine buffers and the dummies that balance
 the ring nodes), plarx_ring (bias, ring, phases, divider and every load they drive) and plarx_top (the
-whole PLL below its logic). The logic is rtl/plarx_ctrl.sv (docs/blocks/plarx_ctrl.md: sequence, SPI
+whole PLL below its logic). Two blocks are drawn, each by one Magic Tcl script in layout/: ring_core (its
+four ring_stage) and ring_bias; signoff/ring.toml checks their DRC and LVS, and every bench simulates
+their extraction (section Drawn blocks). The logic is rtl/plarx_ctrl.sv (docs/blocks/plarx_ctrl.md: sequence, SPI
 registers). The model (model/) is the linear loop, the edge-by-edge loop that the logic bench drives
 through cocotb, the jitter statistics, the noise transfer and the relock. The design review's table is
 doc/design_review.rst.
 
 ## Results
 
-Figures of the sign-off run named "CI 1a917cd" below: `.ci/run` on a clean clone of commit 1a917cd with an
+Figures of the sign-off run named "CI 6a76420" below: `.ci/run` on a clean clone of commit 6a76420 with an
 empty HOME, 2026-12-21, on this machine (8 cores). Each figure is copied from that run's bench logs
-(build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table (spec/table.md). Its last line was
+(build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table (spec/table.md). Its last lines were
+`SIGNOFF PASS ring` (the drawn blocks: DRC, LVS, extraction, the block-alone rows, the layout fault) and
 `SIGNOFF OPEN plarx (not signed off)`: every failing row stands in signoff/pending, and the four planted
-faults were caught. Only a last line of SIGNOFF PASS is signed off. The ring, phases and spur figures come
-from the wire-loaded schematic (the ring is not drawn yet); the model's from the model fitted to block
-benches of the same run; the loop's from transistors (tt) or from the two runs named below.
+faults of plarx.toml were caught. Only a last line of SIGNOFF PASS is signed off. Source of each figure:
+the ring, phases and spur benches simulate the drawn ring_core and ring_bias **extracted** (capacitance,
+fingers merged: benches/parallel.py) with every other block as its schematic with estimated wire loads;
+the model's rows come from the model fitted to block benches of the same run (the ring extracted); the
+loop's from transistors with the ring extracted (tt) or from the two runs named below.
 
-| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | state |
-|---|---|---|---|---|---|---|---|
-| band_low (ring.fmin_mhz) | <= 600 MHz | 401.43 | 360.41 | 486.98 | 407.73 | 542.00 | met |
-| band_high (ring.fmax_mhz) | >= 800 MHz | 1365.69 | 1088.44 | 1685.05 | 1232.23 | 1356.69 | met |
-| band_overlap (ring.overlap_pct) | >= 30 % | 163.17 | 144.81 | 173.41 | 196.15 | 128.15 | met |
-| divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| phase_spacing (worst of 30 samples) | <= 8 ps | 31.40 | 39.00 | 33.10 | 53.20 | 38.80 | pending |
-| phase_spacing_3sigma (stretch) | <= 8 ps | 37.73 | | | | | missed, gates nothing |
-| reference_spur (spur.spur_dbc) | <= -32 dBc | -76.02 | -74.09 | -76.96 | -84.57 | -72.61 | met |
-| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.485 | 2.491 | 2.477 | 2.375 | 2.512 | met |
-| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.563 | 2.561 | 2.789 | 2.669 | 2.670 | met |
-| phase_margin (model.pm_min_deg) | >= 55 deg | 60.93 | 60.56 | 59.29 | 60.38 | 60.47 | met |
-| jitter (model.jitter_ps, N = 12) | <= 12 ps | 41.98 | 38.24 | 43.57 | 54.20 | 32.77 | pending |
-| relock (model.relock_us) | <= 2 us | | 1.100 | | | | met |
-| relock_stretch | <= 1 us | | 1.100 | | | | missed, gates nothing |
-| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.586 | 1.926 | 1.266 | 1.526 | 1.326 | met |
-| lock_typical | <= 10 us | 1.586 | | | | | met |
-| step_agreement (loop.step_err_pct) | <= 20 % | 8.09 | 11.86 | 7.57 | 7.93 | 9.33 | met |
-| power (loop.power_mw) | <= 14 mW | 7.770 | | | | | met |
-| logic_failures | 0 | 0 | | | | | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | | | | | | pending: the flow is not built |
-| drift_margin (own row) | >= 50 mV | 344.2 | 148.8 | 157.7 | 48.2 | -15.5 | pending at sf_cold and fs_hot |
-| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.599 | 1.456 | 1.725 | 1.269 | 0 | pending |
-| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.876 | 4.222 | 4.217 | 4.524 | 3.915 | pending |
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| band_low (ring.fmin_mhz) | <= 600 MHz | 338.40 | 296.48 | 425.67 | 347.53 | 445.76 | extracted | met |
+| band_high (ring.fmax_mhz) | >= 800 MHz | 1096.47 | 861.82 | 1383.16 | 944.55 | 1099.55 | extracted | met |
+| band_overlap (ring.overlap_pct) | >= 30 % | 161.68 | 201.85 | 171.08 | 195.36 | 126.97 | extracted | met |
+| divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| phase_spacing (worst of 30 samples) | <= 8 ps | 34.89 | 41.12 | 33.92 | 57.75 | 35.97 | extracted | pending |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 37.85 | | | | | extracted | missed, gates nothing |
+| reference_spur (spur.spur_dbc) | <= -32 dBc | -76.10 | -75.52 | -77.85 | -83.57 | -73.58 | extracted | met |
+| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.563 | 2.191 | 2.534 | 2.458 | 2.482 | model | met |
+| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.637 | 2.560 | 2.619 | 2.597 | 2.644 | model | met |
+| phase_margin (model.pm_min_deg) | >= 55 deg | 60.53 | 60.44 | 59.56 | 60.55 | 60.47 | model | met |
+| jitter (model.jitter_ps, N = 12) | <= 12 ps | 33.97 | 32.09 | 35.92 | 40.07 | 29.23 | model (estimate) | pending |
+| relock (model.relock_us) | <= 2 us | | 1.140 | | | | model | met |
+| relock_stretch | <= 1 us | | 1.140 | | | | model | missed, gates nothing |
+| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.446 | 1.766 | 1.066 | 1.386 | 1.606 | transistors / two runs | met |
+| lock_typical | <= 10 us | 1.446 | | | | | transistors | met |
+| step_agreement (loop.step_err_pct) | <= 20 % | 3.23 | 10.95 | 8.90 | 10.16 | 8.37 | model vs transistors | met |
+| power (loop.power_mw) | <= 14 mW | 8.635 | | | | | transistors | met |
+| logic_failures | 0 | 0 | | | | | RTL and model | met |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | | | | | | | pending: the flow is not built |
+| drift_margin (own row) | >= 50 mV | 437.3 | -360.0 | 417.3 | 178.1 | -72.3 | model | pending at ss_hot and fs_hot |
+| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.793 | 0 | 1.839 | 1.541 | 0 | model | pending |
+| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.661 | 3.138 | 3.725 | 3.809 | 3.809 | model | pending |
 
-Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.4 us
-after the release). At the other corners, where a whole transistor run takes over 30 minutes, two runs
-serve, as the specification allows: lock_us from the settling runs settle_n16 and settle_n12 (behavioural
-ring and divider fitted in the same bench run, detector, pump, filter and vctrl_set as transistors), and
-ten reference cycles on transistors alone (inlock_n16) started from settle_n16's end state with the
-reference stepped 500 ps late. In every one of those the count was right (ten fb edges, N ring cycles
-each) and the correction had the right sign (first errors at ss_hot -517.5, -395.2, -246.7, -123.0 ps);
+signoff/ring.toml in the same run, the drawn blocks alone (extracted ring_core and ring_bias with their
+nine phase buffers, ib_in from a 10 uA source): band 0 at 0.45 V 308.7..459.1 MHz (limit <= 600), band 31
+at 1.25 V 910.7..1476.3 MHz (>= 800) over the five corners; zero DRC errors in both decks; LVS matched
+(ring_core 28 devices, ring_bias 45, 11 ports each); planted fault layout_tap_on_wrong_node caught by LVS.
+
+Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.1 us
+after the release, ring extracted). At the other corners, where a whole transistor run takes over 30
+minutes, two runs serve, as the specification allows: lock_us from the settling runs settle_n16 and
+settle_n12 (behavioural ring and divider fitted in the same bench run to the extracted ring, detector,
+pump, filter and vctrl_set as transistors), and ten reference cycles on transistors alone (inlock_n16)
+started from settle_n16's end state with the reference stepped 500 ps late. In every one of those the count
+was right (ten fb edges, N ring cycles each) and the correction had the right sign (first errors at
+ss_hot -472.3, -367.8, -245.0, -140.7 ps);
 step_err_pct compares inlock_n16 with the edge model started from its state.
 
 ### From the same run
 
 - Calibration at tt, as the logic does it (64-cycle search at mid, 1024-cycle in-band counts at the guard
-  levels, 1024-cycle gain counts): band / trim / lock vctrl / bandwidth for N = 12..16: 2 / 13 / 0.867 V /
-  2.563 MHz; 3 / 15 / 0.947 / 2.549; 4 / 14 / 0.829 / 2.559; 6 / 16 / 0.829 / 2.504; 7 / 18 / 0.938 / 2.485.
-  The gain is local, from f at the lock point +-25 mV (DR-13): 255.4 MHz/V at N = 12, 238.2 at N = 16.
-  Filter in place: C1 1.076 pF, R2 9.551 kOhm, C2 37.71 pF.
+  levels, 1024-cycle gain counts, trim = round(2701 / dc)): band / trim / lock vctrl / local gain /
+  bandwidth for N = 12..16: 6 / 14 / 0.802 V / 194.8 MHz/V / 2.625 MHz; 8 / 14 / 0.727 / 212.1 / 2.637;
+  10 / 16 / 0.814 / 194.9 / 2.574; 12 / 16 / 0.787 / 207.8 / 2.563; 15 / 19 / 0.837 / 190.7 / 2.614. At
+  ss_hot N = 16 lands in band 26 at 103.9 MHz/V, where the extracted ring nears its top (861.8 MHz), and
+  the trim's top code 31 holds 2.191 MHz (the pump's unit grew to 8.125 uA for this: doc/design_review.rst,
+  L-5). Filter in place at tt: C1 1.090 pF, R2 9.552 kOhm, C2 37.71 pF.
 - Lock at tt from calibration's end state (vctrl and C2 at 0.85 V, reference 0.3 of a period after the
-  release, first error about -6 ns): N = 16 1.586 us, final phase +38.7 ps; N = 12 1.506 us, +36.3 ps.
+  release, first error about -6.7 ns): N = 16 1.446 us, final phase +31.7 ps; N = 12 0.986 us, +34.8 ps.
 - Power at tt, 800 MHz (N = 16), eight phases each loaded by 4 x 15 fF and 100 fF, by block, averaged over
   the end of the whole run (DR-7):
 
   | block | bias_gen | ring_bias | ring_core | phase_buf x 12 | div | pfd | cp | vctrl_set | total |
   |---|---|---|---|---|---|---|---|---|---|
-  | mW | 0.072 | 0.173 | 1.266 | 5.766 | 0.091 | 0.017 | 0.384 | 0.000 | 7.770 |
+  | mW | 0.072 | 0.229 | 1.818 | 5.939 | 0.091 | 0.017 | 0.468 | 0.000 | 8.635 |
 
-- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.7 ps, divider delay
-  170.4 ps, standby leakage into vctrl 0.040 nA, ring turn-on 5.4 ns, pump wake 50 ns as measured in its
-  standby state): after 100 us of standby (droop 0.085 mV), wake to within 20 ps of the final phase at eight
-  held ring phases 0.94, 1.02, 1.10, 0.18, 0.22, 0.48, 0.70, 0.84 us; the worst is 1.100 us.
+  Against CI 1a917cd (7.770 mW on the schematic): the extracted ring carries more capacitance, the three
+  dummy buffers now drive buffer #9's load, and the pump's unit is 1.25 times larger.
+- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.0 ps, divider delay
+  170.4 ps, standby leakage into vctrl 0.042 nA, ring turn-on 4.96 ns, pump wake 50 ns as measured in its
+  standby state): after 100 us of standby (droop 0.082 mV), wake to within 20 ps of the final phase at eight
+  held ring phases 0.22, 0.20, 0.52, 0.76, 0.90, 1.00, 1.08, 1.14 us; the worst is 1.140 us.
 - Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity,
   .noise at the cycle's bias points, the bias path's .noise and the pump's, not a noisy transient):
 
   | corner | ring | bias | pump | R2 | divider and detector | total |
   |---|---|---|---|---|---|---|
-  | tt | 14.83 | 39.25 | 1.12 | 0.74 | 0.15 | 41.98 |
-  | ss_hot | 13.02 | 35.92 | 1.31 | 0.79 | 0.14 | 38.24 |
-  | ff_cold | 15.45 | 40.71 | 1.03 | 0.85 | 0.16 | 43.57 |
-  | sf_cold | 22.47 | 49.30 | 1.14 | 0.98 | 0.15 | 54.20 |
-  | fs_hot | 13.49 | 29.83 | 1.25 | 0.72 | 0.15 | 32.77 |
+  | tt | 10.30 | 32.35 | 0.97 | 0.56 | 0.15 | 33.97 |
+  | ss_hot | 9.30 | 30.69 | 1.11 | 0.56 | 0.14 | 32.09 |
+  | ff_cold | 12.39 | 33.70 | 0.85 | 0.59 | 0.15 | 35.92 |
+  | sf_cold | 16.80 | 36.35 | 0.95 | 0.68 | 0.14 | 40.07 |
+  | fs_hot | 9.99 | 27.45 | 1.03 | 0.47 | 0.14 | 29.23 |
 
   The bias path (vtail's noise from the tail diode's flicker and the bank filter's resistor, times the
-  ring's 4..6 GHz/V sensitivity to vtail) is ten times its 3.5 ps line of the budget, and the ring's own
-  noise two to three times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md).
-- Spur: V1 (vctrl's 50 MHz ripple) 66.3 uV at tt with K_vco 238.5 MHz/V measured in the same run, a static
-  offset of 89.9 ps; 16.3..120.2 uV over the corners.
-- Logic bench (cocotb on Icarus around the edge model with the tt ring curves): ten cases and the Verilator
-  lint, no failure: N = 12 and 16 found, a target outside every band raises err, a target at the top band's
-  end, a 1 % slow ring trips loss of lock, standby asked during the search is held, N written while locked,
-  wake at eight reference phases with lock reported 1.42..1.44 us after the wake, fb jittering +-100 ps
-  about the reference edge with lock held, the reset test (no unknown output).
+  ring's sensitivity to vtail) is about nine times its 3.5 ps line of the budget, and the ring's own noise
+  one and a half to two and a half times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md). The
+  ring's devices are read from the extraction (benches/noise.py, ring_devices).
+- Spur: V1 (vctrl's 50 MHz ripple) 83.1 uV at tt with K_vco 188.5 MHz/V measured in the same run, a static
+  offset of 84.2 ps; 32.4..158.1 uV over the corners.
+- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/, measured on
+  the schematic): ten cases and the Verilator lint, no failure.
 - Planted faults (signoff's fault check, same run): dr5_phase_load_dropped, dr3_vctrl_set_weak,
-  dr1_search_n_x_64 and dr2_vr_from_bias, each caught by its test.
+  dr1_search_n_x_64 and dr2_vr_from_bias (plarx.toml) and layout_tap_on_wrong_node (ring.toml), each caught.
 
 The lock transient at tt, N = 16, from the same run (docs/plots/lock.py, `make plots`):
 
 ![lock at tt, N = 16](docs/lock_tt.png)
 
-Phase noise by source at tt, N = 12, from a run by hand of benches/noise.py (its picture names the run):
+Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots/phase_noise.py):
 
 ![phase noise by source](docs/phase_noise_tt.png)
 
-### Runs outside CI
+## Drawn blocks
+
+ring_core (36.7 x 50.0 um) and ring_bias (115.5 x 166.3 um) are each drawn by one Magic Tcl script
+(layout/ring_core.tcl, layout/ring_bias.tcl: the kit's device generators, the block's own placement and
+wiring; what is placed where and why is in each script's head and in docs/blocks/ring_core.md and
+ring_bias.md). The ring's eight taps are equal: the four stages sit around one channel in which every ring
+node is one full-width track between vss shields with two drops across it, so every stage-to-stage link has
+the same length and neighbours; pairs and loads are common-centroid with dummies, guard rings surround each
+row, and vtail runs outside the ring nodes. The extraction carries 23.8..25.1 fF on each ring node against
+the schematic's 15 fF estimate, so the extracted ring runs at 0.82..0.94 of the wire-loaded schematic
+(`make extraction-factor`, 2026-12-21, the tree of commit 24d7000):
+
+| corner | band 0, 0.45 V | band 0, 1.25 V | band 8, 0.85 V | band 16, 0.85 V | band 31, 0.45 V | band 31, 1.25 V |
+|---|---|---|---|---|---|---|
+| tt | 0.904 | 0.873 | 0.865 | 0.860 | 0.857 | 0.854 |
+| ss_hot | 0.883 | 0.867 | 0.863 | 0.859 | 0.852 | 0.844 |
+| ff_cold | 0.937 | 0.894 | 0.884 | 0.878 | 0.873 | 0.874 |
+| sf_cold | 0.924 | 0.853 | 0.839 | 0.829 | 0.824 | 0.821 |
+| fs_hot | 0.878 | 0.872 | 0.870 | 0.867 | 0.862 | 0.858 |
+
+The bands were not moved: band_low, band_high and band_overlap hold on the extraction at every corner. The
+gain moved: at ss_hot 800 MHz now lies near the ring's top, where its gain falls to 104 MHz/V, so the pump's
+unit grew by 1.25 (cp's R_twin of 12 R2 segments, not 15) and the logic's trim constant fell from 3376 to
+2701; the bandwidth rows hold at every corner. The drift over temperature at ss_hot got worse (N = 16 cannot
+reach 800 MHz at -40 C on the ss ring): signoff/pending.
+
+![ring_core](docs/layout_ring_core.png)
+
+![ring_bias](docs/layout_ring_bias.png)
+
+## Runs outside CI
 
 - `make loop-corners`, the whole transistor loop from calibration's end state (both N as whole transistor
   runs, 2.4 us after the release) at the five corners, on the design of commit 1a917cd (the wire-loaded
@@ -161,18 +204,21 @@ Phase noise by source at tt, N = 12, from a run by hand of benches/noise.py (its
 
 ## How to run
 
-Tools this project needs: ngspice 45, xschem, Icarus Verilog 13, Verilator, the sky130A kit under
-$PDK_ROOT, Python 3.11 with numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`, the
-sign-off command of this machine (`signoff help`). `signoff run signoff/plarx.toml` judges every row of the
-specification; only a last line of SIGNOFF PASS is signed off (SIGNOFF OPEN means all that failed stands in
-signoff/pending).
+Tools this project needs: ngspice 45, xschem, Magic, Netgen and KLayout (signoff's DRC and LVS of the drawn
+blocks), Icarus Verilog 13, Verilator, the sky130A kit under $PDK_ROOT, Python 3.11 with numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`, the
+sign-off command of this machine (`signoff help`). `signoff run signoff/ring.toml` judges the drawn blocks (DRC, LVS,
+extraction, a row on the block alone, the layout fault) and `signoff run signoff/plarx.toml` every row of
+the specification; only a last line of SIGNOFF PASS is signed off (SIGNOFF OPEN means all that failed stands
+in signoff/pending).
 
     make loop     # the main job: the loop bench at tt through signoff (lock time, power, step agreement)
-    make test     # the tests: pytest, then signoff run signoff/plarx.toml, then signoff/pending
+    make test     # the tests: pytest, then signoff run signoff/ring.toml and signoff/plarx.toml, then signoff/pending
 
-Both install the Python packages they need (`make deps`). .ci/run runs `make test`. Other targets: `make
-netlist`, `make kit` (model headers for the design decks in benches/blocks/), `make loop-corners`, `make
-powerup-corners`, `make plots`.
+Both install the Python packages they need (`make deps`) and build what they simulate (netlists, the drawn
+blocks' layout and extraction). .ci/run runs `make test`. Other targets: `make netlist`, `make kit` (model
+headers for the design decks in benches/blocks/), `make layout`, `make lvs-ref`, `make extract`, `make
+extraction-factor`, `make loop-corners`, `make powerup-corners`, `make plots`. The layout pictures come from
+`$PYTHON_EXE docs/plots/layout.py` (KLayout's Python module) after `make extract`.
 
 ### Time
 
@@ -208,9 +254,11 @@ layout fault, the logic's OpenROAD flow, the datasheet; and the design review's 
 
 ## Files
 
-cells/ (xschem leaves and symbols), spice/ (levels above, top deck), rtl/ (plarx_ctrl), benches/ (loop.py,
-the model and loop benches' entry; calibrate, drift, noise, fit; ring, phases, spur, logic; design decks in
-blocks/; behavioural ring and divider in behavioural/), model/ (filter synthesis, linear loop, edge-by-edge
+cells/ (xschem leaves and symbols), spice/ (levels above, top deck), layout/ (Magic Tcl of ring_core and
+ring_bias), rtl/ (plarx_ctrl), benches/ (loop.py, the model and loop benches' entry; calibrate, drift, noise,
+fit; ring, phases, spur, logic; parallel.py, which merges an extraction's parallel fingers; xfactor.py;
+drawn/, the block-alone deck of signoff/ring.toml; design decks in blocks/; behavioural ring and divider in
+behavioural/), model/ (filter synthesis, linear loop, edge-by-edge
 loop, jitter statistics, noise transfer, relock), tests/ (pytest and cocotb; cases/, faults/), doc/
 (design review table), docs/ (blocks/, failures/, crossings, bring-up, review runs, plots), signoff/
-(plarx.toml, the locked limits' copy, pending), Makefile, .ci/run.
+(plarx.toml, ring.toml, the locked limits' copy, pending), Makefile, .ci/run.
