@@ -12,7 +12,7 @@ export PDK_ROOT
 DRAWN      := ring_core ring_bias
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: help deps netlist kit layout lvs-ref extract extraction-factor loop loop-corners powerup-corners test pytest \
+.PHONY: help deps netlist kit layout lvs-ref extract extraction-factor flow loop loop-corners powerup-corners test pytest \
         signoff pending plots clean
 help:
 	@echo "make netlist   xschem leaves -> build/netlist/*.spice (subcircuits with diffusion areas)"
@@ -21,6 +21,7 @@ help:
 	@echo "make lvs-ref   build/lvs/*.spice: the drawn blocks' schematic netlists for LVS (no areas, no wire estimates)"
 	@echo "make extract   build/extracted/*.spice: signoff's extraction of the drawn blocks (signoff/ring.toml)"
 	@echo "make extraction-factor  the extracted ring over the wire-loaded schematic at the five corners"
+	@echo "make flow      plarx_ctrl through the stock OpenROAD flow (sky130hd): slack, DRC, area, power"
 	@echo "make loop      the loop bench at tt through signoff: lock time and power (the main job)"
 	@echo "make loop-corners     the whole transistor loop from calibration's end state, five corners (hours)"
 	@echo "make powerup-corners  the transistor loop's lock from power-up, five corners (hours)"
@@ -91,6 +92,10 @@ build/run/powerup-corners/%.txt: deps netlist kit extract
 	@mkdir -p $(@D)/$*
 	-nice $(PYTHON) benches/loop.py loop --powerup --corner $* --folder $(@D)/$* > $@.tmp 2>&1; \
 	  echo "exit $$? ($$(date -u +%FT%TZ))" >> $@.tmp; mv $@.tmp $@
+
+# The logic's OpenROAD flow by hand (signoff runs the same script as its flow bench).
+flow: deps
+	$(PYTHON) flow/run.py
 
 # The extracted ring over the wire-loaded schematic, by hand at the five corners (build/run/xfactor.txt).
 extraction-factor: deps netlist kit extract

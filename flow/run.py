@@ -9,6 +9,7 @@ setup_slack_ns, hold_slack_ns (worst of the slow and fast corners, 5 % derate in
 area_um2, power_mw, reset_netlist_failures, flow_cpu_min. Exits non-zero when a step fails or a figure
 cannot be read.
 """
+import math
 import os
 import re
 import resource
@@ -43,17 +44,24 @@ def figures(path):
     for line in path.read_text().splitlines():
         name, value = line.split()
         out[name] = float(value)
+        if not math.isfinite(out[name]):          # no path timed: never a pass
+            sys.exit(f"flow: {name} = {value} in {path}")
     for name in ("setup_slow", "setup_fast", "hold_slow", "hold_fast", "power_slow_w", "area_um2"):
         if name not in out:
             sys.exit(f"flow: {name} missing from {path}")
     return out
 
 
-def drc_errors(path):
-    """Violations in the detailed router's report; the router writes the file even when it is clean."""
-    if not path.exists():
-        sys.exit(f"flow: no detailed-route DRC report {path}")
-    return len(re.findall(r"^\s*violation type:", path.read_text(), re.M))
+def drc_errors(report, log):
+    """Violations in the detailed router's report (empty when clean, so a missing one is an error), checked
+    against the count of the router's last iteration in its log."""
+    if not report.exists() or not log.exists():
+        sys.exit(f"flow: no detailed-route DRC report {report} or log {log}")
+    listed = len(re.findall(r"^\s*violation type:", report.read_text(), re.M))
+    counts = re.findall(r"Number of violations = (\d+)", log.read_text())
+    if not counts or int(counts[-1]) != listed:
+        sys.exit(f"flow: {report} lists {listed} violations, the router's log says {counts[-1:] or 'nothing'}")
+    return listed
 
 
 def main():
@@ -70,18 +78,18 @@ def main():
     if netlist is None:
         sys.exit(f"flow: no synthesised netlist in {results}")
     sys.path.insert(0, str(ROOT / "tests" / "logic"))
-    from test_reset_netlist import run_reset
+    from reset_netlist import run_reset
     failures = run_reset(netlist, WORK / "reset_netlist")
 
     make(env, "finish")
     fig = figures(WORK / "reports" / PART / "plarx_figures.txt")
-    drc = drc_errors(WORK / "reports" / PART / "5_route_drc.rpt")
+    drc = drc_errors(WORK / "reports" / PART / "5_route_drc.rpt", WORK / "logs" / PART / "5_2_route.log")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"setup_slack_ns = {min(fig['setup_slow'], fig['setup_fast']):.4f}")
     print(f"hold_slack_ns = {min(fig['hold_slow'], fig['hold_fast']):.4f}")
     print(f"drc_errors = {drc}")
-    print(f"area_um2 = {fig['area_um2']:.1f}")
+    print(f"area_um2 = {fig['area_um2']:.1f}")   # standard cells but fillers and well taps
     print("# power at the slow corner (ss_100C_1v60), OpenSTA's default activity: inputs 0.1 toggles a clock")
     print("# period, ref_clk at 50 MHz and fb_clk at its 167 MHz bound")
     print(f"power_mw = {fig['power_slow_w'] * 1e3:.4f}")

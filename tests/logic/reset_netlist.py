@@ -1,17 +1,16 @@
 """The logic bench's reset case (ctrl_cases.reset_no_unknown: every output known through reset and for 200
 cycles after it) on the flow's synthesised netlist, with the sky130hd cells' functional Verilog models.
 
-    python3 tests/logic/test_reset_netlist.py [NETLIST]    prints reset_netlist_failures = N
+    python3 tests/logic/reset_netlist.py [NETLIST]    prints reset_netlist_failures = N
 
-flow/run.py runs it after synthesis. NETLIST defaults to the flow's build/flow/.../1_2_yosys.v; under
-pytest the case is skipped until the flow has written it.
+flow/run.py runs it after synthesis and prints its figure, which signoff/plarx.toml's row reset_netlist
+judges (the flow bench). NETLIST defaults to the flow's build/flow/.../1_2_yosys.v. Not a pytest module:
+the netlist exists only once the flow has run, after pytest in `make test`.
 """
 import os
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTS = ROOT / "tests" / "logic"
@@ -45,12 +44,6 @@ def run_reset(netlist, folder):
     if not cases:
         raise RuntimeError(f"{xml}: no result for {CASE}")
     return int(any(child.tag in ("failure", "error") for child in cases[0]))
-
-
-def test_reset_no_unknown_on_netlist():
-    if not NETLIST.exists():
-        pytest.skip(f"{NETLIST.relative_to(ROOT)} not built: run python3 flow/run.py")
-    assert run_reset(NETLIST, ROOT / "build" / "run" / "tests" / "reset_netlist") == 0
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ loop's from transistors with the ring extracted (tt) or from the two runs named 
 | step_agreement (loop.step_err_pct) | <= 20 % | 3.23 | 10.95 | 8.90 | 10.16 | 8.37 | model vs transistors | met |
 | power (loop.power_mw) | <= 14 mW | 8.635 | | | | | transistors | met |
 | logic_failures | 0 | 0 | | | | | RTL and model | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | | | | | | | pending: the flow is not built |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.410, 0.101, 0 | | | | | sky130hd flow, by hand (below) | met by hand; in CI from the next run |
 | drift_margin (own row) | >= 50 mV | 437.3 | -360.0 | 417.3 | 178.1 | -72.3 | model | pending at ss_hot and fs_hot |
 | drift_bandwidth_low (own row) | >= 1.875 MHz | 1.793 | 0 | 1.839 | 1.541 | 0 | model | pending |
 | drift_bandwidth_high (own row) | <= 3.125 MHz | 3.661 | 3.138 | 3.725 | 3.809 | 3.809 | model | pending |
@@ -134,6 +134,16 @@ The lock transient at tt, N = 16, from the same run (docs/plots/lock.py, `make p
 Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots/phase_noise.py):
 
 ![phase noise by source](docs/phase_noise_tt.png)
+
+The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate) was built after
+CI 6a76420 and run by hand on 2026-12-21: setup slack 0.410 ns, hold slack 0.101 ns, 0 DRC violations,
+20,496 um^2 of cells, 1.33 mW at the slow corner (default activity), the reset case on the synthesised
+netlist passed, 11.8 CPU minutes on one core. It is the flow bench of signoff/plarx.toml from the next
+CI run on.
+
+The datasheet is docs/datasheet.md; the ring's tuning curves at tt from CI 6a76420 (docs/plots/tuning.py):
+
+![tuning curves](docs/tuning_tt.png)
 
 ## Drawn blocks
 

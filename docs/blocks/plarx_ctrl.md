@@ -182,10 +182,27 @@ in all.
 Yosys (read_slang, generic synth) maps the RTL to 1745 cells with 326 flip-flops and no latch
 (run by hand in build/work/logic/yosys, 2026-12-21); this is not the sky130hd flow.
 
+## The OpenROAD flow (flow/)
+
+flow/run.py takes the RTL through the stock OpenROAD flow on sky130hd ($FLOW_HOME; flow/config.mk,
+flow/constraint.sdc, flow/post_cts.tcl, flow/figures.tcl): both Liberty corners (ss_100C_1v60 and
+ff_n40C_1v95) with a 5 % derate, ref_clk at 20 ns, fb_clk bounded at 6 ns (the ring's band tops reach
+about 1.5 GHz, so fb stays under 125 MHz at N = 12 with margin), the crossings (the Gray count into ref_clk,
+the SPI pins and standby into their synchronisers, rst_n into the fb_clk counter) as max-delay bounds with no
+hold check. After synthesis it runs the logic bench's reset case on the synthesised netlist in Icarus
+(tests/logic/reset_netlist.py, the kit's functional cell models). One core, fixed seeds. By hand on
+2026-12-21: setup slack 0.410 ns, hold slack 0.101 ns (the fast corner; 0.377 at the slow), 0 DRC
+violations, 20,496 um^2 of cells (fillers and well taps left out), 1.33 mW at the slow corner with
+OpenSTA's default activity (fb_clk at its 167 MHz bound, so an upper figure), reset case passed; 11.8
+CPU minutes. The CI figures are the flow bench's (README).
+
+Two points the flow raised: there is no SPI clock (the RTL samples spi_sclk with ref_clk through two
+flops, so the SPI pins are asynchronous inputs), and rst_n has no reset synchroniser: its release is
+timed as if it came on ref_clk with 4 ns of budget; an asynchronous release could break recovery and
+removal in silicon (left for the logic's next revision).
+
 ## Not done yet
 
-The logic's OpenROAD flow on sky130hd (setup and hold slack at its slow and fast corners, DRC) is not
-built. The half-period paths from the falling-edge flops (the Gray sample and pfd_rst) are for that
-flow to time. The wake wait's default comes from the ring's turn-on at tt (9 ns). The ss_hot figure and
+The wake wait's default comes from the ring's turn-on at tt (9 ns). The ss_hot figure and
 a wake with the pump's measured turn-on replayed by the model are the relock model's. The logic
 bench runs at tt only.

@@ -1,0 +1,152 @@
+# Plarx datasheet
+
+Plarx: multiphase receive clock for a SerDes platform, SKY130 (sky130A), 1.8 V. Reference manual of the IP
+as built: what it is, its pins, its modes and their timing, its registers, and every figure of the
+specification with its limit, its corners, its source and the run that made it.
+
+Runs named here: **CI 6a76420** is `.ci/run` on a clean clone of commit 6a76420 with an empty HOME
+(2026-12-21, 8 cores; README, Results); **flow by hand** is `python3 flow/run.py` run by hand on
+2026-12-21 (the flow bench joined CI after that run); the power-up and whole-loop sweeps are the make
+targets of README, Runs outside CI, each with its commit. Sources: *extracted* = the drawn ring_core and
+ring_bias from signoff's extraction (capacitance only) with every other block as its schematic with
+estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or linear loop fitted to
+block benches of the same run; *estimate* = jitter from simulated sensitivities and device noise (ngspice
+has no periodic noise analysis), not a noisy transient.
+
+## What it is
+
+One integer-N charge-pump PLL: 50 MHz in, N = 12..16, eight phases 45 degrees apart at 600..800 MHz out
+to four receive lanes. A four-stage differential ring with a 32-band bias bank, current-steering pump with
+a 5-bit trim, a passive filter (C1 || R2 + C2), a TSPC divider, a PFD of kit flip-flops, vctrl_set (forces
+vctrl during calibration), and plarx_ctrl, the logic that searches the band, trims the pump to the measured
+ring gain, detects lock and loss of lock, and parks the loop in standby. Supply 1.8 V +-5 %, -40..125 C.
+
+![tuning curves at tt](tuning_tt.png)
+
+## Pins
+
+Analog top (spice/plarx_top.spice) and logic (rtl/plarx_ctrl.sv); the logic drives the analog top's
+control pins.
+
+| pin | dir | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.71..1.89 V |
+| ref_clk | in | 50 MHz reference, CMOS levels |
+| rst_n | in | asynchronous reset of the logic, active low (no reset synchroniser: see Limits of use) |
+| standby | in | standby request, level |
+| spi_sclk, spi_csn, spi_mosi, spi_miso | in, in, in, out | SPI mode 0, 16-bit frames, at most 10 MHz |
+| ph0..ph7 | out | the eight phases, 45 degrees apart, each for four lanes (4 x 15 fF) and 100 fF of route |
+| lock, lol, err | out | locked; loss of lock seen (held until the next lock); calibration failed |
+| vctrl | analog | the filter node (for test only) |
+
+Inside: band[4:0], trim[4:0], s[2:0] (N = 12 + s), en_bias, en_ring, en_cp, pfd_rst, div_rst_n, vset_en,
+vset[2:0] run from plarx_ctrl to the analog top; fb_clk returns.
+
+## Modes and their timing
+
+| mode | what happens | timing |
+|---|---|---|
+| power-up | bias_gen and the pump settle; the detector and divider are held in reset; vctrl_set holds vctrl at 0.85 V | 50 reference cycles (1.0 us) |
+| search | five trial bands MSB first at 0.85 V, 64-cycle fb counts against 64 (DR-1); the nearer of the band found and the next one up | 7 x 83 cycles |
+| in band | 1024-cycle counts at the guard levels 0.45 and 1.25 V; one move to a neighbour if the target lies beyond an end | 2..4 x 1127 cycles |
+| gain and trim | 1024-cycle counts at 0.55 and 1.15 V; trim = clip(round(2701 / dc), 1, 31), 8.125 uA a code | 2 x 1127 cycles |
+| acquisition | vctrl_set lets go, the divider and the detector are released on the reference's edges (DR-8) | lock 1.07..1.77 us (table below) |
+| lock | a running count of reference minus fb cycles holds within 1 for 256 cycles | lock output |
+| loss of lock | the count moves by 2 or more: lock falls, lol rises; with auto-relock the search restarts at mid | |
+| standby | honoured in lock only: ring and buffers off, divider in reset, pfd_rst high, pump biased into its dump; band, trim and the filter voltage kept | |
+| wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64) | relock 1.140 us at ss_hot (model) |
+| err | no band holds the target between the guard levels, or the gain counts do not rise | err output; a write of N clears it |
+
+From reset to the acquisition the calibration takes 50 + 7 x 83 + 2 x 1127 (4 x with a neighbour) +
+2 x 1127 reference cycles: 5,139..7,393 cycles, 103..148 us.
+
+## SPI registers
+
+Mode 0, a 16-bit frame MSB first: write flag, 7-bit address, 8 data bits; a read shifts the register out on
+spi_miso from the 9th bit.
+
+| address | name | access | reset | bits |
+|---|---|---|---|---|
+| 0x00 | N | read/write | 2 | [2:0] s = N - 12 (0..4); a write restarts the search from mid and clears err |
+| 0x01 | CONFIG | read/write | 1 | [0] auto-relock |
+| 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release |
+| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake |
+| 0x04 | STATUS | read | | [7:4] state, [2] err, [1] lol, [0] lock |
+| 0x05 | BAND | read | | [4:0] band |
+| 0x06 | TRIM | read | | [4:0] trim |
+| 0x07 | GAIN_LOW | read | | [7:0] of dc |
+| 0x08 | GAIN_HIGH | read | | [2:0] dc[10:8] |
+
+## Figures
+
+Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, res and cap high), ff_cold (1.89 V, -40 C, low), sf_cold
+(1.71 V, -40 C), fs_hot (1.71 V, 125 C). "Range" is over the corners run.
+
+| row | limit | figure (range over corners) | worst at | source | run |
+|---|---|---|---|---|---|
+| band_low: lowest f some band reaches (0.45 V) | <= 600 MHz | 296.5..445.8 MHz | fs_hot | extracted | CI 6a76420 |
+| band_high: highest f some band reaches (1.25 V) | >= 800 MHz | 861.8..1383.2 MHz | ss_hot | extracted | CI 6a76420 |
+| band_overlap of adjacent bands in 600..800 MHz | >= 30 % | 126.97..201.85 % | fs_hot | extracted | CI 6a76420 |
+| divider_every_band: miscounting (band, N) | 0 | 0 | | extracted | CI 6a76420 |
+| phase_spacing: worst of 30 mismatch samples | <= 8 ps | 33.9..57.7 ps: **not met** | sf_cold | extracted | CI 6a76420 |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 37.85 ps at tt | tt | extracted | CI 6a76420 |
+| reference_spur | <= -32 dBc | -83.57..-73.58 dBc | fs_hot | extracted | CI 6a76420 |
+| bandwidth_low over N = 12..16 | >= 1.875 MHz | 2.191..2.563 MHz | ss_hot | model | CI 6a76420 |
+| bandwidth_high over N = 12..16 | <= 3.125 MHz | 2.560..2.644 MHz | fs_hot | model | CI 6a76420 |
+| phase_margin (sampled) | >= 55 deg | 59.56..60.55 deg | ff_cold | model | CI 6a76420 |
+| jitter, rms 10 kHz..25 MHz, N = 12 | <= 12 ps | 29.23..40.07 ps: **not met** | sf_cold | estimate | CI 6a76420 |
+| relock from standby (100 us), worst wake phase | <= 2 us | 1.140 us at ss_hot | ss_hot | model | CI 6a76420 |
+| relock_stretch | <= 1 us | 1.140 us: missed (stretch) | ss_hot | model | CI 6a76420 |
+| lock from calibration's end state | <= 10 us | 1.066..1.766 us | ss_hot | transistors (tt); settling run with a behavioural ring + ten transistor cycles (others) | CI 6a76420 |
+| lock_typical | <= 10 us | 1.446 us | tt | transistors | CI 6a76420 |
+| step_agreement, model against transistors | <= 20 % | 3.23..10.95 % | ss_hot | model and transistors | CI 6a76420 |
+| power at 800 MHz, loaded phases | <= 14 mW | 8.635 mW at tt | tt | transistors | CI 6a76420 |
+| logic_failures (logic bench) | 0 | 0 | | RTL around the model | CI 6a76420 |
+| flow_setup_slack (5 % derate) | >= 0 ns | 0.410 ns | | sky130hd flow | flow by hand |
+| flow_hold_slack | >= 0 ns | 0.101 ns (fast corner) | | sky130hd flow | flow by hand |
+| flow_drc | 0 | 0 | | sky130hd flow | flow by hand |
+
+The project's own rows (architecture, Drift): band and trim kept from one temperature end to the other.
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| drift_margin: vctrl's distance from the compliance ends | >= 50 mV | -360.0 (ss_hot), -72.3 (fs_hot), 178.1..437.3 elsewhere: **not met** | model | CI 6a76420 |
+| drift_bandwidth_low | >= 1.875 MHz | 0 (ss_hot, fs_hot: a case cannot lock), 1.541..1.839 elsewhere: **not met** | model | CI 6a76420 |
+| drift_bandwidth_high | <= 3.125 MHz | 3.138..3.809 MHz: **not met** | model | CI 6a76420 |
+
+Power by block at tt, 800 MHz (CI 6a76420, transistors): bias_gen 0.072, ring_bias 0.229, ring_core 1.818,
+phase buffers (twelve) 5.939, divider 0.091, detector 0.017, pump 0.468 mW; 8.635 mW in all.
+
+Jitter by source at N = 12 (estimate, CI 6a76420), ps rms: the bias path into the ring's tail 27.4..36.4,
+the ring's own noise 9.3..16.8, pump under 1.2, R2 under 0.7, divider and detector 0.15.
+
+![phase noise by source at tt](phase_noise_tt.png)
+
+![lock at tt, N = 16](lock_tt.png)
+
+Lock from power-up on transistors (make powerup-corners, commit 6dc942a, schematic, before the ring was
+drawn): 1.95..3.17 us from the supply's ramp, the release at 1.0 us, at all five corners. Whole transistor
+loop from calibration's end state at all five corners (make loop-corners, commit 1a917cd, schematic):
+1.07..1.81 us. Neither has been re-run on the extracted ring yet.
+
+## Drawn blocks
+
+| block | size | checks | run |
+|---|---|---|---|
+| ring_core (layout/ring_core.tcl) | 36.7 x 50.0 um, 1856.7 um^2 | DRC 0 (Magic, KLayout), LVS match (28 devices) | CI 6a76420 (signoff/ring.toml) |
+| ring_bias (layout/ring_bias.tcl) | 115.5 x 166.3 um, 19,206 um^2 | DRC 0, LVS match (45 devices) | CI 6a76420 |
+| plarx_ctrl (flow/) | 20,496 um^2 of cells, 1.33 mW at the slow corner (default activity) | routed, DRC 0 | flow by hand |
+
+The extracted ring runs at 0.82..0.94 of the wire-loaded schematic (23.8..25.1 fF of wiring a ring node
+against an estimate of 15 fF; README, Drawn blocks).
+
+![ring_core](layout_ring_core.png)
+
+## Limits of use
+
+- Phase spacing under mismatch (34..58 ps worst sample) and jitter (29..40 ps, estimate) miss the
+  specification; the causes and the next attempts are in signoff/pending and docs/failures/.
+- On the ss process at -40 C the extracted ring cannot reach 800 MHz (N = 16); a band and trim chosen at
+  one temperature end do not hold across the whole range at ss_hot and fs_hot (drift rows).
+- rst_n has no reset synchroniser; release it synchronously to ref_clk.
+- The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.
