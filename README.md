@@ -227,7 +227,8 @@ in signoff/pending).
 Both install the Python packages they need (`make deps`) and build what they simulate (netlists, the drawn
 blocks' layout and extraction). .ci/run runs `make test`. Other targets: `make netlist`, `make kit` (model
 headers for the design decks in benches/blocks/), `make layout`, `make lvs-ref`, `make extract`, `make
-extraction-factor`, `make loop-corners`, `make powerup-corners`, `make plots`. The layout pictures come from
+extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench runs it), `make loop-corners`,
+`make powerup-corners`, `make plots`. The layout pictures come from
 `$PYTHON_EXE docs/plots/layout.py` (KLayout's Python module) after `make extract`.
 
 ### Time
@@ -258,9 +259,10 @@ are where it must be found.
 ## Pending
 
 signoff/pending lists, with its reason and best figure, every row not met and every part not built; `make
-test` prints it. In short: phase spacing under mismatch, jitter (the bias path into the ring's tail), drift
-over temperature at sf_cold and fs_hot and the bandwidth at the far temperature, the drawn ring and its
-layout fault, the logic's OpenROAD flow, the datasheet; and the design review's DR-4 and DR-13 misses.
+test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail), each
+after one recorded attempt; drift over temperature at ss_hot and fs_hot and the bandwidth at the far
+temperature; the design review's DR-4 and DR-13 misses; vctrl_set's guard levels that follow vdd; and
+rst_n's missing reset synchroniser, which the flow's run brought up.
 
 ## Files
 
@@ -269,6 +271,6 @@ ring_bias), rtl/ (plarx_ctrl), benches/ (loop.py, the model and loop benches' en
 fit; ring, phases, spur, logic; parallel.py, which merges an extraction's parallel fingers; xfactor.py;
 drawn/, the block-alone deck of signoff/ring.toml; design decks in blocks/; behavioural ring and divider in
 behavioural/), model/ (filter synthesis, linear loop, edge-by-edge
-loop, jitter statistics, noise transfer, relock), tests/ (pytest and cocotb; cases/, faults/), doc/
+loop, jitter statistics, noise transfer, relock), flow/ (the logic's OpenROAD flow), tests/ (pytest and cocotb; cases/, faults/), doc/
 (design review table), docs/ (blocks/, failures/, crossings, bring-up, review runs, plots), signoff/
 (plarx.toml, ring.toml, the locked limits' copy, pending), Makefile, .ci/run.
