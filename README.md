@@ -61,7 +61,8 @@ loop's from transistors with the ring extracted (tt) or from the two runs named 
 | step_agreement (loop.step_err_pct) | <= 20 % | 3.23 | 10.95 | 8.90 | 10.16 | 8.37 | model vs transistors | met |
 | power (loop.power_mw) | <= 14 mW | 8.635 | | | | | transistors | met |
 | logic_failures | 0 | 0 | | | | | RTL and model | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.410, 0.101, 0 | | | | | sky130hd flow, by hand (below) | met by hand; in CI from the next run |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.410, 0.101, 0 | | | | | sky130hd flow, CI 1512c3f | met |
+| reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus, CI 1512c3f | met |
 | drift_margin (own row) | >= 50 mV | 437.3 | -360.0 | 417.3 | 178.1 | -72.3 | model | pending at ss_hot and fs_hot |
 | drift_bandwidth_low (own row) | >= 1.875 MHz | 1.793 | 0 | 1.839 | 1.541 | 0 | model | pending |
 | drift_bandwidth_high (own row) | <= 3.125 MHz | 3.661 | 3.138 | 3.725 | 3.809 | 3.809 | model | pending |
@@ -136,10 +137,12 @@ Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots
 ![phase noise by source](docs/phase_noise_tt.png)
 
 The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate) was built after
-CI 6a76420 and run by hand on 2026-12-21: setup slack 0.410 ns, hold slack 0.101 ns, 0 DRC violations,
-20,496 um^2 of cells, 1.33 mW at the slow corner (default activity), the reset case on the synthesised
-netlist passed, 11.8 CPU minutes on one core. It is the flow bench of signoff/plarx.toml from the next
-CI run on.
+CI 6a76420; its figures come from CI 1512c3f (.ci/run on a clean clone of commit 1512c3f, 2026-12-21), the
+flow bench: setup slack 0.410 ns, hold slack 0.101 ns, 0 DRC violations, the reset case on the synthesised
+netlist passed (own row reset_netlist), 1.33 mW at the slow corner (default activity), 9.1 CPU minutes on
+one core; area 20,496 um^2 of cells by hand the same day. Every other figure of CI 1512c3f equals CI
+6a76420's above (the circuit and benches did not change between them; its last lines: `SIGNOFF PASS ring`,
+`SIGNOFF OPEN plarx`, rc 0).
 
 The datasheet is docs/datasheet.md; the ring's tuning curves at tt from CI 6a76420 (docs/plots/tuning.py):
 
@@ -233,28 +236,34 @@ extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench ru
 
 ### Time
 
-CI 1a917cd took 44.5 minutes on 8 cores (make test 2665 s; `make loop-corners` ran beside it at the
-lowest priority), and its processes used 264.8 core-minutes
+CI 1512c3f (.ci/run on a clean clone with an empty HOME, 2026-12-21, this machine, 8 cores, nothing else
+running) took 30:42.83 of wall time (make test 1840 s), and its processes used 196.6 core-minutes
 (user and system time of the whole .ci/run, measured with `/usr/bin/time`): over the budget of 180
-core-minutes, and so too long for a machine with 2 cores. Core-minutes of each bench in that run, taken
-as its wall minutes from its start to its log's end at each corner (signoff ran eight benches at once, and
-each bench runs one ngspice at a time); the loop bench at tt runs its two whole runs side by side, so its
-figure is ngspice's own count of their time (24.9 minutes of wall time):
+core-minutes. Minutes of each bench in that run, taken as its wall minutes from its start to its log's end
+at each corner (signoff ran eight benches at once, and the loop bench runs two ngspice side by side, so
+these overstate the CPU each bench used; the total above is the measured one):
 
 | bench | tt | ss_hot | ff_cold | sf_cold | fs_hot | sum |
 |---|---|---|---|---|---|---|
-| model (calibration, drift, jitter, relock at ss_hot) | 13.5 | 13.4 | 13.9 | 12.3 | 12.0 | 65.2 |
-| loop | 46.2 | 10.7 | 13.5 | 9.3 | 8.4 | 88.1 |
-| phases (30 samples a corner) | 8.9 | 10.5 | 17.7 | 13.5 | 7.5 | 58.1 |
-| ring | 7.8 | 9.1 | 17.2 | 8.6 | 6.8 | 49.5 |
-| spur | 1.7 | 1.7 | 2.9 | 1.9 | 1.4 | 9.6 |
-| logic (no corner) | 0.5 | | | | | 0.5 |
+| model (calibration, drift, jitter, relock at ss_hot) | 9.8 | 10.0 | 9.4 | 9.6 | 8.4 | 47.2 |
+| loop | 15.7 | 10.2 | 10.5 | 8.0 | 7.9 | 52.3 |
+| phases (30 samples a corner) | 4.0 | 3.8 | 7.3 | 8.2 | 5.1 | 28.3 |
+| ring | 5.5 | 5.6 | 7.0 | 7.9 | 5.3 | 31.2 |
+| spur | 1.2 | 1.0 | 1.7 | 1.3 | 1.4 | 6.6 |
+| logic (no corner) | 0.4 |  |  |  |  | 0.4 |
+| flow (no corner) | 9.3 |  |  |  |  | 9.3 |
 
-pytest took 3.7 minutes (190 passed, one strict expected failure: DR-4) and the planted faults 46 s. ff_cold
-costs up to twice the other corners in every bench: the ring's phase buffers and divider take more Newton
-iterations there, for a reason not found yet (docs/failures/loop-divider-ammeter-cold.md). The budget is
-not met in this issue; the loop bench (whole transistor runs at tt), ff_cold, and the phases and ring benches
-are where it must be found.
+pytest took 2.6 minutes (203 passed, one strict expected failure: DR-4); signoff/ring.toml (DRC,
+LVS, extraction, the block-alone rows and the layout fault) about half a minute. What cut the budget from
+CI 1a917cd's 264.8 core-minutes: ff_cold's doubled cost mended (steps a 50th of the cycle, the dummy buffers'
+outputs loaded: docs/failures/ring-step-coarser-than-the-cycle.md), the ring bench's mid level only where a
+figure needs it and the divider checked at the bands N = 12 and 16 end on and the fastest probe, shorter
+phases searches, calibration's ring runs only as long as a measured slower point allows, 2.1 us whole
+runs at tt, and the extraction's fingers merged (benches/parallel.py). What it costs more: the extracted
+ring, the 25 ps settling runs and the flow bench. CI 6a76420, with a loop bench run by hand beside it at
+its start, measured 293.6 core-minutes (why it cost this much more was not found); CI 63fe421, before the
+settling runs' 25 ps step and the flow, and with its loop bench at ff_cold stopped early by an error, 133.5.
+The budget is not met: signoff/pending, ci-time.
 
 ## Pending
 

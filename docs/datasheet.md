@@ -5,8 +5,9 @@ as built: what it is, its pins, its modes and their timing, its registers, and e
 specification with its limit, its corners, its source and the run that made it.
 
 Runs named here: **CI 6a76420** is `.ci/run` on a clean clone of commit 6a76420 with an empty HOME
-(2026-12-21, 8 cores; README, Results); **flow by hand** is `python3 flow/run.py` run by hand on
-2026-12-21 (the flow bench joined CI after that run); the power-up and whole-loop sweeps are the make
+(2026-12-21, 8 cores; README, Results); **CI 1512c3f** is the same on commit 1512c3f, the first with the
+flow bench (every other figure equal to CI 6a76420's); **flow by hand** is `python3 flow/run.py` by hand on
+2026-12-21; the power-up and whole-loop sweeps are the make
 targets of README, Runs outside CI, each with its commit. Sources: *extracted* = the drawn ring_core and
 ring_bias from signoff's extraction (capacitance only) with every other block as its schematic with
 estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or linear loop fitted to
@@ -102,9 +103,10 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, res and cap high), ff_cold (1.
 | step_agreement, model against transistors | <= 20 % | 3.23..10.95 % | ss_hot | model and transistors | CI 6a76420 |
 | power at 800 MHz, loaded phases | <= 14 mW | 8.635 mW at tt | tt | transistors | CI 6a76420 |
 | logic_failures (logic bench) | 0 | 0 | | RTL around the model | CI 6a76420 |
-| flow_setup_slack (5 % derate) | >= 0 ns | 0.410 ns | | sky130hd flow | flow by hand |
-| flow_hold_slack | >= 0 ns | 0.101 ns (fast corner) | | sky130hd flow | flow by hand |
-| flow_drc | 0 | 0 | | sky130hd flow | flow by hand |
+| flow_setup_slack (5 % derate) | >= 0 ns | 0.410 ns | | sky130hd flow | CI 1512c3f |
+| flow_hold_slack | >= 0 ns | 0.101 ns (fast corner) | | sky130hd flow | CI 1512c3f |
+| flow_drc | 0 | 0 | | sky130hd flow | CI 1512c3f |
+| reset_netlist (own row) | 0 | 0 | | synthesised netlist in Icarus | CI 1512c3f |
 
 The project's own rows (architecture, Drift): band and trim kept from one temperature end to the other.
 
