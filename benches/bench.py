@@ -54,8 +54,9 @@ CELLS = ("bias_gen", "ring_bias", "ring_core", "phase_buf", "div", "pfd", "cp", 
 class Bench:
     """One corner's run: where the models and cells come from, and the run folder. Under signoff the cells are
     $SIGNOFF_NETLIST (the drawn blocks extracted). By hand: build/extracted/merged/ for the drawn blocks (`make
-    extract`: signoff's extraction, fingers merged), or with schematic=True (or PLARX_SCHEMATIC=1) their schematics with estimated wire loads
-    (build/netlist/ring_core.spice: ring_stage and spice/ring_core.spice), as before the ring was drawn."""
+    extract`: signoff's extraction, fingers merged), or with schematic=True (or PLARX_SCHEMATIC=1) their
+    schematics with estimated wire loads (build/netlist/ring_core.spice: ring_stage and spice/ring_core.spice),
+    as before the ring was drawn."""
 
     def __init__(self, corner, behavioural=(), folder=None, schematic=None):
         if os.environ.get("SIGNOFF_HEADER"):

@@ -230,17 +230,22 @@ def netlist_files(paths):
     return out
 
 
-def subckt_devices(bench, name):
-    """(instance, [d, g, s, b], model) of each MOSFET in the .subckt `name` of the bench's netlists."""
+def subckt_body(bench, name):
+    """(ports, body lines with continuations joined) of the .subckt `name` in the bench's netlists, lower case."""
     for path in netlist_files(bench.cells):
         text = Path(path).read_text().lower()
         m = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.M | re.S)
         if m:
-            body = re.sub(r"\n\+", " ", m.group(2))
-            devs = [(f[0], f[1:5], f[5]) for f in (line.split() for line in body.splitlines())
-                    if f and f[0].startswith("xm") and "fet" in f[5]]
-            return m.group(1).split(), devs
+            return m.group(1).split(), re.sub(r"\n\+", " ", m.group(2)).splitlines()
     raise SimError(f"no .subckt {name} in {bench.cells}")
+
+
+def subckt_devices(bench, name):
+    """(instance, [d, g, s, b], model) of each MOSFET in the .subckt `name` of the bench's netlists."""
+    ports, body = subckt_body(bench, name)
+    devs = [(f[0], f[1:5], f[5]) for f in (line.split() for line in body)
+            if f and f[0].startswith("xm") and "fet" in f[5]]
+    return ports, devs
 
 
 def stage_nodes():
@@ -265,15 +270,8 @@ def ring_devices(bench):
     the part it plays in every stage: (model, gate on an input / its own drain / the other output / the bias,
     drain on an output or not). A device with drain and source on one net carries none (dummies)."""
     stages = stage_nodes()
-    text = None
-    for path in netlist_files(bench.cells):
-        m = re.search(r"^\.subckt ring_core (.*?)$(.*?)^\.ends", Path(path).read_text().lower(), re.M | re.S)
-        if m:
-            text = re.sub(r"\n\+", " ", m.group(2))
-            break
-    if text is None:
-        raise SimError(f"no .subckt ring_core in {bench.cells}")
-    lines = [f for f in (line.split(";")[0].split() for line in text.splitlines()) if f and f[0][0] == "x"]
+    _, body = subckt_body(bench, "ring_core")
+    lines = [f for f in (line.split(";")[0].split() for line in body) if f and f[0][0] == "x"]
     devices = []
     if any(f[-1] == "ring_stage" for f in lines):   # the schematic: four ring_stage instances
         ports, devs = subckt_devices(bench, "ring_stage")

@@ -176,13 +176,12 @@ def level_deck(bench, bands=BANDS):
     its largest step a STEPS-th of that period."""
     vdd, half = bench.vdd, bench.vdd / 2
     lines = ["set wr_singlescale", "set wr_vecnames", f"set tlow = {T_FIRST:.4g}", f"set slow = {STEP_FIRST:.4g}"]
-    ring_cycles = RING_CYCLES
 
     def tran(name, length, then):
         step = "s" + length[1:]
         return [f"tran ${step} ${length} 0 ${step}", f"wrdata {name}.dat v(ph0)",
                 f"meas tran ta when v(ph0)={half} rise={SETTLE}", f"meas tran tb when v(ph0)={half} rise={SETTLE + 2}",
-                f"let tn = {ring_cycles:g} * (tb - ta) / 2 + 1n", f"let sn = (tb - ta) / {2 * STEPS}",
+                f"let tn = {RING_CYCLES:g} * (tb - ta) / 2 + 1n", f"let sn = (tb - ta) / {2 * STEPS}",
                 *(f'set {var} = "$&tn"' for var in then), *(f'set s{var[1:]} = "$&sn"' for var in then),
                 "destroy all"]
 
@@ -212,7 +211,7 @@ def mid_bands(f, lo=BAND_LO, hi=BAND_HI):
 def mid_deck(bench, f, bands):
     """The given bands at mid; each run's length is RING_CYCLES periods at its 0.45 V frequency (the longest),
     its largest step a STEPS-th of the period at the mean of its guard levels' frequencies."""
-    vdd, half = bench.vdd, bench.vdd / 2
+    vdd = bench.vdd
     v0, vm, v1 = LEVELS
     lines = ["set wr_singlescale", "set wr_vecnames", f"alter vctl dc={vm}"]
     for band in bands:
