@@ -30,10 +30,10 @@ T_RUN = 2.1e-6                # whole transistor run after the release: the sett
                               # 2.0 us read 1.55 us on an earlier design)
 T_SETTLE = 4e-6               # settling run (behavioural ring and divider) after the release, at every corner (3 us left
                               # edges.lock_time too short a tail to judge at sf_cold and fs_hot: the run of 24d7000)
-T_MAX_SETTLE = 25e-12         # its largest step, a divisor of the reference's 25 ps grid: nothing in the solver sees a
-                              # b-source edge between two time points, so the behavioural fb's ramps span four steps
-                              # (100 ps); 50 ps stopped with "timestep too small" at ff_cold, N = 12 (docs/failures/
-                              # loop-settle-timestep-ff-cold.md)
+T_MAX_SETTLE = 0.5e-9         # its largest step: the behavioural ring's and divider's edges are breakpoints (XSPICE,
+                              # benches/behavioural/ring_div.spice), so the step follows the pump and detector; 1 ns
+                              # gave the same lock and final phase at ff_cold, N = 12 (docs/failures/loop-settle-run-cost.md)
+TR_FB = 100e-12               # the behavioural fb's ramp (the b-source model's four 25 ps steps until 2026-12-21)
 N_TRAN = 10                   # the run in lock: reference periods on transistors alone, after the step
 STEP = 0.5e-9                 # reference phase step at the start of the run in lock
 T_D = 1e-9                    # estimated reset and divider delay in the sampled margin (DR-4: 1..2 deg at 2.5 MHz)

@@ -35,8 +35,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import calibrate, edges  # noqa: E402
 from benches.bench import (BEHAVIOURAL, F_REF, LOCK_TOL, N_LOCK, N_STEP, N_TRAN, PORTS, REF_PHASE,  # noqa: E402
-                           STEP, T_HOLD, T_LOCK_RUN, T_MAX, T_MAX_SETTLE, T_RAMP, T_REL, T_RUN, T_SETTLE, Bench,
-                           bits)
+                           STEP, T_HOLD, T_LOCK_RUN, T_MAX, T_MAX_SETTLE, T_RAMP, T_REL, T_RUN, T_SETTLE, TR_FB,
+                           Bench, bits)
 from benches.calibrate import measure, model_figures  # noqa: E402
 from benches.drift import model_bench  # noqa: E402
 from benches.ngspice import SimError, echo, run  # noqa: E402
@@ -228,7 +228,7 @@ def settle_deck(bench, n, c, fit, t_stop):
         "xcp vdd 0 en_cp ib_cp up upb dn dnb t4 t3 t2 t1 t0 vctrl cp",
         "xvs vdd 0 vset_en vset2 vset1 vset0 vctrl vctrl_set",
         "xlpf vctrl 0 lpf",
-        f"xrd vdd 0 vctrl div_rst_n fb ring_div {pts} n={n} tdiv={fit['t_div']:.6g} tr={4 * T_MAX_SETTLE:.6g}",
+        f"xrd vdd 0 vctrl div_rst_n fb ring_div {pts} n={n} tdiv={fit['t_div']:.6g} tr={TR_FB:.6g}",
         f"cring vctrl 0 {fit['c_ring']:.6g}   ; the ring's vctrl input, from calibration's C1",
         "cfb fb 0 {5f*wire}   ; estimated wire: divider output port"])
     src = [reference(first, t_stop)] + controls(bench, n, c, timed)

@@ -1,5 +1,6 @@
 """The loop bench's own measurements (benches/loop.py) on signals with known answers, and the behavioural
 ring and divider of its settling runs (benches/behavioural/ring_div.spice) in a short ngspice run."""
+import math
 import re
 import subprocess
 import sys
@@ -11,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from benches import loop  # noqa: E402
-from benches.bench import N_TRAN, T_MAX_SETTLE  # noqa: E402
+from benches.bench import N_TRAN, T_MAX_SETTLE, TR_FB  # noqa: E402
 from benches.ngspice import SimError  # noqa: E402
 
 T = 20e-9
@@ -145,19 +146,22 @@ wrdata {out} v(fb)
 """
 
 
-@pytest.mark.parametrize("vc, f, n", [(0.85, 800e6, 16), (0.70, 700e6, 12), (1.6, 950e6, 16), (0.1, 500e6, 12)])
+@pytest.mark.parametrize("vc, f, n", [(0.85, 800e6, 16), (0.70, 700e6, 12), (1.6, 950e6, 16), (0.1, 500e6, 12),
+                                      (1.6, 950e6, 12)])
 def test_behavioural_ring_and_divider(tmp_path, vc, f, n):
-    """fb's first edge n ring cycles plus tdiv after the release, then one every n cycles; f flat beyond the
-    outer points."""
+    """The ring's rising edges at (k + 1/2) / f from t = 0; fb's first edge on the n-th of them after the release
+    (10.025 ns, rst_n's middle), plus tdiv, then one every n cycles; f flat beyond the outer points. At 950 MHz
+    the ring is high at the release (its edge at 10.0 ns): that cycle is not counted."""
     out = tmp_path / "fb.dat"
     deck = RING_DIV_DECK.format(lib=ROOT / "benches" / "behavioural" / "ring_div.spice", vc=vc, n=n,
-                                tmax=T_MAX_SETTLE, tr=4 * T_MAX_SETTLE, out=out.name)
+                                tmax=T_MAX_SETTLE, tr=TR_FB, out=out.name)
     (tmp_path / "d.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
     d = loop.edges.read_wrdata(out, ["v(fb)"])
     rises = loop.edges.rising_edges(d["time"], d["v(fb)"], 0.9)
-    want = 10.025e-9 + n / f + 300e-12 + np.arange(rises.size) * n / f
+    first = math.ceil(10.025e-9 * f - 0.5)   # the first ring rising edge after the release
+    want = (first + n - 1 + 0.5) / f + 300e-12 + np.arange(rises.size) * n / f
     assert rises.size >= 2
     assert np.allclose(rises, want, atol=2e-12), (rises, want)
 
