@@ -29,13 +29,46 @@ set_load 0.010 [all_outputs]
 set_output_delay -clock ref_clk -max 4.0 [all_outputs]
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
-# rst_n: asynchronous assertion; its release is timed against ref_clk (recovery and removal), 20 % of
-# the period outside.
-set_input_delay -clock ref_clk -max 4.0 [get_ports rst_n]
-set_input_delay -clock ref_clk -min 0.0 [get_ports rst_n]
-# rst_n into the fb_clk counter: an asynchronous crossing, bounded by one fb period, no removal check
-set_max_delay 6.0 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks fb_clk]
-set_false_path -hold -from [get_ports rst_n] -to [get_clocks fb_clk]
+# rst_n: asserted asynchronously, released through two-flop synchronisers, one a clock (rst_ref_q on
+# ref_clk, rst_fb_q on fb_clk). Into their asynchronous pins it is a false path; what they drive is an
+# ordinary path of their clock, timed for recovery and removal (OpenSTA's default), the falling-edge
+# flops' half period included. The walk stops the flow if rst_n reaches anything else.
+proc plarx_rst_loads { net } {
+    set loads {}
+    foreach pin [get_pins -quiet -of_objects $net -filter "direction == input"] {
+        set cell [get_cells -of_objects $pin]
+        if { [get_property [get_lib_cells -of_objects $cell] is_buffer] } {
+            foreach out [get_pins -of_objects $cell -filter "direction == output"] {
+                set loads [concat $loads [plarx_rst_loads [get_nets -of_objects $out]]]
+            }
+        } else {
+            lappend loads $pin
+        }
+    }
+    return $loads
+}
+set rst_sync {}
+foreach cell [get_cells -quiet {rst_ref_q* rst_fb_q*}] {
+    # the flops, not the tie cells the flow names after them
+    if { [llength [get_pins -quiet -of_objects $cell -filter "name == CLK"]] } { lappend rst_sync $cell }
+}
+if { [llength $rst_sync] != 4 } {
+    error "constraint.sdc: [llength $rst_sync] reset synchroniser flops (rst_ref_q*, rst_fb_q*), not 4"
+}
+set rst_sync_names {}
+foreach cell $rst_sync { lappend rst_sync_names [get_full_name $cell] }
+set rst_loads [plarx_rst_loads [get_nets rst_n]]
+if { [llength $rst_loads] != 4 } {
+    error "constraint.sdc: rst_n reaches [llength $rst_loads] pins, not the synchronisers' 4"
+}
+foreach pin $rst_loads {
+    set cell [get_cells -of_objects $pin]
+    if { [lsearch -exact $rst_sync_names [get_full_name $cell]] < 0 ||
+         [get_property $pin name] != "RESET_B" } {
+        error "constraint.sdc: rst_n reaches [get_full_name $pin], not a synchroniser's RESET_B"
+    }
+}
+set_false_path -from [get_ports rst_n]
 
 # SPI pins and standby are asynchronous inputs into two-flop synchronisers: a bound, no hold check
 set async_in [get_ports {spi_sclk spi_csn spi_mosi standby}]

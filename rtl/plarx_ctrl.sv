@@ -65,13 +65,32 @@ module plarx_ctrl (
         return (count >= target) ? {1'b0, count - target} : {1'b0, target - count};
     endfunction
 
+    // reset synchronisers: assertion at once, release after two edges of the domain's clock.
+    // rst_n reaches these four flops only (flow/constraint.sdc checks it)
+    logic [1:0] rst_ref_q, rst_fb_q;
+    logic rst_ref_n, rst_fb_n;
+    assign rst_ref_n = rst_ref_q[1];
+    assign rst_fb_n = rst_fb_q[1];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) rst_ref_q <= '0;
+        else rst_ref_q <= {rst_ref_q[0], 1'b1};
+    end
+
+    // fb_clk stands still until bias settle releases the divider, so this one releases on fb's first
+    // two edges; only the Gray counter waits on it, and a window count is a difference of readings
+    always_ff @(posedge fb_clk or negedge rst_n) begin
+        if (!rst_n) rst_fb_q <= '0;
+        else rst_fb_q <= {rst_fb_q[0], 1'b1};
+    end
+
     // fb cycle count, Gray coded in the fb domain
     logic [CW-1:0] fb_bin, fb_gray;
     logic [CW-1:0] fb_next;
     assign fb_next = fb_bin + 1'b1;
 
-    always_ff @(posedge fb_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fb_clk or negedge rst_fb_n) begin
+        if (!rst_fb_n) begin
             fb_bin <= '0;
             fb_gray <= '0;
         end else begin
@@ -83,13 +102,15 @@ module plarx_ctrl (
     // sampled on the falling edge, half a period from a locked fb edge (review case 5)
     logic [CW-1:0] gray_fall, gray_sync1, gray_sync2;
 
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) gray_fall <= '0;
+    // falling-edge flops on rst_ref_n: it releases just after a rising edge, half a period of recovery
+    // and removal to the falling edge (timed by the flow), and their inputs still hold the reset values
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) gray_fall <= '0;
         else gray_fall <= fb_gray;
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             gray_sync1 <= '0;
             gray_sync2 <= '0;
         end else begin
@@ -103,8 +124,8 @@ module plarx_ctrl (
     assign slip = ref_count - fb_count;
 
     // running ref-minus-fb count, never reset (DR-9)
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) ref_count <= '0;
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) ref_count <= '0;
         else ref_count <= ref_count + 1'b1;
     end
 
@@ -113,8 +134,8 @@ module plarx_ctrl (
     logic [2:0] sclk_sync;
     logic [1:0] csn_sync, mosi_sync;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             standby_sync <= '0;
             sclk_sync <= '0;
             csn_sync <= '1;
@@ -171,8 +192,8 @@ module plarx_ctrl (
     assign spi_addr = spi_in[13:7];
     assign spi_data = {spi_in[6:0], mosi_bit};
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             spi_bits <= '0;
             spi_in <= '0;
             spi_out <= '0;
@@ -215,8 +236,8 @@ module plarx_ctrl (
     logic [10:0] meas_settle, timer;
     logic [CW-1:0] meas_window, fb_start, meas_count;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             meas_busy <= 1'b0;
             meas_counting <= 1'b0;
             meas_done <= 1'b0;
@@ -276,8 +297,8 @@ module plarx_ctrl (
     assign dc_wide = {3'd0, gain_dc};
     assign dc_twice = {2'd0, gain_dc, 1'b0};
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
             state <= ST_BIAS;
             wait_count <= T_BIAS;
             band <= 5'd16;
@@ -536,8 +557,8 @@ module plarx_ctrl (
     end
 
     // DR-8: pfd_rst falls on the falling edge after the divider's release
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) pfd_rst <= 1'b1;
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) pfd_rst <= 1'b1;
         else pfd_rst <= pfd_rst_req;
     end
 
