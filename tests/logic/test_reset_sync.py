@@ -22,9 +22,13 @@ def test_reset_synchronisers():
     xml = folder / "results.xml"
     xml.unlink(missing_ok=True)
     sys.path[:0] = [str(logic.TESTS), str(ROOT)]
-    runner.test(test_module="reset_sync_cases", hdl_toplevel="plarx_ctrl", build_dir=folder / "sim",
-                test_dir=folder, testcase=CASES, results_xml=str(xml), timescale=("1ns", "1ps"),
-                log_file=folder / "cocotb.log", seed=1)
+    # under pytest the runner exits on a failed case: the results file names it
+    try:
+        runner.test(test_module="reset_sync_cases", hdl_toplevel="plarx_ctrl", build_dir=folder / "sim",
+                    test_dir=folder, testcase=CASES, results_xml=str(xml), timescale=("1ns", "1ps"),
+                    log_file=folder / "cocotb.log", seed=1)
+    except SystemExit:
+        pass
     if not xml.exists():
         pytest.fail(f"no results from cocotb; see {folder / 'cocotb.log'}")
     failed = [name for name, passed in logic.results(xml, CASES).items() if not passed]
