@@ -33,7 +33,7 @@ control pins.
 |---|---|---|
 | vdd, vss | supply | 1.71..1.89 V |
 | ref_clk | in | 50 MHz reference, CMOS levels |
-| rst_n | in | asynchronous reset of the logic, active low (no reset synchroniser: see Limits of use) |
+| rst_n | in | reset of the logic, active low: asserted at once, released through two flops of each clock |
 | standby | in | standby request, level |
 | spi_sclk, spi_csn, spi_mosi, spi_miso | in, in, in, out | SPI mode 0, 16-bit frames, at most 10 MHz |
 | ph0..ph7 | out | the eight phases, 45 degrees apart, each for four lanes (4 x 15 fF) and 100 fF of route |
@@ -47,6 +47,7 @@ vset[2:0] run from plarx_ctrl to the analog top; fb_clk returns.
 
 | mode | what happens | timing |
 |---|---|---|
+| reset release | rst_n rises; the release passes two flops of ref_clk (and two of fb_clk for the fb counter); the logic acts from the third rising edge of ref_clk after it, the fourth if rst_n rises within the first flop's setup and hold window | 2 reference cycles (40 ns) |
 | power-up | bias_gen and the pump settle; the detector and divider are held in reset; vctrl_set holds vctrl at 0.85 V | 50 reference cycles (1.0 us) |
 | search | five trial bands MSB first at 0.85 V, 64-cycle fb counts against 64 (DR-1); the nearer of the band found and the next one up | 7 x 83 cycles |
 | in band | 1024-cycle counts at the guard levels 0.45 and 1.25 V; one move to a neighbour if the target lies beyond an end | 2..4 x 1127 cycles |
@@ -58,8 +59,8 @@ vset[2:0] run from plarx_ctrl to the analog top; fb_clk returns.
 | wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64) | relock 1.140 us at ss_hot (model) |
 | err | no band holds the target between the guard levels, or the gain counts do not rise | err output; a write of N clears it |
 
-From reset to the acquisition the calibration takes 50 + 7 x 83 + 2 x 1127 (4 x with a neighbour) +
-2 x 1127 reference cycles: 5,139..7,393 cycles, 103..148 us.
+From rst_n's release to the acquisition the calibration takes 2 + 50 + 7 x 83 + 2 x 1127 (4 x with a
+neighbour) + 2 x 1127 reference cycles: 5,141..7,395 cycles, 103..148 us.
 
 ## SPI registers
 
@@ -150,5 +151,4 @@ against an estimate of 15 fF; README, Drawn blocks).
   specification; the causes and the next attempts are in signoff/pending and docs/failures/.
 - On the ss process at -40 C the extracted ring cannot reach 800 MHz (N = 16); a band and trim chosen at
   one temperature end do not hold across the whole range at ss_hot and fs_hot (drift rows).
-- rst_n has no reset synchroniser; release it synchronously to ref_clk.
 - The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.

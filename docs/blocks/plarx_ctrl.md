@@ -4,15 +4,15 @@ plarx_ctrl (rtl/plarx_ctrl.sv) brings the loop up and keeps it: a sequencer that
 searches the ring's band, decides whether the target lies in it, counts the ring's gain and trims
 the pump, closes the loop and watches it for lock and loss of lock. It also parks the loop in standby
 and wakes it, and holds the SPI registers. Everything runs on ref_clk (50 MHz), on both of its edges,
-except a Gray-coded counter clocked by fb_clk. The reset is asynchronous and active low. The RTL
-holds no initial block and no delay.
+except a Gray-coded counter clocked by fb_clk. The reset is active low, asserted at once and released
+through a two-flop synchroniser in each clock domain (Reset). The RTL holds no initial block and no delay.
 
 ## Ports
 
 | port | dir | width | meaning |
 |---|---|---|---|
 | ref_clk | in | 1 | 50 MHz reference; the logic's clock |
-| rst_n | in | 1 | asynchronous reset, active low |
+| rst_n | in | 1 | reset, active low; asserted asynchronously, released through two flops of each clock |
 | fb_clk | in | 1 | divider output; clocks only the Gray counter |
 | spi_sclk, spi_csn, spi_mosi | in | 1 each | SPI mode 0, oversampled by ref_clk |
 | spi_miso | out | 1 | SPI data out; low while spi_csn is high |
@@ -25,6 +25,33 @@ holds no initial block and no delay.
 | div_rst_n | out | 1 | divider reset, active low; changes on ref_clk's rising edge |
 | vset_en, vset | out | 1, 3 | vctrl_set enable and level: sel 0..4 = 0.45, 0.55, 0.85, 1.15, 1.25 V |
 | lock, lol, err | out | 1 each | locked; loss of lock seen (held until the next lock); calibration failed |
+
+## Reset
+
+rst_n reaches four flops only, two synchronisers: low, it clears them at once and they clear the rest
+of the logic; high, each passes the release on after two edges of its own clock.
+
+| domain | synchroniser | resets | release reaches the logic |
+|---|---|---|---|
+| ref_clk | rst_ref_q, two rising-edge flops | every ref_clk flop, on both edges | third rising edge after rst_n rises (fourth if rst_n rises within the first flop's setup and hold window) |
+| fb_clk | rst_fb_q, two flops | the Gray counter | third fb edge after rst_n rises |
+
+The falling-edge flops (the Gray sample and pfd_rst) take the ref_clk synchroniser's reset. It releases
+just after a rising edge, so recovery to the next falling edge and removal from the one before have half
+a period each, and the flow times both. At that edge their inputs still hold the reset values (fb_gray 0, pfd_rst_req 1),
+so the release cannot change them either way.
+
+fb_clk stands still while the divider is held, and the divider is held from reset until bias settle
+ends. The fb_clk synchroniser therefore releases on the divider's first two edges. Only the Gray counter
+waits on it: the sequencer never waits on the fb_clk domain, and a window count is the difference of two
+readings, so the two edges the counter does not count change no window.
+
+Release to first action: bias settle counts from the third rising edge of ref_clk after rst_n rises,
+two cycles later than a reset without a synchroniser, and the divider is released on the 53rd rising
+edge. tests/logic/test_reset_sync.py checks this edge count, the fb counter's hold through two fb edges
+and its count from the third, and the assertion with both clocks still, each in Icarus on the RTL. The
+previous RTL (9a292fb, no synchronisers) fails both of its cases (divider on edge 51, fb counter at 2
+after two fb edges; run by hand, 2026-12-21).
 
 ## Sequence
 
@@ -48,7 +75,7 @@ vctrl_set holds vctrl at mid (sel 2). The states then follow in order.
 A 1024-cycle window takes its first reading 102 cycles after the level was set. The synchroniser's
 reading is 1.5 cycles old, so the counted fb edges start 2.01 us after the level changed (5.6 R2 C2
 at tt). From
-reset to lock takes 110.3..112.8 us in the logic bench at tt (Results), of which about 105 us are the
+reset to lock takes 110.3..112.7 us in the logic bench at tt (Results), of which about 105 us are the
 fixed waits and windows above.
 
 ## Counting fb
@@ -161,26 +188,28 @@ trim rules computed from curves, the release-order reader, the results reader an
 
 ## Results
 
-All ten cases and the lint passed (`failures = 0`) in `signoff sim signoff/plarx.toml logic`, run
-folder build/signoff/plarx.sim.logic/spec/logic/tt, 2026-12-21, with tests/cases/ring_curves_tt.csv
-as written that day (`python3 benches/curves.py --corner tt tests/cases/ring_curves_tt.csv`, 25.6
-minutes, one ngspice run, run folder build/run/logic/curves_tt). Icarus and the model took 18..25 s
-for 1.13 ms of simulated time (by machine load, in three runs), the bench under half a core-minute
-in all.
+All ten cases and the lint passed (`failures = 0`) in `python3 benches/logic.py`, run folder
+build/run/logic/bench, 2026-12-21, on the RTL with its reset synchronisers and
+tests/cases/ring_curves_tt.csv as committed (written by `python3 benches/curves.py --corner tt
+tests/cases/ring_curves_tt.csv`). Icarus and the model took 21 s for 1.13 ms of simulated time. The
+RTL before the synchronisers (9a292fb) gave the same figures in the same bench that day, but for lock
+after reset in the cases with no N written (standby_held_until_lock, wake_eight_phases,
+fb_at_reference_edge): 110.22 us then, 110.26 us now, the synchroniser's two cycles. The other cases
+write N over SPI after bias settle, and the write restarts the search, so their times do not move.
 
 | case | figures |
 |---|---|
-| n12_found | band 3, trim 19 (dc 181), lock 112.76 us after reset. The curves allow band 3 or 4: band 3 reads 60 or 61 at mid and band 4 67 or 68, so the two tie at 3 from 64 when band 3 reads 61, and the lower is kept |
-| n16_found | band 9 (the curves allow 8 or 9), trim 17 (dc 194), lock 112.72 us after reset; the four 1024-cycle windows open 2.010 us after their level |
-| top_band_end | band 31, trim 21 (dc 159), lock 111.14 us after reset |
+| n12_found | band 2 (the only band the curves allow), trim 10, lock 112.58 us after reset |
+| n16_found | band 7, trim 15 (the curves allow 14 or 15), lock 112.68 us after reset; the four 1024-cycle windows open 2.010 us after their level |
+| top_band_end | band 31, trim 28, lock 111.28 us after reset |
 | out_of_band_err | err 58.42 us after reset, pump off |
-| slow_ring_loses_lock | lol 2.90 us after the pin and the 1 % slow ring |
-| n_written_while_locked | band 3 at N = 12, then band 9 at N = 16, locked again 110.82 us after the write |
-| wake_eight_phases | wake to lock 1.440, 1.438, 1.435, 1.433, 1.430, 1.427, 1.425, 1.422 us |
-| fb_at_reference_edge | fb -11.4..+13.1 ps against the reference edge over 300 cycles, lock held |
+| slow_ring_loses_lock | lol 2.94 us after the pin and the 1 % slow ring |
+| n_written_while_locked | band 2 at N = 12, then band 7 at N = 16, locked again 110.78 us after the write |
+| wake_eight_phases | lock 110.26 us after reset; wake to lock 1.440, 1.438, 1.435, 1.433, 1.430, 1.427, 1.425, 1.422 us |
+| fb_at_reference_edge | fb -11.1..+12.8 ps against the reference edge over 300 cycles, lock held |
 
-Yosys (read_slang, generic synth) maps the RTL to 1745 cells with 326 flip-flops and no latch
-(run by hand in build/work/logic/yosys, 2026-12-21); this is not the sky130hd flow.
+The flow's synthesis (below) maps the RTL to 1852 sky130hd cells with 330 flip-flops, four of them the
+synchronisers, and no latch.
 
 ## The OpenROAD flow (flow/)
 
@@ -188,18 +217,34 @@ flow/run.py takes the RTL through the stock OpenROAD flow on sky130hd ($FLOW_HOM
 flow/constraint.sdc, flow/post_cts.tcl, flow/figures.tcl): both Liberty corners (ss_100C_1v60 and
 ff_n40C_1v95) with a 5 % derate, ref_clk at 20 ns, fb_clk bounded at 6 ns (the ring's band tops reach
 about 1.5 GHz, so fb stays under 125 MHz at N = 12 with margin), the crossings (the Gray count into ref_clk,
-the SPI pins and standby into their synchronisers, rst_n into the fb_clk counter) as max-delay bounds with no
-hold check. After synthesis it runs the logic bench's reset case on the synthesised netlist in Icarus
-(tests/logic/reset_netlist.py, the kit's functional cell models). One core, fixed seeds. By hand on
-2026-12-21: setup slack 0.410 ns, hold slack 0.101 ns (the fast corner; 0.377 at the slow), 0 DRC
-violations, 20,496 um^2 of cells (fillers and well taps left out), 1.33 mW at the slow corner with
-OpenSTA's default activity (fb_clk at its 167 MHz bound, so an upper figure), reset case passed; 11.8
-CPU minutes. The CI figures are the flow bench's (README).
+the SPI pins and standby into their synchronisers) as max-delay bounds with no hold check. rst_n is a false path into the synchronisers' RESET_B pins, and the synchronised resets are
+ordinary paths of their clocks, timed for recovery and removal (OpenSTA's default), the falling-edge
+flops at half a period. The SDC walks rst_n's fanout through buffers wherever it is read (after synthesis
+and again after the clock tree) and stops the flow unless rst_n reaches exactly the four synchronisers'
+RESET_B pins; tests/logic/test_reset_sdc.py holds known answers for that walk in OpenSTA (a buffer
+passes; rst_n into a fifth flop, into another flop's RESET_B, or no synchroniser fails). After synthesis
+the flow runs the logic bench's reset case on the synthesised netlist in Icarus
+(tests/logic/reset_netlist.py, the kit's functional cell models). One core, fixed seeds.
 
-Two points the flow raised: there is no SPI clock (the RTL samples spi_sclk with ref_clk through two
-flops, so the SPI pins are asynchronous inputs), and rst_n has no reset synchroniser: its release is
-timed as if it came on ref_clk with 4 ns of budget; an asynchronous release could break recovery and
-removal in silicon (left for the logic's next revision).
+`python3 flow/run.py`, build/flow, 2026-12-21, on the RTL with its synchronisers:
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| setup slack | 0.398 ns | 3.977 ns |
+| hold slack | 0.306 ns | 0.107 ns |
+| worst recovery (the fb counter, fb_clk) | 4.24 ns | |
+| worst removal (gray_sync2, ref_clk) | | 0.14 ns |
+
+0 DRC violations, 20,436 um^2 of cells (fillers and well taps left out), 1.43 mW at the slow corner with
+OpenSTA's default activity (fb_clk at its 167 MHz bound, so an upper figure), reset case passed; 9.29
+CPU minutes. The recovery of the falling-edge flops (pfd_rst, the Gray sample) has 7.58 ns of slack at
+the slow corner (OpenSTA by hand on the routed netlist and its SPEF, the same SDC, same day). Before the
+synchronisers, with rst_n's release timed as if it came on ref_clk, the flow bench gave setup 0.410 ns and
+hold 0.101 ns (CI 1512c3f), and a run by hand that day 20,496 um^2, 1.33 mW and 11.8 CPU minutes (failure
+note "Logic: rst_n released with no synchroniser"). The CI figures are the flow bench's (README).
+
+There is no SPI clock: the RTL samples spi_sclk with ref_clk through two flops, so the SPI pins are
+asynchronous inputs.
 
 ## Not done yet
 
