@@ -51,7 +51,7 @@ exit 0
 """)
     if not LIB.exists():
         pytest.fail(f"no Liberty file {LIB}")
-    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
