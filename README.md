@@ -270,8 +270,8 @@ The budget is not met: signoff/pending, ci-time.
 signoff/pending lists, with its reason and best figure, every row not met and every part not built; `make
 test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail), each
 after one recorded attempt; drift over temperature at ss_hot and fs_hot and the bandwidth at the far
-temperature; the design review's DR-4 and DR-13 misses; vctrl_set's guard levels that follow vdd; and
-rst_n's missing reset synchroniser, which the flow's run brought up.
+temperature; the design review's DR-4 and DR-13 misses; and vctrl_set's guard levels that follow vdd. rst_n's reset
+synchronisers, which the flow's run asked for, are built (docs/blocks/plarx_ctrl.md, Reset).
 
 ## Files
 
