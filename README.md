@@ -75,7 +75,7 @@ at 1.25 V 910.7..1476.3 MHz (>= 800) over the five corners; zero DRC errors in b
 Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.1 us
 after the release, ring extracted). At the other corners, where a whole transistor run takes over 30
 minutes, two runs serve, as the specification allows: lock_us from the settling runs settle_n16 and
-settle_n12 (behavioural ring and divider fitted in the same bench run to the extracted ring, detector,
+settle_n12 (behavioural ring and divider, XSPICE event models, fitted in the same bench run to the extracted ring, detector,
 pump, filter and vctrl_set as transistors), and ten reference cycles on transistors alone (inlock_n16)
 started from settle_n16's end state with the reference stepped 500 ps late. In every one of those the count
 was right (ten fb edges, N ring cycles each) and the correction had the right sign (first errors at
