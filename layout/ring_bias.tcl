@@ -6,9 +6,11 @@
 #   res   high-po resistors as snakes at one segment pitch: the ratioed V-to-I set R2 R3 R5 R4 side by side,
 #         then RC and R1, dummies at both ends of each set
 #   ibin  ib_in mirror: M1 (10) and M28 (4) interdigitated A A B A A B ..., symmetric, dummies at the ends
-#   nref  V_GS reference M31, follower M32, tail diode M21, tail pull-down M22
-#   bankB, bankA  the band bank: M34 (14, reference), M2 (1), M3..M7 (1 2 4 8 16), M38 (2), all W=1 L=2;
-#         row B is row A reversed (M3's place taken by M2), so every group's centroid is the array's centre
+#   nref  V_GS reference M31, follower M32, tail diode M21/M40/M41 (three in series, 4 each, interleaved),
+#         tail pull-down M22
+#   bank  the band bank in four rows: M34 (14, reference), M2 (1), M3..M7 (1 2 4 8 16), M38 (2), all W=2 L=4;
+#         order A (24) split in halves A1 A2, rows A1 A2 then A2 and A1 reversed (M3's place taken by M2):
+#         point-symmetric, so every group's centroid is the array's centre
 #   sw    band switches M8..M12, V-to-I switches M15/M17/M26, enable inverter M24 (the logic lines)
 #   pmisc enable and source-degeneration pmos M36 M27 M20 M23
 #   pl1   mix mirror M29 (4) M33 (4) M30 (1), common-centroid 29 33 29 33 30 33 29 33 29
@@ -215,7 +217,7 @@ set y [expr {$y + 1.2}]
 
 # high-po 0.35 snakes: segment lengths chosen so that Magic's extracted L equals the schematic's
 # (the contacts and bends take 2.2 to 4 um); R2 85 (4 x), R3 170 (8 x), R5 340 (16 x), R4 85 (4 x),
-# RC 75 (4 x), R1 150 (8 x); dummies (2 segments) tied to vss at both ends of each set
+# RC 75 (4 x), R1 37.5 (2 x); dummies (2 segments) tied to vss at both ends of each set
 set y [row n vss {
     {res 2 21.5 vss vss}
     {res 4 22.19 vss sv_always}
@@ -224,7 +226,7 @@ set y [row n vss {
     {res 4 22.19 rf_b4 sv_b4}
     {res 2 21.5 vss vss}
     {res 4 19.69 vss g}
-    {res 8 19.16 mix vg}
+    {res 2 20.77 mix vg}
     {res 2 19.5 vss vss}
 } $y]
 set y [expr {$y + 1.2}]
@@ -236,33 +238,40 @@ set Dn {n nfet_01v8 1 2 vss vss vss}
 set y [row n vss [list $Dn $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Dn] $y]
 set y [expr {$y + 1.2}]
 
-# M31 W=4 L=2 (V_GS on RC), M32 W=4 L=1 follower, M21 W=6 L=0.5 tail diode, M22 W=1 L=0.15 pull-down
-set y [row n vss {
-    {n nfet_01v8 4 2 d g vss}
-    {n nfet_01v8 4 1 pm d g}
-    {n nfet_01v8 6 0.5 vtail vtail vss}
-    {n nfet_01v8 1 0.15 vtail enb vss}
-} $y]
+# M31 W=4 L=2 (V_GS on RC), M32 W=4 L=1 follower, tail diode M21/M40/M41 in series (4 x W=5.3 L=0.5 each),
+# M22 W=1 L=0.15 pull-down
+set items {{n nfet_01v8 4 2 d g vss} {n nfet_01v8 4 1 pm d g}}
+foreach i {1 2 3 4} {
+    lappend items {n nfet_01v8 5.3 0.5 vtail vtail vt1} {n nfet_01v8 5.3 0.5 vt1 vtail vt2} {n nfet_01v8 5.3 0.5 vt2 vtail vss}
+}
+lappend items {n nfet_01v8 1 0.15 vtail enb vss}
+set y [row n vss $items $y]
 set y [expr {$y + 1.2}]
 
-# band bank, W=1 L=2 units: row A order; row B = A reversed with M3 -> M2
+# band bank, W=2 L=4 units: order A in two rows (A1 A2), then each half reversed with M3 -> M2 (A2' A1')
 array set U {
-    34 {n nfet_01v8 1 2 mix mix vss}
-    2  {n nfet_01v8 1 2 sum vg vss}
-    3  {n nfet_01v8 1 2 d0 vg vss}
-    4  {n nfet_01v8 1 2 d1 vg vss}
-    5  {n nfet_01v8 1 2 d2 vg vss}
-    6  {n nfet_01v8 1 2 d3 vg vss}
-    7  {n nfet_01v8 1 2 d4 vg vss}
-    38 {n nfet_01v8 1 2 gp vg vss}
+    34 {n nfet_01v8 2 4 mix mix vss}
+    2  {n nfet_01v8 2 4 sum vg vss}
+    3  {n nfet_01v8 2 4 d0 vg vss}
+    4  {n nfet_01v8 2 4 d1 vg vss}
+    5  {n nfet_01v8 2 4 d2 vg vss}
+    6  {n nfet_01v8 2 4 d3 vg vss}
+    7  {n nfet_01v8 2 4 d4 vg vss}
+    38 {n nfet_01v8 2 4 gp vg vss}
 }
+set Dn4 {n nfet_01v8 2 4 vss vss vss}
 set orderA {7 34 6 7 34 5 7 34 6 38 7 3 34 7 4 6 34 7 5 34 7 6 34 7}
-set orderB {}
-foreach u [lreverse $orderA] { lappend orderB [expr {$u == 3 ? 2 : $u}] }
-foreach ord [list $orderB $orderA] {
-    set items [list $Dn]
+set rowsA [list [lrange $orderA 0 11] [lrange $orderA 12 23]]
+set rowsB {}
+foreach half [lreverse $rowsA] {
+    set r {}
+    foreach u [lreverse $half] { lappend r [expr {$u == 3 ? 2 : $u}] }
+    lappend rowsB $r
+}
+foreach ord [concat $rowsB $rowsA] {
+    set items [list $Dn4]
     foreach u $ord { lappend items $U($u) }
-    lappend items $Dn
+    lappend items $Dn4
     set y [row n vss $items $y]
     set y [expr {$y + 1.2}]
 }
@@ -323,7 +332,7 @@ lappend items $Dp3
 set ytop [row p vdd $items $y]
 
 # ---- channel: one metal3 column per net; vss twice, around vctrl and before the logic
-set order {vdd vss vctrl vss ib_in vtail vg mix g d pm sum gp nv sv_always sv_b3 sv_b4 sv_b2 rf_b3 rf_b4 rf_b2
+set order {vdd vss vctrl vss ib_in vtail vg mix g d pm sum gp nv vt1 vt2 sv_always sv_b3 sv_b4 sv_b2 rf_b3 rf_b4 rf_b2
            d0 d1 d2 d3 d4 vsp vs18 vs19 enb vss en b0 b1 b2 b3 b4}
 set bottom_ports {vdd vss vctrl ib_in vtail}
 set top_ports {vdd vss en b0 b1 b2 b3 b4}
@@ -351,6 +360,7 @@ foreach net [array names colx] {
         set hi [expr {[lindex $ys end] + 0.2}]
         if {[lsearch $bottom_ports $net] >= 0} { set lo $ybot }
         if {[lsearch $top_ports $net] >= 0} { set hi $ytopc }
+        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }   ;# a one-row net (vt1, vt2): met3 minimum area
         P metal3 [expr {$cx - 0.22}] $lo [expr {$cx + 0.22}] $hi
     }
 }
