@@ -8,13 +8,13 @@
 #   ibin  ib_in mirror: M1 (10) and M28 (4) interdigitated A A B A A B ..., symmetric, dummies at the ends
 #   nref  V_GS reference M31, follower M32, tail diode M21/M40/M41 (three in series, 4 each, interleaved),
 #         tail pull-down M22
-#   bank  the band bank in four rows: M34 (14, reference), M2 (1), M3..M7 (1 2 4 8 16), M38 (2), all W=2 L=4;
-#         order A (24) split in halves A1 A2, rows A1 A2 then A2 and A1 reversed (M3's place taken by M2):
-#         point-symmetric, so every group's centroid is the array's centre
+#   bank  the band bank in four rows: M34 (14, reference), M2 (1), M3..M7 (1 2 4 8 16), M38 (1), all W=4 L=4;
+#         order A (24) split in halves A1 A2, rows A1 A2 then A2 and A1 reversed (M3's place taken by M2, M38's
+#         by a dummy): point-symmetric, so every group's centroid but M38's is the array's centre
 #   sw    band switches M8..M12, V-to-I switches M15/M17/M26, enable inverter M24 (the logic lines)
 #   pmisc enable and source-degeneration pmos M36 M27 M20 M23
-#   pl1   mix mirror M29 (4) M33 (4) M30 (1), common-centroid 29 33 29 33 30 33 29 33 29
-#   pl05  bank mirror M18 (4) / M19 (8) as 19 18 19 repeated, and M37
+#   pl1   mix mirror M29 (4) M33 (8) M30 (1), common-centroid 33 29 33 33 29 33 30 33 29 33 33 29 33
+#   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice, and M37
 #   p05   V-to-I mirror M35 (8) / M39 (16) as 39 35 39 repeated
 # Wiring: device terminals on metal1 stubs, one horizontal metal2 track per net in each row (sources at the
 # rail go straight to the guard ring), one vertical metal3 column per net in the channel at the right.
@@ -217,7 +217,7 @@ set y [expr {$y + 1.2}]
 
 # high-po 0.35 snakes: segment lengths chosen so that Magic's extracted L equals the schematic's
 # (the contacts and bends take 2.2 to 4 um); R2 85 (4 x), R3 170 (8 x), R5 340 (16 x), R4 85 (4 x),
-# RC 75 (4 x), R1 37.5 (2 x); dummies (2 segments) tied to vss at both ends of each set
+# RC 75 (4 x), R1 18.75 (2 x); dummies (2 segments) tied to vss at both ends of each set
 set y [row n vss {
     {res 2 21.5 vss vss}
     {res 4 22.19 vss sv_always}
@@ -226,7 +226,7 @@ set y [row n vss {
     {res 4 22.19 rf_b4 sv_b4}
     {res 2 21.5 vss vss}
     {res 4 19.69 vss g}
-    {res 2 20.77 mix vg}
+    {res 2 11.39 mix vg}
     {res 2 19.5 vss vss}
 } $y]
 set y [expr {$y + 1.2}]
@@ -248,24 +248,25 @@ lappend items {n nfet_01v8 1 0.15 vtail enb vss}
 set y [row n vss $items $y]
 set y [expr {$y + 1.2}]
 
-# band bank, W=2 L=4 units: order A in two rows (A1 A2), then each half reversed with M3 -> M2 (A2' A1')
-array set U {
-    34 {n nfet_01v8 2 4 mix mix vss}
-    2  {n nfet_01v8 2 4 sum vg vss}
-    3  {n nfet_01v8 2 4 d0 vg vss}
-    4  {n nfet_01v8 2 4 d1 vg vss}
-    5  {n nfet_01v8 2 4 d2 vg vss}
-    6  {n nfet_01v8 2 4 d3 vg vss}
-    7  {n nfet_01v8 2 4 d4 vg vss}
-    38 {n nfet_01v8 2 4 gp vg vss}
-}
-set Dn4 {n nfet_01v8 2 4 vss vss vss}
+# band bank, W=4 L=4 units: order A in two rows (A1 A2), then each half reversed with M3 -> M2 and M38 -> a
+# dummy (A2' A1')
+set Dn4 {n nfet_01v8 4 4 vss vss vss}
+array set U [list \
+    34 {n nfet_01v8 4 4 mix mix vss} \
+    2  {n nfet_01v8 4 4 sum vg vss} \
+    3  {n nfet_01v8 4 4 d0 vg vss} \
+    4  {n nfet_01v8 4 4 d1 vg vss} \
+    5  {n nfet_01v8 4 4 d2 vg vss} \
+    6  {n nfet_01v8 4 4 d3 vg vss} \
+    7  {n nfet_01v8 4 4 d4 vg vss} \
+    38 {n nfet_01v8 4 4 gp vg vss} \
+    D  $Dn4]
 set orderA {7 34 6 7 34 5 7 34 6 38 7 3 34 7 4 6 34 7 5 34 7 6 34 7}
 set rowsA [list [lrange $orderA 0 11] [lrange $orderA 12 23]]
 set rowsB {}
 foreach half [lreverse $rowsA] {
     set r {}
-    foreach u [lreverse $half] { lappend r [expr {$u == 3 ? 2 : $u}] }
+    foreach u [lreverse $half] { lappend r [expr {$u == 3 ? 2 : $u == 38 ? "D" : $u}] }
     lappend rowsB $r
 }
 foreach ord [concat $rowsB $rowsA] {
@@ -304,20 +305,20 @@ set y [row p vdd {
 } $y]
 set y [expr {$y + 1.2}]
 
-# mix mirror, lvt W=4 L=1: M29 (4) diode, M33 (4) into the bank diode, M30 (1) biases M31
+# mix mirror, lvt W=4 L=1: M29 (4) diode, M33 (8) twice the mix into the bank diode, M30 (1) biases M31
 set a {p pfet_01v8_lvt 4 1 pm pm vdd}
 set b {p pfet_01v8_lvt 4 1 mix pm vdd}
 set c {p pfet_01v8_lvt 4 1 d pm vdd}
 set Dp1 {p pfet_01v8_lvt 4 1 vdd vdd vdd}
-set y [row p vdd [list $Dp1 $a $b $a $b $c $b $a $b $a $Dp1] $y]
+set y [row p vdd [list $Dp1 $b $a $b $b $a $b $c $b $a $b $b $a $b $Dp1] $y]
 set y [expr {$y + 1.2}]
 
-# bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (8) into vtail; M37 (1) the V_SG level shift
+# bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (4) into vtail; M37 (1) the V_SG level shift
 set m19 {p pfet_01v8_lvt 4 0.5 vtail sum vs19}
 set m18 {p pfet_01v8_lvt 4 0.5 sum sum vs18}
 set Dp2 {p pfet_01v8_lvt 4 0.5 vdd vdd vdd}
 set items [list $Dp2]
-foreach i {1 2 3 4} { lappend items $m19 $m18 $m19 }
+foreach i {1 2} { lappend items $m19 $m18 $m18 $m19 }
 lappend items $Dp2 {p pfet_01v8_lvt 4 0.5 gp gp nv} $Dp2
 set y [row p vdd $items $y]
 set y [expr {$y + 1.2}]
