@@ -48,13 +48,15 @@ the tail current at the two lock points and the same vctrl stays within 2 % of t
 corners (screening deck), and within -4.4 % (fs_hot) .. +1.3 % with the bank below as well. The bank's
 units and its diode are W=4 L=4 at 2 uA (M33 copies the mix twice, M19 copies the bank 1 x, M38 is one
 unit), so the bank's channel noise is half as large against its current and its gates carry R1's
-capacitor: R1 is 18.75 kOhm at the same corner near 2 MHz, an eighth of the first cut's thermal noise. Runs on the kept cell (2026-12-21):
+capacitor: R1 is 18.75 kOhm at the same corner near 2 MHz, an eighth of the first cut's thermal noise.
+Runs on the kept cell (2026-12-21):
 
 | run | command, folder | figures |
 |---|---|---|
 | schematic, tt | `PLARX_SCHEMATIC=1 python3 benches/noise.py --corner tt --folder build/run/jit/sch_a3_tt` | N = 12: 25.83 ps (bias 21.87, ring 13.70); N = 16: 19.41 (bias 16.87); vtail 19.5 / 21.6 nV/rtHz at 1 MHz |
 | extraction, tt | `signoff sim signoff/plarx.toml model --corner tt -j 1 --out build/run/jit/model_a3_tt` | N = 12: 21.27 ps (bias 18.43, ring 10.56; 33.97 in CI 6a76420); bandwidth 2.532..2.697 MHz, phase margin 60.30 deg; drift_margin 442.5 mV, drift bandwidths 1.895 / 3.482 MHz (CI: 1.793 / 3.661) |
 | extraction, sf_cold | `signoff sim signoff/plarx.toml model --corner sf_cold -j 1 --out build/run/jit/model_a3_sf_cold` | N = 12: 25.00 ps (bias 19.07, ring 16.12; 40.07 in CI 6a76420); bandwidth 2.448..2.665 MHz, phase margin 60.29 deg; drift_margin 179.5 mV, drift bandwidths 1.749 / 3.637 MHz (CI: 1.541 / 3.809) |
+| extraction, ss_hot / ff_cold / fs_hot | the same with `--corner C --out build/run/jit/model_a3_C` | N = 12: 20.02 / 22.63 / 19.88 ps (bias 17.82 / 18.91 / 17.17, ring 9.02 / 12.40 / 9.94; CI 6a76420: 32.09 / 35.92 / 29.23); bandwidth 2.228..2.599 / 2.566..2.646 / 2.493..2.594 MHz, phase margin 60.22 / 59.51 / 60.69 deg; relock 1.14 us at ss_hot; drift_margin -360 / 346.2 / 34.9 mV (CI: -360.0 / 417.3 / -72.3), drift bandwidths 0 / 3.155, 1.905 / 3.566, 1.780 / 3.528 MHz |
 | extraction, ss_hot, ring bench | `signoff sim signoff/plarx.toml ring --corner ss_hot -j 1 --out build/run/jit/ring_a3_ss_hot` | band_low 285.42 MHz, band_high 867.92 MHz, band_overlap 199.55 %, divider_every_band 0 (CI 6a76420: 296.48, 861.82, 201.85 %, 0) |
 | drawn block | `signoff run signoff/ring.toml -j 1 --out build/run/jit/ring_toml_a3` | SIGNOFF PASS: zero DRC errors in both decks, LVS matched, the layout fault caught; band 0 at 0.45 V 296.8..438.8 MHz, band 31 at 1.25 V 917.1..1469.1 MHz over the five corners (CI 6a76420: 308.7..459.1, 910.7..1476.3); ring_bias 21,361 um^2 (19,206 before) |
 | power at band 8, 0.85 V, tt | `RUN_TAG=jit/power benches/blocks/ring_tt.py --bands 8 --vc 0.85` | ring_bias 0.223 mW (first cut 0.183, budget 0.3), 841.3 MHz |
@@ -77,4 +79,7 @@ bias path alone.
 Next step. Current where the noise is: the V-to-I at twice its current with M35 : M39 at 1 : 1 (about
 1.5 ps off the bias path, tens of uW, its knee, headroom and gp pole checked at every corner), and the ring's
 own noise (more current in the ring or larger devices, within the power row). The row stays in pending with
-the extraction's figures above.
+the extraction's figures above: 19.9..25.0 ps over the five corners, against 29.2..40.1 ps before. The
+drift rows, pending before this attempt, stay pending; none of the model's or the ring's met rows was lost
+at the corners run. The loop bench (lock, step agreement, power on transistors), the phases and spur benches
+and ring_sweep.py were not run on the kept cell.
