@@ -145,6 +145,7 @@ poly) is the next step (failure note: drift over temperature).
 |---|---|---|
 | power at band 8, 0.85 V, 841.3 MHz (the 800 MHz point lies between bands 7 and 8) | 0.223 mW (budget 0.3; 0.183 before the second attempt on jitter; ideal 10 uA into ib_in on its own supply, so bias_gen's power is not in it) | RUN_TAG=jit/power benches/blocks/ring_tt.py --bands 8 --vc 0.85, build/run/jit/power |
 | ring_core at the same point | 1.361 mW | the same |
+| ring_bias in the loop, tt, 800 MHz (N = 16, band 15, extraction) | 0.2825 mW (0.229 before the second attempt on jitter) | signoff sim signoff/plarx.toml loop --corner tt -j 1 --out build/run/jit/loop_a3_tt |
 | tail reference current (M21) at 0.85 V, bands 0 / 9 / 31, tt, ideal 10 uA | 24.4 / 50.6 / 109.4 uA | RUN_TAG=jit benches/blocks/ring_run.sh ring_bias_tt.sp, build/run/jit/ring_bias_tt |
 | supply current against vctrl 0.35 / 0.85 / 1.35 V, band 0 | 66.4 / 79.9 / 93.8 uA | the same |
 | vctrl input capacitance, 1 MHz, bands 0 / 9 / 31 | 17.3 / 16.9 / 16.5 fF (the first cut: 98..106 fF; the natives' thick gate oxide and bootstrapped sources) | the same |

@@ -59,6 +59,7 @@ Runs on the kept cell (2026-12-21):
 | extraction, ss_hot / ff_cold / fs_hot | the same with `--corner C --out build/run/jit/model_a3_C` | N = 12: 20.02 / 22.63 / 19.88 ps (bias 17.82 / 18.91 / 17.17, ring 9.02 / 12.40 / 9.94; CI 6a76420: 32.09 / 35.92 / 29.23); bandwidth 2.228..2.599 / 2.566..2.646 / 2.493..2.594 MHz, phase margin 60.22 / 59.51 / 60.69 deg; relock 1.14 us at ss_hot; drift_margin -360 / 346.2 / 34.9 mV (CI: -360.0 / 417.3 / -72.3), drift bandwidths 0 / 3.155, 1.905 / 3.566, 1.780 / 3.528 MHz |
 | extraction, ss_hot, ring bench | `signoff sim signoff/plarx.toml ring --corner ss_hot -j 1 --out build/run/jit/ring_a3_ss_hot` | band_low 285.42 MHz, band_high 867.92 MHz, band_overlap 199.55 %, divider_every_band 0 (CI 6a76420: 296.48, 861.82, 201.85 %, 0) |
 | drawn block | `signoff run signoff/ring.toml -j 1 --out build/run/jit/ring_toml_a3` | SIGNOFF PASS: zero DRC errors in both decks, LVS matched, the layout fault caught; band 0 at 0.45 V 296.8..438.8 MHz, band 31 at 1.25 V 917.1..1469.1 MHz over the five corners (CI 6a76420: 308.7..459.1, 910.7..1476.3); ring_bias 21,361 um^2 (19,206 before) |
+| extraction, tt, loop bench | `signoff sim signoff/plarx.toml loop --corner tt -j 1 --out build/run/jit/loop_a3_tt` | lock 1.366 us, step agreement 3.1 %, power 8.687 mW, of it ring_bias 0.2825 mW at N = 16, band 15 (CI 6a76420: 1.446 us, 3.23 %, 8.635 mW, ring_bias 0.229 mW; its budget 0.3 mW) |
 | power at band 8, 0.85 V, tt | `RUN_TAG=jit/power benches/blocks/ring_tt.py --bands 8 --vc 0.85` | ring_bias 0.223 mW (first cut 0.183, budget 0.3), 841.3 MHz |
 | power-up, tt / ss_hot | `RUN_TAG=jit/a3 benches/blocks/ring_run.sh ring_powerup_tt.sp tt ss_hot` | bank gate within 1 % after 115.8 / 168.8 ns (first cut 105.6 / 147.3), the ring within 0.24 / 0.47 % at 295 ns |
 
@@ -81,5 +82,6 @@ Next step. Current where the noise is: the V-to-I at twice its current with M35 
 own noise (more current in the ring or larger devices, within the power row). The row stays in pending with
 the extraction's figures above: 19.9..25.0 ps over the five corners, against 29.2..40.1 ps before. The
 drift rows, pending before this attempt, stay pending; none of the model's or the ring's met rows was lost
-at the corners run. The loop bench (lock, step agreement, power on transistors), the phases and spur benches
-and ring_sweep.py were not run on the kept cell.
+at the corners run. The loop bench ran at tt only; the phases and spur benches and ring_sweep.py were not run on the kept
+cell. ring_bias's power in the loop is within 6 % of its budget, so the next step's current must come
+from a revised budget.
