@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {phase_buf: ring pair (inp, inn) to a full-swing CMOS phase. A mirror-loaded NMOS pair (M1..M5)
-turns the ring's 0.5 V differential swing into a near-rail swing at o1 (o1 high when inp > inn);
-a NAND with en (M6..M9) and an inverter (M10, M11) drive the phase's 170 fF.
+turns the ring's 0.5 V differential swing into a wide swing at o1 (o1 low when inp > inn);
+an inverter (M12, M13) makes y, then a NAND with en (M6..M9) and an inverter (M10, M11) drive the
+phase's 170 fF. The phase's rising edge follows o1's falling edge (M2 pulling down), not the mirror's
+slower rising one: mirror mismatch moves it less.
 en low: tail M3 off (no static current), NAND output high, out held low.
-NAND sizes set the duty cycle: the mirror's slow rising o1 edge is met by a low NAND threshold.
+Duty cycle near 0.43 at tt and 800 MHz: the mirror's slow rising o1 edge sets the falling phase edge.
 Deck: benches/blocks/ring_tt.sp (duty, spacing, power) and phase_buf_tt.sp (input capacitance).} -600 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -560 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -560 -350 0 0 {name=p2 lab=vss}
@@ -19,19 +21,19 @@ C {devices/opin.sym} -560 -230 0 0 {name=p6 lab=out}
 
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 W=3 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {W=3 L=0.3: input pair; area 0.9 um2 for offset (offset / ring slope is phase error);
-2 Lmin, and each ring node sees one M1 and one M2 gate (6 fF + Miller)} -480 -80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -320 0 0 0 {name=l1 lab=inp}
+2 Lmin, and each ring node sees one M1 and one M2 gate (6 fF + Miller); M1 on inn, M2 on inp} -480 -80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -320 0 0 0 {name=l1 lab=inn}
 C {devices/lab_pin.sym} -280 -30 0 0 {name=l2 lab=d1}
 C {devices/lab_pin.sym} -280 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -280 30 0 0 {name=l4 lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M2 W=3 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -120 0 0 0 {name=l5 lab=inn}
+C {devices/lab_pin.sym} -120 0 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l6 lab=o1}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l8 lab=s}
-C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=M3 W=0.6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W=0.6 L=0.5, gate = en: tail of about 70 uA (0.13 mW), enough to slew o1 in ~150 ps;
-en low cuts it} -160 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=M3 W=0.8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W=0.8 L=0.5, gate = en: tail of about 90 uA; 0.6 gave 0.3 ps more spread a phase under mismatch,
+1.2 cost 1 fF more ring load; en low cuts it} -160 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -220 160 0 0 {name=l9 lab=en}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l10 lab=s}
 C {devices/lab_pin.sym} -180 160 0 0 {name=l11 lab=vss}
@@ -49,9 +51,8 @@ C {devices/lab_pin.sym} -80 -180 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l20 lab=o1}
 
 C {sky130_fd_pr/pfet_01v8.sym} 140 -180 0 0 {name=M8 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NAND2 (o1, en): PMOS W=2.5, NMOS W=1.5 in series; the ratio puts its threshold where o1's slow
-rise and fast fall give a 50 % duty cycle at 700..800 MHz} 120 -280 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 120 -180 0 0 {name=l21 lab=o1}
+T {NAND2 (y, en): PMOS W=2.5, NMOS W=1.5 in series; W=3 here spread the phase more (slower y)} 120 -280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -180 0 0 {name=l21 lab=y}
 C {devices/lab_pin.sym} 160 -210 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 160 -180 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 160 -150 0 0 {name=l24 lab=x}
@@ -61,7 +62,7 @@ C {devices/lab_pin.sym} 320 -210 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l28 lab=x}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l29 lab=o1}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l29 lab=y}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 160 0 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 160 30 0 0 {name=l32 lab=na}
@@ -82,3 +83,16 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l41 lab=x}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l42 lab=out}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l44 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverter o1 to y, PMOS W=3 / NMOS W=1.5: a small gate on o1 keeps its falling edge fast (0.5/1 and
+1/2 spread the phase 1.0 and 0.3 ps more under mismatch, 2/4 no less)} -300 -500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -120 -400 0 0 {name=l45 lab=o1}
+C {devices/lab_pin.sym} -80 -430 0 0 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} -80 -400 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} -80 -370 0 0 {name=l48 lab=y}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 -400 0 0 {name=l49 lab=o1}
+C {devices/lab_pin.sym} 120 -430 0 0 {name=l50 lab=y}
+C {devices/lab_pin.sym} 120 -400 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 120 -370 0 0 {name=l52 lab=vss}
