@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} -80 -30 0 0 {name=l6 lab=o1}
 C {devices/lab_pin.sym} -80 0 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -80 30 0 0 {name=l8 lab=s}
 C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 0 {name=M3 W=0.8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W=0.8 L=0.5, gate = en: tail of about 90 uA; 0.6 gave 0.3 ps more spread a phase under mismatch,
-1.2 cost 1 fF more ring load; en low cuts it} -160 140 0 0 0.2 0.2 {}
+T {W=0.8 L=0.5, gate = en: tail of about 90 uA; 0.6 gave 0.26 ps more spread a phase under mismatch,
+1.2 only 0.13 ps less for 0.85 fF more ring load and 0.06 mW; en low cuts it} -160 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -220 160 0 0 {name=l9 lab=en}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l10 lab=s}
 C {devices/lab_pin.sym} -180 160 0 0 {name=l11 lab=vss}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -80 -180 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l20 lab=o1}
 
 C {sky130_fd_pr/pfet_01v8.sym} 140 -180 0 0 {name=M8 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NAND2 (y, en): PMOS W=2.5, NMOS W=1.5 in series; W=3 here spread the phase more (slower y)} 120 -280 0 0 0.2 0.2 {}
+T {NAND2 (y, en): PMOS W=2.5, NMOS W=1.5 in series; NMOS W=3 moved the spread by 0.05 ps only} 120 -280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l21 lab=y}
 C {devices/lab_pin.sym} 160 -210 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 160 -180 0 0 {name=l23 lab=vdd}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 520 30 0 0 {name=l44 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {inverter o1 to y, PMOS W=3 / NMOS W=1.5: a small gate on o1 keeps its falling edge fast (0.5/1 and
-1/2 spread the phase 1.0 and 0.3 ps more under mismatch, 2/4 no less)} -300 -500 0 0 0.2 0.2 {}
+1/2 spread the phase 0.8 and 0.1 ps more under mismatch, 2/4 no less)} -300 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l45 lab=o1}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l47 lab=vdd}

@@ -35,10 +35,10 @@ wire are the deck's.
 | device | size | reason |
 |---|---|---|
 | M1, M2 | nfet W=3 L=0.3, M1 on inn, M2 on inp | area 0.9 um2 for offset (an offset over the ring's slope is a phase error); 2 Lmin; larger loads the ring (band_high at ss_hot) |
-| M3 tail | nfet W=0.8 L=0.5, gate en | about 90 uA (an estimate, not measured alone); W=0.6 spread the edge 0.3 ps more under mismatch, W=1.2 cost 1 fF more ring load; en low cuts it |
+| M3 tail | nfet W=0.8 L=0.5, gate en | about 90 uA (an estimate, not measured alone); W=0.6 spread the edge 0.26 ps more under mismatch, W=1.2 only 0.13 ps less for 0.85 fF more ring load and 0.06 mW; en low cuts it |
 | M4, M5 mirror | pfet W=2 L=0.15 | Lmin for a fast mirror pole (duty cycle); L=0.5 lost the o1 swing (duty 0.12), L=0.3 gained nothing |
-| M12, M13 inverter on o1 | NMOS W=1.5, PMOS W=3 | a small gate on o1 keeps its falling edge fast; 0.5/1 and 1/2 spread the edge 1.0 and 0.3 ps more, 2/4 no less |
-| M6..M9 NAND2 | PMOS W=2.5, NMOS W=1.5 (two in series) | W=3 NMOS spread the edge no less (docs/failures/phase_buf-duty-cycle.md for the first sizing) |
+| M12, M13 inverter on o1 | NMOS W=1.5, PMOS W=3 | a small gate on o1 keeps its falling edge fast; 0.5/1 and 1/2 spread the edge 0.8 and 0.1 ps more, 2/4 no less |
+| M6..M9 NAND2 | PMOS W=2.5, NMOS W=1.5 (two in series) | NMOS W=3 moved the spread by 0.05 ps only (docs/failures/phase_buf-duty-cycle.md for the first sizing) |
 | M10, M11 inverter | NMOS W=3, PMOS W=6 nf=2 | 180 fF (4 lanes, route, wire) in about 60 ps edges |
 
 ## Measured at tt
