@@ -132,4 +132,6 @@ Attempt 2).
   runs, build/run/ph/cand/c_*), so it was not kept.
 - Power: the phases block takes 6.877 mW in the ring at 846 MHz (5.772 mW at 801 MHz with the first
   cell, a different ring_bias), over the architecture's 8 x 0.75 + 0.45 = 6.45 mW line for the block.
-  The chip's 14 mW row was 8.635 mW before this change; the loop bench has not been re-run with it.
+  The chip's power row: 9.31 mW at tt against 8.635 with the first cell, limit 14 (`signoff sim
+  signoff/plarx.toml loop --corner tt -j 1`, build/run/ph/v1p_loop_tt, 2026-12-21; the same run: lock
+  1.626 us, step agreement 5.18 %).

@@ -69,6 +69,8 @@ build/run/ph/v1p_ring_ss_hot; 2026-12-21):
 | phase_spacing, fs_hot | 35.97 | 27.55 (3 sigma 30.33) |
 | phases without mismatch, tt (`--samples 0`) | 3.50 | 2.655 (band 16, 0.698 V, 791.25 MHz) |
 | phase_buf's share alone, tt (`phases_split.py --keep phase_buf`) | 27.74, 10.19 rms | 22.59, 6.39 rms |
+| power, lock, step agreement, tt (`signoff sim ... loop --corner tt -j 1`, build/run/ph/v1p_loop_tt) | 8.635 mW, 1.446 us, 3.23 % | 9.31 mW, 1.626 us, 5.18 % |
+| model bench, ss_hot (`signoff sim ... model --corner ss_hot -j 1`, build/run/ph/v1p_model_ss_hot): drift_margin, phase margin, jitter, relock | -360.0 mV, 60.44 deg, 32.09 ps, 1.140 us | -360 mV, 60.48 deg, 32.16 ps, 1.14 us |
 | band_high / band_low / band_overlap / div_errors, ss_hot (`signoff sim ... ring --corner ss_hot -j 1`) | 861.82 / 296.48 / 201.85 / 0 | 851.5 / 292.3 / 201.27 / 0 |
 
 The ring's input pair (not redrawn): `benches/blocks/ring_pair_speed.sh W L` (wire-loaded schematic,
