@@ -73,14 +73,21 @@ build/run/ph/v1p_ring_ss_hot; 2026-12-21):
 | model bench, ss_hot (`signoff sim ... model --corner ss_hot -j 1`, build/run/ph/v1p_model_ss_hot): drift_margin, phase margin, jitter, relock | -360.0 mV, 60.44 deg, 32.09 ps, 1.140 us | -360 mV, 60.48 deg, 32.16 ps, 1.14 us |
 | band_high / band_low / band_overlap / div_errors, ss_hot (`signoff sim ... ring --corner ss_hot -j 1`) | 861.82 / 296.48 / 201.85 / 0 | 851.5 / 292.3 / 201.27 / 0 |
 
+At sf_cold, the worst corner, with the kept cell (`phases_split.py --corner sf_cold`, build/run/ph/split_sf_cold;
+with --keep all, seeds 1 and 2 gave signoff's 27.788 and 22.081 ps): mismatch in phase_buf only 30.923 ps
+largest, 8.554 rms; in ring_core only 23.103, 7.765 rms; none 3.770, 2.126 rms. There the ring's share
+nearly equals the buffers'.
+
 The ring's input pair (not redrawn): `benches/blocks/ring_pair_speed.sh W L` (wire-loaded schematic,
 ideal 10 uA, tt, the kept buffer; build/run/ph/ring_pair) gives 1379.8 MHz at band 31, 1.35 V and
 846.2 MHz at band 9, 0.85 V with the drawn W=4 L=0.15; 1049.5 and 620.7 MHz (-24 %, -27 %) with W=8
 L=0.3, the area that halves the pair's sigma. At ss_hot's 851.5 MHz top that would leave band_high near
 650 MHz, against 800.
 
-Not met: the row asks about 2.8 ps rms (8 ps as the largest of 240 spacings); the buffers' random share is still
-about 6 ps and the ring's 5.2. Next: a buffer whose first stage gains before any mirror (kit poly
-resistors as loads, whose match does not depend on a threshold) so that the pair's offset alone
-remains, and a ring with a larger input pair whose speed comes back from the bank's current (power row:
-8.6 of 14 mW). Until both shares fall about threefold the row stays pending.
+Not met: the row asks about 2.8 ps rms (8 ps as the largest of 240 spacings); the buffers' random share
+is still about 6 ps rms and the ring's 5.2 at tt (8.3 and 7.5 at sf_cold). Next: a buffer whose first
+stage gains before any mirror, with kit poly resistors as loads (the kit's res_high_po mismatch is
+2.06 % over the square root of its area in um2, where a small-overdrive mirror turns 10 mV of threshold
+into several per cent of current), so that about the input pair's offset alone remains; and a ring with a
+larger input pair whose speed comes back from the bank's current (power row: 9.31 of 14 mW). Until both
+shares fall about threefold the row stays pending.
