@@ -87,3 +87,15 @@ def test_models_off_zero_only_the_named_coefficients():
     for bad in ((".subckt a x\n.ends\n", ()), ("r1 a 0 1\n", ("nfet_01v8",))):
         with pytest.raises(ValueError):
             models_off(*bad)
+
+
+def test_candidate_cells(tmp_path):
+    from benches.blocks.phases_split import cells_of
+    f = tmp_path / "pb.spice"
+    f.write_text(".subckt phase_buf a\n.ends\n")
+    assert cells_of([f"phase_buf={f}"]) == {"phase_buf": f.resolve()}
+    assert cells_of([]) == {}
+    for bad in ([f"ring_core={f}"], ["phase_buf=" + str(tmp_path / "none.spice")], [f"nokit={f}"],
+                [f"phase_buf={f}", f"phase_buf={f}"], [str(f)]):
+        with pytest.raises(ValueError):
+            cells_of(bad)

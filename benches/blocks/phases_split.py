@@ -10,7 +10,8 @@ mismatch_factor=0, which the kit's device subcircuits read in their vth0 term
 (mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1,1)/sqrt(l*w*mult)); ngspice resolves it in the enclosing
 subcircuit, so those blocks run at the mean while the kept blocks keep the draws of the full sample
 (every AGAUSS is still drawn, in the same order). --keep all is the signoff sample, --keep none the
-bench without mismatch. Prints one line a sample and the summary:
+bench without mismatch; --ring-off zeroes chosen device models' coefficients inside ring_core; --cell
+phase_buf=PATH runs a candidate netlist in the block's place. Prints one line a sample and the summary:
 
     worst_ps     max over samples of max_k |err_k|
     sigma_ps     rms of err_k over samples and k (err_k's mean over samples is the systematic part)
@@ -89,6 +90,17 @@ def keep_set(text):
     return names
 
 
+def cells_of(items):
+    """--cell NAME=PATH items: {name: path} of candidate netlists for the bench's schematic blocks."""
+    swap = {}
+    for item in items:
+        name, _, path = item.partition("=")
+        if name not in BENCH_CELLS or name in DRAWN or not Path(path).is_file() or name in swap:
+            raise ValueError(f"--cell {item!r}: NAME=PATH once a block, NAME a schematic block of the bench, PATH a file")
+        swap[name] = Path(path).resolve()
+    return swap
+
+
 def seeds_of(text):
     """'1-30' or '3,7,9'."""
     if re.fullmatch(r"\d+-\d+", text):
@@ -112,7 +124,7 @@ def summary(errors):
     return float(per.max()), int(per.argmax()), float(np.sqrt(np.mean(e ** 2))), e.mean(axis=0)
 
 
-def sample(corner, keep, seed, folder, ring_off=()):
+def sample(corner, keep, seed, folder, ring_off=(), swap=None):
     """One sample: its header and cells in folder, the phases deck run there. Returns (errors, f)."""
     folder.mkdir(parents=True, exist_ok=True)
     bench = Bench(corner, folder=folder)
@@ -121,6 +133,8 @@ def sample(corner, keep, seed, folder, ring_off=()):
     cells = []
     for cell in BENCH_CELLS:
         src = ROOT / "build" / ("extracted/merged" if cell in DRAWN else "netlist") / f"{cell}.spice"
+        if swap and cell in swap:
+            src = swap[cell]
         text = src.read_text()
         if cell not in keep:
             text = without_mismatch(text)
@@ -142,6 +156,8 @@ def main():
     ap.add_argument("--seeds", default="1-30")
     ap.add_argument("--ring-off", default="", help="device models (nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8) whose "
                     "mismatch ring_core drops")
+    ap.add_argument("--cell", action="append", default=[], help="NAME=PATH: a candidate netlist in place of a "
+                    "block's (not drawn blocks)")
     ap.add_argument("--jobs", type=int, default=1, help=f"ngspice runs at once, at most {MAX_JOBS}")
     ap.add_argument("--out", default=None, help="run folder (default build/run/phases_split/CORNER/KEEP)")
     args = ap.parse_args()
@@ -150,6 +166,10 @@ def main():
     except ValueError as e:
         sys.exit(f"phases_split.py: {e}")
     ring_off = tuple(m for m in args.ring_off.split(",") if m)
+    try:
+        swap = cells_of(args.cell)
+    except ValueError as e:
+        sys.exit(f"phases_split.py: {e}")
     if ring_off and "ring_core" not in keep:
         sys.exit("phases_split.py: --ring-off needs ring_core kept")
     if not 1 <= args.jobs <= MAX_JOBS:
@@ -158,7 +178,7 @@ def main():
         sys.exit("phases_split.py: the bench's cells are not all in benches/bench.py's CELLS")
     out = Path(args.out).resolve() if args.out else ROOT / "build" / "run" / "phases_split" / args.corner / args.keep.replace(",", "+")
     with ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {s: pool.submit(sample, args.corner, keep, s, out / f"seed_{s}", ring_off) for s in seeds}
+        jobs = {s: pool.submit(sample, args.corner, keep, s, out / f"seed_{s}", ring_off, swap) for s in seeds}
         errors = []
         for s, job in jobs.items():
             try:
@@ -169,7 +189,7 @@ def main():
             print(f"seed {s:3d}: spacing_err_ps = {np.max(np.abs(err)) * 1e12:7.3f}  f_mhz = {f * 1e-6:7.2f}  err_ps = "
                   + " ".join(f"{x * 1e12:7.2f}" for x in err), flush=True)
     worst, at, rms, mean = summary(errors)
-    print(f"keep = {args.keep}\nring_off = {args.ring_off or 'none'}\ncorner = {args.corner}\nsamples = {len(seeds)}\n"
+    print("".join(f"cell = {k}={v}\n" for k, v in swap.items()) + f"keep = {args.keep}\nring_off = {args.ring_off or 'none'}\ncorner = {args.corner}\nsamples = {len(seeds)}\n"
           f"worst_ps = {worst * 1e12:.3f}\nworst_seed = {seeds[at]}\nsigma_ps = {rms * 1e12:.3f}\n"
           "mean_err_ps = " + " ".join(f"{x * 1e12:.2f}" for x in mean))
 

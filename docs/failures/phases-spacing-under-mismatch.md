@@ -73,6 +73,14 @@ build/run/ph/v1p_ring_ss_hot; 2026-12-21):
 | model bench, ss_hot (`signoff sim ... model --corner ss_hot -j 1`, build/run/ph/v1p_model_ss_hot): drift_margin, phase margin, jitter, relock | -360.0 mV, 60.44 deg, 32.09 ps, 1.140 us | -360 mV, 60.48 deg, 32.16 ps, 1.14 us |
 | band_high / band_low / band_overlap / div_errors, ss_hot (`signoff sim ... ring --corner ss_hot -j 1`) | 861.82 / 296.48 / 201.85 / 0 | 851.5 / 292.3 / 201.27 / 0 |
 
+A first stage with resistive loads before the kept cell (nfet pair W=3 L=0.3 on inp and inn, tail W=1
+L=0.5 on en, res_high_po W=0.69 L=11 or L=18 to vdd, its outputs into M1 and M2; candidate netlists
+build/run/ph/cand/r1.spice and r4.spice, `phases_split.py --keep phase_buf --cell phase_buf=PATH`, tt,
+build/run/ph/split_tt/phase_buf_r1 and _r4) gave 17.54 and 17.13 ps largest, 6.04 and 5.91 ps rms with
+mismatch in the buffers alone (kept cell: 22.59, 6.39), at 0.929 and 0.893 mW a loaded buffer (0.679) and
+7.2 + 7.0 and 8.1 + 7.6 fF of input load (12.2 + 5.3): not kept, about 3 mW more on the chip for 0.4 ps
+rms; the first stage's own pair then holds about 4 ps rms of a spacing.
+
 At sf_cold, the worst corner, with the kept cell (`phases_split.py --corner sf_cold`, build/run/ph/split_sf_cold;
 with --keep all, seeds 1 and 2 gave signoff's 27.788 and 22.081 ps): mismatch in phase_buf only 30.923 ps
 largest, 8.554 rms; in ring_core only 23.103, 7.765 rms; none 3.770, 2.126 rms. There the ring's share
