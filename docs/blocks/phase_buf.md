@@ -102,7 +102,7 @@ phase_buf`, signoff's seeds 1..30, drawn ring's extraction, tt) gives an rms spa
 the first cell (build/run/ph/split_tt/phase_buf) and 6.39 ps with the present one
 (build/run/ph/split_tt/phase_buf_v1p), each including about 1.7 ps rms that is systematic; the largest
 of the 30 samples 27.74 and 22.59 ps. The remaining share is the input pair's and the mirror's in about
-equal parts; the pair's area is bound by the ring's load (docs/failures/phases-spacing-under-mismatch.md,
+equal parts; the pair's area is bound by the ring's load (Phase spacing: every mismatch sample is over 8 ps,
 Attempt 2).
 
 ## What a reader must not change without re-running

@@ -79,7 +79,8 @@ build/run/ph/cand/r1.spice and r4.spice, `phases_split.py --keep phase_buf --cel
 build/run/ph/split_tt/phase_buf_r1 and _r4) gave 17.54 and 17.13 ps largest, 6.04 and 5.91 ps rms with
 mismatch in the buffers alone (kept cell: 22.59, 6.39), at 0.929 and 0.893 mW a loaded buffer (0.679) and
 7.2 + 7.0 and 8.1 + 7.6 fF of input load (12.2 + 5.3): not kept, about 3 mW more on the chip for 0.4 ps
-rms; the first stage's own pair then holds about 4 ps rms of a spacing.
+rms; the first stage's own pair alone would hold about 4 ps rms of a spacing (an estimate: 6.7 mV of
+differential sigma at 0.42 ps/mV, times sqrt(2)).
 
 At sf_cold, the worst corner, with the kept cell (`phases_split.py --corner sf_cold`, build/run/ph/split_sf_cold;
 with --keep all, seeds 1 and 2 gave signoff's 27.788 and 22.081 ps): mismatch in phase_buf only 30.923 ps
