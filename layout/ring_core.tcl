@@ -190,7 +190,7 @@ set SH [expr {$yM+5.7}]                    ;# stage height 19.6
 set X0 12.9                                ;# x1 centre
 set P 14.4                                 ;# stage pitch (n-wells abut)
 set Ybot $SH                               ;# bottom row's channel edge
-set H 10.8                                 ;# channel: 17 tracks at 0.6
+set H 10.8                                 ;# channel: 2 shields and 8 tracks at 1.065
 set Ytop [expr {$Ybot+$H}]
 set W 36.7
 set TOP [expr {$Ytop+$SH}]
@@ -206,15 +206,15 @@ foreach s $st {
     }
     identify $n
 }
-# channel tracks: even = vss shields, odd = nodes (top to bottom p0 n0 p1 n1 p2 n2 p3 n3)
-proc ty {i} { return [expr {$::Ybot + 0.45 + 0.6 * $i}] }
-set node {15 p0 13 n0 11 p1 9 n1 7 p2 5 n2 3 p3 1 n3}
+# channel tracks: 0 and 9 vss shields, 1..8 nodes (top to bottom p0 p1 p2 p3 n0 n1 n2 n3: neighbours 45 deg apart)
+proc ty {i} { return [expr {$::Ybot + 0.45 + 1.065 * $i}] }
+set node {8 p0 7 p1 6 p2 5 p3 4 n0 3 n1 2 n2 1 n3}
 set xl [expr {$X0-3.9}]
-for {set i 0} {$i <= 16} {incr i 2} { R m2 1.0 [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}]; V1 1.5 [ty $i] }
+foreach i {0 9} { R m2 1.0 [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}]; V1 1.5 [ty $i] }
 foreach {i n} $node { R m2 $xl [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}] }
 # met3 vss bar joining the shields, under the vtail trunk
-R m3 [expr {$X0-8.2}] [expr {[ty 0]-0.2}] [expr {$X0-7.6}] [expr {[ty 16]+0.2}]
-for {set i 0} {$i <= 16} {incr i 2} { V2 [expr {$X0-7.9}] [ty $i] }
+R m3 [expr {$X0-8.2}] [expr {[ty 0]-0.2}] [expr {$X0-7.6}] [expr {[ty 9]+0.2}]
+foreach i {0 9} { V2 [expr {$X0-7.9}] [ty $i] }
 # drops: stage, local x, node
 set drops {x1 -1.2 p0 x1 1.2 n0 x2 -3.6 p0 x2 3.6 n0
            x2 -1.2 p1 x2 1.2 n1 x3 -3.6 p1 x3 3.6 n1
