@@ -60,6 +60,8 @@ proc V3 {x y} {
     R m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
+# mcon centred at x y (li to met1), where the kit cell draws none
+proc MC {x y} { R mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}] }
 # tap strip: diffusion, contacts, li, mcon and met1 (t = psd or nsd)
 proc TAP {t x1 y1 x2 y2} {
     set c [expr {$t eq "psd" ? "psc" : "nsc"}]
@@ -92,7 +94,7 @@ load ring_stage -force
 
 # --- pmos row: M5 M6 M3 M4, pfet_01v8_lvt L = 0.35, fingers w = 2 (M3 = 4 um is two fingers) ---
 set yP 3.7                                         ;# row centre: 2 um vdd strap + gate-contact clearance
-DEV sky130_fd_pr__pfet_01v8_lvt 0 $yP w 2 l 0.35 nf 18
+DEV sky130_fd_pr__pfet_01v8_lvt 0 $yP w 2 l 0.35 nf 18 viadrn 0 viasrc 30 viagate 0
 proc pc {i} { return [expr {($i - 9) * 0.64}] }    ;# contact (source/drain) i = 0..18
 proc pf {j} { return [expr {($j - 8.5) * 0.64}] }  ;# finger j = 0..17 (0, 17 dummies)
 # gate net of real fingers 1..16 (n = outn: M5, M4; p = outp: M6, M3); drains c2 c4 .. c16 = n p p n n p p n
@@ -105,6 +107,7 @@ foreach i {0 1 3 5 7 9 11 13 15 17 18} { V1 [pc $i] $yP 0.54 }  ;# sources (and 
 for {set k 0} {$k < 8} {incr k} {
     set x [pc [expr {2*$k+2}]]
     set s [expr {[lindex $pdrain $k] eq "n" ? 1 : -1}]
+    MC $x [expr {$yP+$s*0.6}]
     V1 $x [expr {$yP+$s*0.6}]
     R m2 [expr {$x-0.13}] [expr {$yP+$s*0.44}] [expr {$x+0.13}] [expr {$yP+$s*1.48}]
 }
@@ -112,9 +115,11 @@ for {set r 0} {$r < 16} {incr r} {
     set x [pf [expr {$r+1}]]
     set s [expr {[lindex $pgate $r] eq "n" ? 1 : -1}]
     R m1 [expr {$x-0.155}] [expr {$yP+$s*1.155}] [expr {$x+0.155}] [expr {$yP+$s*1.485}]
+    MC $x [expr {$yP+$s*1.32}]
     V1 $x [expr {$yP+$s*1.32}]
 }
-for {set j 0} {$j < 18} {incr j} { foreach s {1 -1} { R m1 [expr {[pf $j]-0.155}] [expr {$yP+$s*1.155}] [expr {[pf $j]+0.155}] [expr {$yP+$s*1.485}] } }
+foreach j {0 17} { MC [pf $j] [expr {$yP+1.32}] }
+foreach i {0 18} { MC [pc $i] $yP }
 foreach j {0 17} { R m1 [expr {[pf $j]-0.155}] [expr {$yP+1.2}] [expr {[pf $j]+0.155}] [expr {$yP+1.8}] } ;# dummy gates to the vdd ring
 # n-well and its tap ring (vdd); the ring's bottom side lies under the 2 um vdd strap
 R nwell -7.2 0.4 7.2 [expr {$yP+2.45}]
