@@ -200,14 +200,16 @@ set Ytop [expr {$Ybot+$H}]
 set W 36.7
 set TOP [expr {$Ytop+$SH}]
 # stages: name centre-x orientation
-set st [list [list x1 $X0 top] [list x2 [expr {$X0+$P}] top] [list x4 [expr {$X0+1.2}] bot] [list x3 [expr {$X0+$P+1.2}] bot]]
+set st [list [list x1 $X0 top] [list x2 [expr {$X0+$P}] top] [list x4 [expr {$X0+1.2}] rot] [list x3 [expr {$X0+$P+1.2}] bot]]
 foreach s $st {
     lassign $s n x o
     box values 0 0 0 0
     if {$o eq "top"} {
         getcell ring_stage child 0 0 parent [g $x] [g $Ytop]
-    } else {
+    } elseif {$o eq "bot"} {
         getcell ring_stage v child 0 0 parent [g $x] [g $Ybot]
+    } else {
+        getcell ring_stage 180 child 0 0 parent [g $x] [g $Ybot]
     }
     identify $n
 }
@@ -226,7 +228,7 @@ set drops {x1 -1.2 p0 x1 1.2 n0 x2 -3.6 p0 x2 3.6 n0
            x3 -1.2 p2 x3 1.2 n2 x4 -3.6 p2 x4 3.6 n2
            x4 -1.2 p3 x4 1.2 n3 x1 -3.6 n3 x1 3.6 p3}
 foreach {s dx n} $drops {
-    foreach q $st { if {[lindex $q 0] eq $s} { set x [expr {[lindex $q 1] + $dx}]; set o [lindex $q 2] } }
+    foreach q $st { if {[lindex $q 0] eq $s} { set o [lindex $q 2]; set x [expr {[lindex $q 1] + ($o eq "rot" ? -$dx : $dx)}] } }
     if {$o eq "top"} { R m3 [expr {$x-0.15}] [expr {$Ybot+0.3}] [expr {$x+0.15}] $Ytop } else { R m3 [expr {$x-0.15}] $Ybot [expr {$x+0.15}] [expr {$Ytop-0.3}] }
     set i [lindex $node [expr {[lsearch $node $n] - 1}]]
     V2 $x [ty $i]
