@@ -138,16 +138,22 @@ R m1 -7.2 [expr {$yM+3.7}] 7.2 [expr {$yM+5.7}]                 ;# vss strap, 2 
 set units {{-3.25 d} {-1.95 1} {-0.65 2} {0.65 2} {1.95 1} {3.25 d}}
 foreach u $units {
     lassign $u x role
-    DEV sky130_fd_pr__nfet_01v8_lvt $x $yA w 2 l 0.15 nf 1
-    V1 [expr {$x-0.22}] $yA 0.44                                ;# source to the tail line
-    foreach s {1 -1} { R m1 [expr {$x-0.16}] [expr {$yA+$s*1.155}] [expr {$x+0.16}] [expr {$yA+$s*1.485}] }
+    DEV sky130_fd_pr__nfet_01v8_lvt $x $yA w 2 l 0.15 nf 1 viadrn 0 viasrc 0 viagate 0
+    MC [expr {$x-0.22}] $yA; V1 [expr {$x-0.22}] $yA 0.44     ;# source to the tail line
     switch $role {
-        1 { V1 [expr {$x+0.22}] [expr {$yA+0.6}]; R m1 [expr {$x-0.16}] [expr {$yA+1.155}] [expr {$x+0.16}] [expr {$yA+1.485}]; V1 $x [expr {$yA+1.32}] }
-        2 { V1 [expr {$x+0.22}] [expr {$yA-0.6}]; R m1 [expr {$x-0.16}] [expr {$yA-1.485}] [expr {$x+0.16}] [expr {$yA-1.155}]; V1 $x [expr {$yA-1.32}] }
-        d { set s [expr {$x < 0 ? -1 : 1}]
-            V1 [expr {$x+0.22}] $yA 0.44
-            V1 $x [expr {$yA+$s*1.32}]
-            R m2 [expr {$x-0.16}] $yA [expr {$x+0.16}] [expr {$yA+$s*1.485}] }
+        1 { set s 1; set yd [expr {$yA+0.6}] }
+        2 { set s -1; set yd [expr {$yA-0.6}] }
+        d { set s [expr {$x < 0 ? -1 : 1}]; set yd $yA }
+    }
+    # metal only on the gate contact in use: none under the other side's line
+    R m1 [expr {$x-0.16}] [expr {$yA+$s*1.155}] [expr {$x+0.16}] [expr {$yA+$s*1.485}]
+    MC $x [expr {$yA+$s*1.32}]; V1 $x [expr {$yA+$s*1.32}]
+    MC [expr {$x+0.22}] $yd
+    if {$role eq "d"} {
+        V1 [expr {$x+0.22}] $yA 0.44
+        R m2 [expr {$x-0.16}] $yA [expr {$x+0.16}] [expr {$yA+$s*1.485}]
+    } else {
+        V1 [expr {$x+0.22}] $yd
     }
     # role d: a dummy whose gate, drain and source are all on the tail (the left one's gate contact below,
     # the right one's above, clear of the inp and inn lines)
