@@ -5,10 +5,12 @@
 #
 # Floor plan (x right, y up; all sizes in um):
 #   top row      x1 (left)  x2 (right)        outer edge: vss strap and vtail line; channel side: vdd strap
-#   channel      17 met2 lines, 0.2 wide at 0.6 pitch: vss shield, p0, vss, n0, ... n3, vss. Every ring node is one
-#                full-width track between two shields, so the eight taps see the same wire and the same neighbours.
-#   bottom row   x4 (left)  x3 (right), the stage upside down and shifted 1.2 right so its drops fall midway
-#                between the top row's (1.2 um apart, 0.9 um gaps).
+#   channel      10 met2 lines, 0.2 wide at 1.065 pitch: vss shield, p0, p1, p2, p3, n0, n1, n2, n3, vss shield.
+#                Every ring node is one full-width track; neighbours are 45 deg apart in phase (no inner shields:
+#                a shield at 0.4 um cost more than the neighbour it hid).
+#   bottom row   x4 (left) turned 180 deg, x3 (right) upside down, both shifted 1.2 right so their drops fall
+#                midway between the top row's (1.2 um apart, 0.9 um gaps); x4 turned so that the crossed link's
+#                drops lie beside drops of near phase (upside down, n3 and p3 would be neighbours).
 #   Each stage drops four met3 verticals (inp, outp, outn, inn) across the WHOLE channel, touching only its own
 #   track, so every node is one track plus two full drops plus the same in-stage route: all four stage-to-stage
 #   links, the crossed x4 -> x1 one included, are equal. Taps leave at the right edge on the tracks (pins there).
@@ -17,13 +19,14 @@
 #
 # One stage (channel side at y = 0, going outward):
 #   vdd strap 2 um met1 (1 mA a stage, 2 mA a row, under 1 mA/um) over the bottom of the n-well tap ring;
-#   pmos row, one kit cell nf = 18, w = 2: dummy + 16 fingers + dummy. Drains n p p n | n p p n (common
-#     centroid): M5 (outn diode) and M6 (outp diode) 6 fingers each = 12 um, M3/M4 (cross pair) 2 each = 4 um,
-#     every device centred on the row's middle. outn gates and drains are collected above the row, outp below,
-#     vdd by a 0.6 um met2 line over the diffusion;
+#   pmos row, one kit cell nf = 10, w = 4: dummy + 8 fingers + dummy, drains n p p n, gates M5 M3 M4 M6 M6 M6
+#     M5 M5: M5 (outn diode) and M6 (outp diode) 3 fingers each = 12 um, M3/M4 (cross pair) 1 each = 4 um, side
+#     by side; each net's drains centred on the row. outn gates and drains are collected above the row, outp
+#     below, vdd by a 0.6 um met2 line over the diffusion. Ring-node metal only where a via needs it: no met1
+#     on the drains beyond the via, none on a gate contact not in use (the other net's line runs over it);
 #   substrate tap ring around the nmos; input pair: six kit cells nf = 1, w = 2: dummy M1 M2 M2 M1 dummy
 #     (common centroid, same orientation, dummies tied to the tail); lines over the diffusion: outn, tail, outp;
-#     inp gates above, inn gates below;
+#     inp gates above, inn gates below; metal on contacts only at their vias, as in the pmos row;
 #   tail M7, one kit cell nf = 6, w = 6: dummy + 4 fingers (24 um, the schematic's 6 um fingers) + dummy,
 #     interdigitated source/drain, vtail line on its outer gate contacts, then the 2 um vss strap (shared
 #     with the outer tap ring).
@@ -92,46 +95,47 @@ proc DEV {type x y args} {
 # ================= ring_stage =================
 load ring_stage -force
 
-# --- pmos row: M5 M6 M3 M4, pfet_01v8_lvt L = 0.35, fingers w = 2 (M3 = 4 um is two fingers) ---
-set yP 3.7                                         ;# row centre: 2 um vdd strap + gate-contact clearance
-DEV sky130_fd_pr__pfet_01v8_lvt 0 $yP w 2 l 0.35 nf 18 viadrn 0 viasrc 30 viagate 0
-proc pc {i} { return [expr {($i - 9) * 0.64}] }    ;# contact (source/drain) i = 0..18
-proc pf {j} { return [expr {($j - 8.5) * 0.64}] }  ;# finger j = 0..17 (0, 17 dummies)
-# gate net of real fingers 1..16 (n = outn: M5, M4; p = outp: M6, M3); drains c2 c4 .. c16 = n p p n n p p n
-set pgate {n n p p p n p n n p n p p p n n}
-set pdrain {n p p n n p p n}
+# --- pmos row: M5 M6 M3 M4, pfet_01v8_lvt L = 0.35, fingers w = 4 (M3 = 4 um is one finger) ---
+set yP 4.7                                         ;# row centre: 2 um vdd strap + gate-contact clearance
+DEV sky130_fd_pr__pfet_01v8_lvt 0 $yP w 4 l 0.35 nf 10 viadrn 0 viasrc 15 viagate 0
+proc pc {i} { return [expr {($i - 5) * 0.64}] }    ;# contact (source/drain) i = 0..10
+proc pf {j} { return [expr {($j - 4.5) * 0.64}] }  ;# finger j = 0..9 (0, 9 dummies)
+# gate net of real fingers 1..8: M5 M3 M4 M6 M6 M6 M5 M5 (n = outn: M5, M4; p = outp: M6, M3);
+# drains c2 c4 c6 c8 = n p p n: each net's drains centred on the row, M3 and M4 side by side
+set pgate {n p n p p p n n}
+set pdrain {n p p n}
 R m2 -6.91 [expr {$yP-0.3}] 6.91 [expr {$yP+0.3}]             ;# vdd line, 0.6 um: 0.5 mA from each end
-R m2 -4.96 [expr {$yP+1.16}] 4.96 [expr {$yP+1.48}]           ;# outn line over the top gate contacts
-R m2 -4.96 [expr {$yP-1.48}] 4.96 [expr {$yP-1.16}]           ;# outp line over the bottom gate contacts
-foreach i {0 1 3 5 7 9 11 13 15 17 18} { V1 [pc $i] $yP 0.54 }  ;# sources (and dummies' outer ends) to vdd
-for {set k 0} {$k < 8} {incr k} {
+R m2 -2.56 [expr {$yP+2.16}] 2.56 [expr {$yP+2.48}]           ;# outn line over the top gate contacts
+R m2 -2.56 [expr {$yP-2.48}] 2.56 [expr {$yP-2.16}]           ;# outp line over the bottom gate contacts
+foreach i {0 1 3 5 7 9 10} { V1 [pc $i] $yP 0.54 }            ;# sources (and dummies' outer ends) to vdd
+for {set k 0} {$k < 4} {incr k} {
     set x [pc [expr {2*$k+2}]]
     set s [expr {[lindex $pdrain $k] eq "n" ? 1 : -1}]
-    MC $x [expr {$yP+$s*0.6}]
-    V1 $x [expr {$yP+$s*0.6}]
-    R m2 [expr {$x-0.13}] [expr {$yP+$s*0.44}] [expr {$x+0.13}] [expr {$yP+$s*1.48}]
+    MC $x [expr {$yP+$s*1.5}]
+    V1 $x [expr {$yP+$s*1.5}]
+    R m2 [expr {$x-0.13}] [expr {$yP+$s*1.34}] [expr {$x+0.13}] [expr {$yP+$s*2.48}]
 }
-for {set r 0} {$r < 16} {incr r} {
+for {set r 0} {$r < 8} {incr r} {
     set x [pf [expr {$r+1}]]
     set s [expr {[lindex $pgate $r] eq "n" ? 1 : -1}]
-    R m1 [expr {$x-0.155}] [expr {$yP+$s*1.155}] [expr {$x+0.155}] [expr {$yP+$s*1.485}]
-    MC $x [expr {$yP+$s*1.32}]
-    V1 $x [expr {$yP+$s*1.32}]
+    R m1 [expr {$x-0.155}] [expr {$yP+$s*2.155}] [expr {$x+0.155}] [expr {$yP+$s*2.485}]
+    MC $x [expr {$yP+$s*2.32}]
+    V1 $x [expr {$yP+$s*2.32}]
 }
-foreach j {0 17} { MC [pf $j] [expr {$yP+1.32}] }
-foreach i {0 18} { MC [pc $i] $yP }
-foreach j {0 17} { R m1 [expr {[pf $j]-0.155}] [expr {$yP+1.2}] [expr {[pf $j]+0.155}] [expr {$yP+1.8}] } ;# dummy gates to the vdd ring
+foreach j {0 9} { MC [pf $j] [expr {$yP+2.32}] }
+foreach i {0 10} { MC [pc $i] $yP }
+foreach j {0 9} { R m1 [expr {[pf $j]-0.155}] [expr {$yP+2.2}] [expr {[pf $j]+0.155}] [expr {$yP+2.8}] } ;# dummy gates to the vdd ring
 # n-well and its tap ring (vdd); the ring's bottom side lies under the 2 um vdd strap
-R nwell -7.2 0.4 7.2 [expr {$yP+2.45}]
-RING nsd -7.0 0.6 7.0 [expr {$yP+2.25}] 0.5
+R nwell -7.2 0.4 7.2 [expr {$yP+3.45}]
+RING nsd -7.0 0.6 7.0 [expr {$yP+3.25}] 0.5
 TAP nsd -7.0 0.6 7.0 1.4
 R m1 -7.2 0.0 7.2 2.0                                           ;# vdd strap
 foreach x {-6.75 6.75} { V1 $x $yP 0.54 }
 
 # --- nmos: substrate tap ring ---
-set yA 8.7                                          ;# input pair row centre
-set yM 13.9                                         ;# tail row centre
-RING psd -5.8 6.5 5.8 [expr {$yM+4.2}] 0.5
+set yA 10.7                                         ;# input pair row centre
+set yM 15.9                                         ;# tail row centre
+RING psd -5.8 8.5 5.8 [expr {$yM+4.2}] 0.5
 R m1 -7.2 [expr {$yM+3.7}] 7.2 [expr {$yM+5.7}]                 ;# vss strap, 2 um: 2 mA a row
 
 # --- input pair M1 (inp -> outn), M2 (inn -> outp): nfet_01v8_lvt W = 4 L = 0.15 as two w = 2 units each ---
@@ -190,14 +194,14 @@ foreach x {-4.4 4.4} {
 # inp, outp, outn, inn: equal length (0 .. yA + 1.5) whichever line they reach
 foreach x {-3.6 -1.2 1.2 3.6} { R m3 [expr {$x-0.15}] 0 [expr {$x+0.15}] [expr {$yA+1.5}] }
 V2 -3.6 [expr {$yA+1.32}]
-V2 -1.2 [expr {$yP-1.32}]; V2 -1.2 [expr {$yA-0.6}]
-V2 1.2 [expr {$yP+1.32}];  V2 1.2 [expr {$yA+0.6}]
+V2 -1.2 [expr {$yP-2.32}]; V2 -1.2 [expr {$yA-0.6}]
+V2 1.2 [expr {$yP+2.32}];  V2 1.2 [expr {$yA+0.6}]
 V2 3.6 [expr {$yA-1.32}]
 save ring_stage
 
 # ================= ring_core =================
 load ring_core -force
-set SH [expr {$yM+5.7}]                    ;# stage height 19.6
+set SH [expr {$yM+5.7}]                    ;# stage height 21.6
 set X0 12.9                                ;# x1 centre
 set P 14.4                                 ;# stage pitch (n-wells abut)
 set Ybot $SH                               ;# bottom row's channel edge
