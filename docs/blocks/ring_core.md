@@ -167,26 +167,39 @@ NMOS pair is slow and cold: near 1240 MHz at sf_cold (band 31 falls from 1242.4 
 ## Drawn: layout/ring_core.tcl
 
 ring_core is drawn in Magic by one Tcl script (the kit's device generators; the block's own placement and
-wiring), 36.7 x 50.0 um (signoff: 1856.7 um^2), and checked by signoff/ring.toml: zero DRC errors in
+wiring), 36.7 x 54.0 um (signoff: 2004.5 um^2), and checked by signoff/ring.toml: zero DRC errors in
 Magic's full rules and the kit's KLayout deck, LVS matched against ring_stage's schematic with
 spice/ring_core.spice (28 devices, 11 ports). Every bench simulates its extraction (capacitance only, the
 parallel fingers merged by benches/parallel.py); the 15 fF a node of spice/ring_core.spice is kept for the
 by-hand comparison below only.
 
-- Floor plan: x1 and x2 on top, x4 and x3 below, the bottom row upside down and 1.2 um to the right, around
-  one channel of 17 met2 lines (0.2 um at 0.6 um pitch): vss shields between the eight ring nodes. Each node
+- Floor plan: x1 and x2 on top, x4 and x3 below, 1.2 um to the right, x3 upside down and x4 turned 180 deg,
+  around one channel of ten met2 lines (0.2 um at 1.065 um pitch): a vss shield at each edge and the eight
+  ring nodes between, in the order p0 p1 p2 p3 n0 n1 n2 n3, so that neighbours are 45 deg apart. Each node
   is one full-width track with two met3 drops across the whole channel, so all four stage-to-stage links
-  (the crossed x4 -> x1 one too) have the same length and the same neighbours; the taps leave at the right
-  edge on their tracks.
-- Matching: the load pmos in one row of 2 um fingers, drains n p p n | n p p n with a dummy at each end
-  (M5/M6 six fingers each, M3/M4 two each, all centred on the row); the input pair as dummy M1 M2 M2 M1
-  dummy; the tail as four 6 um fingers (the finger of ring_bias's tail diode, so the x4 mirror holds) with
-  dummies. Guard rings: n-well taps around each pmos row, substrate taps around each stage's nmos and
-  around the block. Straps: 2 um met1 for vdd and vss (2 mA a row, under 1 mA/um). vtail runs along the
-  outer edges over a met3 vss bar, 0.82 fF to all ring nodes together.
-- Extracted (by hand, 2026-12-21): 23.8..25.1 fF on each ring node against the schematic's 15 fF estimate
-  (docs/failures/ring-core-layout-wire-capacitance.md); p1 is about 1 fF low, so the drawn ring's phase
-  steps are 44.4..45.6 deg at tt without mismatch.
+  (the crossed x4 -> x1 one too) have the same length; x4 is turned so that the crossed link's drops lie
+  beside drops of near phase. The taps leave at the right edge on their tracks.
+- Matching: the load pmos in one row of 4 um fingers, a dummy at each end, drains n p p n, gates M5 M3 M4 M6
+  M6 M6 M5 M5 (M5/M6 three fingers each, M3/M4 one each, side by side at the row's centre; each net's drains
+  centred on the row). Fingers of 4 um rather than 2 um keep the row 6.4 um long: the outn and outp lines that
+  collect its gates and drains, and their capacitance, halve against 2 um fingers (the failure note "ring_core
+  layout: 25 fF a ring node against the schematic's 15 fF estimate", section Second pass); total W and L are
+  the schematic's, so LVS matches. The input pair as dummy M1 M2 M2 M1 dummy; the tail as four 6 um fingers
+  (the finger of ring_bias's tail diode, so the x4 mirror holds) with dummies. Ring-node metal only where a
+  via needs it: no met1 along the drains, none on a gate contact not in use. Guard rings: n-well taps around
+  each pmos row, substrate taps around each stage's nmos and around the block. Straps: 2 um met1 for vdd and
+  vss (2 mA a row, under 1 mA/um). vtail runs along the outer edges over a met3 vss bar.
+- Extracted (`make extract`, build/extracted/ring_core.spice, summed by hand, 2026-12-21, commit c818be9):
+  16.0..17.7 fF of wiring on each ring node (23.8..25.1 fF before the second pass), against the
+  schematic's 15 fF estimate. The phases run by hand at tt without mismatch (benches/phases.py's deck,
+  build/run/drift/phases_tt, band 8 at 0.822 V, 792.9 MHz) gives a largest spacing error of 3.43 ps,
+  phase steps 44.0..45.5 deg.
+- Block alone, band 31 at 1.25 V at ss_hot: 1079.9 MHz (910.7 before); band 0 at 0.45 V at most 537.3 MHz
+  over the five corners (ff_cold), `signoff run signoff/ring.toml`, 2026-12-21. In plarx_ring (the ring
+  bench, `signoff sim signoff/plarx.toml ring --corner C -j 1`, build/run/drift/ring_tall_C, 2026-12-21):
+  band 31 at 1.25 V 1013.4 MHz at ss_hot (862 before); band 0 at 0.45 V 501.2 MHz at ff_cold and 516.0 at
+  fs_hot (band_low met); overlap 143.6 / 171.5 / 127.0 %, no divider error at ss_hot / ff_cold / fs_hot.
+  tt and sf_cold were not run on this drawing.
 
 Extraction factor: f of the extracted ring_core and ring_bias over f of the wire-loaded schematic (15 fF a
 node), in plarx_ring as the PLL holds it (bias_gen, loaded buffers, divider in reset, 5 fF of estimated

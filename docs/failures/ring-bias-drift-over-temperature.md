@@ -41,3 +41,48 @@ build/run/ringbias/fin_*): the drift case holds at tt, ss_hot and ff_cold and fa
 700 MHz at 0.39 V). The sign follows the NMOS corner; the V_GS/R branch is the likely cause (its V_GS falls
 faster with temperature at a higher threshold). Next: a CTAT term that does not follow the NMOS corner
 (the kit's pnp V_BE over high-po), then the five corners again.
+
+## Attempt 2: a faster drawn ring (2026-12-21)
+
+Changed: the drawn ring_core only (layout/ring_core.tcl; the failure note "ring_core layout: 25 fF a ring
+node against the schematic's 15 fF estimate", section Second pass): each ring node's extracted wiring fell
+from 23.8..25.1 fF to 16.0..17.7 fF, with the devices' total W and L unchanged (LVS matched). ring_bias,
+bias_gen, the bands, the pump and the logic are as they were. Runs: `signoff sim signoff/plarx.toml ring|model
+--corner C -j 1 --out build/run/drift/FOLDER` on the tree of commit c818be9, 2026-12-21; "before" is the
+pending list's figure (CI 6a76420, the previous drawing).
+
+| figure | ss_hot before | ss_hot after | fs_hot before | fs_hot after |
+|---|---|---|---|---|
+| drift_margin (>= 50 mV) | -360 | 300.3 | -72.3 | -48.3 |
+| drift_bandwidth_low (>= 1.875 MHz) | 0 | 1.626 | 0 | 0 |
+| drift_bandwidth_high (<= 3.125 MHz) | 3.138 | 3.735 | 3.809 | 3.707 |
+| jitter at N = 12 (<= 12 ps) | 32.09 | 36.84 | 29.23 | 31.52 |
+| bandwidth_low / high, MHz | | 2.461 / 2.597 | | 2.529 / 2.610 |
+| phase_margin, deg | | 60.22 | | 60.61 |
+| ring bench: band_high (band 31 at 1.25 V), MHz | 862 | 1013.4 | | 1287.9 |
+| ring bench: band_low (band 0 at 0.45 V), MHz | | 343.7 | | 516.0 |
+| ring bench: overlap, % / divider errors | | 143.59 / 0 | | 126.95 / 0 |
+
+Run folders: model_tall_ss_hot, model_tall_fs_hot, ring_tall_ss_hot, ring_tall_fs_hot (the model bench's
+relock row runs at ss_hot only: 1.14 us there; at fs_hot it prints no relock figure by design).
+
+The four cases (band and trim chosen at one end, kept at the other) at ss_hot now all lock: N = 12 chosen
+at -40 C (band 4, trim 9) holds 600 MHz at 125 C at 0.972 V; chosen at 125 C (band 6, trim 15) it holds it
+at -40 C at 0.650 V, the least margin (300.3 mV); N = 16 at 0.950 V (band 13, from -40 C) and 0.690 V
+(band 15, from 125 C). The faster ring reaches 800 MHz on the ss ring at -40 C, which it did not before.
+
+Still failing, and why:
+- drift_bandwidth at ss_hot: the ring's gain at the lock point moves with temperature and the trim stays.
+  N = 12 chosen at 125 C: 188.7 MHz/V there (2.552 MHz), 283.0 MHz/V at -40 C (3.735 MHz); chosen at -40 C:
+  195.2 MHz/V and 55.7 uA at 125 C (1.626 MHz). The same at fs_hot (3.707 MHz, N = 16 chosen at 125 C,
+  251.1 MHz/V at -40 C). Not a matter of the ring's speed.
+- drift_margin at fs_hot: N = 12 chosen at -40 C (band 3, trim 11); at 125 C band 3 spans 608.2..769.6 MHz
+  over 0.35..1.35 V, 600 MHz only near 0.302 V. The fs ring runs faster hot (the bias mix follows the NMOS
+  corner, section Fix above); the faster drawing moved the band up a little, not the drift.
+- jitter rose at both corners (the bias path: 34.97 ps at ss_hot, 28.92 at fs_hot; the ring's own 11.52
+  and 12.47 ps); not analysed here.
+- tt, ff_cold and sf_cold were not run on this drawing.
+
+Kept: the drawing (lower node capacitance helps every corner's top band and is what the pending list asked
+for at ss_hot). Next: the CTAT term that does not follow the NMOS corner (fs_hot's margin), a trim that
+follows the gain's temperature drift (both bandwidth rows), then the five corners of the model bench.
