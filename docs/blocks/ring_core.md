@@ -203,16 +203,21 @@ by-hand comparison below only.
 
 Extraction factor: f of the extracted ring_core and ring_bias over f of the wire-loaded schematic (15 fF a
 node), in plarx_ring as the PLL holds it (bias_gen, loaded buffers, divider in reset, 5 fF of estimated
-route from each tap pin to its buffers on both), at the same band and vctrl; `make extraction-factor`
-(2026-12-21, the tree of commit 24d7000; 25 ps largest step):
+route from each tap pin to its buffers on both), at the same band and vctrl; benches/xfactor.py's points and
+code (what `make extraction-factor` runs), run by hand with its folders under build/run/drift/xfactor/CORNER
+(2026-12-21, the tree of commit c818be9). The drawn ring now runs at 0.982..1.110 of the 15 fF schematic
+(the largest ratios at band 0; not analysed):
 
 | corner | band 0, 0.45 V | band 0, 1.25 V | band 8, 0.85 V | band 16, 0.85 V | band 31, 0.45 V | band 31, 1.25 V |
 |---|---|---|---|---|---|---|
-| tt | 0.904 | 0.873 | 0.865 | 0.860 | 0.857 | 0.854 |
-| ss_hot | 0.883 | 0.867 | 0.863 | 0.859 | 0.852 | 0.844 |
-| ff_cold | 0.937 | 0.894 | 0.884 | 0.878 | 0.873 | 0.874 |
-| sf_cold | 0.924 | 0.853 | 0.839 | 0.829 | 0.824 | 0.821 |
-| fs_hot | 0.878 | 0.872 | 0.870 | 0.867 | 0.862 | 0.858 |
+| tt | 1.052 | 1.027 | 1.023 | 1.019 | 1.014 | 1.007 |
+| ss_hot | 1.024 | 1.017 | 1.019 | 1.014 | 1.002 | 0.991 |
+| ff_cold | 1.102 | 1.060 | 1.051 | 1.043 | 1.038 | 1.036 |
+| sf_cold | 1.110 | 1.048 | 1.032 | 1.011 | 0.995 | 0.982 |
+| fs_hot | 1.017 | 1.017 | 1.021 | 1.018 | 1.010 | 1.004 |
+
+Before the second pass (commit 24d7000, `make extraction-factor`) the factor was 0.821..0.937 (0.844..0.883
+at ss_hot).
 
 The loop is designed from the measured gain: calibration's gain counts set the pump's trim from the
 extracted ring's K_vco, so the bandwidth follows without a change to the filter; the bands were not moved

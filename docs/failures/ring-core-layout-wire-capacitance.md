@@ -43,6 +43,9 @@ input node), and M3 and M4 are one finger each, side by side next to the row's c
 common-centroid with M5/M6 (a gradient across the 6.4 um row: not simulated; the phases bench's mismatch
 samples are random only).
 
+In plarx_ring the drawn ring now runs at 0.982..1.110 of the schematic with cw = 15 fF over the five corners
+(0.821..0.937 before; the block note ring_core, section Drawn, with its run).
+
 Tried and not kept: dropping the two outer shields too, the eight tracks at 1.35 um (-0.14 fF weighted: the
 outer tracks then couple to the stages' vdd straps instead).
 
