@@ -51,38 +51,45 @@ bias_gen, the bands, the pump and the logic are as they were. Runs: `signoff sim
 --corner C -j 1 --out build/run/drift/FOLDER` on the tree of commit c818be9, 2026-12-21; "before" is the
 pending list's figure (CI 6a76420, the previous drawing).
 
-| figure | ss_hot before | ss_hot after | fs_hot before | fs_hot after |
+Model bench (`signoff sim signoff/plarx.toml model --corner C -j 1`, build/run/drift/model_tall_C):
+
+| corner | drift_margin, mV (>= 50), before / after | drift_bandwidth_low, MHz (>= 1.875) | drift_bandwidth_high, MHz (<= 3.125) | jitter at N = 12, ps (<= 12) |
 |---|---|---|---|---|
-| drift_margin (>= 50 mV) | -360 | 300.3 | -72.3 | -48.3 |
-| drift_bandwidth_low (>= 1.875 MHz) | 0 | 1.626 | 0 | 0 |
-| drift_bandwidth_high (<= 3.125 MHz) | 3.138 | 3.735 | 3.809 | 3.707 |
-| jitter at N = 12 (<= 12 ps) | 32.09 | 36.84 | 29.23 | 31.52 |
-| bandwidth_low / high, MHz | | 2.461 / 2.597 | | 2.529 / 2.610 |
-| phase_margin, deg | | 60.22 | | 60.61 |
-| ring bench: band_high (band 31 at 1.25 V), MHz | 862 | 1013.4 | | 1287.9 |
-| ring bench: band_low (band 0 at 0.45 V), MHz | | 343.7 | | 516.0 |
-| ring bench: overlap, % / divider errors | | 143.59 / 0 | | 126.95 / 0 |
+| tt | 437.3 / 386.3 | 1.793 / 1.691 | 3.661 / 3.803 | 33.97 / 39.03 |
+| ss_hot | -360 / 300.3 | 0 / 1.626 | 3.138 / 3.735 | 32.09 / 36.84 |
+| ff_cold | 417.3 / 218.6 | 1.839 / 1.725 | 3.725 / 3.842 | 35.92 / 39.89 |
+| sf_cold | 178.1 / -45.8 | 1.541 / 0 | 3.809 / 4.462 | 40.07 / 47.88 |
+| fs_hot | -72.3 / -48.3 | 0 / 0 | 3.809 / 3.707 | 29.23 / 31.52 |
 
-Run folders: model_tall_ss_hot, model_tall_fs_hot, ring_tall_ss_hot, ring_tall_fs_hot (the model bench's
-relock row runs at ss_hot only: 1.14 us there; at fs_hot it prints no relock figure by design).
+The same runs meet bandwidth_low, bandwidth_high and phase_margin at every corner (2.456..2.610 MHz,
+59.05..60.64 deg) and relock at ss_hot (1.14 us; the bench runs relock at ss_hot only, so the other corners
+print no relock figure). Ring bench (`signoff sim signoff/plarx.toml ring --corner C -j 1`,
+build/run/drift/ring_tall_C): band 0 at 0.45 V 343.7 / 501.2 / 516.0 MHz and band 31 at 1.25 V 1013.4 /
+1641.1 / 1287.9 MHz at ss_hot / ff_cold / fs_hot (862 MHz at ss_hot before), overlap at least 127.0 %, no
+divider error.
 
-The four cases (band and trim chosen at one end, kept at the other) at ss_hot now all lock: N = 12 chosen
-at -40 C (band 4, trim 9) holds 600 MHz at 125 C at 0.972 V; chosen at 125 C (band 6, trim 15) it holds it
-at -40 C at 0.650 V, the least margin (300.3 mV); N = 16 at 0.950 V (band 13, from -40 C) and 0.690 V
-(band 15, from 125 C). The faster ring reaches 800 MHz on the ss ring at -40 C, which it did not before.
+What changed:
+- ss_hot: all four cases lock. The ss ring now reaches 800 MHz at -40 C (before, no band did at N = 16).
+  The least margin is N = 12 chosen at 125 C (band 6, trim 15), held at -40 C at 0.650 V.
+- sf_cold, newly missed: N = 16 chosen at -40 C lands in band 7 at 0.828 V; at 125 C band 7 spans
+  603.9..791.9 MHz over 0.35..1.35 V, so 800 MHz needs 1.396 V. The sf ring slows about 13 % from -40 to
+  125 C (section Fix), a band spans about 27 %: a target near a band's middle at one end only just fits at
+  the other, and the faster ring moved the target inside the band.
+- fs_hot: N = 12 chosen at -40 C (band 3, trim 11); at 125 C band 3 spans 608.2..769.6 MHz, 600 MHz only
+  near 0.302 V. The same drift as before, in the other direction (the fs ring runs faster hot).
+- The bandwidth rows: the ring's gain at the lock point moves with temperature and the trim stays (ss_hot,
+  N = 12 chosen at 125 C: 188.7 MHz/V there, 283.0 at -40 C, giving 3.735 MHz). Not a matter of speed.
+- jitter rose 10..19 % at every corner, in the bias path (36.68 ps at tt, 43.17 at sf_cold). The likely
+  cause, not separated by a run: the faster ring needs less tail current for the same frequency, so more of
+  vtail's noise reaches f.
+- ff_cold: 600 MHz now lies in band 0 (0.569 V at -40 C); any further speed-up is limited by band 0's low
+  end there.
 
-Still failing, and why:
-- drift_bandwidth at ss_hot: the ring's gain at the lock point moves with temperature and the trim stays.
-  N = 12 chosen at 125 C: 188.7 MHz/V there (2.552 MHz), 283.0 MHz/V at -40 C (3.735 MHz); chosen at -40 C:
-  195.2 MHz/V and 55.7 uA at 125 C (1.626 MHz). The same at fs_hot (3.707 MHz, N = 16 chosen at 125 C,
-  251.1 MHz/V at -40 C). Not a matter of the ring's speed.
-- drift_margin at fs_hot: N = 12 chosen at -40 C (band 3, trim 11); at 125 C band 3 spans 608.2..769.6 MHz
-  over 0.35..1.35 V, 600 MHz only near 0.302 V. The fs ring runs faster hot (the bias mix follows the NMOS
-  corner, section Fix above); the faster drawing moved the band up a little, not the drift.
-- jitter rose at both corners (the bias path: 34.97 ps at ss_hot, 28.92 at fs_hot; the ring's own 11.52
-  and 12.47 ps); not analysed here.
-- tt, ff_cold and sf_cold were not run on this drawing.
-
-Kept: the drawing (lower node capacitance helps every corner's top band and is what the pending list asked
-for at ss_hot). Next: the CTAT term that does not follow the NMOS corner (fs_hot's margin), a trim that
-follows the gain's temperature drift (both bandwidth rows), then the five corners of the model bench.
+Kept: the second pass. It removes the ss_hot failure, which was structural (no band reached 800 MHz at -40 C),
+and leaves two drift_margin misses of -46 and -48 mV (before: -360 and -72). Both come from the drift over
+temperature, which runs in opposite directions at sf_cold and fs_hot. The costs are the sf_cold margin and
+10..19 % more jitter on a row already missed by about three times. Whether to keep it depends on the jitter
+remedy: a low-pass on vtail (the jitter row's next step, not run) would act on the bias path's share whatever
+the ring's speed.
+Next: a CTAT term that does not follow the NMOS corner (sf_cold and fs_hot, opposite signs), a trim that
+follows the gain's temperature drift (both bandwidth rows), then the five corners again.
