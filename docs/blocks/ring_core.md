@@ -193,13 +193,19 @@ by-hand comparison below only.
   16.0..17.7 fF of wiring on each ring node (23.8..25.1 fF before the second pass), against the
   schematic's 15 fF estimate. The phases run by hand at tt without mismatch (benches/phases.py's deck,
   build/run/drift/phases_tt, band 8 at 0.822 V, 792.9 MHz) gives a largest spacing error of 3.43 ps,
-  phase steps 44.0..45.5 deg.
+  phase steps 44.0..45.5 deg; the same at ss_hot / ff_cold / sf_cold / fs_hot 3.52 / 3.30 / 5.32 / 2.12 ps
+  (build/run/drift/phases_CORNER).
 - Block alone, band 31 at 1.25 V at ss_hot: 1079.9 MHz (910.7 before); band 0 at 0.45 V at most 537.3 MHz
   over the five corners (ff_cold), `signoff run signoff/ring.toml`, 2026-12-21. In plarx_ring (the ring
   bench, `signoff sim signoff/plarx.toml ring --corner C -j 1`, build/run/drift/ring_tall_C, 2026-12-21):
-  band 31 at 1.25 V 1013.4 MHz at ss_hot (862 before); band 0 at 0.45 V 501.2 MHz at ff_cold and 516.0 at
-  fs_hot (band_low met); overlap 143.6 / 171.5 / 127.0 %, no divider error at ss_hot / ff_cold / fs_hot.
-  tt and sf_cold were not run on this drawing.
+
+| corner | band 0 at 0.45 V, MHz | band 31 at 1.25 V, MHz | overlap, % | divider errors |
+|---|---|---|---|---|
+| tt | 393.5 | 1295.5 | 162.1 | 0 |
+| ss_hot | 343.7 | 1013.4 (862 before) | 143.6 | 0 |
+| ff_cold | 501.2 | 1641.1 | 171.5 | 0 |
+| sf_cold | 416.9 | 1132.7 | 194.0 | 0 |
+| fs_hot | 516.0 | 1287.9 | 127.0 | 0 |
 
 Extraction factor: f of the extracted ring_core and ring_bias over f of the wire-loaded schematic (15 fF a
 node), in plarx_ring as the PLL holds it (bias_gen, loaded buffers, divider in reset, 5 fF of estimated
