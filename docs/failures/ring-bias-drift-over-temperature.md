@@ -41,3 +41,55 @@ build/run/ringbias/fin_*): the drift case holds at tt, ss_hot and ff_cold and fa
 700 MHz at 0.39 V). The sign follows the NMOS corner; the V_GS/R branch is the likely cause (its V_GS falls
 faster with temperature at a higher threshold). Next: a CTAT term that does not follow the NMOS corner
 (the kit's pnp V_BE over high-po), then the five corners again.
+
+## Attempt 2: a faster drawn ring (2026-12-21)
+
+Changed: the drawn ring_core only (layout/ring_core.tcl; the failure note "ring_core layout: 25 fF a ring
+node against the schematic's 15 fF estimate", section Second pass): each ring node's extracted wiring fell
+from 23.8..25.1 fF to 16.0..17.7 fF, with the devices' total W and L unchanged (LVS matched). ring_bias,
+bias_gen, the bands, the pump and the logic are as they were. Runs: `signoff sim signoff/plarx.toml ring|model
+--corner C -j 1 --out build/run/drift/FOLDER` on the tree of commit c818be9, 2026-12-21; "before" is the
+pending list's figure (CI 6a76420, the previous drawing).
+
+Model bench (`signoff sim signoff/plarx.toml model --corner C -j 1`, build/run/drift/model_tall_C):
+
+| corner | drift_margin, mV (>= 50), before / after | drift_bandwidth_low, MHz (>= 1.875) | drift_bandwidth_high, MHz (<= 3.125) | jitter at N = 12, ps (<= 12) |
+|---|---|---|---|---|
+| tt | 437.3 / 386.3 | 1.793 / 1.691 | 3.661 / 3.803 | 33.97 / 39.03 |
+| ss_hot | -360 / 300.3 | 0 / 1.626 | 3.138 / 3.735 | 32.09 / 36.84 |
+| ff_cold | 417.3 / 218.6 | 1.839 / 1.725 | 3.725 / 3.842 | 35.92 / 39.89 |
+| sf_cold | 178.1 / -45.8 | 1.541 / 0 | 3.809 / 4.462 | 40.07 / 47.88 |
+| fs_hot | -72.3 / -48.3 | 0 / 0 | 3.809 / 3.707 | 29.23 / 31.52 |
+
+The same runs meet bandwidth_low, bandwidth_high and phase_margin at every corner (2.456..2.610 MHz,
+59.05..60.64 deg) and relock at ss_hot (1.14 us; the bench runs relock at ss_hot only, so the other corners
+print no relock figure). Ring bench (`signoff sim signoff/plarx.toml ring --corner C -j 1`,
+build/run/drift/ring_tall_C): band 0 at 0.45 V 343.7 / 501.2 / 516.0 MHz and band 31 at 1.25 V 1013.4 /
+1641.1 / 1287.9 MHz at ss_hot / ff_cold / fs_hot (862 MHz at ss_hot before), overlap at least 127.0 %, no
+divider error (all five corners: the block note ring_core, section Drawn).
+
+What changed:
+- ss_hot: all four cases lock. The ss ring now reaches 800 MHz at -40 C (before, no band did at N = 16).
+  The least margin is N = 12 chosen at 125 C (band 6, trim 15), held at -40 C at 0.650 V.
+- sf_cold, newly missed: N = 16 chosen at -40 C lands in band 7 at 0.828 V; at 125 C band 7 spans
+  603.9..791.9 MHz over 0.35..1.35 V, so 800 MHz needs 1.396 V. The sf ring slows about 13 % from -40 to
+  125 C (section Fix), a band spans about 27 %: a target near a band's middle at one end only just fits at
+  the other, and the faster ring moved the target inside the band.
+- fs_hot: N = 12 chosen at -40 C (band 3, trim 11); at 125 C band 3 spans 608.2..769.6 MHz, 600 MHz only
+  near 0.302 V. The same drift as before, in the other direction (the fs ring runs faster hot).
+- The bandwidth rows: the ring's gain at the lock point moves with temperature and the trim stays (ss_hot,
+  N = 12 chosen at 125 C: 188.7 MHz/V there, 283.0 at -40 C, giving 3.735 MHz). Not a matter of speed.
+- jitter rose 10..19 % at every corner, in the bias path (36.68 ps at tt, 43.17 at sf_cold). The likely
+  cause, not separated by a run: the faster ring needs less tail current for the same frequency, so more of
+  vtail's noise reaches f.
+- ff_cold: 600 MHz now lies in band 0 (0.569 V at -40 C); any further speed-up is limited by band 0's low
+  end there.
+
+Kept: the second pass. It removes the ss_hot failure, which was structural (no band reached 800 MHz at -40 C),
+and leaves two drift_margin misses of -46 and -48 mV (before: -360 and -72). Both come from the drift over
+temperature, which runs in opposite directions at sf_cold and fs_hot. The costs are the sf_cold margin and
+10..19 % more jitter on a row already missed by about three times. Whether to keep it depends on the jitter
+remedy: a low-pass on vtail (the jitter row's next step, not run) would act on the bias path's share whatever
+the ring's speed.
+Next: a CTAT term that does not follow the NMOS corner (sf_cold and fs_hot, opposite signs), a trim that
+follows the gain's temperature drift (both bandwidth rows), then the five corners again.
