@@ -104,9 +104,13 @@ extraction-factor: deps netlist kit extract
 pytest: deps netlist kit extract
 	$(PYTHON) -m pytest -q tests
 
+# signoff's runs at once: half the cores, since each run of the loop and model benches keeps two ngspice
+# going side by side (one thread a core; with every core given out, CI's runs were oversubscribed)
+JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+
 signoff: netlist extract
-	signoff run signoff/ring.toml
-	signoff run signoff/plarx.toml
+	signoff run -j $(JOBS) signoff/ring.toml
+	signoff run -j $(JOBS) signoff/plarx.toml
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending
@@ -115,7 +119,7 @@ pending:
 # whole specification), then the pending list. The sign-off verdicts are signoff's own; the exit code is
 # the first failure's.
 test: pytest
-	@rc=0; signoff run signoff/ring.toml || rc=$$?; signoff run signoff/plarx.toml || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; \
+	@rc=0; signoff run -j $(JOBS) signoff/ring.toml || rc=$$?; signoff run -j $(JOBS) signoff/plarx.toml || { r=$$?; [ $$rc -ne 0 ] || rc=$$r; }; \
 	  $(MAKE) --no-print-directory pending; exit $$rc
 
 # The lock plot from a loop run's own data: by default the last `make loop` (signoff sim at tt).

@@ -295,7 +295,16 @@ def inlock_figures(t, ref, fb, ph0, vdd, n, t_from, final):
     t_ref, t_fb = t_ref[t_ref > t_from], t_fb[t_fb > t_from]
     tf, err = edges.phase_errors(t_ref, t_fb)
     per_period = [int(np.count_nonzero((t_fb > r - T_REF / 2) & (t_fb <= r + T_REF / 2))) for r in t_ref]
-    cycles = [int(np.count_nonzero((t_ph > a) & (t_ph <= b))) for a, b in zip(t_fb[:-1], t_fb[1:])]
+    # ring cycles between fb edges as the difference of fb's place in ph0's edge train (fractional), rounded: a
+    # count of ph0 edges inside each fb period miscounts when fb rises within a ps of a ph0 edge (ss_hot in the
+    # CI run of commit 3461803: 15 then 17 with no jump in the errors)
+    cycles = [-1] * max(t_fb.size - 1, 0)
+    if t_ph.size >= 2 and t_fb.size >= 2:
+        half = float(np.median(np.diff(t_ph))) / 2   # fb may lie up to half a ring cycle beyond ph0's first or last edge
+        if t_ph[0] - half < t_fb[0] and t_fb[-1] < t_ph[-1] + half:
+            ends = (t_ph[0] - 2 * half, t_ph[-1] + 2 * half)
+            x, y = np.concatenate([[ends[0]], t_ph, [ends[1]]]), np.arange(-1, t_ph.size + 1)
+            cycles = [int(np.rint(c)) for c in np.diff(np.interp(t_fb, x, y))]
     count_ok = (t_fb.size == N_TRAN and len(t_ref) == N_TRAN and all(k == 1 for k in per_period)
                 and all(k == n for k in cycles))
     dev = np.abs(err - final)

@@ -116,6 +116,27 @@ def test_inlock_error_moving_away_is_the_wrong_sign():
     assert r["count_ok"] and not r["sign_ok"]
 
 
+@pytest.mark.parametrize("shift", [0.5e-12, -0.5e-12])
+def test_inlock_count_with_fb_on_a_ring_edge(shift):
+    """fb within a ps of a ph0 edge, before it in some periods and after it in others: n cycles each (ss_hot)."""
+    err = np.array(RECOVERING)
+    refs = 30e-9 + T * np.arange(err.size)
+    fbs = refs + err
+    ph = np.concatenate([f + shift * (-1) ** k + np.arange(16) * T / 16 for k, f in enumerate(fbs)])
+    t_end = refs[-1] + T / 2
+    t, (ref, fb, ph0) = on_grid(clock(refs, T / 2, t_end), clock(fbs, 1e-9, t_end), clock(ph, T / 32, t_end))
+    r = loop.inlock_figures(t, ref, fb, ph0, VDD, 16, 20e-9, 0.0)
+    assert r["count_ok"] and r["cycles"] == [16] * (N_TRAN - 1)
+
+
+def test_inlock_fb_outside_the_ring_edges_is_a_wrong_count():
+    """ph0 stops before the last fb edge: no count is taken for it."""
+    t, ref, fb, ph0 = inlock_waves(RECOVERING)
+    ph0 = np.where(t > t[-1] - 30e-9, 0.0, ph0)
+    r = loop.inlock_figures(t, ref, fb, ph0, VDD, 16, 20e-9, 0.0)
+    assert not r["count_ok"]
+
+
 def test_inlock_missing_fb_edge_is_a_wrong_count():
     t, ref, fb, ph0 = inlock_waves(RECOVERING, missing=4)
     r = loop.inlock_figures(t, ref, fb, ph0, VDD, 16, 20e-9, 0.0)

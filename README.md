@@ -150,29 +150,19 @@ The datasheet is docs/datasheet.md; the ring's tuning curves at tt from CI 6a764
 
 ## Drawn blocks
 
-ring_core (36.7 x 50.0 um) and ring_bias (115.5 x 166.3 um) are each drawn by one Magic Tcl script
+ring_core (36.7 x 54.0 um) and ring_bias (108.3 x 197.2 um) are each drawn by one Magic Tcl script
 (layout/ring_core.tcl, layout/ring_bias.tcl: the kit's device generators, the block's own placement and
 wiring; what is placed where and why is in each script's head and in docs/blocks/ring_core.md and
 ring_bias.md). The ring's eight taps are equal: the four stages sit around one channel in which every ring
-node is one full-width track between vss shields with two drops across it, so every stage-to-stage link has
-the same length and neighbours; pairs and loads are common-centroid with dummies, guard rings surround each
-row, and vtail runs outside the ring nodes. The extraction carries 23.8..25.1 fF on each ring node against
-the schematic's 15 fF estimate, so the extracted ring runs at 0.82..0.94 of the wire-loaded schematic
-(`make extraction-factor`, 2026-12-21, the tree of commit 24d7000):
-
-| corner | band 0, 0.45 V | band 0, 1.25 V | band 8, 0.85 V | band 16, 0.85 V | band 31, 0.45 V | band 31, 1.25 V |
-|---|---|---|---|---|---|---|
-| tt | 0.904 | 0.873 | 0.865 | 0.860 | 0.857 | 0.854 |
-| ss_hot | 0.883 | 0.867 | 0.863 | 0.859 | 0.852 | 0.844 |
-| ff_cold | 0.937 | 0.894 | 0.884 | 0.878 | 0.873 | 0.874 |
-| sf_cold | 0.924 | 0.853 | 0.839 | 0.829 | 0.824 | 0.821 |
-| fs_hot | 0.878 | 0.872 | 0.870 | 0.867 | 0.862 | 0.858 |
-
-The bands were not moved: band_low, band_high and band_overlap hold on the extraction at every corner. The
-gain moved: at ss_hot 800 MHz now lies near the ring's top, where its gain falls to 104 MHz/V, so the pump's
-unit grew by 1.25 (cp's R_twin of 12 R2 segments, not 15) and the logic's trim constant fell from 3376 to
-2701; the bandwidth rows hold at every corner. The drift over temperature at ss_hot got worse (N = 16 cannot
-reach 800 MHz at -40 C on the ss ring): signoff/pending.
+node is one full-width track with two drops across it (the channel's two outer shields only), so every
+stage-to-stage link has the same length and neighbours; pairs and loads are common-centroid with dummies,
+guard rings surround each row, and vtail runs outside the ring nodes. A second pass on ring_core (the pmos
+row as 4 um fingers, metal only where a via needs it, the channel's inner shields dropped) cut each ring
+node's extracted wiring from 23.8..25.1 fF to 16.0..17.7 fF, and the extracted ring now runs at 0.982..1.110
+of the wire-loaded schematic (15 fF a node), 0.821..0.937 before (benches/xfactor.py's code at the five
+corners, run by hand on the tree of commit c818be9, before ring_bias's second attempt: docs/blocks/ring_core.md,
+Drawn). ring_bias was redrawn for the jitter row's second attempt (a quieter tail diode and bank: 58 devices,
+21,361 um^2, 19,206 before). Both pass signoff/ring.toml in the CI run named under Results.
 
 ![ring_core](docs/layout_ring_core.png)
 
@@ -196,19 +186,21 @@ reach 800 MHz at -40 C on the ss ring): signoff/pending.
   lock 0.04..0.14 us sooner than CI's settling runs with the behavioural ring at the four other corners.
 - `make powerup-corners`, the lock from power-up on transistors (a 50 ns supply ramp, bias_gen and the pump
   settling, the release at 1.0 us, codes from the corner's calibration), at the five corners on the design
-  of commit 6dc942a (the wire-loaded schematic, before the ring was drawn), started 09:49 UTC on 2026-12-21
-  (build/run/powerup-corners/CORNER.txt); lock time counted from the start of the supply's ramp:
+  of commit a6d132b (the first drawing of ring_core and ring_bias, extracted, with the pump and reset of this
+  session), started 15:31 UTC on 2026-12-21 (build/run/powerup-corners/CORNER.txt); lock time counted from
+  the start of the supply's ramp; the run of 6dc942a (the wire-loaded schematic) beside it:
 
-  | corner | band N = 16 / N = 12 | lock N = 16 / N = 12, us | exit |
-  |---|---|---|---|
-  | tt | 7 / 2 | 2.585 / 2.505 | 0 |
-  | ss_hot | 12 / 4 | 2.865 / 3.165 | 0 |
-  | ff_cold | 3 / 0 | 1.945 / 2.205 | 0 |
-  | sf_cold | 6 / 1 | 2.085 / 2.525 | 0 |
-  | fs_hot | 5 / 0 | 2.005 / 2.165 | 0 |
+  | corner | band N = 16 / N = 12 | lock N = 16 / N = 12, us | exit | 6dc942a: lock N = 16 / N = 12, us |
+  |---|---|---|---|---|
+  | tt | 15 / 6 | 2.185 / 1.845 | 0 | 2.585 / 2.505 |
+  | ss_hot | 26 / 10 | 2.525 / 3.025 | 0 | 2.865 / 3.165 |
+  | ff_cold | 7 / 1 | 1.905 / 1.985 | 0 | 1.945 / 2.205 |
+  | sf_cold | 15 / 4 | 1.845 / 2.405 | 0 | 2.085 / 2.525 |
+  | fs_hot | 12 / 3 | 2.265 / 2.585 | 0 | 2.005 / 2.165 |
 
-  The loop locks from power-up at every corner, 0.9..2.2 us after the release. Not yet re-run on the drawn
-  ring's extraction.
+  The loop locks from power-up at every corner, 0.8..2.0 us after the release. The design changed after
+  a6d132b (ring_core's second pass, ring_bias's and phase_buf's second attempts, merged 17:05..17:35 UTC):
+  this run is not on the final design.
 - The crossings the specification allows (slow and cold, fast and hot at low supply, passives against
   transistors) for every block: docs/crossings.md. Every block works there; cp misses its 2 % mismatch at
   fast-and-hot (3.85 % at code 8), reported in docs/failures/cp-trim-switch-hot-leakage.md.
