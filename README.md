@@ -30,103 +30,107 @@ doc/design_review.rst.
 
 ## Results
 
-Figures of the sign-off run named "CI 6a76420" below: `.ci/run` on a clean clone of commit 6a76420 with an
-empty HOME, 2026-12-21, on this machine (8 cores). Each figure is copied from that run's bench logs
-(build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table (spec/table.md). Its last lines were
-`SIGNOFF PASS ring` (the drawn blocks: DRC, LVS, extraction, the block-alone rows, the layout fault) and
-`SIGNOFF OPEN plarx (not signed off)`: every failing row stands in signoff/pending, and the four planted
-faults of plarx.toml were caught. Only a last line of SIGNOFF PASS is signed off. Source of each figure:
-the ring, phases and spur benches simulate the drawn ring_core and ring_bias **extracted** (capacitance,
-fingers merged: benches/parallel.py) with every other block as its schematic with estimated wire loads;
-the model's rows come from the model fitted to block benches of the same run (the ring extracted); the
-loop's from transistors with the ring extracted (tt) or from the two runs named below.
+Figures of the sign-off run named "CI b1977e3" below: `.ci/run` on a clean clone of commit b1977e3 with an
+empty HOME, 2026-12-21, on this machine (8 cores, signoff given four), nothing else running. Each figure is
+copied from that run's bench logs (build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table
+(spec/table.md). Its last lines were `SIGNOFF PASS ring` (the drawn blocks: DRC, LVS, extraction, the
+block-alone rows, the layout fault) and `SIGNOFF OPEN plarx (not signed off)`: every failing row stands in
+signoff/pending, and the four planted faults of plarx.toml were caught; rc 0. Only a last line of SIGNOFF
+PASS is signed off. Source of each figure: the ring, phases and spur benches simulate the drawn ring_core and
+ring_bias **extracted** (capacitance, fingers merged: benches/parallel.py) with every other block as its
+schematic with estimated wire loads; the model's rows come from the model fitted to block benches of the
+same run (the ring extracted); the loop's from transistors with the ring extracted (tt) or from the two runs
+named below. The run before it, CI 3461803 (the same design), gave the same figure for every row but the
+loop's, whose run in lock at ss_hot miscounted (docs/failures/loop-inlock-count-fb-on-ring-edge.md).
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source | state |
 |---|---|---|---|---|---|---|---|---|
-| band_low (ring.fmin_mhz) | <= 600 MHz | 338.40 | 296.48 | 425.67 | 347.53 | 445.76 | extracted | met |
-| band_high (ring.fmax_mhz) | >= 800 MHz | 1096.47 | 861.82 | 1383.16 | 944.55 | 1099.55 | extracted | met |
-| band_overlap (ring.overlap_pct) | >= 30 % | 161.68 | 201.85 | 171.08 | 195.36 | 126.97 | extracted | met |
+| band_low (ring.fmin_mhz) | <= 600 MHz | 374.50 | 324.57 | 479.14 | 394.31 | 475.33 | extracted | met |
+| band_high (ring.fmax_mhz) | >= 800 MHz | 1278.82 | 1008.99 | 1603.91 | 1118.71 | 1276.55 | extracted | met |
+| band_overlap (ring.overlap_pct) | >= 30 % | 163.86 | 145.20 | 173.26 | 192.42 | 130.46 | extracted | met |
 | divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| phase_spacing (worst of 30 samples) | <= 8 ps | 34.89 | 41.12 | 33.92 | 57.75 | 35.97 | extracted | pending |
-| phase_spacing_3sigma (stretch) | <= 8 ps | 37.85 | | | | | extracted | missed, gates nothing |
-| reference_spur (spur.spur_dbc) | <= -32 dBc | -76.10 | -75.52 | -77.85 | -83.57 | -73.58 | extracted | met |
-| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.563 | 2.191 | 2.534 | 2.458 | 2.482 | model | met |
-| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.637 | 2.560 | 2.619 | 2.597 | 2.644 | model | met |
-| phase_margin (model.pm_min_deg) | >= 55 deg | 60.53 | 60.44 | 59.56 | 60.55 | 60.47 | model | met |
-| jitter (model.jitter_ps, N = 12) | <= 12 ps | 33.97 | 32.09 | 35.92 | 40.07 | 29.23 | model (estimate) | pending |
-| relock (model.relock_us) | <= 2 us | | 1.140 | | | | model | met |
-| relock_stretch | <= 1 us | | 1.140 | | | | model | missed, gates nothing |
-| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.446 | 1.766 | 1.066 | 1.386 | 1.606 | transistors / two runs | met |
-| lock_typical | <= 10 us | 1.446 | | | | | transistors | met |
-| step_agreement (loop.step_err_pct) | <= 20 % | 3.23 | 10.95 | 8.90 | 10.16 | 8.37 | model vs transistors | met |
-| power (loop.power_mw) | <= 14 mW | 8.635 | | | | | transistors | met |
-| logic_failures | 0 | 0 | | | | | RTL and model | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.410, 0.101, 0 | | | | | sky130hd flow, CI 1512c3f | met |
-| reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus, CI 1512c3f | met |
-| drift_margin (own row) | >= 50 mV | 437.3 | -360.0 | 417.3 | 178.1 | -72.3 | model | pending at ss_hot and fs_hot |
-| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.793 | 0 | 1.839 | 1.541 | 0 | model | pending |
-| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.661 | 3.138 | 3.725 | 3.809 | 3.809 | model | pending |
+| phase_spacing (worst of 30 samples) | <= 8 ps | 23.72 | 24.66 | 27.18 | 29.92 | 32.04 | extracted | pending |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 26.02 | | | | | extracted | missed, gates nothing |
+| reference_spur (spur.spur_dbc) | <= -32 dBc | -76.22 | -75.04 | -79.05 | -88.49 | -74.03 | extracted | met |
+| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.515 | 2.419 | 2.469 | 2.430 | 2.471 | model | met |
+| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.590 | 2.566 | 2.823 | 2.636 | 2.566 | model | met |
+| phase_margin (model.pm_min_deg) | >= 55 deg | 60.72 | 60.41 | 59.11 | 60.40 | 60.81 | model | met |
+| jitter (model.jitter_ps, N = 12) | <= 12 ps | 24.88 | 24.44 | 26.37 | 32.91 | 23.15 | model (estimate) | pending |
+| relock (model.relock_us) | <= 2 us |  | 1.120 |  |  |  | model | met |
+| relock_stretch | <= 1 us |  | 1.120 |  |  |  | model | missed, gates nothing |
+| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.626 | 2.066 | 1.026 | 1.246 | 1.606 | transistors / two runs | met |
+| lock_typical | <= 10 us | 1.626 |  |  |  |  | transistors | met |
+| step_agreement (loop.step_err_pct) | <= 20 % | 7.86 | 15.65 | 8.15 | 10.68 | 10.54 | model vs transistors | met |
+| power (loop.power_mw) | <= 14 mW | 8.915 |  |  |  |  | transistors | met |
+| logic_failures | 0 | 0 |  |  |  |  | RTL and model | met |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.398, 0.107, 0 | | | | | sky130hd flow | met |
+| reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus | met |
+| drift_margin (own row) | >= 50 mV | 467.4 | 383.8 | 255.4 | 149.7 | 136.0 | model | met |
+| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.803 | 1.783 | 1.951 | 1.580 | 1.893 | model | pending at tt, ss_hot, sf_cold |
+| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.501 | 3.350 | 3.799 | 4.000 | 3.370 | model | pending |
 
 signoff/ring.toml in the same run, the drawn blocks alone (extracted ring_core and ring_bias with their
-nine phase buffers, ib_in from a 10 uA source): band 0 at 0.45 V 308.7..459.1 MHz (limit <= 600), band 31
-at 1.25 V 910.7..1476.3 MHz (>= 800) over the five corners; zero DRC errors in both decks; LVS matched
-(ring_core 28 devices, ring_bias 45, 11 ports each); planted fault layout_tap_on_wrong_node caught by LVS.
+nine phase buffers, ib_in from a 10 uA source): band 0 at 0.45 V 339.6..513.1 MHz (limit <= 600), band 31
+at 1.25 V 1075.5..1728.2 MHz (>= 800) over the five corners; zero DRC errors in both decks; LVS matched
+(ring_core 28 devices, ring_bias 58); planted fault layout_tap_on_wrong_node caught by LVS.
 
 Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.1 us
 after the release, ring extracted). At the other corners, where a whole transistor run takes over 30
 minutes, two runs serve, as the specification allows: lock_us from the settling runs settle_n16 and
-settle_n12 (behavioural ring and divider, XSPICE event models, fitted in the same bench run to the extracted ring, detector,
-pump, filter and vctrl_set as transistors), and ten reference cycles on transistors alone (inlock_n16)
-started from settle_n16's end state with the reference stepped 500 ps late. In every one of those the count
-was right (ten fb edges, N ring cycles each) and the correction had the right sign (first errors at
-ss_hot -472.3, -367.8, -245.0, -140.7 ps);
-step_err_pct compares inlock_n16 with the edge model started from its state.
+settle_n12 (behavioural ring and divider as XSPICE event models, fitted in the same bench run to the
+extracted ring; detector, pump, filter and vctrl_set as transistors), and ten reference cycles on
+transistors alone (inlock_n16) started from settle_n16's end state with the reference stepped 500 ps late.
+In every one of those the count was right (ten fb edges, 16 ring cycles each) and the correction had the
+right sign (first errors at ss_hot -491.9, -359.5, -216.1, -100.0 ps); step_err_pct compares inlock_n16
+with the edge model started from its state.
 
 ### From the same run
 
 - Calibration at tt, as the logic does it (64-cycle search at mid, 1024-cycle in-band counts at the guard
   levels, 1024-cycle gain counts, trim = round(2701 / dc)): band / trim / lock vctrl / local gain /
-  bandwidth for N = 12..16: 6 / 14 / 0.802 V / 194.8 MHz/V / 2.625 MHz; 8 / 14 / 0.727 / 212.1 / 2.637;
-  10 / 16 / 0.814 / 194.9 / 2.574; 12 / 16 / 0.787 / 207.8 / 2.563; 15 / 19 / 0.837 / 190.7 / 2.614. At
-  ss_hot N = 16 lands in band 26 at 103.9 MHz/V, where the extracted ring nears its top (861.8 MHz), and
-  the trim's top code 31 holds 2.191 MHz (the pump's unit grew to 8.125 uA for this: doc/design_review.rst,
-  L-5). Filter in place at tt: C1 1.090 pF, R2 9.552 kOhm, C2 37.71 pF.
+  bandwidth for N = 12..16: 3 / 12 / 0.942 V / 221.3 MHz/V / 2.560 MHz; 4 / 11 / 0.840 / 256.6 / 2.515;
+  6 / 13 / 0.855 / 235.4 / 2.530; 8 / 13 / 0.733 / 252.9 / 2.536; 9 / 15 / 0.856 / 239.1 / 2.590. At
+  ss_hot N = 16 lands in band 15 at 165.5 MHz/V (band 26 at 103.9 MHz/V on the first drawing). Filter in
+  place at tt: C1 1.089 pF, R2 9.552 kOhm, C2 37.71 pF.
 - Lock at tt from calibration's end state (vctrl and C2 at 0.85 V, reference 0.3 of a period after the
-  release, first error about -6.7 ns): N = 16 1.446 us, final phase +31.7 ps; N = 12 0.986 us, +34.8 ps.
+  release, first error about -6.3 ns): N = 16 1.346 us, final phase +37.2 ps; N = 12 1.626 us, +38.6 ps.
 - Power at tt, 800 MHz (N = 16), eight phases each loaded by 4 x 15 fF and 100 fF, by block, averaged over
   the end of the whole run (DR-7):
 
   | block | bias_gen | ring_bias | ring_core | phase_buf x 12 | div | pfd | cp | vctrl_set | total |
   |---|---|---|---|---|---|---|---|---|---|
-  | mW | 0.072 | 0.229 | 1.818 | 5.939 | 0.091 | 0.017 | 0.468 | 0.000 | 8.635 |
+  | mW | 0.072 | 0.232 | 1.434 | 6.656 | 0.091 | 0.017 | 0.413 | 0.000 | 8.915 |
 
-  Against CI 1a917cd (7.770 mW on the schematic): the extracted ring carries more capacitance, the three
-  dummy buffers now drive buffer #9's load, and the pump's unit is 1.25 times larger.
-- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.0 ps, divider delay
-  170.4 ps, standby leakage into vctrl 0.042 nA, ring turn-on 4.96 ns, pump wake 50 ns as measured in its
-  standby state): after 100 us of standby (droop 0.082 mV), wake to within 20 ps of the final phase at eight
-  held ring phases 0.22, 0.20, 0.52, 0.76, 0.90, 1.00, 1.08, 1.14 us; the worst is 1.140 us.
+  Against CI 6a76420 (8.635 mW): phase_buf's second attempt at the phase spacing costs 0.72 mW (over the
+  architecture's 6.45 mW line for the phases block), the faster drawn ring needs less tail current.
+- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.5 ps, divider delay
+  170.4 ps, standby leakage into vctrl 0.012 nA, ring turn-on 7.89 ns, pump wake 50 ns as measured in its
+  standby state): after 100 us of standby (droop 0.018 mV), wake to within 20 ps of the final phase at eight
+  held ring phases 0.96, 1.04, 1.12, 0.18, 0.22, 0.52, 0.74, 0.86 us; the worst is 1.120 us.
 - Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity,
   .noise at the cycle's bias points, the bias path's .noise and the pump's, not a noisy transient):
 
   | corner | ring | bias | pump | R2 | divider and detector | total |
   |---|---|---|---|---|---|---|
-  | tt | 10.30 | 32.35 | 0.97 | 0.56 | 0.15 | 33.97 |
-  | ss_hot | 9.30 | 30.69 | 1.11 | 0.56 | 0.14 | 32.09 |
-  | ff_cold | 12.39 | 33.70 | 0.85 | 0.59 | 0.15 | 35.92 |
-  | sf_cold | 16.80 | 36.35 | 0.95 | 0.68 | 0.14 | 40.07 |
-  | fs_hot | 9.99 | 27.45 | 1.03 | 0.47 | 0.14 | 29.23 |
+  | tt | 13.81 | 20.66 | 0.98 | 0.64 | 0.15 | 24.88 |
+  | ss_hot | 12.09 | 21.19 | 1.13 | 0.71 | 0.14 | 24.44 |
+  | ff_cold | 15.57 | 21.25 | 0.91 | 0.77 | 0.16 | 26.37 |
+  | sf_cold | 21.95 | 24.49 | 0.99 | 0.78 | 0.15 | 32.91 |
+  | fs_hot | 12.68 | 19.32 | 1.08 | 0.68 | 0.14 | 23.15 |
 
-  The bias path (vtail's noise from the tail diode's flicker and the bank filter's resistor, times the
-  ring's sensitivity to vtail) is about nine times its 3.5 ps line of the budget, and the ring's own noise
-  one and a half to two and a half times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md). The
+  The bias path is still six times its 3.5 ps line of the budget after ring_bias's second attempt, and the
+  ring's own noise two to three times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md). The
   ring's devices are read from the extraction (benches/noise.py, ring_devices).
-- Spur: V1 (vctrl's 50 MHz ripple) 83.1 uV at tt with K_vco 188.5 MHz/V measured in the same run, a static
-  offset of 84.2 ps; 32.4..158.1 uV over the corners.
+- Spur: V1 (vctrl's 50 MHz ripple) 65.0 uV at tt with K_vco 237.7 MHz/V measured in the same run, a static
+  offset of 84.8 ps; 13.6..114.7 uV over the corners.
 - Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/, measured on
   the schematic): ten cases and the Verilator lint, no failure.
 - Planted faults (signoff's fault check, same run): dr5_phase_load_dropped, dr3_vctrl_set_weak,
   dr1_search_n_x_64 and dr2_vr_from_bias (plarx.toml) and layout_tap_on_wrong_node (ring.toml), each caught.
+- The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate), the flow bench:
+  setup slack 0.398 ns, hold slack 0.107 ns, 0 DRC violations, the reset case on the synthesised netlist
+  passed (own row reset_netlist), 20,436 um^2 of cells, 1.43 mW at the slow corner (OpenSTA's default
+  activity). rst_n now passes a reset synchroniser in each clock domain (docs/blocks/plarx_ctrl.md, Reset).
 
 The lock transient at tt, N = 16, from the same run (docs/plots/lock.py, `make plots`):
 
@@ -136,15 +140,7 @@ Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots
 
 ![phase noise by source](docs/phase_noise_tt.png)
 
-The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate) was built after
-CI 6a76420; its figures come from CI 1512c3f (.ci/run on a clean clone of commit 1512c3f, 2026-12-21), the
-flow bench: setup slack 0.410 ns, hold slack 0.101 ns, 0 DRC violations, the reset case on the synthesised
-netlist passed (own row reset_netlist), 1.33 mW at the slow corner (default activity), 9.1 CPU minutes on
-one core; area 20,496 um^2 of cells by hand the same day. Every other figure of CI 1512c3f equals CI
-6a76420's above (the circuit and benches did not change between them; its last lines: `SIGNOFF PASS ring`,
-`SIGNOFF OPEN plarx`, rc 0).
-
-The datasheet is docs/datasheet.md; the ring's tuning curves at tt from CI 6a76420 (docs/plots/tuning.py):
+The datasheet is docs/datasheet.md; the ring's tuning curves at tt from the same run (docs/plots/tuning.py):
 
 ![tuning curves](docs/tuning_tt.png)
 
@@ -228,42 +224,44 @@ extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench ru
 
 ### Time
 
-CI 1512c3f (.ci/run on a clean clone with an empty HOME, 2026-12-21, this machine, 8 cores, nothing else
-running) took 30:42.83 of wall time (make test 1840 s), and its processes used 196.6 core-minutes
-(user and system time of the whole .ci/run, measured with `/usr/bin/time`): over the budget of 180
-core-minutes. Minutes of each bench in that run, taken as its wall minutes from its start to its log's end
-at each corner (signoff ran eight benches at once, and the loop bench runs two ngspice side by side, so
-these overstate the CPU each bench used; the total above is the measured one):
+CI b1977e3 (.ci/run on a clean clone with an empty HOME, 2026-12-21, this machine, 8 cores, signoff given
+four, nothing else running) took 48:47.67 of wall time (make test 2926 s), and its processes used 187.5
+core-minutes (user and system time of the whole .ci/run, measured with `/usr/bin/time`): **over the budget
+of 180 core-minutes** (signoff/pending, ci-time). Minutes of each bench in that run at each corner: for the
+model and loop benches, which run two ngspice side by side, the CPU minutes of their ngspice runs (ngspice's
+own count: the model bench prints it, the loop bench's logs hold it); for the others, which run one process
+at a time, their wall minutes from start to the log's end (signoff ran four at once on eight cores, so wall
+is CPU here):
 
-| bench | tt | ss_hot | ff_cold | sf_cold | fs_hot | sum |
+| bench | tt | ss_hot | ff_cold | sf_cold | fs_hot | sum, core-minutes |
 |---|---|---|---|---|---|---|
-| model (calibration, drift, jitter, relock at ss_hot) | 9.8 | 10.0 | 9.4 | 9.6 | 8.4 | 47.2 |
-| loop | 15.7 | 10.2 | 10.5 | 8.0 | 7.9 | 52.3 |
-| phases (30 samples a corner) | 4.0 | 3.8 | 7.3 | 8.2 | 5.1 | 28.3 |
-| ring | 5.5 | 5.6 | 7.0 | 7.9 | 5.3 | 31.2 |
-| spur | 1.2 | 1.0 | 1.7 | 1.3 | 1.4 | 6.6 |
+| model (calibration, drift, jitter, relock at ss_hot) | 9.2 | 8.5 | 9.5 | 8.4 | 7.7 | 43.2 |
+| loop (tt: two whole transistor runs; others: two settling runs and the run in lock) | 26.7 | 4.9 | 5.6 | 4.3 | 4.1 | 45.6 |
+| phases (30 samples a corner) | 5.1 | 4.6 | 8.9 | 8.1 | 6.2 | 32.9 |
+| ring | 6.9 | 5.9 | 7.3 | 7.2 | 5.5 | 32.8 |
+| spur | 1.4 | 1.1 | 1.6 | 1.3 | 1.1 | 6.5 |
 | logic (no corner) | 0.4 |  |  |  |  | 0.4 |
 | flow (no corner) | 9.3 |  |  |  |  | 9.3 |
 
-pytest took 2.6 minutes (203 passed, one strict expected failure: DR-4); signoff/ring.toml (DRC,
-LVS, extraction, the block-alone rows and the layout fault) about half a minute. What cut the budget from
-CI 1a917cd's 264.8 core-minutes: ff_cold's doubled cost mended (steps a 50th of the cycle, the dummy buffers'
-outputs loaded: docs/failures/ring-step-coarser-than-the-cycle.md), the ring bench's mid level only where a
-figure needs it and the divider checked at the bands N = 12 and 16 end on and the fastest probe, shorter
-phases searches, calibration's ring runs only as long as a measured slower point allows, 2.1 us whole
-runs at tt, and the extraction's fingers merged (benches/parallel.py). What it costs more: the extracted
-ring, the 25 ps settling runs and the flow bench. CI 6a76420, with a loop bench run by hand beside it at
-its start, measured 293.6 core-minutes (why it cost this much more was not found); CI 63fe421, before the
-settling runs' 25 ps step and the flow, and with its loop bench at ff_cold stopped early by an error, 133.5.
-The budget is not met: signoff/pending, ci-time.
+pytest took 3.0 minutes (241 passed, one strict expected failure: DR-4); signoff/ring.toml (DRC, LVS,
+extraction, the block-alone rows and the layout fault) about half a minute; the rest (builds, signoff's
+own work, the four faults' runs) about 14 core-minutes. What this session cut: the settling runs' behavioural
+ring and divider as XSPICE event models (the loop bench 81.2 CPU minutes of ngspice in CI 1512c3f, 45.6 now:
+docs/failures/loop-settle-run-cost.md). What it added: ring_bias's larger bank (58 devices) and the heavier
+phase buffers in every ring simulation, and the loop's slower settling at ss_hot. CI 3461803 (signoff given
+all eight cores) measured 190.6 core-minutes in 31:32 of wall time; giving signoff half the cores (the loop
+and model benches run two ngspice each: one thread a core on a two-core machine too) changed the total by
+little and the wall time by half again. The budget is not met: signoff/pending, ci-time.
 
 ## Pending
 
 signoff/pending lists, with its reason and best figure, every row not met and every part not built; `make
-test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail), each
-after one recorded attempt; drift over temperature at ss_hot and fs_hot and the bandwidth at the far
-temperature; the design review's DR-4 and DR-13 misses; and vctrl_set's guard levels that follow vdd. rst_n's reset
-synchronisers, which the flow's run asked for, are built (docs/blocks/plarx_ctrl.md, Reset).
+test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail and
+the ring's own noise), each after two recorded attempts; the loop's bandwidth at the far temperature with
+the trim kept (drift_margin itself is met at every corner since ring_core's second pass); the design
+review's DR-4 and DR-13 misses; vctrl_set's guard levels that follow vdd; and CI's time (187.5
+core-minutes against 180). rst_n's reset synchronisers, which the flow's run asked for, are built
+(docs/blocks/plarx_ctrl.md, Reset).
 
 ## Files
 

@@ -4,10 +4,8 @@ Plarx: multiphase receive clock for a SerDes platform, SKY130 (sky130A), 1.8 V. 
 as built: what it is, its pins, its modes and their timing, its registers, and every figure of the
 specification with its limit, its corners, its source and the run that made it.
 
-Runs named here: **CI 6a76420** is `.ci/run` on a clean clone of commit 6a76420 with an empty HOME
-(2026-12-21, 8 cores; README, Results); **CI 1512c3f** is the same on commit 1512c3f, the first with the
-flow bench (every other figure equal to CI 6a76420's); **flow by hand** is `python3 flow/run.py` by hand on
-2026-12-21; the power-up and whole-loop sweeps are the make
+Runs named here: **CI b1977e3** is `.ci/run` on a clean clone of commit b1977e3 with an empty HOME
+(2026-12-21, 8 cores; README, Results), the flow bench in it; the power-up and whole-loop sweeps are the make
 targets of README, Runs outside CI, each with its commit. Sources: *extracted* = the drawn ring_core and
 ring_bias from signoff's extraction (capacitance only) with every other block as its schematic with
 estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or linear loop fitted to
@@ -86,69 +84,73 @@ Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, res and cap high), ff_cold (1.
 
 | row | limit | figure (range over corners) | worst at | source | run |
 |---|---|---|---|---|---|
-| band_low: lowest f some band reaches (0.45 V) | <= 600 MHz | 296.5..445.8 MHz | fs_hot | extracted | CI 6a76420 |
-| band_high: highest f some band reaches (1.25 V) | >= 800 MHz | 861.8..1383.2 MHz | ss_hot | extracted | CI 6a76420 |
-| band_overlap of adjacent bands in 600..800 MHz | >= 30 % | 126.97..201.85 % | fs_hot | extracted | CI 6a76420 |
-| divider_every_band: miscounting (band, N) | 0 | 0 | | extracted | CI 6a76420 |
-| phase_spacing: worst of 30 mismatch samples | <= 8 ps | 33.9..57.7 ps: **not met** | sf_cold | extracted | CI 6a76420 |
-| phase_spacing_3sigma (stretch) | <= 8 ps | 37.85 ps at tt | tt | extracted | CI 6a76420 |
-| reference_spur | <= -32 dBc | -83.57..-73.58 dBc | fs_hot | extracted | CI 6a76420 |
-| bandwidth_low over N = 12..16 | >= 1.875 MHz | 2.191..2.563 MHz | ss_hot | model | CI 6a76420 |
-| bandwidth_high over N = 12..16 | <= 3.125 MHz | 2.560..2.644 MHz | fs_hot | model | CI 6a76420 |
-| phase_margin (sampled) | >= 55 deg | 59.56..60.55 deg | ff_cold | model | CI 6a76420 |
-| jitter, rms 10 kHz..25 MHz, N = 12 | <= 12 ps | 29.23..40.07 ps: **not met** | sf_cold | estimate | CI 6a76420 |
-| relock from standby (100 us), worst wake phase | <= 2 us | 1.140 us at ss_hot | ss_hot | model | CI 6a76420 |
-| relock_stretch | <= 1 us | 1.140 us: missed (stretch) | ss_hot | model | CI 6a76420 |
-| lock from calibration's end state | <= 10 us | 1.066..1.766 us | ss_hot | transistors (tt); settling run with a behavioural ring + ten transistor cycles (others) | CI 6a76420 |
-| lock_typical | <= 10 us | 1.446 us | tt | transistors | CI 6a76420 |
-| step_agreement, model against transistors | <= 20 % | 3.23..10.95 % | ss_hot | model and transistors | CI 6a76420 |
-| power at 800 MHz, loaded phases | <= 14 mW | 8.635 mW at tt | tt | transistors | CI 6a76420 |
-| logic_failures (logic bench) | 0 | 0 | | RTL around the model | CI 6a76420 |
-| flow_setup_slack (5 % derate) | >= 0 ns | 0.410 ns | | sky130hd flow | CI 1512c3f |
-| flow_hold_slack | >= 0 ns | 0.101 ns (fast corner) | | sky130hd flow | CI 1512c3f |
-| flow_drc | 0 | 0 | | sky130hd flow | CI 1512c3f |
-| reset_netlist (own row) | 0 | 0 | | synthesised netlist in Icarus | CI 1512c3f |
+| band_low: lowest f some band reaches (0.45 V) | <= 600 MHz | 324.6..479.1 MHz | ff_cold | extracted | CI b1977e3 |
+| band_high: highest f some band reaches (1.25 V) | >= 800 MHz | 1009.0..1603.9 MHz | ss_hot | extracted | CI b1977e3 |
+| band_overlap of adjacent bands in 600..800 MHz | >= 30 % | 130.46..192.42 % | fs_hot | extracted | CI b1977e3 |
+| divider_every_band: miscounting (band, N) | 0 | 0 | | extracted | CI b1977e3 |
+| phase_spacing: worst of 30 mismatch samples | <= 8 ps | 23.7..32.0 ps: **not met** | fs_hot | extracted | CI b1977e3 |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 26.01 ps at tt | tt | extracted | CI b1977e3 |
+| reference_spur | <= -32 dBc | -88.49..-74.03 dBc | fs_hot | extracted | CI b1977e3 |
+| bandwidth_low over N = 12..16 | >= 1.875 MHz | 2.419..2.515 MHz | ss_hot | model | CI b1977e3 |
+| bandwidth_high over N = 12..16 | <= 3.125 MHz | 2.566..2.823 MHz | ff_cold | model | CI b1977e3 |
+| phase_margin (sampled) | >= 55 deg | 59.11..60.81 deg | ff_cold | model | CI b1977e3 |
+| jitter, rms 10 kHz..25 MHz, N = 12 | <= 12 ps | 23.15..32.91 ps: **not met** | sf_cold | estimate | CI b1977e3 |
+| relock from standby (100 us), worst wake phase | <= 2 us | 1.120 us at ss_hot | ss_hot | model | CI b1977e3 |
+| relock_stretch | <= 1 us | 1.120 us: missed (stretch) | ss_hot | model | CI b1977e3 |
+| lock from calibration's end state | <= 10 us | 1.026..2.066 us | ss_hot | transistors (tt); settling run with a behavioural ring + ten transistor cycles (others) | CI b1977e3 |
+| lock_typical | <= 10 us | 1.626 us | tt | transistors | CI b1977e3 |
+| step_agreement, model against transistors | <= 20 % | 7.86..15.65 % | ss_hot | model and transistors | CI b1977e3 |
+| power at 800 MHz, loaded phases | <= 14 mW | 8.915 mW at tt | tt | transistors | CI b1977e3 |
+| logic_failures (logic bench) | 0 | 0 | | RTL around the model | CI b1977e3 |
+| flow_setup_slack (5 % derate) | >= 0 ns | 0.398 ns | | sky130hd flow | CI b1977e3 |
+| flow_hold_slack | >= 0 ns | 0.107 ns (fast corner) | | sky130hd flow | CI b1977e3 |
+| flow_drc | 0 | 0 | | sky130hd flow | CI b1977e3 |
+| reset_netlist (own row) | 0 | 0 | | synthesised netlist in Icarus | CI b1977e3 |
 
 The project's own rows (architecture, Drift): band and trim kept from one temperature end to the other.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| drift_margin: vctrl's distance from the compliance ends | >= 50 mV | -360.0 (ss_hot), -72.3 (fs_hot), 178.1..437.3 elsewhere: **not met** | model | CI 6a76420 |
-| drift_bandwidth_low | >= 1.875 MHz | 0 (ss_hot, fs_hot: a case cannot lock), 1.541..1.839 elsewhere: **not met** | model | CI 6a76420 |
-| drift_bandwidth_high | <= 3.125 MHz | 3.138..3.809 MHz: **not met** | model | CI 6a76420 |
+| drift_margin: vctrl's distance from the compliance ends | >= 50 mV | 136.0 (fs_hot)..467.4 mV | model | CI b1977e3 |
+| drift_bandwidth_low | >= 1.875 MHz | 1.580 (sf_cold), 1.783 (ss_hot), 1.803 (tt): **not met**; 1.893, 1.951 at fs_hot, ff_cold | model | CI b1977e3 |
+| drift_bandwidth_high | <= 3.125 MHz | 3.350..4.000 MHz: **not met** | model | CI b1977e3 |
 
-Power by block at tt, 800 MHz (CI 6a76420, transistors): bias_gen 0.072, ring_bias 0.229, ring_core 1.818,
-phase buffers (twelve) 5.939, divider 0.091, detector 0.017, pump 0.468 mW; 8.635 mW in all.
+Power by block at tt, 800 MHz (CI b1977e3, transistors): bias_gen 0.072, ring_bias 0.232, ring_core 1.434,
+phase buffers (twelve) 6.656, divider 0.091, detector 0.017, pump 0.413 mW; 8.915 mW in all. The phase
+buffers are over the architecture's 6.45 mW line for the phases block since phase_buf's second attempt at
+the phase spacing (docs/blocks/phase_buf.md).
 
-Jitter by source at N = 12 (estimate, CI 6a76420), ps rms: the bias path into the ring's tail 27.4..36.4,
-the ring's own noise 9.3..16.8, pump under 1.2, R2 under 0.7, divider and detector 0.15.
+Jitter by source at N = 12 (estimate, CI b1977e3), ps rms: the bias path into the ring's tail 19.3..24.5, the
+ring's own noise 12.7..21.9 (sf_cold the largest), pump under 1.1, R2 under 0.8, divider and detector 0.16.
 
 ![phase noise by source at tt](phase_noise_tt.png)
 
 ![lock at tt, N = 16](lock_tt.png)
 
-Lock from power-up on transistors (make powerup-corners, commit 6dc942a, schematic, before the ring was
-drawn): 1.95..3.17 us from the supply's ramp, the release at 1.0 us, at all five corners. Whole transistor
-loop from calibration's end state at all five corners (make loop-corners, commit 1a917cd, schematic):
-1.07..1.81 us. Neither has been re-run on the extracted ring yet.
+Lock from power-up on transistors (make powerup-corners, commit a6d132b: the first drawing of both ring
+blocks, extracted, before ring_core's second pass and the second attempts at ring_bias and phase_buf):
+1.85..3.03 us from the supply's ramp, the release at 1.0 us, at all five corners (README, Runs outside CI).
+Not yet re-run on the design of the figures above. Whole transistor loop from calibration's end state at all
+five corners (make loop-corners, commit 1a917cd, schematic): 1.07..1.81 us.
 
 ## Drawn blocks
 
 | block | size | checks | run |
 |---|---|---|---|
-| ring_core (layout/ring_core.tcl) | 36.7 x 50.0 um, 1856.7 um^2 | DRC 0 (Magic, KLayout), LVS match (28 devices) | CI 6a76420 (signoff/ring.toml) |
-| ring_bias (layout/ring_bias.tcl) | 115.5 x 166.3 um, 19,206 um^2 | DRC 0, LVS match (45 devices) | CI 6a76420 |
-| plarx_ctrl (flow/) | 20,496 um^2 of cells, 1.33 mW at the slow corner (default activity) | routed, DRC 0 | flow by hand |
+| ring_core (layout/ring_core.tcl) | 36.7 x 54.0 um, 2004.5 um^2 | DRC 0 (Magic, KLayout), LVS match (28 devices) | CI b1977e3 (signoff/ring.toml) |
+| ring_bias (layout/ring_bias.tcl) | 108.3 x 197.2 um, 21,361 um^2 | DRC 0, LVS match (58 devices) | CI b1977e3 |
+| plarx_ctrl (flow/) | 20,436 um^2 of cells, 1.43 mW at the slow corner (OpenSTA's default activity) | routed, DRC 0 | CI b1977e3 (flow bench) |
 
-The extracted ring runs at 0.82..0.94 of the wire-loaded schematic (23.8..25.1 fF of wiring a ring node
+The extracted ring runs at 0.98..1.11 of the wire-loaded schematic (16.0..17.7 fF of wiring a ring node
 against an estimate of 15 fF; README, Drawn blocks).
 
 ![ring_core](layout_ring_core.png)
 
 ## Limits of use
 
-- Phase spacing under mismatch (34..58 ps worst sample) and jitter (29..40 ps, estimate) miss the
+- Phase spacing under mismatch (24..32 ps worst sample) and jitter (23..33 ps, estimate) miss the
   specification; the causes and the next attempts are in signoff/pending and docs/failures/.
-- On the ss process at -40 C the extracted ring cannot reach 800 MHz (N = 16); a band and trim chosen at
-  one temperature end do not hold across the whole range at ss_hot and fs_hot (drift rows).
+- Band and trim chosen at one temperature end keep vctrl inside the pump's range at the other at every
+  corner, but the loop's bandwidth there falls to 1.58 MHz or rises to 4.0 MHz (drift rows): the trim does
+  not follow the ring's gain over temperature.
 - The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.
