@@ -181,22 +181,22 @@ Drawn). ring_bias was redrawn for the jitter row's second attempt (a quieter tai
   On transistors alone the loop locks at all five corners, 1.07..1.81 us after the release; the whole runs
   lock 0.04..0.14 us sooner than CI's settling runs with the behavioural ring at the four other corners.
 - `make powerup-corners`, the lock from power-up on transistors (a 50 ns supply ramp, bias_gen and the pump
-  settling, the release at 1.0 us, codes from the corner's calibration), at the five corners on the design
-  of commit a6d132b (the first drawing of ring_core and ring_bias, extracted, with the pump and reset of this
-  session), started 15:31 UTC on 2026-12-21 (build/run/powerup-corners/CORNER.txt); lock time counted from
-  the start of the supply's ramp; the run of 6dc942a (the wire-loaded schematic) beside it:
+  settling, the release at 1.0 us, codes from the corner's calibration), lock time counted from the start of
+  the supply's ramp (build/run/powerup-corners/CORNER.txt). On the design of commit 565c980 (the design of
+  CI b1977e3), `make -j5 powerup-corners` started 19:10 UTC on 2026-12-21; on commit a6d132b (the first
+  drawing of both ring blocks), started 15:31 UTC the same day, one corner at a time:
 
-  | corner | band N = 16 / N = 12 | lock N = 16 / N = 12, us | exit | 6dc942a: lock N = 16 / N = 12, us |
-  |---|---|---|---|---|
-  | tt | 15 / 6 | 2.185 / 1.845 | 0 | 2.585 / 2.505 |
-  | ss_hot | 26 / 10 | 2.525 / 3.025 | 0 | 2.865 / 3.165 |
-  | ff_cold | 7 / 1 | 1.905 / 1.985 | 0 | 1.945 / 2.205 |
-  | sf_cold | 15 / 4 | 1.845 / 2.405 | 0 | 2.085 / 2.525 |
-  | fs_hot | 12 / 3 | 2.265 / 2.585 | 0 | 2.005 / 2.165 |
+  | corner | 565c980: band N = 16 / N = 12 | 565c980: lock N = 16 / N = 12, us | a6d132b: lock N = 16 / N = 12, us |
+  |---|---|---|---|
+  | tt | 9 / 3 | 2.345 / 2.685 | 2.185 / 1.845 |
+  | ss_hot | 15 / 6 | 2.985 / 3.185 | 2.525 / 3.025 |
+  | ff_cold | 4 / 0 | 2.005 / 2.065 | 1.905 / 1.985 |
+  | sf_cold | 8 / 3 | 2.325 / 1.805 | 1.845 / 2.405 |
+  | fs_hot | 7 / 1 | not measured: the system killed the N = 16 run for want of memory | 2.265 / 2.585 |
 
-  The loop locks from power-up at every corner, 0.8..2.0 us after the release. The design changed after
-  a6d132b (ring_core's second pass, ring_bias's and phase_buf's second attempts, merged 17:05..17:35 UTC):
-  this run is not on the final design.
+  On the design of CI b1977e3 the loop locks from power-up at tt, ss_hot, ff_cold and sf_cold, 0.8..2.2 us after the
+  release; fs_hot was not measured: ten power-up runs at once (each ngspice holds about 2.7 GB, every
+  vector kept) outgrew the machine's 23 GB and one was killed; it was not run again in this stop.
 - The crossings the specification allows (slow and cold, fast and hot at low supply, passives against
   transistors) for every block: docs/crossings.md. Every block works there; cp misses its 2 % mismatch at
   fast-and-hot (3.85 % at code 8), reported in docs/failures/cp-trim-switch-hot-leakage.md.

@@ -127,10 +127,10 @@ ring's own noise 12.7..21.9 (sf_cold the largest), pump under 1.1, R2 under 0.8,
 
 ![lock at tt, N = 16](lock_tt.png)
 
-Lock from power-up on transistors (make powerup-corners, commit a6d132b: the first drawing of both ring
-blocks, extracted, before ring_core's second pass and the second attempts at ring_bias and phase_buf):
-1.85..3.03 us from the supply's ramp, the release at 1.0 us, at all five corners (README, Runs outside CI).
-Not yet re-run on the design of the figures above. Whole transistor loop from calibration's end state at all
+Lock from power-up on transistors (make powerup-corners on commit 565c980, the design of the figures above;
+README, Runs outside CI): 1.81..3.19 us at tt, ss_hot, ff_cold and sf_cold from the supply's ramp, the release at 1.0 us; fs_hot not measured
+(the run was killed for want of memory). On commit a6d132b (the first drawing): 1.85..3.03 us at all five
+corners. Whole transistor loop from calibration's end state at all
 five corners (make loop-corners, commit 1a917cd, schematic): 1.07..1.81 us.
 
 ## Drawn blocks
