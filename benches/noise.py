@@ -343,18 +343,29 @@ def columns(path, count):
     return x[:, 0], x[:, 1:]
 
 
-def raw_by_prefix(path, prefixes):
-    """Output noise (V^2/Hz) from an ascii raw file of a noise analysis: the total, and the sum over the
-    devices under each instance prefix (a device's total, not its partial sources: 'NAME.id', 'NAME_thermal')."""
+def read_raw(path):
+    """(names, rows) of an ascii raw file of a noise analysis; rows[:, 0] is the frequency."""
     lines = Path(path).read_text().splitlines()
     nv = int(next(l for l in lines if l.startswith("No. Variables")).split(":")[1])
     iv, ival = lines.index("Variables:"), lines.index("Values:")
     names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
     tok = " ".join(lines[ival + 1:]).split()
-    rows = np.array([[float(v) for v in tok[k + 1:k + 1 + nv]] for k in range(0, len(tok), nv + 1)])
+    return names, np.array([[float(v) for v in tok[k + 1:k + 1 + nv]] for k in range(0, len(tok), nv + 1)])
+
+
+def device_totals(names):
+    """Indices of the devices' output noise totals: every onoise vector that is no other's partial source
+    ('NAME.id', 'NAME_thermal')."""
     known = set(names)
-    totals = [k for k, x in enumerate(names) if x.startswith("onoise") and x != "onoise_spectrum"
-              and x.rsplit(".", 1)[0] not in known and x.rsplit("_", 1)[0] not in known]
+    return [k for k, x in enumerate(names) if x.startswith("onoise") and x != "onoise_spectrum"
+            and x.rsplit(".", 1)[0] not in known and x.rsplit("_", 1)[0] not in known]
+
+
+def raw_by_prefix(path, prefixes):
+    """Output noise (V^2/Hz) from an ascii raw file of a noise analysis: the total, and the sum over the
+    devices under each instance prefix (a device's total, not its partial sources)."""
+    names, rows = read_raw(path)
+    totals = device_totals(names)
     split = {p: sum((rows[:, k] ** 2 for k in totals if f".{p}." in names[k]), np.zeros(len(rows))) for p in prefixes}
     at = int(np.argmin(np.abs(np.log(rows[:, 0] / 1e6))))
     split["top_1mhz"] = [(names[k], float(rows[at, k] ** 2)) for k in sorted(totals, key=lambda k: -rows[at, k])[:8]]

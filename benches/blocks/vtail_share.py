@@ -19,20 +19,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
+from benches import noise  # noqa: E402
 from benches.ngspice import SimError  # noqa: E402
 
 
 def read_raw(path):
-    """(names, rows) of an ascii raw file of a noise analysis; rows[:, 0] is the frequency."""
+    """(names, rows) of an ascii raw file of a noise analysis (benches/noise.py's reader), strictly."""
     try:
-        lines = Path(path).read_text().splitlines()
-        nv = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
-        iv, ival = lines.index("Variables:"), lines.index("Values:")
-        names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
-        tok = " ".join(lines[ival + 1:]).split()
-        if not tok or len(tok) % (nv + 1):
-            raise ValueError(f"{len(tok)} values for {nv} variables")
-        rows = np.array([[float(v) for v in tok[k + 1:k + 1 + nv]] for k in range(0, len(tok), nv + 1)])
+        names, rows = noise.read_raw(path)
+        if rows.size == 0 or rows.shape[1] != len(names):
+            raise ValueError(f"{rows.shape} values for {len(names)} variables")
     except (OSError, ValueError, StopIteration, IndexError) as error:
         raise SimError(f"{path}: {error}") from None
     if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
@@ -42,9 +38,7 @@ def read_raw(path):
 
 def devices(names):
     """{device total's name: (its flicker partials)}: every onoise vector that is no other's partial."""
-    known = set(names)
-    totals = [x for x in names if x.startswith("onoise") and x != "onoise_spectrum"
-              and x.rsplit(".", 1)[0] not in known and x.rsplit("_", 1)[0] not in known]
+    totals = [names[k] for k in noise.device_totals(names)]
     return {t: [x for x in names if x in (t + ".1overf", t + "_1overf")] for t in totals}
 
 
