@@ -104,9 +104,12 @@ extraction-factor: deps netlist kit extract
 pytest: deps netlist kit extract
 	$(PYTHON) -m pytest -q tests
 
-# signoff's runs at once: half the cores, since each run of the loop and model benches keeps two ngspice
-# going side by side (one thread a core; with every core given out, CI's runs were oversubscribed)
-JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
+# signoff's runs at once: one a core. Every ngspice run of every bench (and the flow and the logic bench) first
+# takes one of nproc slots in $(PLARX_SLOTS) (benches/cores.py), so a bench may keep several runs going side by
+# side and the machine is still never given more simulations than cores, on two cores as on eight; signoff's
+# copies for its planted faults share the same slots.
+JOBS ?= $(shell nproc)
+export PLARX_SLOTS ?= $(CURDIR)/build/slots
 
 signoff: netlist extract
 	signoff run -j $(JOBS) signoff/ring.toml

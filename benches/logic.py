@@ -15,6 +15,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import cores  # noqa: E402
+
 RTL = ROOT / "rtl" / "plarx_ctrl.sv"
 TESTS = ROOT / "tests" / "logic"
 CASES = ("reset_no_unknown", "n12_found", "n16_found", "out_of_band_err", "top_band_end", "slow_ring_loses_lock",
@@ -49,6 +52,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run" / "logic" / "bench"))
     folder.mkdir(parents=True, exist_ok=True)
 
+    with cores.held():   # one core for the lint and the cases, machine-wide (benches/cores.py)
+        outcome = cases(args, folder)
+    failed = [n for n in args.case if not outcome[n]]
+    for name in failed:
+        print(f"failed: {name}")
+    print(f"failures = {len(failed)}")
+    if failed and args.strict:
+        sys.exit(1)
+
+
+def cases(args, folder):
+    """{case: passed} for the lint and the cocotb cases asked for."""
     outcome = {}
     if LINT in args.case:
         outcome[LINT] = lint(folder)
@@ -68,13 +83,7 @@ def main():
         if not xml.exists():
             sys.exit(f"logic: no results from cocotb; see {log}")
         outcome.update(results(xml, names))
-
-    failed = [n for n in args.case if not outcome[n]]
-    for name in failed:
-        print(f"failed: {name}")
-    print(f"failures = {len(failed)}")
-    if failed and args.strict:
-        sys.exit(1)
+    return outcome
 
 
 if __name__ == "__main__":

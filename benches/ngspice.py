@@ -9,6 +9,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches import cores
+
 # Lines that void a run. "Warning" lines are kept in the log but do not void it.
 ERRORS = re.compile(r"(?im)^(?:\s*error\b.*|.*\bfailed!.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
                     r".*doanalyses:.*|.*singular matrix.*|.*could not find.*|.*unknown subckt.*|"
@@ -34,7 +36,8 @@ def run(deck, folder, name, figures=()):
     # as signoff runs sky130: HSPICE-compatible parsing of the kit's expressions, no model check (the kit's models
     # print thousands of parameter warnings an analysis: 10 % of a short run); one thread
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True, text=True)
+    with cores.held():   # one core a run, machine-wide (benches/cores.py)
+        done = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     if done.returncode != 0:

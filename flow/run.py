@@ -19,6 +19,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches import cores  # noqa: E402
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 VARIANT = "base"
@@ -29,7 +31,7 @@ def make(env, *targets):
     log = WORK / f"make_{'_'.join(targets)}.log"
     cmd = ["make", "-C", env["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
            f"FLOW_VARIANT={VARIANT}", "NUM_CORES=1", *targets]
-    with open(log, "w") as f:
+    with open(log, "w") as f, cores.held():   # one core (NUM_CORES = 1), machine-wide (benches/cores.py)
         done = subprocess.run(cmd, env=env, stdout=f, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = log.read_text().splitlines()[-15:]
