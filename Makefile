@@ -72,7 +72,7 @@ DEPS := build/deps.stamp
 deps: $(DEPS)
 $(DEPS):
 	@mkdir -p $(@D)
-	$(PYTHON) -m pip install --quiet numpy scipy control cocotb pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy control cocotb pytest pytest-xdist matplotlib
 	@touch $@
 
 loop: deps netlist extract
@@ -102,7 +102,7 @@ extraction-factor: deps netlist kit extract
 	@for c in $(CORNERS); do echo "== $$c"; $(PYTHON) benches/xfactor.py --corner $$c || exit 1; done | tee build/run/xfactor.txt
 
 pytest: deps netlist kit extract
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests   # one test a core (pytest-xdist); the ngspice runs take slots too
 
 # signoff's runs at once: one a core. Every ngspice run of every bench (and the flow and the logic bench) first
 # takes one of nproc slots in $(PLARX_SLOTS) (benches/cores.py), so a bench may keep several runs going side by

@@ -9,11 +9,17 @@ whenever there is work and never holds more simulations than cores, on two cores
     folder = $PLARX_SLOTS (the Makefile exports build/slots of the project that runs the tests, so that
              signoff's copies for its planted faults share it), or build/slots of this tree
 
+Under signoff (SIGNOFF_DIR set) a bench that imports this module prints, as it exits, the CPU minutes of its
+own process and of every process it waited for (ngspice, the flow's tools): `bench_cpu_min = X`, which
+benches/time_table.py adds up by bench and corner for the README's Time section.
+
 A taker waits its turn at the door (one more lock file), then takes the free slots it needs one by one; none
 waits for a slot while it holds another, so no two takers wait on each other.
 """
+import atexit
 import fcntl
 import os
+import resource
 import time
 from contextlib import contextmanager
 from pathlib import Path
@@ -69,3 +75,17 @@ def held(count=1):
         for f in taken:
             f.close()
         door.close()
+
+
+def cpu_minutes():
+    """CPU minutes (user and system) of this process and of its children that have ended."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def _print_cpu():
+    print(f"bench_cpu_min = {cpu_minutes():.3f}   # this bench's process and its ngspice runs", flush=True)
+
+
+if os.environ.get("SIGNOFF_DIR"):
+    atexit.register(_print_cpu)
