@@ -173,8 +173,8 @@ def divider(bench, n, band, vctrl):
     src += [f"vrst div_rst_n 0 {step_up(15e-9, bench.vdd)}", f"vctl vctrl 0 dc {vctrl}",
             "ikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"]
     t_stop = grid(15e-9 + 2.3 * n / 500e6)
-    control = [f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"wrdata div_n{n}.dat v(xtop.dclk) v(fb)", 'echo "@@ done = 1"']
+    control = ["save v(xtop.dclk) v(fb)", f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "set wr_singlescale",
+               "set wr_vecnames", "option numdgt=9", f"wrdata div_n{n}.dat v(xtop.dclk) v(fb)", 'echo "@@ done = 1"']
     run(bench.deck(f"divider delay and count, N = {n}", "\n".join(src), "\n".join(control), top=False, body=body),
         bench.folder, f"div_n{n}", ["done"])
     d = edges.read_wrdata(bench.folder / f"div_n{n}.dat", ["v(xtop.dclk)", "v(fb)"])
@@ -232,7 +232,7 @@ def settle_deck(bench, n, c, fit, t_stop):
         f"cring vctrl 0 {fit['c_ring']:.6g}   ; the ring's vctrl input, from calibration's C1",
         "cfb fb 0 {5f*wire}   ; estimated wire: divider output port"])
     src = [reference(first, t_stop)] + controls(bench, n, c, timed)
-    control = [f"tran 20p {t_stop:.12g} 0 {T_MAX_SETTLE:.12g}", "rusage all",
+    control = ["save v(ref) v(fb) v(vctrl) v(xlpf.nr2)", f"tran 20p {t_stop:.12g} 0 {T_MAX_SETTLE:.12g}", "rusage all",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                f"wrdata settle_n{n}.dat v(ref) v(fb) v(vctrl) v(xlpf.nr2)", 'echo "@@ done = 1"']
     return bench.deck(f"Plarx settling run, behavioural ring and divider, N = {n}", "\n".join(src),
@@ -261,7 +261,7 @@ def inlock_deck(bench, n, c, state, t_stop, first_ref=None):
     src = [KICK, f".ic v(vctrl)={state['v1']:.6g} v(xtop.xlpf.nr2)={state['v2']:.6g}"]
     src += [reference(first_ref if first_ref is not None else T_REF / 2, t_stop)] + controls(bench, n, c, timed)
     name = f"inlock_n{n}" if first_ref is not None else f"inlock_n{n}_pass1"
-    control = [f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "rusage all",
+    control = ["save v(ref) v(fb) v(ph0) v(vctrl)", f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "rusage all",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                f"wrdata {name}.dat v(ref) v(fb) v(ph0) v(vctrl)", 'echo "@@ done = 1"']
     return name, bench.deck(f"Plarx in lock on transistors, N = {n}", "\n".join(src), "\n".join(control))
@@ -365,7 +365,10 @@ def powerup_deck(bench, n, c, t_stop):
              "vset_en": step_dn(T_REL + 5e-9, v), "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
              "div_rst_n": step_up(T_REL + 5e-9, v), "pfd_rst": step_dn(T_REL + 15e-9, v)}
     src = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.12g} {v})", reference(5e-9 + T_REF, t_stop)] + controls(bench, n, c, timed)
-    control = [f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "rusage all", "set wr_singlescale", "set wr_vecnames",
+    # only the vectors read back: with every vector kept a run held about 2.7 GB (five corners at once outgrew the
+    # machine's memory on commit 565c980)
+    control = ["save v(ref) v(fb) v(vctrl)", f"tran 20p {t_stop:.12g} 0 {T_MAX:.12g}", "rusage all",
+               "set wr_singlescale", "set wr_vecnames",
                "option numdgt=9", f"wrdata powerup_n{n}.dat v(ref) v(fb) v(vctrl)", 'echo "@@ done = 1"']
     return bench.deck(f"Plarx power-up lock, N = {n}", "\n".join(src), "\n".join(control))
 

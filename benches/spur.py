@@ -124,7 +124,8 @@ def ring_deck(bench):
                 f"if {counted('g_hi', W_GAIN)} >= {W_GAIN}", "let inband = 1", "end", "end"]
 
     made = "band bit trial bv fp fmid fnext g_lo g_hi inband f_lo f_hi v1 f1 v2 f2 vlock vm f_m f_p".split()
-    lines = ["set wr_singlescale", *(f"let {v} = 0" for v in made), "let bit = 16",
+    # only ph0 is kept: its crossings are all the probes read (every vector kept cost a sixth more time)
+    lines = ["save v(ph0)", "set wr_singlescale", *(f"let {v} = 0" for v in made), "let bit = 16",
              f"alter vctl dc={V_MID}",
              "while bit > 0.5", "let trial = band + bit", *band_lines(vdd, "trial"), *probe("fp"),
              f"if {counted('fp')} < {W_SEARCH}", "let band = trial", "end", "let bit = bit / 2", "end",
@@ -178,7 +179,7 @@ def pump_deck(bench, band, trim, vlock, t_stop):
         "xlpf vctrl 0 lpf",
         f".ic v(vctrl)={vlock:.6g} v(xlpf.nr2)={vlock:.6g}",
         f".options reltol={RELTOL:g}"])
-    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+    lines = ["save v(vctrl) v(xlpf.nr2) v(lag)", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              f"tran {STEP:.3g} {t_stop:.6g} 0 {STEP:.3g}", "wrdata pump.dat v(vctrl) v(xlpf.nr2) v(lag)",
              'echo "@@ done = 1"']
     return bench.deck(f"spur bench, pump: band {band}, trim {trim}, vctrl {vlock:.4f} V", "\n".join(src),
