@@ -192,11 +192,14 @@ Drawn). ring_bias was redrawn for the jitter row's second attempt (a quieter tai
   | ss_hot | 15 / 6 | 2.985 / 3.185 | 2.525 / 3.025 |
   | ff_cold | 4 / 0 | 2.005 / 2.065 | 1.905 / 1.985 |
   | sf_cold | 8 / 3 | 2.325 / 1.805 | 1.845 / 2.405 |
-  | fs_hot | 7 / 1 | not measured: the system killed the N = 16 run for want of memory | 2.265 / 2.585 |
+  | fs_hot | 7 / 1 | 2.485 / 2.605 (run alone on commit 0ac05eb, below) | 2.265 / 2.585 |
 
-  On the design of CI b1977e3 the loop locks from power-up at tt, ss_hot, ff_cold and sf_cold, 0.8..2.2 us after the
-  release; fs_hot was not measured: ten power-up runs at once (each ngspice holds about 2.7 GB, every
-  vector kept) outgrew the machine's 23 GB and one was killed; it was not run again in this stop.
+  On the design of CI b1977e3 the loop locks from power-up at all five corners, 0.8..2.2 us after the release.
+  fs_hot was not measured in the five-corner run (ten power-up runs at once, each ngspice holding about 2.7 GB
+  with every vector kept, outgrew the machine's 23 GB and one was killed); the power-up decks now keep only
+  the vectors they read, and `make build/run/powerup-corners/fs_hot.txt` on commit 0ac05eb (the same
+  design; only the benches' `save` lines differ), started 01:15 UTC on 2026-12-22, gave the fs_hot row: bands
+  7 / 1, lock 2.485 / 2.605 us from the supply's ramp, exit 0.
 - The crossings the specification allows (slow and cold, fast and hot at low supply, passives against
   transistors) for every block: docs/crossings.md. Every block works there; cp misses its 2 % mismatch at
   fast-and-hot (3.85 % at code 8), reported in docs/failures/cp-trim-switch-hot-leakage.md.
