@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from benches.ring import (LEVELS, MeasureError, band_figures, divide_ratios, frequency, level_figures, mid_bands,  # noqa: E402
-                          visited_bands)
+from benches.ring import (LEVELS, MeasureError, band_figures, divide_ratios, frequency, highest_probe,  # noqa: E402
+                          level_bands, level_figures, mid_bands, rising_bands, search_bands, visited_bands)
 
 
 def kicked(f, n=10, first=(0.8, 0.95)):
@@ -160,12 +160,131 @@ def test_visited_bands_take_a_band_without_mid_as_fast():
     assert visited_bands(part) == visited_bands(full)
 
 
-def test_divider_bands_are_the_ends_and_the_fastest_probe():
+def test_divider_bands_are_the_ends_at_each_n_and_the_fastest_probe_at_both():
     from benches.ring import divider_bands, search_bands
     f_mid = {b: (560 + 40 * b) * 1e6 for b in range(32)}   # 600 MHz at band 1, 800 at band 6
     probes, ends = search_bands(f_mid)
     _, ends_12_16 = search_bands(f_mid, (12, 16))
     assert max(probes) == 16 and 16 not in ends and max(ends) < 10
     assert ends_12_16 < ends   # N = 13..15 end in bands of their own
-    assert divider_bands(f_mid) == sorted(ends_12_16 | {16})
-    assert set(divider_bands(f_mid)) < set(visited_bands(f_mid))
+    runs = divider_bands(f_mid)
+    # N = 12 ends on band 0 (band 1 at exactly 600 MHz counts 64: fast), N = 16 on band 5 (band 6 at 800: fast)
+    assert runs == {12: [0, 1, 2, 16], 16: [4, 5, 6, 7, 16]}
+    for n in (12, 16):
+        assert set(runs[n]) == search_bands(f_mid, (n,))[1] | {16}
+        assert set(runs[n]) <= set(visited_bands(f_mid, (n,))) | {16}
+    # every band of the row is checked, each at the ratio whose search can visit it
+    assert set(runs[12]) | set(runs[16]) == ends_12_16 | {16}
+    assert set(divider_bands(f_mid)[12]) | set(divider_bands(f_mid)[16]) < set(visited_bands(f_mid))
+
+
+def test_highest_probe_bounds_the_search():
+    """No band from first_fast up slow: no probe above highest_probe(first_fast), whatever the slow bands below."""
+    assert [highest_probe(b) for b in (0, 15, 16, 17, 24, 25, 28, 29, 30, 31, 32)] == \
+        [16, 16, 16, 24, 24, 28, 28, 30, 30, 31, 31]
+    rng = np.random.default_rng(7)
+    for first_fast in range(33):
+        for _ in range(20):
+            # f at mid from slow (under 600 MHz) to fast (over 800), in any order below first_fast
+            f_mid = {b: rng.uniform(300e6, 1000e6) for b in range(first_fast)}
+            probes, _ = search_bands(f_mid)
+            assert max(probes) <= highest_probe(first_fast)
+
+
+def test_level_bands_hold_the_highest_probe_of_every_band_below():
+    """The levels run stops at `last`, at or above the first band at MID_ABOVE (first_fast): the highest probe for
+    first_fast is among the bands it ran."""
+    for last in range(32):
+        bands = level_bands(last)
+        assert bands[-1] == 31 and set(range(last + 1)) <= set(bands)
+        for first_fast in range(last + 1):
+            assert highest_probe(first_fast) in bands
+    assert level_bands(15) == [*range(17), 31]
+    assert level_bands(20) == [*range(21), 24, 31]
+
+
+def test_rising_bands_refuse_a_band_not_above_the_one_below():
+    f = table([(500, 545, 590), (560, 610, 660), (620, 680, 740)])
+    rising_bands(f)
+    f[(2, LEVELS[0])] = 559e6
+    with pytest.raises(MeasureError, match="not monotonic"):
+        rising_bands(f)
+
+
+def test_rising_bands_compare_across_a_band_not_measured():
+    f = table([(500, 545, 590), (560, 610, 660)])
+    f.update({(31, LEVELS[0]): 900e6, (31, LEVELS[2]): 1000e6})
+    rising_bands(f)
+    f[(31, LEVELS[2])] = 650e6   # band 31 at 1.25 V under band 1
+    with pytest.raises(MeasureError, match="not monotonic"):
+        rising_bands(f)
+
+
+def test_rising_bands_refuse_a_band_slower_at_a_higher_level():
+    f = table([(500, 545, 590), (560, 610, 600)])
+    with pytest.raises(MeasureError, match="not faster"):
+        rising_bands(f)
+
+
+def lines(f0=500, df=25, k=250):
+    """f(b, v) = f0 + df b + k (v - 0.45) MHz for every band at LEVELS."""
+    return {(b, v): (f0 + df * b + k * (v - 0.45)) * 1e6 for b in range(32) for v in LEVELS}
+
+
+def test_band_figures_and_mid_bands_need_no_band_above_the_first_fast():
+    """Bands 0..first_fast, its highest probe and band 31 give the figures and mid bands of every band."""
+    full = lines()   # 0.45 V: 800 MHz at band 12, 850 (MID_ABOVE or more) at band 14
+    part = {(b, v): f for (b, v), f in full.items() if b in level_bands(14)}
+    assert band_figures(part) == band_figures(full)
+    assert mid_bands(part) == mid_bands(full) == list(range(14))
+
+
+def test_band_figures_refuse_a_judged_pair_not_measured():
+    full = lines()
+    part = {(b, v): f for (b, v), f in full.items() if b != 5}
+    with pytest.raises(MeasureError, match="both must be measured"):
+        band_figures(part)
+
+
+class FakeBench:
+    """Stands for Bench in level_deck: ph0 a sine at f(band, vctrl) = f0 + df band + k (vctrl - 0.45)."""
+    vdd, corner = 1.8, "test"
+
+    def __init__(self, f0, df, k=250e6):
+        self.f = (f"{f0:g} + {df:g} * (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / 1.8"
+                  f" + {k:g} * (v(vctrl) - 0.45)")
+
+    def deck(self, title, sources, control, top=True, body=""):
+        osc = (f"bph0 ph0 0 v = 0.9 - 0.9 * sin(6.283185307 * ({self.f}) * time)\nrph0 ph0 0 1k\n"
+               "rp0 xtop.p0 0 1k\n")   # the kick's node
+        return (f"* {title}\nvdd vdd 0 dc 1.8\n{sources}\n{osc}.options method=trap\n"
+                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("f0, df, last, first_fast", [
+    (500, 25, 15, 14),     # stops at 875 MHz (band 15), the first at 840 MHz or more is band 14: bands 0..16 and 31
+    (300, 25, 23, 22),     # stops at band 23: its highest probe 24 and band 31
+    (300, 10, 31, None),   # 610 MHz at most: every band
+])
+def test_level_and_mid_decks_run_the_bands_the_bench_reads(tmp_path, f0, df, last, first_fast):
+    from benches.ngspice import run
+    from benches.ring import clear, guard_figures, level_deck, mid_deck
+    (tmp_path / "b30_v0.dat").write_text("left by an earlier run\n")
+    clear(tmp_path)
+    got = run(level_deck(FakeBench(f0 * 1e6, df * 1e6)), tmp_path, "levels", ["last", "done"])["last"]
+    assert got == last
+    ran = sorted({int(p.name[1:].split("_")[0]) for p in tmp_path.glob("b*_v*.dat")})
+    assert ran == level_bands(last)
+    f = guard_figures(tmp_path, 1.8, got)
+    assert sorted({b for b, _ in f}) == level_bands(last)
+    for (b, v), x in f.items():
+        assert x == pytest.approx((f0 + df * b + 250 * (v - 0.45)) * 1e6, rel=1e-4)
+    mids = mid_bands(f)
+    run(mid_deck(FakeBench(f0 * 1e6, df * 1e6), f, mids), tmp_path, "mids", ["done"])
+    for (b, v), x in level_figures(tmp_path, 1.8, bands=mids, levels=(1,)).items():
+        assert x == pytest.approx((f0 + df * b + 250 * (v - 0.45)) * 1e6, rel=1e-4)
+    if first_fast is not None:
+        assert min(b for b, v in f if v == LEVELS[0] and f[(b, v)] >= 840e6) == first_fast
+        # a run that stopped under MID_ABOVE is refused
+        with pytest.raises(MeasureError, match="DECK_HIGH"):
+            guard_figures(tmp_path, 1.8, first_fast - 1)

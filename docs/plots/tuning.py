@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Make a PNG of the ring's tuning curves, f against vctrl for every band, from a ring bench's log (the lines
-f_bBAND_VVV_mhz = F that benches/ring.py prints: every band at 0.45 and 1.25 V, the bands a figure needs at
-0.85 V, the divider's bands at 1.35 V).
+"""Make a PNG of the ring's tuning curves, f against vctrl for each band measured, from a ring bench's log (the
+lines f_bBAND_VVV_mhz = F that benches/ring.py prints: at 0.45 and 1.25 V the bands that can bear on a row, up to
+the first fast one, the search's highest probe and band 31; the bands a figure needs at 0.85 V; the divider's
+bands at 1.35 V). A band the log does not hold is not drawn.
 
     python3 docs/plots/tuning.py LOG OUT.png "RUN NAME"
 
@@ -47,7 +48,8 @@ def main():
     ax.axvline(1.25, color="0.6", lw=0.6, ls="--")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title("Ring tuning curves, bands 0 (dark) to 31 (light); 600..800 MHz shaded", fontsize=9)
+    ax.set_title(f"Ring tuning curves, the {len(c)} bands measured, 0 (dark) to 31 (light); 600..800 MHz shaded",
+                 fontsize=9)
     ax.grid(True, lw=0.3)
     where = "build/" + str(log).split("/build/", 1)[1] if "/build/" in str(log) else str(log)
     fig.text(0.01, 0.01, f"{where}; {name}", fontsize=6)
