@@ -61,7 +61,7 @@ SETTLE, MEAS = 3, 3           # periods dropped after the kick (at ff_cold the t
 FB_PERIODS = 1                # fb periods checked from the wake edge on
 TOP_MORE = 1                  # ring periods a top run lasts past the wake and the fb periods, for the ring edge after
                               # fb's last edge: 2.29..2.56 periods are left past that fb edge at tt (signoff sim
-                              # signoff/plarx.toml ring --corner tt, 2026-12-22, this change; SETTLE + 2 until then)
+                              # signoff/plarx.toml ring --corner tt, 2026-12-22, commit 38eb7ce; SETTLE + 2 until then)
 SPREAD = 0.01                 # largest spread of the measured periods: settled
 STEPS = 50                    # trap's largest step: a 50th of the period last measured (the house rule for frequency);
                               # a fixed 40 ps (18 steps a cycle at the top band) cost ff_cold twice the Newton iterations
