@@ -73,6 +73,7 @@ T_FIRST = 26e-9               # band 0 at 0.45 V, no frequency known yet: RING_C
 RING = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
         "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\n"
         "rcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
+SAVE = "save v(ph0)"          # only what the runs read: with every vector kept a phases run took a sixth longer
 KICK = "ikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"   # breaks the ring's symmetric dc point
 T_REL = 0.5e-9                # divider released
 
@@ -244,7 +245,7 @@ def level_deck(bench):
     band below's at 1.25 V (band 0's: of its own at 0.45 V). A run ends past the edges it is measured on, and its
     points up to its end do not depend on where it ends: the same step from the same dc point."""
     vdd, half = bench.vdd, bench.vdd / 2
-    lines = ["set wr_singlescale", "set wr_vecnames", f"set tlow = {T_FIRST:.4g}", f"set slow = {STEP_FIRST:.4g}",
+    lines = [SAVE, "set wr_singlescale", "set wr_vecnames", f"set tlow = {T_FIRST:.4g}", f"set slow = {STEP_FIRST:.4g}",
              "set f_low = 0", "let last = -1", "let going = 1"]
 
     def tran(name, length, step, lengths, steps):
@@ -296,7 +297,7 @@ def mid_deck(bench, f, bands):
     frequencies, its length RING_CYCLES periods of the band below's at mid (the first band's: of its own at 0.45 V)."""
     vdd, half = bench.vdd, bench.vdd / 2
     v0, vm, v1 = LEVELS
-    lines = ["set wr_singlescale", "set wr_vecnames", f"alter vctl dc={vm}",
+    lines = [SAVE, "set wr_singlescale", "set wr_vecnames", f"alter vctl dc={vm}",
              f"set tmid = {RING_CYCLES / f[(bands[0], v0)] + 1e-9:.4g}"]
     for band in bands:
         step = 2 / (STEPS * (f[(band, v0)] + f[(band, v1)]))
@@ -314,7 +315,7 @@ def top_deck(bench, f_high, runs):
     """The divider at the top (V_TOP) of each band of runs {N: bands}, at that N; f_high {band: f at LEVELS[-1]}: each
     run lasts the wake and FB_PERIODS fb periods at that (lower) frequency, and TOP_MORE ring periods more."""
     vdd = bench.vdd
-    lines = ["set wr_singlescale", "set wr_vecnames", f"alter vctl dc={V_TOP}"]
+    lines = [SAVE + " v(fb)", "set wr_singlescale", "set wr_vecnames", f"alter vctl dc={V_TOP}"]
     for band in sorted({b for bands in runs.values() for b in bands}):
         f = f_high[band]
         lines += [f"alter v{p} dc={vdd * bit}" for p, bit in bits("b", band).items()]
