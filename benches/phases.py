@@ -10,6 +10,11 @@ bit while f stays below 800 MHz (short transients: one period after two), and st
 there is within ACCEPT of 800 MHz (vctrl then stays well inside the guard levels); the band found then runs at
 1.05 V, and vctrl goes to where the line through the two points meets 800 MHz; the measured transient runs
 there, and once more a step on if its f is off by over F_TOL.
+Each probe ends at ph0's third rising edge, the last its measure reads (ngspice's autostop on the deck's one .meas
+card, probe_end); T_SEARCH bounds it. The measured run stops first at T_SHORT, just past its last measured edge, and
+runs again to T_RUN only if that edge is not there. ngspice's time points up to a transient's end do not depend on
+where it ends, so f, band, vctrl and every figure are those of the full-length runs (by hand on the decks of tt
+and ff_cold sample 1, and all 30 tt samples under signoff, 2026-12-22: the same to the last printed digit).
 The spacings are those of the buffer outputs ph0..ph7 (their lane, route and wire loads in place), rising
 through vdd/2, averaged over MEAS periods after SETTLE:
 
@@ -34,7 +39,10 @@ V_MIN, V_MAX = 0.45, 1.25     # guard levels: the picked vctrl stays inside
 F_TOL = 0.015                 # the measured run within 1.5 % of 800 MHz, or it runs once more
 ACCEPT = 0.05                 # the search stops at a band within 5 % of 800 MHz at 0.85 V: vctrl then moves under
                               # 0.2 V at the ring's least gain (about 200 MHz/V), inside the guard levels
-T_SEARCH = 5.5e-9             # a search transient: the second period after the kick (within 1 %), to 450 MHz
+T_SEARCH = 5.5e-9             # a search transient's limit: the second period after the kick (within 1 %), to 450 MHz;
+                              # each probe stops at its third rising edge (PROBE_RISES, autostop): 2.72..3.54 ns at tt
+                              # (signoff sim signoff/plarx.toml phases --corner tt, 2026-12-22)
+PROBE_RISES = (2, 3)          # a probe's f: ph0's period between these rising edges
 STEP_PROBE = 25e-12           # the probes' largest step: a 50th of the period at 800 MHz; 40 ps (18 steps a cycle at
                              # band 16) doubled ff_cold's Newton iterations in rejected steps
                              # (docs/failures/ring-step-coarser-than-the-cycle.md)
@@ -42,6 +50,11 @@ STEP = 25e-12                 # trap's largest step in the measured run: from 20
                               # 0.07 %, at 40 ps 2.9 % (tt, one mismatch sample)
 SETTLE, MEAS = 3, 4           # periods dropped, periods averaged
 T_RUN = (SETTLE + MEAS + 1.3) / F_TARGET + 1e-9   # the ring's first edge within 1 ns; f up to F_TOL low
+F_SHORT = 0.05                # the measured run stops first at T_SHORT, past its last measured edge at f up to 5 % low
+T_SHORT = (SETTLE + MEAS) / ((1 - F_SHORT) * F_TARGET) + 1e-9 + 2 * STEP   # the first edge within 1 ns, then
+                              # SETTLE + MEAS periods, and two steps; a run with fewer edges there runs again to T_RUN.
+                              # Its time points up to T_SHORT are those of the T_RUN run (by hand, tt and ff_cold
+                              # sample 1, 2026-12-22: equal to the last digit)
 PHASES = [f"ph{k}" for k in range(8)]
 
 
@@ -77,16 +90,20 @@ def deck(bench):
     sources = logic({"en_bias": 1, "en_ring": 1}, vdd) + f"\nvctl vctrl 0 dc {V_MID}\n{KICK}"
 
     def probe(f_name):
-        return probe_lines(vdd, f_name, T_SEARCH, STEP_PROBE, 2, 3)
+        return probe_lines(vdd, f_name, T_SEARCH, STEP_PROBE, *PROBE_RISES)
 
     clamp = [f"if vc < {V_MIN}", f"let vc = {V_MIN}", "end", f"if vc > {V_MAX}", f"let vc = {V_MAX}", "end"]
-    final = ["alter vctl dc = $&vc", f"tran {STEP:.3g} {T_RUN:.4g} 0 {STEP:.3g}",
+    final = ["alter vctl dc = $&vc", "unset autostop", f"tran {STEP:.3g} {T_SHORT:.4g} 0 {STEP:.3g}",
+             *rise_count(vdd, "nrise"), f"if nrise < {SETTLE + MEAS + 1}",
+             "destroy all", f"tran {STEP:.3g} {T_RUN:.4g} 0 {STEP:.3g}", "end",
              "wrdata phases.dat " + " ".join(f"v({p})" for p in PHASES),
              f"meas tran ta when v(ph0)={vdd / 2} rise={SETTLE + 1}",
              f"meas tran tb when v(ph0)={vdd / 2} rise={SETTLE + MEAS + 1}",
              f"let ffin = {MEAS} / (tb - ta)", "destroy all"]
     # control vectors made before any analysis live in the const plot and outlast `destroy all`
-    lines = ["set wr_singlescale", "set wr_vecnames",
+    # autostop ends a probe's transient once every .meas card of the deck (probe_end) holds: ngspice reads the
+    # variable as each transient starts
+    lines = ["set wr_singlescale", "set wr_vecnames", "set autostop",
              "let band = 0", "let bit = 16", "let trial = 0", "let bv = 0", "let fp = 0", "let fmid = 0",
              "let fup = 0", "let vc = 0", "let slope = 0", "let ffin = 0",
              f"alter vctl dc={V_MID}",
@@ -101,9 +118,26 @@ def deck(bench):
              *final, f"if abs(ffin / {F_TARGET:g} - 1) > {F_TOL:g}",
              # the probes' short periods set f off by more than F_TOL (ff_cold): one step from the measured f
              f"let vc = vc + ({F_TARGET:g} - ffin) / slope", *clamp, *final, "end",
-             'echo "@@ band = $&band"', 'echo "@@ vctrl = $&vc"']
+             'echo "@@ band = $&band"', 'echo "@@ vctrl = $&vc"',
+             # ngspice -b would otherwise run the deck once more after the control section, and the .meas card on
+             # that run's operating point fails
+             "quit"]
     return bench.deck("phases bench: band and vctrl for 800 MHz, then the eight phases", sources, "\n".join(lines),
-                      top=False, body=RING)
+                      top=False, body=RING + probe_end(vdd))
+
+
+def rise_count(vdd, name):
+    """Control lines: `name` = ph0's rising crossings of vdd/2 in the last transient (a time point above vdd/2 after
+    one not above it), counted before any meas reads an edge, so that a run short of the edge is run again rather
+    than failing its meas."""
+    return [f"let above = pos(v(ph0) - {vdd / 2})", "let npts = length(above)",
+            f"let {name} = mean(pos(above[1,npts-1] - above[0,npts-2])) * (npts - 1)"]
+
+
+def probe_end(vdd):
+    """The deck's one .meas card: a probe's last rising edge of ph0 through vdd/2, at which autostop ends the probe.
+    ngspice evaluates it after every transient (the measured run has the edge too, so it never fails there)."""
+    return f".meas tran probe_end when v(ph0)={vdd / 2} rise={PROBE_RISES[1]}\n"
 
 
 def main():

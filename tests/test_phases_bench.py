@@ -85,3 +85,61 @@ def test_a_skipped_edge_fails():
     e[4] = np.delete(e[4], SETTLE + 1)
     with pytest.raises(MeasureError):
         spacing_errors(e)
+
+
+class StubBench:
+    """What deck() reads of a Bench: vdd, and deck() returning the body and the control lines."""
+    vdd = 1.8
+
+    def deck(self, title, sources, control, top=True, body=""):
+        return body, control.splitlines()
+
+
+def test_probes_end_at_their_last_measured_edge():
+    """One .meas card, on the probes' last edge; autostop on for the probes, off for every measured run."""
+    from benches.phases import PROBE_RISES, T_RUN, T_SHORT, deck
+    body, control = deck(StubBench())
+    cards = [line for line in body.splitlines() if line.startswith(".meas")]
+    assert cards == [f".meas tran probe_end when v(ph0)=0.9 rise={PROBE_RISES[1]}"]
+    trans = [i for i, line in enumerate(control) if line.startswith("tran ")]
+    measured = [i for i in trans if float(control[i].split()[2]) in (float(f"{T_SHORT:.4g}"), float(f"{T_RUN:.4g}"))]
+    probes = [i for i in trans if i not in measured]
+    assert len(probes) == 3 and len(measured) == 4   # search, fmid, fup; two measured runs, each with its fallback
+    assert control.index("set autostop") < probes[0]
+    assert max(probes) < min(measured)
+    for i in measured:
+        assert "unset autostop" in control[probes[-1]:i]
+        assert "set autostop" not in control[probes[-1]:i]
+    for i in probes:
+        assert control[i + 1:i + 3] == [f"meas tran ta when v(ph0)=0.9 rise={PROBE_RISES[0]}",
+                                        f"meas tran tb when v(ph0)=0.9 rise={PROBE_RISES[1]}"]
+
+
+def test_measured_run_stops_short_and_falls_back_to_t_run():
+    """The measured run first runs to T_SHORT; with fewer than SETTLE + MEAS + 1 rising edges of ph0 there it runs
+    again to T_RUN before anything is read."""
+    from benches.phases import T_RUN, T_SHORT, deck
+    _, control = deck(StubBench())
+    short = [i for i, line in enumerate(control) if line == f"tran 2.5e-11 {T_SHORT:.4g} 0 2.5e-11"]
+    assert len(short) == 2
+    for i in short:
+        block = control[i + 1:i + 11]
+        check = block.index(f"if nrise < {SETTLE + MEAS + 1}")
+        assert block[:check][-1].startswith("let nrise = ")
+        assert block[check + 1:check + 4] == ["destroy all", f"tran 2.5e-11 {T_RUN:.4g} 0 2.5e-11", "end"]
+        assert block[check + 4].startswith("wrdata phases.dat")
+        assert block[check + 5] == f"meas tran ta when v(ph0)=0.9 rise={SETTLE + 1}"
+
+
+def test_t_short_holds_the_measured_edges_a_little_off_frequency():
+    """First edge at 1 ns, f 4.9 % low: ph0's rise SETTLE + MEAS + 1 and the point after it fall before T_SHORT."""
+    from benches.phases import F_SHORT, STEP, T_RUN, T_SHORT
+    last = 1e-9 + (SETTLE + MEAS) * T / (1 - 0.98 * F_SHORT)
+    assert last + STEP < T_SHORT < T_RUN
+
+
+def test_deck_quits_after_its_figures():
+    """After the control section ngspice -b would run the deck again, and the .meas card fails on that run."""
+    from benches.phases import deck
+    _, control = deck(StubBench())
+    assert control[-3:] == ['echo "@@ band = $&band"', 'echo "@@ vctrl = $&vc"', "quit"]
