@@ -129,9 +129,9 @@ def deck(bench):
 def rise_count(vdd, name):
     """Control lines: `name` = ph0's rising crossings of vdd/2 in the last transient (a time point above vdd/2 after
     one not above it), counted before any meas reads an edge, so that a run short of the edge is run again rather
-    than failing its meas."""
+    than failing its meas. The count is a mean times a length, rounded: 8 came out below 8 in 5 of 30 tt samples."""
     return [f"let above = pos(v(ph0) - {vdd / 2})", "let npts = length(above)",
-            f"let {name} = mean(pos(above[1,npts-1] - above[0,npts-2])) * (npts - 1)"]
+            f"let {name} = floor(mean(pos(above[1,npts-1] - above[0,npts-2])) * (npts - 1) + 0.5)"]
 
 
 def probe_end(vdd):

@@ -125,7 +125,8 @@ def test_measured_run_stops_short_and_falls_back_to_t_run():
     for i in short:
         block = control[i + 1:i + 11]
         check = block.index(f"if nrise < {SETTLE + MEAS + 1}")
-        assert block[:check][-1].startswith("let nrise = ")
+        # a mean times a length, rounded: unrounded, 8 edges came out under 8 in 5 of 30 tt samples
+        assert block[:check][-1].startswith("let nrise = floor(") and block[:check][-1].endswith(" + 0.5)")
         assert block[check + 1:check + 4] == ["destroy all", f"tran 2.5e-11 {T_RUN:.4g} 0 2.5e-11", "end"]
         assert block[check + 4].startswith("wrdata phases.dat")
         assert block[check + 5] == f"meas tran ta when v(ph0)=0.9 rise={SETTLE + 1}"
