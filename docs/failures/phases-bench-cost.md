@@ -26,7 +26,8 @@
   ngspice's `autostop` (set for the probes, unset for the measured run) ends the transient at the first
   time point past it. The measured run stops first at T_SHORT = 10.26 ns, just past its last measured
   edge at up to 5 % below 800 MHz, and runs again to T_RUN only if a count of ph0's rising edges (in the
-  control language, before any meas) finds that edge missing. ngspice's time points up to a transient's
+  control language, before any meas, rounded: unrounded, a mean times a length, 8 edges read under 8 in 5 of
+  30 tt samples) finds that edge missing. ngspice's time points up to a transient's
   end do not depend on where it ends (T_SEARCH and T_RUN unchanged; the measured run's time points at tt
   and ff_cold, sample 1, equal to the last digit with 11.375 and 10.26 ns), so every probe's f, the band,
   vctrl and the figures are those of the full-length runs. The deck ends with `quit`: ngspice -b otherwise
@@ -34,9 +35,12 @@
   point.
 - Shown: the same decks, new: tt 802, 736, 717 and 2076 iterations (4331, -28 %), ff_cold 1035, 1169,
   1198, 1279, 1277, 1358 and 3013 (10329, -27 %); instructions of the tt deck under cachegrind 32.42 G
-  before, 24.73 G after (-24 %). `signoff sim signoff/plarx.toml phases --corner tt` (2026-12-22, e324218
-  with this change): all 30 samples print the same spacing_err_ps, f_mhz, band, vctrl_v and err_* as the
-  baseline of 59b100e to the last printed digit.
+  before, 24.73 G after (-24 %); ngspice's CPU for the deck, fastest of five runs alternating old and new on
+  the shared machine, tt 5.57 s before, 4.31 s after, ff_cold (fastest of three) 11.99 s, 8.68 s.
+  `signoff sim signoff/plarx.toml phases --corner tt` (2026-12-22, with 5b4aef2): all 30 samples print the
+  same spacing_err_ps, f_mhz, band, vctrl_v and err_* as the baseline of 59b100e to the last printed digit,
+  each in four transients; user + system CPU of the whole command 259.7 s (HEAD e324218 in the same hour:
+  284.6 and 287.7 s; load average 3 to 5 from other work, so these move by a tenth).
 - Not cut here: each sample's Python (`import benches.phases`) loads python-control, scipy and matplotlib
   through benches/ring.py's import of benches/calibrate.py (for `count`), which imports model/loop.py:
   about 2 s of CPU a sample with signoff's one OpenBLAS thread, against 0.3 s for what the bench uses. The
