@@ -103,7 +103,8 @@ def deck(bench):
     # control vectors made before any analysis live in the const plot and outlast `destroy all`
     # autostop ends a probe's transient once every .meas card of the deck (probe_end) holds: ngspice reads the
     # variable as each transient starts
-    lines = ["set wr_singlescale", "set wr_vecnames", "set autostop",
+    # only the eight phases are kept (every vector kept: a sixth more analysis time, the same measures)
+    lines = ["save " + " ".join(f"v({p})" for p in PHASES), "set wr_singlescale", "set wr_vecnames", "set autostop",
              "let band = 0", "let bit = 16", "let trial = 0", "let bv = 0", "let fp = 0", "let fmid = 0",
              "let fup = 0", "let vc = 0", "let slope = 0", "let ffin = 0",
              f"alter vctl dc={V_MID}",
