@@ -110,6 +110,9 @@ pytest: deps netlist kit extract
 # copies for its planted faults share the same slots.
 JOBS ?= $(shell nproc)
 export PLARX_SLOTS ?= $(CURDIR)/build/slots
+# numpy's OpenBLAS starts a spinning thread a core at import (about 1 s of CPU a process on eight cores); signoff
+# sets one thread for its benches, and so does every other target here
+export OPENBLAS_NUM_THREADS ?= 1
 
 signoff: netlist extract
 	signoff run -j $(JOBS) signoff/ring.toml
