@@ -38,19 +38,26 @@ class OutOfReach(SimError):
 
 # measured: ring points, levels, filter, pump
 
-def temp_line(temp):
-    """A die temperature after the corner's header (the corner's process, supply and res/cap stay)."""
-    return "" if temp is None else f".temp {temp:g}\n"
+def temp_order(temps):
+    """The die temperatures of a run that steps through several, in run order: the corner's own (None, the
+    header's .temp) first, as no `option temp` has changed it yet, then the others as given."""
+    temps = list(dict.fromkeys(temps))
+    return ([None] if None in temps else []) + [t for t in temps if t is not None]
 
 
-def check_temp(folder, name, temp):
-    """Every analysis of the run at `temp`, as ngspice reports it."""
-    if temp is None:
-        return
+def temp_option(temp):
+    """Control line that sets the die temperature for the analyses after it (the same figures as a .temp line
+    in the deck: drift_pick_cold0 of the model bench at tt, by hand, 2026-12-22, bit for bit)."""
+    return f"option temp={temp:g}"
+
+
+def check_temps(folder, name, temps):
+    """The run's analyses, in order, at `temps` (one entry an analysis; None: the corner's own, not checked)."""
     text = (folder / f"{name}.log").read_text()
-    used = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if not used or any(abs(t - temp) > 0.01 for t in used):
-        raise SimError(f"{folder / name}.sp ran at {sorted(used)} C, not {temp:g} C")
+    used = [float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if len(used) != len(temps) or any(t is not None and abs(u - t) > 0.01 for u, t in zip(used, temps)):
+        raise SimError(f"{folder / name}.sp ran its {len(used)} analyses at {used} C, not "
+                       f"{['corner' if t is None else t for t in temps]}")
 
 
 SETTLE_RISES = 3          # rises left out after the kick: from the fourth on, the period is within 0.02 % of
@@ -87,45 +94,67 @@ def ring_frequencies(bench, points, tag, temp=None, known=None):
     reset; the mean frequency of phase 0 once the kicked ring has settled (ring_frequency). One ngspice run
     steps through all points, at the die temperature `temp` if given, each as long as run_length() allows with
     the points `known` at that temperature; points too slow for their first run run again with RUNS[1]."""
-    out, todo = {}, list(dict.fromkeys(points))
-    lengths = [run_length(p, known) for p in todo]
+    return ring_frequencies_at(bench, {temp: (points, known)}, tag)[temp]
+
+
+def ring_frequencies_at(bench, sets, tag):
+    """ring_frequencies at several die temperatures in one ngspice run (and one more for the points too slow for
+    their first run): sets {temp: (points, known)}, temp None for the corner's own; returns {temp: {point: f}}.
+    Each point's transient starts from its own operating point, so a point reads the same alone or among others
+    (the model bench at tt, by hand, 2026-12-22: ring5, drift_pick_cold5 and drift_pick_hot5 of commit e324218,
+    36 points at 27, -40 and 125 C, in one run, each file bit for bit as in its own run)."""
+    out = {temp: {} for temp in sets}
+    todo = {temp: list(dict.fromkeys(points)) for temp, (points, _) in sets.items()}
+    lengths = {temp: [run_length(p, known) for p in todo[temp]] for temp, (_, known) in sets.items()}
     for k in range(2):
-        if not todo:
+        groups = [(temp, todo[temp], lengths[temp]) for temp in temp_order(sets) if todo[temp]]
+        if not groups:
             break
-        found = ring_run(bench, todo, tag if k == 0 else f"{tag}_long", temp, lengths)
-        out.update({p: f for p, f in found.items() if f is not None})
-        todo = [p for p, f in found.items() if f is None]
-        lengths = [RUNS[-1]] * len(todo)
-    if todo:
-        raise SimError(f"{tag}: no {MIN_CYCLES} clean cycles in {RUNS[-1] * 1e9:g} ns at {todo}")
-    return {p: out[p] for p in points}
+        found = ring_run(bench, groups, tag if k == 0 else f"{tag}_long")
+        for temp, f in found.items():
+            out[temp].update({p: v for p, v in f.items() if v is not None})
+            todo[temp] = [p for p, v in f.items() if v is None]
+            lengths[temp] = [RUNS[-1]] * len(todo[temp])
+    slow = {temp: points for temp, points in todo.items() if points}
+    if slow:
+        raise SimError(f"{tag}: no {MIN_CYCLES} clean cycles in {RUNS[-1] * 1e9:g} ns at "
+                       + "; ".join(f"{'the corner' if t is None else f'{t:g} C'}: {p}" for t, p in slow.items()))
+    return {temp: {p: out[temp][p] for p in points} for temp, (points, _) in sets.items()}
 
 
-def ring_run(bench, points, tag, temp, t_stops):
+def ring_run(bench, groups, tag):
+    """One ngspice run of ring points: groups [(temp, points, t_stops)] in temp_order, each group's analyses at its
+    die temperature. Returns {temp: {point: f or None}} (None: too few clean cycles in its run)."""
     ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     if "ring" in bench.behavioural:
         ring += ".ic v(xtop.xring.phi)=0\n"
-    sources = temp_line(temp) + logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + "\nvctl vctrl 0 dc 0.85"
+    sources = logic({"en_bias": 1, "en_ring": 1}, bench.vdd) + "\nvctl vctrl 0 dc 0.85"
     # 0.3 ns of 200 uA into ring node p0 breaks the ring's symmetric DC point (ngspice reaches a node inside
     # a subcircuit by its flattened name)
     sources += "\nikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"
-    files = [bench.folder / f"{tag}_{k}.dat" for k in range(len(points))]
+    runs = [(temp, point, t_stop) for temp, points, t_stops in groups for point, t_stop in zip(points, t_stops)]
+    files = [bench.folder / f"{tag}_{k}.dat" for k in range(len(runs))]
     for path in files:
         path.unlink(missing_ok=True)   # a run that writes nothing must not leave an earlier file to be read
     lines = ["save v(ph0)", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for (band, vc), path, t_stop in zip(points, files, t_stops):
+    at = None
+    for (temp, (band, vc), t_stop), path in zip(runs, files):
+        if temp != at:
+            lines.append(temp_option(temp))
+            at = temp
         for port, bit in bits("b", band).items():
             lines.append(f"alter v{port} dc={bench.vdd * bit}")
         lines += [f"alter vctl dc={vc}", f"tran {T_MAX_RING} {t_stop:.4g} 0 {T_MAX_RING}", f"wrdata {path.name} v(ph0)",
                   "destroy all"]
     lines.append(echo("points"))
-    deck = bench.deck("ring frequency at band and vctrl points", sources, f"let points = {len(points)}\n"
+    where = ", ".join("the corner" if temp is None else f"{temp:g} C" for temp, _, _ in groups)
+    deck = bench.deck(f"ring frequency at band and vctrl points ({where})", sources, f"let points = {len(runs)}\n"
                       + "\n".join(lines), top=False, body=ring)
     run(deck, bench.folder, tag, ["points"])
-    check_temp(bench.folder, tag, temp)
-    out = {}
-    for point, path, t_stop in zip(points, files, t_stops):
+    check_temps(bench.folder, tag, [temp for temp, _, _ in runs])
+    out = {temp: {} for temp, _, _ in groups}
+    for (temp, point, t_stop), path in zip(runs, files):
         try:
             data = read_wrdata(path, ["v(ph0)"])
         except (OSError, WrdataError) as error:
@@ -135,40 +164,64 @@ def ring_run(bench, points, tag, temp, t_stops):
         f = ring_frequency(data["time"], data["v(ph0)"], bench.vdd / 2)
         if f is not None and not 50e6 < f < 10e9:
             raise SimError(f"ring at band {point[0]}, vctrl {point[1]} V: no clean oscillation (f = {f:g})")
-        out[point] = f
+        out[temp][point] = f
     return out
 
 
 def vset_levels(bench, temp=None, tag="vset"):
     """vctrl_set's forced level for each sel, on the loop filter (DC)."""
-    body = temp_line(temp) + "xvs vdd 0 en s2 s1 s0 vctrl vctrl_set\nxlpf vctrl 0 lpf\nven en 0 dc {vdd}\n" + \
+    return vset_levels_at(bench, [temp], tag)[temp]
+
+
+def vset_levels_at(bench, temps, tag="vset"):
+    """vset_levels at each die temperature of `temps` (None: the corner's own), in one ngspice run:
+    {temp: {sel: level}}."""
+    temps = temp_order(temps)
+    body = "xvs vdd 0 en s2 s1 s0 vctrl vctrl_set\nxlpf vctrl 0 lpf\nven en 0 dc {vdd}\n" + \
         "vs2 s2 0 dc 0\nvs1 s1 0 dc 0\nvs0 s0 0 dc 0"
     lines = []
-    for sel in V_SEL:
-        lines += [f"alter vs{i} dc={bench.vdd * ((sel >> i) & 1)}" for i in range(3)]
-        lines += ["op", f"let lv{sel} = v(vctrl)", echo(f"lv{sel}"), "destroy all"]
+    for j, temp in enumerate(temps):
+        lines += [temp_option(temp)] if temp is not None else []
+        for sel in V_SEL:
+            lines += [f"alter vs{i} dc={bench.vdd * ((sel >> i) & 1)}" for i in range(3)]
+            lines += ["op", f"let lv{sel}_{j} = v(vctrl)", echo(f"lv{sel}_{j}"), "destroy all"]
     deck = bench.deck("vctrl_set levels", "", "\n".join(lines), top=False, body=body)
-    values = run(deck, bench.folder, tag, [f"lv{sel}" for sel in V_SEL])
-    check_temp(bench.folder, tag, temp)
-    return {sel: values[f"lv{sel}"] for sel in V_SEL}
+    values = run(deck, bench.folder, tag, [f"lv{sel}_{j}" for j in range(len(temps)) for sel in V_SEL])
+    check_temps(bench.folder, tag, [temp for temp in temps for _ in V_SEL])
+    return {temp: {sel: values[f"lv{sel}_{j}"] for sel in V_SEL} for j, temp in enumerate(temps)}
 
 
 def filter_values(bench, temp=None, tag="lpf"):
     """C1, R2, C2 as the loop sees them: the admittance of the vctrl node in the whole PLL deck (pump and
     vctrl_set off, so their output capacitance, and ring_bias's vctrl input, count in C1), at 1 kHz, 1 MHz and
     10 MHz (a decade apart; the loop's bandwidth is 2.5 MHz), fitted to G + j w C1 + j w C2 / (1 + j w R2 C2)."""
-    sources = temp_line(temp) + logic({"en_bias": 1, "en_ring": 1, "pfd_rst": 1, "b4": 1}, bench.vdd) + \
+    return filter_values_at(bench, [temp], tag)[temp]
+
+
+def filter_values_at(bench, temps, tag="lpf"):
+    """filter_values at each die temperature of `temps` (None: the corner's own), in one ngspice run:
+    {temp: (C1, R2, C2)}."""
+    temps = temp_order(temps)
+    sources = logic({"en_bias": 1, "en_ring": 1, "pfd_rst": 1, "b4": 1}, bench.vdd) + \
         "\nvref ref 0 dc 0\nvac vctrl 0 dc 0.85 ac 1"
-    control = "ac dec 1 1k 10meg\nlet y = -i(vac)\n" + "\n".join(
-        [f"let yr{k} = real(y[{k}])\nlet yi{k} = imag(y[{k}])\n" + echo(f"yr{k}", f"yi{k}") for k in range(5)])
+    lines = []
+    for j, temp in enumerate(temps):
+        lines += [temp_option(temp)] if temp is not None else []
+        lines += ["ac dec 1 1k 10meg", "let y = -i(vac)"]
+        lines += [f"let yr{k}_{j} = real(y[{k}])\nlet yi{k}_{j} = imag(y[{k}])\n" + echo(f"yr{k}_{j}", f"yi{k}_{j}")
+                  for k in range(5)]
+        lines += ["destroy all"]
+    control = "\n".join(lines)
     deck = bench.deck("loop filter admittance in place", sources, control)
     if "ring" in bench.behavioural:   # by hand only: a behavioural integrator has no DC point to linearise about
         deck = bench.deck("loop filter admittance, lpf, cp and vctrl_set", "", control, top=False,
-                          body=temp_line(temp) + "xlpf vctrl 0 lpf\nxcp vdd 0 0 ib 0 vdd 0 vdd 0 0 0 0 0 vctrl cp\n"
+                          body="xlpf vctrl 0 lpf\nxcp vdd 0 0 ib 0 vdd 0 vdd 0 0 0 0 0 vctrl cp\n"
                           "ib vdd ib dc 10u\nxvs vdd 0 0 0 0 0 vctrl vctrl_set\nvac vctrl 0 dc 0.85 ac 1")
-    v = run(deck, bench.folder, tag, [f"y{p}{k}" for k in range(5) for p in "ri"])
-    check_temp(bench.folder, tag, temp)
-    return filter_from_admittance((1e3, 1e4, 1e5, 1e6, 1e7), [complex(v[f"yr{k}"], v[f"yi{k}"]) for k in range(5)])
+    v = run(deck, bench.folder, tag, [f"y{p}{k}_{j}" for j in range(len(temps)) for k in range(5) for p in "ri"])
+    check_temps(bench.folder, tag, temps)
+    return {temp: filter_from_admittance((1e3, 1e4, 1e5, 1e6, 1e7),
+                                         [complex(v[f"yr{k}_{j}"], v[f"yi{k}_{j}"]) for k in range(5)])
+            for j, temp in enumerate(temps)}
 
 
 def filter_from_admittance(freqs, ys):
@@ -196,22 +249,34 @@ def filter_from_admittance(freqs, ys):
 
 def pump_currents(bench, cases, temp=None, tag="pump"):
     """I_up and I_dn for each (trim code, vctrl) case, fed by bias_gen (DR-2); one ngspice run for all."""
-    body = (temp_line(temp) + "xbias vdd 0 vdd ib_ring ib_cp ib_buf bias_gen\n"
+    return pump_currents_at(bench, {temp: cases}, tag)[temp]
+
+
+def pump_currents_at(bench, cases_at, tag="pump"):
+    """pump_currents at several die temperatures in one ngspice run: cases_at {temp: cases} (None: the corner's
+    own); returns {temp: [(I_up, I_dn)]}."""
+    temps = temp_order(cases_at)
+    body = ("xbias vdd 0 vdd ib_ring ib_cp ib_buf bias_gen\n"
             "xcp vdd 0 vdd ib_cp up upb dn dnb t4 t3 t2 t1 t0 out cp\nvout out 0 dc 0.85\nrring ib_ring 0 1\n"
             + "\n".join(f"vt{i} t{i} 0 dc 0" for i in range(5))
             + "\nvup up 0 dc 0\nvupb upb 0 dc {vdd}\nvdn dn 0 dc 0\nvdnb dnb 0 dc {vdd}")
-    v, lines = bench.vdd, []
-    for k, (code, v_out) in enumerate(cases):
-        lines += [f"alter vt{i} dc={v * ((code >> i) & 1)}" for i in range(5)]
-        lines += [f"alter vout dc={v_out}",
-                  f"alter vup dc={v}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={v}",
-                  "op", f"let iup{k} = i(vout)", echo(f"iup{k}"), "destroy all",
-                  "alter vup dc=0", f"alter vupb dc={v}", f"alter vdn dc={v}", "alter vdnb dc=0",
-                  "op", f"let idn{k} = -i(vout)", echo(f"idn{k}"), "destroy all"]
+    v, lines, names = bench.vdd, [], {}
+    for temp in temps:
+        lines += [temp_option(temp)] if temp is not None else []
+        for code, v_out in cases_at[temp]:
+            k = sum(len(x) for x in names.values())
+            names.setdefault(temp, []).append(k)
+            lines += [f"alter vt{i} dc={v * ((code >> i) & 1)}" for i in range(5)]
+            lines += [f"alter vout dc={v_out}",
+                      f"alter vup dc={v}", "alter vupb dc=0", "alter vdn dc=0", f"alter vdnb dc={v}",
+                      "op", f"let iup{k} = i(vout)", echo(f"iup{k}"), "destroy all",
+                      "alter vup dc=0", f"alter vupb dc={v}", f"alter vdn dc={v}", "alter vdnb dc=0",
+                      "op", f"let idn{k} = -i(vout)", echo(f"idn{k}"), "destroy all"]
+    count = sum(len(x) for x in names.values())
     deck = bench.deck("pump current at trim codes and vctrl", "", "\n".join(lines), top=False, body=body)
-    values = run(deck, bench.folder, tag, [f"i{d}{k}" for k in range(len(cases)) for d in ("up", "dn")])
-    check_temp(bench.folder, tag, temp)
-    return [(values[f"iup{k}"], values[f"idn{k}"]) for k in range(len(cases))]
+    values = run(deck, bench.folder, tag, [f"i{d}{k}" for k in range(count) for d in ("up", "dn")])
+    check_temps(bench.folder, tag, [temp for temp in temps for _ in cases_at[temp] for _ in "ud"])
+    return {temp: [(values[f"iup{k}"], values[f"idn{k}"]) for k in names.get(temp, [])] for temp in temps}
 
 
 def pump_current(bench, code, v_out):
@@ -308,16 +373,34 @@ def lock_point(freqs, band, volts, target, dv=DV):
 def resolve(bench, freqs, tasks, tag, temp=None):
     """Run each pure task against the points measured so far; measure every point they still need in one
     ngspice run, and repeat until all are done. tasks: {key: task()}; returns {key: result}."""
+    return resolve_at(bench, {temp: (freqs, tasks)}, tag)[temp]
+
+
+def resolve_at(bench, jobs, tag):
+    """resolve at several die temperatures side by side: jobs {temp: (freqs, tasks)}, each task against its own
+    temperature's points; every step measures what all of them still need in one ngspice run
+    (ring_frequencies_at). A job's points and run lengths are those it would have alone. Returns
+    {temp: {key: result}}."""
+    done = {}
     for step in range(40):
-        results, need = {}, []
-        for key, task in tasks.items():
-            try:
-                results[key] = task()
-            except MissingPoint as missing:
-                need += [p for p in missing.points if p not in need]
+        need = {}
+        for temp, (freqs, tasks) in jobs.items():
+            if temp in done:
+                continue
+            results, points = {}, []
+            for key, task in tasks.items():
+                try:
+                    results[key] = task()
+                except MissingPoint as missing:
+                    points += [p for p in missing.points if p not in points]
+            if points:
+                need[temp] = (points, freqs)
+            else:
+                done[temp] = results
         if not need:
-            return results
-        freqs.update(ring_frequencies(bench, need, f"{tag}{step}", temp, known=freqs))
+            return {temp: done[temp] for temp in jobs}
+        for temp, found in ring_frequencies_at(bench, need, f"{tag}{step}").items():
+            jobs[temp][0].update(found)
     raise SimError(f"{tag}: the logic's rules still ask for ring points after 40 runs")
 
 
@@ -328,10 +411,23 @@ def choose(freqs, levels, n):
     return dict(band=band, trim=trim, k_count=k_count)
 
 
-def measure(bench, ns, errors=False):
+def choose_or_err(freqs, levels, n):
+    """choose, or the logic's err as a case of its own: dict(err=reason)."""
+    try:
+        return choose(freqs, levels, n)
+    except OutOfBand as err:
+        return dict(err=str(err))
+
+
+def measure(bench, ns, errors=False, picks=None):
     """Every block figure the model and the loop need at this corner, for the divide ratios ns. The logic's err
-    raises OutOfBand, or with errors=True stands in m["errors"] {n: reason} and that N is left out of chosen."""
-    levels = vset_levels(bench)
+    raises OutOfBand, or with errors=True stands in m["errors"] {n: reason} and that N is left out of chosen.
+    picks {temp: ns}: the logic's band and trim (choose) at other die temperatures too, for the drift bench's
+    first end, their vctrl_set levels and ring points measured in the same ngspice runs as the corner's own:
+    m["picks"] {temp: {n: choice, or dict(err=reason) where the logic raises err}}."""
+    picks = picks or {}
+    levels_at = vset_levels_at(bench, [None, *picks])
+    levels = levels_at[None]
     c1, r2, c2 = filter_values(bench)
     freqs = {}
     target = {n: n * F_REF for n in ns}
@@ -350,7 +446,12 @@ def measure(bench, ns, errors=False):
             vc, k_local = lock_point(freqs, c["band"], [V_LOW, *levels.values(), V_HIGH], target[n])
         return dict(c, vctrl=vc, k_local=k_local)
 
-    done = resolve(bench, freqs, {n: (lambda n=n: calibrated(n)) for n in ns}, "ring")
+    jobs = {None: (freqs, {n: (lambda n=n: calibrated(n)) for n in ns})}
+    for temp, pick_ns in picks.items():
+        f = {}
+        jobs[temp] = (f, {n: (lambda f=f, temp=temp, n=n: choose_or_err(f, levels_at[temp], n)) for n in pick_ns})
+    results = resolve_at(bench, jobs, "ring")
+    done = results[None]
     chosen = {n: c for n, c in done.items() if "err" not in c}
     if chosen:
         pumps = pump_currents(bench, [(c["trim"], c["vctrl"]) for c in chosen.values()])
@@ -358,7 +459,8 @@ def measure(bench, ns, errors=False):
             c.update(i_up=i_up, i_dn=i_dn)
     filt = Filter(c1=c1, c2=c2, r2=r2, f_z=1 / (2 * np.pi * r2 * c2), f_p=(c1 + c2) / (2 * np.pi * r2 * c1 * c2))
     return dict(levels=levels, c1=c1, r2=r2, c2=c2, filter=filt, chosen=chosen, freqs=freqs,
-                errors={n: c["err"] for n, c in done.items() if "err" in c})
+                errors={n: c["err"] for n, c in done.items() if "err" in c},
+                picks={temp: results[temp] for temp in picks})
 
 
 def loop_figures(icp, k_local, n, filt):

@@ -10,8 +10,8 @@ import time
 import numpy as np
 
 from benches.bench import F_REF, N_ALL
-from benches.calibrate import (DV, V_HIGH, V_LOW, OutOfBand, OutOfReach, choose, filter_values, lock_point,
-                               loop_figures, measure, model_figures, pump_currents, resolve, vset_levels)
+from benches.calibrate import (DV, V_HIGH, V_LOW, OutOfReach, choose_or_err, filter_values_at, lock_point,
+                               loop_figures, measure, model_figures, pump_currents_at, resolve_at, vset_levels_at)
 from benches.ngspice import SimError
 from model.filter import Filter
 
@@ -77,57 +77,71 @@ def far_point(freqs, band, target):
     return dict(vctrl=v, k_local=k, reason=None)
 
 
+def pick_temps(bench):
+    """The first ends that need their own calibration: those of ORDERS not at the corner's temperature."""
+    t_corner = corner_temp(bench)
+    return [t_pick for t_pick, _ in ORDERS if abs(t_pick - t_corner) >= 0.01]
+
+
 def drift(bench, m=None):
     """Every case of ORDERS x N_DRIFT; m, the corner's own measure(), serves the end that is the corner's
-    temperature. Returns {(t_pick, n): case} with band, trim, vctrl, k_local, icp, bw, pm at the far end."""
+    temperature, and its picks (measure(..., picks=...)) the first ends it holds. Returns {(t_pick, n): case}
+    with band, trim, vctrl, k_local, icp, bw, pm at the far end. Each kind of run serves both orders at once
+    (ring points, filter, pump: one ngspice run for both temperatures)."""
     t_corner = corner_temp(bench)
     picks = {}
     for t_pick, _ in ORDERS:
         if m is not None and abs(t_pick - t_corner) < 0.01:
             picks[t_pick] = {n: m["chosen"].get(n) or dict(err=m["errors"][n]) for n in N_DRIFT}
-            continue
-        name = NAMES[t_pick]
-        levels = vset_levels(bench, t_pick, tag=f"drift_vset_{name}")
-        freqs = {}
-        picks[t_pick] = resolve(bench, freqs, {n: (lambda n=n: choose_or_err(freqs, levels, n)) for n in N_DRIFT},
-                                f"drift_pick_{name}", t_pick)
+        elif m is not None and t_pick in m.get("picks", {}):
+            picks[t_pick] = m["picks"][t_pick]
+    todo = [t_pick for t_pick, _ in ORDERS if t_pick not in picks]
+    if todo:
+        levels = vset_levels_at(bench, todo, tag="drift_vset")
+        jobs = {}
+        for t_pick in todo:
+            f = {}
+            jobs[t_pick] = (f, {n: (lambda f=f, t=t_pick, n=n: choose_or_err(f, levels[t], n)) for n in N_DRIFT})
+        picks.update(resolve_at(bench, jobs, "drift_pick"))
+    jobs, kept = {}, {}
+    for t_pick, t_far in ORDERS:
+        f = {}
+        kept[t_far] = [n for n in N_DRIFT if "err" not in picks[t_pick][n]]
+        jobs[t_far] = (f, {n: (lambda f=f, b=picks[t_pick][n]["band"], n=n: far_point(f, b, n * F_REF))
+                           for n in kept[t_far]})
+    fars = resolve_at(bench, jobs, "drift_far")
+    locking = {}
+    for t_pick, t_far in ORDERS:
+        # the logic's err at the first end: no band, the loop would rail
+        fars[t_far].update({n: dict(vctrl=0.0, k_local=None, reason=None) for n in N_DRIFT if n not in kept[t_far]})
+        locking[t_far] = [n for n in N_DRIFT if fars[t_far][n]["k_local"] is not None
+                          and V_LOW <= fars[t_far][n]["vctrl"] <= V_HIGH]
+    ends = [t_far for _, t_far in ORDERS if locking[t_far]]
+    filters = {t_far: (m["c1"], m["r2"], m["c2"]) for t_far in ends if m is not None and abs(t_far - t_corner) < 0.01}
+    if len(filters) < len(ends):
+        filters.update(filter_values_at(bench, [t for t in ends if t not in filters], tag="drift_lpf"))
+    pumps = {}
+    if ends:
+        pumps = pump_currents_at(bench, {t_far: [(picks[t_pick][n]["trim"], fars[t_far][n]["vctrl"])
+                                                 for n in locking[t_far]]
+                                         for t_pick, t_far in ORDERS if locking[t_far]}, tag="drift_pump")
     cases = {}
     for t_pick, t_far in ORDERS:
-        name = NAMES[t_far]
-        freqs = {}
-        kept = [n for n in N_DRIFT if "err" not in picks[t_pick][n]]
-        far = resolve(bench, freqs, {n: (lambda n=n: far_point(freqs, picks[t_pick][n]["band"], n * F_REF))
-                                     for n in kept}, f"drift_far_{name}", t_far)
-        # the logic's err at the first end: no band, the loop would rail
-        far.update({n: dict(vctrl=0.0, k_local=None, reason=None) for n in N_DRIFT if n not in kept})
-        locking = [n for n in N_DRIFT if far[n]["k_local"] is not None and V_LOW <= far[n]["vctrl"] <= V_HIGH]
-        if locking:
-            if m is not None and abs(t_far - t_corner) < 0.01:
-                c1, r2, c2 = m["c1"], m["r2"], m["c2"]
-            else:
-                c1, r2, c2 = filter_values(bench, t_far, tag=f"drift_lpf_{name}")
+        far = fars[t_far]
+        if locking[t_far]:
+            c1, r2, c2 = filters[t_far]
             filt = Filter(c1=c1, c2=c2, r2=r2, f_z=1 / (2 * np.pi * r2 * c2),
                           f_p=(c1 + c2) / (2 * np.pi * r2 * c1 * c2))
-            pumps = pump_currents(bench, [(picks[t_pick][n]["trim"], far[n]["vctrl"]) for n in locking], t_far,
-                                  tag=f"drift_pump_{name}")
         for n in N_DRIFT:
             far[n]["vctrl"] = min(max(far[n]["vctrl"], 0.0), bench.vdd)   # no band reaches: the rail bounds it
             case = dict(band=picks[t_pick][n].get("band"), trim=picks[t_pick][n].get("trim"),
                         err=picks[t_pick][n].get("err"), **far[n], icp=None, bw=None, pm=None)
-            if n in locking:
-                i_up, i_dn = pumps[locking.index(n)]
+            if n in locking[t_far]:
+                i_up, i_dn = pumps[t_far][locking[t_far].index(n)]
                 case["icp"] = 0.5 * (i_up + i_dn)
                 case["bw"], case["pm"] = loop_figures(case["icp"], case["k_local"], n, filt)
             cases[(t_pick, n)] = case
     return cases
-
-
-def choose_or_err(freqs, levels, n):
-    """calibrate.choose, or the logic's err as a case of its own."""
-    try:
-        return choose(freqs, levels, n)
-    except OutOfBand as err:
-        return dict(err=str(err))
 
 
 def cpu_seconds():
@@ -140,7 +154,7 @@ def model_bench(bench):
     """The model bench's figures: the blocks measured at the corner, per N the lock point and the loop there
     (DR-13), then the drift cases; prints 'name = value' lines."""
     start = time.time()
-    m = measure(bench, N_ALL, errors=True)
+    m = measure(bench, N_ALL, errors=True, picks={t: N_DRIFT for t in pick_temps(bench)})
     bw_min, bw_max, pm_min = model_figures(m) if m["chosen"] else (0.0, None, 0.0)
     if m["errors"]:
         bw_min = pm_min = 0.0   # the loop does not lock at a ratio whose calibration ends in err
@@ -177,8 +191,9 @@ def model_bench(bench):
     print(f"drift_bw_max_mhz = {high / 1e6:.3f}" if high is not None else "# no case locks: no drift_bw_max_mhz")
     cpu_drift = cpu_seconds()
     jitter_and_relock(bench, m)
-    print(f"calibration_cpu_min = {cpu_calibration / 60:.2f}   # ngspice runs of this bench\n"
-          f"drift_cpu_min = {(cpu_drift - cpu_calibration) / 60:.2f}\n"
+    print(f"calibration_cpu_min = {cpu_calibration / 60:.2f}   # ngspice runs of this bench; calibration's runs "
+          "carry drift's first-end picks\n"
+          f"drift_cpu_min = {(cpu_drift - cpu_calibration) / 60:.2f}   # drift's far ends\n"
           f"jitter_relock_cpu_min = {(cpu_seconds() - cpu_drift) / 60:.2f}\n"
           f"model_wall_min = {(time.time() - start) / 60:.2f}")
     return 0

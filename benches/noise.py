@@ -87,48 +87,79 @@ def kick_times(n, t):
 
 def ring_period(bench, state, n):
     """The ring's period at the chosen band and lock vctrl (the kicks are placed by it: at sf_cold, N = 16 the
-    ring ran 2 % faster than n F_REF, and a 2 q kick three cycles after its partner met another phase)."""
+    ring ran 2 % faster than n F_REF, and a 2 q kick three cycles after its partner met another phase), and in
+    the same run its frequency with DI_TAIL into and out of its vtail (tail_gain). One plarx_ring: no kicked ring
+    beside it, whose kicks would cut this run's time steps."""
     t = 1 / (n * F_REF)
     body = ring_instance("a") + "isa xa.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
+    body += "idv 0 xa.vtail dc 0   ; DI_TAIL into vtail, after the period's run\n"
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"tran {t / 50:.6e} {SETTLE + 10 * t:.6e} 0 {t / 50:.6e}", f"wrdata period_n{n}.dat v(xa.p0) v(xa.n0)",
-               'echo "@@ period_done = 1"']
-    deck = bench.deck(f"ring period, N = {n}", sources(bench, state, n), "\n".join(control), top=False, body=body)
-    stale(bench.folder, [f"period_n{n}.dat"])
+               f"tran {t / 50:.6e} {SETTLE + 10 * t:.6e} 0 {t / 50:.6e}", f"wrdata period_n{n}.dat v(xa.p0) v(xa.n0)"]
+    for sign, tag in ((1, "p"), (-1, "m")):
+        control += [f"alter idv dc={sign * DI_TAIL:.4e}", f"tran {t / 50:.6e} {SETTLE + 12 * t:.6e} 0 {t / 50:.6e}",
+                    f"wrdata dv{tag}_n{n}.dat v(xa.p0) v(xa.n0) v(xa.vtail)"]
+    control.append('echo "@@ period_done = 1"')
+    deck = bench.deck(f"ring period and df/dvtail, N = {n}", sources(bench, state, n), "\n".join(control), top=False,
+                      body=body)
+    stale(bench.folder, [f"period_n{n}.dat", f"dvp_n{n}.dat", f"dvm_n{n}.dat"])
     run(deck, bench.folder, f"period_n{n}", ["period_done"])
     w = read_wrdata(bench.folder / f"period_n{n}.dat", ["v(xa.p0)", "v(xa.n0)"])
     r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
     r = r[r > SETTLE]
     if r.size < 5:
         raise SimError(f"ring period, N = {n}: the ring does not run")
-    return (r[-1] - r[0]) / (r.size - 1)
+    return (r[-1] - r[0]) / (r.size - 1), tail_gain(bench, n)
 
 
-def isf_deck(bench, state, n, period):
-    """One transient of two plarx_ring (DR-5: bias, ring, loaded buffers, divider in reset): xa unkicked, xb
-    kicked into p0; then xa's frequency with DI_TAIL into and out of its vtail."""
+def tail_gain(bench, n):
+    """df/dvtail (Hz/V) from ring_period's two runs: (f+ - f-) / (vtail+ - vtail-), each f from the rising
+    crossings after SETTLE and vtail the mean over the cycles counted."""
+    dv = {}
+    for tag in "pm":
+        w = read_wrdata(bench.folder / f"dv{tag}_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xa.vtail)"])
+        r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
+        r = r[r > SETTLE]
+        if r.size < 5:
+            raise SimError(f"df/dvtail, N = {n}: the ring did not run with {tag} DI_TAIL")
+        keep = w["time"] > r[0]
+        dv[tag] = ((r.size - 1) / (r[-1] - r[0]), float(np.mean(w["v(xa.vtail)"][keep])))
+    df_dv = (dv["p"][0] - dv["m"][0]) / (dv["p"][1] - dv["m"][1])
+    if not (np.isfinite(df_dv) and df_dv > 0):
+        raise SimError(f"df/dvtail, N = {n}: {df_dv!r} Hz/V, the ring does not speed up with its tail")
+    return df_dv
+
+
+def isf_decks(bench, state, n, period):
+    """Two transients of one plarx_ring each (DR-5: bias, ring, loaded buffers, divider in reset), on one grid of
+    time steps: xb kicked into p0, and xa, the unkicked reference, with the same kick source at zero charge (its
+    corners are the same breakpoints, so trap takes the same steps: checked in isf_read). Two rings apart run
+    at 0.8 of the cost of the two in one deck (tt, N = 12, the decks of commit e324218 by hand, 2026-12-22: 77 s
+    against 95 s of ngspice CPU, one after the other; the shifts agree within 18 urad, Gamma_rms within 1e-4).
+    Returns {name: deck} and the kick times."""
     t = 1 / (n * F_REF)
     times = kick_times(n, period)
     w = W_KICK * t / STEPS
-    pts = ["0 0"]
+    pts = {"b": ["0 0"], "a": ["0 0"]}
     for (_, charge), tk in zip(kick_plan(), times):
         peak = charge * Q_KICK / w
-        pts.append(f"{tk - w:.12e} 0 {tk:.12e} {peak:.6e} {tk + w:.12e} 0")
-    body = ring_instance("a") + ring_instance("b")
-    body += "".join(f"is{x} x{x}.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
-                    for x in "ab")
-    body += f"ikick 0 xb.p0 pwl({' '.join(pts)})   ; charge kicks into p0\nidv 0 xa.vtail dc 0\n"
+        pts["b"].append(f"{tk - w:.12e} 0 {tk:.12e} {peak:.6e} {tk + w:.12e} 0")
+        pts["a"].append(f"{tk - w:.12e} 0 {tk:.12e} 0 {tk + w:.12e} 0")
     t_stop = times[-1] + SPACING * period
-    t_dv = SETTLE + 12 * t
-    vecs = "v(xa.p0) v(xa.n0) v(xb.p0) v(xb.n0) " + " ".join(f"v(xa.{nd})" for nd in RING_NODES[1:4] + RING_NODES[5:])
-    control = [f"save {vecs} v(xa.vtail)", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-               f"tran {t / STEPS:.12e} {t_stop:.12e} 0 {t / STEPS:.12e}", f"wrdata isf_n{n}.dat {vecs}"]
-    for sign, tag in ((1, "p"), (-1, "m")):
-        control += [f"alter idv dc={sign * DI_TAIL:.4e}", f"tran {t / 50:.6e} {t_dv:.6e} 0 {t / 50:.6e}",
-                    f"wrdata dv{tag}_n{n}.dat v(xa.p0) v(xa.n0) v(xa.vtail)"]
-    control.append('echo "@@ isf_done = 1"')
-    return bench.deck(f"ring ISF from charge kicks, N = {n}, band {state['band']}", sources(bench, state, n),
-                      "\n".join(control), top=False, body=body), times
+    decks = {}
+    for x, what, vecs in (("b", "charge kicks into p0",
+                           "v(xb.p0) v(xb.n0)"),
+                          ("a", "the kicks' breakpoints at zero charge",
+                           "v(xa.p0) v(xa.n0) " + " ".join(f"v(xa.{nd})" for nd in RING_NODES[1:4] + RING_NODES[5:]))):
+        body = ring_instance(x)
+        body += f"is{x} x{x}.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
+        body += f"ikick 0 x{x}.p0 pwl({' '.join(pts[x])})   ; {what}\n"
+        control = [f"save {vecs}", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                   f"tran {t / STEPS:.12e} {t_stop:.12e} 0 {t / STEPS:.12e}", f"wrdata isf{x}_n{n}.dat {vecs}",
+                   'echo "@@ isf_done = 1"']
+        decks[x] = bench.deck(f"ring ISF from charge kicks, N = {n}, band {state['band']}, "
+                              f"{'kicked' if x == 'b' else 'unkicked'} ring", sources(bench, state, n),
+                              "\n".join(control), top=False, body=body)
+    return decks, times
 
 
 def crossings(t, v, rising=None):
@@ -169,17 +200,23 @@ def kick_shifts(t, va, vb, times, period):
 
 def isf(bench, state, n):
     """The ring's ISF at the chosen band and lock vctrl, its linearity, f0, df/dvtail and the waveform."""
-    deck, times = isf_deck(bench, state, n, ring_period(bench, state, n))
-    stale(bench.folder, [f"isf_n{n}.dat", f"dvp_n{n}.dat", f"dvm_n{n}.dat"])
-    run(deck, bench.folder, f"isf_n{n}", ["isf_done"])
-    return isf_read(bench, n, times)
+    period, df_dv = ring_period(bench, state, n)
+    decks, times = isf_decks(bench, state, n, period)
+    stale(bench.folder, [f"isf{x}_n{n}.dat" for x in decks])
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda x: run(decks[x], bench.folder, f"isf{x}_n{n}", ["isf_done"]), decks))
+    return dict(isf_read(bench, n, times), df_dv=df_dv)
 
 
 def isf_read(bench, n, times):
-    """isf()'s figures from the run's wrdata files."""
-    d = read_wrdata(bench.folder / f"isf_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xb.p0)", "v(xb.n0)"])
+    """isf()'s figures but df/dvtail from the two ISF runs' wrdata files, which must share their time steps."""
+    d = read_wrdata(bench.folder / f"isfa_n{n}.dat", ["v(xa.p0)", "v(xa.n0)"] + [f"v(xa.{nd})" for nd in RING_NODES])
+    e = read_wrdata(bench.folder / f"isfb_n{n}.dat", ["v(xb.p0)", "v(xb.n0)"])
     t = d["time"]
-    va, vb = d["v(xa.p0)"] - d["v(xa.n0)"], d["v(xb.p0)"] - d["v(xb.n0)"]
+    if not np.array_equal(t, e["time"]):
+        raise SimError(f"ISF, N = {n}: the kicked and unkicked runs took different time steps "
+                       f"({e['time'].size} and {t.size}): their crossings are not comparable")
+    va, vb = d["v(xa.p0)"] - d["v(xa.n0)"], e["v(xb.p0)"] - e["v(xb.n0)"]
     rise = crossings(t, va, True)
     rise = rise[rise > SETTLE]
     period = float(np.mean(np.diff(rise)))
@@ -190,18 +227,6 @@ def isf_read(bench, n, times):
     ratio = float(np.sum(d1 * d2) / np.sum(d1 * d1))
     if not 1.8 < ratio < 2.2:
         raise SimError(f"ISF, N = {n}: a kick of 2 q shifts the phase {ratio:.3f} times one of q: not linear")
-    dv = {}
-    for tag in "pm":
-        w = read_wrdata(bench.folder / f"dv{tag}_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xa.vtail)"])
-        r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
-        r = r[r > SETTLE]
-        if r.size < 5:
-            raise SimError(f"df/dvtail, N = {n}: the ring did not run with {tag} DI_TAIL")
-        keep = w["time"] > r[0]
-        dv[tag] = ((r.size - 1) / (r[-1] - r[0]), float(np.mean(w["v(xa.vtail)"][keep])))
-    df_dv = (dv["p"][0] - dv["m"][0]) / (dv["p"][1] - dv["m"][1])
-    if not (np.isfinite(df_dv) and df_dv > 0):
-        raise SimError(f"df/dvtail, N = {n}: {df_dv!r} Hz/V, the ring does not speed up with its tail")
     # the unkicked ring's node voltages at the frozen points, x after a rising crossing late in the run
     t_r = rise[-3]
     states = []
@@ -209,8 +234,7 @@ def isf_read(bench, n, times):
         tj = t_r + j / (8 * POINTS) * period
         states.append({nd: float(np.interp(tj, t, d[f"v(xa.{nd})"])) for nd in RING_NODES})
     swing = float(np.ptp(d["v(xa.p0)"][t > t_r - period]))
-    return dict(x=xs, sens=sens, g_rms_s=g_rms, g_dc_s=g_dc, lin=ratio, f0=1 / period, df_dv=df_dv,
-                states=states, swing=swing)
+    return dict(x=xs, sens=sens, g_rms_s=g_rms, g_dc_s=g_dc, lin=ratio, f0=1 / period, states=states, swing=swing)
 
 
 def stale(folder, patterns):
@@ -301,17 +325,13 @@ def ring_devices(bench):
 
 def noise_deck(bench, state, n, ring):
     """Frozen points: plarx_ring's eight ring nodes forced to the unkicked ring's voltages at each point; the
-    short-circuit noise current of each node (its forcing source, read through a noiseless CCVS), the noise of
-    vtail; and the pump (bias_gen and cp, both banks on) into vctrl held at the lock voltage."""
-    v = bench.vdd
+    short-circuit noise current of each node (its forcing source, read through a noiseless CCVS), and the noise
+    of vtail. The pump has its own deck (pump_deck): beside it this deck's operating points took gmin stepping,
+    and the run two and a half times as long (tt, N = 12, the deck of commit e324218 by hand, 2026-12-22)."""
     body = ring_instance("top")
     body += "".join(f"vf{k} xtop.{nd} 0 dc 0 {'ac 1' if k == 0 else ''}\nh{k} o{k} 0 vf{k} 1\n"
                     for k, nd in enumerate(RING_NODES))
-    body += ("vin din 0 dc 0 ac 1\nrin din 0 1k   ; the noise analyses' nominal input\n"
-             "xbp vdd 0 vdd pring ibcp pbuf bias_gen\nrpr pring 0 1\n"
-             "xcp vdd 0 vdd ibcp vdd 0 vdd 0 ct4 ct3 ct2 ct1 ct0 cpo cp   ; up and dn both on\n"
-             f"vfcp cpo 0 dc {state['vctrl']:.6f}\nhcp ocp 0 vfcp 1\n")
-    body += "".join(f"vct{i} ct{i} 0 dc {v * ((state['trim'] >> i) & 1)}\n" for i in range(5))
+    body += "vin din 0 dc 0 ac 1\nrin din 0 1k   ; the noise analyses' nominal input\n"
     devs = ring_devices(bench)
     names = [f"{prefix}.m{model}" for prefix, model, _, _ in devs]
     control = ["set wr_singlescale", "option numdgt=8"]
@@ -323,13 +343,35 @@ def noise_deck(bench, state, n, ring):
         if j == 0:
             control += ["noise v(xtop.vtail) vin dec 5 1e3 1e8 1", "setplot noise1", "set filetype=ascii",
                         f"write vtail{n}.raw", "destroy all",
-                        "noise v(ocp) vin dec 5 1e3 1e8 1", "setplot noise1", f"wrdata cp{n}.dat onoise_spectrum",
-                        "destroy all", "ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vf0))) / (2 * pi * 1e9)",
-                        echo("cnode"), "destroy all"]
+                        "ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vf0))) / (2 * pi * 1e9)", echo("cnode"),
+                        "destroy all"]
     control.append('echo "@@ noise_done = 1"')
-    deck = bench.deck(f"ring, bias and pump noise at frozen points, N = {n}", sources(bench, state, n),
+    deck = bench.deck(f"ring and bias noise at frozen points, N = {n}", sources(bench, state, n),
                       "\n".join(control), top=False, body=body)
     return deck.replace("method=trap klu", "method=trap sparse"), devs, names   # KLU breaks .noise
+
+
+def pump_deck(bench, state, n):
+    """The pump (bias_gen and cp, both banks on at the chosen trim) into vctrl held at the lock voltage: the
+    noise of its output current (through a noiseless CCVS)."""
+    v = bench.vdd
+    body = ("vin din 0 dc 0 ac 1\nrin din 0 1k   ; the noise analysis' nominal input\n"
+            "xbp vdd 0 vdd pring ibcp pbuf bias_gen\nrpr pring 0 1\n"
+            "xcp vdd 0 vdd ibcp vdd 0 vdd 0 ct4 ct3 ct2 ct1 ct0 cpo cp   ; up and dn both on\n"
+            f"vfcp cpo 0 dc {state['vctrl']:.6f}\nhcp ocp 0 vfcp 1\n")
+    body += "".join(f"vct{i} ct{i} 0 dc {v * ((state['trim'] >> i) & 1)}\n" for i in range(5))
+    control = ["set wr_singlescale", "option numdgt=8", "noise v(ocp) vin dec 5 1e3 1e8 1", "setplot noise1",
+               f"wrdata cp{n}.dat onoise_spectrum", "destroy all", 'echo "@@ pump_done = 1"']
+    deck = bench.deck(f"pump noise, N = {n}", "", "\n".join(control), top=False, body=body)
+    return deck.replace("method=trap klu", "method=trap sparse")   # KLU breaks .noise
+
+
+def pump_noise(bench, state, n):
+    """The pump's output current noise into vctrl (A^2/Hz) while on, times its duty T_ON F_REF: (f, S_i)."""
+    stale(bench.folder, [f"cp{n}.dat"])
+    run(pump_deck(bench, state, n), bench.folder, f"pump_n{n}", ["pump_done"])
+    fp, cp = columns(bench.folder / f"cp{n}.dat", 1)
+    return fp, cp[:, 0] ** 2 * T_ON * F_REF
 
 
 def columns(path, count):
@@ -373,8 +415,8 @@ def raw_by_prefix(path, prefixes):
 
 
 def ring_noise(bench, state, n, ring):
-    """The free ring's phase-rate noise w (white) and fl (flicker) from the frozen points, and the bias and
-    pump spectra, in one ngspice run.
+    """The free ring's phase-rate noise w (white) and fl (flicker) from the frozen points, and the bias
+    spectrum, in one ngspice run.
 
     Each ring_core device d reaches only its own stage's two nodes k; at point x its phase-rate transfer is
     h_d(x) = sum_k Gamma_k(x) s_dk |i_dk(x)|, |i_dk| its share of node k's current noise (ngspice's per-device
@@ -386,7 +428,7 @@ def ring_noise(bench, state, n, ring):
     M2 of every stage, ...): fl = sum_part count (mean h)^2. The bias devices (bias_gen, ring_bias) are left
     out here: they reach the ring through vtail, counted by df/dvtail."""
     deck, devs, names = noise_deck(bench, state, n, ring)
-    stale(bench.folder, [f"nz{n}_*.dat", f"vtail{n}.raw", f"cp{n}.dat"])
+    stale(bench.folder, [f"nz{n}_*.dat", f"vtail{n}.raw"])
     values = run(deck, bench.folder, f"noise_n{n}", ["noise_done", "cnode"])
     shift = {nd: int(nd[1]) / 8 + (0.5 if nd[0] == "n" else 0) for nd in RING_NODES}
     k_of = {nd: k for k, nd in enumerate(RING_NODES)}
@@ -413,9 +455,7 @@ def ring_noise(bench, state, n, ring):
         roles.setdefault(role, []).append(float(np.mean(h_f[i])))
     fl = float(sum(len(v) * np.mean(v) ** 2 for v in roles.values()))
     fv, s_vt, split = raw_by_prefix(bench.folder / f"vtail{n}.raw", ("xtop.xbias", "xtop.xrb"))
-    fp, cp = columns(bench.folder / f"cp{n}.dat", 1)
-    return dict(w=w, fl=fl, bias_f=fv, bias_sv=s_vt, bias_share=split, pump_f=fp,
-                pump_si=cp[:, 0] ** 2 * T_ON * F_REF, c_node=values["cnode"])
+    return dict(w=w, fl=fl, bias_f=fv, bias_sv=s_vt, bias_share=split, c_node=values["cnode"])
 
 
 def temperature(bench):
@@ -431,11 +471,13 @@ def temperature(bench):
 
 def jitter(bench, n, state, filt):
     """Jitter by source at divide ratio n from the loop's chosen state (band, trim, vctrl, icp, k_local, as
-    benches/calibrate.py's measure() and model_figures() leave them) and the filter as measured. Two ngspice
-    runs, one after the other. Returns the figures, the spectra (f, {source: S_phi}) and the ISF and noise
-    results."""
+    benches/calibrate.py's measure() and model_figures() leave them) and the filter as measured. Five ngspice
+    runs: the pump's noise, the ring's period (and df/dvtail), the ISF's two side by side, then the ring's
+    noise at the ISF's frozen points. Returns the figures, the spectra (f, {source: S_phi}) and the ISF and
+    noise results."""
+    pump_f, pump_si = pump_noise(bench, state, n)
     ring = isf(bench, state, n)
-    src = ring_noise(bench, state, n, ring)
+    src = dict(ring_noise(bench, state, n, ring), pump_f=pump_f, pump_si=pump_si)
     return figures(bench, n, state, filt, ring, src)
 
 
