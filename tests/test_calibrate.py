@@ -166,3 +166,75 @@ def test_run_length_bounded_by_a_slower_measured_point():
     assert run_length((31, 1.25), {}) == RUNS[0]
     # a slow bound never makes a run longer than the first run length
     assert run_length((9, 0.85), {(0, 0.35): 100e6}) == RUNS[0]
+
+
+def test_temperatures_run_the_corner_first():
+    from benches.calibrate import temp_order
+    assert temp_order([-40.0, None, 125.0, -40.0]) == [None, -40.0, 125.0]   # the header's .temp before any option
+    assert temp_order([125.0, -40.0]) == [125.0, -40.0]
+
+
+def test_each_analysis_at_its_temperature(tmp_path):
+    from benches.calibrate import check_temps
+    from benches.ngspice import SimError
+    line = "Doing analysis at TEMP = {:f} and TNOM = 27.000000\n"
+    (tmp_path / "r.log").write_text("".join(line.format(t) for t in (27, 27, -40, 125)))
+    check_temps(tmp_path, "r", [None, None, -40.0, 125.0])
+    with pytest.raises(SimError):                              # one analysis at the wrong temperature
+        check_temps(tmp_path, "r", [None, None, 125.0, 125.0])
+    with pytest.raises(SimError):                              # an analysis missing
+        check_temps(tmp_path, "r", [None, None, -40.0, 125.0, 125.0])
+
+
+def test_jobs_side_by_side_measure_what_each_would_alone(monkeypatch):
+    """resolve_at: every step one run for all temperatures, each job's points and run lengths its own."""
+    from benches import calibrate
+    curve = {None: curves(400e6, 1.11, 0.35), -40.0: curves(430e6, 1.11, 0.3), 125.0: curves(380e6, 1.11, 0.4)}
+    calls = []
+
+    def fake_run(bench, sets, tag):
+        calls.append((tag, {t: (list(points), [calibrate.run_length(p, known) for p in points])
+                            for t, (points, known) in sets.items()}))
+        return {t: {p: curve[t][p] for p in points} for t, (points, _) in sets.items()}
+
+    monkeypatch.setattr(calibrate, "ring_frequencies_at", fake_run)
+
+    def job(t):
+        f = {}
+        return f, {n: (lambda f=f, n=n: calibrate.choose(f, LEVELS, n)) for n in (12, 16)}
+
+    together = calibrate.resolve_at(None, {t: job(t) for t in curve}, "ring")
+    steps = [c for c in calls]
+    calls.clear()
+    alone = {t: calibrate.resolve_at(None, {t: job(t)}, "ring")[t] for t in curve}
+    assert together == alone
+    assert len(steps) == max(sum(1 for _, s in calls if t in s) for t in curve)   # one run a step, not one a job
+    for t in curve:                                                                # the same points, the same lengths
+        assert [s[t] for _, s in steps if t in s] == [s[t] for _, s in calls if t in s]
+
+
+def test_levels_at_three_temperatures_in_one_run(monkeypatch, tmp_path):
+    """vset_levels_at: one deck, the corner's levels first, then `option temp` before each other temperature's."""
+    from types import SimpleNamespace
+    from benches import calibrate
+    decks = []
+
+    def fake_run(deck, folder, tag, figures):
+        decks.append(deck)
+        temps, at = [], 27.0
+        for line in deck.splitlines():
+            if line.startswith("option temp="):
+                at = float(line.split("=")[1])
+            elif line == "op":
+                temps.append(at)
+        (folder / f"{tag}.log").write_text("".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27\n" for t in temps))
+        return {name: 0.1 * int(name[2]) + (0 if name.endswith("_0") else 1) for name in figures}
+
+    monkeypatch.setattr(calibrate, "run", fake_run)
+    bench = SimpleNamespace(vdd=1.8, folder=tmp_path, deck=lambda title, sources, control, top, body: control)
+    levels = calibrate.vset_levels_at(bench, [125.0, None, -40.0])
+    assert len(decks) == 1
+    lines = decks[0].splitlines()
+    assert [x for x in lines if x.startswith("option temp")] == ["option temp=125", "option temp=-40"]
+    assert lines.index("option temp=125") == 5 * 7                       # after the corner's five levels
+    assert levels[None][3] == pytest.approx(0.3) and levels[125.0][3] == pytest.approx(1.3)

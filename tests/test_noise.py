@@ -221,3 +221,39 @@ def test_ring_devices_refuse_a_device_outside_the_stages(tmp_path):
                    "X0 vdd vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
     with pytest.raises(SimError, match="touches no stage"):
         ring_device_parts([bad])
+
+
+def test_reference_ring_has_the_kicks_breakpoints_at_zero_charge():
+    """isf_decks: the unkicked ring's deck carries the kick source's corners with no charge, so both runs take
+    the same time steps; the kicked one carries the plan's charges."""
+    import re
+    from types import SimpleNamespace
+    bench = SimpleNamespace(vdd=1.8, deck=lambda title, sources, control, top, body: body + control)
+    period = 1 / 600e6
+    decks, times = bn.isf_decks(bench, dict(band=3, vctrl=0.94), 12, period)
+    pwl = {x: [float(v) for v in re.search(r"ikick 0 x%s\.p0 pwl\(([^)]*)\)" % x, decks[x]).group(1).split()]
+           for x in "ab"}
+    assert pwl["a"][0::2] == pwl["b"][0::2]                              # the same corners
+    assert not any(pwl["a"][1::2])                                       # no charge into the reference
+    peaks = [v for v in pwl["b"][1::2] if v]
+    w = bn.W_KICK * period / bn.STEPS
+    assert peaks == pytest.approx([c * bn.Q_KICK / w for _, c in bn.kick_plan()], rel=1e-6)
+    assert pwl["b"][2::6] == pytest.approx([t - w for t in times])
+    tran = {x: re.search(r"^tran .*$", decks[x], re.M).group(0) for x in "ab"}
+    assert tran["a"] == tran["b"]
+
+
+def test_runs_on_different_steps_fail(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+    period = 1 / F0
+    t = np.arange(0, 30 * period, period / 200)
+    nodes = ["v(xa.p0)", "v(xa.n0)"] + [f"v(xa.{nd})" for nd in bn.RING_NODES[1:4] + bn.RING_NODES[5:]]
+    head = "time " + " ".join(nodes)
+    rows = "\n".join(" ".join(f"{v:.12e}" for v in [x] + [math.sin(2 * math.pi * F0 * x)] * len(nodes)) for x in t)
+    (tmp_path / "isfa_n12.dat").write_text(head + "\n" + rows + "\n")
+    t2 = t.copy()
+    t2[100] += period / 1000                                             # one step taken elsewhere
+    rows = "\n".join(f"{x:.12e} {math.sin(2 * math.pi * F0 * x):.12e} 0" for x in t2)
+    (tmp_path / "isfb_n12.dat").write_text("time v(xb.p0) v(xb.n0)\n" + rows + "\n")
+    with pytest.raises(SimError, match="different time steps"):
+        bn.isf_read(SimpleNamespace(folder=tmp_path), 12, [10 * period])
