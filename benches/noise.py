@@ -30,9 +30,12 @@ from benches.edges import read_wrdata  # noqa: E402
 from benches.ngspice import SimError, echo, run  # noqa: E402
 from model import noise as nm  # noqa: E402
 
-KICKS = 20            # charge kicks at q, one a phase of the cycle
+KICKS = 20            # charge kicks at q, one a phase of the cycle (40 read Gamma_rms 3.5 % higher, jitter_ring
+                      # 14.21 ps against 13.81: tt, N = 12, by hand on commit ff5f578, 2026-12-22)
 KICKS_LIN = 4         # kicks at 2 q repeating four of those phases: the shift must scale with the charge
-SPACING = 2.5         # least ring cycles from one kick to the next; the shift has settled 1.8 cycles after a kick
+SPACING = 2.5         # least ring cycles from one kick to the next; the shift is read from 1.8 cycles after a kick,
+                      # when it is within 1.6 % of its value 3.5..4 cycles after (Gamma_rms, tt, N = 12, kicks 5.55
+                      # cycles apart by hand on commit ff5f578, 2026-12-22)
 SETTLE = 5e-9         # s, the ring's amplitude within 0.01 mV of steady after 4 ns (tt, 800 MHz)
 Q_KICK = 0.2e-15      # C, 0.7 % of a ring node's charge swing (65 fF x 0.47 V at tt, 800 MHz)
 W_KICK = 2            # half-width of the triangular kick, in max steps (12.5 ps at 800 MHz)
