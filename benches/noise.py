@@ -137,7 +137,8 @@ def isf_decks(bench, state, n, period):
     time steps: xb kicked into p0, and xa, the unkicked reference, with the same kick source at zero charge (its
     corners are the same breakpoints, so trap takes the same steps: checked in isf_read). Two rings apart run
     at 0.8 of the cost of the two in one deck (tt, N = 12, the decks of commit e324218 by hand, 2026-12-22: 77 s
-    against 95 s of ngspice CPU, one after the other; the shifts agree within 18 urad, Gamma_rms within 1e-4).
+    against 95 s of ngspice CPU, one after the other; the shifts agree within 18 urad, Gamma_rms to 1.2e-4,
+    Gamma_dc to 1e-3).
     Returns {name: deck} and the kick times."""
     t = 1 / (n * F_REF)
     times = kick_times(n, period)
