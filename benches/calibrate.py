@@ -60,8 +60,9 @@ def check_temps(folder, name, temps):
                        f"{['corner' if t is None else t for t in temps]}")
 
 
-SETTLE_RISES = 3          # rises left out after the kick: from the fourth on, the period is within 0.02 % of
-                          # its final value (tt, band 4, 0.85 V)
+SETTLE_RISES = 3          # rises left out after the kick; the fourth period is still 0.13 % short of its final
+                          # value (tt, band 4, 0.85 V, by hand on commit ff5f578, 2026-12-22: every calibration
+                          # frequency reads about 300..500 ppm fast; on the project's list, not changed here)
 MIN_CYCLES = 2
 RUNS = (15e-9, 30e-9)     # run lengths: the first serves points above about 420 MHz; slower ones run again
 T_FIRST_RISE = 1.5e-9     # the kicked ring's first rise of ph0 comes within this (the kick ends at 0.4 ns)
