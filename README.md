@@ -30,23 +30,31 @@ doc/design_review.rst.
 
 ## Results
 
-Figures of the sign-off run named "CI b1977e3" below: `.ci/run` on a clean clone of commit b1977e3 with an
-empty HOME, 2026-12-21, on this machine (8 cores, signoff given four), nothing else running. Each figure is
-copied from that run's bench logs (build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table
-(spec/table.md). Its last lines were `SIGNOFF PASS ring` (the drawn blocks: DRC, LVS, extraction, the
-block-alone rows, the layout fault) and `SIGNOFF OPEN plarx (not signed off)`: every failing row stands in
-signoff/pending, and the four planted faults of plarx.toml were caught; rc 0. Only a last line of SIGNOFF
-PASS is signed off. Source of each figure: the ring, phases and spur benches simulate the drawn ring_core and
-ring_bias **extracted** (capacitance, fingers merged: benches/parallel.py) with every other block as its
-schematic with estimated wire loads; the model's rows come from the model fitted to block benches of the
-same run (the ring extracted); the loop's from transistors with the ring extracted (tt) or from the two runs
-named below. The run before it, CI 3461803 (the same design), gave the same figure for every row but the
-loop's, whose run in lock at ss_hot miscounted (docs/failures/loop-inlock-count-fb-on-ring-edge.md).
+Figures of the sign-off run named "CI c222efc" below: `.ci/run` on a clean clone of commit c222efc with an
+empty HOME, 2026-12-22, on this machine (8 cores, signoff given all eight, nothing else running). Each figure
+is copied from that run's bench logs (build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table
+(spec/table.md and values.csv). Its last lines were `SIGNOFF PASS ring` (the drawn blocks: DRC, LVS,
+extraction, the block-alone rows, the layout fault) and `SIGNOFF OPEN plarx (not signed off)`: every failing
+row stands in signoff/pending, and the four planted faults of plarx.toml were caught; rc 0. Only a last line
+of SIGNOFF PASS is signed off. Source of each figure: the ring, phases and spur benches simulate the drawn
+ring_core and ring_bias **extracted** (capacitance, fingers merged: benches/parallel.py) with every other
+block as its schematic with estimated wire loads; the model's rows come from the model fitted to block benches
+of the same run (the ring extracted); the loop's from transistors with the ring extracted (tt) or from the two
+runs named below.
+
+The design is that of CI b1977e3 (2026-12-21): this stop changed the benches' cost, not the circuits (section
+Time). Against that run every row's figure is the same to its printed digit but two: band_high at ss_hot,
+ff_cold, sf_cold and fs_hot (1008.99, 1603.91, 1118.71, 1276.55 MHz then; 1009.00, 1603.92, 1117.48, 1276.52 now): the ring bench now runs
+band 31 after band 16, not band 30, and the 0.45 V run's largest step follows the band run before it, while
+the frequency read 3..5 periods after the kick is not settled to 0.1 % (benches/calibrate.py, SETTLE_RISES);
+and jitter (24.88, 24.44, 26.37, 32.91, 23.15 ps then): df/dvtail's two transients now run on one ring in a
+deck of their own, where the kicked ring's breakpoints no longer cut their steps (tt 4933.79 -> 4918.73 MHz/V),
+and the unkicked reference ring runs in its own deck on the kicked one's time points (benches/noise.py).
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source | state |
 |---|---|---|---|---|---|---|---|---|
 | band_low (ring.fmin_mhz) | <= 600 MHz | 374.50 | 324.57 | 479.14 | 394.31 | 475.33 | extracted | met |
-| band_high (ring.fmax_mhz) | >= 800 MHz | 1278.82 | 1008.99 | 1603.91 | 1118.71 | 1276.55 | extracted | met |
+| band_high (ring.fmax_mhz) | >= 800 MHz | 1278.82 | 1009.00 | 1603.92 | 1117.48 | 1276.52 | extracted | met |
 | band_overlap (ring.overlap_pct) | >= 30 % | 163.86 | 145.20 | 173.26 | 192.42 | 130.46 | extracted | met |
 | divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | phase_spacing (worst of 30 samples) | <= 8 ps | 23.72 | 24.66 | 27.18 | 29.92 | 32.04 | extracted | pending |
@@ -55,7 +63,7 @@ loop's, whose run in lock at ss_hot miscounted (docs/failures/loop-inlock-count-
 | bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.515 | 2.419 | 2.469 | 2.430 | 2.471 | model | met |
 | bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.590 | 2.566 | 2.823 | 2.636 | 2.566 | model | met |
 | phase_margin (model.pm_min_deg) | >= 55 deg | 60.72 | 60.41 | 59.11 | 60.40 | 60.81 | model | met |
-| jitter (model.jitter_ps, N = 12) | <= 12 ps | 24.88 | 24.44 | 26.37 | 32.91 | 23.15 | model (estimate) | pending |
+| jitter (model.jitter_ps, N = 12) | <= 12 ps | 24.82 | 24.51 | 26.27 | 32.96 | 23.16 | model (estimate) | pending |
 | relock (model.relock_us) | <= 2 us |  | 1.120 |  |  |  | model | met |
 | relock_stretch | <= 1 us |  | 1.120 |  |  |  | model | missed, gates nothing |
 | lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.626 | 2.066 | 1.026 | 1.246 | 1.606 | transistors / two runs | met |
@@ -112,11 +120,11 @@ with the edge model started from its state.
 
   | corner | ring | bias | pump | R2 | divider and detector | total |
   |---|---|---|---|---|---|---|
-  | tt | 13.81 | 20.66 | 0.98 | 0.64 | 0.15 | 24.88 |
-  | ss_hot | 12.09 | 21.19 | 1.13 | 0.71 | 0.14 | 24.44 |
-  | ff_cold | 15.57 | 21.25 | 0.91 | 0.77 | 0.16 | 26.37 |
-  | sf_cold | 21.95 | 24.49 | 0.99 | 0.78 | 0.15 | 32.91 |
-  | fs_hot | 12.68 | 19.32 | 1.08 | 0.68 | 0.14 | 23.15 |
+  | tt | 13.81 | 20.60 | 0.98 | 0.64 | 0.15 | 24.82 |
+  | ss_hot | 12.12 | 21.26 | 1.13 | 0.71 | 0.14 | 24.51 |
+  | ff_cold | 15.57 | 21.13 | 0.91 | 0.77 | 0.16 | 26.27 |
+  | sf_cold | 21.98 | 24.52 | 0.99 | 0.78 | 0.15 | 32.96 |
+  | fs_hot | 12.69 | 19.34 | 1.08 | 0.68 | 0.14 | 23.16 |
 
   The bias path is still six times its 3.5 ps line of the budget after ring_bias's second attempt, and the
   ring's own noise two to three times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md). The
@@ -132,15 +140,15 @@ with the edge model started from its state.
   passed (own row reset_netlist), 20,436 um^2 of cells, 1.43 mW at the slow corner (OpenSTA's default
   activity). rst_n now passes a reset synchroniser in each clock domain (docs/blocks/plarx_ctrl.md, Reset).
 
-The lock transient at tt, N = 16, from the same run (docs/plots/lock.py, `make plots`):
+The lock transient at tt, N = 16, from CI b1977e3 (the same design and the same figures: docs/plots/lock.py, `make plots`):
 
 ![lock at tt, N = 16](docs/lock_tt.png)
 
-Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots/phase_noise.py):
+Phase noise by source at tt, N = 12, from CI b1977e3's model bench (docs/plots/phase_noise.py; CI c222efc's jitter at tt is 0.06 ps lower, Results):
 
 ![phase noise by source](docs/phase_noise_tt.png)
 
-The datasheet is docs/datasheet.md; the ring's tuning curves at tt from the same run (docs/plots/tuning.py):
+The datasheet is docs/datasheet.md (its figures from CI b1977e3); the ring's tuning curves at tt, all 32 bands, from CI b1977e3 (docs/plots/tuning.py; the ring bench now measures only the bands that can bear on a row, 18 at tt):
 
 ![tuning curves](docs/tuning_tt.png)
 
@@ -209,7 +217,7 @@ Drawn). ring_bias was redrawn for the jitter row's second attempt (a quieter tai
 ## How to run
 
 Tools this project needs: ngspice 45, xschem, Magic, Netgen and KLayout (signoff's DRC and LVS of the drawn
-blocks), Icarus Verilog 13, Verilator, the sky130A kit under $PDK_ROOT, Python 3.11 with numpy, scipy, control, cocotb, pytest and matplotlib, and `signoff`, the
+blocks), Icarus Verilog 13, Verilator, the sky130A kit under $PDK_ROOT, Python 3.11 with numpy, scipy, control, cocotb, pytest, pytest-xdist and matplotlib, and `signoff`, the
 sign-off command of this machine (`signoff help`). `signoff run signoff/ring.toml` judges the drawn blocks (DRC, LVS,
 extraction, a row on the block alone, the layout fault) and `signoff run signoff/plarx.toml` every row of
 the specification; only a last line of SIGNOFF PASS is signed off (SIGNOFF OPEN means all that failed stands
@@ -227,34 +235,64 @@ extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench ru
 
 ### Time
 
-CI b1977e3 (.ci/run on a clean clone with an empty HOME, 2026-12-21, this machine, 8 cores, signoff given
-four, nothing else running) took 48:47.67 of wall time (make test 2926 s), and its processes used 187.5
-core-minutes (user and system time of the whole .ci/run, measured with `/usr/bin/time`): **over the budget
-of 180 core-minutes** (signoff/pending, ci-time). Minutes of each bench in that run at each corner: for the
-model and loop benches, which run two ngspice side by side, the CPU minutes of their ngspice runs (ngspice's
-own count: the model bench prints it, the loop bench's logs hold it); for the others, which run one process
-at a time, their wall minutes from start to the log's end (signoff ran four at once on eight cores, so wall
-is CPU here):
+Two runs of `.ci/run` on clean clones of commit c222efc with an empty HOME, 2026-12-22, on this machine with
+nothing else running: **CI c222efc** on all eight cores, and **CI c222efc-2core** as a two-core machine runs
+it (`taskset -c 0,1 .ci/run`: nproc says 2). CPU is the user and system time of the whole `.ci/run` from
+`/usr/bin/time`; a bench's core-minutes are the sums of the `bench_cpu_min` line each of its runs prints as it
+exits (its own process and its ngspice runs: benches/cores.py), added up by `python3 benches/time_table.py`.
 
-| bench | tt | ss_hot | ff_cold | sf_cold | fs_hot | sum, core-minutes |
+| run | cores | wall time | make test | core-minutes (budget 180) | rc | last lines |
 |---|---|---|---|---|---|---|
-| model (calibration, drift, jitter, relock at ss_hot) | 9.2 | 8.5 | 9.5 | 8.4 | 7.7 | 43.2 |
-| loop (tt: two whole transistor runs; others: two settling runs and the run in lock) | 26.7 | 4.9 | 5.6 | 4.3 | 4.1 | 45.6 |
-| phases (30 samples a corner) | 5.1 | 4.6 | 8.9 | 8.1 | 6.2 | 32.9 |
-| ring | 6.9 | 5.9 | 7.3 | 7.2 | 5.5 | 32.8 |
-| spur | 1.4 | 1.1 | 1.6 | 1.3 | 1.1 | 6.5 |
-| logic (no corner) | 0.4 |  |  |  |  | 0.4 |
-| flow (no corner) | 9.3 |  |  |  |  | 9.3 |
+| CI c222efc | 8 | 19:58 | 1196 s | 108.6 | 0 | SIGNOFF PASS ring, SIGNOFF OPEN plarx |
+| CI c222efc-2core | 2 | 58:10 (limit 100 minutes) | 3488 s | 108.6 | 0 | SIGNOFF PASS ring, SIGNOFF OPEN plarx |
 
-pytest took 3.0 minutes (241 passed, one strict expected failure: DR-4); signoff/ring.toml (DRC, LVS,
-extraction, the block-alone rows and the layout fault) about half a minute; the rest (builds, signoff's
-own work, the four faults' runs) about 14 core-minutes. What this session cut: the settling runs' behavioural
-ring and divider as XSPICE event models (the loop bench 81.2 CPU minutes of ngspice in CI 1512c3f, 45.6 now:
-docs/failures/loop-settle-run-cost.md). What it added: ring_bias's larger bank (58 devices) and the heavier
-phase buffers in every ring simulation, and the loop's slower settling at ss_hot. CI 3461803 (signoff given
-all eight cores) measured 190.6 core-minutes in 31:32 of wall time; giving signoff half the cores (the loop
-and model benches run two ngspice each: one thread a core on a two-core machine too) changed the total by
-little and the wall time by half again. The budget is not met: signoff/pending, ci-time.
+Core-minutes of each bench (8 cores / 2 cores) at each corner, against its share of the architecture's budget
+(CI's time), and the wall time from its first run's start to its last run's end:
+
+| bench | budget | tt | ss_hot | ff_cold | sf_cold | fs_hot | sum | wall, 8 / 2 cores |
+|---|---|---|---|---|---|---|---|---|
+| loop (tt: two whole transistor runs; others: two settling runs and the run in lock) | 45 | 20.4 / 21.9 | 4.4 / 4.1 | 5.0 / 4.9 | 4.1 / 4.4 | 3.7 / 4.1 | 37.5 / 39.4 | 11:03 / 22:40 |
+| model (calibration, drift, jitter, relock at ss_hot) | 35 | 5.8 / 5.2 | 4.9 / 4.6 | 5.5 / 5.7 | 4.9 / 4.8 | 4.6 / 4.5 | 25.7 / 24.8 | 6:27 / 25:19 |
+| phases (30 samples a corner) | 20 | 2.5 / 2.3 | 2.4 / 2.5 | 3.6 / 4.0 | 3.4 / 3.2 | 2.8 / 2.8 | 14.7 / 15.0 | 3:30 / 8:28 |
+| ring | 20 | 2.6 / 2.5 | 2.8 / 2.7 | 2.5 / 2.7 | 2.7 / 2.8 | 2.1 / 1.9 | 12.7 / 12.6 | 2:47 / 7:09 |
+| flow (no corner) | 15 | 7.6 / 6.8 | | | | | 7.6 / 6.8 | 7:38 / 6:46 |
+| spur | 10 | 0.9 / 1.0 | 0.8 / 1.0 | 1.2 / 1.2 | 1.1 / 1.0 | 0.8 / 0.8 | 4.8 / 4.9 | 1:11 / 2:53 |
+| logic (no corner) | 3 | 0.3 / 0.4 | | | | | 0.3 / 0.4 | 0:22 / 0:31 |
+| all benches | 148 | | | | | | 103.2 / 103.9 | |
+
+The rest, 5.4 / 4.7 core-minutes: the builds, pytest (266 passed and the DR-4 strict expected failure, 1:50 /
+1:52 of wall time, one test a core), signoff/ring.toml (DRC, LVS, extraction, the block-alone rows, the layout
+fault) and signoff's own work with its four planted faults. Both runs printed the same figure for every row
+(spec/values.csv equal, value for value). On two cores the machine was full until the flow (6:46, one
+process, the last bench signoff starts: it starts the benches in the order of the specification's rows) ran
+alone at the end. CPU time per run moves by a sixth from run to run on this machine (the loop's tt whole runs:
+20.4 and 21.9 here, 23.8 by hand the same day, 26.7 in CI b1977e3 on the same design); at half again, the
+two-core run would take about 87 minutes.
+
+What changed since CI b1977e3 (187.5 core-minutes in 48:48 on eight cores, over the budget; on two cores it
+had not finished in 120 minutes, docs/failures/ci-one-core-idle-on-two.md):
+- Cores: signoff runs one bench a core (JOBS = nproc), and every ngspice run, the flow and the logic bench
+  first take one of nproc machine-wide slots (benches/cores.py), so a bench keeps as many runs going as it
+  has and the machine holds at most one simulation a core; pytest runs one test a core (pytest-xdist).
+- ring (32.8 -> 12.7): only the bands that can bear on a row (from band 0 up to the first band at 840 MHz or
+  more at 0.45 V, the highest band the search can probe above it, and band 31; the band order checked
+  monotonic on every pair of neighbouring points, or the bench fails), the divider at each N's own visited
+  bands and the fastest probed band at both N (at tt 10 runs, 18 before), each run ending past the last edge
+  it reads; only ph0 (and fb) kept. At tt 36 level transients, 64 before; figures as stated under Results.
+- phases (32.9 -> 14.7): each search probe ends at the edge it reads (ngspice's autostop on one .meas card),
+  the measured run stops just past its last measured edge and runs again to full length only when short, only
+  the eight phases are kept, and python-control is imported on first use (every sample paid about 2 s of CPU
+  importing it through the ring bench's module): every sample's figures unchanged to the last digit
+  (docs/failures/phases-bench-cost.md).
+- model (43.2 -> 25.7): the corner's calibration and drift's calibrations at -40 and 125 C step through the
+  same ngspice runs (`option temp`, each analysis's temperature checked; 17 runs, 35 before), and the ISF's
+  unkicked reference ring runs in a deck of its own on the kicked deck's time points, with df/dvtail's two
+  transients on one ring (the jitter figures moved, as stated under Results).
+- loop (45.6 -> 37.5): its decks other than the whole runs keep only the vectors they read. The tt whole runs'
+  length (2.1 us after the release) was tried shorter on CI's own data and kept: cut to 2.0 us, the final
+  phase's fit over the tail moves and lock at N = 12 reads 1.586 us, not 1.626.
+- Not cut: the kick count and spacing of the ISF (the estimate already reads low by them: signoff/pending,
+  jitter), the ring's settling periods and steps, the flow.
 
 ## Pending
 
@@ -262,15 +300,16 @@ signoff/pending lists, with its reason and best figure, every row not met and ev
 test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail and
 the ring's own noise), each after two recorded attempts; the loop's bandwidth at the far temperature with
 the trim kept (drift_margin itself is met at every corner since ring_core's second pass); the design
-review's DR-4 and DR-13 misses; vctrl_set's guard levels that follow vdd; and CI's time (187.5
-core-minutes against 180). rst_n's reset synchronisers, which the flow's run asked for, are built
+review's DR-4 and DR-13 misses; and vctrl_set's guard levels that follow vdd. CI's time is met since CI
+c222efc (108.6 core-minutes of 180; 58:10 on two cores, of 100 minutes: section Time). rst_n's reset synchronisers, which the flow's run asked for, are built
 (docs/blocks/plarx_ctrl.md, Reset).
 
 ## Files
 
 cells/ (xschem leaves and symbols), spice/ (levels above, top deck), layout/ (Magic Tcl of ring_core and
 ring_bias), rtl/ (plarx_ctrl), benches/ (loop.py, the model and loop benches' entry; calibrate, drift, noise,
-fit; ring, phases, spur, logic; parallel.py, which merges an extraction's parallel fingers; xfactor.py;
+fit; ring, phases, spur, logic; cores.py, the machine-wide core slots every simulation takes; time_table.py,
+the Time section's core-minutes from a run's logs; parallel.py, which merges an extraction's parallel fingers; xfactor.py;
 drawn/, the block-alone deck of signoff/ring.toml; design decks in blocks/; behavioural ring and divider in
 behavioural/), model/ (filter synthesis, linear loop, edge-by-edge
 loop, jitter statistics, noise transfer, relock), flow/ (the logic's OpenROAD flow), tests/ (pytest and cocotb; cases/, faults/), doc/
