@@ -245,6 +245,7 @@ exits (its own process and its ngspice runs: benches/cores.py), added up by `pyt
 |---|---|---|---|---|---|---|
 | CI c222efc | 8 | 19:58 | 1196 s | 108.6 | 0 | SIGNOFF PASS ring, SIGNOFF OPEN plarx |
 | CI c222efc-2core | 2 | 58:10 (limit 100 minutes) | 3488 s | 108.6 | 0 | SIGNOFF PASS ring, SIGNOFF OPEN plarx |
+| CI 2be9f93 (the commit that first recorded these; comments and docs changed since c222efc) | 8 | 19:03 | 1142 s | 104.9 | 0 | the same, every row's value the same |
 
 Core-minutes of each bench (8 cores / 2 cores) at each corner, against its share of the architecture's budget
 (CI's time), and the wall time from its first run's start to its last run's end:
