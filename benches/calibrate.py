@@ -169,14 +169,9 @@ def ring_run(bench, groups, tag):
     return out
 
 
-def vset_levels(bench, temp=None, tag="vset"):
-    """vctrl_set's forced level for each sel, on the loop filter (DC)."""
-    return vset_levels_at(bench, [temp], tag)[temp]
-
-
 def vset_levels_at(bench, temps, tag="vset"):
-    """vset_levels at each die temperature of `temps` (None: the corner's own), in one ngspice run:
-    {temp: {sel: level}}."""
+    """vctrl_set's forced level for each sel, on the loop filter (DC), at each die temperature of `temps` (None:
+    the corner's own), in one ngspice run: {temp: {sel: level}}."""
     temps = temp_order(temps)
     body = "xvs vdd 0 en s2 s1 s0 vctrl vctrl_set\nxlpf vctrl 0 lpf\nven en 0 dc {vdd}\n" + \
         "vs2 s2 0 dc 0\nvs1 s1 0 dc 0\nvs0 s0 0 dc 0"
@@ -371,17 +366,12 @@ def lock_point(freqs, band, volts, target, dv=DV):
     return v0 - dv + (target - f_minus) / k, k
 
 
-def resolve(bench, freqs, tasks, tag, temp=None):
-    """Run each pure task against the points measured so far; measure every point they still need in one
-    ngspice run, and repeat until all are done. tasks: {key: task()}; returns {key: result}."""
-    return resolve_at(bench, {temp: (freqs, tasks)}, tag)[temp]
-
-
 def resolve_at(bench, jobs, tag):
-    """resolve at several die temperatures side by side: jobs {temp: (freqs, tasks)}, each task against its own
-    temperature's points; every step measures what all of them still need in one ngspice run
-    (ring_frequencies_at). A job's points and run lengths are those it would have alone. Returns
-    {temp: {key: result}}."""
+    """Run each pure task against the points measured so far; measure every point they still need in one ngspice
+    run, and repeat until all are done; at several die temperatures side by side: jobs {temp: (freqs, tasks)},
+    tasks {key: task()}, each task against its own temperature's points; every step measures what all of them
+    still need in one ngspice run (ring_frequencies_at). A job's points and run lengths are those it would have
+    alone. Returns {temp: {key: result}}."""
     done = {}
     for step in range(40):
         need = {}

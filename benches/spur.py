@@ -124,7 +124,8 @@ def ring_deck(bench):
                 f"if {counted('g_hi', W_GAIN)} >= {W_GAIN}", "let inband = 1", "end", "end"]
 
     made = "band bit trial bv fp fmid fnext g_lo g_hi inband f_lo f_hi v1 f1 v2 f2 vlock vm f_m f_p".split()
-    # only ph0 is kept: its crossings are all the probes read (every vector kept cost a sixth more time)
+    # only ph0 is kept: its crossings are all the probes read (the bench's time did not move with it: 64 s of CPU
+    # either way, signoff sim at tt, 2026-12-22)
     lines = ["save v(ph0)", "set wr_singlescale", *(f"let {v} = 0" for v in made), "let bit = 16",
              f"alter vctl dc={V_MID}",
              "while bit > 0.5", "let trial = band + bit", *band_lines(vdd, "trial"), *probe("fp"),
