@@ -19,7 +19,8 @@ module plarx_ctrl (
     output logic [2:0] vset,
     output logic       lock,
     output logic       lol,
-    output logic       err
+    output logic       err,
+    output logic       band_byp     // DR-21: 1 closes ring_bias's switch across the band low-pass's resistor
 );
 
     // counter width: a 1024-cycle window at twice the reference still fits
@@ -313,6 +314,7 @@ module plarx_ctrl (
             lock <= 1'b0;
             lol <= 1'b0;
             err <= 1'b0;
+            band_byp <= 1'b1;
             meas_start <= 1'b0;
             meas_settle <= '0;
             meas_window <= W_SEARCH;
@@ -344,6 +346,7 @@ module plarx_ctrl (
                 div_rst_n <= 1'b1;
                 vset_en <= 1'b1;
                 vset <= SEL_MID;
+                band_byp <= 1'b1;
                 meas_settle <= T_LEVEL;
                 meas_window <= W_SEARCH;
                 meas_start <= 1'b1;
@@ -428,6 +431,7 @@ module plarx_ctrl (
                             en_cp <= 1'b0;
                             div_rst_n <= 1'b0;
                             vset <= SEL_MID;
+                            band_byp <= 1'b1;
                         end
                     end
 
@@ -451,6 +455,7 @@ module plarx_ctrl (
                             en_cp <= 1'b0;
                             div_rst_n <= 1'b0;
                             vset <= SEL_MID;
+                            band_byp <= 1'b1;
                         end
                     end
 
@@ -474,6 +479,7 @@ module plarx_ctrl (
                             div_rst_n <= 1'b1;
                             pfd_rst_req <= 1'b0;
                             vset_en <= 1'b0;
+                            band_byp <= 1'b0;     // vctrl let go: the band filter in from here
                             hold <= '0;
                             slip_last <= slip;
                         end else begin
@@ -490,6 +496,7 @@ module plarx_ctrl (
                             state <= ST_LOCKED;
                             lock <= 1'b1;
                             lol <= 1'b0;
+                            band_byp <= 1'b0;     // ends the wake's bypass (already 0 after a search)
                             slip_lock <= slip;
                         end else begin
                             hold <= hold + 1'b1;
@@ -510,6 +517,7 @@ module plarx_ctrl (
                                 pfd_rst_req <= 1'b1;
                                 vset_en <= 1'b1;
                                 vset <= SEL_MID;
+                                band_byp <= 1'b1;
                                 meas_settle <= T_LEVEL;
                                 meas_window <= W_SEARCH;
                                 meas_start <= 1'b1;
@@ -523,6 +531,8 @@ module plarx_ctrl (
                             en_ring <= 1'b0;
                             div_rst_n <= 1'b0;
                             pfd_rst_req <= 1'b1;
+                            // DR-21: bypassed from standby entry until lock is reported after the wake
+                            band_byp <= 1'b1;
                         end
                     end
 

@@ -1,12 +1,12 @@
 """plarx_ctrl's cases, each closed around the edge model at tt (run by benches/logic.py)."""
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, with_timeout
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 from plant import F_REF, Plant, expected_band, possible_bands, possible_trims, spi, tt_params, unsigned
 
 OUTPUTS = ("spi_miso", "band", "trim", "s", "en_bias", "en_ring", "en_cp", "pfd_rst", "div_rst_n", "vset_en",
-           "vset", "lock", "lol", "err")
+           "vset", "lock", "lol", "err", "band_byp")
 T_CAL_US = 250      # power-up to lock: search, guard and gain counts (4 x 1024 cycles), acquisition, 256-cycle hold
 REG_N, REG_RELOCK, REG_STATUS, REG_BAND, REG_TRIM = 0x00, 0x01, 0x04, 0x05, 0x06
 
@@ -110,6 +110,7 @@ async def out_of_band_err(dut):
     dut._log.info(f"err {(get_sim_time('ps') - plant.t_reset) * 1e-6:.2f} us after reset")
     await Timer(200, unit="ns")
     assert unsigned(dut.en_cp) == 0 and unsigned(dut.lock) == 0 and unsigned(dut.pfd_rst) == 1
+    assert unsigned(dut.band_byp) == 1, "parked on err with the band low-pass in (DR-21)"
 
 
 @cocotb.test()
@@ -231,3 +232,71 @@ async def fb_at_reference_edge(dut):
                   f"{max(offsets) * 1e12:+.1f} ps")
     assert len(offsets) > 250 and max(abs(x) for x in offsets) <= 100e-12
     assert min(offsets) < 0 < max(offsets), "fb never crosses the reference edge: the case tests nothing"
+
+
+BYPASS_WATCH = ("band_byp", "vset_en", "en_ring", "lock", "lol")
+
+
+def changes(samples, name):
+    """[(time, value)] of each change of output `name` in samples of (time, rising, {output: value}): the time
+    of the first sample that shows the new value."""
+    return [(t, now[name]) for (_, _, before), (t, _, now) in zip(samples, samples[1:]) if before[name] != now[name]]
+
+
+def bypass_expected(samples):
+    """DR-21's rule for band_byp as the changes the other outputs call for: 0 where vctrl_set lets vctrl go
+    (vset_en's first fall), 1 at standby entry (en_ring's first fall), 0 where lock is reported after the wake
+    (lock's first rise after that), 1 where loss of lock returns to the search (vset_en's rise with lol)."""
+    let_go = next(t for t, v in changes(samples, "vset_en") if v == 0)
+    standby = next(t for t, v in changes(samples, "en_ring") if v == 0)
+    relock = next(t for t, v in changes(samples, "lock") if v == 1 and t > standby)
+    search = next(t for t, v in changes(samples, "vset_en") if v == 1 and t > relock)
+    return [(let_go, 0), (standby, 1), (relock, 0), (search, 1)]
+
+
+@cocotb.test()
+async def band_bypass(dut):
+    """DR-21: the band low-pass's bypass (band_byp) closed from reset through the search and the guard and gain
+    counts, open from vctrl's release through acquisition and lock, closed from standby entry through the
+    wake until lock is reported, open again, and closed when loss of lock returns to the search (auto-relock).
+    On every ref_clk edge of the case: never open while vset_en is 1, and changing on rising edges only."""
+    samples = []
+
+    async def watch():
+        while True:
+            for edge, rising in ((RisingEdge, 1), (FallingEdge, 0)):
+                await edge(dut.ref_clk)
+                await ReadOnly()
+                samples.append((get_sim_time("ps") * 1e-12, rising,
+                                {name: unsigned(getattr(dut, name)) for name in BYPASS_WATCH}))
+
+    dut.rst_n.value = 0
+    await Timer(1, unit="ps")
+    assert unsigned(dut.band_byp) == 1, "bypass open in reset"
+    cocotb.start_soon(watch())
+    plant = await power_up(dut)
+    await lock_at(dut, plant, 14)
+    await Timer(5, unit="us")
+    dut.standby.value = 1
+    await until(dut, "en_ring", 0, 0.2)
+    await Timer(3, unit="us")
+    dut.standby.value = 0
+    waited = await until(dut, "lock", 1, 2)
+    await Timer(5, unit="us")
+    loop = plant.loop                            # slow_ring_loses_lock's pin: loss of lock, back to the search
+    loop.p.v_high = loop.v1 - 0.1 + 0.005
+    loop.p.ring_scale = 0.99
+    await until(dut, "lol", 1, 20)
+    await Timer(2, unit="us")
+
+    open_forced = [t for t, _, v in samples if v["vset_en"] and not v["band_byp"]]
+    assert not open_forced, f"band_byp 0 with vset_en 1 at {open_forced[0] * 1e6:.3f} us"
+    falling = [t for (t, rising, v), (_, _, w) in zip(samples[1:], samples) if not rising
+               and v["band_byp"] != w["band_byp"]]
+    assert not falling, f"band_byp changed on a falling edge at {falling[0] * 1e6:.3f} us"
+    assert samples[0][2]["band_byp"] == 1
+    got, want = changes(samples, "band_byp"), bypass_expected(samples)
+    t0 = plant.t_reset * 1e-12
+    dut._log.info("band_byp after reset: " + ", ".join(f"{v} at {(t - t0) * 1e6:.3f} us" for t, v in got)
+                  + f"; wake to lock {waited * 1e6:.3f} us")
+    assert got == want, f"band_byp changed at {got}, the rule gives {want}"

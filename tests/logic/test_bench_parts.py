@@ -5,7 +5,7 @@ import xml.etree.ElementTree as ET
 import pytest
 
 from benches import curves, logic
-from ctrl_cases import release_times
+from ctrl_cases import bypass_expected, changes, release_times
 from model.edge import LoopParams, RingCurves
 from plant import count, expected_band, expected_trim, in_band, possible_bands, possible_trims, readings
 
@@ -68,6 +68,17 @@ def test_release_order_from_the_history():
          (12 * t, {"div_rst_n": 1, "pfd_rst": 0})]
     assert release_times(h) == [[3 * t, 3.5 * t], [12 * t, 12 * t]]
     assert release_times(h[:2]) == [[3 * t, None]]
+
+
+def test_bypass_rule_from_the_other_outputs():
+    # samples (time, rising, outputs): let go at 2, lock at 4, standby entry at 6, wake at 7, lock at 9,
+    # loss of lock back to the search at 11
+    rows = [(0, 1, 1, 0, 0), (1, 1, 1, 0, 0), (2, 0, 1, 0, 0), (4, 0, 1, 1, 0), (6, 0, 0, 0, 0), (7, 0, 1, 0, 0),
+            (9, 0, 1, 1, 0), (11, 1, 1, 0, 1)]
+    samples = [(t, 1, dict(vset_en=v, en_ring=r, lock=k, lol=l, band_byp=0)) for t, v, r, k, l in rows]
+    assert changes(samples, "vset_en") == [(2, 0), (11, 1)]
+    assert changes(samples, "lock") == [(4, 1), (6, 0), (9, 1), (11, 0)]
+    assert bypass_expected(samples) == [(2, 0), (6, 1), (9, 0), (11, 1)]
 
 
 def test_results_reader(tmp_path):

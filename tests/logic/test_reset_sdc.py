@@ -23,7 +23,7 @@ def netlist(sync_reset=("rst_n",) * 4, data_reset="rst_ref", names=SYNC, buffere
     flops = "\n".join(f"  sky130_fd_sc_hd__dfrtp_1 {names[k]} (.CLK({clocks[k]}), .D({d[k]}), .Q({q[k]}), "
                       f".RESET_B({sync_reset[k]}));" for k in range(4))
     buf = "  sky130_fd_sc_hd__buf_4 rst_buf (.A(rst_n), .X(rst_b));\n" if buffered else ""
-    outs = "spi_miso band trim s en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset lol err"
+    outs = "spi_miso band trim s en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset lol err band_byp"
     return f"""module plarx_ctrl (ref_clk, rst_n, fb_clk, spi_sclk, spi_csn, spi_mosi, standby, lock, {outs.replace(' ', ', ')});
   input ref_clk, rst_n, fb_clk, spi_sclk, spi_csn, spi_mosi, standby;
   output lock, {outs.replace(' ', ', ')};
