@@ -39,7 +39,8 @@ control pins.
 | vctrl | analog | the filter node (for test only) |
 
 Inside: band[4:0], trim[4:0], s[2:0] (N = 12 + s), en_bias, en_ring, en_cp, pfd_rst, div_rst_n, vset_en,
-vset[2:0] run from plarx_ctrl to the analog top; fb_clk returns.
+vset[2:0] and band_byp (the bypass of ring_bias's band low-pass, DR-21) run from plarx_ctrl to the analog
+top; fb_clk returns.
 
 ## Modes and their timing
 

@@ -25,6 +25,7 @@ through a two-flop synchroniser in each clock domain (Reset). The RTL holds no i
 | div_rst_n | out | 1 | divider reset, active low; changes on ref_clk's rising edge |
 | vset_en, vset | out | 1, 3 | vctrl_set enable and level: sel 0..4 = 0.45, 0.55, 0.85, 1.15, 1.25 V |
 | lock, lol, err | out | 1 each | locked; loss of lock seen (held until the next lock); calibration failed |
+| band_byp | out | 1 | ring_bias's band low-pass bypassed (1: the band tails' gate follows its diode unfiltered); changes on ref_clk's rising edge (Band filter bypass) |
 
 ## Reset
 
@@ -133,6 +134,17 @@ on the following falling edge, so the first fb edge meets the next reference edg
 takes a new baseline at the release and reports lock after the wake hold (a register, default 64
 cycles). In the logic bench at tt lock came 1.422..1.440 us after standby fell, at eight wake phases.
 
+## Band filter bypass
+
+band_byp closes the switch across the resistor of ring_bias's band low-pass (corner at or below 250 kHz),
+so that the band node never holds a wrong voltage (DR-21; architecture, Noise and matching). It is a
+flop on ref_clk's rising edge: 1 from reset, whenever vset_en is 1 (search, guard and gain counts, a write
+of N, auto-relock's return to the search), on err, and from standby entry (the edge that drops en_ring)
+until lock is reported after the wake (the edge that raises lock); 0 from vctrl's release after
+calibration (the edge that drops vset_en) through acquisition and lock. Loss of lock without auto-relock
+leaves it 0 (the band does not move). A wake that never locks keeps it at 1, since the wake's acquisition
+judges no loss of lock. band_byp is never 0 while vset_en is 1.
+
 ## SPI
 
 Mode 0 (sclk low at rest, data sampled on its rising edge), at most 10 MHz. spi_csn, spi_sclk and
@@ -179,12 +191,14 @@ the logic's outputs, runs the model to the next edge and drives fb_clk at the ed
 | detection frozen in standby, new baseline on wake, wake hold inside 2 us | second reading, case 4 | wake_eight_phases: lock inside 2 us of each of eight wakes, no loss of lock; standby_held_until_lock |
 | Gray count sampled on the falling edge | second reading, case 5 | fb_at_reference_edge: 1 ps ring jitter from the loop's release on, fb on both sides of the reference edge within +-100 ps, lock reported and held (a copy sampling on the rising edge did not lock within the case's 250 us, run by hand) |
 | standby only when locked; DR-16's standby state | architecture, Logic; DR-16 | standby_held_until_lock |
+| band low-pass bypassed while vctrl_set drives and from standby entry until lock after the wake | DR-21 | band_bypass: power-up, lock at N = 14, standby, wake, lock, then slow_ring_loses_lock's pin back to the search; on every ref_clk edge band_byp is never 0 while vset_en is 1 and changes on rising edges only, and its changes are exactly the rule's (vset_en's fall, en_ring's fall, lock's rise after the wake, vset_en's rise); copies of the RTL each missing one of the four assignments fail it (run by hand); out_of_band_err also checks band_byp = 1 on err |
 | N written while locked restarts the search; SPI read-back | architecture, Logic | n_written_while_locked (N = 12, then 16; STATUS, BAND, TRIM and N read back) |
 | no unknown output after reset | the specification's check | reset_no_unknown |
 | lint clean | | verilator_lint (`verilator --lint-only -Wall`) |
 
 tests/logic/test_bench_parts.py holds pytest known answers for the bench's own code: the band and
-trim rules computed from curves, the release-order reader, the results reader and the curves file.
+trim rules computed from curves, the release-order reader, band_bypass's rule reader, the results reader
+and the curves file.
 
 ## Results
 
@@ -196,6 +210,8 @@ RTL before the synchronisers (9a292fb) gave the same figures in the same bench t
 after reset in the cases with no N written (standby_held_until_lock, wake_eight_phases,
 fb_at_reference_edge): 110.22 us then, 110.26 us now, the synchroniser's two cycles. The other cases
 write N over SPI after bias settle, and the write restarts the search, so their times do not move.
+With band_byp (2026-12-22) the eleven cases and the lint passed, the ten earlier cases with the same
+figures as below, in 21 s.
 
 | case | figures |
 |---|---|
@@ -207,6 +223,7 @@ write N over SPI after bias settle, and the write restarts the search, so their 
 | n_written_while_locked | band 2 at N = 12, then band 7 at N = 16, locked again 110.78 us after the write |
 | wake_eight_phases | lock 110.26 us after reset; wake to lock 1.440, 1.438, 1.435, 1.433, 1.430, 1.427, 1.425, 1.422 us |
 | fb_at_reference_edge | fb -11.1..+12.8 ps against the reference edge over 300 cycles, lock held |
+| band_bypass | band_byp falls 105.08 us after reset (vctrl let go), rises at standby entry (115.30 us), falls at lock 1.420 us after the wake (119.72 us), rises at the return to the search (127.66 us) |
 
 The flow's synthesis (below) maps the RTL to 1852 sky130hd cells with 330 flip-flops, four of them the
 synchronisers, and no latch.
