@@ -260,6 +260,13 @@ synchronisers, with rst_n's release timed as if it came on ref_clk, the flow ben
 hold 0.101 ns (CI 1512c3f), and a run by hand that day 20,496 um^2, 1.33 mW and 11.8 CPU minutes (failure
 note "Logic: rst_n released with no synchroniser"). The CI figures are the flow bench's (README).
 
+With band_byp (a3e0e04; `signoff sim signoff/plarx.toml flow`, 2026-12-22) the flow completed with setup slack
+0.285 ns (slow; fast 3.891), hold 0.105 ns (fast; slow 0.307), 0 DRC violations, 20,437 um^2, 1.47 mW, the reset
+case on the netlist passed, 7.7 CPU minutes; synthesis gave 1843 cells with 331 flip-flops. The commit before
+it, run by hand the same day, gave the figures above (0.398, 0.107, 20,436 um^2, 1.43 mW, 6.9 CPU minutes).
+The worst setup path is the same in both, the fb counter's increment into fb_gray[11] inside fb_clk's 6 ns
+bound: band_byp is a flop straight to its pin, and the slack moved with synthesis and placement.
+
 There is no SPI clock: the RTL samples spi_sclk with ref_clk through two flops, so the SPI pins are
 asynchronous inputs.
 
