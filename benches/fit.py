@@ -102,12 +102,15 @@ def ring_turn_on(bench, band, vctrl, k=24):
     rising at 10 ns (bias_gen on throughout); the k-th rising edge of phase 0 after en at t_k, the settled
     frequency f from the next eight periods, and ring_on_s = t_k - t_en - k / f: the delay after which a
     ring starting at full frequency from a whole cycle would give the same edges. A 0.1 ns, 20 uA kick
-    into ring node p0 at en stands for the noise that starts a real ring."""
+    into ring node p0 at en stands for the noise that starts a real ring. The band filter's bypass is closed, as the
+    logic holds it from standby entry until lock after the wake (DR-21): the band gate's own wake (the headers' turn-on
+    kicks it, and the bank's diode brings it back within 1 mV in 1.5..1.8 ns at tt and ss_hot,
+    benches/blocks/ring_wake_tt.sp) is in the edges this run measures."""
     v = bench.vdd
-    ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+    ring = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k\n")
-    fixed = {"en_bias": 1, **bits("b", band)}
-    sources = "\n".join(f"v{p} {p} 0 dc {v if fixed.get(p) else 0}" for p in PORTS[1:23] if p != "en_ring")
+    fixed = {"en_bias": 1, "band_byp": 1, **bits("b", band)}
+    sources = "\n".join(f"v{p} {p} 0 dc {v if fixed.get(p) else 0}" for p in PORTS[1:24] if p != "en_ring")
     sources += (f"\nven_ring en_ring 0 pwl(0 0 10n 0 10.05n {v})\nvctl vctrl 0 dc {vctrl}"
                 "\nikick xtop.p0 0 pulse(0 20u 10.05n 20p 20p 0.1n 1)")
     lines = [f"tran 20p {10e-9 + (k + 10) * 2e-9:.6g} 0 20p", "let tk = -1", "let tk8 = -1",

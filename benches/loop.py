@@ -88,7 +88,7 @@ def step_dn(t, v):
 def controls(bench, n, c, timed):
     fixed = {**bits("b", c["band"]), **bits("t", c["trim"]), **bits("s", n - 12, 3), "vset1": 1,
              "en_bias": 1, "en_ring": 1, "en_cp": 1}
-    return [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {bench.vdd if fixed.get(p) else 0}'}" for p in PORTS[1:23]]
+    return [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {bench.vdd if fixed.get(p) else 0}'}" for p in PORTS[1:24]]
 
 
 def t_detector(t_release, first_ref):
@@ -110,8 +110,8 @@ def preset_deck(bench, n, c, t_stop, power=False):
     vctrl_set and the divider let go; the detector's reset falls on the next reference falling edge."""
     v = bench.vdd
     first = T_HOLD + REF_PHASE * T_REF
-    timed = {"vset_en": step_dn(T_HOLD, v), "div_rst_n": step_up(T_HOLD, v),
-             "pfd_rst": step_dn(t_detector(T_HOLD, first), v)}
+    timed = {"vset_en": step_dn(T_HOLD, v), "band_byp": step_dn(T_HOLD, v), "div_rst_n": step_up(T_HOLD, v),
+             "pfd_rst": step_dn(t_detector(T_HOLD, first), v)}   # band_byp opens with vset_en (plarx_ctrl)
     src = [reference(first, t_stop), KICK] + controls(bench, n, c, timed)
     t_avg = t_stop - 0.4e-6
     control = ["save v(ref) v(fb) v(vctrl) v(xtop.xlpf.nr2) vdd#branch " + " ".join(f"v.{a}#branch" for a in SUPPLIES.values()),
@@ -165,7 +165,7 @@ def run_preset(bench, n, c, t_run):
 def divider(bench, n, band, vctrl):
     """plarx_ring with vctrl forced and the divider released at 15 ns: the delay from the ring's edge (dclk) to
     fb's, and the dclk cycles between the first two fb edges (n)."""
-    body = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+    body = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     fixed = {"en_bias": 1, "en_ring": 1, **bits("b", band), **bits("s", n - 12, 3)}
     src = [f"v{p} {p} 0 dc {bench.vdd if fixed.get(p) else 0}" for p in
@@ -362,7 +362,8 @@ def step_error(p, c, n, run_t_fb, run_err, t0_fb, v1, v2, t_refs, t_pfd, t_end, 
 def powerup_deck(bench, n, c, t_stop):
     v = bench.vdd
     timed = {"en_bias": f"pwl(0 0 {T_RAMP:.12g} {v})", "en_ring": f"pwl(0 0 {T_RAMP:.12g} {v})",
-             "vset_en": step_dn(T_REL + 5e-9, v), "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
+             "vset_en": step_dn(T_REL + 5e-9, v), "band_byp": step_dn(T_REL + 5e-9, v),
+             "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
              "div_rst_n": step_up(T_REL + 5e-9, v), "pfd_rst": step_dn(T_REL + 15e-9, v)}
     src = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.12g} {v})", reference(5e-9 + T_REF, t_stop)] + controls(bench, n, c, timed)
     # only the vectors read back: with every vector kept a run held about 2.7 GB (five corners at once outgrew the

@@ -179,12 +179,12 @@ def test_subckt_found_through_includes(tmp_path):
     from types import SimpleNamespace
     from benches.noise import subckt_devices
     leaf = tmp_path / "leaf.spice"
-    leaf.write_text(".subckt ring_stage vdd vss vtail inp inn outp outn\n"
+    leaf.write_text(".subckt ring_stage vdd vss vtb vtc slp inp inn outp outn\n"
                     "XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4\n.ends\n")
     top = tmp_path / "cells.spice"
     top.write_text(f'* the cells\n.include "{leaf}"\n')
     ports, devs = subckt_devices(SimpleNamespace(cells=[str(top)]), "ring_stage")
-    assert ports[:3] == ["vdd", "vss", "vtail"] and devs[0][0] == "xm1"
+    assert ports[:5] == ["vdd", "vss", "vtb", "vtc", "slp"] and devs[0][0] == "xm1"
     with pytest.raises(SimError, match="no .subckt"):
         subckt_devices(SimpleNamespace(cells=[str(top)]), "ring_core")
 
@@ -205,20 +205,21 @@ def test_ring_devices_of_schematic_and_extraction_agree():
     for path in (sch, extracted):
         assert path.exists(), f"{path}: run make netlist extract"
     devs, parts = ring_device_parts([sch])
-    assert len(devs) == 28
-    assert sum(parts.values()) == 28
+    assert len(devs) == 36
+    assert sum(parts.values()) == 36
     kinds = {}
     for (part, _), k in parts.items():
         kinds[part] = kinds.get(part, 0) + k
-    assert kinds == {("in", "out"): 8, ("own", "out"): 8, ("cross", "out"): 8, ("bias", "tail"): 4}
+    assert kinds == {("in", "out"): 8, ("own", "out"): 8, ("cross", "out"): 8, ("bias:vtb", "tail"): 4,
+                     ("bias:vtc", "tail"): 4, ("bias:slp", "tail"): 4}
     _, parts_x = ring_device_parts([extracted])
     assert parts_x == parts
 
 
 def test_ring_devices_refuse_a_device_outside_the_stages(tmp_path):
     bad = tmp_path / "ring_core.spice"
-    bad.write_text(".subckt ring_core vdd vss vtail p0 p1 p2 p3 n0 n1 n2 n3\n"
-                   "X0 vdd vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    bad.write_text(".subckt ring_core vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3\n"
+                   "X0 vdd vtb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
     with pytest.raises(SimError, match="touches no stage"):
         ring_device_parts([bad])
 

@@ -41,7 +41,7 @@ def case(tmp_path, order=(A, B)):
            B: np.sqrt(s_b), B + "_1overf": np.sqrt(s_b), B + "_thermal": 0 * F}
     vectors = {k: vec[k] for d in order for k in vec if k.startswith(d)}
     vectors["onoise_spectrum"] = np.sqrt(s_a + s_b)
-    write_raw(tmp_path / "vtail12.raw", vectors)
+    write_raw(tmp_path / "bias12.raw", vectors)
     write_csv(tmp_path / "phase_noise_n12.csv", 3e5 * (s_a + s_b) / F ** 2)
     f1, f2 = F[BAND][0], F[BAND][-1]
     ia, ib = 1 / f1 - 1 / f2, 1e6 * (1 / f1 ** 2 - 1 / f2 ** 2) / 2
@@ -51,7 +51,7 @@ def case(tmp_path, order=(A, B)):
 @pytest.mark.parametrize("order", [(A, B), (B, A)])
 def test_shares_known_answer_both_orders(tmp_path, order):
     share_a, share_b = case(tmp_path, order)
-    got = vs.shares(tmp_path / "vtail12.raw", tmp_path / "phase_noise_n12.csv")
+    got = vs.shares(tmp_path / "bias12.raw", tmp_path / "phase_noise_n12.csv")
     assert set(got) == {A, B}
     assert got[A][0] == pytest.approx(share_a, rel=2e-3)       # about 2 %: white noise, weighted by 1/f^2
     assert got[B][0] == pytest.approx(share_b, rel=2e-3)       # about 98 %: flicker, weighted by 1/f^3
@@ -62,7 +62,7 @@ def test_shares_known_answer_both_orders(tmp_path, order):
 
 def test_shares_add_to_one_and_weight_matters(tmp_path):
     share_a, share_b = case(tmp_path)
-    got = vs.shares(tmp_path / "vtail12.raw", tmp_path / "phase_noise_n12.csv")
+    got = vs.shares(tmp_path / "bias12.raw", tmp_path / "phase_noise_n12.csv")
     assert got[A][0] + got[B][0] == pytest.approx(1, rel=1e-9)
     assert share_a < 0.05 and got[A][0] < 0.05     # unweighted, a would hold most of the band's noise
 
@@ -74,7 +74,7 @@ def test_label():
 
 def test_missing_or_garbled_input_fails(tmp_path):
     case(tmp_path)
-    raw, csv = tmp_path / "vtail12.raw", tmp_path / "phase_noise_n12.csv"
+    raw, csv = tmp_path / "bias12.raw", tmp_path / "phase_noise_n12.csv"
     with pytest.raises(SimError):
         vs.shares(tmp_path / "none.raw", csv)
     with pytest.raises(SimError):

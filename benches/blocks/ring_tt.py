@@ -72,9 +72,9 @@ def main():
         du = [r['duty_%d' % k] for k in range(8)]
         per = 1e6 / r['f_mhz'] / 8
         print('band %2d vctrl %.2f: f_mhz = %.1f  p_ring_mw = %.3f  p_bias_mw = %.3f  p_phases_mw = %.3f  '
-              'swing = %.3f..%.3f V  cm = %.3f V  vtail = %.3f V  spacing_err_ps = %.2f  duty = %.3f..%.3f'
+              'swing = %.3f..%.3f V  cm = %.3f V  vtb = %.3f V  vtc = %.3f V  spacing_err_ps = %.2f  duty = %.3f..%.3f'
               % (band, vc, r['f_mhz'], r['p_ring_mw'], r['p_bias_mw'], r['p_phases_mw'], r['swing_min'],
-                 r['swing_max'], r['ring_cm'], r['vtail'], max(abs(s - per) for s in sp), min(du), max(du)))
+                 r['swing_max'], r['ring_cm'], r['vtb'], r['vtc'], max(abs(s - per) for s in sp), min(du), max(du)))
     for b in bands:
         if (b, 0.35) in f and (b, 1.35) in f and (b, 0.85) in f:
             span = (f[b, 1.35] - f[b, 0.35]) / f[b, 0.85] * 100

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Each device's share of the bias path's jitter, from a benches/noise.py run folder.
 
-vtail's noise by device (vtailN.raw, the .noise run on vtail) is weighted by what the loop and the ring make of
-it, W(f) = S_phi,bias(f) / S_vtail(f) = |1 - H|^2 (df/dvtail)^2 / f^2 (model/noise.py: bias_free through the
-oscillator's high-pass), taken from the run's own spectra (phase_noise_nN.csv). A device's share is
-integral W S_d df / integral W S_vtail df over the integration band, so the shares of all devices add to 1
+The bias node's noise by device (biasN.raw: the .noise run on vtc + (df/dvtb / df/dvtc) vtb, the ring's frequency
+noise from both tail gates over df/dvtc) is weighted by what the loop and the ring make of it, W(f) =
+S_phi,bias(f) / S_bias(f) = |1 - H|^2 (df/dvtc)^2 / f^2 (model/noise.py: bias_free through the oscillator's
+high-pass), taken from the run's own spectra (phase_noise_nN.csv). A device's share is
+integral W S_d df / integral W S_bias df over the integration band, so the shares of all devices add to 1
 and its part of the bias jitter is the bias figure times the square root of its share.
 
     python3 benches/blocks/vtail_share.py FOLDER [N ...] [--top K]
@@ -71,7 +72,7 @@ def shares(raw, csv):
         return np.interp(np.log(f), np.log(fv), rows[:, k] ** 2)
     s_total = at(names.index("onoise_spectrum"))
     if np.any(s_total <= 0):
-        raise SimError(f"{raw}: vtail's noise is not positive")
+        raise SimError(f"{raw}: the bias node's noise is not positive")
     w = s_phi / s_total
     whole = np.trapezoid(w * s_total, f)
     out = {}
@@ -100,7 +101,7 @@ def main():
     parser.add_argument("--top", type=int, default=12)
     args = parser.parse_args()
     try:
-        table = {n: shares(Path(args.folder) / f"vtail{n}.raw", Path(args.folder) / f"phase_noise_n{n}.csv")
+        table = {n: shares(Path(args.folder) / f"bias{n}.raw", Path(args.folder) / f"phase_noise_n{n}.csv")
                  for n in args.n}
     except SimError as error:
         print(f"vtail_share.py: {error}", file=sys.stderr)
