@@ -42,7 +42,7 @@ T_MAX = 25e-12                # trap's largest step: 50 a cycle at 800 MHz (the 
                               # divisor of the reference's corners (all on a 25 ps grid): 33.3 ps at N = 12
                               # ended in "timestep too small" at a reference corner (docs/failures/loop-timestep-off-reference-grid.md)
 BEHAVIOURAL = ("bias_gen", "ring", "phase_buf", "div", "pfd", "cp", "vctrl_set", "lpf")
-PORTS = ("ref en_bias en_ring en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "
+PORTS = ("ref en_bias en_ring band_byp en_cp pfd_rst div_rst_n vset_en vset2 vset1 vset0 b4 b3 b2 b1 b0 "
          "t4 t3 t2 t1 t0 s2 s1 s0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vctrl").split()
 
 
@@ -117,7 +117,7 @@ class Bench:
 
 def logic(values, vdd):
     """Static sources for the logic's outputs: {port: 0/1}; ports not given are 0."""
-    return "\n".join(f"v{p} {p} 0 dc {vdd if values.get(p, 0) else 0}" for p in PORTS[1:23])
+    return "\n".join(f"v{p} {p} 0 dc {vdd if values.get(p, 0) else 0}" for p in PORTS[1:24])
 
 
 def bits(prefix, code, width=5):

@@ -126,7 +126,7 @@ def ring_frequencies_at(bench, sets, tag):
 def ring_run(bench, groups, tag):
     """One ngspice run of ring points: groups [(temp, points, t_stops)] in temp_order, each group's analyses at its
     die temperature. Returns {temp: {point: f or None}} (None: too few clean cycles in its run)."""
-    ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+    ring = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     if "ring" in bench.behavioural:
         ring += ".ic v(xtop.xring.phi)=0\n"

@@ -104,10 +104,10 @@ def ring_turn_on(bench, band, vctrl, k=24):
     ring starting at full frequency from a whole cycle would give the same edges. A 0.1 ns, 20 uA kick
     into ring node p0 at en stands for the noise that starts a real ring."""
     v = bench.vdd
-    ring = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+    ring = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k\n")
     fixed = {"en_bias": 1, **bits("b", band)}
-    sources = "\n".join(f"v{p} {p} 0 dc {v if fixed.get(p) else 0}" for p in PORTS[1:23] if p != "en_ring")
+    sources = "\n".join(f"v{p} {p} 0 dc {v if fixed.get(p) else 0}" for p in PORTS[1:24] if p != "en_ring")
     sources += (f"\nven_ring en_ring 0 pwl(0 0 10n 0 10.05n {v})\nvctl vctrl 0 dc {vctrl}"
                 "\nikick xtop.p0 0 pulse(0 20u 10.05n 20p 20p 0.1n 1)")
     lines = [f"tran 20p {10e-9 + (k + 10) * 2e-9:.6g} 0 20p", "let tk = -1", "let tk8 = -1",

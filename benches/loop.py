@@ -88,7 +88,7 @@ def step_dn(t, v):
 def controls(bench, n, c, timed):
     fixed = {**bits("b", c["band"]), **bits("t", c["trim"]), **bits("s", n - 12, 3), "vset1": 1,
              "en_bias": 1, "en_ring": 1, "en_cp": 1}
-    return [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {bench.vdd if fixed.get(p) else 0}'}" for p in PORTS[1:23]]
+    return [f"v{p} {p} 0 {timed[p] if p in timed else f'dc {bench.vdd if fixed.get(p) else 0}'}" for p in PORTS[1:24]]
 
 
 def t_detector(t_release, first_ref):
@@ -165,7 +165,7 @@ def run_preset(bench, n, c, t_run):
 def divider(bench, n, band, vctrl):
     """plarx_ring with vctrl forced and the divider released at 15 ns: the delay from the ring's edge (dclk) to
     fb's, and the dclk cycles between the first two fb edges (n)."""
-    body = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+    body = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     fixed = {"en_bias": 1, "en_ring": 1, **bits("b", band), **bits("s", n - 12, 3)}
     src = [f"v{p} {p} 0 dc {bench.vdd if fixed.get(p) else 0}" for p in

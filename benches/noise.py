@@ -30,8 +30,10 @@ from benches.edges import read_wrdata  # noqa: E402
 from benches.ngspice import SimError, echo, run  # noqa: E402
 from model import noise as nm  # noqa: E402
 
-KICKS = 20            # charge kicks at q, one a phase of the cycle (40 read Gamma_rms 3.5 % higher, jitter_ring
-                      # 14.21 ps against 13.81: tt, N = 12, by hand on commit ff5f578, 2026-12-22)
+KICKS = 40            # charge kicks at q, one a phase of the cycle: with 20 the ISF's peak fell between kicks (Gamma_rms^2
+                      # 4.9 % low; jitter_ring 13.81 ps against 14.21 with 40 at tt, N = 12, by hand on commit ff5f578,
+                      # 2026-12-22; the seeded time-domain injection quoted in the issue "Jitter, third attempt" read
+                      # 1.08 of the 20-kick figure and 1.04 of the 40-kick one; not run here)
 KICKS_LIN = 4         # kicks at 2 q repeating four of those phases: the shift must scale with the charge
 SPACING = 2.5         # least ring cycles from one kick to the next; the shift is read from 1.8 cycles after a kick,
                       # when it is within 1.6 % of its value 3.5..4 cycles after (Gamma_rms, tt, N = 12, kicks 5.55
@@ -41,7 +43,9 @@ Q_KICK = 0.2e-15      # C, 0.7 % of a ring node's charge swing (65 fF x 0.47 V a
 W_KICK = 2            # half-width of the triangular kick, in max steps (12.5 ps at 800 MHz)
 STEPS = 200           # trap steps a cycle for jitter (the house rule)
 POINTS = 4            # frozen bias points within an eighth of the cycle (the ring repeats every eighth, rotated)
-DI_TAIL = 0.5e-6      # A into vtail for df/dvtail, about 2 % of ring_bias's tail current at 800 MHz
+TAILS = ("vtb", "vtc")   # the ring's two tail gates: the band path's, behind its low-pass, and the control path's
+DI_TAIL = {"vtb": 0.05e-6, "vtc": 0.5e-6}   # A into each gate for df/dv: about 2 mV on each (the band gate sits
+                                            # behind Rf, 40 kOhm, the control gate on its diode, about 4 kOhm)
 SIGMA_DET = 0.3e-12   # s rms a reference edge, divider and detector together: a stated allowance (see below)
 T_ON = 0.34e-9        # s, up and dn both on each reference period in lock: the detector's minimum width at tt
 RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
@@ -52,7 +56,7 @@ RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 
 
 def ring_instance(name):
-    return (f"x{name} vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 {name}ph0 {name}ph1 {name}ph2 "
+    return (f"x{name} vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 {name}ph0 {name}ph1 {name}ph2 "
             f"{name}ph3 {name}ph4 {name}ph5 {name}ph6 {name}ph7 {name}fb {name}ibcp plarx_ring\n"
             f"r{name}cp {name}ibcp 0 60k   ; stands for the pump's bias diode\n")
 
@@ -64,7 +68,7 @@ def sources(bench, state, n):
 
 def kick_plan():
     """(offset in the cycle, charge in q) of each kick, in time order: the KICKS offsets k / KICKS taken 11 apart
-    (11 and 20 coprime: every offset once, 0.55 of a cycle from one to the next), each of KICKS_LIN of them
+    (11 and 40 coprime: every offset once, 0.275 of a cycle from one to the next), each of KICKS_LIN of them
     followed at once by a kick of 2 q at the same offset, whose shift is compared with its partner's."""
     plan = []
     for k in range(KICKS):
@@ -91,44 +95,47 @@ def kick_times(n, t):
 def ring_period(bench, state, n):
     """The ring's period at the chosen band and lock vctrl (the kicks are placed by it: at sf_cold, N = 16 the
     ring ran 2 % faster than n F_REF, and a 2 q kick three cycles after its partner met another phase), and in
-    the same run its frequency with DI_TAIL into and out of its vtail (tail_gain). One plarx_ring: no kicked ring
-    beside it, whose kicks would cut this run's time steps."""
+    the same run its frequency with DI_TAIL into and out of each tail gate (tail_gain): {gate: df/dv}. One
+    plarx_ring: no kicked ring beside it, whose kicks would cut this run's time steps."""
     t = 1 / (n * F_REF)
     body = ring_instance("a") + "isa xa.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)   ; breaks the symmetric DC point\n"
-    body += "idv 0 xa.vtail dc 0   ; DI_TAIL into vtail, after the period's run\n"
+    body += "".join(f"idv{g} 0 xa.{g} dc 0   ; DI_TAIL into {g}, after the period's run\n" for g in TAILS)
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
                f"tran {t / 50:.6e} {SETTLE + 10 * t:.6e} 0 {t / 50:.6e}", f"wrdata period_n{n}.dat v(xa.p0) v(xa.n0)"]
-    for sign, tag in ((1, "p"), (-1, "m")):
-        control += [f"alter idv dc={sign * DI_TAIL:.4e}", f"tran {t / 50:.6e} {SETTLE + 12 * t:.6e} 0 {t / 50:.6e}",
-                    f"wrdata dv{tag}_n{n}.dat v(xa.p0) v(xa.n0) v(xa.vtail)"]
+    for g in TAILS:
+        for sign, tag in ((1, "p"), (-1, "m")):
+            control += [f"alter idv{g} dc={sign * DI_TAIL[g]:.4e}",
+                        f"tran {t / 50:.6e} {SETTLE + 12 * t:.6e} 0 {t / 50:.6e}",
+                        f"wrdata dv{tag}{g}_n{n}.dat v(xa.p0) v(xa.n0) v(xa.{g})"]
+        control.append(f"alter idv{g} dc=0")
     control.append('echo "@@ period_done = 1"')
-    deck = bench.deck(f"ring period and df/dvtail, N = {n}", sources(bench, state, n), "\n".join(control), top=False,
-                      body=body)
-    stale(bench.folder, [f"period_n{n}.dat", f"dvp_n{n}.dat", f"dvm_n{n}.dat"])
+    deck = bench.deck(f"ring period and df/dv at its tail gates, N = {n}", sources(bench, state, n),
+                      "\n".join(control), top=False, body=body)
+    stale(bench.folder, [f"period_n{n}.dat"] + [f"dv{tag}{g}_n{n}.dat" for g in TAILS for tag in "pm"])
     run(deck, bench.folder, f"period_n{n}", ["period_done"])
     w = read_wrdata(bench.folder / f"period_n{n}.dat", ["v(xa.p0)", "v(xa.n0)"])
     r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
     r = r[r > SETTLE]
     if r.size < 5:
         raise SimError(f"ring period, N = {n}: the ring does not run")
-    return (r[-1] - r[0]) / (r.size - 1), tail_gain(bench, n)
+    return (r[-1] - r[0]) / (r.size - 1), {g: tail_gain(bench, n, g) for g in TAILS}
 
 
-def tail_gain(bench, n):
-    """df/dvtail (Hz/V) from ring_period's two runs: (f+ - f-) / (vtail+ - vtail-), each f from the rising
-    crossings after SETTLE and vtail the mean over the cycles counted."""
+def tail_gain(bench, n, g):
+    """df/dv at tail gate g (Hz/V) from ring_period's two runs: (f+ - f-) / (v+ - v-), each f from the rising
+    crossings after SETTLE and v the gate's mean over the cycles counted."""
     dv = {}
     for tag in "pm":
-        w = read_wrdata(bench.folder / f"dv{tag}_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", "v(xa.vtail)"])
+        w = read_wrdata(bench.folder / f"dv{tag}{g}_n{n}.dat", ["v(xa.p0)", "v(xa.n0)", f"v(xa.{g})"])
         r = crossings(w["time"], w["v(xa.p0)"] - w["v(xa.n0)"], True)
         r = r[r > SETTLE]
         if r.size < 5:
-            raise SimError(f"df/dvtail, N = {n}: the ring did not run with {tag} DI_TAIL")
+            raise SimError(f"df/d{g}, N = {n}: the ring did not run with {tag} DI_TAIL")
         keep = w["time"] > r[0]
-        dv[tag] = ((r.size - 1) / (r[-1] - r[0]), float(np.mean(w["v(xa.vtail)"][keep])))
+        dv[tag] = ((r.size - 1) / (r[-1] - r[0]), float(np.mean(w[f"v(xa.{g})"][keep])))
     df_dv = (dv["p"][0] - dv["m"][0]) / (dv["p"][1] - dv["m"][1])
     if not (np.isfinite(df_dv) and df_dv > 0):
-        raise SimError(f"df/dvtail, N = {n}: {df_dv!r} Hz/V, the ring does not speed up with its tail")
+        raise SimError(f"df/d{g}, N = {n}: {df_dv!r} Hz/V, the ring does not speed up with its tail")
     return df_dv
 
 
@@ -203,7 +210,8 @@ def kick_shifts(t, va, vb, times, period):
 
 
 def isf(bench, state, n):
-    """The ring's ISF at the chosen band and lock vctrl, its linearity, f0, df/dvtail and the waveform."""
+    """The ring's ISF at the chosen band and lock vctrl, its linearity, f0, df/dv at each tail gate and the
+    waveform."""
     period, df_dv = ring_period(bench, state, n)
     decks, times = isf_decks(bench, state, n, period)
     stale(bench.folder, [f"isf{x}_n{n}.dat" for x in decks])
@@ -213,7 +221,7 @@ def isf(bench, state, n):
 
 
 def isf_read(bench, n, times):
-    """isf()'s figures but df/dvtail from the two ISF runs' wrdata files, which must share their time steps."""
+    """isf()'s figures but df/dv from the two ISF runs' wrdata files, which must share their time steps."""
     d = read_wrdata(bench.folder / f"isfa_n{n}.dat", ["v(xa.p0)", "v(xa.n0)"] + [f"v(xa.{nd})" for nd in RING_NODES])
     e = read_wrdata(bench.folder / f"isfb_n{n}.dat", ["v(xb.p0)", "v(xb.n0)"])
     t = d["time"]
@@ -283,7 +291,7 @@ def stage_nodes():
     out = {}
     for f in (line.split(";")[0].split() for line in text.splitlines()):
         if f and f[0].startswith("x") and f[-1] == "ring_stage":
-            out[f[0]] = tuple(f[4:8])
+            out[f[0]] = tuple(f[-5:-1])
     if len(out) != 4:
         raise SimError(f"ring_core: expected four ring_stage, found {sorted(out)}")
     return out
@@ -304,7 +312,7 @@ def ring_devices(bench):
     if any(f[-1] == "ring_stage" for f in lines):   # the schematic: four ring_stage instances
         ports, devs = subckt_devices(bench, "ring_stage")
         for st, nodes in stages.items():
-            where = dict(zip(ports, ["vdd", "vss", "vtail", *nodes]))
+            where = dict(zip(ports, ["vdd", "vss", "vtb", "vtc", "slp", *nodes]))
             for d, term, model in devs:
                 devices.append((f"onoise.m.xtop.xring.{st}.{d}", [where.get(t, f"{st}_{t}") for t in term], model))
     else:                                             # a flat extraction
@@ -320,7 +328,7 @@ def ring_devices(bench):
         inp, inn, outp, outn = stages[st]
         drain = d if d in (outp, outn) else s if s in (outp, outn) else None
         sign = {outp: -1.0 if drain == outn else 1.0, outn: -1.0 if drain == outp else 1.0}
-        gate = "in" if g in (inp, inn) else "own" if g == drain else "cross" if g in (outp, outn) else "bias"
+        gate = "in" if g in (inp, inn) else "own" if g == drain else "cross" if g in (outp, outn) else "bias:" + g
         out.append((prefix, model, (model, gate, "out" if drain else "tail"), sign))
     if not out:
         raise SimError("ring_core: no MOSFET found")
@@ -330,12 +338,16 @@ def ring_devices(bench):
 def noise_deck(bench, state, n, ring):
     """Frozen points: plarx_ring's eight ring nodes forced to the unkicked ring's voltages at each point; the
     short-circuit noise current of each node (its forcing source, read through a noiseless CCVS), and the noise
-    of vtail. The pump has its own deck (pump_deck): beside it this deck's operating points took gmin stepping,
+    of the tail gates: vtb, vtc and the bias node, vtc + (df/dvtb / df/dvtc) vtb through noiseless VCVS, whose noise
+    times df/dvtc is the ring's frequency noise from both paths with their correlation (bias_gen feeds both). The
+    pump has its own deck (pump_deck): beside it this deck's operating points took gmin stepping,
     and the run two and a half times as long (tt, N = 12, the deck of commit e324218 by hand, 2026-12-22)."""
     body = ring_instance("top")
     body += "".join(f"vf{k} xtop.{nd} 0 dc 0 {'ac 1' if k == 0 else ''}\nh{k} o{k} 0 vf{k} 1\n"
                     for k, nd in enumerate(RING_NODES))
     body += "vin din 0 dc 0 ac 1\nrin din 0 1k   ; the noise analyses' nominal input\n"
+    body += (f"ebb bb 0 xtop.vtb 0 {ring['df_dv']['vtb'] / ring['df_dv']['vtc']:.6g}   ; the band gate, weighted\n"
+             "ebs bias bb xtop.vtc 0 1   ; plus the control gate: the bias node\n")
     devs = ring_devices(bench)
     names = [f"{prefix}.m{model}" for prefix, model, _, _ in devs]
     control = ["set wr_singlescale", "option numdgt=8"]
@@ -345,9 +357,10 @@ def noise_deck(bench, state, n, ring):
             control += [f"noise v(o{k}) vin dec 1 1e4 1e8 1", "setplot noise1",
                         f"wrdata nz{n}_{j}_{k}.dat onoise_spectrum " + " ".join(names), "destroy all"]
         if j == 0:
-            control += ["noise v(xtop.vtail) vin dec 5 1e3 1e8 1", "setplot noise1", "set filetype=ascii",
-                        f"write vtail{n}.raw", "destroy all",
-                        "ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vf0))) / (2 * pi * 1e9)", echo("cnode"),
+            for node, raw in (("xtop.vtb", "vtb"), ("xtop.vtc", "vtc"), ("bias", "bias")):
+                control += [f"noise v({node}) vin dec 5 1e3 1e8 1", "setplot noise1", "set filetype=ascii",
+                            f"write {raw}{n}.raw", "destroy all"]
+            control += ["ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vf0))) / (2 * pi * 1e9)", echo("cnode"),
                         "destroy all"]
     control.append('echo "@@ noise_done = 1"')
     deck = bench.deck(f"ring and bias noise at frozen points, N = {n}", sources(bench, state, n),
@@ -430,10 +443,16 @@ def ring_noise(bench, state, n, ring):
     w = sum_d mean h_d^2 (white: the cyclostationary average); for flicker each device's h is averaged over the
     cycle first (its noise is slow), which over the rotation is the mean over the devices of one part (M1 and
     M2 of every stage, ...): fl = sum_part count (mean h)^2. The bias devices (bias_gen, ring_bias) are left
-    out here: they reach the ring through vtail, counted by df/dvtail."""
+    out here: they reach the ring through its tail gates, counted by df/dv."""
     deck, devs, names = noise_deck(bench, state, n, ring)
-    stale(bench.folder, [f"nz{n}_*.dat", f"vtail{n}.raw"])
+    stale(bench.folder, [f"nz{n}_*.dat"] + [f"{raw}{n}.raw" for raw in ("vtb", "vtc", "bias")])
     values = run(deck, bench.folder, f"noise_n{n}", ["noise_done", "cnode"])
+    return dict(ring_noise_read(bench, n, ring, devs, names), c_node=values["cnode"])
+
+
+def ring_noise_read(bench, n, ring, devs, names):
+    """ring_noise()'s figures from its run's files: w, fl, their shares by part (role: model, gate, drain) in
+    percent (w_part, fl_part), and the bias spectrum."""
     shift = {nd: int(nd[1]) / 8 + (0.5 if nd[0] == "n" else 0) for nd in RING_NODES}
     k_of = {nd: k for k, nd in enumerate(RING_NODES)}
     # per device: its sign into each of its stage's nodes (opposite into the node across from its drain)
@@ -453,13 +472,22 @@ def ring_noise(bench, state, n, ring):
             for nd, sg in sign.items():
                 h_w[i, j] += gam[nd] * sg * mags[nd][0][col]
                 h_f[i, j] += gam[nd] * sg * mags[nd][1][col]
-    w = float(np.sum(np.mean(h_w ** 2, axis=1)))
-    roles = {}
+    w_dev = np.mean(h_w ** 2, axis=1)
+    w = float(np.sum(w_dev))
+    roles, w_role = {}, {}
     for i, (_, role, _) in enumerate(per_dev):
         roles.setdefault(role, []).append(float(np.mean(h_f[i])))
-    fl = float(sum(len(v) * np.mean(v) ** 2 for v in roles.values()))
-    fv, s_vt, split = raw_by_prefix(bench.folder / f"vtail{n}.raw", ("xtop.xbias", "xtop.xrb"))
-    return dict(w=w, fl=fl, bias_f=fv, bias_sv=s_vt, bias_share=split, c_node=values["cnode"])
+        w_role[role] = w_role.get(role, 0.0) + float(w_dev[i])
+    fl_role = {r: len(v) * np.mean(v) ** 2 for r, v in roles.items()}
+    fl = float(sum(fl_role.values()))
+    fv, s_vt, split = raw_by_prefix(bench.folder / f"bias{n}.raw", ("xtop.xbias", "xtop.xrb"))
+    paths = {}
+    for g in TAILS:
+        fg, sg, _ = raw_by_prefix(bench.folder / f"{g}{n}.raw", ())
+        paths[g] = (fg, sg)
+    return dict(w=w, fl=fl, paths=paths, w_part={r: 100 * v / w for r, v in w_role.items()},
+                fl_part={r: 100 * float(v) / fl for r, v in fl_role.items()}, bias_f=fv, bias_sv=s_vt,
+                bias_share=split)
 
 
 def temperature(bench):
@@ -486,24 +514,34 @@ def jitter(bench, n, state, filt):
 
 
 def figures(bench, n, state, filt, ring, src):
-    """jitter()'s figures from the ISF run's and the noise run's results."""
+    """jitter()'s figures from the ISF run's and the noise run's results. The bias source is the bias node (both
+    paths, correlated) through df/dvtc; band and control are each path's gate alone through its own df/dv, as
+    columns beside it (not added to the total)."""
+    k_c = ring["df_dv"]["vtc"]
+    parts = {"band": (ring["df_dv"]["vtb"], *src["paths"]["vtb"]), "control": (k_c, *src["paths"]["vtc"])}
     fig = dict(f0=ring["f0"], n=n, i_cp=state["icp"], k_vco=state["k_local"], filt=filt, t_ref=1 / F_REF, t_d=T_D,
-               temp_k=temperature(bench), ring_w=src["w"], ring_fl=src["fl"], df_dv=ring["df_dv"],
+               temp_k=temperature(bench), ring_w=src["w"], ring_fl=src["fl"], df_dv=k_c,
                bias_f=src["bias_f"], bias_sv=src["bias_sv"], pump_f=src["pump_f"], pump_si=src["pump_si"],
-               sigma_det=SIGMA_DET)
+               sigma_det=SIGMA_DET, parts=parts)
     f, s, j = nm.jitter_by_source(fig)
     c, kap, corner = nm.ring_constants(src["w"], src["fl"], ring["f0"])
     q_max = src["c_node"] * ring["swing"]
     free = nm.ring_free(np.array([1e6]), src["w"], src["fl"])[0] + \
-        nm.bias_free(np.array([1e6]), ring["df_dv"], nm.loglog(src["bias_f"], src["bias_sv"], [1e6]))[0]
-    vt_total = float(nm.loglog(src["bias_f"], src["bias_sv"], [1e6])[0])
+        nm.bias_free(np.array([1e6]), k_c, nm.loglog(src["bias_f"], src["bias_sv"], [1e6]))[0]
+    at_1mhz = {g: float(nm.loglog(*src["paths"][g], [1e6])[0]) for g in TAILS}
+    bias_1mhz = float(nm.loglog(src["bias_f"], src["bias_sv"], [1e6])[0])
+    tail = [r for r in src["w_part"] if r[2] == "tail" and r[1] in ("bias:vtb", "bias:vtc")]
     out = {f"jitter_{k}_ps": v * 1e12 for k, v in j.items()}
     out.update(f0_mhz=ring["f0"] / 1e6, ring_l1mhz_dbc=10 * math.log10(nm.ring_free([1e6], src["w"], src["fl"])[0] / 2),
                free_l1mhz_dbc=10 * math.log10(free / 2), ring_c_s=c, ring_kappa=kap, ring_corner_khz=corner / 1e3,
+               ring_tails_white_pct=sum(src["w_part"][r] for r in tail),
+               ring_tails_flicker_pct=sum(src["fl_part"].get(r, 0.0) for r in tail),
                gamma_rms=ring["g_rms_s"] * q_max, gamma_dc=ring["g_dc_s"] * q_max, q_max_fc=q_max * 1e15,
-               isf_lin_ratio=ring["lin"], df_dvtail_mhz_per_v=ring["df_dv"] / 1e6,
-               vtail_nv_rthz_1mhz=math.sqrt(vt_total) * 1e9,
-               vtail_bias_gen_pct=100 * float(np.interp(1e6, src["bias_f"], src["bias_share"]["xtop.xbias"] / src["bias_sv"])),
+               isf_lin_ratio=ring["lin"], df_dvtb_mhz_per_v=ring["df_dv"]["vtb"] / 1e6,
+               df_dvtc_mhz_per_v=k_c / 1e6, vtb_nv_rthz_1mhz=math.sqrt(at_1mhz["vtb"]) * 1e9,
+               vtc_nv_rthz_1mhz=math.sqrt(at_1mhz["vtc"]) * 1e9,
+               bias_bias_gen_pct=100 * float(np.interp(1e6, src["bias_f"], src["bias_share"]["xtop.xbias"] / src["bias_sv"])),
+               bias_nv_rthz_1mhz=math.sqrt(bias_1mhz) * 1e9,
                pump_pa_rthz_1mhz=math.sqrt(float(nm.loglog(src["pump_f"], src["pump_si"], [1e6])[0])) * 1e12)
     return out, (f, s), {**ring, **src}
 
@@ -520,7 +558,7 @@ def write_spectra(path, f, s, label):
 def jitter_rows(bench, m, ns=N_LOCK):
     """The model bench's jitter: jitter() at each n in ns, two at once, from calibrate.measure()'s m after
     model_figures(m). Prints each n's figures (nN_name = value), jitter_ps and jitter_n (the worst n) and the
-    core-minutes of its ngspice runs; writes phase_noise_nN.csv and vtail_top_nN.txt in the run folder."""
+    core-minutes of its ngspice runs; writes phase_noise_nN.csv and bias_top_nN.txt in the run folder."""
     def one(n):
         return n, jitter(bench, n, m["chosen"][n], m["filter"])
     core = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -535,7 +573,7 @@ def jitter_rows(bench, m, ns=N_LOCK):
                       f"benches/noise.py, corner {bench.corner}, N = {n}, run folder {folder}, "
                       f"{time.strftime('%Y-%m-%d', time.gmtime())}")
         top = results[n][2]["bias_share"]["top_1mhz"]
-        (bench.folder / f"vtail_top_n{n}.txt").write_text("".join(
+        (bench.folder / f"bias_top_n{n}.txt").write_text("".join(
             f"{name} {v:.4g} V^2/Hz at 1 MHz\n" for name, v in top))
     worst = max(results, key=lambda n: results[n][0]["jitter_total_ps"])
     print(f"jitter_n = {worst}\njitter_ps = {results[worst][0]['jitter_total_ps']:.4f}")

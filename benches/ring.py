@@ -70,7 +70,7 @@ STEP_FIRST = 40e-12           # band 0 at 0.45 V, the slowest point (324.57 MHz 
                               # be a 50th)
 T_FIRST = 26e-9               # band 0 at 0.45 V, no frequency known yet: RING_CYCLES periods at 300 MHz and 1 ns (its
                               # 7th rising edge at 17.0 ns at tt, 2026-12-22, commit 59b100e; 40 ns until then)
-RING = ("xtop vdd 0 en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
+RING = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
         "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\n"
         "rcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
 SAVE = "save v(ph0)"          # only what the runs read: with every vector kept a phases run took a sixth longer

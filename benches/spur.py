@@ -173,7 +173,7 @@ def pump_deck(bench, band, trim, vlock, t_stop):
         "bdelay lag 0 v = " + lag + "   ; fb's lateness, for the record",
         "xdr vdd 0 refin ref clk_drv", "xdf vdd 0 fbin fb clk_drv",
         "xbias vdd 0 vdd ib_ring ib_cp ib_buf bias_gen   ; ib_buf spare, open, as in plarx_ring",
-        "xrb vdd 0 vdd vctrl b4 b3 b2 b1 b0 ib_ring vtail ring_bias   ; vctrl's load, at the band",
+        "xrb vdd 0 vdd vctrl b4 b3 b2 b1 b0 ib_ring 0 vtb vtc slp ring_bias   ; vctrl's load, at the band (bypass open, as in lock)",
         "xpfd vdd 0 0 ref fb up upb dn dnb pfd",
         "xcp vdd 0 vdd ib_cp up upb dn dnb t4 t3 t2 t1 t0 vctrl cp",
         "xvs vdd 0 0 0 0 0 vctrl vctrl_set   ; off: a load",

@@ -31,7 +31,10 @@ B 5 -82.5 37.5 -77.5 42.5 {name=b0 dir=in}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=ib_in dir=inout}
 L 4 -80 60 -60 60 {}
-B 5 77.5 -2.5 82.5 2.5 {name=vtail dir=out}
+B 5 -82.5 77.5 -77.5 82.5 {name=byp dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=vtb dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=vtc dir=out}
+B 5 77.5 17.5 82.5 22.5 {name=slp dir=out}
 L 4 60 0 80 0 {}
 T {@symname} -40 75 0 0 0.2 0.2 {}
 T {@name} 65 -115 0 0 0.2 0.2 {}
@@ -43,4 +46,7 @@ T {b2} -55 -7 0 0 0.15 0.15 {}
 T {b1} -55 13 0 0 0.15 0.15 {}
 T {b0} -55 33 0 0 0.15 0.15 {}
 T {ib_in} -55 53 0 0 0.15 0.15 {}
-T {vtail} 25 -7 0 0 0.15 0.15 {}
+T {byp} -55 73 0 0 0.15 0.15 {}
+T {vtb} 25 -27 0 0 0.15 0.15 {}
+T {vtc} 25 -7 0 0 0.15 0.15 {}
+T {slp} 25 13 0 0 0.15 0.15 {}

@@ -15,8 +15,12 @@ B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 4 0 -80 0 -60 {}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 L 4 0 60 0 80 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=vtail dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=vtb dir=in}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vtc dir=in}
 L 4 -80 40 -60 40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=slp dir=in}
+L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=inp dir=in}
 L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=inn dir=in}
@@ -29,7 +33,9 @@ T {@symname} -50 30 0 0 0.2 0.2 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}
 T {vdd} -10 -55 0 0 0.15 0.15 {}
 T {vss} -10 45 0 0 0.15 0.15 {}
-T {vtail} -55 33 0 0 0.15 0.15 {}
+T {vtb} -55 13 0 0 0.15 0.15 {}
+T {vtc} -55 33 0 0 0.15 0.15 {}
+T {slp} -55 -47 0 0 0.15 0.15 {}
 T {inp} -55 -27 0 0 0.15 0.15 {}
 T {inn} -55 -7 0 0 0.15 0.15 {}
 T {outp} 25 -27 0 0 0.15 0.15 {}

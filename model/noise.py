@@ -88,7 +88,8 @@ def jitter_by_source(fig, points=400):
     fig: f0 (Hz), n, i_cp (A), k_vco (Hz/V), filt (model.filter.Filter), t_ref, t_d (s), temp_k,
     ring_w, ring_fl (the free ring's phase-rate noise, rad^2/s^2/Hz and rad^2/s^2), df_dv (Hz/V),
     bias_f and bias_sv (the tail bias noise S_v at those frequencies, V^2/Hz), pump_f and pump_si (the
-    pump's duty-scaled current noise into vctrl, A^2/Hz), sigma_det (s rms a reference edge).
+    pump's duty-scaled current noise into vctrl, A^2/Hz), sigma_det (s rms a reference edge); optionally
+    parts, {name: (df_dv, f, S_v)}: parts of the bias source, each given as its own column, not in the total.
     Each is required: a missing or non-finite one raises. Returns (f, {source: S_phi}, {source: J (s)}),
     the sources ring, bias, pump, r2, det and total (their sum: the sources are independent).
     """
@@ -112,6 +113,8 @@ def jitter_by_source(fig, points=400):
         "det": edge_out(h, fig["n"], fig["sigma_det"], 1 / fig["t_ref"]),
     }
     s["total"] = sum(s.values())
+    for name, (df_dv, fx, sx) in fig.get("parts", {}).items():   # parts of the bias source: columns, not summed
+        s[name] = hp * bias_free(f, df_dv, loglog(fx, sx, f))
     j = {k: rms_jitter(f, v, fig["f0"]) for k, v in s.items()}
     return f, s, j
 

@@ -11,15 +11,15 @@
 * for its inner route, for by-hand comparisons only (benches/xfactor.py).
 .param wire=1 lanes=4 c_lane=15f c_route=100f
 
-.subckt plarx_ring vdd vss en_bias en_ring vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0
+.subckt plarx_ring vdd vss en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb_clk ib_cp
 vi_bias vdd vdd_bias 0   ; ammeter: bias_gen
 vi_rb   vdd vdd_rb 0     ; ammeter: ring_bias
 vi_ring vdd vdd_ring 0   ; ammeter: ring_core
 vi_buf  vdd vdd_buf 0    ; ammeter: the nine phase buffers and their dummies
 xbias vdd_bias vss en_bias ib_ring ib_cp ib_buf bias_gen          ; beta-multiplier: ring and pump bias; ib_buf spare, open
-xrb   vdd_rb vss en_ring vctrl b4 b3 b2 b1 b0 ib_ring vtail ring_bias   ; band bank + vctrl V-to-I
-xring vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core        ; four-stage differential ring
+xrb   vdd_rb vss en_ring vctrl b4 b3 b2 b1 b0 ib_ring band_byp vtb vtc slp ring_bias   ; band path (filtered) and control path
+xring vdd_ring vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core        ; four-stage differential ring
 xph   vdd_buf vss en_ring p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases   ; 8 phases + divider clock
 xdiv  vdd vss dclk div_rst_n s2 s1 s0 fb_clk div               ; N = 12 + s
 cl0 ph0 vss {lanes*c_lane+c_route}   ; four lanes' interpolator inputs and the route, each phase

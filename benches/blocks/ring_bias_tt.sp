@@ -15,6 +15,7 @@ ring_bias_tt: ring_bias's DC transfer and the capacitance its inputs show, at tt
 vrb  vdd_rb 0 {vdd}
 vdd  vdd 0 {vdd}
 ven  en 0 dc {vdd} ac 0
+vbyp byp 0 dc 0   ; the band filter in place, as in lock
 vctl vctrl 0 dc 0.85 ac 1
 vb4 b4 0 {vdd*floor(band/16)}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -22,8 +23,8 @@ vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 iib vdd ib_in 10u
-xrb  vdd_rb 0 en vctrl b4 b3 b2 b1 b0 ib_in vtail ring_bias
-xrc  vdd 0 vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core
+xrb  vdd_rb 0 en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
+xrc  vdd 0 vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core
 xph  vdd 0 en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases
 
 .control

@@ -1,6 +1,6 @@
 ring_powerup_tt: ib_in arrives (0 -> 10 uA at 5 ns) with en high: the RC on the bank gate settles, and the ring with it
 * ring_bias + ring_core + phases with all loads at tt, band 8, vctrl 0.85 V. Prints the bank gate vg's and
-* vtail's settling (1 % and 0.1 %) and the ring frequency in 8-period windows against the final one.
+* vtb's settling (the band gate, bypass closed) (1 % and 0.1 %) and the ring frequency in 8-period windows against the final one.
 * The lock time counts from power-up, so this settling adds to bias_gen's own start-up.
 * Run: benches/blocks/ring_run.sh ring_powerup_tt.sp. A failed measure exits 1.
 .include ../../build/kit/tt.spice
@@ -18,6 +18,7 @@ vrg  vdd_ring 0 {vdd}
 vph  vdd_ph   0 {vdd}
 vib  vdd_ib   0 {vdd}
 ven  en 0 {vdd}
+vbyp byp 0 {vdd}   ; the band filter bypassed from power-up until lock (the logic)
 vctl vctrl 0 {vc}
 vb4 b4 0 {vdd*floor(band/16)}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -27,8 +28,8 @@ vb0 b0 0 {vdd*(band-2*floor(band/2))}
 iib vdd_ib ib_in pwl(0 0 5n 0 5.1n 10u)
 ikick p0 0 pulse(0 200u 5.1n 0.1n 0.1n 0.3n 1)
 
-xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in vtail ring_bias
-xrc  vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core
+xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
+xrc  vdd_ring vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core
 xph  vdd_ph vss en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases
 vgnd vss 0 0
 cl0 ph0 0 {lanes*c_lane+c_route}
@@ -51,7 +52,7 @@ let t0 = 5n
 let vgf = -1
 let vtf = -1
 meas tran vgf avg v(xrb.vg) from=1.15u to=1.2u
-meas tran vtf avg v(vtail) from=1.15u to=1.2u
+meas tran vtf avg v(vtb) from=1.15u to=1.2u
 if vgf < 0 or vtf < 0
   echo ring_powerup_error = no final values
   quit 1
@@ -66,8 +67,8 @@ let tv1 = -1
 let tv2 = -1
 meas tran tg1 when v(xrb.vg)=$&a cross=last
 meas tran tg2 when v(xrb.vg)=$&b cross=last
-meas tran tv1 when v(vtail)=$&c cross=last
-meas tran tv2 when v(vtail)=$&d cross=last
+meas tran tv1 when v(vtb)=$&c cross=last
+meas tran tv2 when v(vtb)=$&d cross=last
 if tg1 < 0 or tg2 < 0 or tv1 < 0 or tv2 < 0
   echo ring_powerup_error = a settling crossing is missing
   quit 1
@@ -77,9 +78,9 @@ echo vg_settle_1pct_ns = $&x
 let x = (tg2-t0)*1e9
 echo vg_settle_0p1pct_ns = $&x
 let x = (tv1-t0)*1e9
-echo vtail_settle_1pct_ns = $&x
+echo vtb_settle_1pct_ns = $&x
 let x = (tv2-t0)*1e9
-echo vtail_settle_0p1pct_ns = $&x
+echo vtb_settle_0p1pct_ns = $&x
 let vd = v(p0)-v(n0)
 * frequency in 8-period windows starting at these times; the last one is the final frequency
 let tw = vector(9)

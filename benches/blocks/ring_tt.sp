@@ -19,6 +19,7 @@ vrg  vdd_ring 0 {vdd}
 vph  vdd_ph   0 {vdd}
 vib  vdd_ib   0 {vdd}
 ven  en 0 {vdd}
+vbyp byp 0 {vdd}   ; the band filter bypassed, as the logic holds it while the band moves
 vctl vctrl 0 {vc}
 vb4 b4 0 {vdd*floor(band/16)}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -30,8 +31,8 @@ iib vdd_ib ib_in 10u
 ikick p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)
 
 * --- DUT
-xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in vtail ring_bias
-xrc  vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core
+xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
+xrc  vdd_ring vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core
 xph  vdd_ph vss en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases
 vgnd vss 0 0
 
@@ -78,7 +79,8 @@ meas tran p_phases_mw avg pph from=$&ta to=$&tb
 meas tran vpmax max v(p0) from=$&ta to=$&tb
 meas tran vpmin min v(p0) from=$&ta to=$&tb
 meas tran vcm avg v(p0) from=$&ta to=$&tb
-meas tran vt avg v(vtail) from=$&ta to=$&tb
+meas tran vt avg v(vtb) from=$&ta to=$&tb
+meas tran vtcm avg v(vtc) from=$&ta to=$&tb
 echo f_mhz = $&f_mhz
 echo p_ring_mw = $&p_ring_mw
 echo p_bias_mw = $&p_bias_mw
@@ -86,7 +88,8 @@ echo p_phases_mw = $&p_phases_mw
 echo swing_max = $&vpmax
 echo swing_min = $&vpmin
 echo ring_cm = $&vcm
-echo vtail = $&vt
+echo vtb = $&vt
+echo vtc = $&vtcm
 * phases: rising edges after ta, in order ph0..ph7 and ph0 again; duty of each
 let r0=-1
 meas tran r0 when v(ph0)=0.9 rise=1 td=$&ta

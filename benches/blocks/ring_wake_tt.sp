@@ -1,7 +1,8 @@
 ring_wake_tt: standby and wake of ring_bias + ring_core + phases (all loads) at tt, band 8, vctrl 0.85 V
-* en low for 50 ns (standby, ib_in still flowing as bias_gen keeps it), then high. Prints standby power by
-* block, vtail's settling and the ring frequency's settling (each period against the final one, 1 %)
-* after en rises. Run: benches/blocks/ring_run.sh ring_wake_tt.sp. A failed measure exits 1.
+* en low for 50 ns (standby, ib_in still flowing as bias_gen keeps it), then high, the band filter's bypass
+* closed throughout (the logic closes it from standby entry until lock after the wake, DR-21). Prints standby
+* power by block, the band gate vtb's largest step from its standby value after en rises and when it is back
+* within 1 mV, vtc's settling (1 %), and the ring frequency's settling (each period against the final one, 1 %). Run: benches/blocks/ring_run.sh ring_wake_tt.sp. A failed measure exits 1.
 .include ../../build/kit/tt.spice
 .include ../../build/netlist/ring_stage.spice
 .include ../../build/netlist/ring_bias.spice
@@ -17,6 +18,7 @@ vrg  vdd_ring 0 {vdd}
 vph  vdd_ph   0 {vdd}
 vib  vdd_ib   0 {vdd}
 ven  en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+vbyp byp 0 {vdd}
 vctl vctrl 0 {vc}
 vb4 b4 0 {vdd*floor(band/16)}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -25,8 +27,8 @@ vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb0 b0 0 {vdd*(band-2*floor(band/2))}
 iib vdd_ib ib_in 10u
 
-xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in vtail ring_bias
-xrc  vdd_ring vss vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core
+xrb  vdd_rb vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
+xrc  vdd_ring vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core
 xph  vdd_ph vss en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases
 vgnd vss 0 0
 cl0 ph0 0 {lanes*c_lane+c_route}
@@ -59,19 +61,35 @@ let sb_phases_na = -ic*1e9
 echo standby_ring_na = $&sb_ring_na
 echo standby_bias_na = $&sb_bias_na
 echo standby_phases_na = $&sb_phases_na
-* vtail: final value over the last 20 ns, then the last time it was outside 1 %
+* vtb: its standby value (40..50 ns), its largest step after en rises, and the last time it was over 1 mV off
+let vs = -1
+meas tran vs avg v(vtb) from=40n to=49n
+let evb = abs(v(vtb)-vs)
+let dvb = -1
+meas tran dvb max evb from=$&ten to=150n
+let tb1 = 0
+meas tran tb1 when evb=1m cross=last
+let vtb_step_mv = dvb*1e3
+let vtb_back_1mv_ns = (tb1 - ten)*1e9
+if tb1 < ten
+  let vtb_back_1mv_ns = 0
+end
+echo vtb_standby = $&vs
+echo vtb_step_mv = $&vtb_step_mv
+echo vtb_back_1mv_ns = $&vtb_back_1mv_ns
+* vtc: final value over the last 20 ns, then the last time it was outside 1 %
 let vf = -1
-meas tran vf avg v(vtail) from=130n to=150n
-let ev = abs(v(vtail)-vf)/vf
+meas tran vf avg v(vtc) from=130n to=150n
+let ev = abs(v(vtc)-vf)/vf
 let tset = -1
 meas tran tset when ev=0.01 cross=last
-let vtail_settle_ns = (tset - ten)*1e9
-echo vtail_final = $&vf
+let vtc_settle_ns = (tset - ten)*1e9
+echo vtc_final = $&vf
 if tset < 0
-  echo ring_wake_error = vtail never within 1 %
+  echo ring_wake_error = vtc never within 1 %
   quit 1
 end
-echo vtail_settle_ns = $&vtail_settle_ns
+echo vtc_settle_ns = $&vtc_settle_ns
 * frequency, period by period after en rises, against the mean of the last 16 periods
 let vd = v(p0)-v(n0)
 * 64 periods after en (about 80 fit in the 100 ns at band 8, 0.85 V)

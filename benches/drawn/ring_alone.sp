@@ -15,8 +15,9 @@ vb2 b2 0 dc 0
 vb1 b1 0 dc 0
 vb0 b0 0 dc 0
 iib vdd ib_in dc 10u
-xrb vdd 0 en vctrl b4 b3 b2 b1 b0 ib_in vtail ring_bias
-xring vdd 0 vtail p0 p1 p2 p3 n0 n1 n2 n3 ring_core
+vbyp byp 0 dc {vdd}   ; the band filter's bypass closed, as the logic holds it while the band moves
+xrb vdd 0 en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
+xring vdd 0 vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 ring_core
 xph vdd 0 en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk phases
 cl0 ph0 0 {lanes*c_lane+c_route}
 cl1 ph1 0 {lanes*c_lane+c_route}
