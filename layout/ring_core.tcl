@@ -3,8 +3,13 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl [OUTDIR]
 #   writes OUTDIR/ring_core.mag, ring_stage.mag and the kit's device cells (default build/layout/).
 #
+# The device sizes are the variables just below (cells/ring_stage.sch: each device's fingers x finger width is
+# its W); every position of the floor plan follows from them and from the kit cells' own geometry, read back
+# from each generated cell, so a change of size is an edit there and a re-run.
+#
 # Floor plan (x right, y up; all sizes in um):
-#   top row      x1 (left)  x2 (right)        outer edge: vss strap and vtail line; channel side: vdd strap
+#   top row      x1 (left)  x2 (right)        outer edge: vss strap and the vtc, vtb lines; channel side: vdd strap
+#                                             and the slp line
 #   channel      10 met2 lines, 0.2 wide at 1.065 pitch: vss shield, p0, p1, p2, p3, n0, n1, n2, n3, vss shield.
 #                Every ring node is one full-width track; neighbours are 45 deg apart in phase (no inner shields:
 #                a shield at 0.4 um cost more than the neighbour it hid).
@@ -14,22 +19,51 @@
 #   Each stage drops four met3 verticals (inp, outp, outn, inn) across the WHOLE channel, touching only its own
 #   track, so every node is one track plus two full drops plus the same in-stage route: all four stage-to-stage
 #   links, the crossed x4 -> x1 one included, are equal. Taps leave at the right edge on the tracks (pins there).
-#   Left margin: outer substrate ring, the vdd trunk (met1) joining the two vdd straps, and the vtail trunk
-#   (met4) over a met3 vss bar that joins the shields: vtail never runs beside a ring node.
+#   Left margin: outer substrate ring, the vdd trunk (met1) joining the two vdd straps, a met3 vss bar that
+#   joins the shields under the vtb and vtc trunks (met4, each its own), and the slp trunk (met3) beside the
+#   channel: vtb and vtc never run beside a ring node, nor beside each other's stage lines.
 #
 # One stage (channel side at y = 0, going outward):
-#   vdd strap 2 um met1 (1 mA a stage, 2 mA a row, under 1 mA/um) over the bottom of the n-well tap ring;
-#   pmos row, one kit cell nf = 10, w = 4: dummy + 8 fingers + dummy, drains n p p n, gates M5 M3 M4 M6 M6 M6
-#     M5 M5: M5 (outn diode) and M6 (outp diode) 3 fingers each = 12 um, M3/M4 (cross pair) 1 each = 4 um, side
-#     by side; each net's drains centred on the row. outn gates and drains are collected above the row, outp
-#     below, vdd by a 0.6 um met2 line over the diffusion. Ring-node metal only where a via needs it: no met1
-#     on the drains beyond the via, none on a gate contact not in use (the other net's line runs over it);
-#   substrate tap ring around the nmos; input pair: six kit cells nf = 1, w = 2: dummy M1 M2 M2 M1 dummy
-#     (common centroid, same orientation, dummies tied to the tail); lines over the diffusion: outn, tail, outp;
-#     inp gates above, inn gates below; metal on contacts only at their vias, as in the pmos row;
-#   tail M7, one kit cell nf = 6, w = 6: dummy + 4 fingers (24 um, the schematic's 6 um fingers) + dummy,
-#     interdigitated source/drain, vtail line on its outer gate contacts, then the 2 um vss strap (shared
-#     with the outer tap ring).
+#   vdd strap (met1) over the bottom of the n-well tap ring, the slp line (met2) over it;
+#   n-well: the load row in the middle, one kit cell of pfet_01v8_lvt fingers (LOAD_W wide; dummy at each end),
+#     drains n p p n, gates M5 M3 M4 M6 M6 M6 M5 M5 (M5/M6 three fingers each, M3/M4 one each; each net's drains
+#     centred on the row). outn gates and drains are collected above the row, outp below; the sources are vds,
+#     the stage's local supply, by a met2 line over the row's middle that runs on to the header;
+#     the header MH in two halves, one each side of the load row (pfet_01v8, L = 0.15): drains on the vds line,
+#     sources straight down to the vdd strap in met1, gates joined in met1 above the row and taken down in met2
+#     beside the half to the slp line;
+#   substrate tap ring around the nmos; input pair: kit cells nf = 1 of PAIR_W: dummy M1 M2 M2 M1 dummy (common
+#     centroid, same orientation, dummies tied to the tail); lines over the diffusion: outn, tail, outp; inp gates
+#     above, inn gates below;
+#   band tail M7 (gate vtb) then control tail M8 (gate vtc), each one kit cell with a dummy at each end and its
+#     own fingers of the schematic's finger width (the kit's models are binned by finger width: a tail mirrors
+#     ring_bias's diode finger for finger), side by side in y and centred on the same axis; over each, the tail
+#     line on the half towards the pair and the vss line on the other; each gate line on the row's outer gate
+#     contacts, across the stage to the trunks; dummy gates to vss at their inner contacts; then the vss strap
+#     (shared with the outer tap ring).
+#   Sources and drains carry met1 over their whole contact (the kit's full cover): a 12 um finger reached by li
+#     from one end would drop tens of mV at the top band. Ring-node metal elsewhere only where a via needs it.
+
+# ----- device sizes (cells/ring_stage.sch); W of a device = its fingers x finger width -----
+set PAIR_N 2        ;# M1, M2 nfet_01v8_lvt W = 12 L = 0.15: units a device (even: dummy ABBA.. dummy)
+set PAIR_W 6        ;#   unit width: 6 um is the widest that still gives the two units a device for the common centroid
+set PAIR_L 0.15
+set M56_N 3         ;# M5, M6 pfet_01v8_lvt W = 36 L = 0.35: fingers a device
+set M34_N 1         ;# M3, M4 pfet_01v8_lvt W = 12 L = 0.35: fingers a device ((M56_N + M34_N) even)
+set LOAD_W 12       ;#   finger width of M3..M6: 12 um keeps every load finger in the models' top width bin (>= 7 um),
+                    ;#   the schematic's own (M5 36 um, M3 12 um, nf = 1)
+set LOAD_L 0.35
+set M7_N 8          ;# M7 band tail nfet_01v8 W = 64 L = 1 nf = 8
+set M7_W 8
+set M7_L 1
+set M8_N 8          ;# M8 control tail nfet_01v8 W = 56 L = 1 nf = 8
+set M8_W 7
+set M8_L 1
+set MH_N 8          ;# MH header pfet_01v8 W = 64 L = 0.15 nf = 8, drawn as two halves of MH_N / 2 (MH_N even)
+set MH_W 8
+set MH_L 0.15
+set STRAP_W 2.0     ;# vdd and vss straps and the vdd trunk, met1: up to 2 mA a row (ring at its top band, ff_cold),
+                    ;#   1 mA/um
 
 # ----- where to write -----
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -42,6 +76,7 @@ snap internal
 
 # ----- painting helpers (um) -----
 proc g {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+proc up {v {q 0.05}} { return [expr {ceil($v / $q - 1e-6) * $q}] }   ;# v rounded up to q
 proc R {layer x1 y1 x2 y2} {
     box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
     paint $layer
@@ -82,132 +117,303 @@ proc RING {t x1 y1 x2 y2 w} {
     TAP $t $x1 $y1 [expr {$x1+$w}] $y2
     TAP $t [expr {$x2-$w}] $y1 $x2 $y2
 }
-# a kit device cell, placed with its origin at x y of the edit cell
-proc DEV {type x y args} {
+# A kit device cell: generated once, its geometry read back from the cell itself (um, centred on its origin):
+#   pitch   contact pitch; c0 x of contact 0 (contacts c0 + i pitch, i = 0..nf; finger j at c0 + (j + 0.5) pitch)
+#   hd      half height of the diffusion (w / 2); yg the gate contacts' centre above the origin (-yg below)
+#   hx      half width of the diffusion; hp half height of the poly
+proc KIT {type args} {
     set p [sky130::${type}_defaults]
     foreach {k v} $args { dict set p $k $v }
     dict set p guard 0                            ;# the stage draws its own tap rings
     set name [magic::gencell_makecell sky130::$type {*}$p]
+    set nf [dict get $p nf]
+    set d [expr {[string match *pfet* $type] ? "p" : "n"}]
+    load $name
+    set r [dict create name $name nf $nf]
+    foreach {k lay} [list c ${d}diffc pc polycont df ${d}diff po poly] {
+        select clear; box values -1000000 -1000000 1000000 1000000; select area $lay
+        dict set r $k [lmap v [select bbox] {expr {$v * 0.005}}]
+    }
+    lassign [dict get $r c] cx1 - cx2 -
+    dict set r c0 [expr {$cx1 + 0.085}]
+    dict set r pitch [expr {($cx2 - $cx1 - 0.17) / $nf}]
+    dict set r yg [expr {[lindex [dict get $r pc] 3] - 0.085}]
+    # which side each finger's gate contact is on: at a tight pitch (L = 0.15) the kit alternates them
+    foreach s {1 -1} {
+        set have {}
+        for {set j 0} {$j < $nf} {incr j} {
+            set x [expr {round(200 * ([dict get $r c0] + ($j + 0.5) * [dict get $r pitch]))}]
+            set y [expr {round(200 * $s * [dict get $r yg])}]
+            select clear; box values [expr {$x-4}] [expr {$y-4}] [expr {$x+4}] [expr {$y+4}]; select area polycont
+            lappend have [expr {[select bbox] ne {0 0 1 1}}]
+        }
+        dict set r pads$s $have
+    }
+    select clear
+    load ring_stage
+    dict set r hd [lindex [dict get $r df] 3]
+    dict set r hx [lindex [dict get $r df] 2]
+    dict set r hp [lindex [dict get $r po] 3]
+    return $r
+}
+proc PLACE {k x y} {
     box values 0 0 0 0
-    getcell $name child 0 0 parent [g $x] [g $y]
+    getcell [dict get $k name] child 0 0 parent [g $x] [g $y]
+}
+proc CX {k x i} { return [expr {$x + [dict get $k c0] + $i * [dict get $k pitch]}] }          ;# contact i
+proc FX {k x j} { return [expr {$x + [dict get $k c0] + ($j + 0.5) * [dict get $k pitch]}] }  ;# finger j
+# met1 over the gate contact of finger j (device placed at x = xd), its mcon, and a via1 up to the gate line: the via sits 0.05 outward of the
+# contact so that its met1 keeps 0.16 from the source/drain strips' ends (the nfet contacts are 0.275 from the
+# diffusion); returns the via's centre, which is the gate line's centre (a line is exactly the via's height: no
+# met2 notch, docs/failures/ring-core-layout-met2-notches.md). s = 1 above the device, -1 below.
+proc GATE {k xd j y s {hw 0.155}} {
+    if {![lindex [dict get $k pads$s] $j]} { error "ring_core.tcl: [dict get $k name] has no gate contact on finger $j, side $s" }
+    set x [FX $k $xd $j]
+    set yc [expr {$y + $s * [dict get $k yg]}]
+    R m1 [expr {$x-$hw}] [expr {$yc-$s*0.115}] [expr {$x+$hw}] [expr {$yc+$s*0.215}]
+    MC $x $yc
+    set yv [expr {$yc + $s * 0.05}]
+    V1 $x $yv
+    return $yv
 }
 
 # ================= ring_stage =================
 load ring_stage -force
 
-# --- pmos row: M5 M6 M3 M4, pfet_01v8_lvt L = 0.35, fingers w = 4 (M3 = 4 um is one finger) ---
-set yP 4.7                                         ;# row centre: 2 um vdd strap + gate-contact clearance
-DEV sky130_fd_pr__pfet_01v8_lvt 0 $yP w 4 l 0.35 nf 10 viadrn 0 viasrc 15 viagate 0
-proc pc {i} { return [expr {($i - 5) * 0.64}] }    ;# contact (source/drain) i = 0..10
-proc pf {j} { return [expr {($j - 4.5) * 0.64}] }  ;# finger j = 0..9 (0, 9 dummies)
-# gate net of real fingers 1..8: M5 M3 M4 M6 M6 M6 M5 M5 (n = outn: M5, M4; p = outp: M6, M3);
-# drains c2 c4 c6 c8 = n p p n: each net's drains centred on the row, M3 and M4 side by side
-set pgate {n p n p p p n n}
-set pdrain {n p p n}
-R m2 -6.91 [expr {$yP-0.3}] 6.91 [expr {$yP+0.3}]             ;# vdd line, 0.6 um: 0.5 mA from each end
-R m2 -2.56 [expr {$yP+2.16}] 2.56 [expr {$yP+2.48}]           ;# outn line over the top gate contacts
-R m2 -2.56 [expr {$yP-2.48}] 2.56 [expr {$yP-2.16}]           ;# outp line over the bottom gate contacts
-foreach i {0 1 3 5 7 9 10} { V1 [pc $i] $yP 0.54 }            ;# sources (and dummies' outer ends) to vdd
-for {set k 0} {$k < 4} {incr k} {
-    set x [pc [expr {2*$k+2}]]
-    set s [expr {[lindex $pdrain $k] eq "n" ? 1 : -1}]
-    MC $x [expr {$yP+$s*1.5}]
-    V1 $x [expr {$yP+$s*1.5}]
-    R m2 [expr {$x-0.13}] [expr {$yP+$s*1.34}] [expr {$x+0.13}] [expr {$yP+$s*2.48}]
+# ----- the kit cells -----
+if {($M56_N + $M34_N) % 2 || $MH_N % 2 || $PAIR_N % 2 || $M7_N % 2 || $M8_N % 2} { error "ring_core.tcl: M56_N + M34_N, MH_N, PAIR_N, M7_N and M8_N must be even" }
+set LD [KIT sky130_fd_pr__pfet_01v8_lvt w $LOAD_W l $LOAD_L nf [expr {2 * ($M56_N + $M34_N) + 2}] viagate 0]
+set HD [KIT sky130_fd_pr__pfet_01v8 w $MH_W l $MH_L nf [expr {$MH_N / 2}] viagate 0]
+set PR [KIT sky130_fd_pr__nfet_01v8_lvt w $PAIR_W l $PAIR_L nf 1 viagate 0]
+set T7 [KIT sky130_fd_pr__nfet_01v8 w $M7_W l $M7_L nf [expr {$M7_N + 2}] viagate 0]
+set T8 [KIT sky130_fd_pr__nfet_01v8 w $M8_W l $M8_L nf [expr {$M8_N + 2}] viagate 0]
+
+# ----- the load row's pattern: drains n p p n (repeated), each drain shared by the two fingers beside it -----
+# outn's drains take M5 and M3 fingers, outp's M4 and M6; a cross finger is paired with a diode finger first.
+proc pairs {dio cro nd nc} {
+    set r {}
+    while {$nd + $nc > 0} {
+        if {$nc > 0 && $nd > 0} { lappend r [list $dio $cro]; incr nd -1; incr nc -1 } \
+        elseif {$nd > 1} { lappend r [list $dio $dio]; incr nd -2 } \
+        else { lappend r [list $cro $cro]; incr nc -2 }
+    }
+    return $r
 }
-for {set r 0} {$r < 8} {incr r} {
-    set x [pf [expr {$r+1}]]
+set npairs [pairs M5 M3 $M56_N $M34_N]
+set ppairs [lmap q [pairs M6 M4 $M56_N $M34_N] {lreverse $q}]
+set q [llength $npairs]
+set pdrain {}
+for {set i 0} {[llength $pdrain] < 2 * $q} {incr i} { lappend pdrain [lindex {n p p n} [expr {$i % 4}]] }
+set pfing {}
+foreach dn $pdrain {
+    if {$dn eq "n"} { set npairs [lassign $npairs pr] } else { set ppairs [lassign $ppairs pr] }
+    lappend pfing {*}$pr
+}
+# gate net of each real finger (M5, M4: outn; M6, M3: outp)
+set pgate [lmap f $pfing {expr {$f in {M5 M4} ? "n" : "p"}}]
+puts "ring_stage load row: drains $pdrain, fingers $pfing"
+
+# ----- y positions (all from the channel edge) -----
+set ySLP 0.6                                        ;# slp line centre, over the vdd strap
+set hN [expr {max([dict get $LD yg], [dict get $HD yg])}]   ;# n-well rows' half height to the gate contacts
+set yP [expr {$STRAP_W + 0.38 + $hN}]              ;# load row and header centre: gate-contact met1 0.215 over the strap
+set yRt [expr {$yP + $hN + 0.93}]                   ;# n-well tap ring's outer top edge
+set yNW [expr {$yRt + 0.2}]                         ;# n-well top
+set yA [expr {$yNW + 0.85 + 0.2 + 0.215 + [dict get $PR yg]}]   ;# pair centre: its gate met1 0.2 over the tap ring
+set DY 1.2                                          ;# outn / outp lines this far from the tail line at the pair's centre
+set yM7 [expr {$yA + [dict get $PR hp] + 0.45 + [dict get $T7 hp]}]     ;# band tail centre (poly 0.45 apart)
+set yM8 [expr {$yM7 + [dict get $T7 hp] + 0.45 + [dict get $T8 hp]}]    ;# control tail centre
+set yRv [expr {$yM8 + [dict get $T8 hd] + 0.75}]    ;# vss strap's inner edge (tap ring's top side under it)
+set SH [expr {$yRv + $STRAP_W}]                     ;# stage height
+
+# ----- x positions (stage centre at 0) -----
+set xH [up [expr {[dict get $LD hx] + 1.2 + [dict get $HD hx]}] 0.01]   ;# header halves: 1.2 um of the lvt row
+set xS [up [expr {$xH + [dict get $HD hx] + 0.4}] 0.01]                 ;# slp verticals (met2) beside the halves
+set XT [expr {min(5.2, [CX $T8 0 [expr {$M8_N + 1}]], [CX $T7 0 [expr {$M7_N + 1}]])}]  ;# tail verticals (met3)
+set half [up [expr {max($xS + 1.15, [dict get $T7 hx] + 1.4, [dict get $T8 hx] + 1.4, 4.9)}]]
+set P [expr {2 * $half}]                            ;# stage pitch (n-wells abut)
+set XR [expr {$half - 0.4}]                          ;# substrate tap ring's outer sides
+
+# --- n-well, its tap ring (vdd), the vdd strap ---
+R nwell -$half 0.4 $half $yNW
+RING nsd [expr {-$half+0.2}] 0.6 [expr {$half-0.2}] $yRt 0.5
+TAP nsd [expr {-$half+0.2}] 0.6 [expr {$half-0.2}] 1.4
+R m1 -$half 0.0 $half $STRAP_W                                  ;# vdd strap
+R m2 -$half [expr {$ySLP-0.15}] $half [expr {$ySLP+0.15}]       ;# slp line
+
+# --- load row: M5 M6 M3 M4 ---
+PLACE $LD 0 $yP
+set nfL [dict get $LD nf]
+set F [expr {$nfL - 2}]                             ;# real fingers 1..F, dummies 0 and F+1
+set ygL [dict get $LD yg]
+set hdL [dict get $LD hd]
+# sources (odd contacts) and the dummies' outer ends (contacts 0, nfL) to the vds line
+R m2 [CX $LD 0 0] [expr {$yP-0.3}] [CX $LD 0 $nfL] [expr {$yP+0.3}]
+for {set i 1} {$i < $nfL} {incr i 2} { V1 [CX $LD 0 $i] $yP 0.54 }
+foreach i [list 0 $nfL] { V1 [CX $LD 0 $i] $yP 0.54 }
+# gates: outn above the row, outp below; each net's line spans the real fingers, exactly its vias' height
+set yvL 0
+for {set r 0} {$r < $F} {incr r} {
     set s [expr {[lindex $pgate $r] eq "n" ? 1 : -1}]
-    R m1 [expr {$x-0.155}] [expr {$yP+$s*2.155}] [expr {$x+0.155}] [expr {$yP+$s*2.485}]
-    MC $x [expr {$yP+$s*2.32}]
-    V1 $x [expr {$yP+$s*2.32}]
+    set yv [GATE $LD 0 [expr {$r+1}] $yP $s]
+    set yvL [expr {abs($yv - $yP)}]
 }
-foreach j {0 9} { MC [pf $j] [expr {$yP+2.32}] }
-foreach i {0 10} { MC [pc $i] $yP }
-foreach j {0 9} { R m1 [expr {[pf $j]-0.155}] [expr {$yP+2.2}] [expr {[pf $j]+0.155}] [expr {$yP+2.8}] } ;# dummy gates to the vdd ring
-# n-well and its tap ring (vdd); the ring's bottom side lies under the 2 um vdd strap
-R nwell -7.2 0.4 7.2 [expr {$yP+3.45}]
-RING nsd -7.0 0.6 7.0 [expr {$yP+3.25}] 0.5
-TAP nsd -7.0 0.6 7.0 1.4
-R m1 -7.2 0.0 7.2 2.0                                           ;# vdd strap
-foreach x {-6.75 6.75} { V1 $x $yP 0.54 }
+foreach s {1 -1} {
+    R m2 [expr {[FX $LD 0 1]-0.32}] [expr {$yP+$s*$yvL-0.16}] [expr {[FX $LD 0 $F]+0.32}] [expr {$yP+$s*$yvL+0.16}]
+}
+# drains (even contacts 2..F): a via at the end of the kit's met1 strip, a met2 stub to the net's line
+for {set k 0} {$k < $F / 2} {incr k} {
+    set x [CX $LD 0 [expr {2*$k+2}]]
+    set s [expr {[lindex $pdrain $k] eq "n" ? 1 : -1}]
+    V1 $x [expr {$yP+$s*($hdL-0.25)}]
+    R m2 [expr {$x-0.13}] [expr {$yP+$s*($hdL-0.41)}] [expr {$x+0.13}] [expr {$yP+$s*($yvL+0.16)}]
+}
+# dummies: gate, both ends on vds; the gate contact on the side the next finger leaves free, joined in met1 to
+# the two strips beside it
+foreach {j nb} [list 0 1 [expr {$F+1}] $F] {
+    set s [expr {[lindex $pgate [expr {$nb-1}]] eq "n" ? -1 : 1}]
+    set x [FX $LD 0 $j]
+    set yc [expr {$yP+$s*$ygL}]
+    R m1 [expr {[CX $LD 0 $j]-0.115}] [expr {$yP+$s*($hdL-0.1)}] [expr {[CX $LD 0 [expr {$j+1}]]+0.115}] [expr {$yc+$s*0.165}]
+    MC $x $yc
+}
+
+# --- header MH: two halves beside the load row ---
+# The kit alternates the header's gate contacts (top, bottom) at this pitch: a met1 bar on each side joins its
+# contacts and reaches the slp vertical; so the sources go down to the vdd strap by met2 stubs over the bottom bar.
+set nfH [dict get $HD nf]
+set ygH [dict get $HD yg]
+set hdH [dict get $HD hd]
+foreach sx {-1 1} {
+    set xh [expr {$sx * $xH}]
+    PLACE $HD $xh $yP
+    # contacts: odd (drains) to the vds line, even (sources) to the vdd strap
+    for {set i 0} {$i <= $nfH} {incr i} {
+        set x [CX $HD $xh $i]
+        if {$i % 2} { V1 $x $yP 0.54 } else {
+            V1 $x [expr {$yP-$hdH+0.35}]
+            V1 $x [expr {$STRAP_W-0.6}]
+            R m2 [expr {$x-0.13}] [expr {$STRAP_W-0.6}] [expr {$x+0.13}] [expr {$yP-$hdH+0.35}]
+        }
+    }
+    foreach s {1 -1} {
+        set js {}
+        for {set j 0} {$j < $nfH} {incr j} { if {[lindex [dict get $HD pads$s] $j]} { lappend js $j } }
+        if {![llength $js]} continue
+        set ya [expr {$yP+$s*$ygH}]
+        set xa [expr {min([FX $HD $xh [lindex $js 0]], $sx * $xS) - 0.155}]
+        set xb [expr {max([FX $HD $xh [lindex $js end]], $sx * $xS) + 0.155}]
+        R m1 $xa [expr {$ya-0.165}] $xb [expr {$ya+0.165}]
+        R li [expr {[FX $HD $xh [lindex $js 0]]-0.085}] [expr {$ya-0.085}] [expr {[FX $HD $xh [lindex $js end]]+0.085}] [expr {$ya+0.085}]
+        foreach j $js { MC [FX $HD $xh $j] $ya }
+        V1 [expr {$sx*$xS}] $ya
+    }
+    R m2 [expr {$sx*$xS-0.15}] [expr {$ySLP-0.15}] [expr {$sx*$xS+0.15}] [expr {$yP+$ygH+0.16}]
+}
+# vds line on to the header halves' drains
+set xd [CX $HD $xH [expr {$nfH % 2 ? $nfH : $nfH - 1}]]
+R m2 [expr {-$xd-0.13}] [expr {$yP-0.3}] [expr {$xd+0.13}] [expr {$yP+0.3}]
 
 # --- nmos: substrate tap ring ---
-set yA 10.7                                         ;# input pair row centre
-set yM 15.9                                         ;# tail row centre
-RING psd -5.8 8.5 5.8 [expr {$yM+4.2}] 0.5
-R m1 -7.2 [expr {$yM+3.7}] 7.2 [expr {$yM+5.7}]                 ;# vss strap, 2 um: 2 mA a row
+RING psd -$XR [expr {$yNW+0.35}] $XR [expr {$yRv+0.5}] 0.5
+R m1 -$half $yRv $half $SH                                     ;# vss strap
 
-# --- input pair M1 (inp -> outn), M2 (inn -> outp): nfet_01v8_lvt W = 4 L = 0.15 as two w = 2 units each ---
-set units {{-3.25 d} {-1.95 1} {-0.65 2} {0.65 2} {1.95 1} {3.25 d}}
-foreach u $units {
-    lassign $u x role
-    DEV sky130_fd_pr__nfet_01v8_lvt $x $yA w 2 l 0.15 nf 1 viadrn 0 viasrc 0 viagate 0
-    MC [expr {$x-0.22}] $yA; V1 [expr {$x-0.22}] $yA 0.44     ;# source to the tail line
+# --- input pair M1 (inp -> outn), M2 (inn -> outp): PAIR_N units each, dummy (M1 M2 M2 M1)... dummy ---
+set ru {}
+for {set k 0} {$k < $PAIR_N / 2} {incr k} { lappend ru 1 2 2 1 }
+set units [concat d $ru d]
+set nu [llength $units]
+set ygA [dict get $PR yg]
+set yvA 0
+for {set k 0} {$k < $nu} {incr k} {
+    set x [expr {($k - ($nu - 1) / 2.0) * 1.3}]
+    set role [lindex $units $k]
+    PLACE $PR $x $yA
+    set xs [CX $PR $x 0]; set xd [CX $PR $x 1]
+    V1 $xs $yA 0.44                                   ;# source to the tail line
     switch $role {
-        1 { set s 1; set yd [expr {$yA+0.6}] }
-        2 { set s -1; set yd [expr {$yA-0.6}] }
-        d { set s [expr {$x < 0 ? -1 : 1}]; set yd $yA }
+        1 { set s 1; V1 $xd [expr {$yA+$DY}] }
+        2 { set s -1; V1 $xd [expr {$yA-$DY}] }
+        d { set s [expr {$x < 0 ? -1 : 1}]; V1 $xd $yA 0.44 }
     }
-    # metal only on the gate contact in use: none under the other side's line
-    R m1 [expr {$x-0.16}] [expr {$yA+$s*1.155}] [expr {$x+0.16}] [expr {$yA+$s*1.485}]
-    MC $x [expr {$yA+$s*1.32}]; V1 $x [expr {$yA+$s*1.32}]
-    MC [expr {$x+0.22}] $yd
-    if {$role eq "d"} {
-        V1 [expr {$x+0.22}] $yA 0.44
-        R m2 [expr {$x-0.16}] $yA [expr {$x+0.16}] [expr {$yA+$s*1.485}]
-    } else {
-        V1 [expr {$x+0.22}] $yd
+    set yv [GATE $PR $x 0 $yA $s 0.16]
+    set yvA [expr {abs($yv - $yA)}]
+    # a dummy's gate, drain and source are all on the tail (the left one's gate contact below, the right one's
+    # above, clear of the inp and inn lines)
+    if {$role eq "d"} { R m2 [expr {$x-0.13}] $yA [expr {$x+0.13}] [expr {$yv+$s*0.16}] }
+}
+set xu [expr {($nu - 1) / 2.0 * 1.3}]                ;# outermost unit
+set xg [expr {$xu - 1.3}]                            ;# outermost real unit
+R m2 [expr {-$XT-0.25}] [expr {$yA-0.25}] [expr {$XT+0.25}] [expr {$yA+0.25}]       ;# tail line
+foreach s {1 -1} {                                    ;# outn line (M1 drains) above, outp (M2 drains) below
+    R m2 [expr {-$xg-0.4}] [expr {$yA+$s*$DY-0.16}] [expr {$xg+0.4}] [expr {$yA+$s*$DY+0.16}]
+}
+# inp line (M1 gates) above, inn (M2 gates) below, mirror images: each spans its gates and reaches its vertical
+R m2 [expr {-3.6-0.19}] [expr {$yA+$yvA-0.16}] [expr {$xg+0.16}] [expr {$yA+$yvA+0.16}]
+R m2 [expr {-$xg-0.16}] [expr {$yA-$yvA-0.16}] [expr {3.6+0.19}] [expr {$yA-$yvA+0.16}]
+
+# --- tails: M7 (vtb) then M8 (vtc); each: tail line on the half towards the pair, vss line on the other,
+#     the gate line on the outer gate contacts, across the stage ---
+set ygate {}
+foreach {K y N} [list $T7 $yM7 $M7_N $T8 $yM8 $M8_N] {
+    PLACE $K 0 $y
+    set hd [dict get $K hd]
+    set yg [dict get $K yg]
+    set nc [expr {$N + 2}]
+    set hv [expr {$hd - 0.7}]                        ;# via stack height on each half
+    R m2 [expr {[CX $K 0 0]-0.13}] [expr {$y-$hd+0.15}] [expr {[CX $K 0 $nc]+0.13}] [expr {$y-0.3}]   ;# tail
+    R m2 [expr {-$XR+0.1}] [expr {$y+0.3}] [expr {$XR-0.1}] [expr {$y+$hd-0.15}]                       ;# vss
+    for {set i 0} {$i <= $nc} {incr i} {
+        set x [CX $K 0 $i]
+        if {$i % 2 == 0 && $i > 0 && $i < $nc} { V1 $x [expr {$y-$hd/2.0-0.075}] $hv } else { V1 $x [expr {$y+$hd/2.0+0.075}] $hv }
     }
-    # role d: a dummy whose gate, drain and source are all on the tail (the left one's gate contact below,
-    # the right one's above, clear of the inp and inn lines)
+    foreach x [list [expr {-$XR+0.25}] [expr {$XR-0.25}]] { V1 $x [expr {$y+$hd/2.0+0.075}] $hv }   ;# vss to the ring
+    # gate line over the real fingers' outer contacts
+    for {set j 1} {$j <= $N} {incr j} { set yv [GATE $K 0 $j $y 1 0.23] }
+    R m2 -$half [expr {$yv-0.16}] $half [expr {$yv+0.16}]
+    lappend ygate $yv
+    # dummies (fingers 0 and N+1): gate, both ends on vss, joined in met1 under the row
+    foreach {j a b} [list 0 0 1 [expr {$N+1}] [expr {$N+1}] [expr {$N+2}]] {
+        set yc [expr {$y-$yg}]
+        R m1 [expr {[CX $K 0 $a]-0.115}] [expr {$yc-0.165}] [expr {[CX $K 0 $b]+0.115}] [expr {$y-$hd+0.1}]
+        MC [FX $K 0 $j] $yc
+    }
 }
-R m2 -4.65 [expr {$yA-0.25}] 4.65 [expr {$yA+0.25}]             ;# tail line
-R m2 -2.35 [expr {$yA+0.44}] 2.35 [expr {$yA+0.76}]             ;# outn line (M1 drains)
-R m2 -2.35 [expr {$yA-0.76}] 2.35 [expr {$yA-0.44}]             ;# outp line (M2 drains)
-R m2 -3.79 [expr {$yA+1.16}] 2.11 [expr {$yA+1.48}]             ;# inp line (M1 gates)
-R m2 -0.81 [expr {$yA-1.48}] 3.79 [expr {$yA-1.16}]             ;# inn line (M2 gates)
+lassign $ygate yVB yVC
 
-# --- tail M7: nfet_01v8 W = 24 L = 0.5 as 4 fingers of 6 um (the schematic's nf = 4: each finger is the
-#     6 um finger of ring_bias's tail diode, so the mirror holds), between two dummies ---
-DEV sky130_fd_pr__nfet_01v8 0 $yM w 6 l 0.5 nf 6
-proc tc {i} { return [expr {($i - 3) * 0.79}] }
-proc tf {j} { return [expr {($j - 2.5) * 0.79}] }
-R m2 -5.71 [expr {$yM+0.3}] 5.71 [expr {$yM+2.7}]               ;# vss line, 2.4 um
-R m2 -4.65 [expr {$yM-2.7}] 4.65 [expr {$yM-0.3}]               ;# tail line, 2.4 um
-foreach i {0 1 3 5 6} { V1 [tc $i] [expr {$yM+1.5}] 2.0 }
-foreach i {2 4} { V1 [tc $i] [expr {$yM-1.5}] 2.0 }
-foreach x {-5.55 5.55} { V1 $x [expr {$yM+1.5}] 2.0 }           ;# vss line to the tap ring
-R m2 -7.2 [expr {$yM+3.145}] 7.2 [expr {$yM+3.465}]            ;# vtail line on the outer gate contacts
-for {set j 0} {$j < 6} {incr j} { R m1 [expr {[tf $j]-0.23}] [expr {$yM-3.47}] [expr {[tf $j]+0.23}] [expr {$yM-3.14}] }
-for {set j 1} {$j <= 4} {incr j} {
-    R m1 [expr {[tf $j]-0.23}] [expr {$yM+3.14}] [expr {[tf $j]+0.23}] [expr {$yM+3.47}]
-    V1 [tf $j] [expr {$yM+3.305}]
+# --- met3: tail from the pair to both tails on each side; four node verticals to the channel edge (y = 0) ---
+foreach x [list -$XT $XT] {
+    set yt8 [expr {$yM8-[dict get $T8 hd]/2.0-0.075}]
+    R m3 [expr {$x-0.25}] [expr {$yA-0.2}] [expr {$x+0.25}] [expr {$yt8+0.2}]
+    V2 $x $yA
+    V2 $x [expr {$yM7-[dict get $T7 hd]/2.0-0.075}]
+    V2 $x $yt8
 }
-foreach j {0 5} { R m1 [expr {[tf $j]-0.23}] [expr {$yM+3.16}] [expr {[tf $j]+0.23}] [expr {$yM+3.8}] } ;# dummy gates to vss
-
-# --- met3: tail from pair to M7 on both sides; four node verticals to the channel edge (y = 0) ---
-foreach x {-4.4 4.4} {
-    R m3 [expr {$x-0.25}] [expr {$yA-0.2}] [expr {$x+0.25}] [expr {$yM-1.3}]
-    V2 $x $yA; V2 $x [expr {$yM-1.5}]
-}
-# inp, outp, outn, inn: equal length (0 .. yA + 1.5) whichever line they reach
-foreach x {-3.6 -1.2 1.2 3.6} { R m3 [expr {$x-0.15}] 0 [expr {$x+0.15}] [expr {$yA+1.5}] }
-V2 -3.6 [expr {$yA+1.32}]
-V2 -1.2 [expr {$yP-2.32}]; V2 -1.2 [expr {$yA-0.6}]
-V2 1.2 [expr {$yP+2.32}];  V2 1.2 [expr {$yA+0.6}]
-V2 3.6 [expr {$yA-1.32}]
+# inp, inn reach their gate lines, outp, outn their drain lines at the pair; the two inputs are equal in length
+# (to the upper gate line), and so are the two outputs (to the upper drain line)
+set yIN [expr {$yA+$yvA+0.19}]
+set yOUT [expr {$yA+$DY+0.19}]
+foreach {x top} [list -3.6 $yIN -1.2 $yOUT 1.2 $yOUT 3.6 $yIN] { R m3 [expr {$x-0.15}] 0 [expr {$x+0.15}] $top }
+V2 -3.6 [expr {$yA+$yvA}]
+V2 -1.2 [expr {$yP-$yvL}]; V2 -1.2 [expr {$yA-$DY}]
+V2 1.2 [expr {$yP+$yvL}];  V2 1.2 [expr {$yA+$DY}]
+V2 3.6 [expr {$yA-$yvA}]
 save ring_stage
+puts [format "ring_stage: %.2f x %.2f um (pitch %.2f), yP %.3f yA %.3f yM7 %.3f yM8 %.3f" $P $SH $P $yP $yA $yM7 $yM8]
 
 # ================= ring_core =================
 load ring_core -force
-set SH [expr {$yM+5.7}]                    ;# stage height 21.6
-set X0 12.9                                ;# x1 centre
-set P 14.4                                 ;# stage pitch (n-wells abut)
-set Ybot $SH                               ;# bottom row's channel edge
 set H 10.8                                 ;# channel: 2 shields and 8 tracks at 1.065
+# left margin: outer tap (0..2), vdd trunk, vss bar under the vtb and vtc trunks, slp trunk
+set xv1 2.5                                ;# vdd trunk's left edge
+set xb [expr {$xv1 + $STRAP_W + 0.5}]      ;# vss bar's left edge
+set xtb [expr {$xb + 0.4}]                 ;# vtb trunk (met4) centre
+set xtc [expr {$xb + 1.2}]                 ;# vtc trunk (met4) centre
+set xsl [expr {$xb + 2.2}]                 ;# slp trunk (met3) centre
+set X0 [expr {$xb + 2.8 + $half}]          ;# x1 centre
+set Ybot $SH                               ;# bottom row's channel edge
 set Ytop [expr {$Ybot+$H}]
-set W 36.7
+set W [expr {$X0 + $P + $half + 1.2 + 1.0}]
 set TOP [expr {$Ytop+$SH}]
 # stages: name centre-x orientation
 set st [list [list x1 $X0 top] [list x2 [expr {$X0+$P}] top] [list x4 [expr {$X0+1.2}] rot] [list x3 [expr {$X0+$P+1.2}] bot]]
@@ -229,9 +435,9 @@ set node {8 p0 7 p1 6 p2 5 p3 4 n0 3 n1 2 n2 1 n3}
 set xl [expr {$X0-3.9}]
 foreach i {0 9} { R m2 1.0 [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}]; V1 1.5 [ty $i] }
 foreach {i n} $node { R m2 $xl [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}] }
-# met3 vss bar joining the shields, under the vtail trunk
-R m3 [expr {$X0-8.2}] [expr {[ty 0]-0.2}] [expr {$X0-7.6}] [expr {[ty 9]+0.2}]
-foreach i {0 9} { V2 [expr {$X0-7.9}] [ty $i] }
+# met3 vss bar joining the shields, under the vtb and vtc trunks
+R m3 $xb [expr {[ty 0]-0.2}] [expr {$xb+1.6}] [expr {[ty 9]+0.2}]
+foreach i {0 9} { V2 [expr {$xb+0.8}] [ty $i] }
 # drops: stage, local x, node
 set drops {x1 -1.2 p0 x1 1.2 n0 x2 -3.6 p0 x2 3.6 n0
            x2 -1.2 p1 x2 1.2 n1 x3 -3.6 p1 x3 3.6 n1
@@ -246,33 +452,42 @@ foreach {s dx n} $drops {
 # outer substrate ring: 2 um met1 on the left (the vss pin's side), 0.5 um on the right; top and bottom are the stages' vss straps, continued to the edges
 TAP psd 0 0 2.0 $TOP
 TAP psd [expr {$W-0.5}] 0 $W $TOP
-R m1 0 0 $W 2.0; R psd 0 0.3 $W 0.8
-R m1 0 [expr {$TOP-2.0}] $W $TOP; R psd 0 [expr {$TOP-0.8}] $W [expr {$TOP-0.3}]
+R m1 0 0 $W $STRAP_W; R psd 0 0.3 $W 0.8
+R m1 0 [expr {$TOP-$STRAP_W}] $W $TOP; R psd 0 [expr {$TOP-0.8}] $W [expr {$TOP-0.3}]
 R psc 0.3 0.465 [expr {$W-0.3}] 0.635; R mcon 0.3 0.465 [expr {$W-0.3}] 0.635; R li 0 0.3 $W 0.8
 R psc 0.3 [expr {$TOP-0.635}] [expr {$W-0.3}] [expr {$TOP-0.465}]; R mcon 0.3 [expr {$TOP-0.635}] [expr {$W-0.3}] [expr {$TOP-0.465}]; R li 0 [expr {$TOP-0.8}] $W [expr {$TOP-0.3}]
-# vdd trunk (2 um met1) joining the two vdd straps
-set xv1 [expr {$X0-10.4}]
-R m1 $xv1 [expr {$Ybot-2.0}] [expr {$xv1+2.0}] [expr {$Ytop+2.0}]
-R m1 $xv1 [expr {$Ytop}] [expr {$X0+$P-7.2}] [expr {$Ytop+2.0}]
-R m1 $xv1 [expr {$Ybot-2.0}] [expr {$X0+1.2-7.2}] $Ybot
-# vtail: each row's line to a met4 trunk over the vss bar
-set xt [expr {$X0-7.9}]
-set yvt [expr {$Ytop+$yM+3.305}]
-set yvb [expr {$Ybot-$yM-3.305}]
-R m2 [expr {$xt-0.2}] [expr {$yvt-0.155}] [expr {$X0-7.2}] [expr {$yvt+0.155}]
-R m2 [expr {$xt-0.2}] [expr {$yvb-0.155}] [expr {$X0+1.2-7.2}] [expr {$yvb+0.155}]
-foreach y [list $yvt $yvb] { V2 $xt $y; V3 $xt $y }
-R m4 [expr {$xt-0.2}] $yvb [expr {$xt+0.2}] $yvt
+# vdd trunk (met1) joining the two vdd straps
+R m1 $xv1 [expr {$Ybot-$STRAP_W}] [expr {$xv1+$STRAP_W}] [expr {$Ytop+$STRAP_W}]
+R m1 $xv1 $Ytop [expr {$X0-$half}] [expr {$Ytop+$STRAP_W}]
+R m1 $xv1 [expr {$Ybot-$STRAP_W}] [expr {$X0+1.2-$half}] $Ybot
+# vtb, vtc: each row's line to its own met4 trunk (over the vss bar where it crosses the channel)
+foreach {xt yl} [list $xtb $yVB $xtc $yVC] {
+    set yt [expr {$Ytop+$yl}]
+    set yb [expr {$Ybot-$yl}]
+    R m2 [expr {$xt-0.2}] [expr {$yt-0.16}] [expr {$X0-$half}] [expr {$yt+0.16}]
+    R m2 [expr {$xt-0.2}] [expr {$yb-0.16}] [expr {$X0+1.2-$half}] [expr {$yb+0.16}]
+    foreach y [list $yt $yb] { V2 $xt $y; V3 $xt $y }
+    R m4 [expr {$xt-0.2}] $yb [expr {$xt+0.2}] $yt
+}
+# slp: each row's line to the met3 trunk beside the channel
+set yst [expr {$Ytop+$ySLP}]
+set ysb [expr {$Ybot-$ySLP}]
+R m2 [expr {$xsl-0.2}] [expr {$yst-0.15}] [expr {$X0-$half}] [expr {$yst+0.15}]
+R m2 [expr {$xsl-0.2}] [expr {$ysb-0.15}] [expr {$X0+1.2-$half}] [expr {$ysb+0.15}]
+foreach y [list $yst $ysb] { V2 $xsl $y }
+R m3 [expr {$xsl-0.2}] $ysb [expr {$xsl+0.2}] $yst
 # ports
 proc PIN {name layer x1 y1 x2 y2 idx} {
     box values [g $x1] [g $y1] [g $x2] [g $y2]
     label $name c $layer
     port make $idx
 }
-PIN vdd m1 $xv1 [expr {$Ybot+2.0}] [expr {$xv1+2.0}] [expr {$Ybot+4.0}] 1
+PIN vdd m1 $xv1 [expr {$Ybot+2.0}] [expr {$xv1+$STRAP_W}] [expr {$Ybot+4.0}] 1
 PIN vss m1 0 [expr {$Ybot+2.0}] 2.0 [expr {$Ybot+4.0}] 2
-PIN vtail m4 [expr {$xt-0.2}] [expr {$Ybot+2.0}] [expr {$xt+0.2}] [expr {$Ybot+4.0}] 3
-set k 4
+PIN vtb m4 [expr {$xtb-0.2}] [expr {$Ybot+2.0}] [expr {$xtb+0.2}] [expr {$Ybot+4.0}] 3
+PIN vtc m4 [expr {$xtc-0.2}] [expr {$Ybot+2.0}] [expr {$xtc+0.2}] [expr {$Ybot+4.0}] 4
+PIN slp m3 [expr {$xsl-0.2}] [expr {$Ybot+2.0}] [expr {$xsl+0.2}] [expr {$Ybot+4.0}] 5
+set k 6
 foreach n {p0 p1 p2 p3 n0 n1 n2 n3} {
     set i [lindex $node [expr {[lsearch $node $n] - 1}]]
     PIN $n m2 [expr {$W-0.6}] [expr {[ty $i]-0.1}] $W [expr {[ty $i]+0.1}] $k
