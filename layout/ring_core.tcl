@@ -62,8 +62,8 @@ set M8_L 1
 set MH_N 8          ;# MH header pfet_01v8 W = 64 L = 0.15 nf = 8, drawn as two halves of MH_N / 2 (MH_N even)
 set MH_W 8
 set MH_L 0.15
-set STRAP_W 2.0     ;# vdd and vss straps and the vdd trunk, met1: up to 2 mA a row (ring at its top band, ff_cold),
-                    ;#   1 mA/um
+set STRAP_W 2.0     ;# vdd and vss straps and the vdd trunk, met1, at 1 mA/um: a row draws 1.6 mA at the top (ring_alone's
+                    ;#   deck by hand, ff_cold, band 31 at 1.25 V, 1574 MHz: 3.20 mA the ring, 2026-12-22)
 
 # ----- where to write -----
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -184,7 +184,7 @@ load ring_stage -force
 if {($M56_N + $M34_N) % 2 || $MH_N % 2 || $PAIR_N % 2 || $M7_N % 2 || $M8_N % 2} { error "ring_core.tcl: M56_N + M34_N, MH_N, PAIR_N, M7_N and M8_N must be even" }
 set LD [KIT sky130_fd_pr__pfet_01v8_lvt w $LOAD_W l $LOAD_L nf [expr {2 * ($M56_N + $M34_N) + 2}] viagate 0]
 set HD [KIT sky130_fd_pr__pfet_01v8 w $MH_W l $MH_L nf [expr {$MH_N / 2}] viagate 0]
-set PR [KIT sky130_fd_pr__nfet_01v8_lvt w $PAIR_W l $PAIR_L nf 1 viagate 0]
+set PR [KIT sky130_fd_pr__nfet_01v8_lvt w $PAIR_W l $PAIR_L nf 1 viasrc 0 viadrn 0 viagate 0]
 set T7 [KIT sky130_fd_pr__nfet_01v8 w $M7_W l $M7_L nf [expr {$M7_N + 2}] viagate 0]
 set T8 [KIT sky130_fd_pr__nfet_01v8 w $M8_W l $M8_L nf [expr {$M8_N + 2}] viagate 0]
 
@@ -216,12 +216,12 @@ puts "ring_stage load row: drains $pdrain, fingers $pfing"
 # ----- y positions (all from the channel edge) -----
 set ySLP 0.6                                        ;# slp line centre, over the vdd strap
 set hN [expr {max([dict get $LD yg], [dict get $HD yg])}]   ;# n-well rows' half height to the gate contacts
-set yP [expr {$STRAP_W + 0.38 + $hN}]              ;# load row and header centre: gate-contact met1 0.215 over the strap
-set yRt [expr {$yP + $hN + 0.93}]                   ;# n-well tap ring's outer top edge
+set yP [expr {$STRAP_W + 0.68 + $hN}]              ;# load row and header centre: gate-contact met1 0.5 over the strap
+set yRt [expr {$yP + $hN + 1.23}]                   ;# n-well tap ring's outer top edge (its met1 0.5 from the gate met1)
 set yNW [expr {$yRt + 0.2}]                         ;# n-well top
 set yA [expr {$yNW + 0.85 + 0.2 + 0.215 + [dict get $PR yg]}]   ;# pair centre: its gate met1 0.2 over the tap ring
 set DY 1.2                                          ;# outn / outp lines this far from the tail line at the pair's centre
-set yM7 [expr {$yA + [dict get $PR hp] + 0.45 + [dict get $T7 hp]}]     ;# band tail centre (poly 0.45 apart)
+set yM7 [expr {$yA + [dict get $PR hp] + 1.0 + [dict get $T7 hp]}]      ;# band tail centre (its vtb poly 1 um from the inp gates)
 set yM8 [expr {$yM7 + [dict get $T7 hp] + 0.45 + [dict get $T8 hp]}]    ;# control tail centre
 set yRv [expr {$yM8 + [dict get $T8 hd] + 0.75}]    ;# vss strap's inner edge (tap ring's top side under it)
 set SH [expr {$yRv + $STRAP_W}]                     ;# stage height
@@ -330,11 +330,17 @@ for {set k 0} {$k < $nu} {incr k} {
     set role [lindex $units $k]
     PLACE $PR $x $yA
     set xs [CX $PR $x 0]; set xd [CX $PR $x 1]
-    V1 $xs $yA 0.44                                   ;# source to the tail line
+    set hdA [dict get $PR hd]
+    # source: met1 and mcons over the whole contact (the tail current, undegenerated), via to the tail line
+    R m1 [expr {$xs-0.115}] [expr {$yA-$hdA}] [expr {$xs+0.115}] [expr {$yA+$hdA}]
+    R mcon [expr {$xs-0.085}] [expr {$yA-$hdA+0.06}] [expr {$xs+0.085}] [expr {$yA+$hdA-0.06}]
+    V1 $xs $yA 0.44
+    # drain: li alone but at its via (a drain's series resistance only lowers its Vds by mV; met1 along it
+    # would face the source's met1 over the whole finger: ring node to tail)
     switch $role {
-        1 { set s 1; V1 $xd [expr {$yA+$DY}] }
-        2 { set s -1; V1 $xd [expr {$yA-$DY}] }
-        d { set s [expr {$x < 0 ? -1 : 1}]; V1 $xd $yA 0.44 }
+        1 { set s 1; MC $xd [expr {$yA+$DY}]; V1 $xd [expr {$yA+$DY}] }
+        2 { set s -1; MC $xd [expr {$yA-$DY}]; V1 $xd [expr {$yA-$DY}] }
+        d { set s [expr {$x < 0 ? -1 : 1}]; MC $xd $yA; V1 $xd $yA 0.44 }
     }
     set yv [GATE $PR $x 0 $yA $s 0.16]
     set yvA [expr {abs($yv - $yA)}]
