@@ -63,7 +63,7 @@ set MH_N 8          ;# MH header pfet_01v8 W = 64 L = 0.15 nf = 8, drawn as two 
 set MH_W 8
 set MH_L 0.15
 set STRAP_W 2.0     ;# vdd and vss straps and the vdd trunk, met1, at 1 mA/um: a row draws 1.6 mA at the top (ring_alone's
-                    ;#   deck by hand, ff_cold, band 31 at 1.25 V, 1574 MHz: 3.20 mA the ring, 2026-12-22)
+                    ;#   deck by hand, ff_cold, band 31 at 1.25 V, 1593 MHz: 3.19 mA the ring, 2026-12-22)
 
 # ----- where to write -----
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
