@@ -42,11 +42,14 @@
 #     contacts, across the stage to the trunks; dummy gates to vss at their inner contacts; then the vss strap
 #     (shared with the outer tap ring).
 #   Sources and drains carry met1 over their whole contact (the kit's full cover): a 12 um finger reached by li
-#     from one end would drop tens of mV at the top band. Ring-node metal elsewhere only where a via needs it.
+#     from one end (12.8 ohm/sq, about 900 ohm end to end) would sit in series with its diode load; but the
+#     pair's drains, li alone but at their via (a drain's series resistance only lowers its Vds). Ring-node metal
+#     elsewhere only where a via needs it.
 
 # ----- device sizes (cells/ring_stage.sch); W of a device = its fingers x finger width -----
 set PAIR_N 2        ;# M1, M2 nfet_01v8_lvt W = 12 L = 0.15: units a device (even: dummy ABBA.. dummy)
 set PAIR_W 6        ;#   unit width: 6 um is the widest that still gives the two units a device for the common centroid
+                    ;#   (one width bin below the schematic's 12 um finger: 3.2 % slower at band 8, docs/blocks/ring_core.md)
 set PAIR_L 0.15
 set M56_N 3         ;# M5, M6 pfet_01v8_lvt W = 36 L = 0.35: fingers a device
 set M34_N 1         ;# M3, M4 pfet_01v8_lvt W = 12 L = 0.35: fingers a device ((M56_N + M34_N) even)

@@ -167,64 +167,119 @@ NMOS pair is slow and cold: near 1240 MHz at sf_cold (band 31 falls from 1242.4 
 ## Drawn: layout/ring_core.tcl
 
 ring_core is drawn in Magic by one Tcl script (the kit's device generators; the block's own placement and
-wiring), 36.7 x 54.0 um (signoff: 2004.5 um^2), and checked by signoff/ring.toml: zero DRC errors in
-Magic's full rules and the kit's KLayout deck, LVS matched against ring_stage's schematic with
-spice/ring_core.spice (28 devices, 11 ports). Every bench simulates its extraction (capacitance only, the
-parallel fingers merged by benches/parallel.py); the 15 fF a node of spice/ring_core.spice is kept for the
-by-hand comparison below only.
+wiring). The stage drawn now is the split-bias stage (ports `vdd vss vtb vtc slp inp inn outp outn`: input pair
+W=12, loads W=36 and 12, band tail M7 W=64 and control tail M8 W=56 at L=1, header MH W=64 L=0.15; the block's
+ports `vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3`). The device sizes are variables at the top of the script
+(each device's fingers and finger width) and every position follows from them and from the kit cells' own
+geometry, read back from each generated cell: a change of size is an edit there and `make layout`.
+
+Size: 43.4 x 101.3 um, 4432.7 um^2 (signoff's figure ring_core.area_um2), a stage 16.70 x 45.25 um (the first
+stage, W=4 pair and one tail, was 36.7 x 54.0 um, 2004.5 um^2). Checked (`signoff run signoff/ring.toml`,
+2026-12-22, commit d444113, and the same groups on ring_core alone while working): zero DRC errors in Magic's
+full rules and in the kit's KLayout deck, LVS matched against build/lvs/ring_core.spice (36 devices, 13 ports),
+extraction (pex) passed, the planted fault (a tap drop on the wrong node) caught by LVS. Every bench simulates
+the extraction (capacitance only, the parallel fingers merged by benches/parallel.py); the 15 fF a node of
+spice/ring_core.spice is kept for the by-hand comparison below only.
 
 - Floor plan: x1 and x2 on top, x4 and x3 below, 1.2 um to the right, x3 upside down and x4 turned 180 deg,
   around one channel of ten met2 lines (0.2 um at 1.065 um pitch): a vss shield at each edge and the eight
   ring nodes between, in the order p0 p1 p2 p3 n0 n1 n2 n3, so that neighbours are 45 deg apart. Each node
   is one full-width track with two met3 drops across the whole channel, so all four stage-to-stage links
   (the crossed x4 -> x1 one too) have the same length; x4 is turned so that the crossed link's drops lie
-  beside drops of near phase. The taps leave at the right edge on their tracks.
-- Matching: the load pmos in one row of 4 um fingers, a dummy at each end, drains n p p n, gates M5 M3 M4 M6
-  M6 M6 M5 M5 (M5/M6 three fingers each, M3/M4 one each, side by side at the row's centre; each net's drains
-  centred on the row). Fingers of 4 um rather than 2 um keep the row 6.4 um long: the outn and outp lines that
-  collect its gates and drains, and their capacitance, halve against 2 um fingers (the failure note "ring_core
-  layout: 25 fF a ring node against the schematic's 15 fF estimate", section Second pass); total W and L are
-  the schematic's, so LVS matches. The input pair as dummy M1 M2 M2 M1 dummy; the tail as four 6 um fingers
-  (the finger of ring_bias's tail diode, so the x4 mirror holds) with dummies. Ring-node metal only where a
-  via needs it: no met1 along the drains, none on a gate contact not in use. Guard rings: n-well taps around
-  each pmos row, substrate taps around each stage's nmos and around the block. Straps: 2 um met1 for vdd and
-  vss (2 mA a row, under 1 mA/um). vtail runs along the outer edges over a met3 vss bar.
-- Extracted (`make extract`, build/extracted/ring_core.spice, summed by hand, 2026-12-21, commit c818be9):
-  16.0..17.7 fF of wiring on each ring node (23.8..25.1 fF before the second pass), against the
-  schematic's 15 fF estimate. The phases run by hand at tt without mismatch (benches/phases.py's deck,
-  build/run/drift/phases_tt, band 8 at 0.822 V, 792.9 MHz) gives a largest spacing error of 3.43 ps,
-  phase steps 44.0..45.5 deg; the same at ss_hot / ff_cold / sf_cold / fs_hot 3.52 / 3.30 / 5.32 / 2.12 ps
-  (build/run/drift/phases_CORNER).
-- Block alone, band 31 at 1.25 V at ss_hot: 1079.9 MHz (910.7 before); band 0 at 0.45 V at most 537.3 MHz
-  over the five corners (ff_cold), `signoff run signoff/ring.toml`, 2026-12-21. In plarx_ring (the ring
-  bench, `signoff sim signoff/plarx.toml ring --corner C -j 1`, build/run/drift/ring_tall_C, 2026-12-21):
+  beside drops of near phase. The taps leave at the right edge on their tracks. Left margin: the outer
+  substrate tap, the vdd trunk (met1), a met3 vss bar under the vtb and vtc trunks (met4, one each) where they
+  cross the channel's height, and the slp trunk (met3) beside the channel.
+- One stage, from the channel outward: the vdd strap (2 um met1) with the slp line (met2) over it; the n-well
+  with the load row in the middle and the header MH in two halves of four 8 um fingers, one each side; the
+  substrate tap ring round the nmos; the input pair; the band tail M7; the control tail M8; the vss strap.
+- Loads: one row of 12 um fingers (every finger in the models' top width bin, >= 7 um, as the schematic's
+  single 36 and 12 um devices), a dummy at each end, drains n p p n, gates M5 M3 M4 M6 M6 M6 M5 M5 (M5/M6 three
+  fingers each, M3/M4 one each, each net's drains centred on the row). Their sources are vds, the stage's local
+  supply: a met2 line over the row's middle runs on to the header halves' drains. Header: sources down to the
+  vdd strap (met2 stubs), gates joined in met1 above and below (the kit alternates them at this pitch) and
+  taken to the slp line by a met2 vertical beside each half.
+- Input pair: six kit cells of one 6 um finger, dummy M1 M2 M2 M1 dummy (common centroid, same orientation,
+  dummies on the tail). 6 um is the widest finger that still gives each device two units; the schematic's
+  single 12 um finger sits in the next width bin (see the device part of the extraction factor below).
+- Tails: M7 (8 fingers of 8 um) and M8 (8 fingers of 7 um), each one kit cell with a dummy at each end,
+  stacked and centred on the stage's axis: each mirrors its ring_bias diode finger for finger (W=8 and W=7,
+  L=1; the models are binned by finger width: docs/failures/ring-core-layout-tail-finger-width.md). Over each,
+  the tail line on the half towards the pair and the vss line on the other; each gate line on its row's outer
+  gate contacts, across the stage to its own trunk. vtb's nearest ring-node metal is the pair's inp gates,
+  1 um of poly away; vtc is beyond M7. Neither runs beside a ring node.
+- Metal: sources and drains carry met1 over their whole contact (the kit's full cover), but for the pair's
+  drains (li alone but at their via: a drain's series resistance only lowers its Vds by mV). A 12 um load
+  finger reached through li from one end (12.8 ohm/sq: about 900 ohm end to end) would sit in series with its
+  diode load. Ring-node
+  metal elsewhere only where a via needs it; none on a gate contact not in use. Guard rings: n-well taps round
+  the n-well rows, substrate taps round each stage's nmos and round the block. Straps 2 um met1 for vdd and
+  vss: a row draws at most 1.6 mA (ring_alone's deck by hand on this extraction, ff_cold, band 31 at 1.25 V:
+  3.19 mA the ring; under 1 mA/um).
 
-| corner | band 0 at 0.45 V, MHz | band 31 at 1.25 V, MHz | overlap, % | divider errors |
-|---|---|---|---|---|
-| tt | 393.5 | 1295.5 | 162.1 | 0 |
-| ss_hot | 343.7 | 1013.4 (862 before) | 143.6 | 0 |
-| ff_cold | 501.2 | 1641.1 | 171.5 | 0 |
-| sf_cold | 416.9 | 1132.7 | 194.0 | 0 |
-| fs_hot | 516.0 | 1287.9 | 127.0 | 0 |
+Node capacitance (`make extract`'s ring_core part, build/extracted/ring_core.spice of commit d444113, the sum of
+the extraction's capacitors on each node; weighted: a capacitor to another ring node by 1 - cos of the phase
+between them, to anything else by 1; summed by a short script, build/run/core/nodecap.py, not committed):
 
-Extraction factor: f of the extracted ring_core and ring_bias over f of the wire-loaded schematic (15 fF a
-node), in plarx_ring as the PLL holds it (bias_gen, loaded buffers, divider in reset, 5 fF of estimated
-route from each tap pin to its buffers on both), at the same band and vctrl; benches/xfactor.py's points and
-code (what `make extraction-factor` runs), run by hand with its folders under build/run/drift/xfactor/CORNER
-(2026-12-21, the tree of commit c818be9). The drawn ring now runs at 0.982..1.110 of the 15 fF schematic
-(the largest ratios at band 0; not analysed):
+| node | p0 | p1 | p2 | p3 | n0 | n1 | n2 | n3 |
+|---|---|---|---|---|---|---|---|---|
+| wiring, fF | 27.70 | 26.74 | 27.68 | 27.02 | 28.61 | 28.37 | 28.62 | 28.06 |
+| weighted, fF | 28.40 | 26.49 | 27.84 | 26.55 | 28.38 | 28.15 | 27.99 | 28.99 |
 
-| corner | band 0, 0.45 V | band 0, 1.25 V | band 8, 0.85 V | band 16, 0.85 V | band 31, 0.45 V | band 31, 1.25 V |
-|---|---|---|---|---|---|---|
-| tt | 1.052 | 1.027 | 1.023 | 1.019 | 1.014 | 1.007 |
-| ss_hot | 1.024 | 1.017 | 1.019 | 1.014 | 1.002 | 0.991 |
-| ff_cold | 1.102 | 1.060 | 1.051 | 1.043 | 1.038 | 1.036 |
-| sf_cold | 1.110 | 1.048 | 1.032 | 1.011 | 0.995 | 0.982 |
-| fs_hot | 1.017 | 1.017 | 1.021 | 1.018 | 1.010 | 1.004 |
+26.74..28.62 fF a node (weighted mean 27.85, spread 2.50 fF), against 16.0..17.7 fF on the first stage and
+the schematic's 15 fF estimate. On one stage alone (labelled nets, Magic's extraction by hand,
+build/run/core/stage_c) an output carries 16.0 fF (outp; outn 16.4): 7.6 to vds (the load drains' li and met1
+beside the sources' over 48 um of 12 um fingers: the metal that the load current needs), 2.6 to its partner
+(the cross pair's gates beside the other net's drains, the lines), 2.2 to the tail, 1.9 to vdd; an input 4.8
+fF (inn 5.1), of which 1.2..1.5 to vss and 0.8..1.1 to the tail; the channel and the drops the rest (about 7
+fF). Against the first draw of this stage (29.0..30.8 fF) the pair's drains lost their met1 (tail 3.8 ->
+2.2 fF) and the n-well rows moved 0.3 um from the vdd strap and their tap ring:
+docs/failures/ring-core-layout-scaled-stage-node-capacitance.md. p and n nodes differ systematically by
+about 0.5 fF (outp's line lies on the channel side of the load row, outn's on the far side); the outer tracks
+p0 and n3 carry the shields (vss 4.0 fF against 2.4..3.1). Bias lines: vtb to any ring node 0.04..0.10 fF,
+vtc 0.00..0.01 fF, slp 0.24..0.39 fF; vtb to vtc 11.1 fF, 0.8 in each stage and the rest the two trunks
+side by side in the margin (vtb's node holds about 26 pF by ring_bias's schematic, beside Rf: a 0.04 % share).
 
-Before the second pass (commit 24d7000, `make extraction-factor`) the factor was 0.821..0.937 (0.844..0.883
-at ss_hot).
+Extraction factor at tt (`python3 benches/xfactor.py --corner tt` by hand, 2026-12-22, commit d444113,
+build/run/xfactor/tt). ring_bias's own layout is being redrawn for its split paths and was not extractable in
+this tree, so both runs take ring_bias's schematic netlist (build/netlist/ring_bias.spice placed as
+build/extracted/merged/ring_bias.spice for the run): the ratio is ring_core's drawn over its wire-loaded
+schematic alone, in plarx_ring as the PLL holds it.
+
+| band, vctrl | schematic (15 fF), MHz | extracted, MHz | ratio |
+|---|---|---|---|
+| 0, 0.45 V | 320.22 | 251.53 | 0.7855 |
+| 0, 1.25 V | 411.85 | 321.04 | 0.7795 |
+| 8, 0.85 V | 774.26 | 628.31 | 0.8115 |
+| 16, 0.85 V | 1025.27 | 859.83 | 0.8386 |
+| 31, 0.45 V | 1316.82 | 1147.45 | 0.8714 |
+| 31, 1.25 V | 1367.35 | 1197.87 | 0.8761 |
+
+0.780..0.876 (the first draw of this stage, commit d182b2e: 0.773..0.865; the first stage: 0.982..1.110 at
+the five corners). Split at band 8, 0.85 V (by hand, the same deck on hand-edited ring_core netlists, the
+extraction of commit d182b2e, build/run/core/probe): the wire-free schematic runs at 860.39 MHz, the extraction
+with every capacitor removed at 792.70 (0.921): the devices themselves differ by 8 %. Of that, 3.6 % is the
+drains' and sources' junction perimeters, which the extraction gives and the schematic's netlist of the lvt
+devices does not (xschem's nf = 1 lines carry ad and as only: 821.34 MHz with every pd, ps of the extraction
+set to 0), and 3.2 % the pair's 6 um units in the next width bin (817.70 MHz with them as single 12 um
+fingers). The rest is the wiring: 28 fF a node against the schematic's 15.
+
+Block alone (ring_alone's deck by hand through benches/ngspice.py, on this extraction with ring_bias's
+schematic netlist, 2026-12-22, build/run/core/alone/CORNER; signoff's own ring_alone rows could not run in
+this tree, ring_bias's layout being redrawn):
+
+| corner | band 0 at 0.45 V, MHz (row: <= 600) | band 31 at 1.25 V, MHz (row: >= 800) | ring current at band 31, mA |
+|---|---|---|---|
+| tt | 253.70 | 1230.56 | 2.733 |
+| ss_hot | 230.52 | 1016.15 | 2.384 |
+| ff_cold | 336.05 | 1592.73 | 3.194 |
+| sf_cold | 240.98 | 1134.39 | 2.464 |
+| fs_hot | 457.69 | 1318.91 | 2.853 |
+
+Not run on this stage: the phases bench, the ring bench in plarx_ring, the extraction factor at the other
+four corners, anything with ring_bias's own extraction. The first stage's figures (phase spacing without
+mismatch, the ring bench's bands by corner, the extraction factor at five corners) are in this file's history
+(commit 6a3ab52).
 
 The loop is designed from the measured gain: calibration's gain counts set the pump's trim from the
-extracted ring's K_vco, so the bandwidth follows without a change to the filter; the bands were not moved
-(the ring bench's rows on the extraction: README, Results).
+extracted ring's K_vco, so the bandwidth follows without a change to the filter; the bands are re-centred on
+the drawn ring (DR-6) once ring_bias is drawn too.
