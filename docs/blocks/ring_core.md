@@ -175,7 +175,8 @@ geometry, read back from each generated cell: a change of size is an edit there 
 
 Size: 43.4 x 101.3 um, 4432.7 um^2 (signoff's figure ring_core.area_um2), a stage 16.70 x 45.25 um (the first
 stage, W=4 pair and one tail, was 36.7 x 54.0 um, 2004.5 um^2). Checked (`signoff run signoff/ring.toml`,
-2026-12-22, commit d444113, and the same groups on ring_core alone while working): zero DRC errors in Magic's
+2026-12-22, commits d444113 and 80305a4, and the same groups on ring_core alone while working; ring_bias's items
+fail in that tree, its layout being redrawn for the split paths): zero DRC errors in Magic's
 full rules and in the kit's KLayout deck, LVS matched against build/lvs/ring_core.spice (36 devices, 13 ports),
 extraction (pex) passed, the planted fault (a tap drop on the wrong node) caught by LVS. Every bench simulates
 the extraction (capacitance only, the parallel fingers merged by benches/parallel.py); the 15 fF a node of
