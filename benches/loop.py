@@ -110,8 +110,8 @@ def preset_deck(bench, n, c, t_stop, power=False):
     vctrl_set and the divider let go; the detector's reset falls on the next reference falling edge."""
     v = bench.vdd
     first = T_HOLD + REF_PHASE * T_REF
-    timed = {"vset_en": step_dn(T_HOLD, v), "div_rst_n": step_up(T_HOLD, v),
-             "pfd_rst": step_dn(t_detector(T_HOLD, first), v)}
+    timed = {"vset_en": step_dn(T_HOLD, v), "band_byp": step_dn(T_HOLD, v), "div_rst_n": step_up(T_HOLD, v),
+             "pfd_rst": step_dn(t_detector(T_HOLD, first), v)}   # band_byp opens with vset_en (plarx_ctrl)
     src = [reference(first, t_stop), KICK] + controls(bench, n, c, timed)
     t_avg = t_stop - 0.4e-6
     control = ["save v(ref) v(fb) v(vctrl) v(xtop.xlpf.nr2) vdd#branch " + " ".join(f"v.{a}#branch" for a in SUPPLIES.values()),
@@ -362,7 +362,8 @@ def step_error(p, c, n, run_t_fb, run_err, t0_fb, v1, v2, t_refs, t_pfd, t_end, 
 def powerup_deck(bench, n, c, t_stop):
     v = bench.vdd
     timed = {"en_bias": f"pwl(0 0 {T_RAMP:.12g} {v})", "en_ring": f"pwl(0 0 {T_RAMP:.12g} {v})",
-             "vset_en": step_dn(T_REL + 5e-9, v), "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
+             "vset_en": step_dn(T_REL + 5e-9, v), "band_byp": step_dn(T_REL + 5e-9, v),
+             "en_cp": f"pwl(0 0 {T_RAMP:.12g} {v})",
              "div_rst_n": step_up(T_REL + 5e-9, v), "pfd_rst": step_dn(T_REL + 15e-9, v)}
     src = [f"vdd vdd 0 pwl(0 0 {T_RAMP:.12g} {v})", reference(5e-9 + T_REF, t_stop)] + controls(bench, n, c, timed)
     # only the vectors read back: with every vector kept a run held about 2.7 GB (five corners at once outgrew the

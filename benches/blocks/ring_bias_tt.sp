@@ -1,6 +1,6 @@
 ring_bias_tt: ring_bias's DC transfer and the capacitance its inputs show, at tt
 * ring_bias drives ring_core's tails (as in the PLL); phases hang on the ring (DC here).
-* Prints ring_bias's supply current (3 I_B) against vctrl, the tail reference current 2 I_B (in M21) at 0.85 V, for bands 0, 9, 31; the small-signal
+* Prints ring_bias's supply current against vctrl, the band and control diodes' currents (M43, M42) at 0.85 V, for bands 0, 9, 31; the small-signal
 * capacitance at vctrl (1 MHz, the loop filter sees it beside C1) for those bands, and at en (ring_bias
 * and the twelve phase_buf together: en_ring drives both).
 * Run: benches/blocks/ring_run.sh ring_bias_tt.sp. A failed value exits 1.
@@ -42,8 +42,10 @@ foreach b 0 9 31
     let k = k + 1
   end
   op
-  let itail = @m.xrb.xm21.msky130_fd_pr__nfet_01v8[id]*1e6
-  echo band $b vctrl 0.85 tail_ref_ua = $&itail
+  let iband = @m.xrb.xm43.msky130_fd_pr__nfet_01v8[id]*1e6
+  let ictl = @m.xrb.xm42.msky130_fd_pr__nfet_01v8[id]*1e6
+  echo band $b vctrl 0.85 band_diode_ua = $&iband
+  echo band $b vctrl 0.85 control_diode_ua = $&ictl
   ac lin 1 1e6 1e6
   let c = -imag(i(vctl))/(2*pi*1e6)*1e15
   echo band $b cin_vctrl_ff = $&c
