@@ -24,8 +24,22 @@ SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 AREAS = ("ad", "pd", "as", "ps")
 
 
+# SPICE's scale suffixes, as Magic writes them past 1000 (ps=1.25776k); meg and mil before m
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f)?", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+
+
 class NetlistError(ValueError):
     """A line this script cannot read: never merged or passed on silently."""
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix (1.5k, 2meg, 3e-6); anything else raises ValueError."""
+    m = NUMBER.fullmatch(text)
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 def parse_mos(line):
@@ -39,7 +53,7 @@ def parse_mos(line):
         if not eq:
             raise NetlistError(f"unparsed parameter {tok!r} in: {line}")
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"parameter {tok!r} is not a number in: {line}") from None
     for key in ("w", "l"):

@@ -29,44 +29,46 @@
 #     drains n p p n, gates M5 M3 M4 M6 M6 M6 M5 M5 (M5/M6 three fingers each, M3/M4 one each; each net's drains
 #     centred on the row). outn gates and drains are collected above the row, outp below; the sources are vds,
 #     the stage's local supply, by a met2 line over the row's middle that runs on to the header;
-#     the header MH in two halves, one each side of the load row (pfet_01v8, L = 0.15): drains on the vds line,
-#     sources straight down to the vdd strap in met1, gates joined in met1 above the row and taken down in met2
-#     beside the half to the slp line;
-#   substrate tap ring around the nmos; input pair: kit cells nf = 1 of PAIR_W: dummy M1 M2 M2 M1 dummy (common
-#     centroid, same orientation, dummies tied to the tail); lines over the diffusion: outn, tail, outp; inp gates
-#     above, inn gates below;
-#   band tail M7 (gate vtb) then control tail M8 (gate vtc), each one kit cell with a dummy at each end and its
-#     own fingers of the schematic's finger width (the kit's models are binned by finger width: a tail mirrors
-#     ring_bias's diode finger for finger), side by side in y and centred on the same axis; over each, the tail
+#     the header MH in two halves, one each side of the load row (pfet_01v8, L = 0.15; its fingers, MH_W, set the
+#     n-well rows' height): drains on the vds line, sources down to the vdd strap by met2 stubs, gates joined in
+#     met1 above and below the half (the kit alternates their contacts) and taken down in met2 beside the half to
+#     the slp line;
+#   substrate tap ring around the nmos; input pair: kit cells nf = 1 of PAIR_W: dummy (M1 M2 M2 M1) x PAIR_N / 2
+#     dummy (common centroid, same orientation; the dummies on vss, to the tap ring in met1); lines over the
+#     diffusion: outn, tail, outp; inp gates above, inn gates below;
+#   band tail M7 (gate vtb) then control tail M8 (gate vtc), each one kit cell with a dummy at each end and the
+#     schematic's own fingers (the kit's models are binned by finger width: 8 um, the top bin, >= 7 um, as
+#     ring_bias's single-finger diodes), side by side in y and centred on the same axis; over each, the tail
 #     line on the half towards the pair and the vss line on the other; each gate line on the row's outer gate
 #     contacts, across the stage to the trunks; dummy gates to vss at their inner contacts; then the vss strap
 #     (shared with the outer tap ring).
-#   Sources and drains carry met1 over their whole contact (the kit's full cover): a 12 um finger reached by li
-#     from one end (12.8 ohm/sq, about 900 ohm end to end) would sit in series with its diode load; but the
+#   Sources and drains carry met1 over their whole contact (the kit's full cover): an 8 um finger reached by li
+#     from one end (12.8 ohm/sq, about 600 ohm end to end) would sit in series with its diode load; but the
 #     pair's drains, li alone but at their via (a drain's series resistance only lowers its Vds). Ring-node metal
 #     elsewhere only where a via needs it.
 
 # ----- device sizes (cells/ring_stage.sch); W of a device = its fingers x finger width -----
-set PAIR_N 2        ;# M1, M2 nfet_01v8_lvt W = 12 L = 0.15: units a device (even: dummy ABBA.. dummy)
-set PAIR_W 6        ;#   unit width: 6 um is the widest that still gives the two units a device for the common centroid
-                    ;#   (one width bin below the schematic's 12 um finger: 3.2 % slower at band 8, docs/blocks/ring_core.md)
+set PAIR_N 4        ;# M1, M2 nfet_01v8_lvt W = 40 L = 0.15: units a device (even: dummy ABBA.. dummy)
+set PAIR_W 10       ;#   unit width: the schematic's single 40 um finger is in the models' top width bin (>= 7 um);
+                    ;#   10 um units are in it too, and are the shortest that are (4 x 10: two ABBA groups)
 set PAIR_L 0.15
-set M56_N 3         ;# M5, M6 pfet_01v8_lvt W = 36 L = 0.35: fingers a device
-set M34_N 1         ;# M3, M4 pfet_01v8_lvt W = 12 L = 0.35: fingers a device ((M56_N + M34_N) even)
-set LOAD_W 12       ;#   finger width of M3..M6: 12 um keeps every load finger in the models' top width bin (>= 7 um),
-                    ;#   the schematic's own (M5 36 um, M3 12 um, nf = 1)
+set M56_N 3         ;# M5, M6 pfet_01v8_lvt W = 24 L = 0.35: fingers a device
+set M34_N 1         ;# M3, M4 pfet_01v8_lvt W = 8 L = 0.35: fingers a device ((M56_N + M34_N) even)
+set LOAD_W 8        ;#   finger width of M3..M6: 8 um keeps every load finger in the models' top width bin (>= 7 um),
+                    ;#   the schematic's own (M5 24 um, M3 8 um, nf = 1)
 set LOAD_L 0.35
 set M7_N 8          ;# M7 band tail nfet_01v8 W = 64 L = 1 nf = 8
 set M7_W 8
 set M7_L 1
-set M8_N 8          ;# M8 control tail nfet_01v8 W = 56 L = 1 nf = 8
-set M8_W 7
+set M8_N 8          ;# M8 control tail nfet_01v8 W = 64 L = 1 nf = 8
+set M8_W 8
 set M8_L 1
-set MH_N 8          ;# MH header pfet_01v8 W = 64 L = 0.15 nf = 8, drawn as two halves of MH_N / 2 (MH_N even)
-set MH_W 8
+set MH_N 8          ;# MH header pfet_01v8 W = 96 L = 0.15 nf = 8, drawn as two halves of MH_N / 2 (MH_N even)
+set MH_W 12
 set MH_L 0.15
-set STRAP_W 2.0     ;# vdd and vss straps and the vdd trunk, met1, at 1 mA/um: a row draws 1.6 mA at the top (ring_alone's
-                    ;#   deck by hand, ff_cold, band 31 at 1.25 V, 1593 MHz: 3.19 mA the ring, 2026-12-22)
+set STRAP_W 2.5     ;# vdd and vss straps, the vdd trunk and the outer tap's vss side, met1, at 1 mA/um: a row draws
+                    ;#   2.36 mA at the top (ring_alone's deck by hand on the extraction of the first 2.0 um draw of these
+                    ;#   sizes, ff_cold, band 31 at 1.25 V, 1991 MHz: 4.71 mA the ring, 2026-12-22)
 
 # ----- where to write -----
 set out [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -334,32 +336,46 @@ for {set k 0} {$k < $nu} {incr k} {
     PLACE $PR $x $yA
     set xs [CX $PR $x 0]; set xd [CX $PR $x 1]
     set hdA [dict get $PR hd]
+    if {$role eq "d"} {
+        # a dummy: gate, source and drain on vss, all in met1 to the substrate tap ring beside it (the left one's gate
+        # contact below, the right one's above). Not on the tail: Magic's netlist gives a device whose source and
+        # drain are one net the whole net's diffusion on top of every device's own, and the tail's junction
+        # capacitance slows the ring (docs/failures/ring-core-layout-dummy-junction-area.md); on vss, with its
+        # body, the device is shorted and dropped.
+        set s [expr {$x < 0 ? -1 : 1}]
+        foreach xc [list $xs $xd] {
+            R m1 [expr {$xc-0.115}] [expr {$yA-$hdA}] [expr {$xc+0.115}] [expr {$yA+$hdA}]
+            R mcon [expr {$xc-0.085}] [expr {$yA-$hdA+0.06}] [expr {$xc+0.085}] [expr {$yA+$hdA-0.06}]
+        }
+        set yc [expr {$yA + $s * $ygA}]
+        MC $x $yc
+        set xo [expr {$x < 0 ? -$XR + 0.5 : $XR - 0.5}]     ;# the tap ring's inner side
+        R m1 [expr {min($xs, $xd, $xo + 0.115) - 0.115}] [expr {$yA + $s * ($hdA - 0.1)}] \
+             [expr {max($xs, $xd, $xo - 0.115) + 0.115}] [expr {$yc + $s * 0.165}]
+        continue
+    }
     # source: met1 and mcons over the whole contact (the tail current, undegenerated), via to the tail line
     R m1 [expr {$xs-0.115}] [expr {$yA-$hdA}] [expr {$xs+0.115}] [expr {$yA+$hdA}]
     R mcon [expr {$xs-0.085}] [expr {$yA-$hdA+0.06}] [expr {$xs+0.085}] [expr {$yA+$hdA-0.06}]
     V1 $xs $yA 0.44
-    # drain: li alone but at its via (a drain's series resistance only lowers its Vds by mV; met1 along it
-    # would face the source's met1 over the whole finger: ring node to tail)
-    switch $role {
-        1 { set s 1; MC $xd [expr {$yA+$DY}]; V1 $xd [expr {$yA+$DY}] }
-        2 { set s -1; MC $xd [expr {$yA-$DY}]; V1 $xd [expr {$yA-$DY}] }
-        d { set s [expr {$x < 0 ? -1 : 1}]; MC $xd $yA; V1 $xd $yA 0.44 }
-    }
+    # drain: li alone but at its via (a drain's series resistance only lowers its Vds; met1 along it would face
+    # the source's met1 over the whole finger: ring node to tail)
+    if {$role == 1} { set s 1 } else { set s -1 }
+    MC $xd [expr {$yA+$s*$DY}]; V1 $xd [expr {$yA+$s*$DY}]
     set yv [GATE $PR $x 0 $yA $s 0.16]
     set yvA [expr {abs($yv - $yA)}]
-    # a dummy's gate, drain and source are all on the tail (the left one's gate contact below, the right one's
-    # above, clear of the inp and inn lines)
-    if {$role eq "d"} { R m2 [expr {$x-0.13}] $yA [expr {$x+0.13}] [expr {$yv+$s*0.16}] }
 }
 set xu [expr {($nu - 1) / 2.0 * 1.3}]                ;# outermost unit
 set xg [expr {$xu - 1.3}]                            ;# outermost real unit
-R m2 [expr {-$XT-0.25}] [expr {$yA-0.25}] [expr {$XT+0.25}] [expr {$yA+0.25}]       ;# tail line
+set xTL [expr {max($XT + 0.25, [CX $PR $xg 0] + 0.13)}]   ;# tail line: to the tail verticals and the outer units' sources
+R m2 -$xTL [expr {$yA-0.25}] $xTL [expr {$yA+0.25}]       ;# tail line
 foreach s {1 -1} {                                    ;# outn line (M1 drains) above, outp (M2 drains) below
     R m2 [expr {-$xg-0.4}] [expr {$yA+$s*$DY-0.16}] [expr {$xg+0.4}] [expr {$yA+$s*$DY+0.16}]
 }
-# inp line (M1 gates) above, inn (M2 gates) below, mirror images: each spans its gates and reaches its vertical
-R m2 [expr {-3.6-0.19}] [expr {$yA+$yvA-0.16}] [expr {$xg+0.16}] [expr {$yA+$yvA+0.16}]
-R m2 [expr {-$xg-0.16}] [expr {$yA-$yvA-0.16}] [expr {3.6+0.19}] [expr {$yA-$yvA+0.16}]
+# inp line (M1 gates) above, inn (M2 gates) below, mirror images: each spans all the units' gates and its vertical
+set xIL [expr {max($xg + 0.16, 3.6 + 0.19)}]
+R m2 -$xIL [expr {$yA+$yvA-0.16}] $xIL [expr {$yA+$yvA+0.16}]
+R m2 -$xIL [expr {$yA-$yvA-0.16}] $xIL [expr {$yA-$yvA+0.16}]
 
 # --- tails: M7 (vtb) then M8 (vtc); each: tail line on the half towards the pair, vss line on the other,
 #     the gate line on the outer gate contacts, across the stage ---
@@ -413,8 +429,8 @@ puts [format "ring_stage: %.2f x %.2f um (pitch %.2f), yP %.3f yA %.3f yM7 %.3f 
 # ================= ring_core =================
 load ring_core -force
 set H 10.8                                 ;# channel: 2 shields and 8 tracks at 1.065
-# left margin: outer tap (0..2), vdd trunk, vss bar under the vtb and vtc trunks, slp trunk
-set xv1 2.5                                ;# vdd trunk's left edge
+# left margin: outer tap (0..STRAP_W), vdd trunk, vss bar under the vtb and vtc trunks, slp trunk
+set xv1 [expr {$STRAP_W + 0.5}]            ;# vdd trunk's left edge
 set xb [expr {$xv1 + $STRAP_W + 0.5}]      ;# vss bar's left edge
 set xtb [expr {$xb + 0.4}]                 ;# vtb trunk (met4) centre
 set xtc [expr {$xb + 1.2}]                 ;# vtc trunk (met4) centre
@@ -458,8 +474,8 @@ foreach {s dx n} $drops {
     set i [lindex $node [expr {[lsearch $node $n] - 1}]]
     V2 $x [ty $i]
 }
-# outer substrate ring: 2 um met1 on the left (the vss pin's side), 0.5 um on the right; top and bottom are the stages' vss straps, continued to the edges
-TAP psd 0 0 2.0 $TOP
+# outer substrate ring: STRAP_W of met1 on the left (the vss pin's side), 0.5 um on the right; top and bottom are the stages' vss straps, continued to the edges
+TAP psd 0 0 $STRAP_W $TOP
 TAP psd [expr {$W-0.5}] 0 $W $TOP
 R m1 0 0 $W $STRAP_W; R psd 0 0.3 $W 0.8
 R m1 0 [expr {$TOP-$STRAP_W}] $W $TOP; R psd 0 [expr {$TOP-0.8}] $W [expr {$TOP-0.3}]
@@ -492,7 +508,7 @@ proc PIN {name layer x1 y1 x2 y2 idx} {
     port make $idx
 }
 PIN vdd m1 $xv1 [expr {$Ybot+2.0}] [expr {$xv1+$STRAP_W}] [expr {$Ybot+4.0}] 1
-PIN vss m1 0 [expr {$Ybot+2.0}] 2.0 [expr {$Ybot+4.0}] 2
+PIN vss m1 0 [expr {$Ybot+2.0}] $STRAP_W [expr {$Ybot+4.0}] 2
 PIN vtb m4 [expr {$xtb-0.2}] [expr {$Ybot+2.0}] [expr {$xtb+0.2}] [expr {$Ybot+4.0}] 3
 PIN vtc m4 [expr {$xtc-0.2}] [expr {$Ybot+2.0}] [expr {$xtc+0.2}] [expr {$Ybot+4.0}] 4
 PIN slp m3 [expr {$xsl-0.2}] [expr {$Ybot+2.0}] [expr {$xsl+0.2}] [expr {$Ybot+4.0}] 5

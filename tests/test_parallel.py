@@ -44,9 +44,19 @@ def test_a_device_all_on_one_net_is_dropped_and_other_lines_kept():
     assert "Cw0 a b 1e-15" in text and "X0 " not in text
 
 
+def test_scale_suffixes_are_read():
+    """Magic writes a perimeter past 1000 um with SPICE's k (ps=1.25776k): read as ngspice reads it."""
+    text = merge(HEAD + "X0 a b c vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=176.32 ps=1.25776k w=8 l=1\n"
+                        "X1 a b c vss sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=176.32 ps=1257.76 w=8 l=1\n.ends\n")
+    (d,) = devices(text)
+    params = dict(t.split("=") for t in d[6:])
+    assert float(params["ps"]) == pytest.approx(1257.76) and params["m"] == "2"
+
+
 @pytest.mark.parametrize("bad", [
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2\n.ends\n",            # no l
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=x\n.ends\n",        # garbled number
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1.5kx\n.ends\n",    # a suffix with more after it
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2\n.ends\n",    # already multiplied
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1\n",               # no .ends
 ])
