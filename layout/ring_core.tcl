@@ -67,8 +67,8 @@ set MH_N 8          ;# MH header pfet_01v8 W = 96 L = 0.15 nf = 8, drawn as two 
 set MH_W 12
 set MH_L 0.15
 set STRAP_W 2.5     ;# vdd and vss straps, the vdd trunk and the outer tap's vss side, met1, at 1 mA/um: a row draws
-                    ;#   2.36 mA at the top (ring_alone's deck by hand on the extraction of the first 2.0 um draw of these
-                    ;#   sizes, ff_cold, band 31 at 1.25 V, 1991 MHz: 4.71 mA the ring, 2026-12-22)
+                    ;#   2.36 mA at the top (ring_alone's deck by hand, ff_cold, band 31 at 1.25 V, 1990 MHz: 4.71 mA the
+                    ;#   ring, on the extraction of commit 2ff2009, 2026-12-22)
 
 # ----- where to write -----
 set out [file normalize [file join [file dirname [info script]] .. build layout]]

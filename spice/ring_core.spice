@@ -4,7 +4,8 @@
 * that a differential four-stage ring needs; every node delays the previous one by T/8.
 * Wire loads: 15 fF estimated on each ring node under `wire` (1 = on): the schematic's estimate of the inner
 * route, kept for comparison with the drawn ring (layout/ring_core.tcl), whose extraction the benches simulate
-* (extracted: 23.8..25.1 fF a node, docs/failures/ring-core-layout-wire-capacitance.md).
+* (extracted: 31.4..33.3 fF of wiring a node, `make extract`'s ring_core part at commit 2ff2009, 2026-12-22;
+* the block note ring_core, section Drawn).
 .param wire=1
 .subckt ring_core vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3
 x1 vdd vss vtb vtc slp n3 p3 p0 n0 ring_stage   ; inputs crossed: the ring's one inversion

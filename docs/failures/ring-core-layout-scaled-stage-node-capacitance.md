@@ -28,3 +28,9 @@ one stage by hand, build/run/core/stage_nosrc, not kept). Of the extraction fact
 devices, not the wiring: the junction perimeters that the schematic's lvt devices lack (3.6 %) and the pair's
 6 um units in the next width bin (3.2 %): docs/blocks/ring_core.md, Drawn. Putting the input pair on the
 channel side would shorten the input verticals (about 24 um of met3 now), not the outputs': not tried.
+
+Later (commit 2ff2009, 2026-12-22). The final sizes' pair is drawn in 10 um units, in its schematic's width bin.
+Of the 3.6 % put on junction perimeters above, most was probably the tail's diffusion counted a second time on
+a pair dummy (failure note 'ring_core layout: the pair's dummies on the tail doubled the tail's junction area in
+the extraction'): xschem's netlist of the lvt devices does carry pd and ps, on continuation lines, and setting
+every pd, ps of the extraction to 0 also took away that dummy's ps = 225.3 um. Not re-run on that draw.
