@@ -169,7 +169,7 @@ def divider(bench, n, band, vctrl):
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k   ; stands for the pump's bias diode\n")
     fixed = {"en_bias": 1, "en_ring": 1, **bits("b", band), **bits("s", n - 12, 3)}
     src = [f"v{p} {p} 0 dc {bench.vdd if fixed.get(p) else 0}" for p in
-           ("en_bias", "en_ring", "b4", "b3", "b2", "b1", "b0", "s2", "s1", "s0")]
+           ("en_bias", "en_ring", "band_byp", "b4", "b3", "b2", "b1", "b0", "s2", "s1", "s0")]
     src += [f"vrst div_rst_n 0 {step_up(15e-9, bench.vdd)}", f"vctl vctrl 0 dc {vctrl}",
             "ikick xtop.p0 0 pulse(0 200u 0.1n 0.1n 0.1n 0.3n 1)"]
     t_stop = grid(15e-9 + 2.3 * n / 500e6)

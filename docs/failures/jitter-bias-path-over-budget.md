@@ -85,3 +85,43 @@ drift rows, pending before this attempt, stay pending; none of the model's or th
 at the corners run. The loop bench ran at tt only; the phases and spur benches and ring_sweep.py were not run on the kept
 cell. ring_bias's power in the loop is within 6 % of its budget, so the next step's current must come
 from a revised budget.
+
+## Attempt 3: the band and control paths apart, the ring at its power line
+
+The plan's section Noise and matching splits the bias into a band path (the bank and every standing current,
+behind a low-pass at or below 250 kHz) and a control path (only what moves with vctrl), each with its own line of
+the budget at N = 12 (band 1.5 ps, control 3, ring 6.5), and spends the ring's power line (3.4 mW).
+
+What was screened. Each variant is a change to the schematics (cells/ring_stage.sch, cells/ring_bias.sch) run by
+`PLARX_SCHEMATIC=1 python3 benches/noise.py --corner C --folder build/run/jit3/NAME` (schematic with the estimated
+wire loads, 40 kicks except the first row, 2026-12-22); the ring alone by `benches/blocks/ring_tt.py` (band 9,
+vctrl 0.85 V, ideal 10 uA, tt). Figures at N = 12 unless named; ring, band, control and total are the jitter
+estimate's columns (ps rms).
+
+| variant | ring | band | control | total | what it showed |
+|---|---|---|---|---|---|
+| base: the second cut on its extraction (20 kicks), build/run/jit3/base_tt | 13.81 | (bias 20.60, one path) | | 24.82 | the ring's own noise by part (ring_noise_read on the same run's files): the tails 54 % of its white noise and 97 % of its flicker (N = 12; 50 % and 97 % at N = 16): the tails' L and current are what scaling must reach |
+| v3a: ring widths x 3 (pair 12, loads 36), band tail W=64 and control tail W=56 at L=1, a header; band diode ratio 8 behind Rf 40 kOhm and 20 pF; V-to-I at twice its current, copied 1 x into a control diode of ratio 8 | 13.60 | 5.85 | 14.60 | 20.84 | the tails at L=1 cut the flicker corner from 353 to 71 kHz, but the ring's own noise hardly fell: its power rose only 1.48 times (1.867 mW at 794 MHz); Rf (37 %) and the band diode (25 %) held the band gate's noise at 1 MHz, the control diode 88 % of vtc's |
+| v3b: Rf 320 kOhm; control copy 4 x into a diode of ratio 2 | 14.70 | 2.36 | 7.11 | 16.52 | Rf's own noise above the corner falls as 1 / (R C^2): 82 % of the band gate's at 1 MHz; the control diode 84 % of vtc's |
+| v3c: ring widths x 4 (pair 16, loads 48); band tail W=80; Rf 1 MOhm (extra-high poly, corner near 7 kHz) | 14.32 | 0.53 | 6.61 | 15.80 | band path under its line; the ring's c fell only 10 % (3.32e-15 s against 3.67e-15): wider loads cut the swing to 0.39 V (2.232 mW at 794 MHz); sf_cold: ring 16.47, control 6.90, total 17.88 |
+| ring alone, loads and pair W (ring_tt, 2.23 mW each): 48/16, 24/16, 24/24, 32/24, 24/32, 24/40, 24/48 | | | | | 794, 930, 846, 797, 769, 702, 646 MHz; swing 0.39, 0.50, 0.50, 0.47, 0.51, 0.51, 0.52 V: narrower loads raise the swing and the speed, a wider pair adds the node capacitance that makes the ring draw more current at 800 MHz |
+| loads 24, pair 32 (noise run v_24_32) against loads 24, pair 24 (v_24_24) | 11.48 / 14.46 | | | 12.80 / 16.85 | c 2.46e-15 against 3.10e-15 s: the pair is the lever |
+| v3e: pair 40, loads 24, tails 96 / 64; copy 8 x through R39 alone | sf_cold 15.92 | 0.66 | 4.70 | 16.62 | at tt the search found a hole at N = 16 (800 MHz outside band 10's guard levels and its neighbour's): R39 (1.45 kOhm, not the 0.5 kOhm meant: the kit's high-po adds about 1 kOhm of heads) compressed the copy; at sf_cold band 8 moved 7 MHz over 1.15..1.35 V |
+| R35 in M35's source at 8 x R39 (both 2.85 um high-po) | | | | | the copy stays 8 x at every current: band 8 at sf_cold 1017..1313 MHz over 0.45..1.35 V, local gain 0.84 of the chord at the top step; the control share then followed the second cut's (tail = 4 I_bank + 8 I_vi, times 1.9) |
+| v3f: band diode ratio 7.6, control copy 4 x into a diode of ratio 1.9 | 9.86 | 0.22 | 10.75 | 14.64 | N = 16: 7.49, 0.21, 8.08, 11.08; sf_cold 14.23, 0.23, 14.01, 20.01; the control diode 54 % of vtc's noise at 1 MHz, M35, R35 and M38 33 % |
+| v3g (kept): control copy 8 x into a diode of ratio 0.94 | 9.77 | 0.22 | 9.27 | 13.53 | N = 16: 7.59, 0.22, 6.90, 10.32; sf_cold 14.26, 0.23, 11.76, 18.53 (N = 16: 13.98); ring_bias 0.595 mW at band 9, 0.85 V (0.40 with the 4 x copy) |
+
+What the screening shows.
+- Band path: met with room (0.13..0.25 ps at the five corners on the schematic, build/run/jit3/model_sch_C) by a
+  1 MOhm extra-high-poly resistor and 22 pF of gate: above its 7 kHz corner the resistor's own noise falls as
+  1 / (R C^2) and every device before it as 1 / (R C)^2.
+- Control path: 7.8..12.1 ps at the five corners (the same runs) against 3. Its noise is the control diode's own
+  channel noise (54 % of vtc's at 1 MHz with the 4 x copy) and the mirror ahead of it (M35, R35, M38: a third),
+  and the current it carries is what the band overlap and the drift rows need (DR-18: at most a fifth less). A
+  diode's current noise relative to its current falls only as the square root of the current: 3 ps would take
+  about ten times the control diode's current (2 mA more at the lock point, against ring_bias's 0.5 mW line), or
+  degenerated control tails, for which the pair's common source has no room (DR-20: 0.21..0.45 V).
+- Ring: 7.7..14.3 ps on the schematic (N = 12). Its own noise is held by its tails (61..63 % of its white noise in
+  v3g at tt and sf_cold): a tail's current noise relative to its current falls with the tail's overdrive and its
+  current, and the overdrive is bounded by the same common source. The ring at 2.8 mW (schematic, 837 MHz at band 9,
+  0.85 V) is near its line once drawn; 6.5 ps would take about twice again.
