@@ -1,168 +1,65 @@
 # ring_core: four-stage differential ring (ring_stage x 4)
 
-Ports `vdd vss vtail p0 p1 p2 p3 n0 n1 n2 n3` (spice/ring_core.spice); leaf `ring_stage` with ports
-`vdd vss vtail inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW extracted at 800 MHz, so about
-2.5 mW for the wire-loaded schematic. First cut; its frequency at the five corners and both temperature ends, with ring_bias's second cut, is at the end of this note.
+Ports `vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3` (spice/ring_core.spice); leaf `ring_stage` with ports
+`vdd vss vtb vtc slp inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW extracted at 800 MHz (architecture,
+Noise and matching). Third cut (the jitter row's third attempt): two tails a stage, a header, the pair ten times
+the second cut's width.
 
 ## What it does in the loop
 
-Four differential delay stages in a loop, closed with the inputs crossed once (stage x1 takes n3/p3):
-the one inversion a differential four-stage ring needs. Each stage delays by T/8, so p0..p3 and n0..n3
-are the eight phases, 45 degrees apart (p_k leads n_k by 180 degrees). The frequency is set by the tail
-current: vtail comes from ring_bias's tail diode (W=6 L=0.5), which each stage's tail (W=24 L=0.5)
-mirrors by 4, so a stage carries 8 I_B (I_B: ring_bias's summed band and vctrl current).
+Four differential delay stages in a loop, closed with the inputs crossed once (stage x1 takes n3/p3): the one
+inversion a differential four-stage ring needs. Each stage delays by T/8, so p0..p3 and n0..n3 are the eight
+phases, 45 degrees apart. The frequency is set by the stage's tail current, the sum of two tails in parallel:
+the band tail M7 mirrors ring_bias's band diode through the band path's 7 kHz low-pass (gate vtb), the control
+tail M8 mirrors the control diode (gate vtc), which moves with vctrl. The header MH (gate slp) opens the stage's
+supply in standby, so the ring stops while vtb and vtc stay put (DR-21).
 
-Each ring node drives the next stage's gate, one M1 and one M2 gate of the phase buffers (phase k and
-k+4), and one more buffer input (buffer #9 on pair 0, a dummy phase_buf on pairs 1..3): the same load on
-every pair (DR-5). The level above adds 15 fF of estimated wire per node under `wire` (1 = on).
+Each ring node drives the next stage's gate, one M1 and one M2 gate of the phase buffers (phase k and k+4), and
+one more buffer input (buffer #9 on pair 0, a dummy phase_buf on pairs 1..3): the same load on every pair (DR-5).
+The level above adds 15 fF of estimated wire per node under `wire` (1 = on) for the schematic; the benches
+simulate the drawn ring extracted.
 
 ## Sizes and their reasons (each beside its device in the schematic)
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 input pair | nfet_01v8_lvt W=4 L=0.15 | Lmin: at L=0.3 the loaded ring tops out near 1.06 GHz, short of 1.3 GHz (docs/failures/ring-input-pair-2lmin-too-slow.md); lvt gives the tail 0.2 V more headroom at the top band |
-| M7 tail | nfet_01v8 W=24 L=0.5 nf=4 | 4 x the tail diode; Vov about 0.2 V so it stays saturated at the top band (docs/failures/ring-tail-in-triode.md); L = 3.3 Lmin for flicker, the tail being what a current-tuned ring upconverts most |
-| M5, M6 diode loads | pfet_01v8_lvt W=12 L=0.35 | set the swing (0.47 V at 800 MHz); lvt keeps the low level near 1.05 V (docs/failures/ring-regular-pmos-load-too-slow.md); L=0.35 is the lvt minimum |
-| M3, M4 cross-coupled | pfet_01v8_lvt W=4 L=0.35 | 1/3 of the diode: the latch's loop gain stays near 1/3 at equal current density (below one at every corner by a wide margin), the stage gain rises and the edges sharpen |
+| M1, M2 input pair | nfet_01v8_lvt W=40 L=0.15 | ten times the second cut: its gates are most of the ring node's capacitance, so the ring draws about twice the current at 800 MHz and its own noise falls (c 2.5e-15 s at W=32 against 3.1e-15 at W=24 with the same power, tt, N = 12, schematic screening); Lmin for speed; lvt for the tails' headroom |
+| M5, M6 diode loads | pfet_01v8_lvt W=24 L=0.35 | twice the second cut; at W=48 the swing fell to 0.39 V and the loads' own capacitance held the ring's noise (the failure note's Attempt 3) |
+| M3, M4 cross-coupled | pfet_01v8_lvt W=8 L=0.35 | 1/3 of the diode: the latch's loop gain stays near 1/3 |
+| M7 band tail | nfet_01v8 W=64 L=1 nf=8 | 7.6 x ring_bias's band diode; L=1: the tails held 97 % of the second cut ring's flicker (at L=0.5) |
+| M8 control tail | nfet_01v8 W=64 L=1 nf=8 | 0.94 x ring_bias's control diode |
+| MH header | pfet_01v8 W=96 L=0.15 nf=8 | on (slp low) with a few tens of mV across it; off in standby (lvt PMOS has no L=0.15) |
 
-7 MOSFETs a stage, 28 in the ring.
+9 MOSFETs a stage, 36 in the ring.
 
 ## Measured at tt (wire-loaded schematic, nine loaded buffers and three dummies, ideal 10 uA into ib_in)
 
-Deck benches/blocks/ring_tt.sp, swept by benches/blocks/ring_tt.py (`--all`: bands 0..31 at 0.35,
-0.85 and 1.35 V; `--bands ... --vc ...` for other points), every run with `set ngbehavior=hsa` as
-signoff runs the kit; run folders build/run/ring_tt/.
+`RUN_TAG=jit3/ring12 python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35` (2026-12-22, commit
+ff3ec2d's cells):
 
-| figure | value | deck |
-|---|---|---|
-| range over bands 0..31, vctrl 0.35..1.35 V | 363.0 .. 1495.6 MHz (band 0 at 0.35 V, band 31 at 1.35 V) | ring_tt.py --all |
-| 800 MHz point | band 9, vctrl 0.85 V: 801.1 MHz | ring_tt.py --all |
-| 600 MHz point | band 3 at 0.85 V: 566.5 MHz (600 near 1.04 V); band 4 at 0.85 V: 634.3 MHz (600 near 0.71 V) | ring_tt.py --all |
-| K_vco, chord 0.55..1.15 V (what the logic measures) | band 3: 177 MHz/V; band 4: 241; band 9: 255 | ring_tt.py --bands 3,4,9 --vc 0.55,0.85,1.15 |
-| K_vco end to end (f(1.35) - f(0.35)), bands 2..13 (those holding 600..800 MHz) | 166 .. 262 MHz/V | ring_tt.py --all |
-| band span over 0.35..1.35 V, as a share of f(0.85) | 25.2 % (band 15) .. 43.0 % (band 0) | ring_tt.py --all |
-| overlap of adjacent bands, (f_b(1.35) - f_b+1(0.35)) / (f_b+1(0.85) - f_b(0.85)) | least 139 % (bands 15/16); least 189 % among bands 2..13 (3/4) | ring_tt.py --all |
-| ring power at 800 MHz (band 9, 0.85 V) | 1.265 mW (0.703 mA; 2.5 mW budget) | ring_tt.py --all |
-| ring power at the top (band 31, 1.35 V) | 3.79 mW at 1495.6 MHz (not budgeted) | ring_tt.py --all |
-| swing of p0 at 800 MHz | 1.058 .. 1.527 V (0.47 V single-ended, 0.94 V differential peak-to-peak); common mode 1.264 V | ring_tt.py --all |
-| swing, band 0 at 0.35 V / band 31 at 1.35 V | 1.230 .. 1.590 V / 0.764 .. 1.498 V | ring_tt.py --all |
-| vtail at 800 MHz | 0.782 V | ring_tt.py --all |
-| largest error of the eight phase spacings at 800 MHz, no mismatch | 1.88 ps (T/8 = 156 ps) | ring_tt.py --all |
-| the same over all bands and vctrl | 0.80 ps (band 31 at 1.35 V) .. 4.75 ps (band 0 at 0.35 V, 363 MHz) | ring_tt.py --all |
-| with cells/bias_gen feeding ib_in (band 9) | 727.5 / 804.0 / 880.1 MHz at 0.55 / 0.85 / 1.15 V: K 254 MHz/V (ideal 10 uA: 724.3 / 801.1 / 877.4) | ring_tt.py --biasgen --bands 9 --vc 0.55,0.85,1.15 |
-| wire loads off (wire=0), band 9, 0.85 V | 1048.8 MHz (a check that a deck's later `.param wire` reaches the 15 fF and 10 fF loads) | ring_tt.sp with wire=0, by hand (build/run/ring/wire0) |
-| standby (en low), ring supply | 0.043 nA | ring_run.sh ring_wake_tt.sp |
-| wake: ring frequency within 1 % of final after en rises (band 9, 0.85 V) | 9.0 ns (final 801.1 MHz) | ring_run.sh ring_wake_tt.sp |
+| band | f at 0.35 / 0.85 / 1.35 V, MHz | ring_core at 0.85 V | swing at 0.85 V | spacing error at 0.85 V |
+|---|---|---|---|---|
+| 0 | 296.2 / 443.7 / 577.5 | 1.229 mW | 1.164..1.600 V | 1.73 ps |
+| 9 | 674.5 / 840.1 / 990.7 | 2.810 mW | 1.006..1.542 V | 0.85 ps |
+| 31 | 1253.9 / 1448.4 / 1607.7 | 6.206 mW | 0.795..1.473 V | 0.62 ps |
 
-Band by band (ring_tt.py --all, MHz):
-
-| band | f at 0.35 V | f at 0.85 V | f at 1.35 V | span | overlap with next |
-|---|---|---|---|---|---|
-| 0 | 363.0 | 456.4 | 559.4 | 43.0 % | 389 % |
-| 1 | 408.1 | 495.3 | 592.8 | 37.3 % | 392 % |
-| 2 | 449.8 | 531.8 | 624.6 | 32.9 % | 391 % |
-| 3 | 489.0 | 566.5 | 655.1 | 29.3 % | 189 % |
-| 4 | 527.0 | 634.3 | 752.2 | 35.5 % | 632 % |
-| 5 | 562.0 | 664.4 | 778.0 | 32.5 % | 635 % |
-| 6 | 595.2 | 693.2 | 802.8 | 29.9 % | 630 % |
-| 7 | 626.9 | 721.1 | 826.9 | 27.7 % | 307 % |
-| 8 | 658.1 | 776.1 | 904.2 | 31.7 % | 868 % |
-| 9 | 687.3 | 801.1 | 925.3 | 29.7 % | 872 % |
-| 10 | 715.2 | 825.2 | 945.8 | 27.9 % | 870 % |
-| 11 | 742.3 | 848.6 | 965.7 | 26.3 % | 418 % |
-| 12 | 769.1 | 895.6 | 1031.3 | 29.3 % | 1107 % |
-| 13 | 794.3 | 917.0 | 1049.1 | 27.8 % | 1119 % |
-| 14 | 818.6 | 937.6 | 1066.4 | 26.4 % | 1110 % |
-| 15 | 842.2 | 957.8 | 1083.4 | 25.2 % | 139 % |
-| 16 | 871.1 | 1110.1 | 1325.3 | 40.9 % | 2718 % |
-| 17 | 893.2 | 1126.0 | 1336.1 | 39.3 % | 2703 % |
-| 18 | 914.5 | 1141.6 | 1346.5 | 37.8 % | 2705 % |
-| 19 | 935.4 | 1156.8 | 1356.7 | 36.4 % | 1296 % |
-| 20 | 956.2 | 1187.7 | 1389.7 | 36.5 % | 2914 % |
-| 21 | 975.9 | 1201.9 | 1398.5 | 35.2 % | 2924 % |
-| 22 | 995.0 | 1215.7 | 1406.9 | 33.9 % | 2891 % |
-| 23 | 1013.7 | 1229.3 | 1415.1 | 32.7 % | 1401 % |
-| 24 | 1032.5 | 1256.6 | 1440.8 | 32.5 % | 3100 % |
-| 25 | 1050.2 | 1269.2 | 1447.7 | 31.3 % | 3116 % |
-| 26 | 1067.5 | 1281.4 | 1454.2 | 30.2 % | 3107 % |
-| 27 | 1084.5 | 1293.3 | 1460.6 | 29.1 % | 1484 % |
-| 28 | 1101.5 | 1317.5 | 1480.6 | 28.8 % | 3299 % |
-| 29 | 1117.7 | 1328.5 | 1485.8 | 27.7 % | 3325 % |
-| 30 | 1133.4 | 1339.1 | 1490.8 | 26.7 % | 3288 % |
-| 31 | 1148.8 | 1349.5 | 1495.6 | 25.7 % |  |
-
-## Quick look at the corners (not a corner sweep)
-
-ring_tt.py --corner C (the corner's kit header; ideal 10 uA into ib_in, so bias_gen's own corner
-drift is not in it), three points each:
-
-| corner | band 0 at 0.35 V | band 9 at 0.85 V | band 31 at 1.35 V | spacing error at band 9 | phase duty at band 9 |
-|---|---|---|---|---|---|
-| tt | 363.0 MHz | 801.1 MHz | 1495.6 MHz | 1.88 ps | 0.489..0.496 |
-| ss_hot | 339.2 | 712.6 | 1150.4 | 1.82 ps | 0.507..0.512 |
-| ff_cold | 420.0 | 932.2 | 1871.7 | 1.72 ps | 0.480..0.488 |
-| sf_cold | 323.8 | 870.5 | 1219.4 | 3.22 ps | 0.380..0.397 |
-| fs_hot | 521.0 | 880.5 | 1436.5 | 0.75 ps | 0.529..0.532 |
-
-The ring oscillates at every corner and point (the latch never wins, sf_cold and fs_hot included), and
-600..800 MHz lies inside the bands at each. Weak: the top at ss_hot (1150 MHz; an extracted ring at
-0.45..0.8 of it would not reach 800 MHz at the lower factors: the bank's top current will need to
-grow when the drawn ring pins the factor), and sf_cold, where the ring's common mode falls to
-0.9..1.07 V (slow lvt NMOS pair, fast PMOS loads) and the phase buffers' duty cycle drops to 0.29..0.46.
+The ring's own share of the jitter estimate and of its white noise by part (the tails hold 61..63 % at tt and
+sf_cold) are in the failure note's Attempt 3 (jitter, bias path over budget); the ring's rows at the five corners,
+on the drawn ring, in the README.
 
 ## What a reader must not change without re-running
 
-- Any size here, the wire parameter or the load of the phase buffers: benches/blocks/ring_tt.py --all
-  (range, span, overlap, K) and benches/blocks/ring_run.sh phase_buf_tt.sp.
-- The ratio of M7 to ring_bias's M21 (4): the bank is scaled to it.
-- The latch ratio M3/M5 (1/3): it guards the skewed corners (sf_cold, fs_hot) against latching.
+- Any size here, the wire parameter or the phase buffers' load: benches/blocks/ring_tt.py, then the ring and model
+  benches at the five corners.
+- The tails' ratios to ring_bias's diodes (7.6 and 0.94): the bank and the V-to-I are scaled to them.
+- The latch ratio M3/M5 (1/3): it guards the skewed corners against latching.
 
-## What is weak, and what to expect at corners
+## What is weak
 
-- Power and noise: the ring uses 1.27 mW of its 2.5 mW at 800 MHz. Its phase noise has not been
-  simulated yet (the ISF and .noise runs belong to the jitter estimate); if the ring's share of the
-  jitter is short, scale every ring width and the tail ratio by 1.5 (about -1.8 dB) within the budget.
-- The input pair is at Lmin (flicker), forced by the 1.3 GHz top.
-- An extracted ring runs at 0.45..0.8 of this schematic: the bands will be re-centred on the drawn ring
-  (DR-6); the top band (1496 MHz at tt) leaves 15 % above the 1300 MHz target.
-- Corners: ss_hot will be slower (the top band lower, perhaps under 1.3 GHz: the bank's top current
-  may have to grow); sf_cold (slow NMOS, fast PMOS) is the case for the latch ratio; ff_cold the
-  fastest, the bottom band may sit above 400 MHz there.
-- The p and n nodes of each pair carry slightly different buffer loads (the M1 gate of buffer #9 or the
-  dummy is 4.9 fF, an M2 gate with its Miller swing 12.1 fF): p nodes 21.9 fF, n nodes 29.1 fF of buffer
-  load. That is the likely main part of the 1.88 ps spacing error above (not separated by a run); see
-  docs/blocks/phase_buf.md for the fixes on offer.
-
-## With ring_bias's second cut and bias_gen's own current
-
-The tables above came from the first cut of ring_bias with an ideal 10 uA. With the second cut, through
-spice/plarx_ring with bias_gen feeding it (benches/blocks/ring_sweep.py, build/run/ringbias/fin_tt_a1,
-fin_tt_a2, fin_tt_b, 2026-12-21), tt 27 C, MHz:
-
-| band | 0.45 V | 0.85 V | 1.25 V | band | 0.45 V | 0.85 V | 1.25 V |
-|---|---|---|---|---|---|---|---|
-| 0 | 401.7 | 525.0 | 634.6 | 16 | 941.5 | 1048.3 | 1146.8 |
-| 1 | 447.7 | 562.4 | 665.6 | 17 | 959.7 | 1063.2 | 1159.1 |
-| 2 | 488.1 | 595.8 | 693.8 | 18 | 977.3 | 1077.7 | 1171.1 |
-| 3 | 525.2 | 626.9 | 720.2 | 19 | 994.6 | 1092.1 | 1183.0 |
-| 4 | 590.9 | 706.1 | 810.7 | 20 | 1026.8 | 1131.5 | 1227.7 |
-| 5 | 621.7 | 731.6 | 832.1 | 21 | 1042.9 | 1144.5 | 1238.3 |
-| 6 | 650.8 | 755.9 | 852.6 | 22 | 1058.5 | 1157.3 | 1248.7 |
-| 7 | 678.7 | 779.3 | 872.5 | 23 | 1073.9 | 1170.0 | 1258.9 |
-| 8 | 730.1 | 842.1 | 944.5 | 24 | 1102.2 | 1204.3 | 1297.2 |
-| 9 | 754.8 | 862.5 | 961.6 | 25 | 1116.6 | 1215.8 | 1306.3 |
-| 10 | 778.5 | 882.3 | 978.0 | 26 | 1130.6 | 1227.1 | 1315.2 |
-| 11 | 801.6 | 901.6 | 994.4 | 27 | 1144.4 | 1238.2 | 1323.9 |
-| 12 | 844.7 | 954.2 | 1055.0 | 28 | 1169.8 | 1268.5 | 1356.6 |
-| 13 | 865.5 | 971.5 | 1069.2 | 29 | 1182.6 | 1278.7 | 1364.3 |
-| 14 | 885.7 | 988.2 | 1083.2 | 30 | 1195.3 | 1288.6 | 1371.7 |
-| 15 | 905.5 | 1004.6 | 1097.0 | 31 | 1207.6 | 1298.4 | 1379.0 |
-
-Range over bands 0..31 and 0.35..1.35 V at tt: 368.9 .. 1396.6 MHz (DR-6: 400..1300). The 800 MHz point
-lies in band 7 at 0.94 V (band 8 at 0.85 V: 842.1 MHz). At the top the ring itself saturates where the
-NMOS pair is slow and cold: near 1240 MHz at sf_cold (band 31 falls from 1242.4 to 1239.3 MHz over
-1.15..1.35 V) and near 1020 MHz at ss_cold; hot, the ring's gain over the last 0.1 V of vctrl falls to
-0.72 of the band's chord at fs_hot. Corner figures: the ring_bias block note, section Figures by corner.
+- Its own noise: 7.7..14.3 ps of the jitter estimate at N = 12 on the schematic against the 6.5 ps line, most of it
+  from the tails, whose overdrive the pair's common source bounds (DR-20).
+- The input pair is at Lmin (flicker), forced by speed.
+- The header leaks 0.37 uA in standby at ss_hot (docs/blocks/ring_bias.md).
 
 ## Drawn: layout/ring_core.tcl
 
