@@ -20,12 +20,25 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+# a SPICE number with its scale factor: Magic writes k above 1000 (ring_bias's vss diffusion, lumped on one
+# of the capacitor's units: ps=1.64704k)
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 AREAS = ("ad", "pd", "as", "ps")
 
 
 class NetlistError(ValueError):
     """A line this script cannot read: never merged or passed on silently."""
+
+
+def number(text):
+    """The value of a SPICE number such as 2.9, 1e-6 or 1.64704k; ValueError for anything else."""
+    m = NUMBER.match(text)
+    if not m:
+        raise ValueError(text)
+    return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 def parse_mos(line):
@@ -39,7 +52,7 @@ def parse_mos(line):
         if not eq:
             raise NetlistError(f"unparsed parameter {tok!r} in: {line}")
         try:
-            params[key.lower()] = float(value)
+            params[key.lower()] = number(value)
         except ValueError:
             raise NetlistError(f"parameter {tok!r} is not a number in: {line}") from None
     for key in ("w", "l"):

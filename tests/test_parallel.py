@@ -44,7 +44,18 @@ def test_a_device_all_on_one_net_is_dropped_and_other_lines_kept():
     assert "Cw0 a b 1e-15" in text and "X0 " not in text
 
 
+def test_scale_factors_are_read():
+    # Magic writes a perimeter above 1000 um with k (ring_bias's capacitor units: ps=1.64704k)
+    text = merge(HEAD + "X0 a b vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=227.215 ps=1.64704k w=10 l=10\n"
+                        "X1 a b c vss sky130_fd_pr__nfet_01v8 ad=500m pd=1 as=0.5 ps=1 w=2 l=150n\n.ends\n")
+    params = [dict(t.split("=") for t in d[6:]) for d in devices(text)]
+    assert float(params[0]["ps"]) == pytest.approx(1647.04) and float(params[0]["as"]) == pytest.approx(227.215)
+    assert float(params[1]["ad"]) == pytest.approx(0.5) and float(params[1]["l"]) == pytest.approx(150e-9)
+
+
 @pytest.mark.parametrize("bad", [
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1x\n.ends\n",       # unknown scale factor
+    "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1kk\n.ends\n",      # two of them
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2\n.ends\n",            # no l
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=x\n.ends\n",        # garbled number
     "X0 a b c vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2\n.ends\n",    # already multiplied
