@@ -1,36 +1,65 @@
-# ring_bias layout: the ring's tail reference (cells/ring_bias.sch), drawn with the kit's device generators.
+# ring_bias layout: the ring's two tail references (cells/ring_bias.sch), the band path (filtered) and the
+# control path, drawn with the kit's device generators.
 #
-# Arrangement, bottom to top, each row in its own guard ring (p+ tap ring at vss around nmos and resistors,
-# n+ tap ring at vdd in the n-well around pmos, a 3.3 V p+ tap ring around the native devices):
-#   nvt   native V-to-I followers M13/M14/M16/M25 (3.3 V oxide, the kit's marker), gate vctrl
-#   res   high-po resistors as snakes at one segment pitch: the ratioed V-to-I set R2 R3 R5 R4 side by side,
-#         then RC and R1, dummies at both ends of each set
-#   ibin  ib_in mirror: M1 (10) and M28 (4) interdigitated A A B A A B ..., symmetric, dummies at the ends
-#   nref  V_GS reference M31, follower M32, tail diode M21/M40/M41 (three in series, 4 each, interleaved),
-#         tail pull-down M22
+# Arrangement, bottom to top. Each row has a guard ring (p+ taps at vss around nmos and resistors, n+ taps in
+# the n-well at vdd around pmos, 3.3 V p+ taps around the native devices); neighbouring rows of one kind share
+# the ring side between them (their rings as wide as the group's widest row). The quiet outputs and the
+# filter sit at the bottom, the logic (band bits, en and its inverter) at the top, the mirrors that feed the
+# two diodes in between:
+#   cap   M45, the band low-pass capacitor: Cf_M nfet gates (Cf_W x Cf_L) in rows of Cf_ROW, gate vtb,
+#         drain, source and body on vss
+#   filt  M44 (bypass, gate byp), a vss dummy snake, Rf, a vss dummy, R39, band diode M43, control diode M42
+#   p05   V-to-I mirror M35 (16) / M39 (16) as 39 35 35 39 repeated: M39 drains vtc, its sources s39
+#   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice (M19 drains vbd), and M37
+#   pl1   mix mirror M29 (4) M33 (8) M30 (1), common-centroid 33 29 33 33 29 33 30 33 29 33 33 29 33
+#   ibin  ib_in mirror M1 (10) and M28 (4) interdigitated A A B A A B ..., dummies at the ends; then the
+#         V_GS reference M31 and its follower M32
+#   nvt   native V-to-I followers in W=4 fingers: M13 (4), M14 (2), M16 (4), M25 (1), gate vctrl
+#   res   high-po snakes of segments near 11 um: the ratioed V-to-I set R2 R3 R5 R4 side by side (4 8 16 4
+#         segments), then RC and R1, dummies at both ends of each set
 #   bank  the band bank in four rows: M34 (14, reference), M2 (1), M3..M7 (1 2 4 8 16), M38 (1), all W=4 L=4;
 #         order A (24) split in halves A1 A2, rows A1 A2 then A2 and A1 reversed (M3's place taken by M2, M38's
 #         by a dummy): point-symmetric, so every group's centroid but M38's is the array's centre
-#   sw    band switches M8..M12, V-to-I switches M15/M17/M26, enable inverter M24 (the logic lines)
-#   pmisc enable and source-degeneration pmos M36 M27 M20 M23
-#   pl1   mix mirror M29 (4) M33 (8) M30 (1), common-centroid 33 29 33 33 29 33 30 33 29 33 33 29 33
-#   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice, and M37
-#   p05   V-to-I mirror M35 (8) / M39 (16) as 39 35 39 repeated
+#   sw    V-to-I foot switches M26 M15 M17, band switches M8..M12, the inverter's nmos M24
+#   inv   the inverter's pmos M23 (en to slp)
 # Wiring: device terminals on metal1 stubs, one horizontal metal2 track per net in each row (sources at the
-# rail go straight to the guard ring), one vertical metal3 column per net in the channel at the right.
-# Columns: vctrl sits between two vss columns; the bias lines (ib_in vtail vg mix) stay left of the internal
-# nets; a vss column separates all of them from the logic columns (en b0..b4) at the far right.
-# Analog ports (vss vctrl ib_in vtail vdd) are labelled on the bottom edge, logic ports (en b0..b4) on the top.
+# rail go straight to the guard ring), one vertical metal3 column per net in the channel at the right, two
+# nets sharing a column where their spans lie apart (the script checks it). Each row's rail track (vss or
+# vdd, metal2) runs across the whole row, so a supply line lies between one row's gate lines and the next
+# row's lines across every ring side.
+# Quiet nodes: vtb never enters the channel. Its tracks (the cap rows' gate lines, the filter row's line
+# from M44 and Rf) meet one metal3 strap at the left inside the rings, which runs straight down to the vtb
+# port on the bottom edge, crossing only vss lines. byp reaches M44 from a port on the left edge, above the
+# filter row's devices, with a vss dummy snake between its stub and Rf. vtc's column (M39's drains down to
+# M42 and the port) sits between two vss columns, as vctrl's does; no logic track reaches the rows that vtc,
+# vbd, vctrl or gp span (the logic lies above the bank), and a vss column separates the logic columns (en slp
+# b0..b4) at the far right from the rest.
+# Ports: analog (vdd vss vctrl ib_in vtc vtb) on the bottom edge, logic (en slp b0..b4) on the top edge,
+# byp on the left edge at the filter row.
 #
 # Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_bias.tcl [OUTDIR]
 # (or RING_BIAS_OUT=OUTDIR); default build/layout beside this script's folder. Writes ring_bias.mag and its
 # device subcells.
+
+# ---- sizes the noise screening may still move: each as in cells/ring_bias.sch, whose comments give the
+# reasons; after a change there, set it here and re-run make layout and the checks (the floor plan follows)
+set Rf_L   40.0   ;# Rf, high-po 0.35 um: 40 kOhm, the band low-pass's resistor
+set R39_L  4.0    ;# R39: 4 kOhm in M39's source, the control mirror's degeneration
+set Cf_W   10     ;# M45, the low-pass capacitor: Cf_M gates of Cf_W x Cf_L um (24 x 10 x 10: 2400 um^2)
+set Cf_L   10
+set Cf_M   24
+set Cf_ROW 6      ;# capacitor units a row: 6 x 11.1 um keeps the rows within the bank's width
+set M43_W  8      ;# band diode, mirrored by 8 in each ring stage's band tail (W=64 L=1)
+set M43_L  1
+set M42_W  7      ;# control diode, mirrored by 8 in each ring stage's control tail (W=56 L=1)
+set M42_L  1
 
 set outdir [file normalize [file join [file dirname [info script]] .. build layout]]
 if {[info exists ::env(RING_BIAS_OUT)]} { set outdir $::env(RING_BIAS_OUT) }
 foreach a $argv { if {[file isdirectory $a]} { set outdir $a } }
 file mkdir $outdir
 cd $outdir
+file delete -force ring_bias.mag   ;# start from an empty cell, never from the last run's
 
 drc off
 
@@ -55,6 +84,14 @@ proc v2 {x y} {
     P via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
+# high-po 0.35 snake of n segments (n even: both ends at the bottom) whose extracted L is L um. Magic's
+# extraction of the kit's snake gives L = n lseg - 4.29 + 0.13 n (contacts and bends): fitted on the second
+# cut's calibrated snakes (n = 2, 4, 8, 16: 18.75, 84.99, 170.03, 340.03 um, the off-grid failure note) and met
+# within 0.3 % by every resistor of this layout (n = 2 to 16; LVS in signoff run signoff/ring.toml, 2026-12-22).
+# lseg on 10 nm so that both halves of a segment stay on the 5 nm grid.
+proc seglen {L n} { return [format %.2f [expr {round((($L + 4.29) / $n - 0.13) * 100.0) / 100.0}]] }
+# the even segment count that brings the segments nearest to `target` um long
+proc segcount {L target} { return [expr {2 * max(1, round(($L + 4.29) / (2.0 * ($target + 0.13))))}] }
 # tap ring through the kit's guard-ring routine; side centre lines at x1 x2 y1 y2
 proc ring {kind x1 y1 x2 y2} {
     switch $kind {
@@ -109,12 +146,42 @@ proc place {name x y} {
 
 # every track (net, y, x) and its vias, for the channel at the end
 set tracks {}
-set cols {}
+# nets kept out of the channel: own(NET) local (tracks only, in loc(NET) as {y xmin xmax} for the script's
+# own strap) or left (the track runs to the block's left edge, XLEFT, where its port is; y in edge(NET))
+array set own {vtb local byp left}
+array set loc {}
+array set edge {}
+set XLEFT 0.0
+
+# x placement of a row's items from the ring's left side: {kind cx} for each item (kind res or mos), and the
+# ring's natural right side. A resistor's rpm marker keeps 0.525 um from n+ diffusion (rpm.3 + rpm.6 +
+# nsd.5a): 0.6 more between a MOS and a snake.
+proc xplace {items} {
+    set x [expr {0.3 + 0.8}]
+    set prev ""
+    set out {}
+    foreach it $items {
+        set k [expr {[lindex $it 0] eq "res" ? "res" : "mos"}]
+        if {$prev ne "" && $prev ne $k} { set x [expr {$x + 0.6}] }
+        set prev $k
+        if {$k eq "res"} {
+            set wdt [expr {[lindex $it 1] * 0.83 - 0.48}]
+            lappend out [list res [expr {$x + $wdt / 2.0}]]
+            set x [expr {$x + $wdt + 0.48}]
+        } else {
+            set hx [expr {max([lindex $it 3] / 2.0 + 0.29, 0.45)}]
+            lappend out [list mos [expr {$x + $hx}]]
+            set x [expr {$x + 2 * $hx + 0.5}]
+        }
+    }
+    return [list $out [expr {$x - 0.5 + 0.8}]]
+}
 
 # ---- one row of devices inside its guard ring. items: {type gen W L D G S} or {res n lseg A B}.
-# kind n|p|mv; rail = the ring's net; y0 = the ring's outer bottom. Returns the ring's outer top.
-proc row {kind rail items y0} {
-    global tracks
+# kind n|p|mv; rail = the ring's net; ringB = the ring's bottom side (centre line); xr = its right side (at
+# least the row's own width). Returns the ring's top side.
+proc row {kind rail items ringB xr} {
+    global tracks own loc edge XLEFT
     set pt 0.7
     # nets below (drains, sources, resistor ends) and above (gates), in order of first use
     set sd {}; set gn {}
@@ -125,20 +192,17 @@ proc row {kind rail items y0} {
     }
     lappend sd $rail   ;# the rail's track: the ring meets it on the right
     set nt [llength $sd]
-    set ringB [expr {$y0 + 0.3}]
-    if {$kind eq "mv"} { set ringB [expr {$y0 + 0.4}] }
     set base [expr {$ringB + 0.8 + ($nt - 1) * $pt + 0.6}]
     set base [g5 $base]
     for {set k 0} {$k < $nt} {incr k} { set ys([lindex $sd $k]) [g5 [expr {$base - 0.6 - $k * $pt}]] }
-    # x placement
-    set x [expr {0.3 + 0.8}]
+    lassign [xplace $items] xs xnat
+    if {$xr < $xnat - 0.005} { error "row wider ($xnat um) than its ring ($xr um)" }
     set topbar $base
     set pins {}     ;# {net x y_from_down_or_up which}
-    foreach it $items {
+    foreach it $items pos $xs {
+        set cx [lindex $pos 1]
         if {[lindex $it 0] eq "res"} {
             lassign $it - n lseg na nb
-            set wdt [expr {$n * 0.83 - 0.48}]
-            set cx [expr {$x + $wdt / 2.0}]
             place [res $n $lseg] $cx [expr {$base + $lseg / 2.0}]
             foreach {net i} [list $na 0 $nb [expr {$n - 1}]] {
                 set px [expr {$cx + ($i - ($n - 1) / 2.0) * 0.83}]
@@ -148,12 +212,9 @@ proc row {kind rail items y0} {
             }
             set top [expr {$base + $lseg}]
             if {$top > $topbar} { set topbar $top }
-            set x [expr {$x + $wdt + 0.48}]
         } else {
             lassign $it type gen w l dn gnn sn
             if {$type eq "p"} { set cd 0.18; set cb 0.025 } else { set cd 0.155; set cb 0.005 }
-            set hx [expr {max($l / 2.0 + 0.29, 0.45)}]
-            set cx [expr {$x + $hx}]
             place [mos $gen $w $l] $cx [expr {$base + $w / 2.0 + $cd}]
             set sx [expr {$l / 2.0 + 0.145}]
             lappend pins [list $sn [expr {$cx - $sx}] $base sd]
@@ -161,14 +222,13 @@ proc row {kind rail items y0} {
             set bar [expr {$base + $w + $cd + $cb}]
             lappend pins [list $gnn $cx [expr {$bar + 0.23}] g]
             if {$bar + 0.23 > $topbar} { set topbar [expr {$bar + 0.23}] }
-            set x [expr {$cx + $hx + 0.5}]
         }
     }
-    set xr [expr {$x - 0.5 + 0.8}]
     set ng [llength $gn]
     for {set j 0} {$j < $ng} {incr j} { set yg([lindex $gn $j]) [g5 [expr {$topbar + 0.55 + $j * $pt}]] }
     if {$ng > 0} { set ringT [expr {$topbar + 0.55 + ($ng - 1) * $pt + 0.8}] } else { set ringT [expr {$topbar + 0.8}] }
     if {$kind eq "mv"} { set ringT [expr {$ringT + 0.1}] }
+    set ringT [g5 $ringT]
     # stubs and vias
     foreach pin $pins {
         lassign $pin net px py which
@@ -191,62 +251,120 @@ proc row {kind rail items y0} {
             }
         }
     }
-    # the rail's track starts on the ring's right side
+    # the rail's track spans the ring from side to side (vias on both): a metal2 shield at every row boundary
+    # between one row's gate lines and the next row's lines
+    v1 0.3 $ys($rail)
     v1 $xr $ys($rail)
-    lappend trk($rail) $xr
-    foreach net [array names trk] { lappend tracks [list $net $ys($net) [lindex [lsort -real $trk($net)] 0]] }
-    foreach net [array names trkg] { lappend tracks [list $net $yg($net) [lindex [lsort -real $trkg($net)] 0]] }
+    lappend trk($rail) 0.3 $xr
+    set all {}
+    foreach net [array names trk] { lappend all [list $net $ys($net) [lsort -real $trk($net)]] }
+    foreach net [array names trkg] { lappend all [list $net $yg($net) [lsort -real $trkg($net)]] }
+    foreach t $all {
+        lassign $t net ty xs
+        set x1 [lindex $xs 0]; set x2 [lindex $xs end]
+        if {![info exists own($net)]} {
+            lappend tracks [list $net $ty $x1]
+        } elseif {$own($net) eq "local"} {
+            P metal2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
+            lappend loc($net) [list $ty $x1 $x2]
+        } else {
+            P metal2 $XLEFT [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
+            lappend edge($net) $ty
+        }
+    }
     ring $kind 0.3 $ringB $xr $ringT
     if {$kind eq "p"} { P nwell -0.2 [expr {$ringB-0.95}] [expr {$xr+0.5}] [expr {$ringT+0.95}] }
-    global xmax
-    if {$xr > $xmax} { set xmax $xr }
-    return [expr {$ringT + 0.3}]
+    return $ringT
 }
-set xmax 0
 
-# ---- rows (sizes are the schematic's; the comment says what each device is for)
-set y 0.0
-# native V-to-I followers, L=0.9 3.3 V oxide: W=8 (always), W=4 (b3), W=8 (b4), W=2 (b2)
-set y [row mv vss {
-    {n nfet_03v3_nvt 8 0.9 nv vctrl sv_always}
-    {n nfet_03v3_nvt 4 0.9 nv vctrl sv_b3}
-    {n nfet_03v3_nvt 8 0.9 nv vctrl sv_b4}
-    {n nfet_03v3_nvt 2 0.9 nv vctrl sv_b2}
-} $y]
-set y [expr {$y + 1.2}]
+# ---- rows, bottom to top: {kind rail join items}, join = how the row meets the one below it: "share" (the
+# same kind: one ring side between them, 1.8 um less height a row) or the spacing from the lower ring's top
+# side to this ring's bottom side (1.8 um n to n or mv; 2.1 um between the n-well's rows and the others, since
+# the well reaches 0.95 um past its ring: the n-well failure note). The sizes are the schematic's; the comment
+# says what each device is for.
+set rows {}
 
-# high-po 0.35 snakes: segment lengths chosen so that Magic's extracted L equals the schematic's
-# (the contacts and bends take 2.2 to 4 um); R2 85 (4 x), R3 170 (8 x), R5 340 (16 x), R4 85 (4 x),
-# RC 75 (4 x), R1 18.75 (2 x); dummies (2 segments) tied to vss at both ends of each set
-set y [row n vss {
-    {res 2 21.5 vss vss}
-    {res 4 22.19 vss sv_always}
-    {res 8 21.66 rf_b3 sv_b3}
-    {res 16 21.39 rf_b2 sv_b2}
-    {res 4 22.19 rf_b4 sv_b4}
-    {res 2 21.5 vss vss}
-    {res 4 19.69 vss g}
-    {res 2 11.39 mix vg}
-    {res 2 19.5 vss vss}
-} $y]
-set y [expr {$y + 1.2}]
+# M45: the band low-pass capacitor, an nmos gate in inversion (vtb 0.6..0.8 V), Cf_M units of Cf_W x Cf_L
+set cap [list n nfet_01v8 $Cf_W $Cf_L vss vtb vss]
+for {set left $Cf_M} {$left > 0} {incr left -$Cf_ROW} {
+    set items {}
+    for {set i 0} {$i < min($left, $Cf_ROW)} {incr i} { lappend items $cap }
+    lappend rows [list n vss share $items]
+}
 
-# ib_in diode M1 (10 x W=1 L=2) and M28 (4 x), interdigitated, dummies at the ends
+# filter row: M44 W=1 L=0.15 bypass (source vtb leftmost, so the vtb strap meets nothing), Rf between vss
+# dummies (the first also keeps byp's gate stub off Rf's body), R39 in M39's source, the band diode M43 and
+# the control diode M42. Rf's segments near the cap rows' height; R39 in two segments (both ends below).
+set nRf [segcount $Rf_L 11.0]
+set sRf [seglen $Rf_L $nRf]
+set s39 [seglen $R39_L 2]
+lappend rows [list n vss share [list \
+    {n nfet_01v8 1 0.15 vbd byp vtb} \
+    [list res 2 $sRf vss vss] \
+    [list res $nRf $sRf vtb vbd] \
+    [list res 2 $sRf vss vss] \
+    [list res 2 $s39 vdd s39] \
+    [list n nfet_01v8 $M43_W $M43_L vbd vbd vss] \
+    [list n nfet_01v8 $M42_W $M42_L vtc vtc vss] \
+]]
+
+# V-to-I mirror, regular pfet W=4 L=0.5: M35 (16) senses nv, M39 (16, source s39 through R39) copies 1 x
+# into the control diode
+set m39 {p pfet_01v8 4 0.5 vtc gp s39}
+set m35 {p pfet_01v8 4 0.5 nv gp vdd}
+set Dp3 {p pfet_01v8 4 0.5 vdd vdd vdd}
+set items [list $Dp3]
+foreach i {1 2 3 4 5 6 7 8} { lappend items $m39 $m35 $m35 $m39 }
+lappend items $Dp3
+lappend rows [list p vdd 2.1 $items]
+
+# bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (4) into the band diode; M37 (1) the V_SG level shift
+set m19 {p pfet_01v8_lvt 4 0.5 vbd sum vdd}
+set m18 {p pfet_01v8_lvt 4 0.5 sum sum vdd}
+set Dp2 {p pfet_01v8_lvt 4 0.5 vdd vdd vdd}
+set items [list $Dp2]
+foreach i {1 2} { lappend items $m19 $m18 $m18 $m19 }
+lappend items $Dp2 {p pfet_01v8_lvt 4 0.5 gp gp nv} $Dp2
+lappend rows [list p vdd share $items]
+
+# mix mirror, lvt W=4 L=1: M29 (4) diode, M33 (8) twice the mix into the bank diode, M30 (1) biases M31
+set a {p pfet_01v8_lvt 4 1 pm pm vdd}
+set b {p pfet_01v8_lvt 4 1 mix pm vdd}
+set c {p pfet_01v8_lvt 4 1 d pm vdd}
+set Dp1 {p pfet_01v8_lvt 4 1 vdd vdd vdd}
+lappend rows [list p vdd share [list $Dp1 $b $a $b $b $a $b $c $b $a $b $b $a $b $Dp1]]
+
+# ib_in diode M1 (10 x W=1 L=2) and M28 (4 x), interdigitated, dummies at the ends; M31 W=4 L=2 (V_GS on RC)
+# and its follower M32 W=4 L=1
 set A {n nfet_01v8 1 2 ib_in ib_in vss}
 set Bm {n nfet_01v8 1 2 pm ib_in vss}
 set Dn {n nfet_01v8 1 2 vss vss vss}
-set y [row n vss [list $Dn $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Dn] $y]
-set y [expr {$y + 1.2}]
+lappend rows [list n vss 2.1 [list $Dn $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Dn \
+                                  {n nfet_01v8 4 2 d g vss} {n nfet_01v8 4 1 pm d g}]]
 
-# M31 W=4 L=2 (V_GS on RC), M32 W=4 L=1 follower, tail diode M21/M40/M41 in series (4 x W=5.3 L=0.5 each),
-# M22 W=1 L=0.15 pull-down
-set items {{n nfet_01v8 4 2 d g vss} {n nfet_01v8 4 1 pm d g}}
-foreach i {1 2 3 4} {
-    lappend items {n nfet_01v8 5.3 0.5 vtail vtail vt1} {n nfet_01v8 5.3 0.5 vt1 vtail vt2} {n nfet_01v8 5.3 0.5 vt2 vtail vss}
+# native V-to-I followers, L=0.9 3.3 V oxide, in W=4 fingers so that the row is no taller than the mirrors:
+# M13 W=16 (always, 4 x 4), M14 W=8 (b3, 2 x 4), M16 W=16 (b4, 4 x 4), M25 W=4 (b2)
+set items {}
+foreach {net k} {sv_always 4 sv_b3 2 sv_b4 4 sv_b2 1} {
+    for {set i 0} {$i < $k} {incr i} { lappend items [list n nfet_03v3_nvt 4 0.9 nv vctrl $net] }
 }
-lappend items {n nfet_01v8 1 0.15 vtail enb vss}
-set y [row n vss $items $y]
-set y [expr {$y + 1.2}]
+lappend rows [list mv vss 1.9 $items]
+
+# high-po 0.35 snakes near 11 um a segment (the filter row's height), lengths from seglen so that Magic's
+# extracted L equals the schematic's: the V-to-I set R2 42.5 (4 segments), R3 85 (8), R5 170 (16), R4 42.5
+# (4), segment counts in the values' ratio; RC 75 (8), R1 18.75 (2); dummies (2 segments) tied to vss at both
+# ends of each set
+lappend rows [list n vss 1.9 [list \
+    [list res 2 [seglen 42.5 4] vss vss] \
+    [list res 4 [seglen 42.5 4] vss sv_always] \
+    [list res 8 [seglen 85 8] rf_b3 sv_b3] \
+    [list res 16 [seglen 170 16] rf_b2 sv_b2] \
+    [list res 4 [seglen 42.5 4] rf_b4 sv_b4] \
+    [list res 2 [seglen 42.5 4] vss vss] \
+    [list res 8 [seglen 75 8] vss g] \
+    [list res 2 [seglen 18.75 2] mix vg] \
+    [list res 2 [seglen 18.75 2] vss vss] \
+]]
 
 # band bank, W=4 L=4 units: order A in two rows (A1 A2), then each half reversed with M3 -> M2 and M38 -> a
 # dummy (A2' A1')
@@ -273,16 +391,15 @@ foreach ord [concat $rowsB $rowsA] {
     set items [list $Dn4]
     foreach u $ord { lappend items $U($u) }
     lappend items $Dn4
-    set y [row n vss $items $y]
-    set y [expr {$y + 1.2}]
+    lappend rows [list n vss share $items]
 }
 
-# switches, W=1 L=0.15: M8..M12 (1 1 1 2 4 in parallel, as the schematic), M15 M17 M26; M24 W=0.5 inverter
-set y [row n vss {
-    {n nfet_01v8 0.5 0.15 enb en vss}
-    {n nfet_01v8 1 0.15 rf_b2 b2 vss}
-    {n nfet_01v8 1 0.15 rf_b3 b3 vss}
-    {n nfet_01v8 1 0.15 rf_b4 b4 vss}
+# switches, L=0.15: V-to-I feet M26 M15 M17 (W=2, twice the current), band bits M8..M12 (W=1; 1 1 1 2 4 in
+# parallel, as the schematic), then the inverter's M24 W=0.5 at the end nearest the logic columns
+lappend rows [list n vss share {
+    {n nfet_01v8 2 0.15 rf_b2 b2 vss}
+    {n nfet_01v8 2 0.15 rf_b3 b3 vss}
+    {n nfet_01v8 2 0.15 rf_b4 b4 vss}
     {n nfet_01v8 1 0.15 sum b0 d0}
     {n nfet_01v8 1 0.15 sum b1 d1}
     {n nfet_01v8 1 0.15 sum b2 d2}
@@ -292,93 +409,121 @@ set y [row n vss {
     {n nfet_01v8 1 0.15 sum b4 d4}
     {n nfet_01v8 1 0.15 sum b4 d4}
     {n nfet_01v8 1 0.15 sum b4 d4}
-} $y]
-set y [expr {$y + 1.5}]
+    {n nfet_01v8 0.5 0.15 slp en vss}
+}]
 
-# M36 W=8 L=0.15 and M27 W=8 (always-on source resistors), M20 W=16 as two W=8, M23 W=1 inverter
-set y [row p vdd {
-    {p pfet_01v8 8 0.15 vsp vss vdd}
-    {p pfet_01v8 8 0.15 vs18 vss vdd}
-    {p pfet_01v8 8 0.15 vs19 enb vdd}
-    {p pfet_01v8 8 0.15 vs19 enb vdd}
-    {p pfet_01v8 1 0.15 enb en vdd}
-} $y]
-set y [expr {$y + 1.2}]
+# the inverter's pmos M23 W=1: slp = not en, the ring stages' headers
+lappend rows [list p vdd 2.1 {
+    {p pfet_01v8 1 0.15 slp en vdd}
+}]
 
-# mix mirror, lvt W=4 L=1: M29 (4) diode, M33 (8) twice the mix into the bank diode, M30 (1) biases M31
-set a {p pfet_01v8_lvt 4 1 pm pm vdd}
-set b {p pfet_01v8_lvt 4 1 mix pm vdd}
-set c {p pfet_01v8_lvt 4 1 d pm vdd}
-set Dp1 {p pfet_01v8_lvt 4 1 vdd vdd vdd}
-set y [row p vdd [list $Dp1 $b $a $b $b $a $b $c $b $a $b $b $a $b $Dp1] $y]
-set y [expr {$y + 1.2}]
+# rows that share ring sides get one width, their widest row's, so that the shared sides coincide
+set grp -1
+set gw {}
+foreach r $rows {
+    if {[lindex $r 2] ne "share" || $grp < 0} { incr grp; lappend gw 0 }
+    lappend rgrp $grp
+    lset gw $grp [expr {max([lindex $gw $grp], [lindex [xplace [lindex $r 3]] 1])}]
+}
+set xmax 0
+set ringT -1e9
+set first 1
+foreach r $rows k $rgrp {
+    lassign $r kind rail join items
+    if {$first} { set ringB [expr {$kind eq "mv" ? 0.4 : 0.3}]; set first 0
+    } elseif {$join eq "share"} { set ringB $ringT
+    } else { set ringB [g5 [expr {$ringT + $join}]] }
+    set xr [g5 [lindex $gw $k]]
+    set ringT [row $kind $rail $items $ringB $xr]
+    if {$kind eq "p"} { set ytop [expr {$ringT + 0.95}] } else { set ytop [expr {$ringT + 0.3}] }
+    set xmax [expr {max($xmax, $xr)}]
+}
 
-# bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (4) into vtail; M37 (1) the V_SG level shift
-set m19 {p pfet_01v8_lvt 4 0.5 vtail sum vs19}
-set m18 {p pfet_01v8_lvt 4 0.5 sum sum vs18}
-set Dp2 {p pfet_01v8_lvt 4 0.5 vdd vdd vdd}
-set items [list $Dp2]
-foreach i {1 2} { lappend items $m19 $m18 $m18 $m19 }
-lappend items $Dp2 {p pfet_01v8_lvt 4 0.5 gp gp nv} $Dp2
-set y [row p vdd $items $y]
-set y [expr {$y + 1.2}]
+# ---- vtb: every local track meets one metal3 strap left of the rows' first pins, down to the bottom edge
+set ybot 0.0
+set vx 1e9; set vy 0
+foreach t $loc(vtb) {
+    lassign $t ty x1 x2
+    if {$x1 < $vx} { set vx $x1 }
+    if {$ty > $vy} { set vy $ty }
+}
+set vx [expr {$vx - 0.45}]   ;# beside the leftmost via1, not on it
+foreach t $loc(vtb) {
+    lassign $t ty x1 x2
+    P metal2 [expr {$vx - 0.2}] [expr {$ty - 0.15}] $x1 [expr {$ty + 0.15}]
+    v2 $vx $ty
+}
+P metal3 [expr {$vx - 0.22}] $ybot [expr {$vx + 0.22}] [expr {$vy + 0.2}]
+if {[llength $edge(byp)] != 1} { error "byp: [llength $edge(byp)] tracks to the left edge, one expected" }
 
-# V-to-I mirror, W=4 L=0.5: M35 (8) senses nv, M39 (16) gives 2 x into vtail
-set m39 {p pfet_01v8 4 0.5 vtail gp vs19}
-set m35 {p pfet_01v8 4 0.5 nv gp vsp}
-set Dp3 {p pfet_01v8 4 0.5 vdd vdd vdd}
-set items [list $Dp3]
-foreach i {1 2 3 4 5 6 7 8} { lappend items $m39 $m35 $m39 }
-lappend items $Dp3
-set ytop [row p vdd $items $y]
-
-# ---- channel: one metal3 column per net; vss twice, around vctrl and before the logic
-set order {vdd vss vctrl vss ib_in vtail vg mix g d pm sum gp nv vt1 vt2 sv_always sv_b3 sv_b4 sv_b2 rf_b3 rf_b4 rf_b2
-           d0 d1 d2 d3 d4 vsp vs18 vs19 enb vss en b0 b1 b2 b3 b4}
-set bottom_ports {vdd vss vctrl ib_in vtail}
-set top_ports {vdd vss en b0 b1 b2 b3 b4}
+# ---- channel: one metal3 column per net, or per pair of nets "a/b" whose spans lie apart (a below b: the
+# script stops if they come within 1 um). vss columns around vctrl and vtc, and before the logic; vtc, vctrl,
+# vbd, gp and nv span only rows below the bank, and no logic track (en slp b0..b4, in the two top rows) reaches
+# them.
+set order {vdd vss vctrl/d0 vss vtc/vg vss ib_in/rf_b3 vbd/pm s39/d gp nv/rf_b4 g/rf_b2 mix sum
+           sv_always/d1 sv_b3/d2 sv_b4/d3 sv_b2/d4 vss en slp b0 b1 b2 b3 b4}
+set bottom_ports {vdd vss vctrl ib_in vtc}
+set top_ports {vdd vss en slp b0 b1 b2 b3 b4}
 set x0 [expr {$xmax + 1.2}]
 set i 0
-foreach net $order {
-    set cx [expr {$x0 + $i * 0.9}]
-    lappend colx($net) $cx
+set cols {}
+foreach entry $order {
+    set cx [g5 [expr {$x0 + $i * 0.9}]]
+    foreach net [split $entry /] { lappend colx($net) $cx; lappend cols [list $net $cx] }
     incr i
 }
-set xend [expr {$x0 + ($i - 1) * 0.9 + 0.7}]
 foreach t $tracks {
     lassign $t net ty tx
-    if {![info exists colx($net)]} { puts stderr "no column for $net"; continue }
+    if {![info exists colx($net)]} { error "no column for $net" }
     set xs [lsort -real $colx($net)]
     P metal2 [expr {$tx - 0.16}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
-    foreach cx $xs { v2 $cx $ty; lappend ycol($cx) $ty }
+    foreach cx $xs { v2 $cx $ty; lappend ycol($net,$cx) $ty }
 }
-set ybot 0.0
-set ytopc [expr {$ytop + 0.7}]   ;# above the last n-well
-foreach net [array names colx] {
-    foreach cx $colx($net) {
-        set ys [lsort -real $ycol($cx)]
-        set lo [expr {[lindex $ys 0] - 0.2}]
-        set hi [expr {[lindex $ys end] + 0.2}]
-        if {[lsearch $bottom_ports $net] >= 0} { set lo $ybot }
-        if {[lsearch $top_ports $net] >= 0} { set hi $ytopc }
-        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }   ;# a one-row net (vt1, vt2): met3 minimum area
-        P metal3 [expr {$cx - 0.22}] $lo [expr {$cx + 0.22}] $hi
+set ytopc [g5 [expr {$ytop + 0.05}]]   ;# just above the last n-well (or ring)
+foreach c $cols {
+    lassign $c net cx
+    if {![info exists ycol($net,$cx)]} { error "column $net at $cx has no track" }
+    set ys [lsort -real $ycol($net,$cx)]
+    set lo [expr {[lindex $ys 0] - 0.2}]
+    set hi [expr {[lindex $ys end] + 0.2}]
+    if {[lsearch $bottom_ports $net] >= 0} { set lo $ybot }
+    if {[lsearch $top_ports $net] >= 0} { set hi $ytopc }
+    if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }   ;# a one-row net: met3 minimum area
+    set span($net,$cx) [list $lo $hi]
+    P metal3 [expr {$cx - 0.22}] $lo [expr {$cx + 0.22}] $hi
+}
+foreach entry $order {
+    set nets [split $entry /]
+    if {[llength $nets] != 2} continue
+    lassign $nets na nb
+    set cx [lindex $colx($na) 0]
+    if {[lindex $span($na,$cx) 1] + 1.0 > [lindex $span($nb,$cx) 0]} {
+        error "column $entry: $na ($span($na,$cx)) does not end 1 um below $nb ($span($nb,$cx))"
     }
 }
 
-# ---- ports: labels on metal3 at the cell's edge, in the schematic's order
+# ---- ports: labels on metal at the cell's edge, in the schematic's order
 set idx 1
-foreach net {vdd vss en vctrl b4 b3 b2 b1 b0 ib_in vtail} {
-    set cx [lindex [lsort -real $colx($net)] 0]
-    if {[lsearch $bottom_ports $net] >= 0} { B [expr {$cx-0.22}] $ybot [expr {$cx+0.22}] [expr {$ybot+0.44}]
-    } else { B [expr {$cx-0.22}] [expr {$ytopc-0.44}] [expr {$cx+0.22}] $ytopc }
-    label $net c metal3
+foreach net {vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp} {
+    if {$net eq "vtb"} {
+        B [expr {$vx-0.22}] $ybot [expr {$vx+0.22}] [expr {$ybot+0.44}]
+        label $net c metal3
+    } elseif {$net eq "byp"} {
+        set ty [lindex $edge(byp) 0]
+        B $XLEFT [expr {$ty-0.15}] [expr {$XLEFT+0.44}] [expr {$ty+0.15}]
+        label $net c metal2
+    } else {
+        set cx [lindex [lsort -real $colx($net)] 0]
+        if {[lsearch $bottom_ports $net] >= 0} { B [expr {$cx-0.22}] $ybot [expr {$cx+0.22}] [expr {$ybot+0.44}]
+        } else { B [expr {$cx-0.22}] [expr {$ytopc-0.44}] [expr {$cx+0.22}] $ytopc }
+        label $net c metal3
+    }
     port make $idx
     incr idx
 }
 
 select top cell
-select top cell
-puts "ring_bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um; ports at y=$ybot and y=$ytopc um"
+puts "ring_bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um; ports at y=$ybot and y=$ytopc um, byp at x=$XLEFT"
+puts "ring_bias: Rf $nRf x $sRf um, R39 2 x $s39 um, Cf $Cf_M x $Cf_W x $Cf_L um in rows of $Cf_ROW"
 writeall force
 quit -noprompt

@@ -185,28 +185,84 @@ longer lowers M39's V_SG: taking it needs the corner runs again, so it is not in
 
 ## Drawn: layout/ring_bias.tcl
 
-ring_bias is drawn in Magic by one Tcl script, 108.3 x 197.2 um (signoff: 21,361 um^2; 19,206 before the
-second attempt on jitter), and checked by signoff/ring.toml: zero DRC errors (Magic's full rules and the
-kit's KLayout deck), LVS matched against xschem's netlist (netgen: 58 devices, 37 nets, 11 ports;
-`signoff run signoff/ring.toml -j 1 --out build/run/jit/ring_toml_a3`, 2026-12-21). Thirteen rows, each in its own guard ring (p+ taps at vss around
-nmos and resistors, n+ taps in the n-well at vdd around pmos, a 3.3 V tap ring around the native
-devices): the native V-to-I followers; the high-po resistors as snakes at one pitch (the ratioed V-to-I set
-side by side, then RC and R1, dummies at both ends), drawn so that Magic extracts the schematic's lengths
-(84.99, 170.03, 340.03, 74.99, 18.75 um); the ib_in mirror interdigitated (AAB repeated, dummies); the
-V_GS reference with the tail diode's three series devices interleaved (M21 M40 M41, four times); the band
-bank in four rows of 12 unit devices (W=4 L=4), the two halves of one order and then each half reversed,
-point-symmetric, so that every group's centroid is the array's centre but M38's (one unit, its mirrored
-place a dummy); the switches; the pmos mirrors common-centroid (33 29 33 33 29 33 30 33 29 33 33 29 33;
-19 18 18 19 twice; 39 35 39 repeated) with dummies. Each net has one met2 track a row and one met3 column
-in the channel on the right: vctrl runs between two vss columns, the bias lines (ib_in, vtail, vg, mix)
-stay left of the inner nets, and a vss column separates them from the logic columns (en, b0..b4).
+This section describes the layout of the third attempt's circuit: the split band and control paths of the schematic
+as committed in ac6919d (ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp`). The sections above
+still describe the second cut.
 
-By hand at tt (2026-12-21, on the first cut; not run again after the second attempt on jitter), the tail
-current into a diode-connected nfet standing for the four ring tails:
-extracted 0.4..1.8 % above the schematic over codes 0..31 and vctrl 0.35..1.35 V; the whole difference is
-the schematic's contact resistance term (nrd = nrs = 0.29/W from xschem) on M20, M27 and M36, which
-Magic's extraction does not write.
+ring_bias is drawn in Magic by one Tcl script: 96.6 x 221.2 um, 21,381 um^2 by signoff (the second cut's
+drawing: 108.3 x 197.2 um, 21,361 um^2), with the band filter's 2,400 um^2 of capacitor gate and Rf added.
+`signoff run signoff/ring.toml -j 2 --out build/run/bias/final` (2026-12-22, this script) judged ring_bias
+with zero DRC errors (Magic's full rules and the kit's KLayout deck), LVS matched against build/lvs/ring_bias.spice
+("46 devices and 14 ports match") and 1,463 fF of extracted wiring. The run's last line is `SIGNOFF FAIL ring
+(not signed off): 1 passed; failed: lvs, pex, spec, faults; not applicable: lock, lef, rebuilt, goals`. Every
+failure there is ring_core's. Its drawing still has the second cut's ports (no vtb, vtc or slp), so its LVS and
+extraction fail. The block-alone row (ring_alone) needs both extractions and gave no value. The planted layout
+fault patches ring_core, whose LVS already fails without it.
 
-What is weak: the block is large; a third of it is channel and empty space beside the narrow rows, and
-the resistors beside the native and ib_in rows would shrink it a good deal. No dummy rows above and below
-the bank (each row has end dummies only). Antenna rules are not run (signoff does not).
+Floor plan, bottom to top. Rows of one kind share the ring side between them. The script's header gives the
+device orders.
+
+| rows | devices | why there |
+|---|---|---|
+| cap, 4 rows of 6 | M45: 24 x nfet W=10 L=10, gate vtb | the filter's capacitor in the quiet corner, beside the vtb port |
+| filter | M44; Rf (4 segments of 10.94 um) between two vss dummy snakes; R39 (2 x 4.01 um); M43; M42 | vtb stays in this corner; M43 and M42 sit one row under the mirrors that feed them |
+| p05, pl05, pl1 (one n-well) | M39/M35 (39 35 35 39, x 8); M19/M18 (19 18 18 19, x 2) and M37; M29/M33/M30 | M39's drains (vtc) and M19's (vbd) next to the filter row |
+| ibin | M1/M28 (A A B repeated), M31, M32 | the reference |
+| nvt | natives in W=4 fingers: M13 4, M14 2, M16 4, M25 1 | the row no taller than the mirrors |
+| res | R2 R3 R5 R4 (4 8 16 4 segments near 11 um), RC, R1, dummies | beside the natives and the bank |
+| bank, 4 rows | as the second cut: point-symmetric, every centroid but M38's at the centre | |
+| sw, inv | M26 M15 M17, M8..M12, M24; M23 | the logic at the top, next to its ports |
+
+Wiring is as before. Each net has one metal2 track a row and one metal3 column in the channel at the right;
+two nets share a column where their spans lie apart, and the script stops if they come within 1 um. The
+snakes' segment lengths come from a formula that gives Magic's extracted L (18.75 to 169.95 um, all within 0.3 %
+of the schematic's). Each row's rail track runs across the whole row, so a supply line lies between two rows'
+lines across every ring side. Ports: the analog ones (vdd vss vctrl ib_in vtc vtb) are on the bottom edge, the
+logic ones (en slp b0..b4) on the top edge, and byp is on the left edge at the filter row.
+
+Quiet nodes. vtb never enters the channel. The capacitor rows' gate lines and the filter row's line (M44's
+source, Rf's end) meet one metal3 strap inside the rings at the left, which runs straight down to the port
+and crosses only vss lines. byp comes in from the left edge to M44's gate, above the filter row, with a vss dummy
+snake between its stub and Rf. vtc's column runs from M39's row down to M42 and the port, between two vss
+columns, as vctrl's does. No logic track reaches the rows that vtc, vbd, vctrl, gp or nv span. The couplings
+below are from the extraction (build/extracted/ring_bias.spice, `signoff extract signoff/ring.toml ring_bias`
+as in make extract, 2026-12-22):
+
+| node | wiring, all | to a logic line (en slp byp b0..b4) |
+|---|---|---|
+| vtb | 147.4 fF (mostly to vss) | byp 29 aF, beside M44; none to the rest |
+| vtc | 64.6 fF | none |
+| vctrl, gp, nv, s39 | 39.9, 67.1, 76.3, 48.6 fF | none |
+| vbd | 39.9 fF | byp 26 aF |
+| vg, mix (the bank's gates) | 123.1, 164.5 fF | slp 8 and 4 aF |
+| sum (the bank's summing node, before the filter) | 83.4 fF | b0..b4 26 to 104 aF, slp 98 aF, en 20 aF |
+
+A first version left each rail track at the ring's right side. It coupled slp to vg by 1.18 fF and vtc to vtb
+by 1.08 fF across shared ring sides (failure note: coupling across a shared ring side).
+
+Extracted against the schematic at DC: `benches/drawn/ring_bias_dc.py tt ss_hot ff_cold sf_cold fs_hot`
+(2026-12-22, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 on vtb) and control tail
+(W=56 L=1 on vtc), drains at 0.9 V, and runs bands 0, 9 and 31 at vctrl 0.35, 0.85 and 1.35 V. The
+extraction's tail currents lie within 0.52 % of the schematic's at every point. The largest difference is
+band 31's band tail at sf_cold: 498.7 uA on the schematic, 496.1 uA extracted. At tt, band 0 and 0.85 V: band
+tail 29.26 / 29.25 uA, control tail 67.65 / 67.56 uA.
+
+Rf, R39, the capacitor (W, L, count, units a row) and both diodes' W and L are variables at the script's top;
+the rows follow them. A test on 2026-12-22, not kept, set Rf 60, R39 6, Cf 28 x W=9 L=10, M43 W=10 and M42
+L=1.5 and checked them against an edited copy of the LVS reference. The script drew 96.6 x 229.0 um, with DRC
+clean and LVS matched (signoff --only drc,lvs).
+
+The picture docs/layout_ring_bias.png comes from `$PYTHON_EXE docs/plots/layout.py ring_bias`, which reads
+build/extracted/ring_bias.gds (make extract).
+
+Not run on the drawing: the block-alone row, which needs ring_core; any transient, noise or wake run on the
+extraction; antenna rules (signoff does not run them).
+
+What is weak: space stays empty beside the narrow rows (filter, ibin, the pmos and native rows, the resistors)
+and the channel takes 22 of the 96.6 um width. The bank has no dummy rows above or below it, only dummies at
+the ends of each row. byp's port is the only one on a side edge. The filter row's vtb line
+crosses vbd once, where Rf's end meets it (vtb to vbd 0.67 fF, across Rf). `make extract` stops at ring_core in
+this tree before its parallel.py step; the merged netlist of ring_bias was written by running that step alone.
+
+After any change to the script, re-run: make layout; `signoff run signoff/ring.toml --only drc,lvs`; make extract
+(with parallel.py for ring_bias); benches/drawn/ring_bias_dc.py at the five corners.
