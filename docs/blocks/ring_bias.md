@@ -191,7 +191,7 @@ still describe the second cut.
 
 ring_bias is drawn in Magic by one Tcl script: 96.6 x 221.2 um, 21,381 um^2 by signoff (the second cut's
 drawing: 108.3 x 197.2 um, 21,361 um^2), with the band filter's 2,400 um^2 of capacitor gate and Rf added.
-`signoff run signoff/ring.toml -j 2 --out build/run/bias/final` (2026-12-22, this script) judged ring_bias
+`signoff run signoff/ring.toml -j 2 --out build/run/bias/final` (2026-12-22, the script of commit 7fadafa) judged ring_bias
 with zero DRC errors (Magic's full rules and the kit's KLayout deck), LVS matched against build/lvs/ring_bias.spice
 ("46 devices and 14 ports match") and 1,463 fF of extracted wiring. The run's last line is `SIGNOFF FAIL ring
 (not signed off): 1 passed; failed: lvs, pex, spec, faults; not applicable: lock, lef, rebuilt, goals`. Every
@@ -226,7 +226,7 @@ and crosses only vss lines. byp comes in from the left edge to M44's gate, above
 snake between its stub and Rf. vtc's column runs from M39's row down to M42 and the port, between two vss
 columns, as vctrl's does. No logic track reaches the rows that vtc, vbd, vctrl, gp or nv span. The couplings
 below are from the extraction (build/extracted/ring_bias.spice, `signoff extract signoff/ring.toml ring_bias`
-as in make extract, 2026-12-22):
+as in make extract, 2026-12-22, commit 7fadafa):
 
 | node | wiring, all | to a logic line (en slp byp b0..b4) |
 |---|---|---|
@@ -241,7 +241,7 @@ A first version left each rail track at the ring's right side. It coupled slp to
 by 1.08 fF across shared ring sides (failure note: coupling across a shared ring side).
 
 Extracted against the schematic at DC: `benches/drawn/ring_bias_dc.py tt ss_hot ff_cold sf_cold fs_hot`
-(2026-12-22, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 on vtb) and control tail
+(2026-12-22, commit 7fadafa, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 on vtb) and control tail
 (W=56 L=1 on vtc), drains at 0.9 V, and runs bands 0, 9 and 31 at vctrl 0.35, 0.85 and 1.35 V. The
 extraction's tail currents lie within 0.52 % of the schematic's at every point. The largest difference is
 band 31's band tail at sf_cold: 498.7 uA on the schematic, 496.1 uA extracted. At tt, band 0 and 0.85 V: band
