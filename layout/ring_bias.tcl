@@ -8,8 +8,11 @@
 # two diodes in between:
 #   cap   M45, the band low-pass capacitor: Cf_M nfet gates (Cf_W x Cf_L) in rows of Cf_ROW, gate vtb,
 #         drain, source and body on vss
-#   filt  M44 (bypass, gate byp), a vss dummy snake, Rf, a vss dummy, R39, band diode M43, control diode M42
-#   p05   V-to-I mirror M35 (16) / M39 (16) as 39 35 35 39 repeated: M39 drains vtc, its sources s39
+#   filt  M44 (bypass, gate byp), a vss dummy snake, Rf (extra-high po), a vss dummy, band diode M43, the
+#         degeneration pair R35 R39 (high-po 2.85 um, straight, side by side) between two vss dummies of their
+#         kind, control diode M42 in M42_NF fingers at the right end
+#   p05   V-to-I mirror M35 (16) / M39 (128) in P05_ROWS rows of one pattern, 39 x 4, 35, 39 x 4 repeated,
+#         a dummy at each end: M39 drains vtc, sources s39; M35 drains nv, sources s35
 #   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice (M19 drains vbd), and M37
 #   pl1   mix mirror M29 (4) M33 (8) M30 (1), common-centroid 33 29 33 33 29 33 30 33 29 33 33 29 33
 #   ibin  ib_in mirror M1 (10) and M28 (4) interdigitated A A B A A B ..., dummies at the ends; then the
@@ -27,6 +30,10 @@
 # nets sharing a column where their spans lie apart (the script checks it). Each row's rail track (vss or
 # vdd, metal2) runs across the whole row, so a supply line lies between one row's gate lines and the next
 # row's lines across every ring side.
+# Degeneration: R35 and R39 start from one vdd node (their bottom heads joined in metal1; the vdd track there
+# has a metal3 strap to vdd's column) and their top heads each feed a 2 um metal3 strap that rises through the
+# p05 rows at the array's centre and meets each row's s35 or s39 track by a via row: s35 and s39 never
+# enter the channel, and the wire in series with R39's 0.2 kOhm stays near an ohm.
 # Quiet nodes: vtb never enters the channel. Its tracks (the cap rows' gate lines, the filter row's line
 # from M44 and Rf) meet one metal3 strap at the left inside the rings, which runs straight down to the vtb
 # port on the bottom edge, crossing only vss lines. byp reaches M44 from a port on the left edge, above the
@@ -41,18 +48,23 @@
 # (or RING_BIAS_OUT=OUTDIR); default build/layout beside this script's folder. Writes ring_bias.mag and its
 # device subcells.
 
-# ---- sizes the noise screening may still move: each as in cells/ring_bias.sch, whose comments give the
-# reasons; after a change there, set it here and re-run make layout and the checks (the floor plan follows)
-set Rf_L   40.0   ;# Rf, high-po 0.35 um: 40 kOhm, the band low-pass's resistor
-set R39_L  4.0    ;# R39: 4 kOhm in M39's source, the control mirror's degeneration
+# ---- sizes of the final schematic that the floor plan follows: each as in cells/ring_bias.sch, whose comments
+# give the reasons; after a change there, set it here and re-run make layout and the checks
+set Rf_L   136.0  ;# Rf, extra-high po 0.35 um (res_xhigh_po_0p35): about 1 MOhm, the band low-pass's resistor
+set R39_L  0.5    ;# R39, high-po 2.85 um: 0.2 kOhm in M39's source
+set R35_L  12.8   ;# R35, high-po 2.85 um: 1.6 kOhm in M35's source, eight times R39 (the mirror's ratio)
 set Cf_W   10     ;# M45, the low-pass capacitor: Cf_M gates of Cf_W x Cf_L um (24 x 10 x 10: 2400 um^2)
 set Cf_L   10
 set Cf_M   24
 set Cf_ROW 6      ;# capacitor units a row: 6 x 11.1 um keeps the rows within the bank's width
-set M43_W  8      ;# band diode, mirrored by 8 in each ring stage's band tail (W=64 L=1)
+set M43_W  8.4    ;# band diode, mirrored by 7.6 in each ring stage's band tail (W=64 L=1)
 set M43_L  1
-set M42_W  7      ;# control diode, mirrored by 8 in each ring stage's control tail (W=56 L=1)
+set M42_W  68     ;# control diode, mirrored by 0.94 in each ring stage's control tail (W=64 L=1 nf=8), drawn
 set M42_L  1
+set M42_NF 8      ;# in M42_NF parallel fingers (8 x 8.5 um, as the tail's 8 x 8 um)
+set M39_M  128    ;# M39 (W=4 L=0.5) units, eight times M35's M35_M, in P05_ROWS rows of equal pattern
+set M35_M  16
+set P05_ROWS 4
 
 set outdir [file normalize [file join [file dirname [info script]] .. build layout]]
 if {[info exists ::env(RING_BIAS_OUT)]} { set outdir $::env(RING_BIAS_OUT) }
@@ -90,8 +102,13 @@ proc v2 {x y} {
 # within 0.3 % by every resistor of this layout (n = 2 to 16; LVS in signoff run signoff/ring.toml, 2026-12-22).
 # lseg on 10 nm so that both halves of a segment stay on the 5 nm grid.
 proc seglen {L n} { return [format %.2f [expr {round((($L + 4.29) / $n - 0.13) * 100.0) / 100.0}]] }
+# the same for the kit's extra-high po 0.35 snake, whose generator draws the end contacts beyond the segments
+# (the cell is lseg + 2.68 um tall): L = n lseg + 1.07 + 0.13 n, fitted on Magic's extraction of four snakes
+# (n, lseg = 2, 12; 8, 12; 10, 13; 12, 15: 25.33, 98.11, 132.37, 182.63 um, all met exactly; 2026-12-22)
+proc xseglen {L n} { return [format %.2f [expr {round((($L - 1.07) / $n - 0.13) * 100.0) / 100.0}]] }
 # the even segment count that brings the segments nearest to `target` um long
 proc segcount {L target} { return [expr {2 * max(1, round(($L + 4.29) / (2.0 * ($target + 0.13))))}] }
+proc xsegcount {L target} { return [expr {2 * max(1, round(($L - 1.07) / (2.0 * ($target + 0.13))))}] }
 # tap ring through the kit's guard-ring routine; side centre lines at x1 x2 y1 y2
 proc ring {kind x1 y1 x2 y2} {
     switch $kind {
@@ -125,11 +142,11 @@ proc mos {gen w l} {
     }
     return $cell($key)
 }
-proc res {n lseg} {
+proc res {n lseg {gen high_po_0p35}} {
     global cell
-    set key "res/$n/$lseg"
+    set key "$gen/$n/$lseg"
     if {![info exists cell($key)]} {
-        set cell($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $lseg nx $n \
+        set cell($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_$gen l $lseg nx $n \
                             snake 1 guard 0]
     }
     return $cell($key)
@@ -148,25 +165,38 @@ proc place {name x y} {
 set tracks {}
 # nets kept out of the channel: own(NET) local (tracks only, in loc(NET) as {y xmin xmax} for the script's
 # own strap) or left (the track runs to the block's left edge, XLEFT, where its port is; y in edge(NET))
-array set own {vtb local byp left}
+array set own {vtb local byp left s35 strap s39 strap}
 array set loc {}
 array set edge {}
+# strap nets (the mirror's degenerated sources): strap(NET) = {x y_lo y_hi} of its resistor's top head, one
+# wide metal3 strap from there up through the tracks of the rows above (loc(NET)); wide3: {net y x} of a track
+# that gets a 1 um metal3 strap to its channel column
+array set strap {}
+set wide3 {}
+set sdtop {vdd}
 set XLEFT 0.0
 
 # x placement of a row's items from the ring's left side: {kind cx} for each item (kind res or mos), and the
 # ring's natural right side. A resistor's rpm marker keeps 0.525 um from n+ diffusion (rpm.3 + rpm.6 +
-# nsd.5a): 0.6 more between a MOS and a snake.
+# nsd.5a): 0.6 more between a MOS and a resistor. Kinds: res (high-po 0.35 snake), xres (extra-high po 0.35
+# snake), wres (high-po 2.85, one straight segment), a MOS ({n|p gen W L D G S}), gap (empty width, um).
 proc xplace {items} {
     set x [expr {0.3 + 0.8}]
     set prev ""
     set out {}
     foreach it $items {
-        set k [expr {[lindex $it 0] eq "res" ? "res" : "mos"}]
+        set t [lindex $it 0]
+        if {$t eq "gap"} {
+            set x [expr {$x + [lindex $it 1]}]
+            lappend out [list gap $x]
+            continue
+        }
+        set k [expr {$t in {res xres wres} ? "res" : "mos"}]
         if {$prev ne "" && $prev ne $k} { set x [expr {$x + 0.6}] }
         set prev $k
         if {$k eq "res"} {
-            set wdt [expr {[lindex $it 1] * 0.83 - 0.48}]
-            lappend out [list res [expr {$x + $wdt / 2.0}]]
+            set wdt [expr {$t eq "wres" ? 2.85 : [lindex $it 1] * 0.83 - 0.48}]
+            lappend out [list $t [expr {$x + $wdt / 2.0}]]
             set x [expr {$x + $wdt + 0.48}]
         } else {
             set hx [expr {max([lindex $it 3] / 2.0 + 0.29, 0.45)}]
@@ -181,14 +211,32 @@ proc xplace {items} {
 # kind n|p|mv; rail = the ring's net; ringB = the ring's bottom side (centre line); xr = its right side (at
 # least the row's own width). Returns the ring's top side.
 proc row {kind rail items ringB xr} {
-    global tracks own loc edge XLEFT
+    global tracks own loc edge XLEFT strap wide3
     set pt 0.7
     # nets below (drains, sources, resistor ends) and above (gates), in order of first use
     set sd {}; set gn {}
     foreach it $items {
-        if {[lindex $it 0] eq "res"} { set ts [lrange $it 3 4]; set gs {} } else { set ts [list [lindex $it 4] [lindex $it 6]]; set gs [list [lindex $it 5]] }
+        switch [lindex $it 0] {
+            gap { continue }
+            res - xres { set ts [lrange $it 3 4]; set gs {} }
+            wres {
+                set ts [list [lindex $it 2]]; set gs {}
+                set nb [lindex $it 3]
+                if {$nb ne $rail && !([info exists own($nb)] && $own($nb) eq "strap")} {
+                    error "wres $it: its top end must be the rail or a strap net"
+                }
+            }
+            default { set ts [list [lindex $it 4] [lindex $it 6]]; set gs [list [lindex $it 5]] }
+        }
         foreach t $ts { if {$t ne $rail && [lsearch $sd $t] < 0} { lappend sd $t } }
         foreach t $gs { if {$t ne $rail && [lsearch $gn $t] < 0} { lappend gn $t } }
+    }
+    # nets whose track goes nearest the devices (sdtop: vdd in the filter row, whose metal3 strap then lies
+    # farthest from the capacitor rows' vtb lines below)
+    global sdtop
+    foreach t [lreverse $sdtop] {
+        set k [lsearch $sd $t]
+        if {$k > 0} { set sd [linsert [lreplace $sd $k $k] 0 $t] }
     }
     lappend sd $rail   ;# the rail's track: the ring meets it on the right
     set nt [llength $sd]
@@ -201,16 +249,37 @@ proc row {kind rail items ringB xr} {
     set pins {}     ;# {net x y_from_down_or_up which}
     foreach it $items pos $xs {
         set cx [lindex $pos 1]
-        if {[lindex $it 0] eq "res"} {
+        set t [lindex $it 0]
+        if {$t eq "gap"} continue
+        if {$t eq "wres"} {
+            # one straight segment: heads of 2.16 um at both ends (the generator's li, mcon and metal1 on them,
+            # metal1 base+0.06 .. base+2.105 at the bottom), body L - 0.16 (Magic extracts L)
+            lassign $it - lr na nb
+            set h [expr {$lr + 4.16}]
+            place [res 1 $lr high_po_2p85] $cx [expr {$base + $h / 2.0}]
+            lappend pins [list $na $cx $base+0.06 wsd]
+            lappend pins [list $nb $cx [expr {$base + $h - 0.06}] wg [expr {$base + $h - 2.105}]]
+            set top [expr {$base + $h}]
+            if {$top > $topbar} { set topbar $top }
+            continue
+        }
+        if {$t eq "res" || $t eq "xres"} {
             lassign $it - n lseg na nb
-            place [res $n $lseg] $cx [expr {$base + $lseg / 2.0}]
+            if {$t eq "res"} {
+                set h $lseg
+                place [res $n $lseg] $cx [expr {$base + $h / 2.0}]
+            } else {
+                # the extra-high po snake: contacts at the bottom as the high-po one's, segments 0.52 um higher
+                set h [expr {$lseg + 2.68}]
+                place [res $n $lseg xhigh_po_0p35] $cx [expr {$base + $h / 2.0}]
+            }
             foreach {net i} [list $na 0 $nb [expr {$n - 1}]] {
                 set px [expr {$cx + ($i - ($n - 1) / 2.0) * 0.83}]
                 P viali [expr {$px-0.085}] [expr {$base+0.3}] [expr {$px+0.085}] [expr {$base+1.86}]
                 P metal1 [expr {$px-0.13}] [expr {$base+0.24}] [expr {$px+0.13}] [expr {$base+1.92}]
                 lappend pins [list $net $px $base+0.24 sd]
             }
-            set top [expr {$base + $lseg}]
+            set top [expr {$base + $h}]
             if {$top > $topbar} { set topbar $top }
         } else {
             lassign $it type gen w l dn gnn sn
@@ -230,12 +299,32 @@ proc row {kind rail items ringB xr} {
     if {$kind eq "mv"} { set ringT [expr {$ringT + 0.1}] }
     set ringT [g5 $ringT]
     # stubs and vias
+    set wsd {}
     foreach pin $pins {
-        lassign $pin net px py which
+        lassign $pin net px py which ylo
         set py [expr $py]
-        if {$which eq "sd"} {
+        if {$which eq "wsd" && $net ne $rail} {
+            # a 2.85 um resistor's bottom head on its own net: a stub as wide as the head and a via row on the
+            # track (the degeneration resistors: no wire resistance worth their 0.2 kOhm in series)
+            P metal1 [expr {$px-1.3}] [expr {$ys($net)-0.16}] [expr {$px+1.3}] [expr {$py+0.2}]
+            P via1 [expr {$px-1.2}] [expr {$ys($net)-0.13}] [expr {$px+1.2}] [expr {$ys($net)+0.13}]
+            lappend trk($net) [expr {$px-1.07}] [expr {$px+1.07}]
+            lappend wsd [list $net $px]
+            continue
+        }
+        if {$which eq "wg"} {
+            if {$net eq $rail} {
+                P metal1 [expr {$px-0.13}] [expr {$py-0.1}] [expr {$px+0.13}] $ringT
+            } else {
+                if {[info exists strap($net)]} { error "$net: a second strap foot" }
+                set strap($net) [list $px $ylo $py]
+            }
+            continue
+        }
+        if {$which eq "sd" || $which eq "wsd"} {
             if {$net eq $rail} {
                 P metal1 [expr {$px-0.13}] $ringB [expr {$px+0.13}] [expr {$py+0.1}]
+                v1 $px $ys($rail)   ;# and onto the rail's track, which runs to the channel
             } else {
                 P metal1 [expr {$px-0.13}] [expr {$ys($net)-0.16}] [expr {$px+0.13}] [expr {$py+0.1}]
                 v1 $px $ys($net)
@@ -256,6 +345,19 @@ proc row {kind rail items ringB xr} {
     v1 0.3 $ys($rail)
     v1 $xr $ys($rail)
     lappend trk($rail) 0.3 $xr
+    # wide bottom heads of one net side by side (the degeneration pair's vdd ends): one metal1 bar across them
+    # at the heads, so that both resistors start from one node; the net's track gets a metal3 strap to its
+    # channel column (wide3, drawn with the channel)
+    foreach net [lsort -unique [lmap w $wsd {lindex $w 0}]] {
+        set xs [lsort -real [lmap w $wsd {if {[lindex $w 0] ne $net} continue; lindex $w 1}]]
+        for {set k 1} {$k < [llength $xs]} {incr k} {
+            if {abs([lindex $xs $k] - [lindex $xs [expr {$k-1}]] - 3.33) > 0.01} { error "$net: wide heads not side by side" }
+        }
+        P metal1 [expr {[lindex $xs 0]-1.405}] [expr {$base+0.06}] [expr {[lindex $xs end]+1.405}] [expr {$base+2.105}]
+        P metal2 [expr {[lindex $xs 0]-1.25}] [expr {$ys($net)-0.15}] [expr {[lindex $xs end]+1.25}] [expr {$ys($net)+0.15}]
+        P via2 [expr {[lindex $xs 0]-1.1}] [expr {$ys($net)-0.14}] [expr {[lindex $xs end]+1.1}] [expr {$ys($net)+0.14}]
+        lappend wide3 [list $net $ys($net) [expr {[lindex $xs 0]-1.25}]]
+    }
     set all {}
     foreach net [array names trk] { lappend all [list $net $ys($net) [lsort -real $trk($net)]] }
     foreach net [array names trkg] { lappend all [list $net $yg($net) [lsort -real $trkg($net)]] }
@@ -265,6 +367,13 @@ proc row {kind rail items ringB xr} {
         if {![info exists own($net)]} {
             lappend tracks [list $net $ty $x1]
         } elseif {$own($net) eq "local"} {
+            P metal2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
+            lappend loc($net) [list $ty $x1 $x2]
+        } elseif {$own($net) eq "strap"} {
+            # to its resistor's strap, drawn at the end (its foot, the resistor's top head, is in a lower row)
+            if {![info exists strap($net)]} { error "$net: a track above no strap foot" }
+            set sx [lindex $strap($net) 0]
+            set x1 [expr {min($x1, $sx - 0.9)}]; set x2 [expr {max($x2, $sx + 0.9)}]
             P metal2 [expr {$x1 - 0.16}] [expr {$ty - 0.15}] [expr {$x2 + 0.16}] [expr {$ty + 0.15}]
             lappend loc($net) [list $ty $x1 $x2]
         } else {
@@ -292,31 +401,60 @@ for {set left $Cf_M} {$left > 0} {incr left -$Cf_ROW} {
     lappend rows [list n vss share $items]
 }
 
-# filter row: M44 W=1 L=0.15 bypass (source vtb leftmost, so the vtb strap meets nothing), Rf between vss
-# dummies (the first also keeps byp's gate stub off Rf's body), R39 in M39's source, the band diode M43 and
-# the control diode M42. Rf's segments near the cap rows' height; R39 in two segments (both ends below).
-set nRf [segcount $Rf_L 11.0]
-set sRf [seglen $Rf_L $nRf]
-set s39 [seglen $R39_L 2]
-lappend rows [list n vss share [list \
+# filter row: M44 W=1 L=0.15 bypass (source vtb leftmost, so the vtb strap meets nothing), Rf between dummy
+# snakes of its kind on vss (the first also keeps byp's gate stub off Rf's body), the band diode M43, the
+# degeneration pair R35 R39 between two vss dummies of their kind and R35's length, and the control diode M42
+# in fingers at the right end, next to the channel (vtc's column, and vss's for its 0.5 mA at the top of the
+# band). Rf's segments near R35's height. R35 and R39: high-po 2.85 um, one straight segment each, side by
+# side and alike (bottom heads on vdd, joined, top heads to their straps); their mid-point sits under the
+# centre of the M35/M39 array, where the straps feed the array's source tracks.
+set nRf [xsegcount $Rf_L 14.0]
+set sRf [xseglen $Rf_L $nRf]
+set m42 [list n nfet_01v8 [expr {$M42_W / double($M42_NF)}] $M42_L vtc vtc vss]
+set fl_a [list \
     {n nfet_01v8 1 0.15 vbd byp vtb} \
-    [list res 2 $sRf vss vss] \
-    [list res $nRf $sRf vtb vbd] \
-    [list res 2 $sRf vss vss] \
-    [list res 2 $s39 vdd s39] \
-    [list n nfet_01v8 $M43_W $M43_L vbd vbd vss] \
-    [list n nfet_01v8 $M42_W $M42_L vtc vtc vss] \
-]]
+    [list xres 2 $sRf vss vss] \
+    [list xres $nRf $sRf vtb vbd] \
+    [list xres 2 $sRf vss vss] \
+    [list n nfet_01v8 $M43_W $M43_L vbd vbd vss]]
+set fl_b [list \
+    [list wres $R35_L vss vss] \
+    [list wres $R35_L vdd s35] \
+    [list wres $R39_L vdd s39] \
+    [list wres $R35_L vss vss]]
+for {set i 0} {$i < $M42_NF} {incr i} { lappend fl_b $m42 }
 
-# V-to-I mirror, regular pfet W=4 L=0.5: M35 (16) senses nv, M39 (16, source s39 through R39) copies 1 x
-# into the control diode
+# V-to-I mirror, regular pfet W=4 L=0.5, in P05_ROWS rows of one pattern: M35 (M35_M) senses nv from s35, M39
+# (M39_M, 8 x) copies into the control diode from s39; each row holds groups of four M39, one M35, four M39
+# (M35's centroid at the row's centre), a vdd dummy at each end. M39's drains (vtc) lie one row above M42.
+set k35 [expr {$M35_M / $P05_ROWS}]
+set k39 [expr {$M39_M / $P05_ROWS}]
+if {$k35 * $P05_ROWS != $M35_M || $k39 * $P05_ROWS != $M39_M || $k39 % (2 * $k35) != 0} {
+    error "M35 $M35_M, M39 $M39_M: no equal rows of $P05_ROWS"
+}
+set half [expr {$k39 / (2 * $k35)}]
 set m39 {p pfet_01v8 4 0.5 vtc gp s39}
-set m35 {p pfet_01v8 4 0.5 nv gp vdd}
+set m35 {p pfet_01v8 4 0.5 nv gp s35}
 set Dp3 {p pfet_01v8 4 0.5 vdd vdd vdd}
-set items [list $Dp3]
-foreach i {1 2 3 4 5 6 7 8} { lappend items $m39 $m35 $m35 $m39 }
-lappend items $Dp3
-lappend rows [list p vdd 2.1 $items]
+set p05 [list $Dp3]
+for {set g 0} {$g < $k35} {incr g} {
+    for {set i 0} {$i < $half} {incr i} { lappend p05 $m39 }
+    lappend p05 $m35
+    for {set i 0} {$i < $half} {incr i} { lappend p05 $m39 }
+}
+lappend p05 $Dp3
+# align: the pair's mid-point (filter row) and the array's centre (p05 rows), a gap in whichever lies left
+set xa [lindex [xplace [concat $fl_a $fl_b]] 0]
+set na [llength $fl_a]
+set mid [expr {([lindex $xa $na+1 1] + [lindex $xa $na+2 1]) / 2.0}]
+set xp [lindex [xplace $p05] 0]
+set ctr [expr {([lindex $xp 0 1] + [lindex $xp end 1]) / 2.0}]
+set gap_f [g5 [expr {max(0.0, $ctr - $mid)}]]
+set gap_p [g5 [expr {max(0.0, $mid - $ctr)}]]
+lappend rows [list n vss share [concat $fl_a [list [list gap $gap_f]] $fl_b]]
+for {set r 0} {$r < $P05_ROWS} {incr r} {
+    lappend rows [list p vdd [expr {$r == 0 ? 2.1 : "share"}] [concat [list [list gap $gap_p]] $p05]]
+}
 
 # bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (4) into the band diode; M37 (1) the V_SG level shift
 set m19 {p pfet_01v8_lvt 4 0.5 vbd sum vdd}
@@ -460,7 +598,7 @@ if {[llength $edge(byp)] != 1} { error "byp: [llength $edge(byp)] tracks to the 
 # script stops if they come within 1 um). vss columns around vctrl and vtc, and before the logic; vtc, vctrl,
 # vbd, gp and nv span only rows below the bank, and no logic track (en slp b0..b4, in the two top rows) reaches
 # them.
-set order {vdd vss vctrl/d0 vss vtc/vg vss ib_in/rf_b3 vbd/pm s39/d gp nv/rf_b4 g/rf_b2 mix sum
+set order {vdd vss vctrl/d0 vss vtc/vg vss ib_in/rf_b3 vbd/pm d gp nv/rf_b4 g/rf_b2 mix sum
            sv_always/d1 sv_b3/d2 sv_b4/d3 sv_b2/d4 vss en slp b0 b1 b2 b3 b4}
 set bottom_ports {vdd vss vctrl ib_in vtc}
 set top_ports {vdd vss en slp b0 b1 b2 b3 b4}
@@ -492,6 +630,36 @@ foreach c $cols {
     set span($net,$cx) [list $lo $hi]
     P metal3 [expr {$cx - 0.22}] $lo [expr {$cx + 0.22}] $hi
 }
+# wide3 tracks: a 1 um metal3 strap over the track to the net's column, which must be the channel's first (no
+# other column between)
+foreach w $wide3 {
+    lassign $w net ty x1
+    set cx [lindex [lsort -real $colx($net)] 0]
+    if {$cx != [g5 $x0]} { error "$net: wide strap to a column not the channel's first" }
+    P metal3 $x1 [expr {$ty - 0.5}] [expr {$cx + 0.22}] [expr {$ty + 0.5}]
+}
+
+# ---- the degeneration straps: metal3, 2 um wide, from each resistor's top head (stacked via arrays over the
+# head, metal1 to metal2 to metal3) straight up through the rows above, with a via2 row (1.6 um) onto each of
+# the net's source tracks there. Only metal2 and metal1 lie under them: no via of another net.
+foreach net {s35 s39} {
+    if {![info exists strap($net)]} { error "$net: no strap foot" }
+    lassign $strap($net) sx ylo yhi
+    if {![info exists loc($net)]} { error "$net: a strap with no track above it" }
+    P via1 [expr {$sx-1.2}] [expr {$ylo+0.15}] [expr {$sx+1.2}] [expr {$yhi-0.15}]
+    P metal2 [expr {$sx-1.25}] [expr {$ylo+0.1}] [expr {$sx+1.25}] [expr {$yhi-0.1}]
+    P via2 [expr {$sx-0.9}] [expr {$ylo+0.2}] [expr {$sx+0.9}] [expr {$yhi-0.2}]
+    set ytop $yhi
+    foreach t $loc($net) {
+        lassign $t ty x1 x2
+        if {$ty < $yhi} { error "$net: a track below its strap's foot" }
+        P metal2 [expr {$sx-0.9}] [expr {$ty-0.15}] [expr {$sx+0.9}] [expr {$ty+0.15}]
+        P via2 [expr {$sx-0.8}] [expr {$ty-0.14}] [expr {$sx+0.8}] [expr {$ty+0.14}]
+        if {$ty > $ytop} { set ytop $ty }
+    }
+    P metal3 [expr {$sx-1.0}] [expr {$ylo+0.1}] [expr {$sx+1.0}] [expr {$ytop+0.3}]
+}
+
 foreach entry $order {
     set nets [split $entry /]
     if {[llength $nets] != 2} continue
@@ -524,6 +692,7 @@ foreach net {vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp} {
 
 select top cell
 puts "ring_bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um; ports at y=$ybot and y=$ytopc um, byp at x=$XLEFT"
-puts "ring_bias: Rf $nRf x $sRf um, R39 2 x $s39 um, Cf $Cf_M x $Cf_W x $Cf_L um in rows of $Cf_ROW"
+puts "ring_bias: Rf $nRf x $sRf um (extra-high po), R35 $R35_L um, R39 $R39_L um (2.85 um), Cf $Cf_M x $Cf_W x $Cf_L um in rows of $Cf_ROW"
+puts "ring_bias: M42 $M42_NF x [expr {$M42_W / double($M42_NF)}] um, M35/M39 in $P05_ROWS rows; gaps: filter $gap_f, p05 $gap_p um; straps s35 at [lindex $strap(s35) 0], s39 at [lindex $strap(s39) 0] um"
 writeall force
 quit -noprompt

@@ -5,7 +5,7 @@
 
 Each netlist of ring_bias (build/netlist/ring_bias.spice, xschem's with diffusion areas; build/extracted/merged/
 ring_bias.spice, signoff's extraction as every bench simulates it) drives one ring stage's tails as
-cells/ring_stage.sch draws them: the band tail (nfet W=64 L=1 nf=8) on vtb and the control tail (W=56 L=1
+cells/ring_stage.sch draws them: the band tail (nfet W=64 L=1 nf=8) on vtb and the control tail (W=64 L=1
 nf=8) on vtc, drains held at 0.9 V. ib_in takes 10 uA (bias_gen's ib_ring), en is high, byp low (the filter
 in place, as in lock). At bands 0, 9, 31 and vctrl 0.35, 0.85, 1.35 V it prints both tails' currents on each
 netlist and the extracted over the schematic, and exits 1 if any differs by more than LIMIT_PCT.
@@ -47,7 +47,7 @@ xrb vdd 0 en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp ring_bias
 vdb db 0 0.9
 vdc dc 0 0.9
 xtb db vtb 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
-xtc dc vtc 0 0 sky130_fd_pr__nfet_01v8 w=56 l=1 nf=8
+xtc dc vtc 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8
 .control
 set num_threads=1
 {chr(10).join(lines)}
