@@ -404,7 +404,7 @@ for {set left $Cf_M} {$left > 0} {incr left -$Cf_ROW} {
 # filter row: M44 W=1 L=0.15 bypass (source vtb leftmost, so the vtb strap meets nothing), Rf between dummy
 # snakes of its kind on vss (the first also keeps byp's gate stub off Rf's body), the band diode M43, the
 # degeneration pair R35 R39 between two vss dummies of their kind and R35's length, and the control diode M42
-# in fingers at the right end, next to the channel (vtc's column, and vss's for its 0.5 mA at the top of the
+# in fingers at the right end, next to the channel (vtc's column, and vss's for its 0.64 mA at the top of the
 # band). Rf's segments near R35's height. R35 and R39: high-po 2.85 um, one straight segment each, side by
 # side and alike (bottom heads on vdd, joined, top heads to their straps); their mid-point sits under the
 # centre of the M35/M39 array, where the straps feed the array's source tracks.

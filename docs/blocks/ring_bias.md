@@ -185,19 +185,28 @@ longer lowers M39's V_SG: taking it needs the corner runs again, so it is not in
 
 ## Drawn: layout/ring_bias.tcl
 
-This section describes the layout of the third attempt's circuit: the split band and control paths of the schematic
-as committed in ac6919d (ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp`). The sections above
-still describe the second cut.
+This section describes the layout of the final schematic of the split band and control paths (cells/ring_bias.sch
+as merged in 5003d3b; ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp`): Rf in extra-high poly
+(L = 136 um, about 1 MOhm), R39 and the new R35 in 2.85 um high-po (0.5 and 12.8 um), M39 m = 128, M42 W = 68,
+M43 W = 8.4. The sections above still describe the second cut.
 
-ring_bias is drawn in Magic by one Tcl script: 96.6 x 221.2 um, 21,381 um^2 by signoff (the second cut's
-drawing: 108.3 x 197.2 um, 21,361 um^2), with the band filter's 2,400 um^2 of capacitor gate and Rf added.
-`signoff run signoff/ring.toml -j 2 --out build/run/bias/final` (2026-12-22, the script of commit 7fadafa) judged ring_bias
-with zero DRC errors (Magic's full rules and the kit's KLayout deck), LVS matched against build/lvs/ring_bias.spice
-("46 devices and 14 ports match") and 1,463 fF of extracted wiring. The run's last line is `SIGNOFF FAIL ring
-(not signed off): 1 passed; failed: lvs, pex, spec, faults; not applicable: lock, lef, rebuilt, goals`. Every
-failure there is ring_core's. Its drawing still has the second cut's ports (no vtb, vtc or slp), so its LVS and
-extraction fail. The block-alone row (ring_alone) needs both extractions and gave no value. The planted layout
-fault patches ring_core, whose LVS already fails without it.
+ring_bias is drawn in Magic by one Tcl script: 96.6 x 257.2 um, 24,857 um^2 by signoff (the first screening
+sizes' drawing, commit 7fadafa: 96.6 x 221.2 um, 21,381 um^2). The height went to the M35/M39 array, now four
+rows instead of one, and to the filter row, as tall as R35. `signoff run signoff/ring.toml -j 2 --out
+build/run/bias2/finalA` (2026-12-22, the script of commit ac4f3c8) judged ring_bias:
+
+- DRC: Magic's full rules 1 error, "xhrpoly resistor width < 0.35um (P+ poly.1a)" at R39 (32.535, 59.565); the
+  kit's KLayout deck 0. Magic measures R39's body, which the kit draws 0.16 um shorter than L: 0.34 um for the
+  schematic's L = 0.5 um. No drawing of L = 0.5 um passes, and L = 0.51 um fails LVS by 2 % (failure note: R39
+  at L = 0.5 um breaks Magic's P+ poly.1a). The schematic needs R39 of 0.51 um or more; open.
+- LVS: matched against build/lvs/ring_bias.spice, "47 devices and 14 ports match".
+- pex: 2,071 fF of extracted wiring (was 1,463 fF).
+
+The run's last line is `SIGNOFF FAIL ring (not signed off): 0 passed; failed: drc, lvs, pex, spec, faults; not
+applicable: lock, lef, rebuilt, goals`. Of these, only the DRC item above is ring_bias's. The rest are ring_core's,
+whose drawing in this tree still has the second cut's ports (no vtb, vtc or slp labels): its LVS fails, its pex
+errs, the block-alone row (alone_reach_low, alone_reach_high) gets no value, and the planted layout fault, which
+patches ring_core, finds no LVS item going from pass to fail. The spec check's corners item passed.
 
 Floor plan, bottom to top. Rows of one kind share the ring side between them. The script's header gives the
 device orders.
@@ -205,64 +214,90 @@ device orders.
 | rows | devices | why there |
 |---|---|---|
 | cap, 4 rows of 6 | M45: 24 x nfet W=10 L=10, gate vtb | the filter's capacitor in the quiet corner, beside the vtb port |
-| filter | M44; Rf (4 segments of 10.94 um) between two vss dummy snakes; R39 (2 x 4.01 um); M43; M42 | vtb stays in this corner; M43 and M42 sit one row under the mirrors that feed them |
-| p05, pl05, pl1 (one n-well) | M39/M35 (39 35 35 39, x 8); M19/M18 (19 18 18 19, x 2) and M37; M29/M33/M30 | M39's drains (vtc) and M19's (vbd) next to the filter row |
+| filter | M44; Rf (10 extra-high po segments of 13.36 um) between two vss dummies of its kind; M43; a gap; R35 and R39 between two vss dummies of theirs (2.85 um, 12.8 um long); M42 as 8 fingers W=8.5 L=1 | vtb stays in this corner; R35 and R39 under the centre of the M35/M39 array; M42 at the right end, next to the vtc and vss columns |
+| p05 x 4, pl05, pl1 (one n-well) | M35/M39 in four rows of 39 x 4, 35, 39 x 4, four times (4 M35 and 32 M39 a row, a dummy at each end); M19/M18 (19 18 18 19, x 2) and M37; M29/M33/M30 | M39's drains (vtc) one row above M42 |
 | ibin | M1/M28 (A A B repeated), M31, M32 | the reference |
 | nvt | natives in W=4 fingers: M13 4, M14 2, M16 4, M25 1 | the row no taller than the mirrors |
 | res | R2 R3 R5 R4 (4 8 16 4 segments near 11 um), RC, R1, dummies | beside the natives and the bank |
 | bank, 4 rows | as the second cut: point-symmetric, every centroid but M38's at the centre | |
 | sw, inv | M26 M15 M17, M8..M12, M24; M23 | the logic at the top, next to its ports |
 
+Every resistor extracts at the schematic's length: Rf 135.97 um (of 136; the extra-high po snake's length
+formula was fitted on Magic's extraction of four snakes, n = 2 to 12, all met exactly), R35 12.8 um, R39 0.5 um,
+the V-to-I set 42.51 to 169.95 um (build/extracted/ring_bias.spice of the run above).
+
+The degeneration pair. R35 and R39 are the same resistor type and width, straight, one orientation, side by side,
+with a dummy of R35's length on each outer side. Their bottom heads are joined in metal1 and meet vdd there, so
+that both start from one node; from there a metal3 strap 1 um wide runs over the vdd track to vdd's column. Each
+top head carries stacked via arrays to a 2 um metal3 strap (s35, s39), which rises straight through the four
+p05 rows at the array's centre and meets each row's source track through a via row. s35 and s39 never enter the
+channel. The wire in series with R39 is about 1.5 ohm by hand (via arrays near 0.3 ohm, the strap near 0.5,
+each row's via row 0.2, the centre-fed 0.3 um tracks 0.5 ohm; metal2 0.125 and metal3 0.047 ohm/sq; not
+extracted: signoff extracts capacitance only). The same wire in R35's leg carries an eighth of the current
+against eight times the resistance. The schematic with 1.5 ohm added in R39's leg gives a control tail 0.26 to
+0.57 % lower at band 31 (benches/drawn/ring_bias_dc.py against an edited copy of the netlist in /tmp, tt, ss_hot
+and ff_cold, 2026-12-22). M42's sources, up to 0.64 mA (ff_cold, band 31, vctrl 1.35 V: the control tail's 606 uA over 0.94), reach the row's vss track through a
+via at each stub (every row's rail stubs now do), and that track runs to the channel's four vss columns at a few
+um.
+
 Wiring is as before. Each net has one metal2 track a row and one metal3 column in the channel at the right;
-two nets share a column where their spans lie apart, and the script stops if they come within 1 um. The
-snakes' segment lengths come from a formula that gives Magic's extracted L (18.75 to 169.95 um, all within 0.3 %
-of the schematic's). Each row's rail track runs across the whole row, so a supply line lies between two rows'
-lines across every ring side. Ports: the analog ones (vdd vss vctrl ib_in vtc vtb) are on the bottom edge, the
-logic ones (en slp b0..b4) on the top edge, and byp is on the left edge at the filter row.
+two nets share a column where their spans lie apart, and the script stops if they come within 1 um. Each row's
+rail track runs across the whole row, so a supply line lies between two rows' lines across every ring side.
+Ports: the analog ones (vdd vss vctrl ib_in vtc vtb) are on the bottom edge, the logic ones (en slp b0..b4) on
+the top edge, and byp is on the left edge at the filter row.
 
 Quiet nodes. vtb never enters the channel. The capacitor rows' gate lines and the filter row's line (M44's
 source, Rf's end) meet one metal3 strap inside the rings at the left, which runs straight down to the port
 and crosses only vss lines. byp comes in from the left edge to M44's gate, above the filter row, with a vss dummy
-snake between its stub and Rf. vtc's column runs from M39's row down to M42 and the port, between two vss
+snake between its stub and Rf. vtc's column runs from the p05 rows down to M42 and the port, between two vss
 columns, as vctrl's does. No logic track reaches the rows that vtc, vbd, vctrl, gp or nv span. The couplings
 below are from the extraction (build/extracted/ring_bias.spice, `signoff extract signoff/ring.toml ring_bias`
-as in make extract, 2026-12-22, commit 7fadafa):
+as in make extract, 2026-12-22, commit ac4f3c8):
 
 | node | wiring, all | to a logic line (en slp byp b0..b4) |
 |---|---|---|
-| vtb | 147.4 fF (mostly to vss) | byp 29 aF, beside M44; none to the rest |
-| vtc | 64.6 fF | none |
-| vctrl, gp, nv, s39 | 39.9, 67.1, 76.3, 48.6 fF | none |
-| vbd | 39.9 fF | byp 26 aF |
+| vtb | 148.0 fF (146.6 to vss) | byp 28 aF, beside M44; none to the rest |
+| vtc | 242.7 fF (121.9 to s39: M39's drain and source tracks side by side) | none |
+| vctrl, gp, nv | 47.0, 157.7, 110.5 fF | none |
+| s39, s35 | 201.7, 62.5 fF | none |
+| vbd | 48.9 fF | byp 26 aF |
 | vg, mix (the bank's gates) | 123.1, 164.5 fF | slp 8 and 4 aF |
 | sum (the bank's summing node, before the filter) | 83.4 fF | b0..b4 26 to 104 aF, slp 98 aF, en 20 aF |
 
-A first version left each rail track at the ring's right side. It coupled slp to vg by 1.18 fF and vtc to vtb
-by 1.08 fF across shared ring sides (failure note: coupling across a shared ring side).
+vtb to vdd is 0.65 fF. With the vdd track and its strap on the filter row's middle track, nearer the top
+capacitor row's vtb line, it was 1.04 fF (0.29 fF with no strap); the vdd track now lies nearest the devices. vtb to vbd is 0.69 fF (across Rf), vtb to vtc 36 aF,
+vtc to vbd 5.2 fF (the filter row's lines of M43 and M42; vbd is filtered by Rf and M45 on its way to vtb).
 
 Extracted against the schematic at DC: `benches/drawn/ring_bias_dc.py tt ss_hot ff_cold sf_cold fs_hot`
-(2026-12-22, commit 7fadafa, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 on vtb) and control tail
-(W=56 L=1 on vtc), drains at 0.9 V, and runs bands 0, 9 and 31 at vctrl 0.35, 0.85 and 1.35 V. The
-extraction's tail currents lie within 0.52 % of the schematic's at every point. The largest difference is
-band 31's band tail at sf_cold: 498.7 uA on the schematic, 496.1 uA extracted. At tt, band 0 and 0.85 V: band
-tail 29.26 / 29.25 uA, control tail 67.65 / 67.56 uA.
+(2026-12-22, commit ac4f3c8, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 nf=8 on
+vtb) and control tail (W=64 L=1 nf=8 on vtc, as ring_stage now draws it; the bench had W=56 before), drains
+at 0.9 V, and runs bands 0, 9 and 31 at vctrl 0.35, 0.85 and 1.35 V. It fails: worst difference 2.07 % against
+its 1 % limit. The band tail is within 0.50 % everywhere (sf_cold, band 31: 475.672 uA on the schematic,
+473.291 uA extracted). The control tail is 0.5 to 2.1 % high at tt, ss_hot and fs_hot (ss_hot, band 0, vctrl
+0.35 V: 72.527 / 74.028 uA) and within 0.43 % at the cold corners. The cause is the schematic's M42, one
+finger of 68 um, which the layout draws as the tails' 8.5 um fingers. A copy of the schematic's netlist with M42
+as W=8.5 mult=8 brings the bench within 0.72 % at every corner (fs_hot, control) (failure note: the drawn
+control diode carries 2 % more tail current than the schematic's). The schematic should write M42 that way;
+open.
 
-Rf, R39, the capacitor (W, L, count, units a row) and both diodes' W and L are variables at the script's top;
-the rows follow them. A test on 2026-12-22, not kept, set Rf 60, R39 6, Cf 28 x W=9 L=10, M43 W=10 and M42
-L=1.5 and checked them against an edited copy of the LVS reference. The script drew 96.6 x 229.0 um, with DRC
-clean and LVS matched (signoff --only drc,lvs).
+Rf, R35, R39, the capacitor (W, L, count, units a row), both diodes' W and L, M42's finger count, M35's and
+M39's counts and the number of p05 rows are variables at the script's top; the rows, the pair's alignment
+under the array and the straps follow them. Only the sizes above were drawn and checked.
 
 The picture docs/layout_ring_bias.png comes from `$PYTHON_EXE docs/plots/layout.py ring_bias`, which reads
 build/extracted/ring_bias.gds (make extract).
 
 Not run on the drawing: the block-alone row, which needs ring_core; any transient, noise or wake run on the
-extraction; antenna rules (signoff does not run them).
+extraction; wire resistance (above, by hand only); antenna rules (signoff does not run them).
 
-What is weak: space stays empty beside the narrow rows (filter, ibin, the pmos and native rows, the resistors)
-and the channel takes 22 of the 96.6 um width. The bank has no dummy rows above or below it, only dummies at
-the ends of each row. byp's port is the only one on a side edge. The filter row's vtb line
-crosses vbd once, where Rf's end meets it (vtb to vbd 0.67 fF, across Rf). `make extract` stops at ring_core in
-this tree before its parallel.py step; the merged netlist of ring_bias was written by running that step alone.
+What is weak: the DRC error and the DC difference above, both open on the schematic. The degeneration pair's
+ratio rests on two single resistors, not on units: in the kit's model R35 / R39 is 8.00 at tt but 7.78 at
+ff_cold and 8.29 at ss_hot (the 2.85 um resistor's ends and body differ in temperature and corner; an ngspice
+operating point of the two at 42 mV, 2026-12-22). Space stays empty beside the narrow rows (pl05, pl1, ibin,
+the native row, the resistors) and above M43 and M42 in the filter row, and the channel takes 22 of the 96.6 um
+width. The bank has no dummy rows above or below it, only dummies at the ends of each row. byp's port is the only
+one on a side edge. `make extract` stops at ring_core in this tree before its parallel.py step; the merged
+netlist of ring_bias was written by running that step alone.
 
 After any change to the script, re-run: make layout; `signoff run signoff/ring.toml --only drc,lvs`; make extract
 (with parallel.py for ring_bias); benches/drawn/ring_bias_dc.py at the five corners.
