@@ -20,13 +20,14 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-# a SPICE number with its scale factor: Magic writes k above 1000 (ring_bias's vss diffusion, lumped on one
-# of the capacitor's units: ps=1.64704k)
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?$", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15}
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 AREAS = ("ad", "pd", "as", "ps")
+
+
+# SPICE's scale suffixes, as Magic writes them past 1000 (ps=1.25776k); meg and mil before m
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f)?", re.I)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
 
 
 class NetlistError(ValueError):
@@ -34,8 +35,8 @@ class NetlistError(ValueError):
 
 
 def number(text):
-    """The value of a SPICE number such as 2.9, 1e-6 or 1.64704k; ValueError for anything else."""
-    m = NUMBER.match(text)
+    """A SPICE number with an optional scale suffix (1.5k, 2meg, 3e-6); anything else raises ValueError."""
+    m = NUMBER.fullmatch(text)
     if not m:
         raise ValueError(text)
     return float(m.group(1)) * SCALE.get((m.group(2) or "").lower(), 1.0)
