@@ -9,8 +9,9 @@
 #   cap   M45, the band low-pass capacitor: Cf_M nfet gates (Cf_W x Cf_L) in rows of Cf_ROW, gate vtb,
 #         drain, source and body on vss
 #   filt  M44 (bypass, gate byp), a vss dummy snake, Rf (extra-high po), a vss dummy, band diode M43, the
-#         degeneration pair R35 R39 (high-po 2.85 um, straight, side by side) between two vss dummies of their
-#         kind, control diode M42 in M42_NF fingers at the right end
+#         degeneration units R39 R35a..h (high-po 2.85 um, straight, one cell, side by side) between two vss
+#         dummies of their kind, control diode M42 (M42_NF fingers in one cell, a vss dummy finger at each end)
+#         at the right end
 #   p05   V-to-I mirror M35 (16) / M39 (128) in P05_ROWS rows of one pattern, 39 x 4, 35, 39 x 4 repeated,
 #         a dummy at each end: M39 drains vtc, sources s39; M35 drains nv, sources s35
 #   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice (M19 drains vbd), and M37
@@ -30,10 +31,11 @@
 # nets sharing a column where their spans lie apart (the script checks it). Each row's rail track (vss or
 # vdd, metal2) runs across the whole row, so a supply line lies between one row's gate lines and the next
 # row's lines across every ring side.
-# Degeneration: R35 and R39 start from one vdd node (their bottom heads joined in metal1; the vdd track there
-# has a metal3 strap to vdd's column) and their top heads each feed a 2 um metal3 strap that rises through the
-# p05 rows at the array's centre and meets each row's s35 or s39 track by a via row: s35 and s39 never
-# enter the channel, and the wire in series with R39's 0.2 kOhm stays near an ohm.
+# Degeneration: R39 and R35a start from one vdd node (their bottom heads joined in metal1; the vdd track there
+# has a metal3 strap to vdd's column); R35a..h are in series by metal1 joints between neighbouring heads. R39's
+# top head and R35h's far head each feed a 2 um metal3 strap that rises through the p05 rows and meets each
+# row's s39 or s35 track by a via row: s35 and s39 never enter the channel, and the wire in series with R39's
+# 0.21 kOhm stays near an ohm and a half.
 # Quiet nodes: vtb never enters the channel. Its tracks (the cap rows' gate lines, the filter row's line
 # from M44 and Rf) meet one metal3 strap at the left inside the rings, which runs straight down to the vtb
 # port on the bottom edge, crossing only vss lines. byp reaches M44 from a port on the left edge, above the
@@ -51,8 +53,8 @@
 # ---- sizes of the final schematic that the floor plan follows: each as in cells/ring_bias.sch, whose comments
 # give the reasons; after a change there, set it here and re-run make layout and the checks
 set Rf_L   136.0  ;# Rf, extra-high po 0.35 um (res_xhigh_po_0p35): about 1 MOhm, the band low-pass's resistor
-set R39_L  0.5    ;# R39, high-po 2.85 um: 0.2 kOhm in M39's source
-set R35_L  12.8   ;# R35, high-po 2.85 um: 1.6 kOhm in M35's source, eight times R39 (the mirror's ratio)
+set R39_L  0.6    ;# R39, high-po 2.85 um: 0.21 kOhm in M39's source (its body, L - 0.16, at least 0.35 um)
+set R35_N  8      ;# R35a..h: R35_N units of R39 (the same cell) in series in M35's source, the mirror's ratio
 set Cf_W   10     ;# M45, the low-pass capacitor: Cf_M gates of Cf_W x Cf_L um (24 x 10 x 10: 2400 um^2)
 set Cf_L   10
 set Cf_M   24
@@ -61,7 +63,8 @@ set M43_W  8.4    ;# band diode, mirrored by 7.6 in each ring stage's band tail 
 set M43_L  1
 set M42_W  68     ;# control diode, mirrored by 0.94 in each ring stage's control tail (W=64 L=1 nf=8), drawn
 set M42_L  1
-set M42_NF 8      ;# in M42_NF parallel fingers (8 x 8.5 um, as the tail's 8 x 8 um)
+set M42_NF 8      ;# in M42_NF fingers (8 x 8.5 um), one kit cell with a vss dummy finger at each end, as the
+                  ;# ring stage's control tail is drawn (8 x 8 um)
 set M39_M  128    ;# M39 (W=4 L=0.5) units, eight times M35's M35_M, in P05_ROWS rows of equal pattern
 set M35_M  16
 set P05_ROWS 4
@@ -142,6 +145,28 @@ proc mos {gen w l} {
     }
     return $cell($key)
 }
+# a multi-finger cell: nf fingers sharing their diffusion (contacts at pitch l + 0.29 from 0.145 inside the
+# diffusion's left end, gate contacts on top as in mos); the generated cell's contacts are read back once
+proc mfhx {l nf} { return [expr {($nf * ($l + 0.29) + 0.17) / 2.0 + 0.06}] }
+proc mosf {gen w l nf} {
+    global cell
+    set key "$gen/$w/$l/nf$nf"
+    if {![info exists cell($key)]} {
+        set name [magic::gencell_makecell sky130::sky130_fd_pr__$gen w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
+        load $name
+        select clear; box values -1000000 -1000000 1000000 1000000
+        select area [expr {[string match pfet* $gen] ? "pdiffc" : "ndiffc"}]
+        set bb [lmap v [select bbox] {expr {$v * 0.005}}]
+        select clear
+        load ring_bias
+        set want [expr {[mfhx $l $nf] - 0.06}]
+        if {abs([lindex $bb 0] + $want) > 0.003 || abs([lindex $bb 2] - $want) > 0.003} {
+            error "mosf $gen w $w l $l nf $nf: contacts at $bb, not at +-$want um"
+        }
+        set cell($key) $name
+    }
+    return $cell($key)
+}
 proc res {n lseg {gen high_po_0p35}} {
     global cell
     set key "$gen/$n/$lseg"
@@ -168,10 +193,14 @@ set tracks {}
 array set own {vtb local byp left s35 strap s39 strap}
 array set loc {}
 array set edge {}
-# strap nets (the mirror's degenerated sources): strap(NET) = {x y_lo y_hi} of its resistor's top head, one
-# wide metal3 strap from there up through the tracks of the rows above (loc(NET)); wide3: {net y x} of a track
+# strap nets (the mirror's degenerated sources): strap(NET) = {x y_lo y_hi foot} of its resistor's end head, one
+# wide metal3 strap from there up through the tracks of the rows above (loc(NET)); foot "head" (the via arrays
+# stand on the head itself: a top head) or "jog" (a bottom head: its metal2 already runs to x, over the next
+# resistor, a vss dummy, so that the strap rises over the dummy, not over the unit); wide3: {net y x} of a track
 # that gets a 1 um metal3 strap to its channel column
 array set strap {}
+# joint nets: the degeneration resistor units' series nodes, two heads side by side joined in metal1, no track
+foreach k {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} { set own(r35_$k) joint }
 set wide3 {}
 set sdtop {vdd}
 set XLEFT 0.0
@@ -179,7 +208,8 @@ set XLEFT 0.0
 # x placement of a row's items from the ring's left side: {kind cx} for each item (kind res or mos), and the
 # ring's natural right side. A resistor's rpm marker keeps 0.525 um from n+ diffusion (rpm.3 + rpm.6 +
 # nsd.5a): 0.6 more between a MOS and a resistor. Kinds: res (high-po 0.35 snake), xres (extra-high po 0.35
-# snake), wres (high-po 2.85, one straight segment), a MOS ({n|p gen W L D G S}), gap (empty width, um).
+# snake), wres (high-po 2.85, one straight segment), a MOS ({n|p gen W L D G S}), mf (a MOS of NF fingers in one
+# cell with a dummy finger at each end: {mf n|p gen W L NF D G S}), gap (empty width, um).
 proc xplace {items} {
     set x [expr {0.3 + 0.8}]
     set prev ""
@@ -199,7 +229,8 @@ proc xplace {items} {
             lappend out [list $t [expr {$x + $wdt / 2.0}]]
             set x [expr {$x + $wdt + 0.48}]
         } else {
-            set hx [expr {max([lindex $it 3] / 2.0 + 0.29, 0.45)}]
+            if {$t eq "mf"} { set hx [mfhx [lindex $it 4] [expr {[lindex $it 5] + 2}]]
+            } else { set hx [expr {max([lindex $it 3] / 2.0 + 0.29, 0.45)}] }
             lappend out [list mos [expr {$x + $hx}]]
             set x [expr {$x + 2 * $hx + 0.5}]
         }
@@ -211,7 +242,7 @@ proc xplace {items} {
 # kind n|p|mv; rail = the ring's net; ringB = the ring's bottom side (centre line); xr = its right side (at
 # least the row's own width). Returns the ring's top side.
 proc row {kind rail items ringB xr} {
-    global tracks own loc edge XLEFT strap wide3
+    global tracks own loc edge XLEFT strap wide3 ninst
     set pt 0.7
     # nets below (drains, sources, resistor ends) and above (gates), in order of first use
     set sd {}; set gn {}
@@ -220,10 +251,19 @@ proc row {kind rail items ringB xr} {
             gap { continue }
             res - xres { set ts [lrange $it 3 4]; set gs {} }
             wres {
-                set ts [list [lindex $it 2]]; set gs {}
-                set nb [lindex $it 3]
-                if {$nb ne $rail && !([info exists own($nb)] && $own($nb) eq "strap")} {
-                    error "wres $it: its top end must be the rail or a strap net"
+                # {wres L BOTTOM TOP}: the bottom head on a track, the rail, a joint or a strap; the top head on
+                # the rail, a joint or a strap
+                lassign $it - - na nb
+                set ts {}; set gs {}
+                if {!([info exists own($na)] && $own($na) in {joint strap})} { set ts [list $na] }
+                if {$nb ne $rail && !([info exists own($nb)] && $own($nb) in {joint strap})} {
+                    error "wres $it: its top end must be the rail, a joint or a strap net"
+                }
+            }
+            mf {
+                set ts [list [lindex $it 6] [lindex $it 8]]; set gs [list [lindex $it 7]]
+                if {[lindex $it 8] ne $rail || [lindex $it 5] % 2} {
+                    error "mf $it: its source must be the row's rail (its dummies' net), its fingers even"
                 }
             }
             default { set ts [list [lindex $it 4] [lindex $it 6]]; set gs [list [lindex $it 5]] }
@@ -257,10 +297,31 @@ proc row {kind rail items ringB xr} {
             lassign $it - lr na nb
             set h [expr {$lr + 4.16}]
             place [res 1 $lr high_po_2p85] $cx [expr {$base + $h / 2.0}]
-            lappend pins [list $na $cx $base+0.06 wsd]
+            lappend pins [list $na $cx $base+0.06 wsd [expr {$base + 2.105}]]
             lappend pins [list $nb $cx [expr {$base + $h - 0.06}] wg [expr {$base + $h - 2.105}]]
             set top [expr {$base + $h}]
             if {$top > $topbar} { set topbar $top }
+            continue
+        }
+        if {$t eq "mf"} {
+            # fingers 1..nf between contacts 1..nf+1 (odd: source on the rail, even: drain); fingers 0 and nf+1
+            # dummies, every terminal on the rail
+            lassign $it - type gen w l nf dn gnn sn
+            if {$type eq "p"} { set cd 0.18; set cb 0.025 } else { set cd 0.155; set cb 0.005 }
+            set nt2 [expr {$nf + 2}]
+            place [mosf $gen $w $l $nt2] $cx [expr {$base + $w / 2.0 + $cd}]
+            set pc [expr {$l + 0.29}]
+            set c0 [expr {$cx - [mfhx $l $nt2] + 0.145}]
+            set bar [expr {$base + $w + $cd + $cb}]
+            for {set i 0} {$i <= $nt2} {incr i} {
+                set net [expr {$i % 2 == 0 && $i > 0 && $i < $nt2 ? $dn : $sn}]
+                lappend pins [list $net [expr {$c0 + $i * $pc}] $base sd]
+            }
+            for {set j 0} {$j < $nt2} {incr j} {
+                set net [expr {$j == 0 || $j == $nt2 - 1 ? $sn : $gnn}]
+                lappend pins [list $net [expr {$c0 + ($j + 0.5) * $pc}] [expr {$bar + 0.23}] g]
+            }
+            if {$bar + 0.23 > $topbar} { set topbar [expr {$bar + 0.23}] }
             continue
         }
         if {$t eq "res" || $t eq "xres"} {
@@ -300,9 +361,30 @@ proc row {kind rail items ringB xr} {
     set ringT [g5 $ringT]
     # stubs and vias
     set wsd {}
+    array set joint {}
     foreach pin $pins {
         lassign $pin net px py which ylo
         set py [expr $py]
+        if {$which in {wsd wg} && [info exists own($net)] && $own($net) eq "joint"} {
+            # a series node of the degeneration units: joined below, with the head beside it
+            lappend joint($net) [list $px $which [expr {min($py, $ylo)}] [expr {max($py, $ylo)}]]
+            continue
+        }
+        if {$which eq "wsd" && [info exists own($net)] && $own($net) eq "strap"} {
+            # a bottom head at a strap net (the last unit of an even count): via1 array over the head, metal2
+            # on to the next resistor's head, which must be a dummy on the rail; the strap rises over that one
+            set nx [expr {$px + 3.33}]
+            set ok 0
+            foreach q $pins {
+                if {[lindex $q 3] eq "wsd" && [lindex $q 0] eq $rail && abs([lindex $q 1] - $nx) < 0.01} { set ok 1 }
+            }
+            if {!$ok} { error "$net: a bottom strap head with no rail dummy beside it on the right" }
+            if {[info exists strap($net)]} { error "$net: a second strap foot" }
+            P via1 [expr {$px-1.2}] [expr {$py+0.15}] [expr {$px+1.2}] [expr {$ylo-0.15}]
+            P metal2 [expr {$px-1.25}] [expr {$py+0.1}] [expr {$nx+1.0}] [expr {$ylo-0.1}]
+            set strap($net) [list $nx $py $ylo jog]
+            continue
+        }
         if {$which eq "wsd" && $net ne $rail} {
             # a 2.85 um resistor's bottom head on its own net: a stub as wide as the head and a via row on the
             # track (the degeneration resistors: no wire resistance worth their 0.2 kOhm in series)
@@ -317,7 +399,7 @@ proc row {kind rail items ringB xr} {
                 P metal1 [expr {$px-0.13}] [expr {$py-0.1}] [expr {$px+0.13}] $ringT
             } else {
                 if {[info exists strap($net)]} { error "$net: a second strap foot" }
-                set strap($net) [list $px $ylo $py]
+                set strap($net) [list $px $ylo $py head]
             }
             continue
         }
@@ -339,6 +421,15 @@ proc row {kind rail items ringB xr} {
                 lappend trkg($net) $px
             }
         }
+    }
+    # joints: two heads side by side, one metal1 bar across both (as wide and tall as the heads' metal1)
+    foreach net [array names joint] {
+        set hs $joint($net)
+        if {[llength $hs] != 2 || [lindex $hs 0 1] ne [lindex $hs 1 1]} { error "$net: a joint is two heads on one side: $hs" }
+        set xs [lsort -real [list [lindex $hs 0 0] [lindex $hs 1 0]]]
+        if {abs([lindex $xs 1] - [lindex $xs 0] - 3.33) > 0.01} { error "$net: joined heads not side by side: $xs" }
+        lassign [lindex $hs 0] - - y1 y2
+        P metal1 [expr {[lindex $xs 0]-1.405}] $y1 [expr {[lindex $xs 1]+1.405}] $y2
     }
     # the rail's track spans the ring from side to side (vias on both): a metal2 shield at every row boundary
     # between one row's gate lines and the next row's lines
@@ -403,26 +494,32 @@ for {set left $Cf_M} {$left > 0} {incr left -$Cf_ROW} {
 
 # filter row: M44 W=1 L=0.15 bypass (source vtb leftmost, so the vtb strap meets nothing), Rf between dummy
 # snakes of its kind on vss (the first also keeps byp's gate stub off Rf's body), the band diode M43, the
-# degeneration pair R35 R39 between two vss dummies of their kind and R35's length, and the control diode M42
-# in fingers at the right end, next to the channel (vtc's column, and vss's for its 0.64 mA at the top of the
-# band). Rf's segments near R35's height. R35 and R39: high-po 2.85 um, one straight segment each, side by
-# side and alike (bottom heads on vdd, joined, top heads to their straps); their mid-point sits under the
-# centre of the M35/M39 array, where the straps feed the array's source tracks.
+# degeneration units R39 and R35a..h between two vss dummies of their kind, and the control diode M42 at the
+# right end, next to the channel (vtc's column, and vss's for its 0.64 mA at the top of the band). The units:
+# high-po 2.85 um, one straight segment of R39_L each, one cell, one orientation, side by side at one pitch:
+# R39 (bottom head vdd, top head s39) beside R35a, whose bottom head is on vdd too, joined to R39's, so that
+# both legs start from one node; then R35a..h in series by metal1 joints between neighbouring heads, top,
+# bottom, top, ... (r35_1 .. r35_7); R35h's far head (the bottom one, for an even count) is s35. R39 sits
+# under the centre of the M35/M39 array, where the s39 strap feeds the array's source tracks; the s35 strap
+# rises over the right dummy. M42: one cell of M42_NF fingers and a vss dummy finger at each end, as ring_stage
+# draws its control tail.
 set nRf [xsegcount $Rf_L 14.0]
 set sRf [xseglen $Rf_L $nRf]
-set m42 [list n nfet_01v8 [expr {$M42_W / double($M42_NF)}] $M42_L vtc vtc vss]
+set m42 [list mf n nfet_01v8 [expr {$M42_W / double($M42_NF)}] $M42_L $M42_NF vtc vtc vss]
 set fl_a [list \
     {n nfet_01v8 1 0.15 vbd byp vtb} \
     [list xres 2 $sRf vss vss] \
     [list xres $nRf $sRf vtb vbd] \
     [list xres 2 $sRf vss vss] \
     [list n nfet_01v8 $M43_W $M43_L vbd vbd vss]]
-set fl_b [list \
-    [list wres $R35_L vss vss] \
-    [list wres $R35_L vdd s35] \
-    [list wres $R39_L vdd s39] \
-    [list wres $R35_L vss vss]]
-for {set i 0} {$i < $M42_NF} {incr i} { lappend fl_b $m42 }
+set fl_b [list [list wres $R39_L vss vss] [list wres $R39_L vdd s39]]
+if {$R35_N < 2 || $R35_N > 16} { error "R35_N $R35_N: 2 to 16 units" }
+for {set k 0} {$k < $R35_N} {incr k} {
+    set ni [expr {$k == 0 ? "vdd" : "r35_$k"}]
+    set no [expr {$k == $R35_N - 1 ? "s35" : "r35_[expr {$k + 1}]"}]
+    if {$k % 2 == 0} { lappend fl_b [list wres $R39_L $ni $no] } else { lappend fl_b [list wres $R39_L $no $ni] }
+}
+lappend fl_b [list wres $R39_L vss vss] $m42
 
 # V-to-I mirror, regular pfet W=4 L=0.5, in P05_ROWS rows of one pattern: M35 (M35_M) senses nv from s35, M39
 # (M39_M, 8 x) copies into the control diode from s39; each row holds groups of four M39, one M35, four M39
@@ -443,17 +540,16 @@ for {set g 0} {$g < $k35} {incr g} {
     for {set i 0} {$i < $half} {incr i} { lappend p05 $m39 }
 }
 lappend p05 $Dp3
-# align: the pair's mid-point (filter row) and the array's centre (p05 rows), a gap in whichever lies left
+# R39 is not aligned under the array's centre: R39 there would take the filter row (R39, eight units, a dummy
+# and M42 to its right: 48.9 um) past the bank rows' width; the s39 strap feeds each row's s39 track where R39
+# lies (its offset from the array's centre printed at the end)
 set xa [lindex [xplace [concat $fl_a $fl_b]] 0]
-set na [llength $fl_a]
-set mid [expr {([lindex $xa $na+1 1] + [lindex $xa $na+2 1]) / 2.0}]
+set x39 [lindex $xa [llength $fl_a]+1 1]
 set xp [lindex [xplace $p05] 0]
 set ctr [expr {([lindex $xp 0 1] + [lindex $xp end 1]) / 2.0}]
-set gap_f [g5 [expr {max(0.0, $ctr - $mid)}]]
-set gap_p [g5 [expr {max(0.0, $mid - $ctr)}]]
-lappend rows [list n vss share [concat $fl_a [list [list gap $gap_f]] $fl_b]]
+lappend rows [list n vss share [concat $fl_a $fl_b]]
 for {set r 0} {$r < $P05_ROWS} {incr r} {
-    lappend rows [list p vdd [expr {$r == 0 ? 2.1 : "share"}] [concat [list [list gap $gap_p]] $p05]]
+    lappend rows [list p vdd [expr {$r == 0 ? 2.1 : "share"}] $p05]
 }
 
 # bank mirror, lvt W=4 L=0.5: M18 (4) diode on sum, M19 (4) into the band diode; M37 (1) the V_SG level shift
@@ -644,11 +740,17 @@ foreach w $wide3 {
 # the net's source tracks there. Only metal2 and metal1 lie under them: no via of another net.
 foreach net {s35 s39} {
     if {![info exists strap($net)]} { error "$net: no strap foot" }
-    lassign $strap($net) sx ylo yhi
+    lassign $strap($net) sx ylo yhi foot
     if {![info exists loc($net)]} { error "$net: a strap with no track above it" }
-    P via1 [expr {$sx-1.2}] [expr {$ylo+0.15}] [expr {$sx+1.2}] [expr {$yhi-0.15}]
-    P metal2 [expr {$sx-1.25}] [expr {$ylo+0.1}] [expr {$sx+1.25}] [expr {$yhi-0.1}]
-    P via2 [expr {$sx-0.9}] [expr {$ylo+0.2}] [expr {$sx+0.9}] [expr {$yhi-0.2}]
+    if {$foot eq "head"} {
+        P via1 [expr {$sx-1.2}] [expr {$ylo+0.15}] [expr {$sx+1.2}] [expr {$yhi-0.15}]
+        P metal2 [expr {$sx-1.25}] [expr {$ylo+0.1}] [expr {$sx+1.25}] [expr {$yhi-0.1}]
+        P via2 [expr {$sx-0.9}] [expr {$ylo+0.2}] [expr {$sx+0.9}] [expr {$yhi-0.2}]
+    } else {
+        # over the metal2 jog; metal3 starts 0.25 up, 0.3 clear of the vdd track's metal3 strap below
+        set ylo [expr {$ylo + 0.15}]
+        P via2 [expr {$sx-0.9}] [expr {$ylo+0.2}] [expr {$sx+0.9}] [expr {$yhi-0.2}]
+    }
     set ytop $yhi
     foreach t $loc($net) {
         lassign $t ty x1 x2
@@ -692,7 +794,7 @@ foreach net {vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp} {
 
 select top cell
 puts "ring_bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um; ports at y=$ybot and y=$ytopc um, byp at x=$XLEFT"
-puts "ring_bias: Rf $nRf x $sRf um (extra-high po), R35 $R35_L um, R39 $R39_L um (2.85 um), Cf $Cf_M x $Cf_W x $Cf_L um in rows of $Cf_ROW"
-puts "ring_bias: M42 $M42_NF x [expr {$M42_W / double($M42_NF)}] um, M35/M39 in $P05_ROWS rows; gaps: filter $gap_f, p05 $gap_p um; straps s35 at [lindex $strap(s35) 0], s39 at [lindex $strap(s39) 0] um"
+puts "ring_bias: Rf $nRf x $sRf um (extra-high po), R39 and R35 ($R35_N units) $R39_L um (2.85 um), Cf $Cf_M x $Cf_W x $Cf_L um in rows of $Cf_ROW"
+puts "ring_bias: M42 $M42_NF x [expr {$M42_W / double($M42_NF)}] um in one cell, M35/M39 in $P05_ROWS rows (centre at [format %.2f $ctr] um); straps s35 at [format %.2f [lindex $strap(s35) 0]], s39 at [format %.2f [lindex $strap(s39) 0]] um"
 writeall force
 quit -noprompt
