@@ -186,27 +186,26 @@ longer lowers M39's V_SG: taking it needs the corner runs again, so it is not in
 ## Drawn: layout/ring_bias.tcl
 
 This section describes the layout of the final schematic of the split band and control paths (cells/ring_bias.sch
-as merged in 5003d3b; ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp`): Rf in extra-high poly
-(L = 136 um, about 1 MOhm), R39 and the new R35 in 2.85 um high-po (0.5 and 12.8 um), M39 m = 128, M42 W = 68,
-M43 W = 8.4. The sections above still describe the second cut.
+as changed in ff3ec2d; ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp`): Rf in extra-high poly
+(L = 136 um, about 1 MOhm), R39 and R35a..h, nine units of 2.85 um high-po at L = 0.6 um (R35 the eight in
+series), M39 m = 128, M42 W = 68 L = 1 nf = 8, M43 W = 8.4. The sections above still describe the second cut.
 
-ring_bias is drawn in Magic by one Tcl script: 96.6 x 257.2 um, 24,857 um^2 by signoff (the first screening
-sizes' drawing, commit 7fadafa: 96.6 x 221.2 um, 21,381 um^2). The height went to the M35/M39 array, now four
-rows instead of one, and to the filter row, as tall as R35. `signoff run signoff/ring.toml -j 2 --out
-build/run/bias2/finalA` (2026-12-22, the script of commit ac4f3c8) judged ring_bias:
+ring_bias is drawn in Magic by one Tcl script: 96.64 x 256.3 um, 24,768 um^2 by signoff (the drawing of commit
+ac4f3c8, with R35 as one 12.8 um resistor and M42 as eight separate fingers: 96.6 x 257.2 um, 24,857 um^2; the
+first screening sizes' drawing, commit 7fadafa: 96.6 x 221.2 um, 21,381 um^2). `signoff run signoff/ring.toml
+-j 3 --out build/run/bias3/final` (2026-12-22, this branch at commit 8ee1f07: ring_bias's script of that commit,
+ring_core's as merged from main up to f7e627c) ends `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef,
+rebuilt, goals`:
 
-- DRC: Magic's full rules 1 error, "xhrpoly resistor width < 0.35um (P+ poly.1a)" at R39 (32.535, 59.565); the
-  kit's KLayout deck 0. Magic measures R39's body, which the kit draws 0.16 um shorter than L: 0.34 um for the
-  schematic's L = 0.5 um. No drawing of L = 0.5 um passes, and L = 0.51 um fails LVS by 2 % (failure note: R39
-  at L = 0.5 um breaks Magic's P+ poly.1a). The schematic needs R39 of 0.51 um or more; open.
-- LVS: matched against build/lvs/ring_bias.spice, "47 devices and 14 ports match".
-- pex: 2,071 fF of extracted wiring (was 1,463 fF).
-
-The run's last line is `SIGNOFF FAIL ring (not signed off): 0 passed; failed: drc, lvs, pex, spec, faults; not
-applicable: lock, lef, rebuilt, goals`. Of these, only the DRC item above is ring_bias's. The rest are ring_core's,
-whose drawing in this tree still has the second cut's ports (no vtb, vtc or slp labels): its LVS fails, its pex
-errs, the block-alone row (alone_reach_low, alone_reach_high) gets no value, and the planted layout fault, which
-patches ring_core, finds no LVS item going from pass to fail. The spec check's corners item passed.
+- DRC: Magic's full rules 0 and the kit's KLayout deck 0, for ring_bias and ring_core. R39 and the R35 units have
+  a 0.44 um body (L - 0.16), within P+ poly.1a's 0.35 um (failure note: R39 at L = 0.5 um breaks Magic's P+
+  poly.1a).
+- LVS: ring_bias "54 devices and 14 ports match"; ring_core "36 devices and 13 ports match".
+- pex: ring_bias 2,076 fF of extracted wiring (2,071 fF at ac4f3c8); ring_core 741.2 fF.
+- spec, the block alone (extracted ring_core and ring_bias, with the phase buffers): band 0 at 0.45 V at most
+  390.58 MHz (ff_cold; limit 600), band 31 at 1.25 V at least 1107.67 MHz (ss_hot; limit 800); the corners item
+  passed.
+- faults: the planted layout fault (it patches ring_core) is caught by LVS.
 
 Floor plan, bottom to top. Rows of one kind share the ring side between them. The script's header gives the
 device orders.
@@ -214,7 +213,7 @@ device orders.
 | rows | devices | why there |
 |---|---|---|
 | cap, 4 rows of 6 | M45: 24 x nfet W=10 L=10, gate vtb | the filter's capacitor in the quiet corner, beside the vtb port |
-| filter | M44; Rf (10 extra-high po segments of 13.36 um) between two vss dummies of its kind; M43; a gap; R35 and R39 between two vss dummies of theirs (2.85 um, 12.8 um long); M42 as 8 fingers W=8.5 L=1 | vtb stays in this corner; R35 and R39 under the centre of the M35/M39 array; M42 at the right end, next to the vtc and vss columns |
+| filter | M44; Rf (10 extra-high po segments of 13.36 um) between two vss dummies of its kind; M43; R39, R35a..h (one cell, 2.85 x 0.6 um) between two vss dummies of that cell; M42, one kit cell of 8 fingers W=8.5 L=1 with a vss dummy finger at each end | vtb stays in this corner; the units under the M35/M39 array; M42 at the right end, next to the vtc and vss columns |
 | p05 x 4, pl05, pl1 (one n-well) | M35/M39 in four rows of 39 x 4, 35, 39 x 4, four times (4 M35 and 32 M39 a row, a dummy at each end); M19/M18 (19 18 18 19, x 2) and M37; M29/M33/M30 | M39's drains (vtc) one row above M42 |
 | ibin | M1/M28 (A A B repeated), M31, M32 | the reference |
 | nvt | natives in W=4 fingers: M13 4, M14 2, M16 4, M25 1 | the row no taller than the mirrors |
@@ -223,22 +222,44 @@ device orders.
 | sw, inv | M26 M15 M17, M8..M12, M24; M23 | the logic at the top, next to its ports |
 
 Every resistor extracts at the schematic's length: Rf 135.97 um (of 136; the extra-high po snake's length
-formula was fitted on Magic's extraction of four snakes, n = 2 to 12, all met exactly), R35 12.8 um, R39 0.5 um,
-the V-to-I set 42.51 to 169.95 um (build/extracted/ring_bias.spice of the run above).
+formula was fitted on Magic's extraction of four snakes, n = 2 to 12, all met exactly), R39 and each R35 unit
+0.6 um, the V-to-I set 42.51 to 169.95 um, RC 74.99 um, R1 18.75 um (build/extracted/ring_bias.spice of `make
+extract`, 2026-12-22, commit 8ee1f07).
 
-The degeneration pair. R35 and R39 are the same resistor type and width, straight, one orientation, side by side,
-with a dummy of R35's length on each outer side. Their bottom heads are joined in metal1 and meet vdd there, so
-that both start from one node; from there a metal3 strap 1 um wide runs over the vdd track to vdd's column. Each
-top head carries stacked via arrays to a 2 um metal3 strap (s35, s39), which rises straight through the four
-p05 rows at the array's centre and meets each row's source track through a via row. s35 and s39 never enter the
-channel. The wire in series with R39 is about 1.5 ohm by hand (via arrays near 0.3 ohm, the strap near 0.5,
-each row's via row 0.2, the centre-fed 0.3 um tracks 0.5 ohm; metal2 0.125 and metal3 0.047 ohm/sq; not
-extracted: signoff extracts capacitance only). The same wire in R35's leg carries an eighth of the current
-against eight times the resistance. The schematic with 1.5 ohm added in R39's leg gives a control tail 0.26 to
-0.57 % lower at band 31 (benches/drawn/ring_bias_dc.py against an edited copy of the netlist in /tmp, tt, ss_hot
-and ff_cold, 2026-12-22). M42's sources, up to 0.64 mA (ff_cold, band 31, vctrl 1.35 V: the control tail's 606 uA over 0.94), reach the row's vss track through a
-via at each stub (every row's rail stubs now do), and that track runs to the channel's four vss columns at a few
-um.
+The degeneration units. R39 and the eight units of R35 are one cell (high-po 2.85 um, one straight segment of
+0.6 um), one orientation, side by side at a 3.33 um pitch in the order dummy, R39, R35a .. R35h, dummy; the
+dummies are the same cell with both heads on vss. R39's and R35a's bottom heads are joined in metal1 and meet
+vdd there, so that both legs start from one node; from there a metal3 strap 1 um wide runs over the vdd track to
+vdd's column. R35a..h are in series by metal1 bars across neighbouring heads, at the top (r35_1, r35_3, r35_5,
+r35_7) and at the bottom (r35_2, r35_4, r35_6) in turn, so that every unit has a unit or a dummy on each side
+and no wire over its body. With an even count the last unit's far end, s35, is R35h's bottom head: a via1 array
+and a metal2 jog take it to the right dummy's head, over which the s35 strap rises. R39's top head carries stacked
+via arrays to the s39 strap. Both straps (metal3, 2 um) rise straight through the four p05 rows and meet each
+row's source track through a via row; s35 and s39 never enter the channel.
+
+R39 no longer lies under the array's centre (30.87 um from the ring's left side): R39, the eight units, a dummy
+and M42 to its right take 48.9 um, so R39 at the centre would take the filter row about 8 um past the bank rows'
+width, which sets the block's. R39 sits at 22.76 um and the s35 strap at 52.72 um, over each row's last M35.
+The wire in series with R39 is about 1.6 ohm by hand (via arrays near 0.3 ohm, the strap near 0.5, each row's via
+row 0.2, the four 0.3 um s39 tracks 0.63 ohm fed 8.1 um off their centre, 0.51 centre-fed; metal1 and metal2
+0.125, metal3 0.047 ohm/sq; not extracted: signoff extracts capacitance only). R35's leg has about 3 ohm (the
+seven joints near 0.15 ohm each, the jog 0.2, the strap and via rows 0.7, the four s35 tracks fed at their right
+end 1.35), 0.2 % of its 1.69 kOhm against 0.8 % of R39's 0.21 kOhm. The schematic with 1.6 ohm in R39's leg and
+3 ohm in R35's gives a control tail 0.13 to 0.46 % lower at bands 0, 9 and 31 (benches/drawn/ring_bias_dc.py,
+copied to /tmp to read an edited copy of build/netlist/ring_bias.spice, five corners, 2026-12-22, commit 8ee1f07,
+build/run/bias3/wire). M42's sources, up to 0.64 mA (ff_cold, band 31, vctrl 1.35 V: the control tail's 606 uA
+over 0.94), reach the row's vss track through a via at each source contact's stub, and that track runs to the
+channel's four vss columns at a few um.
+
+M42 is drawn as ring_core draws the ring stage's control tail M8 (one kit cell, the schematic's fingers, a dummy
+finger at each end on vss), so that the mirror's two ends share their diffusion and ends alike, 8.5 um fingers
+against the tail's 8 um. Its dummy fingers have every terminal on vss. Magic's netlist gives one device whose
+drain and source are one net that net's whole diffusion: vss's lands on a dummy of the ibin row and vdd's on one
+of the p05 rows, both with every terminal on that supply, where it is harmless and benches/parallel.py drops the
+device (at ac4f3c8 vss's landed on one of M45's units, whose drain, source and body are vss: harmless too). No device of ring_bias has both its source and its drain on a signal
+net (build/extracted/ring_bias.spice at 8ee1f07, read by hand for devices with drain = source or an area above
+three times their width): the trap of ring_core's pair dummies (failure note: the pair's dummies on the tail
+doubled the tail's junction area in the extraction) is not in this drawing.
 
 Wiring is as before. Each net has one metal2 track a row and one metal3 column in the channel at the right;
 two nets share a column where their spans lie apart, and the script stops if they come within 1 um. Each row's
@@ -251,53 +272,53 @@ source, Rf's end) meet one metal3 strap inside the rings at the left, which runs
 and crosses only vss lines. byp comes in from the left edge to M44's gate, above the filter row, with a vss dummy
 snake between its stub and Rf. vtc's column runs from the p05 rows down to M42 and the port, between two vss
 columns, as vctrl's does. No logic track reaches the rows that vtc, vbd, vctrl, gp or nv span. The couplings
-below are from the extraction (build/extracted/ring_bias.spice, `signoff extract signoff/ring.toml ring_bias`
-as in make extract, 2026-12-22, commit ac4f3c8):
+below are from the extraction (build/extracted/ring_bias.spice, `make extract`, 2026-12-22, commit 8ee1f07):
 
 | node | wiring, all | to a logic line (en slp byp b0..b4) |
 |---|---|---|
 | vtb | 148.0 fF (146.6 to vss) | byp 28 aF, beside M44; none to the rest |
-| vtc | 242.7 fF (121.9 to s39: M39's drain and source tracks side by side) | none |
-| vctrl, gp, nv | 47.0, 157.7, 110.5 fF | none |
-| s39, s35 | 201.7, 62.5 fF | none |
-| vbd | 48.9 fF | byp 26 aF |
+| vtc | 227.0 fF (121.8 to s39: M39's drain and source tracks side by side) | none |
+| vctrl, gp, nv | 46.8, 158.1, 111.3 fF | none |
+| s39, s35 | 201.3, 67.3 fF | none |
+| vbd | 48.3 fF | byp 26 aF |
 | vg, mix (the bank's gates) | 123.1, 164.5 fF | slp 8 and 4 aF |
 | sum (the bank's summing node, before the filter) | 83.4 fF | b0..b4 26 to 104 aF, slp 98 aF, en 20 aF |
 
-vtb to vdd is 0.65 fF. With the vdd track and its strap on the filter row's middle track, nearer the top
-capacitor row's vtb line, it was 1.04 fF (0.29 fF with no strap); the vdd track now lies nearest the devices. vtb to vbd is 0.69 fF (across Rf), vtb to vtc 36 aF,
-vtc to vbd 5.2 fF (the filter row's lines of M43 and M42; vbd is filtered by Rf and M45 on its way to vtb).
+vtb to vdd is 0.72 fF (0.65 at ac4f3c8), vtb to vbd 0.69 fF (across Rf), vtb to vtc 30 aF, vtc to vbd 3.0 fF
+(the filter row's lines of M43 and M42; 5.2 fF at ac4f3c8; vbd is filtered by Rf and M45 on its way to vtb).
 
 Extracted against the schematic at DC: `benches/drawn/ring_bias_dc.py tt ss_hot ff_cold sf_cold fs_hot`
-(2026-12-22, commit ac4f3c8, build/run/ring_bias_dc). It loads one ring stage's band tail (W=64 L=1 nf=8 on
-vtb) and control tail (W=64 L=1 nf=8 on vtc, as ring_stage now draws it; the bench had W=56 before), drains
-at 0.9 V, and runs bands 0, 9 and 31 at vctrl 0.35, 0.85 and 1.35 V. It fails: worst difference 2.07 % against
-its 1 % limit. The band tail is within 0.50 % everywhere (sf_cold, band 31: 475.672 uA on the schematic,
-473.291 uA extracted). The control tail is 0.5 to 2.1 % high at tt, ss_hot and fs_hot (ss_hot, band 0, vctrl
-0.35 V: 72.527 / 74.028 uA) and within 0.43 % at the cold corners. The cause is the schematic's M42, one
-finger of 68 um, which the layout draws as the tails' 8.5 um fingers. A copy of the schematic's netlist with M42
-as W=8.5 mult=8 brings the bench within 0.72 % at every corner (fs_hot, control) (failure note: the drawn
-control diode carries 2 % more tail current than the schematic's). The schematic should write M42 that way;
-open.
+(2026-12-22, commit 8ee1f07, build/run/ring_bias_dc), as at ac4f3c8: one ring stage's band tail (W=64 L=1 nf=8
+on vtb) and control tail (W=64 L=1 nf=8 on vtc) on both netlists, drains at 0.9 V, bands 0, 9 and 31 at vctrl
+0.35, 0.85 and 1.35 V. It fails: worst difference 1.38 % against its 1 % limit (sf_cold, band 0, vctrl 0.85 V:
+control tail 148.625 uA on the schematic, 146.580 uA extracted). The band tail is within 0.50 % everywhere
+(sf_cold, band 31: 475.672 / 473.291 uA). The control tail is within 0.47 % at tt and 0.19 % at ss_hot, and
+0.53 % high at fs_hot, 0.93 % low at ff_cold and 1.38 % low at sf_cold. The cause is how the kit's model reads
+M42, not the drawing: the schematic's W = 68 nf = 8 and the extraction's eight devices of 8.5 um differ in the
+kit's corner threshold shift, which it scales by the device's whole W (a diode at 150 uA: V_GS 0.87 mV higher
+as W = 68 nf = 8 than as 8 x 8.5 um at sf_cold, 0.89 mV lower at fs_hot, equal at tt; ngspice operating points,
+2026-12-22, build/run/bias3/quirk). The extraction with M42 written back as the schematic writes it is within 0.72 % at every corner
+(fs_hot, control, band 31, vctrl 0.35 V), and the schematic with M42 written as the extraction writes it differs
+from itself by up to 1.62 % (sf_cold) (copies of the bench in /tmp reading edited netlists, 2026-12-22, commit
+8ee1f07, build/run/bias3/ext42 and build/run/bias3/hyb). No drawing in fingers passes this bench against
+this schematic (failure note: the drawn control diode carries 2 % more tail current than the schematic's, which
+has the model's reasons and the change the schematic needs); open.
 
-Rf, R35, R39, the capacitor (W, L, count, units a row), both diodes' W and L, M42's finger count, M35's and
-M39's counts and the number of p05 rows are variables at the script's top; the rows, the pair's alignment
-under the array and the straps follow them. Only the sizes above were drawn and checked.
+Rf, R39's length and R35's unit count (R35_N), the capacitor (W, L, count, units a row), both diodes' W and L,
+M42's finger count, M35's and M39's counts and the number of p05 rows are variables at the script's top; the rows,
+the units' joints and the straps follow them. Only the sizes above were drawn and checked.
 
 The picture docs/layout_ring_bias.png comes from `$PYTHON_EXE docs/plots/layout.py ring_bias`, which reads
-build/extracted/ring_bias.gds (make extract).
+build/extracted/ring_bias.gds (make extract; 2026-12-22, commit 8ee1f07).
 
-Not run on the drawing: the block-alone row, which needs ring_core; any transient, noise or wake run on the
-extraction; wire resistance (above, by hand only); antenna rules (signoff does not run them).
+Not run on the drawing: any transient, noise or wake run on the extraction; wire resistance (above, by hand
+only); antenna rules (signoff does not run them); mismatch.
 
-What is weak: the DRC error and the DC difference above, both open on the schematic. The degeneration pair's
-ratio rests on two single resistors, not on units: in the kit's model R35 / R39 is 8.00 at tt but 7.78 at
-ff_cold and 8.29 at ss_hot (the 2.85 um resistor's ends and body differ in temperature and corner; an ngspice
-operating point of the two at 42 mV, 2026-12-22). Space stays empty beside the narrow rows (pl05, pl1, ibin,
-the native row, the resistors) and above M43 and M42 in the filter row, and the channel takes 22 of the 96.6 um
-width. The bank has no dummy rows above or below it, only dummies at the ends of each row. byp's port is the only
-one on a side edge. `make extract` stops at ring_core in this tree before its parallel.py step; the merged
-netlist of ring_bias was written by running that step alone.
+What is weak: the DC difference above, open on the schematic. R39 sits 8.1 um off the array's centre (above).
+Space stays empty beside the narrow rows (pl05, pl1, ibin, the native row, the resistors) and in the filter row
+above the resistor units and M42, whose height Rf's 13.36 um segments set (more, shorter segments would widen
+the block). The channel takes 22 of the 96.64 um width. The bank has no dummy rows above or below it, only
+dummies at the ends of each row. byp's port is the only one on a side edge.
 
-After any change to the script, re-run: make layout; `signoff run signoff/ring.toml --only drc,lvs`; make extract
-(with parallel.py for ring_bias); benches/drawn/ring_bias_dc.py at the five corners.
+After any change to the script, re-run: make layout; `signoff run signoff/ring.toml --only drc,lvs`; make extract;
+benches/drawn/ring_bias_dc.py at the five corners; then the whole `signoff run signoff/ring.toml`.
