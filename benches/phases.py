@@ -55,6 +55,10 @@ T_SHORT = (SETTLE + MEAS) / ((1 - F_SHORT) * F_TARGET) + 1e-9 + 2 * STEP   # the
                               # SETTLE + MEAS periods, and two steps; a run with fewer edges there runs again to T_RUN.
                               # Its time points up to T_SHORT are those of the T_RUN run (by hand, tt and ff_cold
                               # sample 1, 2026-12-22: equal to the last digit)
+SLOPE_MIN = 150e6             # Hz/V, the least slope the probes may give the step to vctrl: the ring's least local gain
+                              # near 800 MHz is 190 MHz/V (model bench, five corners, 2026-12-22, commit 868d97f); the
+                              # probes read one period each, early after the kick, and at sf_cold sample 5 they gave
+                              # about 73 MHz/V: the step went to 0.47 V, where the measured run held too few edges
 PHASES = [f"ph{k}" for k in range(8)]
 
 
@@ -114,7 +118,7 @@ def deck(bench):
              "let bit = bit / 2", "end",
              *band_lines(vdd, "band"), "if fmid = 0", *probe("fmid"), "end",
              f"alter vctl dc={V_UP}", *probe("fup"),
-             f"let slope = (fup - fmid) / {V_UP - V_MID:g}",
+             f"let slope = (fup - fmid) / {V_UP - V_MID:g}", f"if slope < {SLOPE_MIN:g}", f"let slope = {SLOPE_MIN:g}", "end",
              f"let vc = {V_MID} + ({F_TARGET:g} - fmid) / slope", *clamp,
              *final, f"if abs(ffin / {F_TARGET:g} - 1) > {F_TOL:g}",
              # the probes' short periods set f off by more than F_TOL (ff_cold): one step from the measured f

@@ -3,7 +3,8 @@ Plarx design review
 
 The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
 a second reading without simulation (cases 1..5), and a reading of the first loop as landed
-(DR-12..DR-16). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
+(DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22; DR-17, DR-19
+and DR-22 are not built yet and stand in signoff/pending). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
 loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
 not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
@@ -151,6 +152,41 @@ named here stand in the README under the run that made them; what is not met is 
      - serious
      - In standby the pump stays enabled with pfd_rst set, both currents in its dump.
      - tests/test_pump_standby.py (ss_hot against 1 nA); the relock model replays the measured leakage.
+   * - DR-18
+     - Filtering the bank alone leaves the V-to-I's share (a third of the bias path's variance, 12.0 ps at
+       tt, N = 12) unfiltered; the V-to-I supplies 54..63 % of the tail reference at the lock point.
+     - serious
+     - The ring's bias is split (architecture, Noise and matching): a band path (the bank into its own diode,
+       to the ring's band tails through a 1 MOhm, 22 pF low-pass near 7 kHz) and a control path (the V-to-I
+       copied 8 x through a mirror degenerated in its ratio into its own diode, to the ring's control tails).
+       The band path is under its 1.5 ps line; the control path, at the share the overlap and drift rows
+       need, is not under its 3 ps: its diode's channel noise falls only with its current (the jitter failure
+       note, Attempt 3). The V-to-I's standing current stays in the control path (docs/blocks/ring_bias.md).
+     - The screening by benches/noise.py with its band and control columns at N = 12 and 16, tt and sf_cold,
+       on the schematic (build/run/jit3/v3*_tt and _sf_cold, 2026-12-22): band 0.22 / 0.23 ps, control 9.27 /
+       11.76 ps at N = 12 in the kept variant; benches/blocks/vtail_share.py on the same folders. Row jitter
+       at every corner on the drawn blocks (model bench).
+   * - DR-20
+     - A control tail driven straight from vctrl sits in triode at sf_cold (the pair's common source at
+       0.21..0.45 V).
+     - serious
+     - The control tails mirror a diode (M42) at a diode voltage; the control path reaches them through a
+       degenerated PMOS mirror whose copy holds its 8 x ratio at every current (R35 is eight units of R39: an
+       undegenerated sense with R39 alone compressed the copy, 7 MHz over 1.15..1.35 V at sf_cold).
+     - benches/blocks/ring_tt.py at sf_cold, band 8, 0.45 / 1.15 / 1.35 V (schematic, 2026-12-22): the last
+       step 0.84 of the chord; the ring bench's bands at the guard levels at sf_cold and ss_hot on the drawn
+       blocks (README, Results).
+   * - DR-21
+     - The band gate behind a slow low-pass cannot be pulled down for standby and recharged at the wake.
+     - serious
+     - The ring stops by its stages' headers (slp); the bank and both diodes run through standby, so vtb and
+       vtc stay where they are. plarx_ctrl's band_byp closes the bypass across the low-pass's resistor while
+       vctrl_set drives vctrl and from standby entry until lock is reported after the wake; the headers'
+       turn-on kicks vtb by 12..13 mV, which the diode takes back through the bypass within 1.5..1.8 ns, and
+       the bypass's opening moves vtb by -0.15..-0.18 mV.
+     - Logic bench case ``band_bypass``; benches/blocks/ring_run.sh ring_wake_tt.sp tt ss_hot (schematic,
+       2026-12-22); the relock row at ss_hot, whose ring turn-on run (benches/fit.py) holds the bypass closed as
+       the logic does, so the band gate's wake is in the edges it replays.
    * - L-1
      - The drawn ring carries 23.8..25.1 fF a node against the schematic's 15 fF estimate: the extracted ring
        runs at 0.82..0.94 of the wire-loaded schematic over the bands and corners (band 31 at 1.25 V:

@@ -16,7 +16,7 @@
 #         a dummy at each end: M39 drains vtc, sources s39; M35 drains nv, sources s35
 #   pl05  bank mirror M18 (4) / M19 (4) as 19 18 18 19 twice (M19 drains vbd), and M37
 #   pl1   mix mirror M29 (4) M33 (8) M30 (1), common-centroid 33 29 33 33 29 33 30 33 29 33 33 29 33
-#   ibin  ib_in mirror M1 (10) and M28 (4) interdigitated A A B A A B ..., dummies at the ends; then the
+#   ibin  ib_in mirror M1 (10) and M28 (3) interdigitated A A B A A A B ..., dummies at the ends; then the
 #         V_GS reference M31 and its follower M32
 #   nvt   native V-to-I followers in W=4 fingers: M13 (4), M14 (2), M16 (4), M25 (1), gate vctrl
 #   res   high-po snakes of segments near 11 um: the ratioed V-to-I set R2 R3 R5 R4 side by side (4 8 16 4
@@ -568,12 +568,12 @@ set c {p pfet_01v8_lvt 4 1 d pm vdd}
 set Dp1 {p pfet_01v8_lvt 4 1 vdd vdd vdd}
 lappend rows [list p vdd share [list $Dp1 $b $a $b $b $a $b $c $b $a $b $b $a $b $Dp1]]
 
-# ib_in diode M1 (10 x W=1 L=2) and M28 (4 x), interdigitated, dummies at the ends; M31 W=4 L=2 (V_GS on RC)
+# ib_in diode M1 (10 x W=1 L=2) and M28 (3 x: A A B A A A B A A A B A A, symmetric), dummies at the ends; M31 W=4 L=2 (V_GS on RC)
 # and its follower M32 W=4 L=1
 set A {n nfet_01v8 1 2 ib_in ib_in vss}
 set Bm {n nfet_01v8 1 2 pm ib_in vss}
 set Dn {n nfet_01v8 1 2 vss vss vss}
-lappend rows [list n vss 2.1 [list $Dn $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Bm $A $A $Dn \
+lappend rows [list n vss 2.1 [list $Dn $A $A $Bm $A $A $A $Bm $A $A $A $Bm $A $A $Dn \
                                   {n nfet_01v8 4 2 d g vss} {n nfet_01v8 4 1 pm d g}]]
 
 # native V-to-I followers, L=0.9 3.3 V oxide, in W=4 fingers so that the row is no taller than the mirrors:
@@ -586,7 +586,7 @@ lappend rows [list mv vss 1.9 $items]
 
 # high-po 0.35 snakes near 11 um a segment (the filter row's height), lengths from seglen so that Magic's
 # extracted L equals the schematic's: the V-to-I set R2 42.5 (4 segments), R3 85 (8), R5 170 (16), R4 42.5
-# (4), segment counts in the values' ratio; RC 75 (8), R1 18.75 (2); dummies (2 segments) tied to vss at both
+# (4), segment counts in the values' ratio; RC 68 (8), R1 18.75 (2); dummies (2 segments) tied to vss at both
 # ends of each set
 lappend rows [list n vss 1.9 [list \
     [list res 2 [seglen 42.5 4] vss vss] \
@@ -595,7 +595,7 @@ lappend rows [list n vss 1.9 [list \
     [list res 16 [seglen 170 16] rf_b2 sv_b2] \
     [list res 4 [seglen 42.5 4] rf_b4 sv_b4] \
     [list res 2 [seglen 42.5 4] vss vss] \
-    [list res 8 [seglen 75 8] vss g] \
+    [list res 8 [seglen 68 8] vss g] \
     [list res 2 [seglen 18.75 2] mix vg] \
     [list res 2 [seglen 18.75 2] vss vss] \
 ]]
