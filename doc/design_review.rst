@@ -165,7 +165,8 @@ named here stand in the README under the run that made them; what is not met is 
      - The screening by benches/noise.py with its band and control columns at N = 12 and 16, tt and sf_cold,
        on the schematic (build/run/jit3/v3*_tt and _sf_cold, 2026-12-22): band 0.22 / 0.23 ps, control 9.27 /
        11.76 ps at N = 12 in the kept variant; benches/blocks/vtail_share.py on the same folders. Row jitter
-       at every corner on the drawn blocks (model bench).
+       at every corner on the drawn blocks (signoff run at commit 32666db, README): band 0.16..0.24 ps,
+       control 7.31..10.71 ps, total 9.95..16.49 ps (met at tt, ss_hot and fs_hot; signoff/pending).
    * - DR-20
      - A control tail driven straight from vctrl sits in triode at sf_cold (the pair's common source at
        0.21..0.45 V).
@@ -174,8 +175,9 @@ named here stand in the README under the run that made them; what is not met is 
        degenerated PMOS mirror whose copy holds its 8 x ratio at every current (R35 is eight units of R39: an
        undegenerated sense with R39 alone compressed the copy, 7 MHz over 1.15..1.35 V at sf_cold).
      - benches/blocks/ring_tt.py at sf_cold, band 8, 0.45 / 1.15 / 1.35 V (schematic, 2026-12-22): the last
-       step 0.84 of the chord; the ring bench's bands at the guard levels at sf_cold and ss_hot on the drawn
-       blocks (README, Results).
+       step 0.84 of the chord. The ring bench on the drawn blocks (signoff run at commit 32666db): the gain over
+       0.85..1.25 V against the chord over 0.45..1.25 V is at least 0.885 at sf_cold (bands 0..15) and 0.904
+       at ss_hot (bands 0..26).
    * - DR-21
      - The band gate behind a slow low-pass cannot be pulled down for standby and recharged at the wake.
      - serious
@@ -186,7 +188,8 @@ named here stand in the README under the run that made them; what is not met is 
        the bypass's opening moves vtb by -0.15..-0.18 mV.
      - Logic bench case ``band_bypass``; benches/blocks/ring_run.sh ring_wake_tt.sp tt ss_hot (schematic,
        2026-12-22); the relock row at ss_hot, whose ring turn-on run (benches/fit.py) holds the bypass closed as
-       the logic does, so the band gate's wake is in the edges it replays.
+       the logic does, so the band gate's wake is in the edges it replays: 1.120 us, ring turn-on 2.07 ns
+       (signoff run at commit 32666db).
    * - L-1
      - The drawn ring carries 23.8..25.1 fF a node against the schematic's 15 fF estimate: the extracted ring
        runs at 0.82..0.94 of the wire-loaded schematic over the bands and corners (band 31 at 1.25 V:

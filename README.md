@@ -11,7 +11,8 @@ state calibration leaves at all five corners.
 
     ref_clk 50 MHz -> PFD -up/dn-> CP -> vctrl --+-- LPF (C1 || R2 + C2)      vctrl_set (calibration only)
                        ^                          |
-                       |          band[4:0] -> RING_BIAS -vtail-> RING_CORE (4 diff stages)
+                       |          band[4:0] -> RING_BIAS -vtb (band path, 7 kHz low-pass)-> RING_CORE (4 diff stages,
+                       |                   vctrl -> RING_BIAS -vtc (control path)----------->  band + control tails)
                        |                                              | 8 taps
                      fb_clk <- DIV (TSPC 2/3, P=6, S=0..4) <- buf #9  +-> PHASE_BUF x8 -> ph[7:0]
                        |                                                  (4 lanes + route each)
@@ -30,149 +31,152 @@ doc/design_review.rst.
 
 ## Results
 
-Figures of the sign-off run named "CI c222efc" below: `.ci/run` on a clean clone of commit c222efc with an
-empty HOME, 2026-12-22, on this machine (8 cores, signoff given all eight, nothing else running). Each figure
-is copied from that run's bench logs (build/signoff/plarx/spec/BENCH/CORNER/command.log) and its table
-(spec/table.md and values.csv). Its last lines were `SIGNOFF PASS ring` (the drawn blocks: DRC, LVS,
-extraction, the block-alone rows, the layout fault) and `SIGNOFF OPEN plarx (not signed off)`: every failing
-row stands in signoff/pending, and the four planted faults of plarx.toml were caught; rc 0. Only a last line
-of SIGNOFF PASS is signed off. Source of each figure: the ring, phases and spur benches simulate the drawn
-ring_core and ring_bias **extracted** (capacitance, fingers merged: benches/parallel.py) with every other
-block as its schematic with estimated wire loads; the model's rows come from the model fitted to block benches
-of the same run (the ring extracted); the loop's from transistors with the ring extracted (tt) or from the two
-runs named below.
+Figures of **signoff run at commit 32666db**: `signoff run -j 8 signoff/plarx.toml` on that commit, 2026-12-22, on
+this machine (8 cores), after `make lvs-ref layout extract` and `signoff run signoff/ring.toml` (SIGNOFF PASS ring:
+DRC 0 in Magic and KLayout for both drawn cells, LVS matched, extraction, the block-alone rows, the layout fault).
+Its last line was `SIGNOFF OPEN plarx (not signed off)`: 19 of 23 spec items passed, every other one stands in
+signoff/pending, the four planted faults of plarx.toml were caught; rc 0. Each figure is copied from that run's
+table (spec/table.md, values.csv) or its bench logs (spec/BENCH/CORNER/command.log). `.ci/run` on a clean clone
+of the final commit repeats it (section Time). Only a last line of SIGNOFF PASS is signed off. Sources: the
+ring, phases and spur benches simulate the drawn ring_core and ring_bias **extracted** (capacitance, fingers
+merged: benches/parallel.py) with every other block as its schematic with estimated wire loads; the model's rows
+come from the model fitted to block benches of the same run; the loop's from transistors (tt) or the two runs
+named below.
 
-The design is that of CI b1977e3 (2026-12-21): this stop changed the benches' cost, not the circuits (section
-Time). Against that run every row's figure is the same to its printed digit but two: band_high at ss_hot,
-ff_cold, sf_cold and fs_hot (1008.99, 1603.91, 1118.71, 1276.55 MHz then; 1009.00, 1603.92, 1117.48, 1276.52 now): the ring bench now runs
-band 31 after band 16, not band 30, and the 0.45 V run's largest step follows the band run before it, while
-the frequency read 3..5 periods after the kick is not settled to 0.1 % (benches/calibrate.py, SETTLE_RISES);
-and jitter (24.88, 24.44, 26.37, 32.91, 23.15 ps then): df/dvtail's two transients now run on one ring in a
-deck of their own, where the kicked ring's breakpoints no longer cut their steps (tt 4933.79 -> 4918.73 MHz/V),
-and the unkicked reference ring runs in its own deck on the kicked one's time points (benches/noise.py).
+This is the third cut, the jitter row's third attempt (architecture, Noise and matching): the ring's bias split
+into a band path (the bank into its own diode, to the ring's band tails through a 1 MOhm, 22 pF low-pass near
+7 kHz, bypassed by plarx_ctrl's band_byp while the band moves and after standby) and a control path (the V-to-I
+copied 8 x through a mirror degenerated in its ratio into its own diode, to the ring's control tails); the ring
+with two tails at L = 1 a stage, a header for standby, its input pair ten times as wide (docs/blocks/ring_bias.md,
+ring_core.md, the failure note jitter-bias-path-over-budget.md, Attempt 3). CI c222efc's figures (the second cut)
+stand in brackets where a row moved.
 
 | row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source | state |
 |---|---|---|---|---|---|---|---|---|
-| band_low (ring.fmin_mhz) | <= 600 MHz | 374.50 | 324.57 | 479.14 | 394.31 | 475.33 | extracted | met |
-| band_high (ring.fmax_mhz) | >= 800 MHz | 1278.82 | 1009.00 | 1603.92 | 1117.48 | 1276.52 | extracted | met |
-| band_overlap (ring.overlap_pct) | >= 30 % | 163.86 | 145.20 | 173.26 | 192.42 | 130.46 | extracted | met |
+| band_low (ring.fmin_mhz) | <= 600 MHz | 279.77 | 237.95 | 385.94 | 301.51 | 383.40 | extracted | met |
+| band_high (ring.fmax_mhz) | >= 800 MHz | 1424.24 | 1088.67 | 1948.60 | 1306.67 | 1361.51 | extracted | met |
+| band_overlap (ring.overlap_pct) | >= 30 % | 152.95 | 200.88 | 160.80 | 174.26 | 127.29 | extracted | met |
 | divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| phase_spacing (worst of 30 samples) | <= 8 ps | 23.72 | 24.66 | 27.18 | 29.92 | 32.04 | extracted | pending |
-| phase_spacing_3sigma (stretch) | <= 8 ps | 26.02 | | | | | extracted | missed, gates nothing |
-| reference_spur (spur.spur_dbc) | <= -32 dBc | -76.22 | -75.04 | -79.05 | -88.49 | -74.03 | extracted | met |
-| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.515 | 2.419 | 2.469 | 2.430 | 2.471 | model | met |
-| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.590 | 2.566 | 2.823 | 2.636 | 2.566 | model | met |
-| phase_margin (model.pm_min_deg) | >= 55 deg | 60.72 | 60.41 | 59.11 | 60.40 | 60.81 | model | met |
-| jitter (model.jitter_ps, N = 12) | <= 12 ps | 24.82 | 24.51 | 26.27 | 32.96 | 23.16 | model (estimate) | pending |
+| phase_spacing (worst of 30 samples) | <= 8 ps | 19.78 | 23.65 | 20.23 | 26.40 | 22.18 | extracted | pending (23.72..32.04) |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 24.16 | | | | | extracted | missed, gates nothing |
+| reference_spur (spur.spur_dbc) | <= -32 dBc | -78.13 | -75.70 | -78.54 | -87.66 | -73.88 | extracted | met |
+| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.474 | 2.451 | 2.475 | 2.490 | 2.479 | model | met |
+| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.649 | 2.601 | 2.769 | 2.621 | 2.643 | model | met |
+| phase_margin (model.pm_min_deg) | >= 55 deg | 60.05 | 59.68 | 58.86 | 60.05 | 59.99 | model | met |
+| jitter (model.jitter_ps, N = 12) | <= 12 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | pending (24.82..32.96) |
+| jitter_stretch | <= 9 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | missed, gates nothing |
 | relock (model.relock_us) | <= 2 us |  | 1.120 |  |  |  | model | met |
 | relock_stretch | <= 1 us |  | 1.120 |  |  |  | model | missed, gates nothing |
-| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.626 | 2.066 | 1.026 | 1.246 | 1.606 | transistors / two runs | met |
-| lock_typical | <= 10 us | 1.626 |  |  |  |  | transistors | met |
-| step_agreement (loop.step_err_pct) | <= 20 % | 7.86 | 15.65 | 8.15 | 10.68 | 10.54 | model vs transistors | met |
-| power (loop.power_mw) | <= 14 mW | 8.915 |  |  |  |  | transistors | met |
+| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.546 | 1.966 | 1.006 | 1.286 | 1.526 | transistors / two runs | met |
+| lock_typical | <= 10 us | 1.546 |  |  |  |  | transistors | met |
+| step_agreement (loop.step_err_pct) | <= 20 % | 11.14 | 15.71 | 9.20 | 11.53 | 11.44 | model vs transistors | met |
+| power (loop.power_mw) | <= 14 mW | 10.954 |  |  |  |  | transistors | met (8.915) |
 | logic_failures | 0 | 0 |  |  |  |  | RTL and model | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.398, 0.107, 0 | | | | | sky130hd flow | met |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.285, 0.105, 0 | | | | | sky130hd flow | met |
 | reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus | met |
-| drift_margin (own row) | >= 50 mV | 467.4 | 383.8 | 255.4 | 149.7 | 136.0 | model | met |
-| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.803 | 1.783 | 1.951 | 1.580 | 1.893 | model | pending at tt, ss_hot, sf_cold |
-| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.501 | 3.350 | 3.799 | 4.000 | 3.370 | model | pending |
+| drift_margin (own row) | >= 50 mV | 440.9 | 270.2 | 330.7 | 148.1 | 66.3 | model | met |
+| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.828 | 2.109 | 1.730 | 1.563 | 1.897 | model | pending at tt, ff_cold, sf_cold |
+| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.655 | 2.849 | 3.842 | 3.873 | 3.553 | model | pending but at ss_hot |
 
-signoff/ring.toml in the same run, the drawn blocks alone (extracted ring_core and ring_bias with their
-nine phase buffers, ib_in from a 10 uA source): band 0 at 0.45 V 339.6..513.1 MHz (limit <= 600), band 31
-at 1.25 V 1075.5..1728.2 MHz (>= 800) over the five corners; zero DRC errors in both decks; LVS matched
-(ring_core 28 devices, ring_bias 58); planted fault layout_tap_on_wrong_node caught by LVS.
+signoff/ring.toml on the same commit, the drawn blocks alone (extracted ring_core and ring_bias with their nine
+phase buffers, ib_in from a 10 uA source): LVS matched (ring_core 36 devices, ring_bias 54), zero DRC errors in
+both decks, the planted fault layout_tap_on_wrong_node caught.
 
 Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.1 us
-after the release, ring extracted). At the other corners, where a whole transistor run takes over 30
-minutes, two runs serve, as the specification allows: lock_us from the settling runs settle_n16 and
-settle_n12 (behavioural ring and divider as XSPICE event models, fitted in the same bench run to the
-extracted ring; detector, pump, filter and vctrl_set as transistors), and ten reference cycles on
-transistors alone (inlock_n16) started from settle_n16's end state with the reference stepped 500 ps late.
-In every one of those the count was right (ten fb edges, 16 ring cycles each) and the correction had the
-right sign (first errors at ss_hot -491.9, -359.5, -216.1, -100.0 ps); step_err_pct compares inlock_n16
-with the edge model started from its state.
+after the release, the ring extracted). At the other corners two runs serve, as the specification allows:
+lock_us from the settling runs (behavioural ring and divider fitted in the same bench run to the extracted ring;
+detector, pump, filter and vctrl_set as transistors) and ten reference cycles on transistors alone (inlock_n16)
+from settle_n16's end state with the reference stepped 500 ps late; step_err_pct compares inlock_n16 with the
+edge model started from its state.
 
 ### From the same run
 
-- Calibration at tt, as the logic does it (64-cycle search at mid, 1024-cycle in-band counts at the guard
-  levels, 1024-cycle gain counts, trim = round(2701 / dc)): band / trim / lock vctrl / local gain /
-  bandwidth for N = 12..16: 3 / 12 / 0.942 V / 221.3 MHz/V / 2.560 MHz; 4 / 11 / 0.840 / 256.6 / 2.515;
-  6 / 13 / 0.855 / 235.4 / 2.530; 8 / 13 / 0.733 / 252.9 / 2.536; 9 / 15 / 0.856 / 239.1 / 2.590. At
-  ss_hot N = 16 lands in band 15 at 165.5 MHz/V (band 26 at 103.9 MHz/V on the first drawing). Filter in
-  place at tt: C1 1.089 pF, R2 9.552 kOhm, C2 37.71 pF.
-- Lock at tt from calibration's end state (vctrl and C2 at 0.85 V, reference 0.3 of a period after the
-  release, first error about -6.3 ns): N = 16 1.346 us, final phase +37.2 ps; N = 12 1.626 us, +38.6 ps.
+- Calibration at tt (64-cycle search at mid, 1024-cycle in-band counts at the guard levels, 1024-cycle gain
+  counts, trim = round(2701 / dc)): band / trim / lock vctrl / local gain / bandwidth for N = 12..16: 6 / 10 /
+  0.795 V / 260.6 MHz/V / 2.512 MHz; 7 / 11 / 0.891 / 252.5 / 2.474; 8 / 11 / 0.824 / 292.3 / 2.649; 10 / 12 /
+  0.837 / 283.1 / 2.613; 11 / 13 / 0.936 / 277.7 / 2.603. Filter in place at tt: C1 1.141 pF, R2 9.563 kOhm, C2
+  37.711 pF. The filter, the pump's unit and the logic's constant 2701 are the second cut's: the ring's local
+  gain rose (about 250..300 MHz/V at the lock points, 220..260 before), the trims fell to 10..13 of 31, and
+  every bandwidth lands within 2.45..2.77 MHz at the five corners, so nothing was re-sized.
+- Lock at tt from calibration's end state (vctrl and C2 at 0.85 V): N = 16 1.546 us, final phase +42.0 ps;
+  N = 12 0.606 us, +35.0 ps.
 - Power at tt, 800 MHz (N = 16), eight phases each loaded by 4 x 15 fF and 100 fF, by block, averaged over
-  the end of the whole run (DR-7):
+  the end of the whole run (DR-7), against the plan's lines (architecture, Noise and matching):
 
   | block | bias_gen | ring_bias | ring_core | phase_buf x 12 | div | pfd | cp | vctrl_set | total |
   |---|---|---|---|---|---|---|---|---|---|
-  | mW | 0.072 | 0.232 | 1.434 | 6.656 | 0.091 | 0.017 | 0.413 | 0.000 | 8.915 |
+  | mW | 0.072 | 0.647 | 3.160 | 6.584 | 0.091 | 0.017 | 0.384 | 0.000 | 10.954 |
+  | plan | 0.1 (with pfd) | 0.5 | 3.4 | 7.5 | 0.1 | | 0.5 | | 12.1 |
 
-  Against CI 6a76420 (8.635 mW): phase_buf's second attempt at the phase spacing costs 0.72 mW (over the
-  architecture's 6.45 mW line for the phases block), the faster drawn ring needs less tail current.
-- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.5 ps, divider delay
-  170.4 ps, standby leakage into vctrl 0.012 nA, ring turn-on 7.89 ns, pump wake 50 ns as measured in its
-  standby state): after 100 us of standby (droop 0.018 mV), wake to within 20 ps of the final phase at eight
-  held ring phases 0.96, 1.04, 1.12, 0.18, 0.22, 0.52, 0.74, 0.86 us; the worst is 1.120 us.
-- Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity,
-  .noise at the cycle's bias points, the bias path's .noise and the pump's, not a noisy transient):
+  ring_bias is over its line by 0.15 mW (its 8 x control copy: the control path's noise falls with the control
+  diode's current); the total is under the table's 12.1 mW, and 12.42 mW with the logic's 1.47 mW from the flow.
+- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.9 ps, divider delay 170.4 ps,
+  standby leakage into vctrl 0.0145 nA, ring turn-on 2.07 ns measured with band_byp closed as the logic holds it,
+  so the band gate's wake is in it, pump wake 50 ns): after 100 us of standby (droop 0.027 mV), wake to within
+  20 ps of the final phase at eight held ring phases 0.58, 0.76, 0.90, 0.98, 1.06, 1.12, 0.08, 0.22 us; the
+  worst is 1.120 us.
+- Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity from 40
+  charge kicks, .noise at the cycle's bias points, the two tail gates' .noise through their own df/dv, and the
+  pump's; not a noisy transient). The bias column is both paths together (their correlation in it); band and
+  control are each path alone:
 
-  | corner | ring | bias | pump | R2 | divider and detector | total |
-  |---|---|---|---|---|---|---|
-  | tt | 13.81 | 20.60 | 0.98 | 0.64 | 0.15 | 24.82 |
-  | ss_hot | 12.12 | 21.26 | 1.13 | 0.71 | 0.14 | 24.51 |
-  | ff_cold | 15.57 | 21.13 | 0.91 | 0.77 | 0.16 | 26.27 |
-  | sf_cold | 21.98 | 24.52 | 0.99 | 0.78 | 0.15 | 32.96 |
-  | fs_hot | 12.69 | 19.34 | 1.08 | 0.68 | 0.14 | 23.16 |
+  | corner | ring | bias | band | control | pump | R2 | divider and detector | total |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 8.27 | 8.34 | 0.23 | 8.35 | 1.00 | 0.76 | 0.14 | 11.81 |
+  | ss_hot | 6.60 | 7.31 | 0.24 | 7.31 | 1.16 | 0.77 | 0.14 | 9.95 |
+  | ff_cold | 10.21 | 10.70 | 0.16 | 10.71 | 0.90 | 0.76 | 0.15 | 14.84 |
+  | sf_cold | 12.76 | 10.36 | 0.21 | 10.37 | 1.00 | 0.86 | 0.14 | 16.49 |
+  | fs_hot | 6.91 | 7.48 | 0.19 | 7.48 | 1.10 | 0.74 | 0.15 | 10.27 |
 
-  The bias path is still six times its 3.5 ps line of the budget after ring_bias's second attempt, and the
-  ring's own noise two to three times its 6.5 ps (docs/failures/jitter-bias-path-over-budget.md). The
-  ring's devices are read from the extraction (benches/noise.py, ring_devices).
-- Spur: V1 (vctrl's 50 MHz ripple) 65.0 uV at tt with K_vco 237.7 MHz/V measured in the same run, a static
-  offset of 84.8 ps; 13.6..114.7 uV over the corners.
-- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/, measured on
-  the schematic): ten cases and the Verilator lint, no failure.
+  Against the plan's lines (ring 6.5, band 1.5, control 3): the band path is met everywhere, the ring and the
+  control path are not; the third attempt's record and what is out of reach are in
+  docs/failures/jitter-bias-path-over-budget.md (Attempt 3).
+- Spur: V1 (vctrl's 50 MHz ripple) 38.7 uV at tt, a static offset of 77.5 ps.
+- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/): eleven cases
+  (band_bypass among them) and the Verilator lint, no failure.
 - Planted faults (signoff's fault check, same run): dr5_phase_load_dropped, dr3_vctrl_set_weak,
   dr1_search_n_x_64 and dr2_vr_from_bias (plarx.toml) and layout_tap_on_wrong_node (ring.toml), each caught.
-- The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate), the flow bench:
-  setup slack 0.398 ns, hold slack 0.107 ns, 0 DRC violations, the reset case on the synthesised netlist
-  passed (own row reset_netlist), 20,436 um^2 of cells, 1.43 mW at the slow corner (OpenSTA's default
-  activity). rst_n now passes a reset synchroniser in each clock domain (docs/blocks/plarx_ctrl.md, Reset).
+- The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate): setup slack
+  0.285 ns, hold slack 0.105 ns, 0 DRC violations, the reset case on the synthesised netlist passed, 20,437 um^2
+  of cells, 1.47 mW at the slow corner (OpenSTA's default activity).
 
-The lock transient at tt, N = 16, from CI b1977e3 (the same design and the same figures: docs/plots/lock.py, `make plots`):
+The lock transient at tt, N = 16, from the same run (docs/plots/lock.py, `make plots`):
 
 ![lock at tt, N = 16](docs/lock_tt.png)
 
-Phase noise by source at tt, N = 12, from CI b1977e3's model bench (docs/plots/phase_noise.py; CI c222efc's jitter at tt is 0.06 ps lower, Results):
+Phase noise by source at tt, N = 12, from the same run's model bench (docs/plots/phase_noise.py):
 
 ![phase noise by source](docs/phase_noise_tt.png)
 
-The datasheet is docs/datasheet.md (its figures from CI b1977e3); the ring's tuning curves at tt, all 32 bands, from CI b1977e3 (docs/plots/tuning.py; the ring bench now measures only the bands that can bear on a row, 18 at tt):
+The datasheet is docs/datasheet.md: its figures are still the second cut's (CI b1977e3), as its head says. The
+ring's tuning curves at tt below are the second cut's too (CI b1977e3, docs/plots/tuning.py), not redrawn for the
+third cut (the ring bench measures only the bands that bear on a row):
 
 ![tuning curves](docs/tuning_tt.png)
 
 ## Drawn blocks
 
-ring_core (36.7 x 54.0 um) and ring_bias (108.3 x 197.2 um) are each drawn by one Magic Tcl script
+ring_core (5,070 um^2) and ring_bias (96.6 x 256.3 um, 24,768 um^2) are each drawn by one Magic Tcl script
 (layout/ring_core.tcl, layout/ring_bias.tcl: the kit's device generators, the block's own placement and
-wiring; what is placed where and why is in each script's head and in docs/blocks/ring_core.md and
-ring_bias.md). The ring's eight taps are equal: the four stages sit around one channel in which every ring
-node is one full-width track with two drops across it (the channel's two outer shields only), so every
-stage-to-stage link has the same length and neighbours; pairs and loads are common-centroid with dummies,
-guard rings surround each row, and vtail runs outside the ring nodes. A second pass on ring_core (the pmos
-row as 4 um fingers, metal only where a via needs it, the channel's inner shields dropped) cut each ring
-node's extracted wiring from 23.8..25.1 fF to 16.0..17.7 fF, and the extracted ring now runs at 0.982..1.110
-of the wire-loaded schematic (15 fF a node), 0.821..0.937 before (benches/xfactor.py's code at the five
-corners, run by hand on the tree of commit c818be9, before ring_bias's second attempt: docs/blocks/ring_core.md,
-Drawn). ring_bias was redrawn for the jitter row's second attempt (a quieter tail diode and bank: 58 devices,
-21,361 um^2, 19,206 before). Both pass signoff/ring.toml in the CI run named under Results.
+wiring; what is placed where and why is in each script's head and in the Drawn sections of
+docs/blocks/ring_core.md and ring_bias.md, with their runs). The ring's eight taps are equal: the four stages sit
+around one channel in which every ring node is one full-width track with two drops across it, so every
+stage-to-stage link has the same length and neighbours; pairs and loads are common-centroid with dummies, guard
+rings surround each row, and vtb, vtc and slp run outside the ring nodes. Each ring node carries 31.4..33.3 fF of
+extracted wiring (the pair ten times as wide), and the extracted ring runs at 0.877..0.928 of the wire-loaded
+schematic at tt (benches/xfactor.py, docs/blocks/ring_core.md). ring_bias's band gate vtb stays out of the routing
+channel and away from the logic lines; its resistors extract at the schematic's lengths. Both pass
+signoff/ring.toml on the commit named under Results.
 
 ![ring_core](docs/layout_ring_core.png)
 
 ![ring_bias](docs/layout_ring_bias.png)
 
 ## Runs outside CI
+
+Every run in this section is of the second cut (the designs of the commits named), not of the third cut
+under Results; they were not run again on it.
+
 
 - `make loop-corners`, the whole transistor loop from calibration's end state (both N as whole transistor
   runs, 2.4 us after the release) at the five corners, on the design of commit 1a917cd (the wire-loaded
@@ -298,12 +302,11 @@ had not finished in 120 minutes, docs/failures/ci-one-core-idle-on-two.md):
 ## Pending
 
 signoff/pending lists, with its reason and best figure, every row not met and every part not built; `make
-test` prints it. In short: phase spacing under mismatch and jitter (the bias path into the ring's tail and
-the ring's own noise), each after two recorded attempts; the loop's bandwidth at the far temperature with
-the trim kept (drift_margin itself is met at every corner since ring_core's second pass); the design
-review's DR-4 and DR-13 misses; and vctrl_set's guard levels that follow vdd. CI's time is met since CI
-c222efc (108.6 core-minutes of 180; 58:10 on two cores, of 100 minutes: section Time). rst_n's reset synchronisers, which the flow's run asked for, are built
-(docs/blocks/plarx_ctrl.md, Reset).
+test` prints it. In short: phase spacing under mismatch (two recorded attempts; the third, averaged phases, is
+DR-19, not built); jitter at ff_cold and sf_cold after three recorded attempts (met at tt, ss_hot and fs_hot:
+the ring's tails and the control path's diode, at the power lines, are what is left); the loop's bandwidth at
+the far temperature with the trim kept (drift_margin itself is met at every corner); the design review's DR-4
+and DR-13 misses and DR-17, DR-19, DR-22 not built; and vctrl_set's guard levels that follow vdd.
 
 ## Files
 

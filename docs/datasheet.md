@@ -4,6 +4,13 @@ Plarx: multiphase receive clock for a SerDes platform, SKY130 (sky130A), 1.8 V. 
 as built: what it is, its pins, its modes and their timing, its registers, and every figure of the
 specification with its limit, its corners, its source and the run that made it.
 
+**Not yet brought to the third cut.** Every figure below is of the design of CI b1977e3 (the ring's bias as one
+tail node, the ring at a third of its present width). The third cut (the ring's bias split into band and control
+paths, the ring redrawn; jitter, third attempt) changed the ring's bands, gains, power, jitter and relock: its
+figures stand in the README (Results) under the run named there, and this datasheet follows in the issue "The
+logic's OpenROAD flow, the datasheet, and the rest". plarx_ctrl's new output band_byp is already described
+below.
+
 Runs named here: **CI b1977e3** is `.ci/run` on a clean clone of commit b1977e3 with an empty HOME
 (2026-12-21, 8 cores; README, Results), the flow bench in it; the power-up and whole-loop sweeps are the make
 targets of README, Runs outside CI, each with its commit. Sources: *extracted* = the drawn ring_core and

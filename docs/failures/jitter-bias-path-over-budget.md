@@ -125,3 +125,28 @@ What the screening shows.
   v3g at tt and sf_cold): a tail's current noise relative to its current falls with the tail's overdrive and its
   current, and the overdrive is bounded by the same common source. The ring at 2.8 mW (schematic, 837 MHz at band 9,
   0.85 V) is near its line once drawn; 6.5 ps would take about twice again.
+
+Drawn and extracted. Both blocks were redrawn by their scripts for these sizes (layout/ring_core.tcl,
+layout/ring_bias.tcl; signoff/ring.toml passes), then every row ran at the five corners: `signoff run -j 8
+signoff/plarx.toml` on commit 32666db (2026-12-22), the run the README's Results name. Jitter at N = 12, ps rms:
+
+| corner | ring | band | control | pump | R2 | divider and detector | total | ring's tails, % of its white noise |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8.27 | 0.23 | 8.35 | 1.00 | 0.76 | 0.14 | 11.81 | 61 |
+| ss_hot | 6.60 | 0.24 | 7.31 | 1.16 | 0.77 | 0.14 | 9.95 | 59 |
+| ff_cold | 10.21 | 0.16 | 10.71 | 0.90 | 0.76 | 0.15 | 14.84 | 60 |
+| sf_cold | 12.76 | 0.21 | 10.37 | 1.00 | 0.86 | 0.14 | 16.49 | 63 |
+| fs_hot | 6.91 | 0.19 | 7.48 | 1.10 | 0.74 | 0.15 | 10.27 | 52 |
+
+(23.16..32.96 ps in CI c222efc; the bias column is the bias node, both paths with their correlation, and equals the
+control column to 0.01 ps.) The row is met at tt, ss_hot and fs_hot and missed at ff_cold and sf_cold, where the
+control path's gain is largest (df/dvtc 5.16 and 4.81 GHz/V against 3.23 at tt) and the ring's own noise is
+largest. On the way, the first drawn run (commit 868d97f) lost drift_margin at fs_hot (14.2 mV): the reference
+mix's PTAT share went from 4/10 to 3/10 and RC from 75 to 68 kOhm (66.3 mV in the run above).
+
+What is out of reach, and why. The band path is at a seventh of its line. The control path's noise is its diode's
+and mirror's channel noise at the current the band overlap (30 %) and the drift rows need: at ff_cold and sf_cold
+it would need about twice the control diode's current (ring_bias already draws 0.65 mW at tt, N = 16, against its
+0.5 mW line), or degenerated control tails, which the pair's common source has no room for (DR-20). The ring's
+own noise is held by its tails, whose overdrive the same common source bounds; ring_core draws 3.16 mW at tt
+against its 3.4 mW line. The row stays in signoff/pending with the figures above (three attempts).
