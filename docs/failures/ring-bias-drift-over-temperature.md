@@ -93,3 +93,13 @@ remedy: a low-pass on vtail (the jitter row's next step, not run) would act on t
 the ring's speed.
 Next: a CTAT term that does not follow the NMOS corner (sf_cold and fs_hot, opposite signs), a trim that
 follows the gain's temperature drift (both bandwidth rows), then the five corners again.
+
+## The third cut
+
+The third cut (the bias split into band and control paths, the ring redrawn) first gave drift_margin 14.2 mV at
+fs_hot (signoff run at commit 868d97f, 2026-12-22): the band held from -40 C needed 0.364 V at 125 C, N = 12; the
+ring ran relatively faster hot at fs than the second cut. Fix: the reference mix's PTAT share from 4/10 to 3/10 of
+bias_gen's current (M28 m=3) and RC from 75 to 68 kOhm, so the mix is within 1 % at tt and flatter over temperature
+(on a by-hand model bench with the schematic ring_bias beside the drawn ring_core it moved fs_hot's N = 12 point
+from 0.229 to 0.418 V). Run: signoff run at commit 32666db: drift_margin 66.3 mV at fs_hot, 148.1 at sf_cold,
+270.2..440.9 elsewhere.
