@@ -239,6 +239,17 @@ extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench ru
 
 ### Time
 
+**CI aac9f4b** (the third cut): `.ci/run` on a clean clone of commit aac9f4b with an empty HOME, 2026-12-22, on all
+eight cores: 24:49 of wall time, 145.0 core-minutes of CPU (budget 180), rc 0, last lines `SIGNOFF PASS ring` and
+`SIGNOFF OPEN plarx` (19 of 23), every row's value equal to the signoff run at commit 32666db under Results
+(spec/values.csv compared value for value). The two-core run (`taskset -c 0,1 .ci/run`) was not made on the third
+cut: at 145 core-minutes it would take about 73 minutes if both cores stay busy as in CI c222efc-2core (limit 100),
+not measured. The bench table below is the second cut's (CI c222efc); the third cut's, by the signoff run at commit
+32666db (benches/time_table.py): loop 37.5, model 35.0 (40 ISF kicks, was 25.7), phases 19.0, ring 14.9, flow 7.3,
+spur 4.9, logic 0.4 core-minutes.
+
+The second cut's runs:
+
 Two runs of `.ci/run` on clean clones of commit c222efc with an empty HOME, 2026-12-22, on this machine with
 nothing else running: **CI c222efc** on all eight cores, and **CI c222efc-2core** as a two-core machine runs
 it (`taskset -c 0,1 .ci/run`: nproc says 2). CPU is the user and system time of the whole `.ci/run` from
