@@ -175,9 +175,9 @@ named here stand in the README under the run that made them; what is not met is 
        degenerated PMOS mirror whose copy holds its 8 x ratio at every current (R35 is eight units of R39: an
        undegenerated sense with R39 alone compressed the copy, 7 MHz over 1.15..1.35 V at sf_cold).
      - benches/blocks/ring_tt.py at sf_cold, band 8, 0.45 / 1.15 / 1.35 V (schematic, 2026-12-22): the last
-       step 0.84 of the chord. The ring bench on the drawn blocks (signoff run at commit 32666db): the gain over
-       0.85..1.25 V against the chord over 0.45..1.25 V is at least 0.885 at sf_cold (bands 0..15) and 0.904
-       at ss_hot (bands 0..26).
+       step 0.84 of the chord. The ring bench on the drawn blocks (signoff run at commit 32666db), its printed
+       f_bN figures divided by hand: the gain over 0.85..1.25 V against the chord over 0.45..1.25 V is at
+       least 0.885 at sf_cold (bands 0..15) and 0.904 at ss_hot (bands 0..26).
    * - DR-21
      - The band gate behind a slow low-pass cannot be pulled down for standby and recharged at the wake.
      - serious

@@ -164,7 +164,8 @@ around one channel in which every ring node is one full-width track with two dro
 stage-to-stage link has the same length and neighbours; pairs and loads are common-centroid with dummies, guard
 rings surround each row, and vtb, vtc and slp run outside the ring nodes. Each ring node carries 31.4..33.3 fF of
 extracted wiring (the pair ten times as wide), and the extracted ring runs at 0.877..0.928 of the wire-loaded
-schematic at tt (benches/xfactor.py, docs/blocks/ring_core.md). ring_bias's band gate vtb stays out of the routing
+schematic at tt (benches/xfactor.py by hand on commit 2ff2009, ring_bias as its schematic on both sides,
+docs/blocks/ring_core.md; not run again on the final ring_bias). ring_bias's band gate vtb stays out of the routing
 channel and away from the logic lines; its resistors extract at the schematic's lengths. Both pass
 signoff/ring.toml on the commit named under Results.
 
