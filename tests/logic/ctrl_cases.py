@@ -1,4 +1,6 @@
 """plarx_ctrl's cases, each closed around the edge model at tt (run by benches/logic.py)."""
+import math
+
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
@@ -300,3 +302,71 @@ async def band_bypass(dut):
     dut._log.info("band_byp after reset: " + ", ".join(f"{v} at {(t - t0) * 1e6:.3f} us" for t, v in got)
                   + f"; wake to lock {waited * 1e6:.3f} us")
     assert got == want, f"band_byp changed at {got}, the rule gives {want}"
+
+
+@cocotb.test()
+async def fb_absent_err(dut):
+    """A dead ring or divider: fb_clk held low from reset ends in err after the search, and fb_clk held high
+    while locked (auto-relock on) in loss of lock, a new search and err. Each inside the longest calibration
+    by count, 2 + 50 + 7 x 83 + 6 x 1127 reference cycles; parked with the pump off, and STATUS reads err."""
+    bound_us = math.ceil((2 + 50 + 7 * 83 + 6 * 1127) / F_REF * 1e6)
+    plant = await power_up(dut)
+    plant.hold_fb(0)
+    waited = await until(dut, "err", 1, bound_us)
+    await Timer(5, unit="us")
+    assert unsigned(dut.en_cp) == 0 and unsigned(dut.lock) == 0 and unsigned(dut.div_rst_n) == 0
+    status = await spi(dut, False, REG_STATUS)
+    assert status & 0xF4 == 0xB4, f"status {status:#04x}: err state (11) and err bit wanted"
+    first = waited
+
+    plant.fb_stuck = None                       # fb back; a write of N clears err and searches again
+    await spi(dut, True, REG_N, 2)
+    assert unsigned(dut.err) == 0
+    await lock_at(dut, plant, 14)
+    plant.hold_fb(1)
+    await until(dut, "lol", 1, 0.2)
+    waited = await until(dut, "err", 1, bound_us)
+    await Timer(5, unit="us")
+    assert unsigned(dut.en_cp) == 0 and unsigned(dut.lock) == 0 and unsigned(dut.lol) == 1
+    dut._log.info(f"fb low from reset: err {first * 1e6:.2f} us after reset; fb high while locked: err "
+                  f"{waited * 1e6:.2f} us after loss of lock (bound {bound_us:.2f} us)")
+
+
+REF_STOP_CYCLES = 500
+
+
+@cocotb.test()
+async def ref_stops_while_locked(dut):
+    """ref_clk stopped for 500 cycles (10 us) while locked at N = 14: the logic's outputs hold, lock included,
+    and an SPI read meanwhile returns 0; the ring keeps running and the model gives its frequency. When
+    ref_clk returns, loss of lock within 4 cycles, the search again (auto-relock) and lock."""
+    plant = await power_up(dut, n=14)
+    await lock_at(dut, plant, 14)
+    edges = plant.loop.fb_edges
+    f_locked = 14 / (edges[-1] - edges[-2])
+    t_stop, t_start = plant.stop_reference(REF_STOP_CYCLES)
+    await Timer(round((t_stop - plant.now()) * 1e12) + 1000, unit="ps")
+    frozen = {name: unsigned(getattr(dut, name)) for name in OUTPUTS}
+    assert frozen["lock"] == 1
+    status = await spi(dut, False, REG_STATUS)
+    assert status == 0, f"status {status:#04x} read with ref_clk stopped"
+    moved = []
+    while plant.now() < t_start - 100e-9:
+        now = {name: unsigned(getattr(dut, name)) for name in OUTPUTS}
+        moved += [name for name in OUTPUTS if now[name] != frozen[name]]
+        await Timer(100, unit="ns")
+    assert not moved, f"outputs moved with ref_clk stopped: {sorted(set(moved))}"
+    during = [t for t in edges if t_stop < t < t_start]
+    assert len(during) > 100, f"{len(during)} fb edges while ref_clk was stopped: the ring stopped"
+    f_end = 14 / (during[-1] - during[-2])
+    after = [t for t in during if t > t_stop + 1e-6][:2]
+    f_1us = 14 / (after[1] - after[0])
+    v_end = plant.loop.v1
+
+    await Timer(round((t_start - plant.now()) * 1e12), unit="ps")
+    waited = await until(dut, "lol", 1, 4 / F_REF * 1e6)
+    assert unsigned(dut.lock) == 0
+    relock = await until(dut, "lock", 1, T_CAL_US)
+    dut._log.info(f"ring {f_locked / 1e6:.1f} MHz locked; with ref_clk stopped {len(during)} fb edges, "
+                  f"{f_1us / 1e6:.1f} MHz 1 us into the stop, {f_end / 1e6:.1f} MHz and vctrl {v_end:.3f} V at the end of the stop; lol "
+                  f"{waited * 1e9:.0f} ns after ref_clk returned, lock again {relock * 1e6:.2f} us later")

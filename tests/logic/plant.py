@@ -152,6 +152,9 @@ class Plant:
         self.queue = []
         self.wake = Event()
         self.history = []
+        self.ref_stop = None     # (first, last) half periods of a stopped ref_clk
+        self.clock = None
+        self.fb_stuck = None     # 0 or 1: fb_clk held there, the model's edges dropped
 
     def start(self):
         self.dut.ref_clk.value = 0
@@ -171,23 +174,54 @@ class Plant:
 
     async def _reference(self):
         await Timer(1, unit="ns")
-        cocotb.start_soon(Clock(self.dut.ref_clk, T_REF_PS, unit="ps").start(start_high=True))
+        self.clock = Clock(self.dut.ref_clk, T_REF_PS, unit="ps")
+        self.clock.start(start_high=True)
         await RisingEdge(self.dut.ref_clk)
         self.t0 = get_sim_time("ps")
         half = 0
         while True:
             await ReadOnly()
-            c = self.controls()
-            if not self.history or self.history[-1][1] != c:
-                self.history.append((half / 2 / F_REF, c))
-            half += 1
-            # the model's own expression for its edges: a t_end one ulp off a reference edge that an fb
-            # edge meets loses that reference edge in the detector
-            edges = self.loop.advance(half / 2 / F_REF, **c)
-            if edges:
-                self.queue += edges
-                self.wake.set()
+            half = self._step(half)
+            if self.ref_stop and half == self.ref_stop[0]:
+                half = await self._stopped(half)
             await (FallingEdge(self.dut.ref_clk) if half % 2 else RisingEdge(self.dut.ref_clk))
+
+    def _step(self, half):
+        """Read the logic's outputs and run the model to the next half period; returns its number."""
+        c = self.controls()
+        if not self.history or self.history[-1][1] != c:
+            self.history.append((half / 2 / F_REF, c))
+        half += 1
+        if self.ref_stop and half == self.ref_stop[0]:
+            # the model's reference grid starts again where ref_clk does
+            self.loop.ref_phase = self.ref_stop[1] / 2 / F_REF
+        # the model's own expression for its edges: a t_end one ulp off a reference edge that an fb
+        # edge meets loses that reference edge in the detector
+        edges = self.loop.advance(half / 2 / F_REF, **c)
+        if edges:
+            self.queue += edges
+            self.wake.set()
+        return half
+
+    async def _stopped(self, half):
+        """ref_clk held low from half period `half` (a rising one) until ref_stop[1]; the model runs on with
+        the logic's outputs as they stand, and fb_clk keeps its edges."""
+        self.clock.stop()
+        while half < self.ref_stop[1] - 1:
+            await Timer(T_REF_PS // 2, unit="ps")
+            await ReadOnly()
+            half = self._step(half)
+        await Timer(T_REF_PS // 2, unit="ps")
+        self.clock.start(start_high=False)
+        await ReadOnly()
+        return self._step(half)
+
+    def stop_reference(self, cycles, after=2):
+        """Hold ref_clk low for `cycles` periods from its rising edge `after` periods from now, or the one
+        after; returns the model times (s) of the first missing rising edge and of the edge it starts on."""
+        start = 2 * (math.floor(self.now() * F_REF) + after)
+        self.ref_stop = (start, start + 2 * cycles)
+        return start / 2 / F_REF, (start + 2 * cycles) / 2 / F_REF
 
     async def _feedback(self):
         while True:
@@ -195,24 +229,34 @@ class Plant:
                 self.wake.clear()
                 await self.wake.wait()
             t = self.queue.pop(0)
+            if self.fb_stuck is not None:
+                continue
             wait = self.t0 + round(t * 1e12) - get_sim_time("ps")
             if wait < 0:
                 raise RuntimeError(f"fb edge at {t * 1e9:.4f} ns comes {-wait} ps after its time")
             # an edge inside the ps of a reference edge goes 1 ps later: the grid's own error
             await Timer(max(1, wait), unit="ps")
-            self.dut.fb_clk.value = 1
+            if self.fb_stuck is None:
+                self.dut.fb_clk.value = 1
             await Timer(FB_HIGH_PS, unit="ps")
-            self.dut.fb_clk.value = 0
+            if self.fb_stuck is None:
+                self.dut.fb_clk.value = 0
+
+    def hold_fb(self, level):
+        """A dead ring or divider: fb_clk held at level from now, whatever the model's edges."""
+        self.fb_stuck = level
+        self.dut.fb_clk.value = level
 
 
-async def spi(dut, write, address, data=0):
+async def spi(dut, write, address, data=0, bits=16):
     """One mode-0 frame at 10 MHz: write flag, 7-bit address, 8 data bits, MSB first; returns the byte the
-    logic shifted out in the data phase (sampled on sclk's rising edges)."""
+    logic shifted out in the data phase (sampled on sclk's rising edges). bits < 16 cuts the frame short:
+    spi_csn rises after that many sclk cycles."""
     frame = (int(write) << 15) | (address << 8) | (data & 0xFF)
     dut.spi_csn.value = 0
     await Timer(100, unit="ns")
     read = 0
-    for bit in range(15, -1, -1):
+    for bit in range(15, 15 - bits, -1):
         dut.spi_mosi.value = (frame >> bit) & 1
         await Timer(50, unit="ns")
         dut.spi_sclk.value = 1
