@@ -22,7 +22,7 @@ RTL = ROOT / "rtl" / "plarx_ctrl.sv"
 TESTS = ROOT / "tests" / "logic"
 CASES = ("reset_no_unknown", "n12_found", "n16_found", "out_of_band_err", "top_band_end", "slow_ring_loses_lock",
          "standby_held_until_lock", "n_written_while_locked", "wake_eight_phases", "fb_at_reference_edge",
-         "band_bypass", "fb_absent_err", "ref_stops_while_locked")
+         "band_bypass", "spi_n_out_of_range", "spi_frame_cut_short", "fb_absent_err", "ref_stops_while_locked")
 LINT = "verilator_lint"
 
 

@@ -157,7 +157,7 @@ module plarx_ctrl (
 
     // spi registers
     logic [2:0] reg_s;
-    logic reg_relock;
+    logic reg_relock, n_refused;
     logic [7:0] reg_wake_wait, reg_wake_hold;
     logic [10:0] gain_dc;
     state_t state;
@@ -179,7 +179,7 @@ module plarx_ctrl (
             7'h01: read_data = {7'd0, reg_relock};
             7'h02: read_data = reg_wake_wait;
             7'h03: read_data = reg_wake_hold;
-            7'h04: read_data = {state, 1'b0, err, lol, lock};
+            7'h04: read_data = {state, n_refused, err, lol, lock};
             7'h05: read_data = {3'd0, band};
             7'h06: read_data = {3'd0, trim};
             7'h07: read_data = gain_low;
@@ -203,6 +203,7 @@ module plarx_ctrl (
             reg_relock <= 1'b1;
             reg_wake_wait <= 8'd2;
             reg_wake_hold <= 8'd64;
+            n_refused <= 1'b0;
         end else if (!csn_low) begin
             spi_bits <= '0;
             spi_out <= '0;
@@ -214,9 +215,12 @@ module plarx_ctrl (
             // address complete: the data byte goes out from the next bit on
             if (spi_bits == 5'd7) spi_out <= read_data;
             else spi_out <= {spi_out[6:0], 1'b0};
+            // a refused N sets STATUS bit 3 until a whole read of STATUS
+            if (spi_bits == 5'd15 && write_n && spi_addr == 7'h04) n_refused <= 1'b0;
             if (spi_bits == 5'd15 && !write_n) begin
                 case (spi_addr)
-                    7'h00: if (spi_data[2:0] <= 3'd4) reg_s <= spi_data[2:0];
+                    7'h00: if (spi_data <= 8'd4) reg_s <= spi_data[2:0];
+                           else n_refused <= 1'b1;
                     7'h01: reg_relock <= spi_data[0];
                     7'h02: reg_wake_wait <= spi_data;
                     7'h03: reg_wake_hold <= spi_data;
@@ -228,7 +232,7 @@ module plarx_ctrl (
 
     logic n_written;
     assign n_written = csn_low && sclk_rise && spi_bits == 5'd15 && !write_n &&
-                       spi_addr == 7'h00 && spi_data[2:0] <= 3'd4;
+                       spi_addr == 7'h00 && spi_data <= 8'd4;
     assign spi_miso = spi_out[7];
     assign s = reg_s;
 

@@ -11,6 +11,7 @@ OUTPUTS = ("spi_miso", "band", "trim", "s", "en_bias", "en_ring", "en_cp", "pfd_
            "vset", "lock", "lol", "err", "band_byp")
 T_CAL_US = 250      # power-up to lock: search, guard and gain counts (4 x 1024 cycles), acquisition, 256-cycle hold
 REG_N, REG_RELOCK, REG_STATUS, REG_BAND, REG_TRIM = 0x00, 0x01, 0x04, 0x05, 0x06
+REG_WAKE_WAIT, REG_WAKE_HOLD = 0x02, 0x03
 
 
 async def power_up(dut, n=None, seed=1, **params):
@@ -302,6 +303,64 @@ async def band_bypass(dut):
     dut._log.info("band_byp after reset: " + ", ".join(f"{v} at {(t - t0) * 1e6:.3f} us" for t, v in got)
                   + f"; wake to lock {waited * 1e6:.3f} us")
     assert got == want, f"band_byp changed at {got}, the rule gives {want}"
+
+
+async def watch_lock(dut, falls):
+    """Times (s) of every fall of lock, appended to falls."""
+    while True:
+        await FallingEdge(dut.lock)
+        falls.append(get_sim_time("ps") * 1e-12)
+
+
+@cocotb.test()
+async def spi_n_out_of_range(dut):
+    """A write of N outside 12..16 (data 8, 9, 5 and 255, s above 4) is refused: s, the search and the lock
+    kept, and STATUS bit 3 reads 1 until a whole read of STATUS clears it. A write inside the range is then
+    taken and leaves bit 3 at 0."""
+    plant = await power_up(dut, n=14)
+    await lock_at(dut, plant, 14)
+    falls = []
+    cocotb.start_soon(watch_lock(dut, falls))
+    for data in (8, 9, 5, 0xFF):
+        await spi(dut, True, REG_N, data)
+        await Timer(200, unit="ns")
+        assert unsigned(dut.s) == 2, f"a write of {data} moved s to {unsigned(dut.s)}"
+        assert unsigned(dut.lock) == 1 and not falls, f"a write of {data} dropped lock"
+        assert await spi(dut, False, REG_N) == 2
+        status = await spi(dut, False, REG_STATUS)
+        assert status == 0x89, f"status {status:#04x} after a write of {data}: locked with bit 3 set wanted (0x89)"
+        status = await spi(dut, False, REG_STATUS)
+        assert status == 0x81, f"status {status:#04x} at the second read: bit 3 not cleared by the first"
+    await spi(dut, True, REG_N, 4)
+    assert unsigned(dut.s) == 4 and unsigned(dut.lock) == 0
+    status = await spi(dut, False, REG_STATUS)
+    assert status & 0x08 == 0, f"status {status:#04x}: bit 3 set by a write inside the range"
+    dut._log.info("writes of 8, 9, 5 and 255 refused with lock held; N = 16 then taken, the search restarted")
+
+
+@cocotb.test()
+async def spi_frame_cut_short(dut):
+    """Frames cut short by spi_csn (1, 8, 12 and 15 of their 16 sclk cycles) change no register: N, CONFIG,
+    WAKE_WAIT and WAKE_HOLD read back their reset values, the lock holds, and a STATUS read cut short keeps
+    a refusal's bit 3."""
+    plant = await power_up(dut)
+    await lock_at(dut, plant, 14)
+    falls = []
+    cocotb.start_soon(watch_lock(dut, falls))
+    writes = ((REG_N, 4, 15), (REG_N, 0, 8), (REG_RELOCK, 0, 12), (REG_WAKE_WAIT, 0x55, 15),
+              (REG_WAKE_HOLD, 0x00, 1), (REG_WAKE_HOLD, 0x00, 15))
+    for address, data, bits in writes:
+        await spi(dut, True, address, data, bits=bits)
+    values = [await spi(dut, False, a) for a in (REG_N, REG_RELOCK, REG_WAKE_WAIT, REG_WAKE_HOLD)]
+    assert values == [2, 1, 2, 64], f"N, CONFIG, WAKE_WAIT, WAKE_HOLD read {values} after cut frames, not [2, 1, 2, 64]"
+    assert unsigned(dut.s) == 2 and unsigned(dut.lock) == 1 and not falls, "a cut frame dropped lock or moved s"
+
+    await spi(dut, True, REG_N, 8)
+    assert unsigned(dut.s) == 2 and unsigned(dut.lock) == 1, "a write of 8 taken as N (spi_n_out_of_range)"
+    await spi(dut, False, REG_STATUS, bits=12)
+    status = await spi(dut, False, REG_STATUS)
+    assert status == 0x89, f"status {status:#04x}: a STATUS read cut short cleared bit 3 (0x89 wanted)"
+    dut._log.info(f"{len(writes)} cut writes and a cut STATUS read changed nothing; lock held")
 
 
 @cocotb.test()
