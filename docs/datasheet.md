@@ -75,15 +75,49 @@ spi_miso from the 9th bit.
 
 | address | name | access | reset | bits |
 |---|---|---|---|---|
-| 0x00 | N | read/write | 2 | [2:0] s = N - 12 (0..4); a write restarts the search from mid and clears err |
+| 0x00 | N | read/write | 2 | [2:0] s = N - 12 (0..4); a write restarts the search from mid and clears err; a data byte above 4 is refused (Bad inputs) |
 | 0x01 | CONFIG | read/write | 1 | [0] auto-relock |
 | 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release |
 | 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake |
-| 0x04 | STATUS | read | | [7:4] state, [2] err, [1] lol, [0] lock |
+| 0x04 | STATUS | read | | [7:4] state, [3] N refused (cleared by a complete read of STATUS), [2] err, [1] lol, [0] lock |
 | 0x05 | BAND | read | | [4:0] band |
 | 0x06 | TRIM | read | | [4:0] trim |
 | 0x07 | GAIN_LOW | read | | [7:0] of dc |
 | 0x08 | GAIN_HIGH | read | | [2:0] dc[10:8] |
+
+## Bad inputs
+
+The logic keeps to the following on inputs outside its use. The figures are from the logic bench at tt
+(`python3 benches/logic.py`, run folder build/run/logic/bench, commit 74ac58a, 2026-12-22), where the RTL
+runs in Icarus closed around the edge model with the tt ring curves.
+
+**N outside 12..16.** A write to N whose data byte is above 4 is refused. s, the search and the lock are
+kept, and STATUS bit 3 (N refused) is set. The bit stays set until a complete read of STATUS, which
+returns it and then clears it. Locked at N = 14, writes of 8, 9, 5 and 255 left s at 2 and lock high, and
+STATUS read 0x89, then 0x81 (spi_n_out_of_range).
+
+**A frame cut short.** A register changes only at the 16th rising edge of spi_sclk within one low period
+of spi_csn. A frame that spi_csn ends earlier changes nothing, including the clearing of STATUS bit 3 by
+a read, and the next frame starts at its first bit. Writes cut after 1, 8, 12 and 15 sclk cycles left N,
+CONFIG, WAKE_WAIT and WAKE_HOLD at their reset values and the loop locked (spi_frame_cut_short).
+
+**No fb_clk.** With a dead ring or divider every count reads 0, so the search ends on band 31, both
+in-band counts fall short and err rises with the pump off. Every wait is a count of reference cycles and
+none waits on fb_clk, so err comes after the search and never later than the longest calibration, 7,395
+cycles (148 us). With fb_clk held low from reset, err came 56.08 us after reset. With fb_clk held high
+while locked, lol rose and, with auto-relock set, err came 56.72 us after it (fb_absent_err). Without
+auto-relock the logic stays in acquire with lol high and never reports lock (read from the RTL, not run).
+
+**ref_clk stops.** The logic runs on ref_clk, so while the reference is missing every output holds its
+last value, lock included, and the SPI does not answer (spi_miso stays low, so a read returns 0x00). The loop runs on without
+it. The next fb edge sets the detector's dn output, which nothing resets, and the pump pulls vctrl to its
+low end. The ring keeps running and the lanes still get eight phases, but at the bottom of the band. At
+N = 14 (band 4, 700.0 MHz locked) the phases were at 560.4 MHz 1 us after the first missing reference edge,
+with vctrl at 0.25 V, and stayed there for the 10 us stop. That is band 4 at 0.35 V, since the model
+holds the ring's measured curve flat below it. A user who must know that the clock is good while ref_clk
+may fail has to watch ref_clk or the phases, because lock stays high. When ref_clk returns, the fb cycles
+counted during the gap move the slip count, lol rises 3 cycles (60 ns) later and, with auto-relock set,
+the search restarts. Lock came again 126.36 us after lol (ref_stops_while_locked).
 
 ## Figures
 

@@ -7,6 +7,7 @@ Cause: the case switched the fb jitter on only after lock was reported, so the h
 saw fb edges on both sides of the reference edge.
 
 Fix: the jitter is on from the loop's release, and the case checks that fb edges fall on both sides of
-the reference edge. The rising-edge copy now never reports lock; plarx_ctrl does.
+the reference edge. The rising-edge copy now does not report lock within the case's 250 us (run by
+hand); plarx_ctrl does.
 
 Run: benches/logic.py on plarx_ctrl and on the copy (build/work/logic), 2026-12-21.

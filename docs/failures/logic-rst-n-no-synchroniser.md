@@ -30,12 +30,23 @@ Flow figures (`python3 flow/run.py`, build/flow):
 | reset case on the netlist | passed | passed |
 | CPU time | 11.8 min | 9.29 min |
 
-After the fix the worst recovery is 4.24 ns (the fb counter, slow corner) and the worst removal 0.14 ns
-(fast corner). A first run with the fix stopped at the clock tree: the flow's tie cells carry the
+The run after the fix gave setup slack 3.977 ns and hold slack 0.306 ns at the other corners, and 9.29 CPU
+minutes; synthesis mapped the RTL to 1852 cells with 330 flip-flops, four of them the synchronisers, and
+no latch. After the fix the worst recovery is 4.24 ns (the fb counter, slow corner) and the worst removal
+0.14 ns (fast corner). The recovery of the falling-edge flops (pfd_rst, the Gray sample) has 7.58 ns of
+slack at the slow corner (OpenSTA by hand on the routed netlist and its SPEF, the same SDC, same day). A first run with the fix stopped at the clock tree: the flow's tie cells carry the
 synchronisers' names (rst_ref_q[0]$_DFF_PN0__3), so the SDC counted six synchroniser flops; it now
 counts only cells with a clock pin.
 
 Tests: tests/logic/test_reset_sync.py (the release edge counts, in Icarus) fails on the RTL without
-synchronisers (divider released on edge 51, not 53; fb counter at 2 after two fb edges) and passes on
-the new one; tests/logic/test_reset_sdc.py checks the SDC's walk of rst_n's fanout (run by hand,
+synchronisers (commit 9a292fb: divider released on edge 51, not 53; fb counter at 2 after two fb edges)
+and passes on the new one; tests/logic/test_reset_sdc.py checks the SDC's walk of rst_n's fanout (run by hand,
 2026-12-21).
+
+Logic bench: `python3 benches/logic.py` (build/run/logic/bench, 2026-12-21) passed all ten cases and the
+lint on the RTL with its synchronisers and tests/cases/ring_curves_tt.csv as committed (written by
+`python3 benches/curves.py --corner tt tests/cases/ring_curves_tt.csv`); Icarus and the
+model took 21 s for 1.13 ms of simulated time. 9a292fb gave the same figures in the same bench that day,
+but for lock after reset in the cases that write no N (standby_held_until_lock, wake_eight_phases,
+fb_at_reference_edge): 110.22 us then, 110.26 us after, the synchroniser's two cycles. The other cases
+write N over SPI after bias settle, and the write restarts the search, so their times did not move.
