@@ -1,200 +1,63 @@
 # ring_core: four-stage differential ring (ring_stage x 4)
 
 Ports `vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3` (spice/ring_core.spice); leaf `ring_stage` with ports
-`vdd vss vtb vtc slp inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW extracted at 800 MHz (architecture,
-Noise and matching). Third cut (the jitter row's third attempt): two tails a stage, a header, the pair ten times
-the second cut's width.
+`vdd vss vtb vtc slp inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW at 800 MHz (architecture, Noise and
+matching). 9 MOSFETs a stage, 36 in the ring. Drawn: layout/ring_core.tcl (the script's head gives the floor plan).
 
-## What it does in the loop
-
-Four differential delay stages in a loop, closed with the inputs crossed once (stage x1 takes n3/p3): the one
-inversion a differential four-stage ring needs. Each stage delays by T/8, so p0..p3 and n0..n3 are the eight
-phases, 45 degrees apart. The frequency is set by the stage's tail current, the sum of two tails in parallel:
-the band tail M7 mirrors ring_bias's band diode through the band path's 7 kHz low-pass (gate vtb), the control
-tail M8 mirrors the control diode (gate vtc), which moves with vctrl. The header MH (gate slp) opens the stage's
-supply in standby, so the ring stops while vtb and vtc stay put (DR-21).
-
-Each ring node drives the next stage's gate, one M1 and one M2 gate of the phase buffers (phase k and k+4), and
+In the loop it is the oscillator. Four differential delay stages, closed with the inputs crossed once (stage x1
+takes n3/p3): each stage delays by T/8, so p0..p3 and n0..n3 are the eight phases, 45 degrees apart. The frequency
+is set by each stage's tail current, the sum of two tails: the band tail M7 mirrors ring_bias's band diode through
+the band path's 7 kHz low-pass (gate vtb), the control tail M8 its control diode (gate vtc), which moves with
+vctrl. The header MH (gate slp) opens the stage's supply in standby, so the ring stops while vtb and vtc stay put
+(DR-21). Each ring node drives the next stage, one M1 and one M2 gate of the phase buffers (phases k and k+4) and
 one more buffer input (buffer #9 on pair 0, a dummy phase_buf on pairs 1..3): the same load on every pair (DR-5).
-The level above adds 15 fF of estimated wire per node under `wire` (1 = on) for the schematic; the benches
-simulate the drawn ring extracted.
+The schematic adds 15 fF of estimated wire a node under `wire`; the benches simulate the drawn ring extracted.
+History: docs/failures/ring-core-layout-*.md, ring-*.md, jitter-bias-path-over-budget.md (Attempt 3).
 
-## Sizes and their reasons (each beside its device in the schematic)
+## Sizes and their reasons (as beside each device in the schematic)
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 input pair | nfet_01v8_lvt W=40 L=0.15 | ten times the second cut: its gates are most of the ring node's capacitance, so the ring draws about twice the current at 800 MHz and its own noise falls (c 2.5e-15 s at W=32 against 3.1e-15 at W=24 with the same power, tt, N = 12, schematic screening); Lmin for speed; lvt for the tails' headroom |
-| M5, M6 diode loads | pfet_01v8_lvt W=24 L=0.35 | twice the second cut; at W=48 the swing fell to 0.39 V and the loads' own capacitance held the ring's noise (the failure note's Attempt 3) |
-| M3, M4 cross-coupled | pfet_01v8_lvt W=8 L=0.35 | 1/3 of the diode: the latch's loop gain stays near 1/3 |
-| M7 band tail | nfet_01v8 W=64 L=1 nf=8 | 7.6 x ring_bias's band diode; L=1: the tails held 97 % of the second cut ring's flicker (at L=0.5) |
-| M8 control tail | nfet_01v8 W=64 L=1 nf=8 | 0.94 x ring_bias's control diode |
-| MH header | pfet_01v8 W=96 L=0.15 nf=8 | on (slp low) with a few tens of mV across it; off in standby (lvt PMOS has no L=0.15) |
+| M1, M2 input pair | nfet_01v8_lvt W=40 L=0.15 | ten times the second cut: its gates are most of the ring node's capacitance, so the ring draws 2.6 mW at 800 MHz (1.27 before) and its own noise falls (c 2.5e-15 s against 3.3e-15 at W=16, tt, N = 12); Lmin for speed; lvt leaves the tails 0.2 V more headroom at the top band |
+| M5, M6 diode loads | pfet_01v8_lvt W=24 L=0.35 | set the swing (0.51 V at 800 MHz); twice the second cut (W=48 cut the swing to 0.39 V and added their own capacitance); lvt keeps the low level high for the next pair's tail |
+| M3, M4 cross-coupled | pfet_01v8_lvt W=8 L=0.35 | 1/3 of the diode: the latch's loop gain stays near 1/3, the ring never latches (skewed corners included) |
+| M7 band tail | nfet_01v8 W=64 L=1 nf=8 | 7.6 x ring_bias's band diode (W=8.4 L=1); L=1: its flicker is what a current-tuned ring upconverts most |
+| M8 control tail | nfet_01v8 W=64 L=1 nf=8 | 0.94 x ring_bias's control diode (W=68 L=1): the share that moves with vctrl |
+| MH header | pfet_01v8 W=96 L=0.15 nf=8 | on (slp low) with about 20 mV across it at 800 MHz, off in standby; regular Vt: the lvt PMOS has no L=0.15 |
 
-9 MOSFETs a stage, 36 in the ring.
+## Measured (the present cells)
 
-## Measured at tt (wire-loaded schematic, nine loaded buffers and three dummies, ideal 10 uA into ib_in)
+| figure | value | run |
+|---|---|---|
+| wire-loaded schematic, ideal 10 uA into ib_in, nine loaded buffers and three dummies: f at 0.35 / 0.85 / 1.35 V, bands 0 / 9 / 31 | 295.0 / 442.7 / 576.5, 670.5 / 836.5 / 987.5, 1246.6 / 1442.2 / 1602.5 MHz | `RUN_TAG=docs/ring python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35` (build/run/docs/ring/, 2026-12-22) |
+| the same at 0.85 V, bands 0 / 9 / 31: ring_core power; swing; largest spacing error | 1.226 / 2.793 / 6.163 mW; 1.164..1.600 / 1.008..1.543 / 0.798..1.474 V; 1.74 / 0.85 / 0.63 ps | the same |
+| drawn: size; a stage | 44.4 x 113.3 um, 5070 um^2; 16.70 x 51.25 um | signoff's ring_core.area_um2, `signoff run signoff/ring.toml --only drc,lvs,pex,faults`, commit 2ff2009, 2026-12-22 |
+| drawn: DRC (Magic, KLayout); LVS; the planted layout fault | 0 and 0; 36 devices and 13 ports match; caught | the same, and `signoff run signoff/ring.toml` at commit 32666db (README, Results) |
+| drawn: extracted wiring, all; a ring node (weighted mean, spread) | 741.2 fF; 31.38..33.30 fF (32.96, 2.50) | `make extract`, commit 2ff2009, summed by node by hand (build/run/core2/nodecap.py, not committed) |
+| extracted over wire-loaded schematic at tt, bands 0..31, 0.45..1.25 V (ring_bias as its schematic on both sides) | 0.877..0.928 (708.90 against 791.96 MHz at band 8, 0.85 V) | `python3 benches/xfactor.py --corner tt`, commit 2ff2009 (build/run/xfactor/tt) |
+| the ring in the PLL (extracted): band 0 at 0.45 V / band 31 at 1.25 V over the five corners | 237.95..385.94 / 1088.67..1948.60 MHz | signoff run at commit 32666db, 2026-12-22 (README, Results) |
+| in the loop at tt, N = 16, 800 MHz (plan 3.4 mW) | 3.160 mW | the same |
+| jitter at N = 12, the ring's own share, five corners (estimate) | 6.60..12.76 ps (sf_cold) | the same |
 
-`RUN_TAG=jit3/ring12 python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35` (2026-12-22, commit
-ff3ec2d's cells):
+## Drawn
 
-| band | f at 0.35 / 0.85 / 1.35 V, MHz | ring_core at 0.85 V | swing at 0.85 V | spacing error at 0.85 V |
-|---|---|---|---|---|
-| 0 | 296.2 / 443.7 / 577.5 | 1.229 mW | 1.164..1.600 V | 1.73 ps |
-| 9 | 674.5 / 840.1 / 990.7 | 2.810 mW | 1.006..1.542 V | 0.85 ps |
-| 31 | 1253.9 / 1448.4 / 1607.7 | 6.206 mW | 0.795..1.473 V | 0.62 ps |
+layout/ring_core.tcl places the four stages in a 2 x 2 around one channel in which every ring node is one
+full-width track with two drops across it: every stage-to-stage link has the same length, neighbours are 45 deg
+apart, and every node carries the same wiring within 1 fF (DR-5's equal load holds). The device sizes are
+variables at the script's top; the rest follows from them. The record of the drawing (node capacitance by node,
+one stage alone, the pair's 10 um units against one 40 um finger, the split of the extraction factor, the block
+alone by corner) is in docs/failures/ring-core-layout-scaled-stage-node-capacitance.md; the earlier drawings' in
+ring-core-layout-wire-capacitance.md and ring-core-layout-dummy-junction-area.md.
 
-The ring's own share of the jitter estimate and of its white noise by part (the tails hold 61..63 % at tt and
-sf_cold) are in the failure note's Attempt 3 (jitter, bias path over budget); the ring's rows at the five corners,
-on the drawn ring, in the README.
+## Before changing a size
 
-## What a reader must not change without re-running
+Any size, the wire parameter or the phase buffers' load: benches/blocks/ring_tt.py, then the ring and model
+benches at five corners. The tails' ratios to ring_bias's diodes (7.6 and 0.94): the bank and the V-to-I are scaled
+to them. The latch ratio M3/M5 (1/3) guards the skewed corners against latching. The drawing: make layout,
+`signoff run signoff/ring.toml`, make extract, benches/xfactor.py.
 
-- Any size here, the wire parameter or the phase buffers' load: benches/blocks/ring_tt.py, then the ring and model
-  benches at the five corners.
-- The tails' ratios to ring_bias's diodes (7.6 and 0.94): the bank and the V-to-I are scaled to them.
-- The latch ratio M3/M5 (1/3): it guards the skewed corners against latching.
+## Weak
 
-## What is weak
-
-- Its own noise: 7.7..14.3 ps of the jitter estimate at N = 12 on the schematic against the 6.5 ps line, most of it
-  from the tails, whose overdrive the pair's common source bounds (DR-20).
-- The input pair is at Lmin (flicker), forced by speed.
-- The header leaks 0.37 uA in standby at ss_hot (docs/blocks/ring_bias.md).
-
-## Drawn: layout/ring_core.tcl
-
-ring_core is drawn in Magic by one Tcl script (the kit's device generators; the block's own placement and
-wiring). The stage drawn now is the split-bias stage at the final screening sizes of the schematic (ports `vdd
-vss vtb vtc slp inp inn outp outn`: input pair W=40 L=0.15, loads W=24 and 8 at L=0.35, band tail M7 and control
-tail M8 W=64 L=1, header MH W=96 L=0.15; the block's ports `vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3`). The
-device sizes are variables at the top of the script (each device's fingers and finger width) and every position
-follows from them and from the kit cells' own geometry, read back from each generated cell: a change of size is
-an edit there and `make layout`.
-
-Size: 44.4 x 113.3 um, 5070 um^2 (signoff's figure ring_core.area_um2), a stage 16.70 x 51.25 um (the draw of
-the first screening sizes, commit d444113: 43.4 x 101.3 um, 4432.7 um^2, a stage 16.70 x 45.25 um). Checked
-(`signoff run signoff/ring.toml --only drc,lvs,pex,faults`, 2026-12-22, commit 2ff2009; ring_bias's items fail in
-this tree, its layout being brought to its final sizes elsewhere): zero DRC errors in Magic's full rules and in
-the kit's KLayout deck, LVS matched against build/lvs/ring_core.spice (36 devices, 13 ports), extraction (pex)
-passed (741.2 fF of wiring), the planted fault (a tap drop on the wrong node) caught by LVS. Every bench
-simulates the extraction (capacitance only, the parallel fingers merged by benches/parallel.py); the 15 fF a
-node of spice/ring_core.spice is kept for the by-hand comparison below only.
-
-- Floor plan: x1 and x2 on top, x4 and x3 below, 1.2 um to the right, x3 upside down and x4 turned 180 deg,
-  around one channel of ten met2 lines (0.2 um at 1.065 um pitch): a vss shield at each edge and the eight
-  ring nodes between, in the order p0 p1 p2 p3 n0 n1 n2 n3, so that neighbours are 45 deg apart. Each node
-  is one full-width track with two met3 drops across the whole channel, so all four stage-to-stage links
-  (the crossed x4 -> x1 one too) have the same length; x4 is turned so that the crossed link's drops lie
-  beside drops of near phase. The taps leave at the right edge on their tracks. Left margin: the outer
-  substrate tap, the vdd trunk (met1), a met3 vss bar under the vtb and vtc trunks (met4, one each) where they
-  cross the channel's height, and the slp trunk (met3) beside the channel.
-- One stage, from the channel outward: the vdd strap (2.5 um met1) with the slp line (met2) over it; the n-well
-  with the load row in the middle and the header MH in two halves of four 12 um fingers, one each side (the
-  header's fingers, not the loads', now set the n-well rows' height); the substrate tap ring round the nmos; the
-  input pair; the band tail M7; the control tail M8; the vss strap.
-- Loads: one row of 8 um fingers (every finger in the models' top width bin, >= 7 um, as the schematic's single
-  24 and 8 um devices), a dummy at each end, drains n p p n, gates M5 M3 M4 M6 M6 M6 M5 M5 (M5/M6 three fingers
-  each, M3/M4 one each, each net's drains centred on the row). Their sources are vds, the stage's local supply:
-  a met2 line over the row's middle runs on to the header halves' drains. Header: sources down to the vdd strap
-  (met2 stubs), gates joined in met1 above and below (the kit alternates them at this pitch) and taken to the
-  slp line by a met2 vertical beside each half.
-- Input pair: ten kit cells of one 10 um finger, dummy M1 M2 M2 M1 M1 M2 M2 M1 dummy (common centroid, same
-  orientation), the dummies on vss (gate, source and drain in met1 to the tap ring beside them: on the tail,
-  Magic's netlist gave one of them the tail's whole diffusion a second time: failure note 'ring_core layout: the
-  pair's dummies on the tail doubled the tail's junction area in the extraction'). The schematic's single 40 um
-  finger is in the models' top width bin (>= 7 um); 40 um in an even number of units of 7 um or more is 2 x 20 or
-  4 x 10, and 10 um units make the pair 4 um taller than the first sizes' 6 um units, not 14 as 20 um units
-  would. On the kit's tt
-  models (nfet_01v8_lvt L=0.15, tail at 0.45 V; gate 1.4 V, drain 1.3 V and gate 1.2 V, drain 1.0 V; by hand
-  through benches/ngspice.py, 2026-12-22, build/run/core2/bin), 4 x 10 um give 0.42..0.66 % less drain current,
-  0.26..0.51 % less gm and 0.40..0.41 % less gate capacitance than one 40 um finger (2 x 20 um: 0.09..0.22 %);
-  the first sizes' 2 x 6 um units gave 4.2..6.5 % less current than one 12 um finger. The inp and inn lines now
-  span all eight units, mirror images of each other.
-- Tails: M7 and M8, eight fingers of 8 um each (the schematic's nf = 8), each one kit cell with a dummy at each
-  end, stacked and centred on the stage's axis; 8 um fingers are in the models' top width bin, as ring_bias's
-  single-finger diodes (W=8.4 and W=68, L=1; the models are binned by finger width: failure note 'ring_core
-  layout: tail fingers of 3 um gave 12 % less current than the schematic'). Over each, the tail line on the half towards the pair and
-  the vss line on the other; each gate line on its row's outer gate contacts, across the stage to its own trunk.
-  vtb's nearest ring-node metal is the pair's inp gates, 1 um of poly away; vtc is beyond M7. Neither runs
-  beside a ring node.
-- Metal: sources and drains carry met1 over their whole contact (the kit's full cover), but for the pair's
-  drains (li alone but at their via, 1.2 um from the unit's middle: a drain's series resistance only lowers its
-  Vds; up to 6.2 um of li, about 470 ohm end to end, on a 10 um unit; not simulated, the extraction being
-  capacitance only). An 8 um load finger reached through li from one end (12.8 ohm/sq: about 600 ohm end to end)
-  would sit in series with its diode load. Ring-node metal elsewhere only where a via needs it; none on a gate
-  contact not in use. Guard rings: n-well taps round the n-well rows, substrate taps round each stage's nmos and
-  round the block. Straps 2.5 um met1 for vdd and vss (and the vdd trunk and the outer tap's vss side): a row
-  draws at most 2.36 mA (ring_alone's deck by hand, ff_cold, band 31 at 1.25 V: 4.71 mA the ring, table below;
-  under 1 mA/um; the 2.0 um straps of the first sizes would carry 1.18 mA/um).
-
-Node capacitance (`make extract`: signoff extract wrote build/extracted/ring_core.spice of commit 2ff2009 and then
-stopped at ring_bias, whose layout in this tree has no labels for its new ports; the merge by hand with
-benches/parallel.py; the sum of the extraction's capacitors on each node; weighted: a capacitor to another ring
-node by 1 - cos of the phase between them, to anything else by 1; summed by a short script,
-build/run/core2/nodecap.py, not committed), against the draw of the first sizes (commit d444113, the same
-script):
-
-| node | p0 | p1 | p2 | p3 | n0 | n1 | n2 | n3 |
-|---|---|---|---|---|---|---|---|---|
-| wiring, fF | 32.34 | 31.38 | 32.32 | 31.74 | 33.29 | 33.04 | 33.30 | 32.67 |
-| change, fF | +4.64 | +4.64 | +4.64 | +4.72 | +4.68 | +4.67 | +4.68 | +4.61 |
-| weighted, fF | 33.42 | 31.50 | 32.86 | 31.78 | 33.59 | 33.36 | 33.20 | 34.00 |
-| change, fF | +5.02 | +5.01 | +5.02 | +5.23 | +5.21 | +5.21 | +5.21 | +5.01 |
-
-31.38..33.30 fF a node (weighted mean 32.96, spread 2.50 fF), against 26.74..28.62 (27.85, 2.50) at the first
-sizes and the schematic's 15 fF estimate: every node grew by the same 4.6..4.7 fF, so DR-5's equal load holds as
-before. On one stage alone (labelled nets, Magic's extraction by hand, build/run/core2/stage_final; the first
-sizes' script the same way, build/run/core2/stage_old) an output carries 18.3 fF (outp; outn 18.6) against 16.0:
-6.1 to the tail (was 2.2: the pair's drain li beside its own sources' li and met1 over 40 um of 10 um units a
-device, against 12 um before), 5.3 to vds (was 7.6: four 8 um load fingers a net, against four of 12 um), 2.4 to
-its partner, 1.7 to vdd; an input 7.2 fF (inn 7.6) against 4.8: its gate line over eight units and its vertical
-4.5 um longer (the pair 4 um taller, the straps 0.5 um wider; an output's vertical 2.5 um longer), 1.9..2.4 to
-vss (the dummies' met1 now beside the outer units), 1.4..1.7 to the tail. The channel and the drops are unchanged. p and n nodes differ systematically by
-about 1 fF (outp's line lies on the channel side of the load row, outn's on the far side); the outer tracks p0 and
-n3 carry the shields (vss 5.2..5.6 fF against 3.5..4.8). Bias lines: vtb to any ring node 0.07..0.16 fF, vtc
-0.00..0.02 fF, slp 0.29..0.45 fF; vtb to vtc 11.9 fF.
-
-Extraction factor at tt (`python3 benches/xfactor.py --corner tt` by hand, 2026-12-22, commit 2ff2009,
-build/run/xfactor/tt). ring_bias's layout is being brought to its final sizes elsewhere and was not extractable in
-this tree, so both runs take ring_bias's schematic netlist (build/netlist/ring_bias.spice placed as
-build/extracted/merged/ring_bias.spice for the run): the ratio is ring_core's drawn over its wire-loaded
-schematic alone, in plarx_ring as the PLL holds it. The schematic here is the final one, not the one of the
-earlier figures.
-
-| band, vctrl | schematic (15 fF), MHz | extracted, MHz | ratio |
-|---|---|---|---|
-| 0, 0.45 V | 317.97 | 278.93 | 0.8772 |
-| 0, 1.25 V | 536.17 | 473.81 | 0.8837 |
-| 8, 0.85 V | 791.96 | 708.90 | 0.8951 |
-| 16, 0.85 V | 1053.82 | 958.36 | 0.9094 |
-| 31, 0.45 V | 1259.58 | 1156.90 | 0.9185 |
-| 31, 1.25 V | 1534.97 | 1423.65 | 0.9275 |
-
-0.877..0.928 (the first sizes, drawn and schematic, commit d444113: 0.780..0.876; the first draw of these sizes,
-not committed, with the pair's dummies on the tail: 0.680..0.812, the failure note named above). Split at band 8, 0.85 V (by hand, the same deck on edited
-ring_core netlists, build/run/core2/probe): the schematic without its wire capacitors runs at 847.06 MHz, the
-extraction with every capacitor removed at 872.21 (1.030): the drawn devices are now 3 % faster than the
-schematic's (the loads' 8 um fingers carry less drain diffusion than single 24 um devices: 864.87 MHz with only
-the loads as drawn). All of the factor is the wiring: 33 fF a node against the schematic's 15, on a node whose
-devices grew with the pair.
-
-Block alone (ring_alone's deck by hand through benches/ngspice.py, on the extraction of commit 2ff2009 with
-ring_bias's schematic netlist, 2026-12-22, build/run/core2/alone/CORNER; signoff's own ring_alone rows need
-ring_bias's extraction):
-
-| corner | band 0 at 0.45 V, MHz (row: <= 600) | band 31 at 1.25 V, MHz (row: >= 800) | ring current at band 31, mA |
-|---|---|---|---|
-| tt | 280.81 | 1456.60 | 4.022 |
-| ss_hot | 238.88 | 1110.88 | 3.488 |
-| ff_cold | 388.13 | 1990.21 | 4.713 |
-| sf_cold | 306.90 | 1337.76 | 3.780 |
-| fs_hot | 383.55 | 1363.58 | 3.977 |
-
-Not run on this stage: the phases bench, the ring bench in plarx_ring, the extraction factor at the other
-four corners, anything with ring_bias's own extraction. The first stage's figures (phase spacing without
-mismatch, the ring bench's bands by corner, the extraction factor at five corners) are in this file's history
-(commit 6a3ab52); those of the first screening sizes' draw at commit b669daa.
-
-The loop is designed from the measured gain: calibration's gain counts set the pump's trim from the
-extracted ring's K_vco, so the bandwidth follows without a change to the filter; the bands are re-centred on
-the drawn ring (DR-6) once ring_bias is drawn too.
+Its own noise: 6.6..12.8 ps of the jitter estimate at N = 12 against the 6.5 ps line, most of it from the tails,
+whose overdrive the pair's common source bounds (DR-20). The input pair is at Lmin (flicker), forced by speed.
+The headers leak 0.37 uA in standby at ss_hot.

@@ -16,3 +16,13 @@ loads) stays. It is noted as weak at hot corners.
 
 Shown fixed by benches/blocks/bias_dc.sp (corners.sh bias_dc.sp): en-low supply 45 pA at tt, 110 nA at
 fs_hot (was 262 nA); ib_ring over vdd +-5 % is 2.0 % at tt and 2.7 % at ss_hot.
+
+Still open at the corners (bias_dc.sp at five corners, `benches/blocks/corners.sh bias_dc.sp`, 2026-12-20, the
+cell of commit 38d9996; the five corners' table is in bias_gen-settle-too-slow-for-release.md):
+- en-low leakage at hot: the lvt outputs leak 36 nA each into their loads at fs_hot; 139 nA in all (110 nA before
+  the start-up sequencer; the rest is the replica's lvt devices).
+- MPE2 (regular Vt, L=0.15) leaks 12 nA into vbpf at fs_hot, 2.3 mV through Rf, so ib_* read 1.2 % low there
+  (before and after the sequencer). Not changed: a longer MPE2 would move the fs_hot currents by more than the 1 %
+  the sequencer's change was allowed.
+- No cascode: 4.9 % over vdd +-5 % at fs_hot, 2.8 % over output 0.4..1.2 V.
+- The current follows 1/mu: 7.1 uA at sf_cold to 14.3 uA at fs_hot (x2); the receiving blocks take that range.

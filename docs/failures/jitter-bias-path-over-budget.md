@@ -17,6 +17,14 @@ below the loop bandwidth), a quieter tail diode (longer and wider), and a smalle
 capacitor. The ring's own share needs more current in the ring or larger devices, within the power row.
 The row stands in signoff/pending with this figure.
 
+Earlier estimate (bias_gen's block note, first cut; a rough estimate, not a run). The output's own thermal noise
+(about 1 pA/rtHz, 1e-7 of 10 uA per rtHz) is a floor that no filter in bias_gen removes. If the ring's frequency
+moved one-for-one with ib_ring (K = df/f / di/i = 1), 1e-7/rtHz at 800 MHz would give about -85 dBc/Hz at 1 MHz
+offset, above the ring's whole -94 dBc/Hz budget, and bias noise above the 2.5 MHz loop bandwidth is not
+suppressed by the loop. So ring_bias should low-pass what it mirrors from ib_in (an RC on its mirror gate), or
+make the ring's sensitivity to ib_in small; a lower Rf pole in bias_gen helps only the core part (below about
+2 MHz). The third attempt's band path does the first (Attempt 3).
+
 ## Attempt 2
 
 Where the noise was. The first cut's schematic at tt (`PLARX_SCHEMATIC=1 python3 benches/noise.py --corner tt
@@ -42,7 +50,7 @@ Bias path at N = 12 from 37.2 ps:
 | V-to-I at twice its current (R2..R5 halved, followers doubled, M35 : M39 1 : 1) | 22.3 from 23.8 | +6 % | no: the V-to-I's knee, headroom and its gp pole need their corner runs again |
 | tail mirror 8 in place of 16 (stack and M19, M39 doubled) | 19.7 from 23.8 | -14 % (M20's shared drop), +66 uW | no |
 
-What was kept (cells/ring_bias.sch, the block note's size table). The tail diode is three devices of
+What was kept (cells/ring_bias.sch, the block note's size table at commit 493056e). The tail diode is three devices of
 4 x W=5.3 L=0.5 in series, the first cut's W=6 L=0.5 at nine times the area; it keeps the ring tails' L, so
 the tail current at the two lock points and the same vctrl stays within 2 % of the first cut's at all five
 corners (screening deck), and within -4.4 % (fs_hot) .. +1.3 % with the bank below as well. The bank's
@@ -150,3 +158,175 @@ it would need about twice the control diode's current (ring_bias already draws 0
 0.5 mW line), or degenerated control tails, which the pair's common source has no room for (DR-20). The ring's
 own noise is held by its tails, whose overdrive the same common source bounds; ring_core draws 3.16 mW at tt
 against its 3.4 mW line. The row stays in signoff/pending with the figures above (three attempts).
+
+### ring_bias at the attempt's cells (moved from its block note)
+
+The block note as it stood for the third cut, sections kept whole. Its figures were run on commit ff3ec2d's cells
+(the bank reference's PTAT share 4/10, M28 m=4, and RC 75 kOhm; commit 32666db changed both, see Drawn and
+extracted above), and its standby and wake rows on commit 5003d3b's cells. The present cell's figures are in the
+block note. The note gave the bank unit as "about 2.4 uA at tt"; the schematic says about 2 uA; the bench reads
+24.44 uA in the band diode at band 9 (ten units) on the present cell (`RUN_TAG=docs/rb
+benches/blocks/ring_run.sh ring_bias_tt.sp`, 2026-12-22). The size table's M44 row gives the bypass's measured
+step on opening (0.15..0.18 mV); the schematic's estimate beside M44 is 0.4 fC, 0.02 mV.
+
+Ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp` (cells/ring_bias.sch). Third cut (the jitter row's
+third attempt, architecture, Noise and matching): the second cut drove every ring tail from one diode node, vtail, so
+every device of this block reached the ring unfiltered at about 5 GHz/V (failure note: jitter, bias path over
+budget). 54 devices (MOSFETs and resistors), of them 8 units of R35.
+
+#### What it does in the loop
+
+    band tail (each stage)    = 7.6 I_bank,                 I_bank = (1 + code) I_u, I_u about 2.4 uA at tt
+    control tail (each stage) = 0.94 x 8 x I_vi,            I_vi = Gm(code) (vctrl - V_GS,nat) + I_u
+                                                            Gm(code) = 2 (1 + b2/4 + b3/2 + b4) / 85 kOhm
+
+Band path. The reference (bias_gen's PTAT share and V_GS(M31)/RC, mixed in M29 and copied to the bank diode M34,
+unchanged from the second cut) sets the bank unit; the bank (M2..M12) sums (1 + code) units into M18, and M19
+copies them 1 x into the band diode M43. Its gate reaches the ring stages' band tails (W=64 L=1, 7.6 x M43)
+through Rf (extra-high poly, about 1 MOhm) and M45 (20 pF of NMOS gate) with the tails' own gates: a low-pass near
+7 kHz on every standing current of the reference and the bank. M44 bypasses Rf while byp is high: the logic
+holds it high while vctrl_set drives vctrl (search, guard and gain counts) and from standby entry until lock is
+reported after the wake (DR-21, docs/blocks/plarx_ctrl.md), so the band gate follows its diode whenever the band
+moves or the ring restarts.
+
+Control path. The native followers and their high-po resistors (the second cut's V-to-I at twice its current:
+resistors halved, followers doubled) sink I_vi from nv; M35 senses it, its gate an lvt V_SG (M37, biased by one bank
+unit through M38) below nv, so the followers keep their headroom up to vctrl 1.35 V. M39 copies 8 x into the control
+diode M42, whose gate vtc the ring's control tails (W=64 L=1) mirror by 0.94. M35 and M39 are degenerated in the
+mirror's ratio: R35 is eight units of R39 in series, so the copy holds 8 x at every current and corner, and the
+mirror's and M38's channel noise reach vtc divided by about 2. The control tails carry what moves with vctrl and the
+V-to-I's own standing current (what it carries at 0.35 V): at band 0, 0.85 V the control diode carries 151 uA and
+the band diode 3.5 uA (ring_bias_tt.sp below). Moving that standing share into the band path (the plan's Noise and
+matching) would need a filtered current subtracted at nv that tracks Gm(code) (vctrl_0 - V_GS,nat) at every corner;
+it was not built: the control path's noise is its diode's channel noise, which falls only as the square root of
+the diode's current (failure note, Attempt 3).
+
+Standby. en low raises slp, which opens each ring stage's header: the ring stops while vtb and vtc stay where
+they are, since the reference, bank, V-to-I and both diodes keep running (DR-21: the band gate behind its 7 kHz
+low-pass must never be pulled and recharged).
+
+#### Sizes and their reasons
+
+Each size's reason stands beside its device in cells/ring_bias.sch. The third cut's changes against the second:
+
+| device | size | reason |
+|---|---|---|
+| M43 | nfet W=8.4 L=1 | band diode; the band tails mirror it by 7.6, the second cut's band share (4 x) at the ring's 1.9 times current |
+| Rf | res_xhigh_po_0p35 L=136 (about 1 MOhm) | the low-pass's resistor: above the corner its own 4kTR falls as 1 / (R C^2); at 40 kOhm the band path gave 5.9 ps, at 320 kOhm 2.4 ps |
+| M45 | nfet W=10 L=10 m=24 | the low-pass's capacitor, gate in inversion at 0.7 V: about 20 pF |
+| M44 | nfet W=1 L=0.15 | the bypass; minimum size, so its charge on opening moves vtb by 0.15..0.18 mV (below) |
+| R2, R4 / R3 / R5 | high-po 42.5 / 85 / 170 kOhm | the V-to-I at twice the second cut's current (Gm doubled, the same voltage) |
+| M13, M16 / M14 / M25 | native W=16 / 8 / 4, L=0.9 | followers at twice the second cut's W and current: the same V_GS,nat |
+| M15, M17, M26 | nfet W=2 L=0.15 | foot switches for twice the current |
+| M35 | pfet W=4 L=0.5 m=16 | V-to-I sense at the second cut's current density, source on R35 |
+| M39 | pfet W=4 L=0.5 m=128 | 8 x M35 into the control diode, source on R39 |
+| R39 | res_high_po_2p85 L=0.6 (0.21 kOhm) | 44 mV at the lock point: gm R39 near 1 (L=0.5 left a body under the 0.35 um implant rule) |
+| R35a..h | 8 x R39's unit in series (1.69 kOhm) | the mirror's degeneration in its ratio at every corner (one 12.8 um resistor held 7.78..8.29 of R39 over the corners); R39 alone, undegenerated M35, compressed the copy: 7 MHz over 1.15..1.35 V at sf_cold, band 8 |
+| M42 | nfet W=68 L=1 nf=8 | control diode, 8.5 um fingers like the control tails' 8 um; its channel noise is the control path's largest |
+| M23, M24 | minimum | slp = not en, to the four headers |
+
+Removed from the second cut: the tail diode stack (M21, M40, M41), the enable switch and its twins (M20, M27, M36)
+and vtail's pull-down (M22).
+
+#### Figures (schematic, tt unless named; runs by hand on 2026-12-22, commit ff3ec2d's cells)
+
+| figure | value | run |
+|---|---|---|
+| ring at band 9, 0.85 V: frequency, ring_core, ring_bias, phases | 840.1 MHz, 2.810 mW, 0.594 mW, 6.814 mW (ideal 10 uA into ib_in) | RUN_TAG=jit3/ring12 benches/blocks/ring_tt.py --bands 9 --vc 0.85 |
+| band and control diode currents at 0.85 V, bands 0 / 9 / 31 | 3.5 / 24.7 / 69.3 uA and 151.2 / 216.0 / 374.2 uA | RUN_TAG=jit3 benches/blocks/ring_run.sh ring_bias_tt.sp |
+| supply current against vctrl 0.35 / 0.85 / 1.35 V, band 9 | 210.0 / 330.0 / 451.7 uA | the same |
+| vctrl input capacitance, 1 MHz, bands 0 / 9 / 31 | 33.9 / 33.8 / 34.2 fF (17 fF in the second cut: the followers' W doubled) | the same |
+| en input capacitance (with the twelve phase_buf on en_ring) | 92.7 fF | the same |
+| local gain at sf_cold, band 8, 1.15..1.35 V against the chord over 0.45..1.35 V | 0.84 (784.9, 1067.1, 1131.7 MHz) | RUN_TAG=jit3/ring12 benches/blocks/ring_tt.py --corner sf_cold --bands 8 --vc 0.45,1.15,1.35 |
+| standby (en low), ring supply, tt / ss_hot | 15.0 / 367.5 nA (the headers' leakage); ring_bias 159.5 / 145.1 uA (everything keeps running) | RUN_TAG=jit3 benches/blocks/ring_run.sh ring_wake_tt.sp tt ss_hot (commit 5003d3b's cells) |
+| wake, bypass closed: vtb's step as the headers turn on, and back within 1 mV, tt / ss_hot | 11.9 mV, 1.49 ns / 13.2 mV, 1.82 ns | the same |
+| wake, vtc within 1 %, tt / ss_hot | 6.2 / 8.1 ns | the same |
+| wake, ring frequency within 1 % period by period, tt / ss_hot | 48.6 / 58.0 ns (final 751.6 / 597.9 MHz at band 8, 0.85 V) | the same |
+| the bypass opening (byp falls, all else still): vtb's step, tt / ss_hot | -0.15 / -0.18 mV | the same |
+
+The noise screening that chose these sizes, by variant and corner, is the failure note's Attempt 3 (jitter, bias
+path over budget). The corner sweep of the second cut (ring_sweep.py, its band tables and drift table) was not run
+again on this cut; the ring and model benches' rows at the five corners stand in the README.
+
+#### What a reader must not change without re-running
+
+- The reference mix, the bank, any V-to-I branch, the mirror ratios or the diodes: the ring and model benches at
+  the five corners (bands, overlap, drift) and benches/noise.py at tt and sf_cold.
+- Rf, M45, M44: ring_run.sh ring_wake_tt.sp tt ss_hot (the wake and the bypass's kick) and the model bench
+  (band path's jitter).
+- R35, R39, M35, M39: ring_tt.py at sf_cold and ss_hot over 1.15..1.35 V (the copy's compression).
+
+#### What is weak
+
+- The control path gives 7.8..12.1 ps of the jitter estimate at N = 12 (schematic, five corners) against its
+  3 ps line: the control diode's own channel noise, at the current the band overlap and drift need.
+- ring_bias draws 0.59 mW at band 9, 0.85 V, over the plan's 0.5 mW line (the 8 x copy: 0.40 mW with a 4 x copy,
+  whose control path gave 10.75 ps at tt against 9.27).
+- The standby ring leaks 0.37 uA through the headers at ss_hot.
+
+### ring_core at the attempt's cells (moved from its block note)
+
+The block note as it stood for the third cut, sections kept whole; its ring_tt.py figures were run with commit
+ff3ec2d's ring_bias (the present ring_stage). The schematic's comment beside M1/M2 compares the pair with W=16
+(c 3.3e-15 s, the screening's v3c); the note compared W=32 with W=24 (the noise runs v_24_32 and v_24_24 above).
+
+Ports `vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3` (spice/ring_core.spice); leaf `ring_stage` with ports
+`vdd vss vtb vtc slp inp inn outp outn` (cells/ring_stage.sch). Budget 3.4 mW extracted at 800 MHz (architecture,
+Noise and matching). Third cut (the jitter row's third attempt): two tails a stage, a header, the pair ten times
+the second cut's width.
+
+#### What it does in the loop
+
+Four differential delay stages in a loop, closed with the inputs crossed once (stage x1 takes n3/p3): the one
+inversion a differential four-stage ring needs. Each stage delays by T/8, so p0..p3 and n0..n3 are the eight
+phases, 45 degrees apart. The frequency is set by the stage's tail current, the sum of two tails in parallel:
+the band tail M7 mirrors ring_bias's band diode through the band path's 7 kHz low-pass (gate vtb), the control
+tail M8 mirrors the control diode (gate vtc), which moves with vctrl. The header MH (gate slp) opens the stage's
+supply in standby, so the ring stops while vtb and vtc stay put (DR-21).
+
+Each ring node drives the next stage's gate, one M1 and one M2 gate of the phase buffers (phase k and k+4), and
+one more buffer input (buffer #9 on pair 0, a dummy phase_buf on pairs 1..3): the same load on every pair (DR-5).
+The level above adds 15 fF of estimated wire per node under `wire` (1 = on) for the schematic; the benches
+simulate the drawn ring extracted.
+
+#### Sizes and their reasons (each beside its device in the schematic)
+
+| device | size | reason |
+|---|---|---|
+| M1, M2 input pair | nfet_01v8_lvt W=40 L=0.15 | ten times the second cut: its gates are most of the ring node's capacitance, so the ring draws about twice the current at 800 MHz and its own noise falls (c 2.5e-15 s at W=32 against 3.1e-15 at W=24 with the same power, tt, N = 12, schematic screening); Lmin for speed; lvt for the tails' headroom |
+| M5, M6 diode loads | pfet_01v8_lvt W=24 L=0.35 | twice the second cut; at W=48 the swing fell to 0.39 V and the loads' own capacitance held the ring's noise (the failure note's Attempt 3) |
+| M3, M4 cross-coupled | pfet_01v8_lvt W=8 L=0.35 | 1/3 of the diode: the latch's loop gain stays near 1/3 |
+| M7 band tail | nfet_01v8 W=64 L=1 nf=8 | 7.6 x ring_bias's band diode; L=1: the tails held 97 % of the second cut ring's flicker (at L=0.5) |
+| M8 control tail | nfet_01v8 W=64 L=1 nf=8 | 0.94 x ring_bias's control diode |
+| MH header | pfet_01v8 W=96 L=0.15 nf=8 | on (slp low) with a few tens of mV across it; off in standby (lvt PMOS has no L=0.15) |
+
+9 MOSFETs a stage, 36 in the ring.
+
+#### Measured at tt (wire-loaded schematic, nine loaded buffers and three dummies, ideal 10 uA into ib_in)
+
+`RUN_TAG=jit3/ring12 python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35` (2026-12-22, commit
+ff3ec2d's cells):
+
+| band | f at 0.35 / 0.85 / 1.35 V, MHz | ring_core at 0.85 V | swing at 0.85 V | spacing error at 0.85 V |
+|---|---|---|---|---|
+| 0 | 296.2 / 443.7 / 577.5 | 1.229 mW | 1.164..1.600 V | 1.73 ps |
+| 9 | 674.5 / 840.1 / 990.7 | 2.810 mW | 1.006..1.542 V | 0.85 ps |
+| 31 | 1253.9 / 1448.4 / 1607.7 | 6.206 mW | 0.795..1.473 V | 0.62 ps |
+
+The ring's own share of the jitter estimate and of its white noise by part (the tails hold 61..63 % at tt and
+sf_cold) are in the failure note's Attempt 3 (jitter, bias path over budget); the ring's rows at the five corners,
+on the drawn ring, in the README.
+
+#### What a reader must not change without re-running
+
+- Any size here, the wire parameter or the phase buffers' load: benches/blocks/ring_tt.py, then the ring and model
+  benches at the five corners.
+- The tails' ratios to ring_bias's diodes (7.6 and 0.94): the bank and the V-to-I are scaled to them.
+- The latch ratio M3/M5 (1/3): it guards the skewed corners against latching.
+
+#### What is weak
+
+- Its own noise: 7.7..14.3 ps of the jitter estimate at N = 12 on the schematic against the 6.5 ps line, most of it
+  from the tails, whose overdrive the pair's common source bounds (DR-20).
+- The input pair is at Lmin (flicker), forced by speed.
+- The header leaks 0.37 uA in standby at ss_hot (docs/blocks/ring_bias.md).

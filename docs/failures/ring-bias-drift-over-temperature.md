@@ -66,7 +66,7 @@ The same runs meet bandwidth_low, bandwidth_high and phase_margin at every corne
 print no relock figure). Ring bench (`signoff sim signoff/plarx.toml ring --corner C -j 1`,
 build/run/drift/ring_tall_C): band 0 at 0.45 V 343.7 / 501.2 / 516.0 MHz and band 31 at 1.25 V 1013.4 /
 1641.1 / 1287.9 MHz at ss_hot / ff_cold / fs_hot (862 MHz at ss_hot before), overlap at least 127.0 %, no
-divider error (all five corners: the block note ring_core, section Drawn).
+divider error (all five corners: the block note ring_core at commit 6a3ab52, section Drawn).
 
 What changed:
 - ss_hot: all four cases lock. The ss ring now reaches 800 MHz at -40 C (before, no band did at N = 16).

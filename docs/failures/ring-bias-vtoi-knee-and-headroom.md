@@ -22,5 +22,5 @@ Fix: native followers (M13, M14, M16, M25), switches at the resistor feet, sense
 copied 2 x into the tail diode by M39. In DC, the V-to-I current's slope over each 0.2 V step stays within
 0.90..1.10 of its chord over 0.35..1.35 V at all five corners and -40 / 125 C, bands 0 and 9 (band 31: down to
 0.63 at fs_hot 125 C before the b4 branch was cut from 5 to 1 Gm unit); the ring's own compression at the
-top is what remains (the ring_bias block note, section Figures by corner).
+top is what remains (the ring_bias block note at commit 493056e, section Figures by corner).
 Runs: DC sweeps by hand in build/run/ringbias/dc (vi_CORNER.sp, rbdc_CORNER.sp), 2026-12-21.

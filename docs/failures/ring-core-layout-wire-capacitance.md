@@ -44,7 +44,7 @@ common-centroid with M5/M6 (a gradient across the 6.4 um row: not simulated; the
 samples are random only).
 
 In plarx_ring the drawn ring now runs at 0.982..1.110 of the schematic with cw = 15 fF over the five corners
-(0.821..0.937 before; the block note ring_core, section Drawn, with its run).
+(0.821..0.937 before; the block note ring_core at commit 6a3ab52, section Drawn, with its run).
 
 Tried and not kept: dropping the two outer shields too, the eight tracks at 1.35 um (-0.14 fF weighted: the
 outer tracks then couple to the stages' vdd straps instead).
@@ -53,5 +53,5 @@ Open. The rest of an output node's capacitance is to vdd inside its stage (3.45 
 partner (1.50 fF), the tail (1.15 fF; the input pair's drain and tail lines are 0.19 um apart), and the
 channel's track and two drops (the rest, about 6 fF; not separated by a run). The spread between nodes (p3 and
 p1 15.1 and 15.4 fF weighted, n3 and p0 18.1 and 17.3) comes from the outer shields beside p0 and n3 and from
-which drops are neighbours; its effect on the phase steps is in the block note, section Drawn. The system
+which drops are neighbours; its effect on the phase steps is in the block note ring_core at commit 6a3ab52, section Drawn. The system
 benches run on the extraction (signoff/plarx.toml's layout keys), not on an estimate.

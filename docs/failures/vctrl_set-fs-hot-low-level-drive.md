@@ -26,3 +26,39 @@ Cost: the wider o1 node slows MNO's turn-on after a large upward step, so the ov
 0.14..0.21 us instead of 0.05..0.08 us. Runs (2026-12-21): benches/blocks/vset_tt.sp with its includes
 pointed at build/kit/CORNER.spice and build/netlist/, as corners.sh does, in build/run/vsetcp/vset_tt_CORNER/;
 VSET_RUN=build/run/vsetcp/loop_w16 benches/blocks/vset_loop.sh fs_hot.
+
+The cell after the fix at the five corners (moved from the block note; vset_tt.sp and vset_off.sp in
+build/run/vsetcp/vset_tt_CORNER/ and vset_off_CORNER/, `VSET_RUN=build/run/vsetcp/loop_final
+benches/blocks/vset_loop.sh CORNER`, 2026-12-21):
+
+| corner | level errors sel 0..4 | vctrl settle up / down | 150 uA: worst shift (sel) | overshoot up | power on | loop gain / PM (sel 0, 1, 5) |
+|---|---|---|---|---|---|---|
+| tt | -0.16 .. +0.02 mV | 0.14 / 0.06 us | -3.7 mV (4) | 20.9 mV | 515..529 uW | 61.7..65.0 dB / 76..83 deg |
+| ss_hot | -0.5 .. -3.2 mV | 0.21 / 0.09 us | -7.2 mV (4) | 9.5 mV | 401..412 uW | 61.1..63.3 dB / 78..83 deg |
+| ff_cold | +0.2 .. +3.0 mV | 0.18 / 0.04 us | -2.4 mV (4) | 39.0 mV | 678..697 uW | 61.5..65.1 dB / 74..82 deg |
+| sf_cold | -0.2 .. +0.8 mV | 0.16 / 0.06 us | -4.3 mV (4) | 77.0 mV | 430..439 uW | 61.8..67.7 dB / 66..83 deg |
+| fs_hot | -0.5 .. -3.0 mV | 0.15 / 0.09 us | -9.3 mV (0) | 8.0 mV | 451..467 uW | 52.6..61.8 dB / 77..82 deg |
+
+Leakage with en low against the W=4 mirror (vset_off.sp on the earlier netlist, build/run/vsetcp/vset_off5/old_CORNER/
+beside new_CORNER/): at ss_hot and fs_hot, 125 C, at most 0.26 nA and 0.22 nA now, 0.23 and 0.23 nA before, so the
+high level's leak at ss_hot grew by 0.02 nA (the wider MNO lets the node between it and MNS sit lower); with tt
+models at 125 C, 0.59 against 0.52 nA. The capacitance on vctrl with en low is unchanged at all five corners
+(64.9..73.6 fF, within 0.01 fF of the earlier netlist; 69.08 fF at tt before the change,
+build/run/vsetcp/vset_off_tt_before/). A longer MNS (L=0.2) cut the high-level leak but raised the low-level one
+at fs_hot to 0.27 nA; not taken.
+
+Still open (the block note's Weak, as it stood).
+- fs_hot at the lowest level is still the tightest: 150 uA moves vctrl by -9.3 / +6.8 mV at sel 0 (the input
+  pair's vfb-side device near triode). tests/test_blocks_tt.py keeps that case (10 mV limit).
+- The wide mirror slows MNO's turn-on after a large upward step: the 0.45 -> 1.25 V step overshoots by up to 77 mV
+  (sf_cold; 67 mV with the W=4 mirror) and settles within 5 mV in 0.14..0.21 us.
+- Level accuracy at corners is +-3.2 mV, mostly a ratio error. The resistor heads and bodies move differently with
+  temperature and corner.
+- The self-bias follows (vdd - Vgs)/R: power while on spans 401..697 uW over the corners.
+- Class A: 0.52 mW at tt while on. The search is short, and this power is spent only then.
+- About "5 mV within 1.8 us": vctrl, the node the ring sees, is within 5 mV in 0.14 us. C2 cannot follow that fast
+  when vctrl is forced. From a 0.8 V step it needs ln(0.8 V / 5 mV) R2 C2 = 1.83 us, and it takes 1.83 us here. A
+  gain window that should also find C2 settled therefore opens 1.9 us after a full-range level change. While
+  vctrl_set drives, C2's residual does not reach the ring. It matters only at release, when C1 and C2 share
+  charge.
+- Its 33 MOSFETs, 10 resistors and 2 MIM capacitors cost simulation time in the loop deck even when off.

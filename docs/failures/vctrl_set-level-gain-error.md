@@ -15,3 +15,10 @@ became W=16 L=2, and the mirror and MNO share one unit (lvt W=4 L=1, x26).
 
 Shown fixed by benches/blocks/vset_tt.sp at tt: level errors +0.07 / +0.05 / -0.07 / -0.11 /
 -0.07 mV for sel 0..4.
+
+The ladder as the block note described it after the move to the guard levels (DR-12): six segments of 47/2/6/6/2/9
+units of 1.25 kOhm; "a unit is 2.65 um of length and the heads count 1.1 um; the first lengths from that rule met
+every level within 0.16 mV at tt, so no trim was needed". The schematic says the lengths were trimmed at tt, and
+its top segment (RL5, 122.6 um) is shorter than that rule's 123.45 um (MPL's 0.5 kOhm is counted in it); the
+schematic stands. Levels at tt on the present cell: -0.13 / +0.02 / -0.12 / -0.16 / +0.02 mV for sel 0..4
+(`benches/blocks/corners.sh vset_tt.sp tt`, build/run/vset_tt/, 2026-12-22).
