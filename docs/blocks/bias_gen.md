@@ -17,7 +17,7 @@ bias_gen-settle-too-slow-for-release.md.
 
 | device | size | reason |
 |---|---|---|
-| MN1, MN2 | nfet W=2 L=4, m=1 and m=4 | K = 4; W/L = 0.5 keeps the pair in moderate-strong inversion, so R1's drop is not a few mV of offset; L=4 for flicker and matching |
+| MN1, MN2 | nfet W=2 L=4, m=1 and m=4 | K = 4; W/L = 0.5 keeps the pair in moderate-strong inversion, so R1's drop (0.175 V) is not a few mV of offset; L=4 for flicker and matching |
 | R1 | high-po W=0.35 L=16.85 | about 17.7 kOhm: 10.07 uA at tt |
 | MP1, MP2, MO1..3 | pfet lvt W=16 L=4 | Vov about 0.3 V; lvt keeps vbp near 1 V so MN2 stays saturated at 1.71 V; L=4 holds the outputs to 2 % over 0.4..1.2 V |
 | Rf | xhigh-po W=0.35 L=26 | about 190 kOhm; with the output gates a 600 kHz pole on the core's noise, settling tau 0.26 us |
@@ -51,8 +51,7 @@ and bias_noise.sp on the cell of commit 38d9996 (2026-12-20); bias_dc.sp at tt a
 | power, three outputs loaded (their 30 uA included) | 90.44 uW | 60.9 .. 123.1 uW (fs_hot) | bias_dc.sp |
 | output current over output 0.4..1.2 V / over vdd +-5 % | 1.80 % / 1.98 % | 2.8 % / 4.9 % (fs_hot) | bias_dc.sp |
 | MS1 current once running | 1.2 pA | up to 1.0 nA (fs_hot) | bias_dc.sp |
-| off once running: MSB + MSW2, MSS, MR | 8e-20 A, 7e-19 A, 0.3 nA | | bias_dc.sp |
-| ib_buf left open: extra supply current | none (-54 pA) | | bias_dc.sp |
+| off once running: MSB + MSW2, MSS, MR; ib_buf left open: extra supply | 8e-20 A, 7e-19 A, 0.3 nA; none (-54 pA) | | bias_dc.sp |
 | en low: supply current, ib_ring | 88 pA, 11 pA | up to 139 nA (fs_hot) | bias_dc.sp |
 | en input capacitance | 2.0 fF | | bias_dc.sp |
 | within 1 % after a 50 ns / 1 ns supply ramp, after en on a steady supply | 0.36 / 0.39 / 0.37 us | up to 0.46 / 0.46 / 0.48 us (sf_cold) | bias_start.sp |
@@ -64,11 +63,9 @@ Every corner's row, the settling before the sequencer and the noise by source: t
 
 ## Before changing a size
 
-R1: bias_dc.sp at five corners. Rf: bias_start.sp and bias_noise.sp. MS1, MS3: bias_start.sp at five corners
-and the start-up current in bias_dc.sp. The mirror's Vt kind or L: bias_dc.sp at five corners. CA, CB, MTA, MTB:
-bias_start.sp at five corners, all cases. MSW2 with MDM; MSS, MSE, MSB: bias_start.sp and bias_dc.sp.
-MR/MNR/RR only together with MP2/MN2/R1 (same sizes, same model bin). bias_start.sp uses gear: trap rang by
-+-0.3 % on the ammeters' capacitive current at each step change.
+R1, the mirror's Vt kind or L: bias_dc.sp at five corners. Rf: bias_start.sp, bias_noise.sp. MS1, MS3, CA, CB,
+MTA, MTB, MSW2 with MDM, MSS, MSE, MSB: bias_start.sp at five corners and bias_dc.sp. MR/MNR/RR only with
+MP2/MN2/R1 (same sizes, same model bin). bias_start.sp uses gear: trap rang by +-0.3 % at each step change.
 
 ## Weak
 

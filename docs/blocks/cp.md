@@ -5,7 +5,8 @@ Ports `vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out` (cells/cp.sch). I_cp =
 0.5 mW at tt, code 15. 87 MOSFETs, 19 high-po resistors, two MIMs.
 
 In the loop it turns the detector's pulses into charge on the filter. up/upb and dn/dnb steer each bank into out
-or into a dump that a follower pair holds at out's voltage, so a switch moves no tail node. The V/R stage (DR-2) forces k vdd (k = 1/2) across R_twin, twelve segments of lpf's own R2, so
+or into a dump that a follower pair holds at out's voltage, so a switch moves no tail node. The V/R stage (DR-2)
+forces k vdd (k = 1/2) across R_twin, twelve segments of lpf's own R2, so
 
     I_cp R2 = code x vdd / 24 = code x 75.0 mV at 1.8 V
 
@@ -66,10 +67,10 @@ tests/test_blocks_tt.py and tests/test_pump_vr.py (DR-2 at sf_cold and fs_hot) r
 
 ## Before changing a size
 
-RT (lpf's R2 segment: a new R2 length goes on both lines): cp_tt.sp, lpf_tt.sp. The unit devices (MVR, MPU,
-MPR, MPC, MSP alike; MND, MNR alike; MPR, MNR, MNRC four units together): cp_tt.sp. Steering switches, follower:
-cp_tran_tt.sp, cp_tt.sp. MTA: cp_vrloop_tt.sp at the corners. The boost (RF, MSX's gate on vf, MSL, MSLX, MSLN,
-CK): cp_wake_tt.sp, cp_tt.sp, cp_leak.sp at five corners (cp_corners.sh).
+RT (a new R2 length goes on both lines): cp_tt.sp, lpf_tt.sp. The unit devices (MVR, MPU, MPR, MPC, MSP alike;
+MND, MNR alike; MPR, MNR, MNRC four units together), the switches, the follower: cp_tt.sp, cp_tran_tt.sp. MTA:
+cp_vrloop_tt.sp at the corners. The boost (RF, MSX's gate on vf, MSL, MSLX, MSLN, CK): cp_wake_tt.sp, cp_tt.sp,
+cp_leak.sp at five corners.
 
 ## Weak
 

@@ -60,4 +60,4 @@ to them. The latch ratio M3/M5 (1/3) guards the skewed corners against latching.
 
 Its own noise: 6.6..12.8 ps of the jitter estimate at N = 12 against the 6.5 ps line, most of it from the tails,
 whose overdrive the pair's common source bounds (DR-20). The input pair is at Lmin (flicker), forced by speed.
-The headers leak 0.37 uA in standby at ss_hot.
+The headers leak 367.5 nA in standby at ss_hot (15.0 nA at tt; ring_wake_tt.sp, ring_bias's table).

@@ -168,6 +168,13 @@ block note. The note gave the bank unit as "about 2.4 uA at tt"; the schematic s
 24.44 uA in the band diode at band 9 (ten units) on the present cell (`RUN_TAG=docs/rb
 benches/blocks/ring_run.sh ring_bias_tt.sp`, 2026-12-22). The size table's M44 row gives the bypass's measured
 step on opening (0.15..0.18 mV); the schematic's estimate beside M44 is 0.4 fC, 0.02 mV.
+The same decks on the present cell (commit 32666db's schematic; build/run/docs/, 2026-12-22; the block note's
+table) against the rows below: band 9, 0.85 V 836.5 against 840.1 MHz, ring_bias 0.592 against 0.594 mW; local
+gain at sf_cold 0.84 both (782.1, 1065.0, 1129.8 MHz); in the wake deck (band 8, 0.85 V) ring_bias draws 324.5 /
+288.9 uA in standby at tt / ss_hot against 159.5 / 145.1 uA on commit 5003d3b's cells, vtb steps 8.1 / 9.0 mV
+against 11.9 / 13.2 mV, vtc settles in 3.6 / 4.6 against 6.2 / 8.1 ns, the ring in 18.6 / 16.1 against 48.6 /
+58.0 ns (final 826.2 / 649.2 against 751.6 / 597.9 MHz), the bypass kicks vtb by -0.11 / -0.13 against -0.15 /
+-0.18 mV; the headers' leakage is the same, 15.0 / 367.5 nA.
 
 Ports `vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp` (cells/ring_bias.sch). Third cut (the jitter row's
 third attempt, architecture, Noise and matching): the second cut drove every ring tail from one diode node, vtail, so
