@@ -56,6 +56,14 @@ vtc stay put. History: docs/failures/jitter-bias-path-over-budget.md (Attempt 3)
 The figures of this cut's earlier cells (commits 5003d3b and ff3ec2d), the drawing's couplings and the corner
 sweeps of earlier cuts are in the failure notes named above.
 
+## Drawn
+
+layout/ring_bias.tcl draws the rows bottom to top: the filter's capacitor, the filter row (M44, Rf, M43, the nine
+degeneration units, M42), the mirrors, the reference, the natives, the resistors, the bank, the logic; vtb never
+enters the routing channel and no logic line reaches the quiet rows. The record of the drawing (floor plan by row,
+the units' wiring and its resistance by hand, the couplings by node, the resistors' extracted lengths, the DC
+bench against the schematic) is in docs/failures/ring-bias-layout-m42-one-finger.md and the notes it names.
+
 ## Before changing a size
 
 Reference, bank, V-to-I, mirror ratios, diodes: the ring and model benches at five corners, benches/noise.py at tt

@@ -55,7 +55,7 @@ with C2 37.71 pF. Leakage sign: + means the block pulls vctrl down.
 | vctrl shift with 150 uA drawn / pushed in, sel 0..4 | -3.3 .. -3.7 / +1.7 mV | worst -9.3 mV (fs_hot, sel 0) |
 | power while on, sel 0..4 | 529 .. 515 uW | 401 (ss_hot) .. 697 uW (ff_cold) |
 | input capacitance en / sel2 / sel1 / sel0 | 22 / 1.8 / 1.8 / 2.5 fF | |
-| loop gain, unity-gain frequency, phase margin (sel 0 / 1 / 5) | 61.7 / 62.3 / 65.0 dB, 8.6 / 8.6 / 11.0 MHz, 83 / 82 / 76 deg | 52.6 (fs_hot) .. 67.7 dB; 66 (sf_cold) .. 83 deg |
+| loop gain, unity-gain frequency, phase margin (sel 0 / 1 / 5; vset_loop.sh, 2026-12-21 only) | 61.7 / 62.3 / 65.0 dB, 8.6 / 8.6 / 11.0 MHz, 83 / 82 / 76 deg | 52.6 (fs_hot) .. 67.7 dB; 66 (sf_cold) .. 83 deg |
 | en low, 27 C: vctrl leakage at 0.45 / 0.85 / 1.25 V; supply | -0.5 / +3.0 / +7.2 pA; 0.66 nA | |
 | en low, 125 C: vctrl leakage at 0.45 / 0.85 / 1.25 V | -0.02 / +0.25 / +0.59 nA (tt models) | at most 0.26 nA (ss_hot), 0.22 nA (fs_hot) |
 | en low: capacitance on vctrl at 0.85 V (1 MHz) | 69.08 fF | 64.9 .. 73.6 fF |
