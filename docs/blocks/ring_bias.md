@@ -36,33 +36,36 @@ vtc stay put. History: docs/failures/jitter-bias-path-over-budget.md (Attempt 3)
 
 ## Measured (the present cell, commit 32666db's schematic and drawing)
 
+Runs of 2026-12-22, folders under build/run/docs/: (a) `RUN_TAG=docs/rb benches/blocks/ring_run.sh
+ring_bias_tt.sp`; (b) `RUN_TAG=docs/ring python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35`;
+(c) the same with `--corner sf_cold --bands 8 --vc 0.45,1.15,1.35`; (d) `RUN_TAG=docs/rb benches/blocks/ring_run.sh
+ring_wake_tt.sp tt ss_hot` (band 8, 0.85 V). (e) The signoff run at commit 32666db (README, Results) and
+`signoff run signoff/ring.toml` on it. (f) Commit 8ee1f07's drawing (before M28 and RC changed): `signoff run
+signoff/ring.toml -j 3 --out build/run/bias3/final` and `benches/drawn/ring_bias_dc.py` at five corners
+(build/run/ring_bias_dc).
+
 | figure | value | run |
 |---|---|---|
-| band / control diode current at 0.85 V, bands 0 / 9 / 31 | 3.51 / 24.44 / 68.50 uA and 151.0 / 215.7 / 373.5 uA | `RUN_TAG=docs/rb benches/blocks/ring_run.sh ring_bias_tt.sp` (build/run/docs/rb/, 2026-12-22) |
-| supply current at vctrl 0.35 / 0.85 / 1.35 V, band 9 | 208.7 / 328.7 / 450.3 uA | the same |
-| vctrl input capacitance, 1 MHz, bands 0 / 9 / 31 | 33.9 / 33.9 / 34.3 fF | the same |
-| en input capacitance (with the twelve phase_buf on en_ring) | 92.7 fF | the same |
-| the ring at band 9, 0.85 V (ideal 10 uA into ib_in): frequency; ring_core, ring_bias, phases power | 836.5 MHz; 2.793, 0.592, 6.798 mW | `RUN_TAG=docs/ring python3 benches/blocks/ring_tt.py --bands 0,9,31 --vc 0.35,0.85,1.35` (build/run/docs/ring/, 2026-12-22) |
-| local gain at sf_cold, band 8, over 1.15..1.35 V against the chord over 0.45..1.35 V | 0.84 (782.1, 1065.0, 1129.8 MHz) | `RUN_TAG=docs/ring python3 benches/blocks/ring_tt.py --corner sf_cold --bands 8 --vc 0.45,1.15,1.35` (2026-12-22) |
-| standby (en low), band 8, 0.85 V, tt / ss_hot: ring supply (the headers' leakage); ring_bias | 15.0 / 367.5 nA; 324.5 / 288.9 uA (everything keeps running) | `RUN_TAG=docs/rb benches/blocks/ring_run.sh ring_wake_tt.sp tt ss_hot` (build/run/docs/rb/, 2026-12-22) |
-| wake, bypass closed, tt / ss_hot: vtb's step as the headers turn on, back within 1 mV; vtc within 1 %; ring frequency within 1 % period by period | 8.1 mV, 1.52 ns / 9.0 mV, 1.86 ns; 3.6 / 4.6 ns; 18.6 / 16.1 ns (final 826.2 / 649.2 MHz) | the same |
-| the bypass opening (byp falls, all else still): vtb's step, tt / ss_hot | -0.11 / -0.13 mV | the same |
-| power in the loop at tt, N = 16, 800 MHz (plan 0.5 mW) | 0.647 mW | signoff run at commit 32666db, 2026-12-22 (README, Results) |
-| jitter at N = 12 over the five corners, band path / control path | 0.16..0.24 / 7.31..10.71 ps | the same (model, estimate) |
-| drawn: size; DRC (Magic, KLayout); LVS | 96.64 x 256.3 um, 24,768 um^2; 0 and 0; 54 devices match | `signoff run signoff/ring.toml` at commit 32666db (README, Results) |
-| drawn: extracted wiring | 2,076 fF | `signoff run signoff/ring.toml -j 3 --out build/run/bias3/final`, commit 8ee1f07's drawing (before M28 and RC changed), 2026-12-22 |
-| drawn against schematic, one stage's tails at DC (limit 1 %) | 1.38 %: missed (sf_cold, control tail, band 0, 0.85 V) | `benches/drawn/ring_bias_dc.py` at five corners, commit 8ee1f07's drawing (build/run/ring_bias_dc), 2026-12-22 |
+| band / control diode current at 0.85 V, bands 0 / 9 / 31 | 3.51 / 24.44 / 68.50 uA and 151.0 / 215.7 / 373.5 uA | (a) |
+| supply current at vctrl 0.35 / 0.85 / 1.35 V, band 9 | 208.7 / 328.7 / 450.3 uA | (a) |
+| vctrl input capacitance, 1 MHz, bands 0 / 9 / 31; en (with the twelve phase_buf on en_ring) | 33.9 / 33.9 / 34.3 fF; 92.7 fF | (a) |
+| the ring at band 9, 0.85 V (ideal 10 uA into ib_in): frequency; ring_core, ring_bias, phases power | 836.5 MHz; 2.793, 0.592, 6.798 mW | (b) |
+| local gain at sf_cold, band 8, over 1.15..1.35 V against the chord over 0.45..1.35 V | 0.84 (782.1, 1065.0, 1129.8 MHz) | (c) |
+| standby (en low), tt / ss_hot: ring supply (the headers' leakage); ring_bias (everything keeps running) | 15.0 / 367.5 nA; 324.5 / 288.9 uA | (d) |
+| wake, bypass closed, tt / ss_hot: vtb's step as the headers turn on, back within 1 mV; vtc within 1 %; ring frequency within 1 % period by period | 8.1 mV, 1.52 ns / 9.0 mV, 1.86 ns; 3.6 / 4.6 ns; 18.6 / 16.1 ns (final 826.2 / 649.2 MHz) | (d) |
+| the bypass opening (byp falls, all else still): vtb's step, tt / ss_hot | -0.11 / -0.13 mV | (d) |
+| power in the loop at tt, N = 16, 800 MHz (plan 0.5 mW) | 0.647 mW | (e) |
+| jitter at N = 12 over the five corners (estimate), band path / control path | 0.16..0.24 / 7.31..10.71 ps | (e) |
+| drawn: size; DRC (Magic, KLayout); LVS | 96.64 x 256.3 um, 24,768 um^2; 0 and 0; 54 devices match | (e) |
+| drawn: extracted wiring; one stage's tails against the schematic at DC (limit 1 %) | 2,076 fF; 1.38 %, missed (sf_cold, control tail, band 0, 0.85 V) | (f) |
 
-The figures of this cut's earlier cells (commits 5003d3b and ff3ec2d), the drawing's couplings and the corner
-sweeps of earlier cuts are in the failure notes named above.
+This cut's earlier cells' figures (commits 5003d3b, ff3ec2d) and earlier cuts' corner sweeps: the failure notes.
 
 ## Drawn
 
-layout/ring_bias.tcl draws the rows bottom to top: the filter's capacitor, the filter row (M44, Rf, M43, the nine
-degeneration units, M42), the mirrors, the reference, the natives, the resistors, the bank, the logic; vtb never
-enters the routing channel and no logic line reaches the quiet rows. The record of the drawing (floor plan by row,
-the units' wiring and its resistance by hand, the couplings by node, the resistors' extracted lengths, the DC
-bench against the schematic) is in docs/failures/ring-bias-layout-m42-one-finger.md and the notes it names.
+layout/ring_bias.tcl (its head gives the rows); vtb never enters the routing channel and no logic line reaches the
+quiet rows. The drawing's record (rows, the units' wiring and resistance, couplings by node, extracted lengths,
+the DC bench): docs/failures/ring-bias-layout-m42-one-finger.md and the notes it names.
 
 ## Before changing a size
 
