@@ -7,8 +7,8 @@ E {}
 T {cp: current-steering charge pump, I_cp = code x I_unit (code = t4..t0), I_unit = k vdd / R_twin (one unit = MVR).
 UP (PMOS bank) and DN (NMOS bank) run while en is high; up/upb and dn/dnb steer each into out or into
 the dump node, which the follower pair (NMOS- and PMOS-input, outputs tied) holds at out's voltage.
-V/R stage (DR-2): the OTA forces k vdd (k = 1/2, poly divider RD) across R_twin = 15 segments of lpf's R2
-(high-po W=2.85 L=82.90 each), so I_unit R2 = k vdd / 15 = 60 mV at 1.8 V: follows vdd only.
+V/R stage (DR-2): the OTA forces k vdd (k = 1/2, poly divider RD) across R_twin = 12 segments of lpf's R2
+(high-po W=2.85 L=82.90 each), so I_unit R2 = k vdd / 12 = 75 mV at 1.8 V: follows vdd only.
 en low: MPE and the DN cascode MNE (vcn pulled low) open both banks (no pump current, out open); the V/R reference keeps
 running while ib_in flows, so the pump is ready at once on wake (bias_gen off takes ib_in and all current).
 Cold start (vgp at vdd): slew boost below (fast replica MSP into RF, comparator MC*, pull-downs MSX and MSB, DN preset MNRB);
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l23 lab=oa}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l24 lab=vdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MVR W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {W=16 L=4: V/R pass device = one UP unit (same W, L, gate), carries k vdd / R_twin = 8.2 uA} 940 -60 0 0 0.15 0.15 {}
+T {W=16 L=4: V/R pass device = one UP unit (same W, L, gate), carries k vdd / R_twin, 7.82 uA measured at tt (cp_tt.sp, 2026-12-22)} 940 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l25 lab=vgp}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l27 lab=s}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {lpf: loop filter. C1 from vctrl to vss; R2 in series with C2 from vctrl to vss.
-Sizes from the architecture (eq. 2.8 of the top-down PLL method, 70 deg, N=14, K_vco=250 MHz/V,
-I_cp=100 uA): C1 1.28 pF, R2 9.1 kOhm, C2 39.8 pF. A re-size is the one line of each device.
+First sizes from the architecture (eq. 2.8 of the top-down PLL method, 70 deg, N=14, K_vco=250 MHz/V,
+I_cp=100 uA) were C1 1.28 pF, R2 9.1 kOhm, C2 39.8 pF; the present ones are beside each device. A re-size is the one line of each device.
 MIM bottom plate (c1, met3) always to vss, so its substrate parasitic is shorted.
-R2 is ONE segment of high-po poly W=2.85 L=78.64; cp's R_twin is 15 of the same segments:
+R2 is ONE segment of high-po poly W=2.85 (its length beside it); cp's R_twin is 12 of the same segments:
 a new R2 length must be copied to cp's RT line (benches/blocks/cp_tt.sp prints I_cp R2).} -40 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} -200 -180 0 0 {name=p2 lab=vss}
@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 400 160 0 0 {name=R2 L=82.90 model=res_high_po_2p85 spiceprefix=X mult=1}
 T {R2 9.58 kOhm (method, 70 deg, from the gain and pump current measured at tt): one W=2.85 high-po
-segment, L=82.90 (325 Ohm/sq body + 115 Ohm head); cp's R_twin is 15 of the same segment.
+segment, L=82.90 (325 Ohm/sq body + 115 Ohm head); cp's R_twin is 12 of the same segment.
 W=2.85 for matching with cp's R_twin: sigma(dR/R) = 2.06 %um / sqrt(W L) = 0.14 %, 3 sigma 0.4 % of the 1 % budget
 (W=1.41 gives 0.87 % at 3 sigma, W=0.69 fails)} 440 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l3 lab=vctrl}

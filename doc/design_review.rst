@@ -102,7 +102,7 @@ named here stand in the README under the run that made them; what is not met is 
      - serious
      - In standby the pump stays enabled with both currents in its dump (DR-16); its charge is right
        within one reference cycle after pfd_rst falls.
-     - benches/blocks/cp_standby_wake.sp at tt and ss_hot (docs/blocks/cp.md); the relock model replays
+     - benches/blocks/cp_standby_wake.sp at tt and ss_hot (docs/failures/cp-unit-short-for-the-drawn-ring.md, the 15-segment pump's runs); the relock model replays
        it.
    * - case 3
      - Bias noise was left out of the jitter sum.
@@ -161,7 +161,7 @@ named here stand in the README under the run that made them; what is not met is 
        copied 8 x through a mirror degenerated in its ratio into its own diode, to the ring's control tails).
        The band path is under its 1.5 ps line; the control path, at the share the overlap and drift rows
        need, is not under its 3 ps: its diode's channel noise falls only with its current (the jitter failure
-       note, Attempt 3). The V-to-I's standing current stays in the control path (docs/blocks/ring_bias.md).
+       note, Attempt 3). The V-to-I's standing current stays in the control path (docs/failures/jitter-bias-path-over-budget.md, Attempt 3).
      - The screening by benches/noise.py with its band and control columns at N = 12 and 16, tt and sf_cold,
        on the schematic (build/run/jit3/v3*_tt and _sf_cold, 2026-12-22): band 0.22 / 0.23 ps, control 9.27 /
        11.76 ps at N = 12 in the kept variant; benches/blocks/vtail_share.py on the same folders. Row jitter

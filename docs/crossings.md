@@ -1,6 +1,8 @@
 # Crossings: each block's shortest bench off the five sign-off corners
 
-Run once, by hand, outside CI. Four extra corners (benches/kit.sh, `make build/kit/CORNER.spice`):
+Run once, by hand, outside CI, on 2026-12-21, on the second cut's cells: the pump with R_twin of 15 segments (vdd/30
+a code; 12 segments since), ring_bias with one tail node vtail and the ring before its third cut. None of it was run
+again on the third cut. Four extra corners (benches/kit.sh, `make build/kit/CORNER.spice`):
 
 | corner | process | vdd | temperature | res / cap |
 |---|---|---|---|---|
