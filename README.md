@@ -243,9 +243,14 @@ extraction-factor`, `make flow` (the logic's OpenROAD flow, as the flow bench ru
 **CI aac9f4b** (the third cut): `.ci/run` on a clean clone of commit aac9f4b with an empty HOME, 2026-12-22, on all
 eight cores: 24:49 of wall time, 145.0 core-minutes of CPU (budget 180), rc 0, last lines `SIGNOFF PASS ring` and
 `SIGNOFF OPEN plarx` (19 of 23), every row's value equal to the signoff run at commit 32666db under Results
-(spec/values.csv compared value for value). The two-core run (`taskset -c 0,1 .ci/run`) was not made on the third
-cut: at 145 core-minutes it would take about 73 minutes if both cores stay busy as in CI c222efc-2core (limit 100),
-not measured. The bench table below is the second cut's (CI c222efc); the third cut's, by the signoff run at commit
+(spec/values.csv compared value for value). **CI d8ea947-2core**: `.ci/run` on a clean clone of commit d8ea947 (the third cut; aac9f4b's design, docs changed
+since) with an empty HOME, as a two-core machine runs it (`taskset -c 0,1 .ci/run`, nproc 2), 2026-12-22: 62:12 of wall
+time (limit 100 minutes), make test 3721 s, 116.1 core-minutes of CPU (user 6843 s, system 125 s; budget 180), rc 0,
+last lines `SIGNOFF PASS ring` and `SIGNOFF OPEN plarx` (19 of 23), pytest 275 passed and the DR-4 strict expected
+failure, every figure of the Results table equal to its spec/values.csv (73 figures compared, and the largest phase
+spacing error at each corner). Its benches (benches/time_table.py): loop 35.4, model 31.6, phases
+17.9, ring 13.8, flow 7.2, spur 5.1, logic 0.3 core-minutes, 111.3 in all; other work on the five helper branches ran on
+the other six cores during it. The bench table below is the second cut's (CI c222efc); the third cut's, by the signoff run at commit
 32666db (benches/time_table.py): loop 37.5, model 35.0 (40 ISF kicks, was 25.7), phases 19.0, ring 14.9, flow 7.3,
 spur 4.9, logic 0.4 core-minutes.
 
