@@ -1,23 +1,17 @@
 # Plarx datasheet
 
 Plarx: multiphase receive clock for a SerDes platform, SKY130 (sky130A), 1.8 V. Reference manual of the IP
-as built: what it is, its pins, its modes and their timing, its registers, and every figure of the
-specification with its limit, its corners, its source and the run that made it.
+as built: what it is, its pins, its modes and their timing, its registers, what it does with bad inputs, and
+every figure of the specification with its limit, its corners, its source and the run that made it.
 
-**Not yet brought to the third cut.** Every figure below is of the design of CI b1977e3 (the ring's bias as one
-tail node, the ring at a third of its present width). The third cut (the ring's bias split into band and control
-paths, the ring redrawn; jitter, third attempt) changed the ring's bands, gains, power, jitter and relock: its
-figures stand in the README (Results) under the run named there, and this datasheet follows in the issue "The
-logic's OpenROAD flow, the datasheet, and the rest". plarx_ctrl's new output band_byp is already described
-below.
-
-Runs named here: **CI b1977e3** is `.ci/run` on a clean clone of commit b1977e3 with an empty HOME
-(2026-12-21, 8 cores; README, Results), the flow bench in it; the power-up and whole-loop sweeps are the make
-targets of README, Runs outside CI, each with its commit. Sources: *extracted* = the drawn ring_core and
-ring_bias from signoff's extraction (capacitance only) with every other block as its schematic with
-estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or linear loop fitted to
-block benches of the same run; *estimate* = jitter from simulated sensitivities and device noise (ngspice
-has no periodic noise analysis), not a noisy transient.
+Runs named here: **CI d8ea947-2core** is `.ci/run` on a clean clone of commit d8ea947 with an empty HOME, on two
+cores (`taskset -c 0,1`), 2026-12-22 (README, Time): the third cut, the design on which the jitter row's third
+attempt ended. Its figures equal those of the signoff run at commit 32666db and of CI aac9f4b (eight cores), which
+the project's records also cite. Other runs are named where they are used. Sources: *extracted* = the drawn
+ring_core and ring_bias from signoff's extraction (capacitance only, fingers merged: benches/parallel.py) with every
+other block as its schematic with estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or
+linear loop fitted to block benches of the same run; *estimate* = jitter from simulated sensitivities and device
+noise (ngspice has no periodic noise analysis), not a noisy transient; *transistors* = the whole loop in ngspice.
 
 ## What it is
 
@@ -26,8 +20,6 @@ to four receive lanes. A four-stage differential ring with a 32-band bias bank, 
 a 5-bit trim, a passive filter (C1 || R2 + C2), a TSPC divider, a PFD of kit flip-flops, vctrl_set (forces
 vctrl during calibration), and plarx_ctrl, the logic that searches the band, trims the pump to the measured
 ring gain, detects lock and loss of lock, and parks the loop in standby. Supply 1.8 V +-5 %, -40..125 C.
-
-![tuning curves at tt](tuning_tt.png)
 
 ## Pins
 
@@ -122,77 +114,186 @@ the search restarts. Lock came again 126.36 us after lol (ref_stops_while_locked
 ## Figures
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, res and cap high), ff_cold (1.89 V, -40 C, low), sf_cold
-(1.71 V, -40 C), fs_hot (1.71 V, 125 C). "Range" is over the corners run.
+(1.71 V, -40 C), fs_hot (1.71 V, 125 C). Every figure in this section is of **CI d8ea947-2core** unless it names
+another run; each is copied from that run's table (spec/table.md, values.csv) or its bench logs
+(spec/BENCH/CORNER/command.log). The last column says whether the row is met; the second cut's figures (CI
+c222efc) stand in brackets where the third cut moved a row.
 
-| row | limit | figure (range over corners) | worst at | source | run |
-|---|---|---|---|---|---|
-| band_low: lowest f some band reaches (0.45 V) | <= 600 MHz | 324.6..479.1 MHz | ff_cold | extracted | CI b1977e3 |
-| band_high: highest f some band reaches (1.25 V) | >= 800 MHz | 1009.0..1603.9 MHz | ss_hot | extracted | CI b1977e3 |
-| band_overlap of adjacent bands in 600..800 MHz | >= 30 % | 130.46..192.42 % | fs_hot | extracted | CI b1977e3 |
-| divider_every_band: miscounting (band, N) | 0 | 0 | | extracted | CI b1977e3 |
-| phase_spacing: worst of 30 mismatch samples | <= 8 ps | 23.7..32.0 ps: **not met** | fs_hot | extracted | CI b1977e3 |
-| phase_spacing_3sigma (stretch) | <= 8 ps | 26.01 ps at tt | tt | extracted | CI b1977e3 |
-| reference_spur | <= -32 dBc | -88.49..-74.03 dBc | fs_hot | extracted | CI b1977e3 |
-| bandwidth_low over N = 12..16 | >= 1.875 MHz | 2.419..2.515 MHz | ss_hot | model | CI b1977e3 |
-| bandwidth_high over N = 12..16 | <= 3.125 MHz | 2.566..2.823 MHz | ff_cold | model | CI b1977e3 |
-| phase_margin (sampled) | >= 55 deg | 59.11..60.81 deg | ff_cold | model | CI b1977e3 |
-| jitter, rms 10 kHz..25 MHz, N = 12 | <= 12 ps | 23.15..32.91 ps: **not met** | sf_cold | estimate | CI b1977e3 |
-| relock from standby (100 us), worst wake phase | <= 2 us | 1.120 us at ss_hot | ss_hot | model | CI b1977e3 |
-| relock_stretch | <= 1 us | 1.120 us: missed (stretch) | ss_hot | model | CI b1977e3 |
-| lock from calibration's end state | <= 10 us | 1.026..2.066 us | ss_hot | transistors (tt); settling run with a behavioural ring + ten transistor cycles (others) | CI b1977e3 |
-| lock_typical | <= 10 us | 1.626 us | tt | transistors | CI b1977e3 |
-| step_agreement, model against transistors | <= 20 % | 7.86..15.65 % | ss_hot | model and transistors | CI b1977e3 |
-| power at 800 MHz, loaded phases | <= 14 mW | 8.915 mW at tt | tt | transistors | CI b1977e3 |
-| logic_failures (logic bench) | 0 | 0 | | RTL around the model | CI b1977e3 |
-| flow_setup_slack (5 % derate) | >= 0 ns | 0.398 ns | | sky130hd flow | CI b1977e3 |
-| flow_hold_slack | >= 0 ns | 0.107 ns (fast corner) | | sky130hd flow | CI b1977e3 |
-| flow_drc | 0 | 0 | | sky130hd flow | CI b1977e3 |
-| reset_netlist (own row) | 0 | 0 | | synthesised netlist in Icarus | CI b1977e3 |
+| row | limit | tt | ss_hot | ff_cold | sf_cold | fs_hot | source | state |
+|---|---|---|---|---|---|---|---|---|
+| band_low (ring.fmin_mhz) | <= 600 MHz | 279.77 | 237.95 | 385.94 | 301.51 | 383.40 | extracted | met |
+| band_high (ring.fmax_mhz) | >= 800 MHz | 1424.24 | 1088.67 | 1948.60 | 1306.67 | 1361.51 | extracted | met |
+| band_overlap (ring.overlap_pct) | >= 30 % | 152.95 | 200.88 | 160.80 | 174.26 | 127.29 | extracted | met |
+| divider_every_band (ring.div_errors) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| phase_spacing (worst of 30 samples) | <= 8 ps | 19.78 | 23.65 | 20.23 | 26.40 | 22.18 | extracted | pending (23.72..32.04) |
+| phase_spacing_3sigma (stretch) | <= 8 ps | 24.16 | | | | | extracted | missed, gates nothing |
+| reference_spur (spur.spur_dbc) | <= -32 dBc | -78.13 | -75.70 | -78.54 | -87.66 | -73.88 | extracted | met |
+| bandwidth_low (model.bw_min_mhz) | >= 1.875 MHz | 2.474 | 2.451 | 2.475 | 2.490 | 2.479 | model | met |
+| bandwidth_high (model.bw_max_mhz) | <= 3.125 MHz | 2.649 | 2.601 | 2.769 | 2.621 | 2.643 | model | met |
+| phase_margin (model.pm_min_deg) | >= 55 deg | 60.05 | 59.68 | 58.86 | 60.05 | 59.99 | model | met |
+| jitter (model.jitter_ps, N = 12) | <= 12 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | pending (24.82..32.96) |
+| jitter_stretch | <= 9 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | missed, gates nothing |
+| relock (model.relock_us) | <= 2 us |  | 1.120 |  |  |  | model | met |
+| relock_stretch | <= 1 us |  | 1.120 |  |  |  | model | missed, gates nothing |
+| lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.546 | 1.966 | 1.006 | 1.286 | 1.526 | transistors / two runs | met |
+| lock_typical | <= 10 us | 1.546 |  |  |  |  | transistors | met |
+| step_agreement (loop.step_err_pct) | <= 20 % | 11.14 | 15.71 | 9.20 | 11.53 | 11.44 | model vs transistors | met |
+| power (loop.power_mw) | <= 14 mW | 10.954 |  |  |  |  | transistors | met (8.915) |
+| logic_failures | 0 | 0 |  |  |  |  | RTL and model | met |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.285, 0.105, 0 | | | | | sky130hd flow | met |
+| reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus | met |
+| drift_margin (own row) | >= 50 mV | 440.9 | 270.2 | 330.7 | 148.1 | 66.3 | model | met |
+| drift_bandwidth_low (own row) | >= 1.875 MHz | 1.828 | 2.109 | 1.730 | 1.563 | 1.897 | model | pending at tt, ff_cold, sf_cold |
+| drift_bandwidth_high (own row) | <= 3.125 MHz | 3.655 | 2.849 | 3.842 | 3.873 | 3.553 | model | pending but at ss_hot |
 
-The project's own rows (architecture, Drift): band and trim kept from one temperature end to the other.
+signoff/ring.toml in the same run, the drawn blocks alone (extracted ring_core and ring_bias with their nine
+phase buffers, ib_in from a 10 uA source): LVS matched (ring_core 36 devices, ring_bias 54), zero DRC errors in
+both decks, the planted fault layout_tap_on_wrong_node caught.
 
-| row | limit | figure | source | run |
-|---|---|---|---|---|
-| drift_margin: vctrl's distance from the compliance ends | >= 50 mV | 136.0 (fs_hot)..467.4 mV | model | CI b1977e3 |
-| drift_bandwidth_low | >= 1.875 MHz | 1.580 (sf_cold), 1.783 (ss_hot), 1.803 (tt): **not met**; 1.893, 1.951 at fs_hot, ff_cold | model | CI b1977e3 |
-| drift_bandwidth_high | <= 3.125 MHz | 3.350..4.000 MHz: **not met** | model | CI b1977e3 |
+Which run gives the loop's figures: at tt the whole transistor loop (runs preset_n16 and preset_n12, 2.1 us
+after the release, the ring extracted). At the other corners two runs serve, as the specification allows:
+lock_us from the settling runs (behavioural ring and divider fitted in the same bench run to the extracted ring;
+detector, pump, filter and vctrl_set as transistors) and ten reference cycles on transistors alone (inlock_n16)
+from settle_n16's end state with the reference stepped 500 ps late; step_err_pct compares inlock_n16 with the
+edge model started from its state.
 
-Power by block at tt, 800 MHz (CI b1977e3, transistors): bias_gen 0.072, ring_bias 0.232, ring_core 1.434,
-phase buffers (twelve) 6.656, divider 0.091, detector 0.017, pump 0.413 mW; 8.915 mW in all. The phase
-buffers are over the architecture's 6.45 mW line for the phases block since phase_buf's second attempt at
-the phase spacing (docs/blocks/phase_buf.md).
+### Further figures of the same run
 
-Jitter by source at N = 12 (estimate, CI b1977e3), ps rms: the bias path into the ring's tail 19.3..24.5, the
-ring's own noise 12.7..21.9 (sf_cold the largest), pump under 1.1, R2 under 0.8, divider and detector 0.16.
+- Calibration at tt (64-cycle search at mid, 1024-cycle in-band counts at the guard levels, 1024-cycle gain
+  counts, trim = round(2701 / dc)): band / trim / lock vctrl / local gain / bandwidth for N = 12..16: 6 / 10 /
+  0.795 V / 260.6 MHz/V / 2.512 MHz; 7 / 11 / 0.891 / 252.5 / 2.474; 8 / 11 / 0.824 / 292.3 / 2.649; 10 / 12 /
+  0.837 / 283.1 / 2.613; 11 / 13 / 0.936 / 277.7 / 2.603. Filter in place at tt: C1 1.141 pF, R2 9.563 kOhm, C2
+  37.711 pF. The filter, the pump's unit and the logic's constant 2701 are the second cut's: the ring's local
+  gain rose (about 250..300 MHz/V at the lock points, 220..260 before), the trims fell to 10..13 of 31, and
+  every bandwidth lands within 2.45..2.77 MHz at the five corners, so nothing was re-sized.
+- Lock at tt from calibration's end state (vctrl and C2 at 0.85 V): N = 16 1.546 us, final phase +42.0 ps;
+  N = 12 0.606 us, +35.0 ps.
+- Power at tt, 800 MHz (N = 16), eight phases each loaded by 4 x 15 fF and 100 fF, by block, averaged over
+  the end of the whole run (DR-7), against the plan's lines (architecture, Noise and matching):
 
-![phase noise by source at tt](phase_noise_tt.png)
+  | block | bias_gen | ring_bias | ring_core | phase_buf x 12 | div | pfd | cp | vctrl_set | total |
+  |---|---|---|---|---|---|---|---|---|---|
+  | mW | 0.072 | 0.647 | 3.160 | 6.584 | 0.091 | 0.017 | 0.384 | 0.000 | 10.954 |
+  | plan | 0.1 (with pfd) | 0.5 | 3.4 | 7.5 | 0.1 | | 0.5 | | 12.1 |
+
+  ring_bias is over its line by 0.15 mW (its 8 x control copy: the control path's noise falls with the control
+  diode's current); the total is under the table's 12.1 mW, and 12.42 mW with the logic's 1.47 mW from the flow.
+- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.9 ps, divider delay 170.4 ps,
+  standby leakage into vctrl 0.0145 nA, ring turn-on 2.07 ns measured with band_byp closed as the logic holds it,
+  so the band gate's wake is in it, pump wake 50 ns): after 100 us of standby (droop 0.027 mV), wake to within
+  20 ps of the final phase at eight held ring phases 0.58, 0.76, 0.90, 0.98, 1.06, 1.12, 0.08, 0.22 us; the
+  worst is 1.120 us.
+- Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity from 40
+  charge kicks, .noise at the cycle's bias points, the two tail gates' .noise through their own df/dv, and the
+  pump's; not a noisy transient). The bias column is both paths together (their correlation in it); band and
+  control are each path alone:
+
+  | corner | ring | bias | band | control | pump | R2 | divider and detector | total |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 8.27 | 8.34 | 0.23 | 8.35 | 1.00 | 0.76 | 0.14 | 11.81 |
+  | ss_hot | 6.60 | 7.31 | 0.24 | 7.31 | 1.16 | 0.77 | 0.14 | 9.95 |
+  | ff_cold | 10.21 | 10.70 | 0.16 | 10.71 | 0.90 | 0.76 | 0.15 | 14.84 |
+  | sf_cold | 12.76 | 10.36 | 0.21 | 10.37 | 1.00 | 0.86 | 0.14 | 16.49 |
+  | fs_hot | 6.91 | 7.48 | 0.19 | 7.48 | 1.10 | 0.74 | 0.15 | 10.27 |
+
+  Against the plan's lines (ring 6.5, band 1.5, control 3): the band path is met everywhere, the ring and the
+  control path are not; the third attempt's record and what is out of reach are in
+  docs/failures/jitter-bias-path-over-budget.md (Attempt 3).
+- Spur: V1 (vctrl's 50 MHz ripple) 38.7 uV at tt, a static offset of 77.5 ps.
+- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/): eleven cases
+  (band_bypass among them) and the Verilator lint, no failure.
+- Planted faults (signoff's fault check, same run): dr5_phase_load_dropped, dr3_vctrl_set_weak,
+  dr1_search_n_x_64 and dr2_vr_from_bias (plarx.toml) and layout_tap_on_wrong_node (ring.toml), each caught.
+- The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate): setup slack
+  0.285 ns, hold slack 0.105 ns, 0 DRC violations, the reset case on the synthesised netlist passed, 20,437 um^2
+  of cells, 1.47 mW at the slow corner (OpenSTA's default activity).
+
+
+### Plots
+
+The lock transient at tt, N = 16 (docs/plots/lock.py, `make plots`) and the phase noise by source at tt, N = 12
+(docs/plots/phase_noise.py) are from the signoff run at commit 32666db (the same figures as CI d8ea947-2core). The
+ring's tuning curves at tt are the second cut's (CI b1977e3, docs/plots/tuning.py), not redrawn for the third cut,
+whose ring bench measures only the bands that bear on a row.
 
 ![lock at tt, N = 16](lock_tt.png)
 
-Lock from power-up on transistors (make powerup-corners on commit 565c980, the design of the figures above;
-README, Runs outside CI): 1.81..3.19 us at tt, ss_hot, ff_cold and sf_cold from the supply's ramp, the release at 1.0 us; fs_hot not measured
-(the run was killed for want of memory). On commit a6d132b (the first drawing): 1.85..3.03 us at all five
-corners. Whole transistor loop from calibration's end state at all
-five corners (make loop-corners, commit 1a917cd, schematic): 1.07..1.81 us.
+![phase noise by source at tt](phase_noise_tt.png)
+
+![tuning curves at tt, second cut](tuning_tt.png)
 
 ## Drawn blocks
 
-| block | size | checks | run |
-|---|---|---|---|
-| ring_core (layout/ring_core.tcl) | 36.7 x 54.0 um, 2004.5 um^2 | DRC 0 (Magic, KLayout), LVS match (28 devices) | CI b1977e3 (signoff/ring.toml) |
-| ring_bias (layout/ring_bias.tcl) | 108.3 x 197.2 um, 21,361 um^2 | DRC 0, LVS match (58 devices) | CI b1977e3 |
-| plarx_ctrl (flow/) | 20,436 um^2 of cells, 1.43 mW at the slow corner (OpenSTA's default activity) | routed, DRC 0 | CI b1977e3 (flow bench) |
-
-The extracted ring runs at 0.98..1.11 of the wire-loaded schematic (16.0..17.7 fF of wiring a ring node
-against an estimate of 15 fF; README, Drawn blocks).
+ring_core (5,070 um^2) and ring_bias (96.6 x 256.3 um, 24,768 um^2) are each drawn by one Magic Tcl script
+(layout/ring_core.tcl, layout/ring_bias.tcl: the kit's device generators, the block's own placement and
+wiring; what is placed where and why is in each script's head and in the Drawn sections of
+docs/blocks/ring_core.md and ring_bias.md, with their runs). The ring's eight taps are equal: the four stages sit
+around one channel in which every ring node is one full-width track with two drops across it, so every
+stage-to-stage link has the same length and neighbours; pairs and loads are common-centroid with dummies, guard
+rings surround each row, and vtb, vtc and slp run outside the ring nodes. Each ring node carries 31.4..33.3 fF of
+extracted wiring (the pair ten times as wide), and the extracted ring runs at 0.877..0.928 of the wire-loaded
+schematic at tt (benches/xfactor.py by hand on commit 2ff2009, ring_bias as its schematic on both sides,
+docs/blocks/ring_core.md; not run again on the final ring_bias). ring_bias's band gate vtb stays out of the routing
+channel and away from the logic lines; its resistors extract at the schematic's lengths. Both pass
+signoff/ring.toml in CI d8ea947-2core.
 
 ![ring_core](layout_ring_core.png)
 
+![ring_bias](layout_ring_bias.png)
+
+## Runs outside CI
+
+Every run in this section is of the second cut (the designs of the commits named), not of the third cut
+under Results; they were not run again on it.
+
+
+- `make loop-corners`, the whole transistor loop from calibration's end state (both N as whole transistor
+  runs, 2.4 us after the release) at the five corners, on the design of commit 1a917cd (the wire-loaded
+  schematic, before the ring was drawn), started 07:59 UTC on 2026-12-21 (build/run/loop-corners/CORNER.txt):
+
+  | corner | lock N = 16 / N = 12, us | final phase N = 16 / N = 12, ps | step_err_pct | exit |
+  |---|---|---|---|---|
+  | tt | 1.586 / 1.506 | 38.72 / 36.29 | 8.09 | 0 |
+  | ss_hot | 1.506 / 1.806 | 49.38 / 48.22 | 7.36 | 0 |
+  | sf_cold | 1.086 / 1.446 | 41.73 / 30.82 | 7.86 | 0 |
+  | fs_hot | 1.286 / 1.286 | 37.04 / 33.68 | 4.81 | 0 |
+  | ff_cold | 1.066 / 1.126 | 36.40 / 20.58 | 8.15 | 0 |
+
+  On transistors alone the loop locks at all five corners, 1.07..1.81 us after the release; the whole runs
+  lock 0.04..0.14 us sooner than CI's settling runs with the behavioural ring at the four other corners.
+- `make powerup-corners`, the lock from power-up on transistors (a 50 ns supply ramp, bias_gen and the pump
+  settling, the release at 1.0 us, codes from the corner's calibration), lock time counted from the start of
+  the supply's ramp (build/run/powerup-corners/CORNER.txt). On the design of commit 565c980 (the design of
+  CI b1977e3), `make -j5 powerup-corners` started 19:10 UTC on 2026-12-21; on commit a6d132b (the first
+  drawing of both ring blocks), started 15:31 UTC the same day, one corner at a time:
+
+  | corner | 565c980: band N = 16 / N = 12 | 565c980: lock N = 16 / N = 12, us | a6d132b: lock N = 16 / N = 12, us |
+  |---|---|---|---|
+  | tt | 9 / 3 | 2.345 / 2.685 | 2.185 / 1.845 |
+  | ss_hot | 15 / 6 | 2.985 / 3.185 | 2.525 / 3.025 |
+  | ff_cold | 4 / 0 | 2.005 / 2.065 | 1.905 / 1.985 |
+  | sf_cold | 8 / 3 | 2.325 / 1.805 | 1.845 / 2.405 |
+  | fs_hot | 7 / 1 | 2.485 / 2.605 (run alone on commit 0ac05eb, below) | 2.265 / 2.585 |
+
+  On the design of CI b1977e3 the loop locks from power-up at all five corners, 0.8..2.2 us after the release.
+  fs_hot was not measured in the five-corner run (ten power-up runs at once, each ngspice holding about 2.7 GB
+  with every vector kept, outgrew the machine's 23 GB and one was killed); the power-up decks now keep only
+  the vectors they read, and `make build/run/powerup-corners/fs_hot.txt` on commit 0ac05eb (the same
+  design; only the benches' `save` lines differ), started 01:15 UTC on 2026-12-22, gave the fs_hot row: bands
+  7 / 1, lock 2.485 / 2.605 us from the supply's ramp, exit 0.
+- The crossings the specification allows (slow and cold, fast and hot at low supply, passives against
+  transistors) for every block: docs/crossings.md. Every block works there; cp misses its 2 % mismatch at
+  fast-and-hot (3.85 % at code 8), reported in docs/failures/cp-trim-switch-hot-leakage.md.
+- The jitter estimate at N = 16 and 12 at all five corners (benches/noise.py by hand): N = 12 was the worse
+  at every corner, which is why CI runs N = 12 alone.
+
 ## Limits of use
 
-- Phase spacing under mismatch (24..32 ps worst sample) and jitter (23..33 ps, estimate) miss the
-  specification; the causes and the next attempts are in signoff/pending and docs/failures/.
-- Band and trim chosen at one temperature end keep vctrl inside the pump's range at the other at every
-  corner, but the loop's bandwidth there falls to 1.58 MHz or rises to 4.0 MHz (drift rows): the trim does
-  not follow the ring's gain over temperature.
+- Phase spacing under mismatch (19.8..26.4 ps, the worst of 30 samples at each corner) misses the specification's
+  8 ps; jitter (estimate at N = 12) is met at tt, ss_hot and fs_hot and missed at ff_cold (14.84 ps) and sf_cold
+  (16.49 ps). The causes and the attempts are in signoff/pending and docs/failures/.
+- Band and trim chosen at one temperature end keep vctrl inside the pump's range at the other at every corner
+  (drift_margin), but the loop's bandwidth there falls to 1.56 MHz or rises to 3.87 MHz (drift rows): the trim
+  does not follow the ring's gain over temperature.
 - The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.
+- Lock is not a clock monitor: while ref_clk is missing, lock holds its last value (section Bad inputs).
