@@ -234,9 +234,13 @@ class EdgeLoop:
         self.last_edge = -math.inf   # the last ring edge's phase
 
     def ref_edges(self, t0, t1):
-        """Reference rising edges in (t0, t1]: ref_phase + k / f_ref, k >= 0."""
+        """Reference rising edges in (t0, t1]: ref_phase + k / f_ref, k >= 0.
+
+        The count starts at k = floor((t0 - ref_phase) f_ref), an edge at or before t0 as a rule: for t0 a
+        rounding error before edge k that product rounds up to k itself, and a start at floor + 1 dropped
+        edge k. Each candidate is kept or not by comparing its own time with t0."""
         f = self.p.f_ref
-        k0 = max(0, math.floor((t0 - self.ref_phase) * f) + 1)
+        k0 = max(0, math.floor((t0 - self.ref_phase) * f))
         out = []
         k = k0
         while True:
