@@ -200,20 +200,30 @@ def model_bench(bench):
 
 
 def jitter_and_relock(bench, m):
-    """The jitter estimate by source (benches/noise.py) at N = 12, and at ss_hot the relock after standby on
+    """The jitter estimate by source (benches/noise.py) at N = 12, the locked loop's jitter on the edge model
+    with the ring's own c from that estimate (benches/noise.py loop_rows), and at ss_hot the relock after standby on
     the edge model fitted at this corner (benches/fit.py, model/relock.py), N = 16. Each part that cannot run
     prints its reason and no figure, so its row fails while the rows above keep theirs."""
     from benches import fit, noise
     from model import relock
 
     ns = tuple(n for n in N_JITTER if n in m["chosen"])
+    results = None
     if len(ns) < len(N_JITTER):
         print(f"# jitter: calibration ends in err at N = {sorted(set(N_JITTER) - set(ns))}: no jitter_ps")
     else:
         try:
-            noise.jitter_rows(bench, m, ns=ns)
+            results = noise.jitter_rows(bench, m, ns=ns)
         except Exception as error:   # any failure leaves the jitter row without its figure, so it fails
             print(f"# jitter: {type(error).__name__}: {error}: no jitter_ps")
+    if results is None:
+        print("# loop jitter: no ring c without the jitter estimate: no loop_jabs_ps")
+    else:
+        n = max(results, key=lambda k: results[k][0]["jitter_total_ps"])   # the jitter row's N
+        try:
+            noise.loop_rows(bench, m, results, n)
+        except Exception as error:   # the locked loop's figures alone go missing
+            print(f"# loop jitter: {type(error).__name__}: {error}: no loop_jabs_ps")
     n = N_RELOCK
     if bench.corner not in RELOCK_CORNERS:
         print(f"# relock: run at {', '.join(RELOCK_CORNERS)} only, where its row is judged")

@@ -29,6 +29,7 @@ from benches.bench import F_REF, N_LOCK, T_D, Bench, bits, logic  # noqa: E402
 from benches.edges import read_wrdata  # noqa: E402
 from benches.ngspice import SimError, echo, run  # noqa: E402
 from model import noise as nm  # noqa: E402
+from model import stats  # noqa: E402
 
 KICKS = 40            # charge kicks at q, one a phase of the cycle: with 20 the ISF's peak fell between kicks (Gamma_rms^2
                       # 4.9 % low; jitter_ring 13.81 ps against 14.21 with 40 at tt, N = 12, by hand on commit ff5f578,
@@ -49,6 +50,10 @@ DI_TAIL = {"vtb": 0.05e-6, "vtc": 0.5e-6}   # A into each gate for df/dv: about 
 SIGMA_DET = 0.3e-12   # s rms a reference edge, divider and detector together: a stated allowance (see below)
 T_ON = 0.34e-9        # s, up and dn both on each reference period in lock: the detector's minimum width at tt
 RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+LOOP_PERIODS = 10000  # reference periods of the locked loop's seeded run (loop_rows): J_abs's correlation time is
+                      # about 1 / (2 pi f_L), 3 periods, so about 1600 independent samples, near 2 % of rms; three
+                      # seeds gave 0.1099, 0.1131, 0.1117 ps on a tt-like loop (by hand, 2026-12-22)
+LOOP_SETTLE = 200     # reference periods run before the edges are taken: 4 us, some 30 times the loop's settling
 
 # SIGMA_DET: the divider is retimed by the ring's own clock, so its edge carries the ring's phase; the
 # detector's edges are kit inverters with 54..77 ps edges into 15 fF, whose kT/C noise gives about 0.02 ps a
@@ -579,6 +584,84 @@ def jitter_rows(bench, m, ns=N_LOCK):
     print(f"jitter_n = {worst}\njitter_ps = {results[worst][0]['jitter_total_ps']:.4f}")
     print(f"jitter_core_min = {(done.ru_utime + done.ru_stime - core.ru_utime - core.ru_stime) / 60:.2f}")
     return results
+
+
+def ring_white_share(w, f0, n, state, filt):
+    """The frequency-domain estimate's ring share with the free ring's white part alone (fl = 0): the same
+    high-pass |1 - H|^2, loop (sampled, with the detector's lag T_ref/2 and T_D) and band as jitter_by_source's
+    ring column. Set against the edge model's J_abs it leaves only the transfer and the band between them;
+    against the ring column, the ring's flicker."""
+    f = nm.grid()
+    h = nm.closed_loop_h(state["icp"], state["k_local"], n, filt, f, 1 / F_REF, T_D)
+    return nm.rms_jitter(f, np.abs(1 - h) ** 2 * nm.ring_free(f, w, 0.0), f0)
+
+
+def loop_rows(bench, m, results, n):
+    """The locked loop's jitter by its standard-deviation definitions (the top-down PLL method, section 2.1):
+    the edge model fitted at this corner for N = n (benches/fit.py: this corner's ring points, filter and pump
+    from m, the detector's reset delay and skew and the divider's delay measured here), its ring given the
+    free ring's white period jitter J_per = sqrt(c / f) at the locked frequency f = n F_REF ((2.5)), with c the
+    ring's own white (1/f^2) phase noise at this corner from jitter()'s figures (ring_c_s: (2.6), (2.7)); run
+    LOOP_SETTLE then LOOP_PERIODS reference periods with numpy's generator seeded stats.JITTER_SEED, and J_per,
+    J_abs over every ring rising edge ((2.1), (2.2)). The in-lock leakage at vctrl is not measured: i_leak = 0
+    (a constant leak only offsets the locked phase). Prints loop_* lines; raises on any failure, printing nothing.
+
+    Against the frequency-domain estimate's ring share (jitter_ring): the model's ring noise is white only,
+    the estimate's holds the ring's flicker too, its loop carries the detector's T_ref/2 lag, and it integrates
+    10 kHz..25 MHz; ring_white_share() takes the flicker out, so loop_jabs_to_white is the transfer and the band
+    alone."""
+    from benches import fit
+
+    fig, _, src = results[n]
+    state = m["chosen"][n]
+    c = fig["ring_c_s"]
+    if not (math.isfinite(c) and c > 0):
+        raise SimError(f"N = {n}: the ring's c is {c!r}")
+    core = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = time.process_time()
+    p = fit.loop_params(bench, m, n, detector=fit.detector_timing(bench, state["trim"]),
+                        t_div=fit.divider_delay(bench, n), i_leak=0.0)
+    j_ring = stats.ring_jitter(c, n * F_REF)
+    j_per, j_abs = stats.loop_jitter(p, band=state["band"], trim=state["trim"], n=n, v_lock=state["vctrl"],
+                                     j_ring=j_ring, periods=LOOP_PERIODS, settle=LOOP_SETTLE, seed=stats.JITTER_SEED)
+    white = ring_white_share(src["w"], fig["f0_mhz"] * 1e6, n, state, m["filter"])
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice_s = done.ru_utime + done.ru_stime - core.ru_utime - core.ru_stime
+    ratio = j_abs / (fig["jitter_ring_ps"] * 1e-12)
+    to_white = j_abs / white
+    print(f"loop_n = {n}\nloop_c_s = {c:.4g}   # the ring's own white phase noise, (2.6) and (2.7)"
+          f"\nloop_kappa = {stats.kappa(c):.4g}   # s^0.5, (2.4)"
+          f"\nloop_jring_ps = {j_ring * 1e12:.6g}   # the free ring's period jitter given the model, (2.5)"
+          f"\nloop_t_reset_ps = {p.t_reset * 1e12:.1f}\nloop_t_skew_ps = {p.t_skew * 1e12:.1f}"
+          f"\nloop_t_div_ps = {p.t_div * 1e12:.1f}"
+          f"\nloop_jper_ps = {j_per * 1e12:.6g}   # (2.1), every ring rising edge, {LOOP_PERIODS} reference periods"
+          f"\nloop_jabs_ps = {j_abs * 1e12:.6g}   # (2.2), the same edges"
+          f"\nloop_fd_white_ps = {white * 1e12:.6g}   # the estimate's ring share with the ring's white part alone"
+          f"\nloop_jabs_ratio = {ratio:.4f}   # loop_jabs_ps / jitter_ring_ps")
+    print(f"loop_jabs_to_white = {to_white:.4f}   # loop_jabs_ps / loop_fd_white_ps")
+    print(f"# loop_jabs_ratio: {agreement(ratio, to_white, fig['jitter_ring_ps'] * 1e-12, white)}")
+    print(f"loop_cpu_s = {time.process_time() - own + spice_s:.1f}   # the detector and divider runs "
+          f"({spice_s:.1f} s of ngspice) and the edge model")
+    return dict(c=c, kappa=stats.kappa(c), j_ring=j_ring, j_per=j_per, j_abs=j_abs, white=white, ratio=ratio)
+
+
+def agreement(ratio, to_white, ring_share, white):
+    """Which figure is right where the edge model's J_abs and the estimate's ring share differ by over 20 %:
+    the ring's flicker (the estimate's ring share over its white part alone) and the transfer with the band
+    (J_abs over the white-only estimate) each take their part."""
+    if 0.8 <= ratio <= 1.2:
+        return f"within 20 % ({ratio:.3f})"
+    flicker = ring_share / white
+    parts = [f"they differ by over 20 % ({ratio:.3f}): the ring's flicker makes the estimate's ring share "
+             f"{flicker:.3f} times its white part alone, which the model's white period jitter leaves out, so the "
+             "estimate's ring share is the right figure for the ring's noise"]
+    if not 0.8 <= to_white <= 1.2:
+        parts.append(f"and on the white part alone the model's J_abs is {to_white:.3f} of the estimate, whose "
+                     "sampled loop (the detector's T_ref/2 lag, over a charge pump's short pulses) peaks more: there the "
+                     "edge model's transfer is the right one")
+    else:
+        parts.append(f"; on the white part alone they agree ({to_white:.3f}): the two transfers and bands match")
+    return " ".join(parts)
 
 
 def main():

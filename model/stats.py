@@ -87,7 +87,8 @@ JITTER_SEED = 20261221   # the locked-loop jitter run's seed
 def loop_jitter(p, *, band, trim, n, v_lock, j_ring, periods=2000, settle=200, seed=JITTER_SEED):
     """(J_per, J_abs) of the locked loop's output: the edge model with the free ring's period jitter j_ring
     (ring_jitter(c, f0)), started at v_lock with fb on the reference, run `settle` reference periods,
-    then every ring rising edge over `periods` reference periods into (2.1) and (2.2).
+    then every ring rising edge over `periods` reference periods into (2.1) and (2.2); a count of edges other
+    than n a period (a slip, or no lock) raises.
 
     The loop holds the ring's random walk to about kappa sqrt(1 / (2 pi f_L)): J_abs falls as the loop
     bandwidth rises (the self-biased chapter's H_VCO, (3.4)), J_per stays near j_ring.
@@ -103,6 +104,7 @@ def loop_jitter(p, *, band, trim, n, v_lock, j_ring, periods=2000, settle=200, s
     for k in range(settle + 1, settle + periods + 1):
         loop.advance(k * t_ref, band=band, trim=trim, n=n)
     edges = np.array(loop.ring_edges)
-    if edges.size < periods * n * 0.9:
-        raise RuntimeError(f"{edges.size} ring edges in {periods} reference periods at N = {n}: the loop is not locked")
+    if abs(edges.size - periods * n) > 1:     # in lock n a period, give or take the one at either end
+        raise RuntimeError(f"{edges.size} ring edges in {periods} reference periods at N = {n}: the loop slipped "
+                           "or is not locked")
     return period_jitter(edges), absolute_jitter(edges)
