@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 V_FADE = 0.1      # V past a compliance end over which that side's pump current falls linearly to 0
+PHASE_TOL = 1e-9  # ring cycles: a ring edge is placed to within this of its phase (1.7e-18 s at 600 MHz)
 
 
 @dataclass
@@ -323,12 +324,21 @@ class EdgeLoop:
         return self.p.ring_scale * (a[k] + g[k] * v)
 
     def _reach(self, flow, seg, dt, cycles):
-        """The time in (0, dt] at which the ring has run `cycles` cycles (Newton on the closed-form
-        integral, kept inside its bracket); None if it does not get there by dt."""
+        """The time in [0, dt] at which the ring has run `cycles` cycles (Newton on the closed-form
+        integral, kept inside its bracket); None if it does not get there by dt.
+
+        An edge within PHASE_TOL of the interval's end is at its end, and one at or behind the interval's
+        start (cycles <= 0, the phase a rounding error past it) at its start: otherwise a caller's step
+        ending at a ring edge left the phase a rounding error past a whole cycle with the edge not seen,
+        and the next interval counted on from the cycle after it."""
+        if cycles <= 0:
+            return 0.0
         lo, hi = 0.0, dt
         total = self._cycles(flow, seg, 0.0, dt)
-        if total < cycles:
+        if total < cycles - PHASE_TOL:
             return None
+        if total <= cycles + PHASE_TOL:
+            return dt
         t = min(dt, cycles / self._freq(flow, seg, 0.0))
         for _ in range(60):
             err = self._cycles(flow, seg, 0.0, t) - cycles
@@ -336,7 +346,7 @@ class EdgeLoop:
                 hi = t
             else:
                 lo = t
-            if abs(err) < 1e-9:
+            if abs(err) < PHASE_TOL:
                 return t
             t_new = t - err / self._freq(flow, seg, t)
             t = t_new if lo < t_new < hi else 0.5 * (lo + hi)

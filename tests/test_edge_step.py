@@ -67,3 +67,31 @@ def test_reference_edge_after_a_time_a_rounding_error_before_it(f_ref):
         hits += math.floor(t0 * f_ref) == k        # the product rounds up to k
         assert loop.ref_edges(t0, k / f_ref) == [k / f_ref], k
     assert hits > 0                                # the case the test is for does occur
+
+
+@pytest.mark.parametrize("end", ["exact", "one_ulp_before", "one_ulp_after"])
+def test_ring_edges_do_not_depend_on_the_step_end(end):
+    """Every ring edge recorded (as for the jitter statistics), the ring free at 700 MHz from phase 0.3 with
+    the divider at N = 14: stepped to each ring edge k - 0.3 cycles, or a rounding error either side of it,
+    the same ring and fb edges within 1 fs as stepped to the middle of each ring period."""
+    ring = RingCurves([(9, v, 700e6 + 250e6 * (v - 0.85)) for v in (0.35, 1.35)])
+    p = LoopParams(ring=ring, c1=C1, r2=R2, c2=C2, i_up_unit=I_UNIT, i_dn_unit=I_UNIT)
+    f = 700e6
+    shift = {"exact": lambda t: t, "one_ulp_before": lambda t: math.nextafter(t, 0.0),
+             "one_ulp_after": lambda t: math.nextafter(t, 1.0)}[end]
+
+    def run(ends):
+        loop = EdgeLoop(p, v1=0.85, v2=0.85, phase=0.3)
+        loop.ring_edges = []
+        for t in ends:
+            loop.advance(t, band=9, trim=0, n=14, pfd_rst=1)
+        loop.advance(ends[-1] + 2e-9, band=9, trim=0, n=14, pfd_rst=1)
+        return loop
+
+    at = run([shift((k - 0.3) / f) for k in range(1, 400)])
+    between = run([(k + 0.2) / f for k in range(1, 400)])
+    assert len(between.ring_edges) == 400 and len(between.fb_edges) == 28
+    assert len(at.ring_edges) == len(between.ring_edges)
+    assert np.max(np.abs(np.array(at.ring_edges) - between.ring_edges)) < 1e-15
+    assert len(at.fb_edges) == len(between.fb_edges)
+    assert np.max(np.abs(np.array(at.fb_edges) - between.fb_edges)) < 1e-15
