@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 V_FADE = 0.1      # V past a compliance end over which that side's pump current falls linearly to 0
+PHASE_TOL = 1e-9  # ring cycles: a ring edge is placed to within this of its phase (1.7e-18 s at 600 MHz)
 
 
 @dataclass
@@ -234,9 +235,13 @@ class EdgeLoop:
         self.last_edge = -math.inf   # the last ring edge's phase
 
     def ref_edges(self, t0, t1):
-        """Reference rising edges in (t0, t1]: ref_phase + k / f_ref, k >= 0."""
+        """Reference rising edges in (t0, t1]: ref_phase + k / f_ref, k >= 0.
+
+        The count starts at k = floor((t0 - ref_phase) f_ref), an edge at or before t0 as a rule: for t0 a
+        rounding error before edge k that product rounds up to k itself, and a start at floor + 1 dropped
+        edge k. Each candidate is kept or not by comparing its own time with t0."""
         f = self.p.f_ref
-        k0 = max(0, math.floor((t0 - self.ref_phase) * f) + 1)
+        k0 = max(0, math.floor((t0 - self.ref_phase) * f))
         out = []
         k = k0
         while True:
@@ -319,12 +324,21 @@ class EdgeLoop:
         return self.p.ring_scale * (a[k] + g[k] * v)
 
     def _reach(self, flow, seg, dt, cycles):
-        """The time in (0, dt] at which the ring has run `cycles` cycles (Newton on the closed-form
-        integral, kept inside its bracket); None if it does not get there by dt."""
+        """The time in [0, dt] at which the ring has run `cycles` cycles (Newton on the closed-form
+        integral, kept inside its bracket); None if it does not get there by dt.
+
+        An edge within PHASE_TOL of the interval's end is at its end, and one at or behind the interval's
+        start (cycles <= 0, the phase a rounding error past it) at its start: otherwise a caller's step
+        ending at a ring edge left the phase a rounding error past a whole cycle with the edge not seen,
+        and the next interval counted on from the cycle after it."""
+        if cycles <= 0:
+            return 0.0
         lo, hi = 0.0, dt
         total = self._cycles(flow, seg, 0.0, dt)
-        if total < cycles:
+        if total < cycles - PHASE_TOL:
             return None
+        if total <= cycles + PHASE_TOL:
+            return dt
         t = min(dt, cycles / self._freq(flow, seg, 0.0))
         for _ in range(60):
             err = self._cycles(flow, seg, 0.0, t) - cycles
@@ -332,7 +346,7 @@ class EdgeLoop:
                 hi = t
             else:
                 lo = t
-            if abs(err) < 1e-9:
+            if abs(err) < PHASE_TOL:
                 return t
             t_new = t - err / self._freq(flow, seg, t)
             t = t_new if lo < t_new < hi else 0.5 * (lo + hi)
