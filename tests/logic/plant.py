@@ -195,8 +195,8 @@ class Plant:
         if self.ref_stop and half == self.ref_stop[0]:
             # the model's reference grid starts again where ref_clk does
             self.loop.ref_phase = self.ref_stop[1] / 2 / F_REF
-        # the model's own expression for its edges: a t_end one ulp off a reference edge that an fb
-        # edge meets loses that reference edge in the detector
+        # the model's own expression for its edges, k / (2 f_ref); before DR-17's fix a t_end one ulp off a
+        # reference edge lost that edge, and the model now gives the same edges either way (tests/test_edge_step.py)
         edges = self.loop.advance(half / 2 / F_REF, **c)
         if edges:
             self.queue += edges
