@@ -3,7 +3,7 @@ Plarx design review
 
 The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
 a second reading without simulation (cases 1..5), and a reading of the first loop as landed
-(DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22; DR-17, DR-19
+(DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22; DR-19
 and DR-22 are not built yet and stand in signoff/pending). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
 loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
@@ -152,6 +152,20 @@ named here stand in the README under the run that made them; what is not met is 
      - serious
      - In standby the pump stays enabled with pfd_rst set, both currents in its dump.
      - tests/test_pump_standby.py (ss_hot against 1 nA); the relock model replays the measured leakage.
+   * - DR-17
+     - The edge model's answer depended on where its caller's step ended: at tt (tests/cases ring curves, band 3,
+       trim 12, the filter and pump unit of CI b1977e3) stepped to k / f_ref - 1e-22 s it lost reference edges
+       (39 and 44 in 1000 periods at 50 MHz, 33 and 37 at 40 MHz); with every ring edge recorded, a step ending
+       at a ring edge lost it and moved fb a ring period. The review's fall of vctrl to 0.28 V names no pump
+       unit and was not remade.
+     - moderate
+     - model/edge.py: the reference edges are counted from floor((t0 - ref_phase) f_ref) and each is kept by its
+       own time; a ring edge within 1e-9 cycles of an interval's end is placed at its end
+       (docs/failures/model-reference-edge-lost-at-step-end.md).
+     - tests/test_edge_step.py: the same loop stepped to k / f_ref, +-1e-22 s, one rounding error before and
+       k (1 / f_ref), at 50 and 40 MHz, gives the same reference edges and fb edges within 1 fs (four cases
+       failed before the fix); ring and fb edges stepped at, before and after each ring edge against stepped
+       between (three failed before); in every CI run's pytest.
    * - DR-18
      - Filtering the bank alone leaves the V-to-I's share (a third of the bias path's variance, 12.0 ps at
        tt, N = 12) unfiltered; the V-to-I supplies 54..63 % of the tail reference at the lock point.
