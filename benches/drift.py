@@ -23,7 +23,7 @@ NAMES = {T_COLD: "cold", T_HOT: "hot"}
 N_JITTER = (12,)             # the jitter row's worst N: N = 12 alone, to keep CI's time; it was the worse of
                              # N = 12 and 16 at all five corners when both ran (benches/noise.py by hand, 2026-12-21)
 RELOCK_CORNERS = ("ss_hot",) # the relock row's corner (the specification's slow corner)
-N_RELOCK = 16
+N_RELOCK = N_ALL             # DR-22: every N, each with its own band, trim, lock point, leakage and ring turn-on
 CP_ON = 50e-9                # the pump's charge right within 50 ns of pfd_rst falling in its standby state
                              # (benches/blocks/cp_standby_wake.sp, ss_hot, one 20 ns cycle of resolution)
 
@@ -201,8 +201,9 @@ def model_bench(bench):
 
 def jitter_and_relock(bench, m):
     """The jitter estimate by source (benches/noise.py) at N = 12, and at ss_hot the relock after standby on
-    the edge model fitted at this corner (benches/fit.py, model/relock.py), N = 16. Each part that cannot run
-    prints its reason and no figure, so its row fails while the rows above keep theirs."""
+    the edge model fitted at this corner (benches/fit.py, model/relock.py) at every N and relock.PHASES held
+    ring phases, the worst printed (DR-22). Each part that cannot run prints its reason and no figure, so its
+    row fails while the rows above keep theirs."""
     from benches import fit, noise
     from model import relock
 
@@ -214,25 +215,42 @@ def jitter_and_relock(bench, m):
             noise.jitter_rows(bench, m, ns=ns)
         except Exception as error:   # any failure leaves the jitter row without its figure, so it fails
             print(f"# jitter: {type(error).__name__}: {error}: no jitter_ps")
-    n = N_RELOCK
     if bench.corner not in RELOCK_CORNERS:
         print(f"# relock: run at {', '.join(RELOCK_CORNERS)} only, where its row is judged")
         return
-    if n not in m["chosen"]:
-        print(f"# relock: calibration ends in err at N = {n}: no relock_us")
+    missing = [n for n in N_RELOCK if n not in m["chosen"]]
+    if missing:
+        print(f"# relock: calibration ends in err at N = {missing}: no relock_us")
         return
-    c = m["chosen"][n]
+    cpu_start = time.process_time() + cpu_seconds()
     try:
-        p = fit.corner_params(bench, m, (n,))[n]
-        ring_on = fit.ring_turn_on(bench, c["band"], c["vctrl"])
-        r = relock.relock(p, band=c["band"], trim=c["trim"], n=n, ring_on_s=ring_on, cp_on_s=CP_ON)
+        params = fit.corner_params(bench, m, N_RELOCK)
+        ring_on, by_n = {}, {}
+        for n in N_RELOCK:
+            c = m["chosen"][n]
+            # one turn-on run a band: two ratios in one band share it
+            if c["band"] not in ring_on:
+                ring_on[c["band"]] = fit.ring_turn_on(bench, c["band"], c["vctrl"])
+            by_n[n] = relock.relock(params[n], band=c["band"], trim=c["trim"], n=n, ring_on_s=ring_on[c["band"]],
+                                    cp_on_s=CP_ON)
+        n_worst, worst = relock.worst_of(by_n)
     except Exception as error:   # the same for relock: no figure, its row fails
         print(f"# relock: {type(error).__name__}: {error}: no relock_us")
         return
+    p = params[N_RELOCK[0]]
     print(f"relock_t_reset_ps = {p.t_reset * 1e12:.1f}\nrelock_t_div_ps = {p.t_div * 1e12:.1f}"
-          f"\nrelock_i_leak_na = {p.i_leak * 1e9:.4f}\nrelock_ring_on_ns = {ring_on * 1e9:.3f}"
           f"\nrelock_cp_on_ns = {CP_ON * 1e9:.0f}   # the pump's wake in its standby state, measured bound"
-          f"\nrelock_droop_mv = {r.droop_v * 1e3:.3f}")
-    for phase, t in sorted(r.by_phase.items()):
-        print(f"relock_phase{round(phase * relock.PHASES)}_us = {t * 1e6:.3f}")
-    print(f"relock_us = {r.worst_s * 1e6:.3f}")
+          f"\nrelock_phases = {relock.PHASES}")
+    for n, r in sorted(by_n.items()):
+        band = m["chosen"][n]["band"]
+        print(f"relock_n{n}_band = {band}\nrelock_n{n}_ring_on_ns = {ring_on[band] * 1e9:.3f}"
+              f"\nrelock_n{n}_i_leak_na = {params[n].i_leak * 1e9:.4f}\nrelock_n{n}_droop_mv = {r.droop_v * 1e3:.3f}"
+              f"\nrelock_n{n}_first_error_min_ps = {min(r.first_error.values()) * 1e12:.1f}   # the first fb edge"
+              f" against its reference edge, + late\nrelock_n{n}_first_error_max_ps = "
+              f"{max(r.first_error.values()) * 1e12:.1f}"
+              f"\nrelock_n{n}_best_us = {min(r.by_phase.values()) * 1e6:.3f}"
+              f"\nrelock_n{n}_worst_phase = {r.worst_phase:.4f}   # ring cycles held at standby"
+              f"\nrelock_n{n}_us = {r.worst_s * 1e6:.3f}")
+    print(f"relock_worst_n = {n_worst}\nrelock_us = {worst.worst_s * 1e6:.3f}"
+          f"\nrelock_cpu_min = {(time.process_time() + cpu_seconds() - cpu_start) / 60:.2f}   # its ngspice runs and"
+          " the model")

@@ -3,7 +3,9 @@ delay and skew, the divider's delay, the pump's unit currents, the standby leaka
 LoopParams built from them with calibrate.py's ring points, filter values and vctrl_set levels; and the
 ring's turn-on for the relock. Nothing is cached.
 
-    python3 benches/fit.py CORNER [N]     by hand: prints the fitted parameters at that corner
+    python3 benches/fit.py CORNER [N]            by hand: prints the fitted parameters at that corner
+    python3 benches/fit.py CORNER [N] --restart  and the ring's turn-on under other kicks, and the relock model's
+                                                 first fb edge error and relock at each held phase
 """
 import os
 import re
@@ -97,12 +99,15 @@ def divider_delay(bench, n):
     return t_div
 
 
-def ring_turn_on(bench, band, vctrl, k=24):
+def ring_turn_on(bench, band, vctrl, k=24, kick=20e-6, node="p0", tag="fit_ring_on"):
     """ring_on_s for model/relock.py: plarx_ring (every load in place) in standby with vctrl held, en_ring
     rising at 10 ns (bias_gen on throughout); the k-th rising edge of phase 0 after en at t_k, the settled
     frequency f from the next eight periods, and ring_on_s = t_k - t_en - k / f: the delay after which a
-    ring starting at full frequency from a whole cycle would give the same edges. A 0.1 ns, 20 uA kick
-    into ring node p0 at en stands for the noise that starts a real ring. The band filter's bypass is closed, as the
+    ring starting at full frequency from a whole cycle would give the same edges. A 0.1 ns kick (`kick` A,
+    20 uA unless given) drawn out of ring node `node` at en stands for the noise that starts a real ring:
+    in standby every ring node falls to one level, so the ring keeps no phase. The extracted ring starts
+    within 0.03 cycles of the same edges with no kick or 2 uA (ss_hot, bands 10 and 19, by hand on
+    2026-12-22), so its own asymmetry and the headers' turn-on set its phase. The band filter's bypass is closed, as the
     logic holds it from standby entry until lock after the wake (DR-21): the band gate's own wake (the headers' turn-on
     kicks it, and the bank's diode brings it back within 1 mV in 1.5..1.8 ns at tt and ss_hot,
     benches/blocks/ring_wake_tt.sp) is in the edges this run measures."""
@@ -112,13 +117,13 @@ def ring_turn_on(bench, band, vctrl, k=24):
     fixed = {"en_bias": 1, "band_byp": 1, **bits("b", band)}
     sources = "\n".join(f"v{p} {p} 0 dc {v if fixed.get(p) else 0}" for p in PORTS[1:24] if p != "en_ring")
     sources += (f"\nven_ring en_ring 0 pwl(0 0 10n 0 10.05n {v})\nvctl vctrl 0 dc {vctrl}"
-                "\nikick xtop.p0 0 pulse(0 20u 10.05n 20p 20p 0.1n 1)")
+                f"\nikick xtop.{node} 0 pulse(0 {kick:.6g} 10.05n 20p 20p 0.1n 1)")
     lines = [f"tran 20p {10e-9 + (k + 10) * 2e-9:.6g} 0 20p", "let tk = -1", "let tk8 = -1",
              f"meas tran tk when v(ph0)={v / 2} rise={k} td=10n",
              f"meas tran tk8 when v(ph0)={v / 2} rise={k + 8} td=10n",
              "let fring = 8 / (tk8 - tk)", f"let ton = tk - 10.025n - {k} / fring", echo("fring", "ton")]
     deck = bench.deck("ring turn-on after en_ring", sources, "\n".join(lines), top=False, body=ring)
-    values = run(deck, bench.folder, "fit_ring_on", ["fring", "ton"])
+    values = run(deck, bench.folder, tag, ["fring", "ton"])
     if not 50e6 < values["fring"] < 10e9:
         raise SimError(f"ring turn-on: no clean oscillation after en (f = {values['fring']:g})")
     return values["ton"]
@@ -180,8 +185,8 @@ def loop_params(bench, m, n, detector=None, t_div=None, i_leak=None):
 
 def corner_params(bench, m, ns):
     """{n: LoopParams} over the divide ratios ns, with one detector run (the pump at the first n's trim),
-    one divider-delay run (at the first n: the delay is one clk-to-fb stage whatever the swallow count) and
-    one leakage run for every lock point."""
+    one divider-delay run (at the first n: the delay is one clk-to-fb stage whatever the swallow count;
+    170.4..170.8 ps at N = 12..16, ss_hot, by hand on 2026-12-22) and one leakage run for every lock point."""
     detector = detector_timing(bench, m["chosen"][ns[0]]["trim"])
     t_div = divider_delay(bench, ns[0])
     cases = [(m["chosen"][n]["band"], m["chosen"][n]["trim"], m["chosen"][n]["vctrl"]) for n in ns]
@@ -200,6 +205,8 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("n", type=int, nargs="?", default=16)
     parser.add_argument("--folder", help="run folder (default build/run/fit/CORNER)")
+    parser.add_argument("--restart", action="store_true",
+                        help="the ring's turn-on under other kicks, and relock and first fb error by held phase")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
     bench = Bench(args.corner, folder=args.folder or root / "build" / "run" / "fit" / args.corner)
@@ -217,6 +224,27 @@ def main(argv=None):
     for band, v, f in sorted(p.ring.rows):
         print(f"ring_b{band}_{v:.4f}_mhz = {f / 1e6:.3f}")
     print(f"fit_wall_s = {wall:.1f}  # detector, divider, leakage and ring turn-on runs, one ngspice at a time")
+    if args.restart:
+        restart(bench, p, c, args.n, ring_on)
+
+
+KICKS = ((20e-6, "p0"), (2e-6, "p0"), (0.2e-6, "p0"), (0.0, "p0"), (20e-6, "n0"), (20e-6, "p2"))
+
+
+def restart(bench, p, c, n, ring_on):
+    """By hand: ring_on under each kick of KICKS (the restart phase follows what starts the ring), then the
+    relock model at the bench's held phases with the default kick's ring_on: the first fb edge's error and the
+    relock at each."""
+    from benches.drift import CP_ON
+    from model import relock
+
+    f = n * F_REF
+    for k, (amps, node) in enumerate(KICKS):
+        ton = ring_turn_on(bench, c["band"], c["vctrl"], kick=amps, node=node, tag=f"fit_ring_on_kick{k}")
+        print(f"ring_on_kick_{amps * 1e6:g}ua_{node}_ns = {ton * 1e9:.3f}   # {(ton - ring_on) * f:+.3f} ring cycles")
+    r = relock.relock(p, band=c["band"], trim=c["trim"], n=n, ring_on_s=ring_on, cp_on_s=CP_ON)
+    for ph in sorted(r.by_phase):
+        print(f"held_{ph:.4f}_first_error_ps = {r.first_error[ph] * 1e12:.1f}   # relock {r.by_phase[ph] * 1e6:.3f} us")
 
 
 if __name__ == "__main__":

@@ -53,3 +53,37 @@ def test_no_relock_is_no_number():
     """A pump that never turns on leaves the drooped loop unlocked: NoLock names the phase."""
     with pytest.raises(NoLock, match="held phase"):
         relock.relock(params(30e-9), **dict(WAKE, cp_on_s=10e-6))
+
+
+def test_worst_ratio_found_in_both_orders():
+    """DR-22: the ratio with the longest worst relock is picked whichever order the ratios come in."""
+    def result(worst):
+        return relock.Relock(worst_s=worst, worst_phase=0.5, by_phase={0.5: worst}, droop_v=0.0)
+
+    by_n = {12: result(1.28e-6), 13: result(1.22e-6), 16: result(1.14e-6)}
+    for order in (by_n, dict(reversed(list(by_n.items())))):
+        n, r = relock.worst_of(order)
+        assert n == 12 and r.worst_s == 1.28e-6
+    with pytest.raises(ValueError, match="no divide ratio"):
+        relock.worst_of({})
+
+
+def test_default_phases():
+    """At least 32 held phases by default (DR-22), each tried once."""
+    r = relock.relock(params(0.0), **WAKE)
+    assert relock.PHASES >= 32 and len(r.by_phase) == relock.PHASES
+    assert sorted(r.by_phase) == [k / relock.PHASES for k in range(relock.PHASES)]
+
+
+def test_first_fb_error_known_answer():
+    """The ring runs from its held phase once on, so at the divider's release it sits at
+    phase_h + f (2 T_ref - ring_on) = phase_h + 24.5 cycles (700 MHz, 5 ns); the first fb edge comes
+    (14 - frac) / f later plus t_div (300 ps), against the reference edge 14 / f after the release:
+    error = t_div - frac(phase_h + 0.5) / f, within 1 ps, and the smallest error relocks fastest."""
+    phases = [0.0, 0.1, 0.3, 0.45, 0.55, 0.7, 0.9]
+    r = relock.relock(params(0.0), phases=phases, **WAKE)
+    for ph in phases:
+        assert r.first_error[ph] == pytest.approx(300e-12 - ((ph + 0.5) % 1) / 700e6, abs=1e-12)
+    nearest = min(phases, key=lambda ph: abs(r.first_error[ph]))
+    assert nearest == 0.7 and r.by_phase[nearest] == min(r.by_phase.values())
+    assert r.by_phase[0.45] > r.by_phase[nearest] + 0.5e-6

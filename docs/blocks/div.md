@@ -55,8 +55,11 @@ first clk edge the divider takes: 0.12 ns .. T_clk + 0.12 ns at tt. t_cq is 0.14
 fb edge is up to one clk period early and at most about 0.28 ns late against the reference edge
 that follows the release, plus whatever delay rst_n has behind the reference edge in the logic.
 benches/blocks/divpfd_wake_tt.sp (700 MHz, N = 14, wake order of DR-8, 8 clk phases) measured
--0.28 .. +0.97 ns (fb early), and every first pair was counted as a pair. The model should carry
-this offset at wake.
+-0.28 .. +0.97 ns (fb early), and every first pair was counted as a pair. The relock model carries
+this offset: its first fb edge comes on the N-th ring edge after the release plus the measured
+clk-to-fb delay, so the error spans one ring period with the ring's phase at the release. It does not
+carry the release race, which only moves the latest of those phases (fb about one period early) to the
+best (fb just late). The failure note on the wake's first fb edge has the figures at ss_hot.
 
 ## Sizes and their reasons (the schematic carries each beside the device)
 
