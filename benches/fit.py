@@ -6,6 +6,7 @@ ring's turn-on for the relock. Nothing is cached.
     python3 benches/fit.py CORNER [N]            by hand: prints the fitted parameters at that corner
     python3 benches/fit.py CORNER [N] --restart  and the ring's turn-on under other kicks, and the relock model's
                                                  first fb edge error and relock at each held phase
+    ... --models HEADER                          with another kit header (a mismatch sample's)
 """
 import os
 import re
@@ -207,9 +208,15 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default build/run/fit/CORNER)")
     parser.add_argument("--restart", action="store_true",
                         help="the ring's turn-on under other kicks, and relock and first fb error by held phase")
+    parser.add_argument("--models", help="a kit header in place of build/kit/CORNER.spice (a mismatch sample's, "
+                                         "as signoff writes it in the sample's run folder)")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
     bench = Bench(args.corner, folder=args.folder or root / "build" / "run" / "fit" / args.corner)
+    if args.models:
+        if not Path(args.models).exists():
+            sys.exit(f"fit.py: {args.models} is missing")
+        bench.models = [str(Path(args.models).resolve())]
     m = measure(bench, (args.n,))
     t1 = time.time()
     p = corner_params(bench, m, (args.n,))[args.n]

@@ -35,15 +35,26 @@ ring_turn_on kicks ring node p0 with 20 uA for 0.1 ns at en, but the extracted r
 same edges within 0.03 cycles with a 2 uA kick, a 0.2 uA kick or none (bands 10 and 19). Its own
 asymmetry and the headers' turn-on set the phase. The same 20 uA kick at n0 moves the restart by
 +0.14 cycles, and at p2 by -0.26 cycles (band 10) or +0.71 cycles (band 19). An imbalance of that
-size decides where the ring starts, and on silicon the stages' mismatch does. The held phase of
-the model therefore stands for a restart phase that no part of the design sets. With the drawn
-ring's own start as simulated (held phase 0) the error is -107 ps at N = 12 (0.22 us) and -264 ps
-at N = 16 (0.58 us), but nothing holds it there on silicon.
+size decides where the ring starts, and the stages' mismatch is one. With the drawn ring's own
+start as simulated (held phase 0) the error is -107 ps at N = 12 (0.22 us) and -264 ps at N = 16
+(0.58 us). Three mismatch samples of ss_hot, each calibrated and fitted on its own, moved that
+start so far that one die relocks in 0.08 us and another in 1.16 us (ring_on with the 20 uA kick, held
+phase 0):
+
+| sample | N = 12: ring_on, first error, relock | N = 16: ring_on, first error, relock |
+|---|---|---|
+| no mismatch | 1.389 ns, -107 ps, 0.22 us | 2.066 ns, -264 ps, 0.58 us |
+| 1 | 1.547 ns, +47 ps, 0.08 us | 2.230 ns, -101 ps, 0.22 us |
+| 2 | 1.976 ns, -1190 ps, 1.16 us | 2.539 ns, -1042 ps, 1.12 us |
+| 3 | 1.622 ns, +125 ps, 0.20 us | 2.244 ns, -87 ps, 0.22 us |
+
+The held phase of the model therefore stands for a restart phase that no part of the design sets,
+and the relock row must be judged over all of them.
 
 Fix (not built): the wake must place the first fb edge by a fraction of a ring period. A restart
 timed open loop (en_ring, or a kick, one measured turn-on ahead of the reference edge) cannot do it,
-because ring_on moves by 0.68 ns over the bands at ss_hot alone and the restart phase moves with the
-ring's imbalance. The design must measure the ring's phase after the restart and act on it. The
+because ring_on moves by 0.68 ns over the bands at ss_hot alone and by up to 0.59 ns between the
+mismatch samples at N = 12, against a ring period of 1.25..1.67 ns. The design must measure the ring's phase after the restart and act on it. The
 simplest such design keeps the drawn blocks and changes the top and the logic:
 
 - plarx_ctrl samples the ring's phases ph0..ph3 (already outputs of plarx_top) on a reference
@@ -68,7 +79,10 @@ Runs: `signoff sim signoff/plarx.toml model --corner ss_hot -j 1` at commit 9bcb
 build/signoff/wake-9bcb7fb/spec/model/ss_hot, 2026-12-22 (each N's relock, ring_on and first
 error range). `python3 benches/fit.py ss_hot 12 --restart --folder build/run/fit/ss_hot_n12` and
 the same at N = 16 (build/run/fit/ss_hot_n16), 2026-12-22 (the error and relock at each held phase,
-and the ring's turn-on under each kick). The model does not carry the divider's release race (the
+and the ring's turn-on under each kick). The mismatch samples: `signoff sim signoff/plarx.toml phases
+--corner ss_hot --samples 3 -j 1 --out build/signoff/wake-mc` for the samples' kit headers, then
+`python3 benches/fit.py ss_hot N --restart --models HEADER --folder build/run/fit/ss_hot_mcS_nN` for
+each sample S and N, outputs in build/run/fit/restart_mcS_nN.out, 2026-12-22. The model does not carry the divider's release race (the
 divider's block note, Reset and wake), which turns the phases whose ring edge comes less than
 0.16 ns after the release from the worst case into the best. The worst outside them is 1.22 us at
 N = 12.
