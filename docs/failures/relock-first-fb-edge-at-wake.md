@@ -66,8 +66,8 @@ simplest such design keeps the drawn blocks and changes the top and the logic:
 - At standby entry the logic stores the pattern seen in lock. At the wake it selects the clock
   phase that moves the new pattern onto the stored one and then releases the divider. The first fb
   edge then lands within an eighth of a period either way of where the locked loop had it (0.21 ns
-  at N = 12), and the divider's and the select's delays are inside the stored pattern. By the table
-  that relocks in about 0.5 us at worst.
+  at N = 12), plus the sampling flops' window, and the divider's and the select's delays are inside
+  the stored pattern. By the table that relocks in about 0.5 us at worst.
 - A one-bit version (ph0 sampled, dclk inverted when it reads low) keeps the error within
   (t_div - T/2, t_div]: 0.66 ns early at worst at N = 12, about 0.95 us. That is too close to the
   stretch to be worth a new select.
@@ -82,7 +82,8 @@ the same at N = 16 (build/run/fit/ss_hot_n16), 2026-12-22 (the error and relock 
 and the ring's turn-on under each kick). The mismatch samples: `signoff sim signoff/plarx.toml phases
 --corner ss_hot --samples 3 -j 1 --out build/signoff/wake-mc` for the samples' kit headers, then
 `python3 benches/fit.py ss_hot N --restart --models HEADER --folder build/run/fit/ss_hot_mcS_nN` for
-each sample S and N, outputs in build/run/fit/restart_mcS_nN.out, 2026-12-22. The model does not carry the divider's release race (the
-divider's block note, Reset and wake), which turns the phases whose ring edge comes less than
-0.16 ns after the release from the worst case into the best. The worst outside them is 1.22 us at
-N = 12.
+each sample S and N, outputs in build/run/fit/restart_mcS_nN.out, 2026-12-22.
+
+The model does not carry the divider's release race (the divider's block note, Reset and wake),
+which turns the phases whose ring edge comes less than 0.16 ns after the release from the worst
+case into the best. The worst outside them is 1.22 us at N = 12.
