@@ -69,8 +69,8 @@ spi_miso from the 9th bit.
 |---|---|---|---|---|
 | 0x00 | N | read/write | 2 | [2:0] s = N - 12 (0..4); a write restarts the search from mid and clears err; a data byte above 4 is refused (Bad inputs) |
 | 0x01 | CONFIG | read/write | 1 | [0] auto-relock |
-| 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release |
-| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake |
+| 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release; 0 acts as 1 (the release on the first reference edge after en_ring, 20 ns, against the ring's turn-on of 1.4..2.1 ns at ss_hot); read from the RTL, no case runs 0 or 1 |
+| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake; 0 acts as 1: lock is then reported on the first cycle the count holds, before the phase has settled (the relock figures assume the default); read from the RTL, no case runs 0 or 1 |
 | 0x04 | STATUS | read | | [7:4] state, [3] N refused (cleared by a complete read of STATUS), [2] err, [1] lol, [0] lock |
 | 0x05 | BAND | read | | [4:0] band |
 | 0x06 | TRIM | read | | [4:0] trim |
