@@ -4,7 +4,7 @@ Plarx design review
 The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
 a second reading without simulation (cases 1..5), and a reading of the first loop as landed
 (DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22; DR-19
-and DR-22 are not built yet and stand in signoff/pending). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
+is not built yet and stands in signoff/pending). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
 loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
 not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
@@ -204,6 +204,18 @@ named here stand in the README under the run that made them; what is not met is 
        2026-12-22); the relock row at ss_hot, whose ring turn-on run (benches/fit.py) holds the bypass closed as
        the logic does, so the band gate's wake is in the edges it replays: 1.120 us, ring turn-on 2.07 ns
        (signoff run at commit 32666db).
+   * - DR-22
+     - Relock was judged at N = 16 and eight held ring phases only; with 32 phases N = 12 gives 1.280 us against
+       the 1.120 us printed (the review's 1.22, 1.18, 1.16, 1.14 us at N = 13..16 reproduced with 32 phases at
+       (k + 1/2) / 32).
+     - moderate
+     - The model bench judges every N (12..16) at ss_hot, each with its own band, trim, lock point, leakage and
+       ring turn-on (one turn-on run a band), at 64 held phases (k / 64 holds both 32-phase grids), and prints
+       each N's worst and the overall worst. The wake that puts the first fb edge on its reference edge is
+       analysed and not built (docs/failures/relock-first-fb-edge-at-wake.md; signoff/pending, aligned-wake).
+     - Row relock at ss_hot: 1.280 us at N = 12 (1.220, 1.180, 1.180, 1.140 us at N = 13..16), ring turn-on
+       1.389..2.066 ns (`signoff sim signoff/plarx.toml model --corner ss_hot -j 1` on commit 9bcb7fb,
+       2026-12-22, and every CI run since); tests/test_relock.py.
    * - L-1
      - The drawn ring carries 23.8..25.1 fF a node against the schematic's 15 fF estimate: the extracted ring
        runs at 0.82..0.94 of the wire-loaded schematic over the bands and corners (band 31 at 1.25 V:
