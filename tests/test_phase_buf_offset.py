@@ -47,3 +47,10 @@ def test_gate_source_goes_to_the_gate_only():
 def test_no_device_or_missing_size_fails(net):
     with pytest.raises(ValueError):
         devices(net)
+
+
+def test_the_averaging_resistor_is_no_device_of_the_deck():
+    net = NET.replace(".ends", "XRA nx o1 vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1\n.ends")
+    assert [x[0] for x in devices(net)] == ["XM1", "XM4"]
+    cell, names = with_gate_sources(net)
+    assert names == ["xm1", "xm4"] and "XRA nx o1 vss sky130_fd_pr__res_high_po" in cell

@@ -5,14 +5,16 @@
 
 A copy of the cell takes a source in series with each device's gate (a gate shift dv is a threshold shift of
 -dv for an nfet); one phase_buf, driven as phase_buf_tt.sp drives it (antiphase sines of the ring pair's swing
-at 800 MHz) and loaded as a phase output (4 lanes, route, wire: 180 fF), runs once with every source at 0 and
+at 800 MHz) and loaded as a phase output (4 lanes, route, wire: 180 fF), its o1 tied to its nx (the cell alone,
+not averaged with neighbours), runs once with every source at 0 and
 once with each source at DV. The sensitivity of the output's rising edge (mean over CYCLES periods) to each
 device's threshold, times that device's sigma from the kit's mismatch term, is its share:
 
     sigma_vth = A_vt / sqrt(l w mult) x g(l, w)   (kit: sw_mm_vth0_<model>; g: nfet_01v8's geometry factors)
     sigma_t   = sqrt(sum_i (dt_i / DV x sigma_vth_i)^2)
 
-A spacing between two buffers then has sqrt(2) sigma_t from the buffers.
+A spacing between two buffers then has sqrt(2) sigma_t from the buffers (without the averaging ring of
+spice/phases.spice). The averaging resistor has no threshold and is left out.
 """
 import argparse
 import math
@@ -49,8 +51,8 @@ def devices(netlist):
     text = re.sub(r"\n\+", " ", netlist)
     out = []
     for line in text.splitlines():
-        if not re.match(r"(?i)x\S+\s", line):
-            continue
+        if not re.match(r"(?i)x\S+\s", line) or "sky130_fd_pr__res_" in line:
+            continue   # a resistor has no threshold (its mismatch is not part of this deck)
         words = line.split()
         model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
         params = dict(re.findall(r"(?i)\b(w|l|mult)\s*=\s*([0-9.eE+-]+)\b", line))
@@ -68,7 +70,7 @@ def with_gate_sources(netlist):
     text = re.sub(r"\n\+", " ", netlist)
     out, names = [], []
     for line in text.splitlines():
-        if re.match(r"(?i)x\S+\s", line):
+        if re.match(r"(?i)x\S+\s", line) and "sky130_fd_pr__res_" not in line:
             words = line.split()
             name, gate = words[0].lower(), words[2]
             words[2] = f"g_{name}"
@@ -105,7 +107,7 @@ vdd vdd 0 dc {{vdd}}
 ven en 0 dc {{vdd}}
 vip inp 0 sin({VCM} {VA} {F0} 0 0 0)
 vin inn 0 sin({VCM} {VA} {F0} 0 0 180)
-xb vdd 0 en inp inn out phase_buf
+xb vdd 0 en inp inn out ob ob phase_buf
 cl out 0 {C_LOAD}
 bvd vd 0 v=v(inp)-v(inn)
 .options method=trap

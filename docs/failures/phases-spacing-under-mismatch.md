@@ -100,3 +100,117 @@ stage gains before any mirror, with kit poly resistors as loads (the kit's res_h
 into several per cent of current), so that about the input pair's offset alone remains; and a ring with a
 larger input pair whose speed comes back from the bank's current (power row: 9.31 of 14 mW). Until both
 shares fall about threefold the row stays pending.
+
+The cell as the second attempt left it (its block note until the third attempt; `RUN_TAG=ph
+benches/blocks/ring_run.sh phase_buf_tt.sp`, build/run/ph/phase_buf_tt, 2026-12-21): 0.679 mW a loaded
+buffer, 0.330 mW buffer #9, 0.245 mW a dummy with its output open; duty 0.433 on a sine drive; 423 ps
+delay; inputs 12.22 fF (inp, M2 with its Miller swing) and 5.31 fF (inn); 2.655 ps largest spacing error
+without mismatch on the extraction (`signoff sim signoff/plarx.toml phases --corner tt --samples 0`,
+build/run/ph/v1p_tt_nomm). The first cell (until 2026-12-21): 0.623 / 0.270 / 0.188 mW, duty 0.492, 389 ps,
+inputs 4.93 / 12.06 fF, 5.772 mW for the block in the ring at 801 MHz (ring_tt.py --all, band 9, 0.85 V).
+
+## Attempt 3: averaged phases (DR-19)
+
+### The split of the third cut
+
+The third cut's ring (input pair W=40 L=0.15 lvt) with the second attempt's buffer,
+`python3 benches/blocks/phases_split.py --keep K --corner C --jobs 2 --out build/run/ph3/split_C/K`
+(signoff's seeds 1..30; --keep none with seed 1 only, as it draws nothing; 2026-12-22, commit d8ea947):
+
+| mismatch in | tt: largest, rms (ps) | sf_cold: largest, rms (ps) |
+|---|---|---|
+| phase_buf only | 22.203, 6.191 | 33.130, 8.332 |
+| ring_core only | 7.872, 2.605 | 13.158, 4.504 |
+| none (systematic) | 1.777, 1.026 | 2.336, 1.432 |
+
+The ring's share fell with its tenfold pair (15.3 to 7.9 ps at tt); the buffers' did not move. The
+systematic part is 1.03 ps rms at tt on this cut, not the 1.7 of the second attempt's.
+
+### What each corner needs
+
+Each share is the random part (rms less the systematic in quadrature): at tt the ring's 2.39 ps and the
+buffers' 6.11, 6.56 together; at sf_cold 4.27 and 8.21, 9.25 together. The largest of 30 samples x 8
+spacings was 2.8..4.0 times the rms in these runs (signoff's 19.78 and 26.40 ps over 6.64 and 9.36; the
+splits' 22.20 / 6.19 = 3.59 and 33.13 / 8.33 = 3.98). Taking 3.6, 8 ps asks for 2.22 ps rms in all, so
+a random part of 1.97 ps at tt and 1.70 at sf_cold beside the systematic.
+
+| corner | random now | allowed | factor | area by scaling alone | with a perfect nearest-neighbour ring (x 0.42) on everything |
+|---|---|---|---|---|---|
+| tt | 6.56 ps | 1.97 ps | 3.3 | x 11: the ring (3.16 mW) and the buffers' own current (about 2.8 mW of their 6.58) to about 35 and 31 mW | factor 1.4 left: area and current x 2 |
+| sf_cold | 9.25 ps | 1.70 ps | 5.4 | x 30: about 94 and 83 mW | factor 2.3 left: x 5.2 |
+
+Scaling keeps the speed only if the current grows with the area, so power goes as area; the 180 fF
+loads' 3.7 mW does not scale. Averaging: `python3 benches/blocks/averaging_ring.py` (a linear model of
+eight nodes joined in a ring by R_A, each loaded by R_L; fixed-seed draws) gives the signal 0.63 and the
+spacing errors 0.55 (a ring stage's) and 0.51 (a stage offset's) of their value at R_A = R_L, and at most
+0.44 / 0.42 at R_A -> 0 (signal 0.02). A reciprocal network passes an error pattern of spatial order -1 as
+it passes the signal (order 1), and a random pattern has such a part, so no resistor ring divides by
+more than about 2.4. Averaging then has to be perfect and cover everything, the output stages included,
+and still needs twice the area at tt and five times at sf_cold. Within 7.5 mW the row is out of reach.
+
+### Candidates (tt, phases bench with mismatch, 2026-12-22)
+
+A gain stage before the buffers, averaged at its outputs (not kept). A new cell on each ring pair: an
+NMOS pair with res_high_po loads to vdd and averaging resistors from each output to the next pair's
+(a3 to b0 and b3 to a0 close the ring of eight). The nine buffers and three dummies sit on its outputs.
+- NMOS pair W=5 L=0.5, tail W=1 L=0.5 on en, loads and averaging W=1 L=22 (about 7 kOhm, R_A = R_L), 30
+  samples: largest 19.66, rms 6.08 ps. Mismatch in the buffers only 18.15 / 5.65, in the new stage only
+  5.10 / 1.75. vi_buf 7.65 mW at 800 MHz. The slope of a0 - b0 at its crossing was 2.75 V/ns against the
+  ring pair's 2.95: no gain in slope (the pair limits on the ring's 0.62 V swing, and its loads and the
+  buffers' inputs set the edge).
+- Pair W=10 L=0.3, tail W=1.5, loads 14 um (about 4.9 kOhm), R_A = R_L or 2 R_L, the buffer's NAND, output
+  and o1 inverter grown: 16 samples, rms 5.76 and 5.75 ps, slope gain 1.44 and 1.59, 8.30 mW. With the
+  buffer's pair at W=1.5: 7.24 ps, 8.82 mW. With the buffer's mirror at W=4: 6.59 ps.
+- Behind any of these the buffer stayed the largest share: `phase_buf_offset.py` on that buffer at the
+  averaged nodes' swing (0.375 V amplitude) still gave 3.63 ps sigma_t, its mirror (1.67, 1.88) first, and
+  at 0.8 V amplitude the first cell gave 2.86 ps sigma_t: its mirror and output stages hold it there at
+  any input slope. A gain stage with averaging divides only what comes before the buffer, and costs
+  1.1..2.3 mW that the 7.5 mW line does not have.
+
+Averaging at o1 (kept). The eight buffers' o1 nodes joined in a ring by one res_high_po each (the
+cell's RA, port nx to the next phase's o1). o1 is the node where the pair's and mirror's currents meet,
+so the ring averages the ring's, the pair's and the mirror's errors. The ring costs about 0.02 mW
+(6.72 against 6.71 mW with each RA from o1 to itself, below). These
+runs wrote the sizes as parameters, and the kit then draws other values for signoff's seeds. So only
+runs of the same netlist form compare, and all below come from one form (16 samples, tt,
+build/run/ph3/cand; ring off = each RA from o1 to itself):
+
+| variant | largest, rms (ps) | vi_buf, mW |
+|---|---|---|
+| RA W=1 L=40, ring off | 22.42, 7.41 | 6.71 |
+| RA W=1 L=40, ring on | 13.98, 5.30 | 6.72 |
+| RA W=0.35 L=20 (19 kOhm), off / on | 22.24, 7.29 / 16.48, 6.01 | 6.60 / 6.62 |
+| RA W=1 L=8 (2.8 kOhm) / L=120 (37 kOhm), on | 17.50, 6.30 / 17.11, 6.21 | 6.82 / 6.86 |
+| RA W=0.35 L=20, tail M3 W=1.0 instead of 0.8 | 16.98, 5.96 | 6.95 |
+| L=40, M6/M7 W=3, M11 W=8, M10 W=4 | 12.83, 5.01 | 7.19 |
+| L=40, M6/M7 W=2.5, M11 W=8, M10 W=4, M13 W=4, M12 W=2 (kept) | 12.75, 4.86 | 7.21 |
+| W=0.35 L=20, M6/M7 W=3, M11 W=10, M10 W=5, M13 W=6, M12 W=3 | 13.60, 5.23 | 7.58 |
+
+The ring leaves about 0.7 of the spread, not the linear model's 0.5. What arises after o1 is not averaged:
+the inverter on o1, the NAND and the output stage hold 1.61 ps of the cell's 4.61 ps sigma_t in the offset
+deck (the block's note, section Measured). o1 also swings 0.28..1.67 V, far beyond a linear range, though its edges overlap its
+neighbours' (80-20 % fall 210 ps against the 156 ps spacing; the phases deck at tt without mismatch,
+build/run/ph3/cand/o40/wave).
+
+### Result
+
+The kept cell (cells/phase_buf.sch; docs/blocks/phase_buf.md), `signoff sim signoff/plarx.toml phases
+--corner C -j 2 --out build/run/ph3/final_C` (2026-12-22):
+
+| corner | largest of 30 | mean + 3 sigma | over 8 ps | before (signoff run at commit 32666db) |
+|---|---|---|---|---|
+| tt | 15.20 | 16.91 | 14 | 19.78 |
+| ss_hot | 14.96 | 16.49 | 16 | 23.65 |
+| ff_cold | 18.87 | 21.40 | 19 | 20.23 |
+| sf_cold | 21.05 | 22.13 | 20 | 26.40 |
+| fs_hot | 14.44 | 17.00 | 12 | 22.18 |
+
+The split with the kept cell (build/run/ph3/avg_C): tt phase_buf only 12.26 / 4.39, ring_core only 6.36 / 2.10,
+none 1.48 / 0.88; sf_cold 15.98 / 5.70, 9.10 / 3.55, 2.88 / 1.64. The ring's share fell
+by a fifth, the buffers' by about 30 % at both corners (compare loosely: the cell's resistor changes the kit's draws for signoff's seeds).
+
+Not met, after three attempts: the largest error is 1.8..2.6 times the limit. By the analysis above no
+nearest-neighbour averaging within the power line reaches it. The row stays in signoff/pending with
+these figures. What could still move it, each beyond this attempt: a polyphase network, which tells the
+error's order -1 from the signal's order 1; a trim of the spacing, which the specification rules out;
+or more power than the plan's table holds.
