@@ -41,7 +41,7 @@ tie nx to their own o1: each o1 carries two RA ends, and each ring node carries 
 | mismatch in phase_buf only, tt / sf_cold: largest, rms | 12.26, 4.39 / 15.98, 5.70 ps | `python3 benches/blocks/phases_split.py --keep phase_buf --corner C` (build/run/ph3/avg_C/phase_buf) |
 | mismatch in ring_core only, tt / sf_cold | 6.36, 2.10 / 9.10, 3.55 ps | `--keep ring_core` (build/run/ph3/avg_C/ring_core) |
 | no mismatch, tt / sf_cold | 1.48, 0.88 / 2.88, 1.64 ps | `--keep none --seeds 1` (build/run/ph3/power_tt/none, build/run/ph3/avg_sf_cold/none) |
-| phase buffers and averaging (vi_buf), tt, no mismatch | 7.17 mW (limit 7.5; 6.55 before, same deck) | the phases bench's deck at its own band and vctrl (10, 0.957 V), run 14 ns, vi_buf's mean over 6..14 ns (build/run/ph3/power_tt/wave) |
+| phase buffers and averaging (vi_buf) in the loop bench, tt | 7.106 mW (limit 7.5; 6.584 before); power row 11.374 mW of 14, lock 1.426 us, step agreement 10.88 % | `signoff sim signoff/plarx.toml loop --corner tt -j 2 --out build/run/ph3/loop_tt` |
 | one loaded phase buffer / buffer #9 / a dummy with its output open, sine drive, o1 tied to nx | 0.722 / 0.359 / 0.275 mW | `RUN_TAG=ph3 benches/blocks/ring_run.sh phase_buf_tt.sp` (build/run/ph3/phase_buf_tt) |
 | duty cycle, delay, sine drive | 0.464, 422 ps | same run |
 | input capacitance, inp (M2, Miller) / inn (M1) | 10.99 / 6.07 fF (12.22 / 5.31 before) | same run |

@@ -173,7 +173,9 @@ so the ring averages the ring's, the pair's and the mirror's errors. The ring co
 (6.72 against 6.71 mW with each RA from o1 to itself, below). These
 runs wrote the sizes as parameters, and the kit then draws other values for signoff's seeds. So only
 runs of the same netlist form compare, and all below come from one form (16 samples, tt,
-build/run/ph3/cand; ring off = each RA from o1 to itself):
+build/run/ph3/cand/NAME, each a copy of the project with its candidate netlists, run by `python3
+benches/blocks/phases_split.py --keep all --seeds 1-16 --jobs 2`; ring off = each RA from o1 to itself;
+vi_buf from the phases bench's deck at seed 1's band and vctrl run 14 ns, its mean over 6..14 ns):
 
 | variant | largest, rms (ps) | vi_buf, mW |
 |---|---|---|
@@ -204,6 +206,18 @@ The kept cell (cells/phase_buf.sch; docs/blocks/phase_buf.md), `signoff sim sign
 | ff_cold | 18.87 | 21.40 | 19 | 20.23 |
 | sf_cold | 21.05 | 22.13 | 20 | 26.40 |
 | fs_hot | 14.44 | 17.00 | 12 | 22.18 |
+
+The loop bench at tt (`signoff sim signoff/plarx.toml loop --corner tt -j 2 --out build/run/ph3/loop_tt`):
+the phase buffers with their averaging 7.106 mW (6.584 before, limit 7.5), power row 11.374 mW, lock
+1.426 us, step agreement 10.88 %. The ring bench (`signoff sim signoff/plarx.toml ring --corner C -j 2
+--out build/run/ph3/ring_C`): band_high 1079.61 MHz at ss_hot (1088.67 before), band_low 390.60 MHz at
+ff_cold (385.94 before).
+
+The bench's cost: the phases bench's own bench_cpu_min summed over the 30 samples, the kept cell
+(build/run/ph3/final_C_2) and the second attempt's (commit d8ea947 in a copy, build/run/base/phases_C_2
+there), run side by side on two cores each, 2026-12-22: tt 4.51 / 4.08, ff_cold 5.15 / 4.76, sf_cold
+5.25 / 5.74, ss_hot 3.10 / 3.42, fs_hot 2.48 / 2.35 core-minutes; 20.49 against 20.36 in all, the same
+within the machine's spread. Both runs gave the same figures as the runs above and as signoff's.
 
 The split with the kept cell (build/run/ph3/avg_C): tt phase_buf only 12.26 / 4.39, ring_core only 6.36 / 2.10,
 none 1.48 / 0.88; sf_cold 15.98 / 5.70, 9.10 / 3.55, 2.88 / 1.64. The ring's share fell
