@@ -214,8 +214,8 @@ the phase buffers with their averaging 7.106 mW (6.584 before, limit 7.5), power
 ff_cold (385.94 before).
 
 The bench's cost: the phases bench's own bench_cpu_min summed over the 30 samples, the kept cell
-(build/run/ph3/final_C_2) and the second attempt's (commit d8ea947 in a copy, build/run/base/phases_C_2
-there), run side by side on two cores each, 2026-12-22: tt 4.51 / 4.08, ff_cold 5.15 / 4.76, sf_cold
+(build/run/ph3/final_C_2) and the second attempt's (commit d8ea947 in a copy of the tree, its run folders
+copied to build/run/ph3/base/phases_C_2), run side by side on two cores each, 2026-12-22: tt 4.51 / 4.08, ff_cold 5.15 / 4.76, sf_cold
 5.25 / 5.74, ss_hot 3.10 / 3.42, fs_hot 2.48 / 2.35 core-minutes; 20.49 against 20.36 in all, the same
 within the machine's spread. Both runs gave the same figures as the runs above and as signoff's.
 
