@@ -3,8 +3,7 @@ Plarx design review
 
 The plan was read by reviewers who had no part in it, in three rounds: the first reading (DR-1..DR-11),
 a second reading without simulation (cases 1..5), and a reading of the first loop as landed
-(DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22; DR-19
-is not built yet and stands in signoff/pending). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
+(DR-12..DR-16), and a fourth reading of the plan against the first drawn design's misses (DR-17..DR-22). Rows L-1..L-4 are faults found while drawing the ring and returning its extraction to the
 loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
 not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
@@ -181,6 +180,21 @@ named here stand in the README under the run that made them; what is not met is 
        11.76 ps at N = 12 in the kept variant; benches/blocks/vtail_share.py on the same folders. Row jitter
        at every corner on the drawn blocks (signoff run at commit 32666db, README): band 0.16..0.24 ps,
        control 7.31..10.71 ps, total 9.95..16.49 ps (met at tt, ss_hot and fs_hot; signoff/pending).
+   * - DR-19
+     - Scaling cannot meet the phase spacing row inside the power row: on the third cut at tt ring_core alone
+       gives 7.87 ps worst of 30 (2.61 ps rms) and the buffers alone 22.20 (6.19); at sf_cold 13.16 and 33.13
+       (benches/blocks/phases_split.py, build/run/ph3/split_C, 2026-12-22).
+     - serious
+     - The eight phase buffers' o1 nodes are averaged in one resistor ring (RA, res_high_po about 12 kOhm, port
+       nx to the next phase's o1; buffer #9 and the dummies tie nx to their own o1), with the NAND, output and
+       o1 inverter grown, within 7.5 mW. A gain stage averaged at its outputs was built and not kept: no gain in
+       slope within the power line, and the buffer behind it stayed the largest share. The row stays unmet:
+       a nearest-neighbour ring divides the spread at most to about 0.42 (benches/blocks/averaging_ring.py), and
+       the analysis is its record (docs/failures/phases-spacing-under-mismatch.md, Attempt 3).
+     - The phases bench at the five corners (`signoff sim signoff/plarx.toml phases --corner C -j 2`,
+       build/run/ph3/final_C, commit 64bc919, 2026-12-22): 15.20 / 14.96 / 18.87 / 21.05 / 14.44 ps (19.78..26.40
+       before), and in every CI run since; its split at tt and sf_cold (build/run/ph3/avg_C): buffers alone 4.39
+       / 5.70 ps rms, ring alone 2.10 / 3.55; tests/test_top_deck.py ``test_eight_phases_averaged_in_one_ring``.
    * - DR-20
      - A control tail driven straight from vctrl sits in triode at sf_cold (the pair's common source at
        0.21..0.45 V).

@@ -12,7 +12,7 @@ x1 vdd vss vtb vtc slp n3 p3 p0 n0 ring_stage   ; inputs crossed: the ring's one
 x2 vdd vss vtb vtc slp p0 n0 p1 n1 ring_stage   ; 45 degrees after stage 1
 x3 vdd vss vtb vtc slp p1 n1 p2 n2 ring_stage   ; 90 degrees after stage 1
 x4 vdd vss vtb vtc slp p2 n2 p3 n3 ring_stage   ; 135 degrees after stage 1; feeds stage 1 crossed
-cw0 p0 vss {15f*wire}   ; estimated wire on each ring node (route to two phase_buf inputs and the next stage)
+cw0 p0 vss {15f*wire}   ; estimated wire on each ring node (route to the three phase_buf inputs on it: two of the eight phase buffers and buffer #9 or a dummy, and the next stage)
 cw1 p1 vss {15f*wire}
 cw2 p2 vss {15f*wire}
 cw3 p3 vss {15f*wire}
