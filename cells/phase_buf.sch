@@ -9,19 +9,15 @@ turns the ring's 0.5 V differential swing into a wide swing at o1 (o1 low when i
 an inverter (M12, M13) makes y, then a NAND with en (M6..M9) and an inverter (M10, M11) drive the
 phase's 170 fF. The phase's rising edge follows o1's falling edge (M2 pulling down), not the mirror's
 slower rising one: mirror mismatch moves it less.
-o1 is also a port: RA joins it to the next phase's o1 (port nx), and the eight phase buffers' o1 nodes
-form one resistor ring in spice/phases.spice (averaged phases); buffer #9 and the dummies tie nx to o1.
 en low: tail M3 off (no static current), NAND output high, out held low.
-Decks: benches/phases.py (spacing under mismatch), benches/blocks/phase_buf_tt.sp (power, duty,
-input capacitance, the cell alone), benches/blocks/phase_buf_offset.py (spread by device, the cell alone).} -600 -600 0 0 0.25 0.25 {}
+Duty cycle near 0.43 at tt and 800 MHz: the mirror's slow rising o1 edge sets the falling phase edge.
+Deck: benches/blocks/ring_tt.sp (duty, spacing, power) and phase_buf_tt.sp (input capacitance).} -600 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -560 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -560 -350 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -560 -320 0 0 {name=p3 lab=en}
 C {devices/ipin.sym} -560 -290 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -560 -260 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -560 -230 0 0 {name=p6 lab=out}
-C {devices/iopin.sym} -560 -200 0 0 {name=p7 lab=o1}
-C {devices/iopin.sym} -560 -170 0 0 {name=p8 lab=nx}
 
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 W=3 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {W=3 L=0.3: input pair; area 0.9 um2 for offset (offset / ring slope is phase error);
@@ -55,8 +51,7 @@ C {devices/lab_pin.sym} -80 -180 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} -80 -150 0 0 {name=l20 lab=o1}
 
 C {sky130_fd_pr/pfet_01v8.sym} 140 -180 0 0 {name=M8 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {NAND2 (y, en): PMOS W=2.5, NMOS W=2.5 in series: with M10..M13 grown, 4.86 ps rms against 5.30 (W=1.5,
-the inverters 1.5/3 and 3/6), 16 samples at tt with the o1 ring (the block's note, section Mismatch)} 120 -280 0 0 0.2 0.2 {}
+T {NAND2 (y, en): PMOS W=2.5, NMOS W=1.5 in series; NMOS W=3 moved the spread by 0.05 ps only} 120 -280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -180 0 0 {name=l21 lab=y}
 C {devices/lab_pin.sym} 160 -210 0 0 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 160 -180 0 0 {name=l23 lab=vdd}
@@ -66,48 +61,38 @@ C {devices/lab_pin.sym} 280 -180 0 0 {name=l25 lab=en}
 C {devices/lab_pin.sym} 320 -210 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 320 -180 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 320 -150 0 0 {name=l28 lab=x}
-C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M6 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=M6 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l29 lab=y}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l30 lab=x}
 C {devices/lab_pin.sym} 160 0 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 160 30 0 0 {name=l32 lab=na}
-C {sky130_fd_pr/nfet_01v8.sym} 140 160 0 0 {name=M7 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 160 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 160 0 0 {name=l33 lab=en}
 C {devices/lab_pin.sym} 160 130 0 0 {name=l34 lab=na}
 C {devices/lab_pin.sym} 160 160 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 160 190 0 0 {name=l36 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=M11 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {output inverter W=8 / W=4: drives 180 fF (lanes, route, wire); grown from 6 / 3 for the spread of M11's
-threshold (kit sigma 5.35 mV against 6.17), with the NAND that drives it} 480 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -180 0 0 {name=M11 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {output inverter W=6 / W=3: 180 fF (lanes, route, wire) in ~60 ps edges at 800 MHz} 480 -240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 480 -180 0 0 {name=l37 lab=x}
 C {devices/lab_pin.sym} 520 -210 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 520 -150 0 0 {name=l40 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M10 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l41 lab=x}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l42 lab=out}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l44 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {inverter o1 to y, PMOS W=4 / NMOS W=2: a small gate on o1 keeps its falling edge fast; 6 / 3 with the
-other grown stages spread the phases less but took 7.58 mW for the block (limit 7.5); 4 / 2 took 7.21} -300 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {inverter o1 to y, PMOS W=3 / NMOS W=1.5: a small gate on o1 keeps its falling edge fast (0.5/1 and
+1/2 spread the phase 0.8 and 0.1 ps more under mismatch, 2/4 no less)} -300 -500 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l45 lab=o1}
 C {devices/lab_pin.sym} -80 -430 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} -80 -400 0 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} -80 -370 0 0 {name=l48 lab=y}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l49 lab=o1}
 C {devices/lab_pin.sym} 120 -430 0 0 {name=l50 lab=y}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l52 lab=vss}
-
-C {sky130_fd_pr/res_high_po.sym} -300 -400 0 0 {name=RA W=1 L=40 model=res_high_po spiceprefix=X mult=1}
-T {RA W=1 L=40 high-po, about 12 kOhm, from o1 to the next phase's o1 (port nx): the eight phase buffers'
-o1 nodes form one resistor ring (spice/phases.spice), so each phase's edge is formed from its neighbours'
-pair and mirror currents as well as its own. o1 is a current node (tens of kOhm), so the ring costs about
-0.02 mW for the eight; 37 kOhm, 2.8 kOhm and 19 kOhm at W=0.35 spread the phases more (16 samples, tt)} -480 -520 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -300 -430 0 0 {name=l53 lab=o1}
-C {devices/lab_pin.sym} -300 -370 0 0 {name=l54 lab=nx}
-C {devices/lab_pin.sym} -320 -400 0 0 {name=l55 lab=vss}

@@ -23,15 +23,9 @@ B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
 L 4 -80 20 -60 20 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 60 0 80 0 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=o1 dir=inout}
-L 4 60 -40 80 -40 {}
-B 5 77.5 37.5 82.5 42.5 {name=nx dir=inout}
-L 4 60 40 80 40 {}
 T {@symname} -50 35 0 0 0.2 0.2 {}
 T {@name} 65 -75 0 0 0.2 0.2 {}
 T {en} -55 -47 0 0 0.15 0.15 {}
 T {inp} -55 -7 0 0 0.15 0.15 {}
 T {inn} -55 13 0 0 0.15 0.15 {}
 T {out} 30 -7 0 0 0.15 0.15 {}
-T {o1} 35 -47 0 0 0.15 0.15 {}
-T {nx} 35 33 0 0 0.15 0.15 {}

@@ -185,16 +185,17 @@ named here stand in the README under the run that made them; what is not met is 
        gives 7.87 ps worst of 30 (2.61 ps rms) and the buffers alone 22.20 (6.19); at sf_cold 13.16 and 33.13
        (benches/blocks/phases_split.py, build/run/ph3/split_C, 2026-12-22).
      - serious
-     - The eight phase buffers' o1 nodes are averaged in one resistor ring (RA, res_high_po about 12 kOhm, port
-       nx to the next phase's o1; buffer #9 and the dummies tie nx to their own o1), with the NAND, output and
-       o1 inverter grown, within 7.5 mW. A gain stage averaged at its outputs was built and not kept: no gain in
-       slope within the power line, and the buffer behind it stayed the largest share. The row stays unmet:
-       a nearest-neighbour ring divides the spread at most to about 0.42 (benches/blocks/averaging_ring.py), and
-       the analysis is its record (docs/failures/phases-spacing-under-mismatch.md, Attempt 3).
-     - The phases bench at the five corners (`signoff sim signoff/plarx.toml phases --corner C -j 2`,
-       build/run/ph3/final_C, commit 64bc919, 2026-12-22): 15.20 / 14.96 / 18.87 / 21.05 / 14.44 ps (19.78..26.40
-       before), and in every CI run since; its split at tt and sf_cold (build/run/ph3/avg_C): buffers alone 4.39
-       / 5.70 ps rms, ring alone 2.10 / 3.55; tests/test_top_deck.py ``test_eight_phases_averaged_in_one_ring``.
+     - Built and measured: the eight phase buffers' o1 nodes averaged in one resistor ring (RA, res_high_po
+       about 12 kOhm; the cell at commit 64bc919), 7.106 mW; a gain stage averaged at its outputs was built too
+       (no gain in slope within the power line). Not kept: the averaged cell took the worst spacing only to
+       14.44..21.05 ps and cost jitter at tt (12.19 ps against 11.81, limit 12) and drift_margin at fs_hot (35.5
+       mV against 66.3, limit 50). The analysis is the row's record that it is out of reach: a nearest-neighbour
+       ring divides the spread at most to about 0.42 (benches/blocks/averaging_ring.py;
+       docs/failures/phases-spacing-under-mismatch.md, Attempt 3).
+     - The phases bench at the five corners with the averaged cell (`signoff sim signoff/plarx.toml phases
+       --corner C -j 2`, build/run/ph3/final_C, commit 64bc919, 2026-12-22): 15.20 / 14.96 / 18.87 / 21.05 /
+       14.44 ps; its split at tt and sf_cold (build/run/ph3/avg_C); the whole sign-off run with it (`signoff run
+       -j 6 signoff/plarx.toml` at commit 33964f4, 2026-12-22) for the two rows it cost.
    * - DR-20
      - A control tail driven straight from vctrl sits in triode at sf_cold (the pair's common source at
        0.21..0.45 V).

@@ -2,29 +2,23 @@
 * Every ring node sees the same load (DR-5): each node drives one M1 and one M2 gate of the phase buffers,
 * and buffer #9 (the divider's clock, on p0/n0) adds one more input to pair 0, so pairs 1..3 carry a dummy
 * phase_buf, the same cell with buffer #9's output load: its input load is the divider buffer's, edge for edge
-* (the Miller swing of its pair included), at buffer #9's 0.33 mW each (benches/blocks/phase_buf_tt.sp).
-* Averaged phases (DR-19): the eight phase buffers' o1 nodes (each buffer's mirror output, a current node) form
-* one ring, o0..o7, through each cell's resistor RA from its o1 to the next phase's o1 (port nx); the last
-* joins the first, so every o node carries two RA ends and the ring has no end. Each phase's edge is then
-* formed from its neighbours' pair and mirror currents as well as its own. Buffer #9 and the dummies are not
-* in the ring: their RA joins their own o1 to itself (o1 and nx on one node), so their o1 carries the same
-* two RA ends and their inputs load the ring nodes as before.
+* (the Miller swing of its pair included), at buffer #9's 0.27 mW each (benches/blocks/phase_buf_tt.sp).
 * Loads here: 10 fF estimated wire on each routed buffer output under `wire`; the lanes and route
 * (lanes x c_lane + c_route on ph0..ph7) and the divider's port are added by the deck above.
 .param wire=1
 .subckt phases vdd vss en p0 p1 p2 p3 n0 n1 n2 n3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dclk
-xb0 vdd vss en p0 n0 ph0 o0 o1 phase_buf   ; 0 degrees
-xb1 vdd vss en p1 n1 ph1 o1 o2 phase_buf   ; 45 degrees
-xb2 vdd vss en p2 n2 ph2 o2 o3 phase_buf   ; 90 degrees
-xb3 vdd vss en p3 n3 ph3 o3 o4 phase_buf   ; 135 degrees
-xb4 vdd vss en n0 p0 ph4 o4 o5 phase_buf   ; 180 degrees: pair 0 crossed
-xb5 vdd vss en n1 p1 ph5 o5 o6 phase_buf   ; 225 degrees
-xb6 vdd vss en n2 p2 ph6 o6 o7 phase_buf   ; 270 degrees
-xb7 vdd vss en n3 p3 ph7 o7 o0 phase_buf   ; 315 degrees: its RA closes the ring on o0
-xb8 vdd vss en p0 n0 dclk o8 o8 phase_buf  ; buffer #9: the divider's clock, in phase with ph0; not averaged
-xd1 vdd vss en p1 n1 dd1 od1 od1 phase_buf  ; dummy: copies buffer #9's input load onto pair 1
-xd2 vdd vss en p2 n2 dd2 od2 od2 phase_buf  ; dummy: copies it onto pair 2
-xd3 vdd vss en p3 n3 dd3 od3 od3 phase_buf  ; dummy: copies it onto pair 3
+xb0 vdd vss en p0 n0 ph0 phase_buf   ; 0 degrees
+xb1 vdd vss en p1 n1 ph1 phase_buf   ; 45 degrees
+xb2 vdd vss en p2 n2 ph2 phase_buf   ; 90 degrees
+xb3 vdd vss en p3 n3 ph3 phase_buf   ; 135 degrees
+xb4 vdd vss en n0 p0 ph4 phase_buf   ; 180 degrees: pair 0 crossed
+xb5 vdd vss en n1 p1 ph5 phase_buf   ; 225 degrees
+xb6 vdd vss en n2 p2 ph6 phase_buf   ; 270 degrees
+xb7 vdd vss en n3 p3 ph7 phase_buf   ; 315 degrees
+xb8 vdd vss en p0 n0 dclk phase_buf  ; buffer #9: the divider's clock, in phase with ph0
+xd1 vdd vss en p1 n1 dd1 phase_buf  ; dummy: copies buffer #9's input load onto pair 1
+xd2 vdd vss en p2 n2 dd2 phase_buf  ; dummy: copies it onto pair 2
+xd3 vdd vss en p3 n3 dd3 phase_buf  ; dummy: copies it onto pair 3
 cw0 ph0 vss {10f*wire}   ; estimated wire on each routed buffer output
 cw1 ph1 vss {10f*wire}
 cw2 ph2 vss {10f*wire}

@@ -95,23 +95,3 @@ def test_port_counts_match(deck):
             nodes = [x for x in w[1:-1] if "=" not in x]
             assert w[-1] in known, f"{name}: {w[0]} instantiates unknown {w[-1]}"
             assert len(nodes) == len(known[w[-1]][0]), f"{name}: {w[0]} has {len(nodes)} nodes, {w[-1]} has {len(known[w[-1]][0])} ports"
-
-
-def test_eight_phases_averaged_in_one_ring(deck):
-    """DR-19: the eight phase buffers' o1 nodes form one closed ring (each buffer's resistor from its o1 to the next
-    phase's o1, ph7's back to ph0's), and buffer #9 and the dummies join their resistor's ends on their own o1, so
-    every o1 node carries two ends of the cell's resistor and no other net of the deck."""
-    cells, _, _ = deck
-    bufs = [w for w in instances(cells["phases"][1]) if w[-1] == "phase_buf"]
-    assert all(len(w) == 10 for w in bufs), [w for w in bufs if len(w) != 10]
-    by_out = {w[6]: w for w in bufs}
-    ring = [by_out[f"ph{k}"] for k in range(8)]
-    assert len({w[7] for w in ring}) == 8, [w[7] for w in ring]
-    for k, w in enumerate(ring):
-        assert w[8] == ring[(k + 1) % 8][7], f"ph{k}'s nx {w[8]} is not ph{(k + 1) % 8}'s o1 {ring[(k + 1) % 8][7]}"
-    others = [w for w in bufs if w not in ring]
-    assert len(others) == 4 and all(w[7] == w[8] for w in others), others
-    ends = Counter(n for w in bufs for n in (w[7], w[8]))
-    assert set(ends.values()) == {2}, dict(ends)
-    used = Counter(n for w in instances(cells["phases"][1]) for n in w[1:-1])
-    assert all(used[n] == ends[n] for n in ends), "an o1 node reaches another instance"

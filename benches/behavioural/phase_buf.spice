@@ -4,12 +4,8 @@
 * into each limit: 0 to 1.8 V over -0.15..+0.15 V of input, 0.9 V at zero, about 80 ps 10-90 % from
 * the ring's 0.6 V differential swing at 800 MHz. 100 Ohm output resistance, so the edge also slows
 * with its load (17 ps RC with the lane phases' 170 fF).
-* Ports o1 and nx stand for the cell's averaging resistor (o1 to the next phase's o1): here 19 kOhm between them
-* and 1 MOhm from o1 to vss, so the ring of o nodes in spice/phases.spice has a DC path; nothing else uses them.
-.subckt phase_buf vdd vss en inp inn out o1 nx
+.subckt phase_buf vdd vss en inp inn out
 alim %vd(inp inn) %vd(en vss) %vd(vss vss) %vd(o vss) pb_lim
 rout o out 100
-ra o1 nx 19k
-ro1 o1 vss 1meg
 .model pb_lim climit(in_offset=0.15 gain=6 upper_delta=0 lower_delta=0 limit_range=0.1 fraction=TRUE)
 .ends

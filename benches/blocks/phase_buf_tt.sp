@@ -17,9 +17,9 @@ ven  en 0 {vdd}
 vip  inp 0 sin({vcm} {va} {f0} 0 0 0)
 vin  inn 0 sin({vcm} {va} {f0} 0 0 180)
 
-xph vdd_ph vss en inp inn out_ph o_ph o_ph phase_buf   ; o1 and nx on one node: the cell alone, not averaged
-xdv vdd_dv vss en inp inn out_dv o_dv o_dv phase_buf
-xdm vdd_dm vss en inp inn out_dm o_dm o_dm phase_buf
+xph vdd_ph vss en inp inn out_ph phase_buf
+xdv vdd_dv vss en inp inn out_dv phase_buf
+xdm vdd_dm vss en inp inn out_dm phase_buf
 vgnd vss 0 0
 cph out_ph 0 {lanes*c_lane+c_route+10f*wire}
 cdv out_dv 0 {c_div+10f*wire+5f*wire}

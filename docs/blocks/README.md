@@ -31,7 +31,7 @@ renders it in SPICE terms.
 | ring_bias | vdd vss en vctrl b4 b3 b2 b1 b0 ib_in byp vtb vtc slp | band path (the bank into its diode, vtb behind a 7 kHz low-pass that byp bypasses) and control path (vctrl V-to-I into its diode, vtc); slp = not en, the ring's headers; en low: vtb and vtc held |
 | ring_stage | vdd vss vtb vtc slp inp inn outp outn | one differential stage with a band tail (vtb), a control tail (vtc) and a header (slp); leaf of ring_core |
 | ring_core | vdd vss vtb vtc slp p0 p1 p2 p3 n0 n1 n2 n3 | spice/ring_core.spice: four ring_stage, one inversion, wire loads; slp high stops the ring |
-| phase_buf | vdd vss en inp inn out o1 nx | diff to CMOS, drives 4 x 15 fF lanes + 100 fF route (+10 fF wire); o1 joined to the next phase's o1 through RA (nx): the eight phases averaged in one ring; en low: out held low |
+| phase_buf | vdd vss en inp inn out | diff to CMOS, drives 4 x 15 fF lanes + 100 fF route (+10 fF wire); en low: out held low |
 | div | vdd vss clk rst_n s2 s1 s0 fb | N = 12 + s (s = 0..4): 2/3 prescaler, P = 6, S = s; fb retimed by clk; rst_n low holds fb low |
 | pfd | vdd vss rst ref fb up upb dn dnb | rising edges; no dead zone; rst high holds up = dn = 0 |
 | cp | vdd vss en ib_in up upb dn dnb t4 t3 t2 t1 t0 out | I_cp = code x I_unit (code = t4..t0), I_unit = vdd / (2 R_twin), 7.82 uA at tt; up sources into out, dn sinks; en low: out open |

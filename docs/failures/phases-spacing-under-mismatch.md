@@ -196,7 +196,7 @@ build/run/ph3/cand/o40/wave).
 
 ### Result
 
-The kept cell (cells/phase_buf.sch; docs/blocks/phase_buf.md), `signoff sim signoff/plarx.toml phases
+The averaged cell (cells/phase_buf.sch at commit 64bc919; not kept, below), `signoff sim signoff/plarx.toml phases
 --corner C -j 2 --out build/run/ph3/final_C` (2026-12-22):
 
 | corner | largest of 30 | mean + 3 sigma | over 8 ps | before (signoff run at commit 32666db) |
@@ -213,13 +213,13 @@ the phase buffers with their averaging 7.106 mW (6.584 before, limit 7.5), power
 --out build/run/ph3/ring_C`): band_high 1079.61 MHz at ss_hot (1088.67 before), band_low 390.60 MHz at
 ff_cold (385.94 before).
 
-The bench's cost: the phases bench's own bench_cpu_min summed over the 30 samples, the kept cell
+The bench's cost: the phases bench's own bench_cpu_min summed over the 30 samples, the averaged cell
 (build/run/ph3/final_C_2) and the second attempt's (commit d8ea947 in a copy of the tree, its run folders
 copied to build/run/ph3/base/phases_C_2), run side by side on two cores each, 2026-12-22: tt 4.51 / 4.08, ff_cold 5.15 / 4.76, sf_cold
 5.25 / 5.74, ss_hot 3.10 / 3.42, fs_hot 2.48 / 2.35 core-minutes; 20.49 against 20.36 in all, the same
 within the machine's spread. Both runs gave the same figures as the runs above and as signoff's.
 
-The split with the kept cell (build/run/ph3/avg_C): tt phase_buf only 12.26 / 4.39, ring_core only 6.36 / 2.10,
+The split with the averaged cell (build/run/ph3/avg_C): tt phase_buf only 12.26 / 4.39, ring_core only 6.36 / 2.10,
 none 1.48 / 0.88; sf_cold 15.98 / 5.70, 9.10 / 3.55, 2.88 / 1.64. The ring's share fell
 by a fifth, the buffers' by about 30 % at both corners (compare loosely: the cell's resistor changes the kit's draws for signoff's seeds).
 
@@ -228,3 +228,26 @@ nearest-neighbour averaging within the power line reaches it. The row stays in s
 these figures. What could still move it, each beyond this attempt: a polyphase network, which tells the
 error's order -1 from the signal's order 1; a trim of the spacing, which the specification rules out;
 or more power than the plan's table holds.
+
+### Not kept: the averaged cell cost two met rows
+
+The whole sign-off run with the averaged cell (`signoff run -j 6 signoff/plarx.toml` on commit 33964f4, in a
+clean clone, six cores, 2026-12-22; its last line `SIGNOFF FAIL plarx`) gave the phases figures above and
+moved the ring's frequency by about 1 % (band_low 387.23 against 383.40 MHz at fs_hot, 390.60 against 385.94
+at ff_cold): the averaging ring changes o1's swing, and with it the Miller load the buffers put on the ring.
+Two rows that were met moved against their limits:
+
+| row | second attempt's cell (CI d8ea947-2core) | averaged cell (commit 33964f4) | limit |
+|---|---|---|---|
+| jitter, tt / ff_cold / sf_cold | 11.81 / 14.84 / 16.49 ps | 12.19 / 15.95 / 15.99 ps | 12 |
+| drift_margin, fs_hot | 66.3 mV | 35.5 mV (N = 12 held from -40 C at band 6 needs 0.386 V at 125 C) | 50 |
+| drift_bandwidth_low, sf_cold | 1.563 MHz | 1.672 MHz | 1.875 |
+| power | 10.954 mW | 11.374 mW | 14 |
+
+Cause: drift_margin at fs_hot had 16 mV of room, and a 1 % move of the ring's curve against temperature
+takes it; the jitter at tt moved over its limit with the new load and buffer sizes (not split by source in
+this run). Fix: the second attempt's cell is kept (cells/phase_buf.sch as at commit d8ea947); the averaged
+cell stays at commit 64bc919 with its figures here. It was not re-tuned for the drift row in this session:
+doing so needs the ring_bias reference mix moved again (a drawn block) or a band choice with room for the
+temperature drift. The phase_spacing row stays in signoff/pending with the kept cell's figures, and with
+14.44..21.05 ps as the best seen.
