@@ -7,7 +7,7 @@ a second reading without simulation (cases 1..5), and a reading of the first loo
 loop, not by a reviewer's reading. Each row gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Severity is *serious* where the loop fails a row of the specification or does
 not lock, *moderate* where a figure loses margin or a bench measures the wrong thing. Figures of the runs
-named here stand in the README under the run that made them; what is not met is in signoff/pending.
+named here stand in the datasheet under the run that made them; what is not met is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ named here stand in the README under the run that made them; what is not met is 
      - The screening by benches/noise.py with its band and control columns at N = 12 and 16, tt and sf_cold,
        on the schematic (build/run/jit3/v3*_tt and _sf_cold, 2026-12-22): band 0.22 / 0.23 ps, control 9.27 /
        11.76 ps at N = 12 in the kept variant; benches/blocks/vtail_share.py on the same folders. Row jitter
-       at every corner on the drawn blocks (signoff run at commit 32666db, README): band 0.16..0.24 ps,
+       at every corner on the drawn blocks (signoff run at commit 32666db, datasheet): band 0.16..0.24 ps,
        control 7.31..10.71 ps, total 9.95..16.49 ps (met at tt, ss_hot and fs_hot; signoff/pending).
    * - DR-19
      - Scaling cannot meet the phase spacing row inside the power row: on the third cut at tt ring_core alone

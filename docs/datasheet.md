@@ -4,10 +4,12 @@ Plarx: multiphase receive clock for a SerDes platform, SKY130 (sky130A), 1.8 V. 
 as built: what it is, its pins, its modes and their timing, its registers, what it does with bad inputs, and
 every figure of the specification with its limit, its corners, its source and the run that made it.
 
-Runs named here: **CI d8ea947-2core** is `.ci/run` on a clean clone of commit d8ea947 with an empty HOME, on two
-cores (`taskset -c 0,1`), 2026-12-22 (README, Time): the third cut, the design on which the jitter row's third
-attempt ended. Its figures equal those of the signoff run at commit 32666db and of CI aac9f4b (eight cores), which
-the project's records also cite. Other runs are named where they are used. Sources: *extracted* = the drawn
+Runs named here: **CI f73649f-2core** is `.ci/run` on a clean clone of commit f73649f with an empty HOME, on two
+cores (`taskset -c 0,1`), 2026-12-22 (README, Time): the third cut with the model's repairs (DR-17, DR-22) and the
+logic's refusal of bad inputs. The **signoff run at commit f73649f** (`signoff run -j 6 signoff/plarx.toml` in a
+clean clone on six cores, the same day) gave every figure it printed the same. Figures that did not move since
+the signoff run at commit 32666db and CI aac9f4b / d8ea947-2core (all but relock and the flow) are the same in
+all of these runs. Other runs are named where they are used. Sources: *extracted* = the drawn
 ring_core and ring_bias from signoff's extraction (capacitance only, fingers merged: benches/parallel.py) with every
 other block as its schematic with estimated wire loads; *schematic* = no block drawn; *model* = the edge-by-edge or
 linear loop fitted to block benches of the same run; *estimate* = jitter from simulated sensitivities and device
@@ -50,11 +52,11 @@ top; fb_clk returns.
 | search | five trial bands MSB first at 0.85 V, 64-cycle fb counts against 64 (DR-1); the nearer of the band found and the next one up | 7 x 83 cycles |
 | in band | 1024-cycle counts at the guard levels 0.45 and 1.25 V; one move to a neighbour if the target lies beyond an end | 2..4 x 1127 cycles |
 | gain and trim | 1024-cycle counts at 0.55 and 1.15 V; trim = clip(round(2701 / dc), 1, 31), 8.125 uA a code | 2 x 1127 cycles |
-| acquisition | vctrl_set lets go, the divider and the detector are released on the reference's edges (DR-8) | lock 1.07..1.77 us (table below) |
+| acquisition | vctrl_set lets go, the divider and the detector are released on the reference's edges (DR-8) | lock 1.006..1.966 us (table below) |
 | lock | a running count of reference minus fb cycles holds within 1 for 256 cycles | lock output |
 | loss of lock | the count moves by 2 or more: lock falls, lol rises; with auto-relock the search restarts at mid | |
 | standby | honoured in lock only: ring and buffers off, divider in reset, pfd_rst high, pump biased into its dump; band, trim and the filter voltage kept | |
-| wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64) | relock 1.140 us at ss_hot (model) |
+| wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64). The ring keeps no phase in standby: its first fb edge lands up to one ring period before its reference edge | relock 0.08..1.28 us at ss_hot over N and the restart phase (model) |
 | err | no band holds the target between the guard levels, or the gain counts do not rise | err output; a write of N clears it |
 
 From rst_n's release to the acquisition the calibration takes 2 + 50 + 7 x 83 + 2 x 1127 (4 x with a
@@ -114,7 +116,7 @@ the search restarts. Lock came again 126.36 us after lol (ref_stops_while_locked
 ## Figures
 
 Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, res and cap high), ff_cold (1.89 V, -40 C, low), sf_cold
-(1.71 V, -40 C), fs_hot (1.71 V, 125 C). Every figure in this section is of **CI d8ea947-2core** unless it names
+(1.71 V, -40 C), fs_hot (1.71 V, 125 C). Every figure in this section is of **CI f73649f-2core** unless it names
 another run; each is copied from that run's table (spec/table.md, values.csv) or its bench logs
 (spec/BENCH/CORNER/command.log). The last column says whether the row is met; the second cut's figures (CI
 c222efc) stand in brackets where the third cut moved a row.
@@ -133,14 +135,14 @@ c222efc) stand in brackets where the third cut moved a row.
 | phase_margin (model.pm_min_deg) | >= 55 deg | 60.05 | 59.68 | 58.86 | 60.05 | 59.99 | model | met |
 | jitter (model.jitter_ps, N = 12) | <= 12 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | pending (24.82..32.96) |
 | jitter_stretch | <= 9 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | missed, gates nothing |
-| relock (model.relock_us) | <= 2 us |  | 1.120 |  |  |  | model | met |
-| relock_stretch | <= 1 us |  | 1.120 |  |  |  | model | missed, gates nothing |
+| relock (model.relock_us, worst of N = 12..16, 64 held phases) | <= 2 us |  | 1.280 |  |  |  | model | met (1.120 at N = 16 alone) |
+| relock_stretch | <= 1 us |  | 1.280 |  |  |  | model | missed, gates nothing |
 | lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.546 | 1.966 | 1.006 | 1.286 | 1.526 | transistors / two runs | met |
 | lock_typical | <= 10 us | 1.546 |  |  |  |  | transistors | met |
 | step_agreement (loop.step_err_pct) | <= 20 % | 11.14 | 15.71 | 9.20 | 11.53 | 11.44 | model vs transistors | met |
 | power (loop.power_mw) | <= 14 mW | 10.954 |  |  |  |  | transistors | met (8.915) |
 | logic_failures | 0 | 0 |  |  |  |  | RTL and model | met |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.285, 0.105, 0 | | | | | sky130hd flow | met |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns, >= 0 ns, 0 | 0.391, 0.098, 0 | | | | | sky130hd flow | met |
 | reset_netlist (own row: the reset case on the synthesised netlist) | 0 | 0 | | | | | Icarus | met |
 | drift_margin (own row) | >= 50 mV | 440.9 | 270.2 | 330.7 | 148.1 | 66.3 | model | met |
 | drift_bandwidth_low (own row) | >= 1.875 MHz | 1.828 | 2.109 | 1.730 | 1.563 | 1.897 | model | pending at tt, ff_cold, sf_cold |
@@ -177,12 +179,23 @@ edge model started from its state.
   | plan | 0.1 (with pfd) | 0.5 | 3.4 | 7.5 | 0.1 | | 0.5 | | 12.1 |
 
   ring_bias is over its line by 0.15 mW (its 8 x control copy: the control path's noise falls with the control
-  diode's current); the total is under the table's 12.1 mW, and 12.42 mW with the logic's 1.47 mW from the flow.
-- Relock at ss_hot (edge model fitted in the same run: detector reset delay 465.9 ps, divider delay 170.4 ps,
-  standby leakage into vctrl 0.0145 nA, ring turn-on 2.07 ns measured with band_byp closed as the logic holds it,
-  so the band gate's wake is in it, pump wake 50 ns): after 100 us of standby (droop 0.027 mV), wake to within
-  20 ps of the final phase at eight held ring phases 0.58, 0.76, 0.90, 0.98, 1.06, 1.12, 0.08, 0.22 us; the
-  worst is 1.120 us.
+  diode's current); the total is under the table's 12.1 mW, and 12.41 mW with the logic's 1.45 mW from the flow.
+- Relock at ss_hot (DR-22; the edge model fitted in the same run at each N with its own band, trim, lock point
+  and standby leakage: detector reset delay 466 ps, divider delay 170.8 ps, ring turn-on measured with band_byp
+  closed as the logic holds it, pump wake 50 ns), after 100 us of standby, to within 20 ps of the final phase,
+  over 64 held ring phases; the first fb edge after the wake lands anywhere in one ring period before its
+  reference edge, and relock follows it:
+
+  | N | band | ring turn-on, ns | first fb edge error, ps | best, us | worst, us |
+  |---|---|---|---|---|---|
+  | 12 | 10 | 1.389 | -1487..+153 | 0.080 | 1.280 |
+  | 13 | 12 | 1.591 | -1365..+149 | 0.080 | 1.220 |
+  | 14 | 15 | 1.770 | -1253..+153 | 0.080 | 1.180 |
+  | 15 | 16 | 1.924 | -1156..+157 | 0.080 | 1.180 |
+  | 16 | 19 | 2.066 | -1064..+167 | 0.080 | 1.140 |
+
+  The wake that would put the first fb edge on its reference edge is not built (signoff/pending, aligned-wake;
+  docs/failures/relock-first-fb-edge-at-wake.md).
 - Jitter by source at N = 12 (ps rms, 10 kHz..25 MHz; an estimate from the ring's impulse sensitivity from 40
   charge kicks, .noise at the cycle's bias points, the two tail gates' .noise through their own df/dv, and the
   pump's; not a noisy transient). The bias column is both paths together (their correlation in it); band and
@@ -199,20 +212,35 @@ edge model started from its state.
   Against the plan's lines (ring 6.5, band 1.5, control 3): the band path is met everywhere, the ring and the
   control path are not; the third attempt's record and what is out of reach are in
   docs/failures/jitter-bias-path-over-budget.md (Attempt 3).
+- The locked loop's jitter by its standard-deviation definitions (the top-down PLL method, (2.1)..(2.7)): the
+  edge model fitted at each corner, N = 12, the ring given its own white period jitter from c (its own phase
+  noise), 10,000 reference periods after 200 to settle, seed 20261221. J_abs is 0.88..0.90 of the estimate's ring
+  share: the estimate carries the sampled loop's T_ref/2 lag, which overstates a charge pump's lag (DR-4), and the
+  ring's flicker (1.4..2.8 %); the edge model's transfer is the right one, the estimate the conservative figure
+  (docs/failures/model-reference-edge-lost-at-step-end.md gives DR-17, whose fix these runs need).
+
+  | corner | c, s | kappa, s^0.5 | J_per, ps | J_abs, ps | J_abs / ring share of the estimate |
+  |---|---|---|---|---|---|
+  | tt | 1.471e-15 | 3.835e-8 | 1.579 | 7.382 | 0.893 |
+  | ss_hot | 9.029e-16 | 3.005e-8 | 1.236 | 5.938 | 0.899 |
+  | ff_cold | 2.422e-15 | 4.922e-8 | 2.033 | 8.973 | 0.879 |
+  | sf_cold | 3.394e-15 | 5.826e-8 | 2.399 | 11.257 | 0.883 |
+  | fs_hot | 1.046e-15 | 3.233e-8 | 1.332 | 6.178 | 0.894 |
+
 - Spur: V1 (vctrl's 50 MHz ripple) 38.7 uV at tt, a static offset of 77.5 ps.
-- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/): eleven cases
-  (band_bypass among them) and the Verilator lint, no failure.
+- Logic bench (cocotb on Icarus around the edge model with the tt ring curves of tests/cases/): fifteen cases
+  (band_bypass and the four bad inputs among them) and the Verilator lint, no failure.
 - Planted faults (signoff's fault check, same run): dr5_phase_load_dropped, dr3_vctrl_set_weak,
   dr1_search_n_x_64 and dr2_vr_from_bias (plarx.toml) and layout_tap_on_wrong_node (ring.toml), each caught.
 - The logic's OpenROAD flow (flow/run.py, sky130hd, both Liberty corners with a 5 % derate): setup slack
-  0.285 ns, hold slack 0.105 ns, 0 DRC violations, the reset case on the synthesised netlist passed, 20,437 um^2
-  of cells, 1.47 mW at the slow corner (OpenSTA's default activity).
+  0.391 ns, hold slack 0.098 ns, 0 DRC violations, the reset case on the synthesised netlist passed, 20,702 um^2
+  of cells, 1.45 mW at the slow corner (OpenSTA's default activity).
 
 
 ### Plots
 
 The lock transient at tt, N = 16 (docs/plots/lock.py, `make plots`) and the phase noise by source at tt, N = 12
-(docs/plots/phase_noise.py) are from the signoff run at commit 32666db (the same figures as CI d8ea947-2core). The
+(docs/plots/phase_noise.py) are from the signoff run at commit 32666db (the same figures as CI f73649f-2core). The
 ring's tuning curves at tt are the second cut's (CI b1977e3, docs/plots/tuning.py), not redrawn for the third cut,
 whose ring bench measures only the bands that bear on a row.
 
@@ -235,7 +263,7 @@ extracted wiring (the pair ten times as wide), and the extracted ring runs at 0.
 schematic at tt (benches/xfactor.py by hand on commit 2ff2009, ring_bias as its schematic on both sides,
 docs/blocks/ring_core.md; not run again on the final ring_bias). ring_bias's band gate vtb stays out of the routing
 channel and away from the logic lines; its resistors extract at the schematic's lengths. Both pass
-signoff/ring.toml in CI d8ea947-2core.
+signoff/ring.toml in CI f73649f-2core.
 
 ![ring_core](layout_ring_core.png)
 
@@ -297,3 +325,8 @@ under Results; they were not run again on it.
   does not follow the ring's gain over temperature.
 - The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.
 - Lock is not a clock monitor: while ref_clk is missing, lock holds its last value (section Bad inputs).
+- Relock depends on where the ring restarts after standby (0.08..1.28 us at ss_hot): the first fb edge is not
+  yet placed on its reference edge, so the 1 us stretch is missed.
+- drift_margin at fs_hot holds 16 mV above its 50 mV limit (66.3 mV): a change that moves the ring's curve by
+  about 1 % against temperature (the averaged phase buffers did, docs/failures/phases-spacing-under-mismatch.md)
+  takes it.

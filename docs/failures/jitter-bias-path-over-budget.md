@@ -253,7 +253,7 @@ and vtail's pull-down (M22).
 
 The noise screening that chose these sizes, by variant and corner, is the failure note's Attempt 3 (jitter, bias
 path over budget). The corner sweep of the second cut (ring_sweep.py, its band tables and drift table) was not run
-again on this cut; the ring and model benches' rows at the five corners stand in the README.
+again on this cut; the ring and model benches' rows at the five corners stand in the datasheet (Figures).
 
 #### What a reader must not change without re-running
 
@@ -322,7 +322,7 @@ ff3ec2d's cells):
 
 The ring's own share of the jitter estimate and of its white noise by part (the tails hold 61..63 % at tt and
 sf_cold) are in the failure note's Attempt 3 (jitter, bias path over budget); the ring's rows at the five corners,
-on the drawn ring, in the README.
+on the drawn ring, in the datasheet (Figures).
 
 #### What a reader must not change without re-running
 
