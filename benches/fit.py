@@ -109,9 +109,9 @@ def ring_turn_on(bench, band, vctrl, k=24, kick=20e-6, node="p0", tag="fit_ring_
     in standby every ring node falls to one level, so the ring keeps no phase. The extracted ring starts
     within 0.03 cycles of the same edges with no kick or 2 uA (ss_hot, bands 10 and 19, by hand on
     2026-12-22), so its own asymmetry and the headers' turn-on set its phase. The band filter's bypass is closed, as the
-    logic holds it from standby entry until lock after the wake (DR-21): the band gate's own wake (the headers' turn-on
-    kicks it, and the bank's diode brings it back within 1 mV in 1.5..1.8 ns at tt and ss_hot,
-    benches/blocks/ring_wake_tt.sp) is in the edges this run measures."""
+    logic holds it from standby entry until lock after the wake (DR-21). The headers' turn-on kicks the band gate, which
+    at ss_hot returns through the bypass long after the periods this run measures, so the frequency taken here as
+    settled is still fast: the ring's fast start after a wake is not in the model's relock (the datasheet, Figures)."""
     v = bench.vdd
     ring = ("xtop vdd 0 en_bias en_ring band_byp vctrl b4 b3 b2 b1 b0 div_rst_n s2 s1 s0 "
             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb ib_cp plarx_ring\nrcp ib_cp 0 60k\n")

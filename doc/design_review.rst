@@ -270,3 +270,9 @@ named here stand in the datasheet under the run that made them; what is not met 
        architecture's block table (code x 6.5 uA) and has not had a reviewer's reading.
      - Rows bandwidth_low and bandwidth_high at every corner (model bench, extracted ring);
        tests/test_blocks_tt.py (the unit), tests/test_pump_vr.py (DR-2 at sf_cold and fs_hot).
+   * - L-6
+     - Relock figures restart the ring settled; after a wake it runs fast until its band gate returns through
+       the bypass.
+     - moderate
+     - Stated in the datasheet and README; not modelled.
+     - Analog top at ss_hot, run outside CI.

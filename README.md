@@ -4,8 +4,8 @@ Plarx is the multiphase receive clock of a SerDes platform in SKY130: one intege
 50 MHz in, N = 12..16, eight phases 45 degrees apart at 600..800 MHz out to four receive lanes, 1.8 V
 +-5 %, -40..125 C, at transistor level on the open sky130A kit. Its logic (plarx_ctrl) powers the loop up,
 searches the ring's band, trims the pump to the measured ring gain, detects lock and loss of lock, and
-parks the loop in a standby that it leaves within 2 us. The reference manual, with every figure, its
-corners, its source and its run, is the datasheet (docs/datasheet.md).
+parks the loop in a standby of up to 100 us, which it leaves within 2 us. The reference manual, with every
+figure, its corners, its source and its run, is the datasheet (docs/datasheet.md).
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ stand in brackets where a row moved.
 | phase_margin (model.pm_min_deg) | >= 55 deg | 60.05 | 59.68 | 58.86 | 60.05 | 59.99 | model | met |
 | jitter (model.jitter_ps, N = 12) | <= 12 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | pending (24.82..32.96) |
 | jitter_stretch | <= 9 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | missed, gates nothing |
-| relock (model.relock_us, worst of N = 12..16, 64 held phases) | <= 2 us |  | 1.280 |  |  |  | model | met (1.120 at N = 16 alone) |
+| relock (model.relock_us, worst of N = 12..16, 64 held phases) | <= 2 us |  | 1.280 |  |  |  | model; the ring's fast start after a wake is not modelled | met (1.120 at N = 16 alone) |
 | relock_stretch | <= 1 us |  | 1.280 |  |  |  | model | missed, gates nothing |
 | lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.546 | 1.966 | 1.006 | 1.286 | 1.526 | transistors / two runs | met |
 | lock_typical | <= 10 us | 1.546 |  |  |  |  | transistors | met |

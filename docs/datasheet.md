@@ -55,8 +55,8 @@ top; fb_clk returns.
 | acquisition | vctrl_set lets go, the divider and the detector are released on the reference's edges (DR-8) | lock 1.006..1.966 us (table below) |
 | lock | a running count of reference minus fb cycles holds within 1 for 256 cycles | lock output |
 | loss of lock | the count moves by 2 or more: lock falls, lol rises; with auto-relock the search restarts at mid | |
-| standby | honoured in lock only: ring and buffers off, divider in reset, pfd_rst high, pump biased into its dump; band, trim and the filter voltage kept | |
-| wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64). The ring keeps no phase in standby: its first fb edge lands up to one ring period before its reference edge | relock 0.08..1.28 us at ss_hot over N and the restart phase (model) |
+| standby | honoured in lock only: ring and buffers off, divider in reset, pfd_rst high, pump biased into its dump; band, trim and the filter voltage kept | The filter voltage is held by leakage alone, so the relock figures hold for a standby of up to 100 us, the longest run; a longer standby was not run and lengthens relock. |
+| wake | en_ring rises; after WAKE_WAIT cycles (default 2) the divider is released, pfd_rst falls on the next falling edge; lock after WAKE_HOLD cycles (default 64). The ring keeps no phase in standby: its first fb edge lands up to one ring period before its reference edge | relock 0.08..1.28 us at ss_hot over N and the restart phase (model, without the ring's fast start after a wake) |
 | err | no band holds the target between the guard levels, or the gain counts do not rise | err output; a write of N clears it |
 
 From rst_n's release to the acquisition the calibration takes 2 + 50 + 7 x 83 + 2 x 1127 (4 x with a
@@ -72,7 +72,7 @@ spi_miso from the 9th bit.
 | 0x00 | N | read/write | 2 | [2:0] s = N - 12 (0..4); a write restarts the search from mid and clears err; a data byte above 4 is refused (Bad inputs) |
 | 0x01 | CONFIG | read/write | 1 | [0] auto-relock |
 | 0x02 | WAKE_WAIT | read/write | 2 | [7:0] reference cycles from en_ring rising to the divider's release; 0 acts as 1 (the release on the first reference edge after en_ring, 20 ns, against the ring's turn-on of 1.4..2.1 ns at ss_hot); read from the RTL, no case runs 0 or 1 |
-| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake; 0 acts as 1: lock is then reported on the first cycle the count holds, before the phase has settled (the relock figures assume the default); read from the RTL, no case runs 0 or 1 |
+| 0x03 | WAKE_HOLD | read/write | 64 | [7:0] reference cycles the slip count must hold after a wake; 0 acts as 1: lock is then reported on the first cycle the count holds, before the phase has settled; at the default the phase can still be more than 20 ps from its final value when lock is reported; read from the RTL, no case runs 0 or 1 |
 | 0x04 | STATUS | read | | [7:4] state, [3] N refused (cleared by a complete read of STATUS), [2] err, [1] lol, [0] lock |
 | 0x05 | BAND | read | | [4:0] band |
 | 0x06 | TRIM | read | | [4:0] trim |
@@ -135,7 +135,7 @@ c222efc) stand in brackets where the third cut moved a row.
 | phase_margin (model.pm_min_deg) | >= 55 deg | 60.05 | 59.68 | 58.86 | 60.05 | 59.99 | model | met |
 | jitter (model.jitter_ps, N = 12) | <= 12 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | pending (24.82..32.96) |
 | jitter_stretch | <= 9 ps | 11.81 | 9.95 | 14.84 | 16.49 | 10.27 | model (estimate) | missed, gates nothing |
-| relock (model.relock_us, worst of N = 12..16, 64 held phases) | <= 2 us |  | 1.280 |  |  |  | model | met (1.120 at N = 16 alone) |
+| relock (model.relock_us, worst of N = 12..16, 64 held phases) | <= 2 us |  | 1.280 |  |  |  | model; the ring's fast start after a wake is not modelled | met (1.120 at N = 16 alone) |
 | relock_stretch | <= 1 us |  | 1.280 |  |  |  | model | missed, gates nothing |
 | lock (loop.lock_us, worse of N = 16 and 12) | <= 10 us | 1.546 | 1.966 | 1.006 | 1.286 | 1.526 | transistors / two runs | met |
 | lock_typical | <= 10 us | 1.546 |  |  |  |  | transistors | met |
@@ -193,6 +193,9 @@ edge model started from its state.
   | 14 | 15 | 1.770 | -1253..+153 | 0.080 | 1.180 |
   | 15 | 16 | 1.924 | -1156..+157 | 0.080 | 1.180 |
   | 16 | 19 | 2.066 | -1064..+167 | 0.080 | 1.140 |
+
+  The model restarts the ring at its settled frequency. After a wake the ring runs fast until its band gate
+  has returned through the bypass, so relock on the chip is longer than these figures.
 
   The wake that would put the first fb edge on its reference edge is not built (signoff/pending, aligned-wake;
   docs/failures/relock-first-fb-edge-at-wake.md).
@@ -325,8 +328,11 @@ under Results; they were not run again on it.
   does not follow the ring's gain over temperature.
 - The guard levels of vctrl_set follow vdd (0.427 and 1.184 V at 1.71 V), not fixed voltages.
 - Lock is not a clock monitor: while ref_clk is missing, lock holds its last value (section Bad inputs).
-- Relock depends on where the ring restarts after standby (0.08..1.28 us at ss_hot): the first fb edge is not
-  yet placed on its reference edge, so the 1 us stretch is missed.
+- Relock (model, without the ring's fast start after a wake) depends on where the ring restarts after standby
+  (0.08..1.28 us at ss_hot): the first fb edge is not yet placed on its reference edge, so the 1 us stretch is
+  missed.
+- The filter voltage is held by leakage alone, so the relock figures hold for a standby of up to 100 us, the
+  longest run; a longer standby was not run and lengthens relock.
 - drift_margin at fs_hot holds 16 mV above its 50 mV limit (66.3 mV): a change that moves the ring's curve by
   about 1 % against temperature (the averaged phase buffers did, docs/failures/phases-spacing-under-mismatch.md)
   takes it.

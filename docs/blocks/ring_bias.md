@@ -52,7 +52,7 @@ signoff/ring.toml -j 3 --out build/run/bias3/final` and `benches/drawn/ring_bias
 | the ring at band 9, 0.85 V (ideal 10 uA into ib_in): frequency; ring_core, ring_bias, phases power | 836.5 MHz; 2.793, 0.592, 6.798 mW | (b) |
 | local gain at sf_cold, band 8, over 1.15..1.35 V against the chord over 0.45..1.35 V | 0.84 (782.1, 1065.0, 1129.8 MHz) | (c) |
 | standby (en low), tt / ss_hot: ring supply (the headers' leakage); ring_bias (everything keeps running) | 15.0 / 367.5 nA; 324.5 / 288.9 uA | (d) |
-| wake, bypass closed, tt / ss_hot: vtb's step as the headers turn on, back within 1 mV; vtc within 1 %; ring frequency within 1 % period by period | 8.1 mV, 1.52 ns / 9.0 mV, 1.86 ns; 3.6 / 4.6 ns; 18.6 / 16.1 ns (final 826.2 / 649.2 MHz) | (d) |
+| wake, bypass closed, tt / ss_hot: vtb's step as the headers turn on; vtc within 1 % | 8.1 / 9.0 mV; 3.6 / 4.6 ns | (d) |
 | the bypass opening (byp falls, all else still): vtb's step, tt / ss_hot | -0.11 / -0.13 mV | (d) |
 | power in the loop at tt, N = 16, 800 MHz (plan 0.5 mW) | 0.647 mW | (e) |
 | jitter at N = 12 over the five corners (estimate), band path / control path | 0.16..0.24 / 7.31..10.71 ps | (e) |
